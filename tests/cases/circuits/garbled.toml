@@ -1,0 +1,6 @@
+[cell]
+name  = "case_inv"
+ports = ["A", "VGND", "Y"
+split_nets = [
+[[device]]
+name = "n

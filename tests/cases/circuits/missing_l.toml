@@ -1,0 +1,10 @@
+[cell]
+name  = "case_inv"
+ports = ["A", "VGND", "VNB", "Y"]
+
+[[device]]
+name    = "pull_down"
+kind    = "nfet_01v8"
+pins    = ["Y", "A", "VGND", "VNB"]
+w_um    = 0.42
+fingers = 1

@@ -1,0 +1,12 @@
+[cell]
+name       = "case_inv"
+ports      = ["A", "VGND", "VNB", "Y"]
+split_nets = ["n9"]
+
+[[device]]
+name    = "pull_down"
+kind    = "nfet_01v8"
+pins    = ["Y", "A", "VGND", "VNB"]
+w_um    = 0.42
+l_um    = 0.15
+fingers = 1

@@ -1,0 +1,401 @@
+# ==============================================================================
+#  magic.py  ·  stick diagrams to Magic layout and GDS
+# ==============================================================================
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from usdyn.stick import Stick, StickError, check, load_toml, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+MAGIC_UNIT_UM = 0.005
+
+# ------------------------------------------------------------------------------
+#  Kit rules the compiler draws to (um)
+# ------------------------------------------------------------------------------
+LICON            = 0.17    # licon.1
+DIFF_OVER_LICON  = 0.06    # licon.5a, two opposite sides
+TAP_OVER_LICON   = 0.12    # licon.7, along the tap
+LI_OVER_LICON    = 0.08    # li.5, two opposite sides
+POLY_ENDCAP      = 0.13    # poly.8
+POLY_PAD         = 0.33    # licon 0.17 with 0.08 of poly round it (licon.8a)
+LI_WIDTH         = 0.17    # li.1
+MET1_WIDTH       = 0.17    # above met.1 (0.14), to match li1
+MCON             = 0.17    # ct.1
+MET1_OVER_MCON_X = 0.03    # ct.4
+MET1_OVER_MCON_Y = 0.06    # ct.4, two opposite sides
+NWELL_WIDTH      = 0.84    # nwell.1
+
+# Skip the tap and latch-up rules in this early check: a lone row cell has no
+# tap by design, and the sign-off judges them in a row between tap_1 cells.
+ROW_RULES = ("nwell.4", "LU.2", "LU.3")
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+
+@dataclass(frozen=True)
+class Text:
+    name: str
+    layer: str
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+    port: bool
+    use: str
+
+
+# ------------------------------------------------------------------------------
+#  Geometry
+# ------------------------------------------------------------------------------
+class Geometry:
+    def __init__(self, stick: Stick, cell: dict, template: dict):
+        self.stick = stick
+        self.cell = cell
+        self.template = template
+        self.devices = check(stick, cell, template)
+        site = template["site"]
+        tracks = template["tracks"]
+        wells = template["wells"]
+        rails = template["rails"]
+        self.pitch_x = tracks["x_pitch_um"] / 2
+        self.pitch_y = tracks["y_pitch_um"] / 2
+        self.width = stick.sites * site["width_um"]
+        self.height = site["height_um"]
+        self.nwell_y = wells["nwell_y_um"]
+        self.n_bottom = wells["n_diff_bottom_um"]
+        self.p_top = wells["p_diff_top_um"]
+        self.ground = rails["ground"]
+        self.power = rails["power"]
+        self.rail_met1 = rails["met1_width_um"]
+        self.rail_li1 = rails["li1_width_um"]
+        self.track_x0 = tracks["x_offset_um"]
+        self.track_pitch = tracks["x_pitch_um"]
+        self.shapes: list[Shape] = []
+        self.texts: list[Text] = []
+        self.is_tap = bool(stick.taps)
+        self._gates: list[tuple[int, float, float, str]] = []   # column, y1, y2, strip kind
+
+    def x(self, column: int) -> float:
+        return column * self.pitch_x
+
+    def y(self, row: int) -> float:
+        return row * self.pitch_y
+
+    def add(self, layer: str, x1: float, y1: float, x2: float, y2: float) -> None:
+        self.shapes.append(Shape(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def centred(self, layer: str, x: float, y: float, width: float, height: float) -> None:
+        self.add(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    # ---- rails, wells, implants ---------------------------------------------
+    def frame(self) -> None:
+        width, height = self.width, self.height
+        self.add("nwell", 0, self.nwell_y, width, height)
+        self.add("pwell", 0, 0, width, self.nwell_y)
+        for y in (0.0, height):
+            self.add("metal1", 0, y - self.rail_met1 / 2, width, y + self.rail_met1 / 2)
+            self.add("locali", 0, y - self.rail_li1 / 2, width, y + self.rail_li1 / 2)
+        count = round(width / self.track_pitch)
+        for index in range(count):
+            x = self.track_x0 + index * self.track_pitch
+            for y in (0.0, height):
+                self.centred("viali", x, y, MCON, MCON)
+        self.texts.append(Text(self.ground, "metal1", 0, -self.rail_met1 / 2, width,
+                               self.rail_met1 / 2, True, "ground"))
+        self.texts.append(Text(self.power, "metal1", 0, height - self.rail_met1 / 2, width,
+                               height + self.rail_met1 / 2, True, "power"))
+        ports = self.cell["cell"].get("ports", [])
+        if "VPB" in ports:
+            self.texts.append(Text("VPB", "nwell", 0, self.nwell_y, width, height, True, "power"))
+        if "VNB" in ports:
+            self.texts.append(Text("VNB", "pwell", 0, 0, width, self.nwell_y, True, "ground"))
+
+    def implants(self) -> dict[str, list[tuple[float, float, float, float]]]:
+        width, height, edge = self.width, self.height, self.nwell_y
+        strip = self.template["tap_implants"]["rail_strip_um"]
+        gap = self.template["tap_implants"]["well_gap_um"]
+        if not self.is_tap:
+            return {"NSDM": [(0.0, -strip, width, edge)], "PSDM": [(0.0, edge, width, height + strip)]}
+        return {"NSDM": [(0.0, -strip, width, strip), (0.0, edge + gap, width, height - strip)],
+                "PSDM": [(0.0, strip, width, edge - gap), (0.0, height - strip, width, height + strip)]}
+
+    # ---- diffusion strips ---------------------------------------------------
+    def strips(self) -> None:
+        for strip in self.stick.strips:
+            gate = self.devices[strip.tokens[1]]
+            if strip.kind == "n":
+                y1, y2 = self.n_bottom, self.n_bottom + gate.width_um
+                diffusion, contact = "ndiff", "ndc"
+            else:
+                y1, y2 = self.p_top - gate.width_um, self.p_top
+                diffusion, contact = "pdiff", "pdc"
+            first = self.x(strip.column)
+            last = self.x(strip.column + len(strip.tokens) - 1)
+            reach = LICON / 2 + DIFF_OVER_LICON
+            self.add(diffusion, first - reach, y1, last + reach, y2)
+            for index, token in enumerate(strip.tokens):
+                column = strip.column + index
+                x = self.x(column)
+                if index % 2 == 1:
+                    self._gates.append((column, y1, y2, strip.kind))
+                    continue
+                if token == "-":
+                    continue
+                cy1, cy2 = y1 + DIFF_OVER_LICON, y2 - DIFF_OVER_LICON
+                self.add(contact, x - LICON / 2, cy1, x + LICON / 2, cy2)
+                self._stripe(x, cy1 - LI_OVER_LICON, cy2 + LI_OVER_LICON, token)
+
+    def _stripe(self, x: float, y1: float, y2: float, net: str) -> None:
+        if net == self.ground:
+            y1 = 0.0
+        elif net == self.power:
+            y2 = self.height
+        self.add("locali", x - LI_WIDTH / 2, y1, x + LI_WIDTH / 2, y2)
+
+    def taps(self) -> None:
+        for tap in self.stick.taps:
+            x = self.x(tap.column)
+            y1, y2 = self.y(tap.row_low), self.y(tap.row_high)
+            diffusion, contact, net = (("nsd", "nsc", self.power) if tap.kind == "n"
+                                       else ("psd", "psc", self.ground))
+            self.add(diffusion, x - LICON / 2, y1, x + LICON / 2, y2)
+            if tap.kind == "n":
+                # Widen the well past the cell's sides to its minimum width, so the
+                # ntap is enclosed; every neighbour has well there too.
+                self.add("nwell", x - NWELL_WIDTH / 2, self.nwell_y, x + NWELL_WIDTH / 2,
+                         self.height)
+            cy1, cy2 = y1 + TAP_OVER_LICON, y2 - TAP_OVER_LICON
+            self.add(contact, x - LICON / 2, cy1, x + LICON / 2, cy2)
+            self._stripe(x, cy1 - LI_OVER_LICON, cy2 + LI_OVER_LICON, net)
+
+    # ---- poly, contacts, wires ----------------------------------------------
+    def gates(self) -> None:
+        width = float(self.template["devices"]["min_l_um"])
+        for column, y1, y2, _ in self._gates:
+            x = self.x(column)
+            self.add("poly", x - width / 2, y1 - POLY_ENDCAP, x + width / 2, y2 + POLY_ENDCAP)
+
+    def on_poly(self, column: int, row: int) -> bool:
+        x, y = self.x(column), self.y(row)
+        for shape in self.shapes:
+            if shape.layer == "poly" and shape.x1 <= x <= shape.x2 and shape.y1 <= y <= shape.y2:
+                return True
+        return False
+
+    def wires(self) -> None:
+        widths = {"poly": float(self.template["devices"]["min_l_um"]),
+                  "li1": LI_WIDTH, "met1": MET1_WIDTH}
+        layers = {"poly": "poly", "li1": "locali", "met1": "metal1"}
+        for path in self.stick.paths:
+            half = widths[path.layer] / 2
+            for first, second in zip(path.points, path.points[1:]):
+                x1, y1 = self.x(first.column), self.y(first.row)
+                x2, y2 = self.x(second.column), self.y(second.row)
+                self.add(layers[path.layer], min(x1, x2) - half, min(y1, y2) - half,
+                         max(x1, x2) + half, max(y1, y2) + half)
+
+    def markers(self) -> None:
+        for marker in self.stick.markers:
+            x, y = self.x(marker.point.column), self.y(marker.point.row)
+            if marker.kind == "pcon":
+                if not self.on_poly(marker.point.column, marker.point.row):
+                    raise StickError(f"{self.stick.source}:{marker.line}: pcon at "
+                                     f"{marker.point.column},{marker.point.row} is on no poly")
+                self.centred("poly", x, y, POLY_PAD, POLY_PAD)
+                self.centred("locali", x, y, LI_WIDTH, LICON + 2 * LI_OVER_LICON)
+                self.centred("pc", x, y, LICON, LICON)
+            elif marker.kind == "mcon":
+                self.centred("locali", x, y, LI_WIDTH, LI_WIDTH)
+                self.centred("metal1", x, y, MCON + 2 * MET1_OVER_MCON_X,
+                             MCON + 2 * MET1_OVER_MCON_Y)
+                self.centred("viali", x, y, MCON, MCON)
+            elif marker.kind in ("pin", "label"):
+                self.centred("locali", x, y, LI_WIDTH, LI_WIDTH)
+                half = LI_WIDTH / 2
+                use = "signal"
+                self.texts.append(Text(marker.name, "locali", x - half, y - half, x + half,
+                                       y + half, marker.kind == "pin", use))
+
+    def build(self) -> None:
+        self.frame()
+        self.strips()
+        self.taps()
+        self.gates()
+        self.wires()
+        self.markers()
+
+
+# ------------------------------------------------------------------------------
+#  Magic Tcl
+# ------------------------------------------------------------------------------
+PAINT_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "nsd", "psd", "poly", "locali", "metal1",
+               "ndc", "pdc", "nsc", "psc", "pc", "viali"]
+
+
+def units(value: float) -> int:
+    return int(round(value / MAGIC_UNIT_UM))
+
+
+def box(x1: float, y1: float, x2: float, y2: float) -> str:
+    return f"box values {units(x1)} {units(y1)} {units(x2)} {units(y2)}"
+
+
+def draw_script(geometry: Geometry, cell: str) -> str:
+    lines = ["drc off", "snap internal", f"cellname create {cell}", f"load {cell}"]
+    for layer in PAINT_ORDER:
+        for shape in geometry.shapes:
+            if shape.layer == layer:
+                lines.append(box(shape.x1, shape.y1, shape.x2, shape.y2))
+                lines.append(f"paint {layer}")
+    ports = geometry.cell["cell"].get("ports", [])
+    ordered = sorted(geometry.texts, key=lambda t: (not t.port, ports.index(t.name)
+                                                   if t.name in ports else 0, t.name))
+    index = 0
+    for text in ordered:
+        lines.append(box(text.x1, text.y1, text.x2, text.y2))
+        lines.append(f"label {text.name} FreeSans 0 0 0 0 c {text.layer}")
+        if text.port:
+            index += 1
+            direction = "bidirectional" if text.use in ("power", "ground") else "input"
+            lines.append(f"port make {index}")
+            if text.use in ("power", "ground"):
+                lines.append(f"port use {text.use}")
+    lines.append(box(0, 0, geometry.width, geometry.height))
+    lines.append(f"property FIXED_BBOX \"0 0 {units(geometry.width)} {units(geometry.height)}\"")
+    lines += ["select top cell", "drc on", "drc style drc(full)", "drc check", "drc catchup",
+              "set found [drc listall why]",
+              "puts \"DRC-COUNT [expr {[llength $found] / 2}]\"",
+              "foreach {why boxes} $found { puts \"DRC-WHY $why: [llength $boxes] at [lrange $boxes 0 2]\" }",
+              "drc off", f"save {cell}", "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def gds_script(mag: Path, gds: Path, cell: str) -> str:
+    return "\n".join(["drc off", f"load {mag.parent / cell}",
+                      "gds readonly false", f"gds write {gds}", "quit -noprompt"]) + "\n"
+
+
+# ------------------------------------------------------------------------------
+#  .mag clean-up
+# ------------------------------------------------------------------------------
+def fix_mag(text: str, geometry: Geometry, source: str) -> str:
+    scale = 1
+    match = re.search(r"^magscale (\d+) (\d+)$", text, re.M)
+    if match:
+        scale = int(match.group(2)) // int(match.group(1))
+    step = 0.01 / scale
+
+    def lam(value: float) -> int:
+        return int(round(value / step))
+
+    text = re.sub(r"^timestamp \d+$", "timestamp 0", text, count=1, flags=re.M)
+    text = re.sub(r"^string (GENERATOR|MASKHINTS_\w+).*\n", "", text, flags=re.M)
+    extra = [f"string GENERATOR usdyn/magic.py from {source}"]
+    for name, boxes in sorted(geometry.implants().items()):
+        values = " ".join(f"{lam(x1)} {lam(y1)} {lam(x2)} {lam(y2)}" for x1, y1, x2, y2 in boxes)
+        extra.append(f"string MASKHINTS_{name} {values}")
+    if "<< properties >>\n" not in text:
+        text = text.replace("<< end >>\n", "<< properties >>\n<< end >>\n")
+    return text.replace("<< end >>\n", "\n".join(extra) + "\n<< end >>\n")
+
+
+# ------------------------------------------------------------------------------
+#  Driver
+# ------------------------------------------------------------------------------
+def magicrc() -> Path:
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise StickError(f"{path}: no Magic start-up file for sky130A")
+    return path
+
+
+def run_magic(script: Path, folder: Path) -> str:
+    if shutil.which("magic") is None:
+        raise StickError("magic is not on PATH")
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
+                                 str(script)], cwd=folder, capture_output=True, text=True,
+                                timeout=600, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise StickError(f"{script}: Magic did not finish") from None
+    log = result.stdout + result.stderr
+    (folder / (script.stem + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise StickError(f"{script}: Magic exited {result.returncode}; see its log")
+    return log
+
+
+def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None) -> Path:
+    build = build or root / "build"
+    folder = root / "cells" / cell_name
+    stick = parse(folder / f"{cell_name}.stick")
+    cell = load_toml(folder / "cell.toml")
+    template = load_toml(root / "tech" / "template.toml")
+    geometry = Geometry(stick, cell, template)
+    geometry.build()
+    work = build / "layout" / cell_name
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    draw = work / "draw.tcl"
+    draw.write_text(draw_script(geometry, cell_name))
+    log = run_magic(draw, work)
+    if re.search(r"^DRC-COUNT \d+$", log, re.M) is None:
+        raise StickError(f"{cell_name}: Magic printed no DRC count; see {work / 'draw.log'}")
+    errors = [why for why in re.findall(r"^DRC-WHY (.*)$", log, re.M)
+              if not any(f"({rule})" in why for rule in ROW_RULES)]
+    if errors:
+        raise StickError(f"{cell_name}: Magic finds {len(errors)} kinds of DRC error:\n"
+                         + "\n".join(errors))
+    saved = work / f"{cell_name}.mag"
+    if not saved.is_file():
+        raise StickError(f"{cell_name}: Magic wrote no .mag")
+    source = f"cells/{cell_name}/{cell_name}.stick"
+    fixed = work / "fixed" / f"{cell_name}.mag"
+    fixed.parent.mkdir()
+    fixed.write_text(fix_mag(saved.read_text(), geometry, source))
+    gds = work / f"{cell_name}.gds"
+    script = fixed.parent / "gds.tcl"
+    script.write_text(gds_script(fixed, gds, cell_name))
+    run_magic(script, fixed.parent)
+    if not gds.is_file():
+        raise StickError(f"{cell_name}: Magic wrote no GDS")
+    (build / "gds").mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(gds, build / "gds" / f"{cell_name}.gds")
+    shutil.copyfile(fixed, folder / f"{cell_name}.mag")
+    return build / "gds" / f"{cell_name}.gds"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m usdyn.magic")
+    parser.add_argument("cells", nargs="+")
+    arguments = parser.parse_args(argv)
+    for name in arguments.cells:
+        try:
+            path = compile_cell(name)
+        except StickError as error:
+            print(f"usdyn.magic: {error}", file=sys.stderr)
+            return 1
+        print(f"{name}: {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
