@@ -1,33 +1,13 @@
-"""Schematic writer: cells/CELL/cell.toml -> cells/CELL/CELL.spice and cells/CELL/CELL.cdl.
-
-Runs in the Hdl21 venv, from the repository root:
-
-    build/venv-hdl21/bin/python -m usdyn.circuits CELL [CELL ...]
-
-Each cell is read from its cell.toml alone (never from a layout). Every [[device]] with
-fingers = F becomes F transistors of width w_um / F and length l_um, pins drain gate source
-body, named DEVICE_0 .. DEVICE_{F-1}. Nets listed in [cell] split_nets get one copy per
-finger (finger f uses NET_f), because the stack is drawn as one chain per finger; all other
-nets are shared.
-
-The circuit is built as an Hdl21 module of sky130-hdl21 devices and netlisted by
-vlsirtools' SPICE netlister. Its output is then post-processed, and only this much:
-
-* each instance is put on one line and keeps only w and l. sky130-hdl21 writes every
-  MosParams field (nf, ad, as, pd, ps, nrd, nrs, sa, sb, sd, mult, m) as quoted
-  expressions; the kit's own netlists carry w and l alone, and signoff's LVS multiplies
-  by m only. The dropped fields are checked to be the neutral 1 (nf, mult, m) first.
-* the vlsirtools banner is replaced by this generator's header.
-
-Hdl21 cannot write CDL (vlsirtools' CdlNetlister raises NotImplementedError in 7.0.0), so
-the .cdl is written here from the same parsed Hdl21 netlist, in the kit's CDL form:
-.SUBCKT/.ENDS NAME in capitals, a *.PININFO line, and M lines with the bare model name
-and m=1 w= l= mult=1.
-
-Bad input raises CellError naming the file and key, and nothing is written: every cell on
-the command line is built in memory first, then each file is written to a temporary file
-in its own folder and renamed.
-"""
+# ==============================================================================
+#  circuits.py  ·  Hdl21 schematics and CDL from cell.toml
+# ==============================================================================
+# Keep only w and l on each transistor line: sky130-hdl21 writes every MOS
+# parameter as a quoted expression, while the kit's netlists carry w and l alone
+# and the sign-off's LVS multiplies by m only. nf, mult and m are checked to be
+# 1 before they are dropped.
+#
+# Write the CDL here from the parsed Hdl21 netlist: vlsirtools 7.0.0 has no CDL
+# netlister (its CdlNetlister raises NotImplementedError).
 
 from __future__ import annotations
 
@@ -472,7 +452,7 @@ def cdl_text(cell: Cell, lines: list[Line], limits: Limits) -> str:
     return "\n".join(out) + "\n"
 
 
-def render(name: str, root: Path, limits: Limits) -> dict[Path, str]:
+def render(name: str, root: Path, limits: Limits, into: Path | None = None) -> dict[Path, str]:
     """The files of one cell, path -> text, without writing anything."""
     cell = load_cell(name, root, limits)
     try:
@@ -481,7 +461,7 @@ def render(name: str, root: Path, limits: Limits) -> dict[Path, str]:
         raise
     except Exception as e:  # Hdl21, or a netlist this file cannot read back
         raise CellError(f"{cell.source}: netlisting failed: {type(e).__name__}: {e}") from e
-    folder = root / "cells" / name
+    folder = (into or root) / "cells" / name
     return {
         folder / f"{name}.spice": spice_text(cell, lines),
         folder / f"{name}.cdl": cdl_text(cell, lines, limits),
@@ -515,6 +495,8 @@ def main(argv: list[str] | None = None) -> int:
     )
     ap.add_argument("cells", nargs="+", metavar="CELL")
     ap.add_argument("--root", type=Path, default=ROOT, help="repository root (default: %(default)s)")
+    ap.add_argument("--into", type=Path, default=None,
+                    help="folder under which cells/CELL/ is written (default: the root)")
     ap.add_argument(
         "--check",
         action="store_true",
@@ -526,7 +508,7 @@ def main(argv: list[str] | None = None) -> int:
         limits = load_limits(root)
         files: dict[Path, str] = {}
         for name in args.cells:
-            files.update(render(name, root, limits))
+            files.update(render(name, root, limits, args.into))
     except CellError as e:
         print(f"usdyn.circuits: error: {e}", file=sys.stderr)
         return 1
@@ -535,6 +517,8 @@ def main(argv: list[str] | None = None) -> int:
         for p in stale:
             print(f"usdyn.circuits: {_rel(p, root)} differs from its rebuild", file=sys.stderr)
         return 1 if stale else 0
+    for p in files:
+        p.parent.mkdir(parents=True, exist_ok=True)
     write_all(files)
     for p in files:
         print(f"wrote {_rel(p, root)}")

@@ -1,14 +1,9 @@
-"""LEF abstracts of usdyn cells, read from the GDS that Magic writes.
-
-    python -m usdyn.lef CELL [CELL ...]   build/gds/CELL.gds + cells/CELL/cell.toml -> lef/CELL.lef
-    python -m usdyn.lef --site            tech/template.toml -> lef/usdyn_site.lef
-
-Every number of the site, the tracks and the rails comes from tech/template.toml.
-A cell that breaks a rule (a pin off its track, a port without a label, a label
-naming no port, a width that is no whole number of sites, ...) fails with a
-message naming the cell, and its LEF is not written. Files are written to a
-temporary name and renamed, so no half-written LEF is ever left behind.
-"""
+# ==============================================================================
+#  lef.py  ·  LEF abstracts from the drawn GDS
+# ==============================================================================
+# Every number of the site, the tracks and the rails comes from
+# tech/template.toml. A cell that breaks a rule fails with a message naming the
+# cell, and its LEF is not written.
 
 from __future__ import annotations
 
@@ -599,44 +594,50 @@ def write_atomic(path: Path, text: str) -> None:
         raise
 
 
-def make_cell(name: str, root: Path = Path(".")) -> Path:
-    """Write lef/NAME.lef under root from build/gds/NAME.gds, cells/NAME/cell.toml and tech/template.toml."""
+def make_cell(name: str, root: Path = Path("."), into: Path | None = None) -> Path:
+    """Write lef/NAME.lef under into (default root) from build/gds/NAME.gds, cell.toml and the template."""
     root = Path(root)
+    into = Path(into) if into is not None else root
     tmpl = read_template(root / "tech" / "template.toml")
     spec = read_cell(root / "cells" / name / "cell.toml", name)
     layout = read_layout(root / "build" / "gds" / f"{name}.gds", name)
     text = cell_lef(name, spec, layout, tmpl)
-    out = root / "lef" / f"{name}.lef"
+    out = into / "lef" / f"{name}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(out, text)
     return out
 
 
-def make_site(root: Path = Path(".")) -> Path:
+def make_site(root: Path = Path("."), into: Path | None = None) -> Path:
     root = Path(root)
+    into = Path(into) if into is not None else root
     tmpl = read_template(root / "tech" / "template.toml")
-    out = root / "lef" / f"{tmpl.site_name}.lef"
+    out = into / "lef" / f"{tmpl.site_name}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(out, site_lef(tmpl))
     return out
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m usdyn.lef", description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(prog="python -m usdyn.lef",
+                                     description="LEF abstracts from the drawn GDS")
     parser.add_argument("cells", nargs="*", help="cells to abstract")
     parser.add_argument("--site", action="store_true", help="write lef/usdyn_site.lef from the template")
     parser.add_argument("--root", default=".", help="the project's root (default: the current folder)")
+    parser.add_argument("--into", default=None, help="the folder under which lef/ is written (default: the root)")
     args = parser.parse_args(argv)
     if not args.cells and not args.site:
         parser.error("name one or more cells, or --site")
     failed = 0
     if args.site:
         try:
-            print(f"wrote {make_site(Path(args.root))}")
+            print(f"wrote {make_site(Path(args.root), args.into)}")
         except LefError as error:
             print(f"usdyn.lef: error: {error}", file=sys.stderr)
             failed += 1
     for name in args.cells:
         try:
-            print(f"wrote {make_cell(name, Path(args.root))}")
+            print(f"wrote {make_cell(name, Path(args.root), args.into)}")
         except LefError as error:
             print(f"usdyn.lef: error: {error}; lef/{name}.lef not written", file=sys.stderr)
             failed += 1

@@ -272,7 +272,6 @@ def draw_script(geometry: Geometry, cell: str) -> str:
         lines.append(f"label {text.name} FreeSans 0 0 0 0 c {text.layer}")
         if text.port:
             index += 1
-            direction = "bidirectional" if text.use in ("power", "ground") else "input"
             lines.append(f"port make {index}")
             if text.use in ("power", "ground"):
                 lines.append(f"port use {text.use}")
@@ -342,8 +341,11 @@ def run_magic(script: Path, folder: Path) -> str:
     return log
 
 
-def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None) -> Path:
+def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None,
+                 into: Path | None = None) -> Path:
+    """Draw CELL; write build/gds/CELL.gds and cells/CELL/CELL.mag under into."""
     build = build or root / "build"
+    into = into or root
     folder = root / "cells" / cell_name
     stick = parse(folder / f"{cell_name}.stick")
     cell = load_toml(folder / "cell.toml")
@@ -379,17 +381,21 @@ def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None) -
         raise StickError(f"{cell_name}: Magic wrote no GDS")
     (build / "gds").mkdir(parents=True, exist_ok=True)
     shutil.copyfile(gds, build / "gds" / f"{cell_name}.gds")
-    shutil.copyfile(fixed, folder / f"{cell_name}.mag")
+    view = into / "cells" / cell_name / f"{cell_name}.mag"
+    view.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(fixed, view)
     return build / "gds" / f"{cell_name}.gds"
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m usdyn.magic")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--into", type=Path, default=None,
+                        help="folder under which cells/CELL/CELL.mag is written (default: the root)")
     arguments = parser.parse_args(argv)
     for name in arguments.cells:
         try:
-            path = compile_cell(name)
+            path = compile_cell(name, into=arguments.into.resolve() if arguments.into else None)
         except StickError as error:
             print(f"usdyn.magic: {error}", file=sys.stderr)
             return 1
