@@ -303,7 +303,9 @@ def fix_mag(text: str, geometry: Geometry, source: str) -> str:
     def lam(value: float) -> int:
         return int(round(value / step))
 
-    text = re.sub(r"^timestamp \d+$", "timestamp 0", text, count=1, flags=re.M)
+    # Stamp a fixed time so that a rebuild gives the same bytes; Magic asks for
+    # a zero stamp to be written out again, so the stamp is 1.
+    text = re.sub(r"^timestamp \d+$", "timestamp 1", text, count=1, flags=re.M)
     text = re.sub(r"^string (GENERATOR|MASKHINTS_\w+).*\n", "", text, flags=re.M)
     extra = [f"string GENERATOR usdyn/magic.py from {source}"]
     for name, boxes in sorted(geometry.implants().items()):

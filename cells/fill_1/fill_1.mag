@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 0
+timestamp 1
 << error_p >>
 rect 0 544 168 1088
 << nwell >>

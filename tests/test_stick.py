@@ -1,0 +1,166 @@
+# ==============================================================================
+#  test_stick.py  ·  stick parser, compiler checks and committed .mag files
+# ==============================================================================
+
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from usdyn import magic
+from usdyn.stick import StickError, check, load_toml, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "stick"
+CELLS = ["dnand2_kp_4", "tap_1", "fill_1"]
+
+
+def copy_project(tmp_path: Path, cells=CELLS) -> Path:
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "tech", root / "tech")
+    for cell in cells:
+        shutil.copytree(ROOT / "cells" / cell, root / "cells" / cell)
+    return root
+
+
+def geometry(root: Path, cell: str) -> magic.Geometry:
+    folder = root / "cells" / cell
+    shape = magic.Geometry(parse(folder / f"{cell}.stick"), load_toml(folder / "cell.toml"),
+                           load_toml(root / "tech" / "template.toml"))
+    shape.build()
+    return shape
+
+
+# ------------------------------------------------------------------------------
+#  Bad input
+# ------------------------------------------------------------------------------
+def test_garbled_file_fails_and_writes_nothing(tmp_path):
+    root = copy_project(tmp_path, ["dnand2_kp_4"])
+    shutil.copy(CASES / "garbled.stick", root / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick")
+    build = root / "build"
+    with pytest.raises(StickError, match=r"garbled|dnand2_kp_4.stick:7: unknown statement 'wiggle'"):
+        magic.compile_cell("dnand2_kp_4", root=root, build=build, into=root / "views")
+    assert not build.exists()
+    assert not (root / "views").exists()
+
+
+def test_missing_file_fails_and_writes_nothing(tmp_path):
+    root = copy_project(tmp_path, ["fill_1"])
+    (root / "cells" / "fill_1" / "fill_1.stick").unlink()
+    with pytest.raises(StickError, match="no such stick diagram"):
+        magic.compile_cell("fill_1", root=root, build=root / "build", into=root / "views")
+    assert not (root / "build").exists()
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "binary.stick"
+    path.write_bytes(b"cell \xff\xfe\n")
+    with pytest.raises(StickError, match="not a text file"):
+        parse(path)
+
+
+def test_crooked_segment_fails():
+    with pytest.raises(StickError, match="not straight"):
+        parse(CASES / "crooked.stick")
+
+
+@pytest.mark.parametrize("case, cell, message", [
+    ("off_track.stick",        "fill_1",      "not on a track crossing"),
+    ("short_finger.stick",     "dnand2_kp_4", "output_p has 2 fingers in cell.toml but 1"),
+    ("mixed_widths.stick",     "dnand2_kp_4", "mixes finger widths"),
+])
+def test_topology_errors(case, cell, message):
+    cell_toml = load_toml(ROOT / "cells" / cell / "cell.toml")
+    template = load_toml(ROOT / "tech" / "template.toml")
+    with pytest.raises(StickError, match=message):
+        check(parse(CASES / case), cell_toml, template)
+
+
+def test_contact_on_no_poly_fails():
+    stick = parse(CASES / "floating_contact.stick")
+    shape = magic.Geometry(stick, load_toml(ROOT / "cells" / "fill_1" / "cell.toml"),
+                           load_toml(ROOT / "tech" / "template.toml"))
+    with pytest.raises(StickError, match="on no poly"):
+        shape.build()
+
+
+# ------------------------------------------------------------------------------
+#  Widths come from cell.toml
+# ------------------------------------------------------------------------------
+def test_width_changes_geometry(tmp_path):
+    root = copy_project(tmp_path, ["dnand2_kp_4"])
+    before = geometry(root, "dnand2_kp_4").shapes
+    cell_toml = root / "cells" / "dnand2_kp_4" / "cell.toml"
+    text = cell_toml.read_text()
+    marker = 'pins    = ["Y", "X", "VPWR", "VPB"]\nw_um    = 4.0'
+    assert marker in text
+    cell_toml.write_text(text.replace(marker, marker.replace("4.0", "3.6")))
+    after = geometry(root, "dnand2_kp_4").shapes
+    assert before != after
+    tall = [s for s in after if s.layer == "pdiff" and round(s.y2 - s.y1, 3) == 1.8]
+    assert len(tall) == 1
+
+
+# ------------------------------------------------------------------------------
+#  Committed .mag files
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def rebuilt(tmp_path_factory) -> Path:
+    base = tmp_path_factory.mktemp("layout")
+    for cell in CELLS:
+        magic.compile_cell(cell, build=base / "build", into=base / "views")
+    return base
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_mag_equals_rebuild(rebuilt, cell):
+    committed = (ROOT / "cells" / cell / f"{cell}.mag").read_bytes()
+    assert (rebuilt / "views" / "cells" / cell / f"{cell}.mag").read_bytes() == committed
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_mag_header(cell):
+    lines = (ROOT / "cells" / cell / f"{cell}.mag").read_text().splitlines()
+    assert lines[0] == "magic"
+    assert "timestamp 1" in lines
+    assert f"string GENERATOR usdyn/magic.py from cells/{cell}/{cell}.stick" in lines
+    assert any(line.startswith("string MASKHINTS_NSDM ") for line in lines)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_mag_loads_in_magic(tmp_path, cell):
+    shutil.copy(ROOT / "cells" / cell / f"{cell}.mag", tmp_path)
+    script = tmp_path / "load.tcl"
+    script.write_text(f"load {cell}\nputs \"LOADED [cellname list top]\"\n"
+                      "puts \"PROPERTY [property GENERATOR]\"\n"
+                      "puts \"HINTS [property MASKHINTS_NSDM]\"\nquit -noprompt\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()),
+                             str(script)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stderr
+    loaded = next(line for line in result.stdout.splitlines() if line.startswith("LOADED "))
+    assert cell in loaded.split()
+    assert "zero timestamp" not in result.stdout + result.stderr
+    def boxes(values: str) -> set[tuple[str, ...]]:
+        words = values.split()
+        return {tuple(words[i:i + 4]) for i in range(0, len(words), 4)}
+
+    hints = (ROOT / "cells" / cell / f"{cell}.mag").read_text().split("string MASKHINTS_NSDM ")[1]
+    loaded = next(line for line in result.stdout.splitlines() if line.startswith("HINTS "))
+    assert boxes(loaded[len("HINTS "):]) == boxes(hints.splitlines()[0])
+    assert f"PROPERTY usdyn/magic.py from cells/{cell}/{cell}.stick" in result.stdout
+
+
+def test_implant_bands_reach_the_gds(rebuilt):
+    import gdstk
+    library = gdstk.read_gds(str(rebuilt / "build" / "gds" / "dnand2_kp_4.gds"))
+    top = library.top_level()[0]
+    bands = {(p.layer, p.datatype): p.bounding_box() for p in top.polygons
+             if (p.layer, p.datatype) in ((93, 44), (94, 20))}
+    (nx1, ny1), (nx2, ny2) = bands[(93, 44)]
+    (px1, py1), (px2, py2) = bands[(94, 20)]
+    assert (round(nx1, 3), round(nx2, 3)) == (0.0, 6.9)
+    assert round(ny2, 3) == round(py1, 3) == 2.72

@@ -1,0 +1,147 @@
+# ==============================================================================
+#  test_template.py  ·  row template numbers and drawn cell boxes
+# ==============================================================================
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from usdyn import magic, template
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["dnand2_kp_4", "tap_1", "fill_1"]
+
+
+@pytest.fixture()
+def numbers() -> dict:
+    return template.load()
+
+
+# ------------------------------------------------------------------------------
+#  Template numbers
+# ------------------------------------------------------------------------------
+def test_site_rails_and_tracks(numbers):
+    assert numbers["site"]["name"] == "usdyn_site"
+    assert (numbers["site"]["width_um"], numbers["site"]["height_um"]) == (0.46, 5.44)
+    assert numbers["rails"]["met1_width_um"] == 0.96
+    assert (numbers["tracks"]["count"], numbers["tracks"]["y_pitch_um"]) == (16, 0.34)
+    template.check(numbers)
+
+
+def test_well_edge_lies_in_its_window(numbers):
+    # ndiff to nwell 0.34 um, nwell over pdiff 0.18 um, finger heights of dnand2_kp_4
+    n_top = numbers["wells"]["n_diff_bottom_um"] + 3.5 / 2
+    p_bottom = numbers["wells"]["p_diff_top_um"] - 4.0 / 2
+    assert n_top + 0.34 <= numbers["wells"]["nwell_y_um"] <= p_bottom - 0.18
+
+
+def test_tap_pitch_hand_calculation():
+    assert template.tap_reach_um(29.9) == pytest.approx(14.95)
+
+
+def test_tap_pitch_just_past_the_rule(numbers):
+    numbers["taps"]["tap_pitch_um"] = round(66 * 0.46, 2)          # 30.36 um, 15.18 um reach
+    with pytest.raises(template.TemplateError, match="past the 15.0 um"):
+        template.check(numbers)
+
+
+def test_tap_pitch_of_whole_sites(numbers):
+    numbers["taps"]["tap_pitch_um"] = 29.8
+    with pytest.raises(template.TemplateError, match="whole number of sites"):
+        template.check(numbers)
+
+
+def test_tracks_that_miss_the_row(numbers):
+    numbers["tracks"]["count"] = 15
+    with pytest.raises(template.TemplateError, match="not the row's 5.44 um"):
+        template.check(numbers)
+
+
+def test_missing_number(numbers):
+    del numbers["taps"]["tap_pitch_um"]
+    with pytest.raises(template.TemplateError, match=r"missing \[taps\] tap_pitch_um"):
+        template.check(numbers)
+
+
+def test_text_in_place_of_number(numbers):
+    numbers["site"]["height_um"] = "5.44"
+    with pytest.raises(template.TemplateError, match="not a number"):
+        template.check(numbers)
+
+
+def test_garbled_template(tmp_path):
+    path = tmp_path / "template.toml"
+    path.write_text("[site\nwidth_um = 0.46\n")
+    with pytest.raises(template.TemplateError, match="not valid TOML"):
+        template.load(path)
+
+
+# ------------------------------------------------------------------------------
+#  Cell height from the boundary, the stand-in for signoff's height rows
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory) -> Path:
+    base = tmp_path_factory.mktemp("boxes")
+    for cell in CELLS:
+        magic.compile_cell(cell, build=base / "build", into=base / "views")
+    return base / "build" / "gds"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drawn_cell_is_one_row_tall(drawn, numbers, cell):
+    width, height = template.cell_box(drawn / f"{cell}.gds", cell, numbers)
+    assert height == 5.44
+    assert round(width / 0.46, 6) == round(width / 0.46)
+    size = [line for line in (ROOT / "lef" / f"{cell}.lef").read_text().splitlines()
+            if line.strip().startswith("SIZE")]
+    assert size == [f"  SIZE {width:.3f} BY 5.440 ;"]
+
+
+def write_cell(path: Path, shapes) -> None:
+    library = gdstk.Library()
+    cell = library.new_cell("probe")
+    cell.add(gdstk.rectangle((0, 0), (0.46, 5.44), layer=235, datatype=4))
+    for layer, corner1, corner2 in shapes:
+        cell.add(gdstk.rectangle(corner1, corner2, layer=layer[0], datatype=layer[1]))
+    library.write_gds(str(path))
+
+
+def test_rail_overhang_is_allowed(tmp_path, numbers):
+    path = tmp_path / "probe.gds"
+    write_cell(path, [((68, 20), (0, -0.48), (0.46, 0.48)), ((68, 20), (0, 4.96), (0.46, 5.92))])
+    assert template.cell_box(path, "probe", numbers) == (0.46, 5.44)
+
+
+def test_poly_past_the_row_fails(tmp_path, numbers):
+    path = tmp_path / "probe.gds"
+    write_cell(path, [((66, 20), (0.2, 5.3), (0.35, 5.5))])
+    with pytest.raises(template.TemplateError, match="66/20 .* leaves the cell's box"):
+        template.cell_box(path, "probe", numbers)
+
+
+def test_met1_past_the_rail_fails(tmp_path, numbers):
+    path = tmp_path / "probe.gds"
+    write_cell(path, [((68, 20), (0, -0.49), (0.46, 0.48))])
+    with pytest.raises(template.TemplateError, match="leaves the cell's box"):
+        template.cell_box(path, "probe", numbers)
+
+
+def test_boundary_one_track_short_fails(tmp_path, numbers):
+    library = gdstk.Library()
+    cell = library.new_cell("probe")
+    cell.add(gdstk.rectangle((0, 0), (0.46, 5.1), layer=235, datatype=4))
+    library.write_gds(str(tmp_path / "probe.gds"))
+    with pytest.raises(template.TemplateError, match="not the row's 5.44 um"):
+        template.cell_box(tmp_path / "probe.gds", "probe", numbers)
+
+
+def test_missing_and_garbled_gds(tmp_path, numbers):
+    with pytest.raises(template.TemplateError, match="no such GDS"):
+        template.cell_box(tmp_path / "none.gds", "probe", numbers)
+    (tmp_path / "bad.gds").write_bytes(b"not a stream file")
+    with pytest.raises(template.TemplateError, match="unreadable GDS"):
+        template.cell_box(tmp_path / "bad.gds", "probe", numbers)
+
