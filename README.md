@@ -1,0 +1,52 @@
+# usdyn
+
+usdyn is a SKY130 library of footed domino gates with sized keepers for high-drive rows, with
+the row cells that a domino block needs. Block designers instantiate its cells by hand in
+datapaths. Every cell is drawn from a text stick diagram, signed off after extraction and
+delivered with its schematic, CDL, Magic layout, LEF, Liberty, Verilog and datasheet views.
+
+## 1 Commands
+
+Two commands build and judge the library from a clean clone.
+
+| Command     | What it does                                                                 |
+|-------------|------------------------------------------------------------------------------|
+| `make`      | builds every view under build/ and runs the sign-off                         |
+| `make test` | rebuilds every view, extracts the cells, runs pytest and then the sign-off   |
+
+`make update` copies the views rebuilt under build/views over the committed ones, after a change
+to a cell.toml, a stick diagram or a generator. The sign-off compares each committed view with
+its rebuild, so a stale view fails it.
+
+## 2 Sign-off
+
+The project needs the `signoff` command of this machine, which `make signoff` runs as
+`signoff run signoff/usdyn.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and
+no release is cut while that list holds a row. CI prints the list at the end of every run.
+
+## 3 Tools and packages
+
+The flow uses Magic, netgen, KLayout and ngspice as this machine installs them, with the sky130A
+process under PDK_ROOT. `make venv` builds two Python environments from the registry.
+
+| Environment      | Packages                     | Used by                                  |
+|------------------|------------------------------|------------------------------------------|
+| build/venv       | gdstk, numpy, pytest         | stick compiler, LEF writer, tests        |
+| build/venv-hdl21 | hdl21, sky130-hdl21          | schematic and CDL writer                 |
+
+Every package that the plan names is served. Hdl21's netlister writes no CDL, so
+usdyn/circuits.py writes the CDL itself from the netlist that Hdl21 produces.
+
+## 4 Layout
+
+| Path                   | Contents                                               |
+|------------------------|--------------------------------------------------------|
+| tech/template.toml     | every number of the row template                       |
+| cells/CELL/            | cell.toml, stick diagram and the committed cell views  |
+| lef/                   | LEF abstracts and the site                             |
+| usdyn/                 | generators and checks                                  |
+| signoff/               | sign-off configuration, locked limits, pending list    |
+| doc/                   | stick format, design review table                      |
+| reports/               | measured CI stage times                                |
+| tests/                 | pytest, with project inputs in tests/cases             |
