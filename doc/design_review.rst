@@ -1,0 +1,132 @@
+usdyn design review table
+=========================
+
+1 Scope
+-------
+
+This table follows each finding of the plan's design review (*usdyn design review*, R1 to R12)
+and each case of the second review of the plan into the project. A finding is covered when the
+test or run named beside it exists and passes. Until then the step of the order of work
+(architecture, section 9) that will cover it is named.
+
+2 Findings of the design review
+-------------------------------
+
+The table below gives each finding's failing case, its severity, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - dnor2 with A rising alone after an evaluation raises Y, so its share margin reads about
+       -1000 mV at every corner.
+     - high
+     - The share vector is the largest set of inputs that leaves Y at 0, and the CLK edge with
+       inputs low for dnor2. The bench checks its vector against the Verilog model.
+     - Step 3 (share bench of dnand2_kp_4) and step 4 (dnor2_kp_4, dao22_kp_4).
+   * - R2
+     - Magic refuses a .mag whose first line is not "magic", and its own timestamp makes every
+       rebuild differ.
+     - high
+     - usdyn/magic.py names the generator in the property GENERATOR and fixes the timestamp
+       at 1 after Magic saves.
+     - tests/test_stick.py (committed .mag equals its rebuild, its header, loads in Magic) and
+       the sign-off's rebuilt check on cells/\*/\*.mag.
+   * - R3
+     - At ff 125 C the off precharge pfet out-leaks the stack, so droop reads about 0 with or
+       without a keeper.
+     - medium
+     - The hold cross-check is a DC balance of the node, and the keeper-cut fault is caught by
+       snm, not hold.
+     - Step 3 (hold bench and its DC cross-check).
+   * - R4
+     - Datasheets read sign-off output that a landing has not yet rewritten.
+     - high
+     - Datasheets use only inputs that exist before the sign-off, and measured figures go to
+       doc/results.md.
+     - Step 2 (datasheet writer, rebuilt check on doc/cells).
+   * - R5
+     - A reset loop re-applies the seed and repeats one mismatch sample.
+     - high
+     - One deck per corner with 200 instances of each bench circuit.
+     - Step 8 (make mc, sigma cross-check).
+   * - R6
+     - Cutting the feedback inverter's input leaves a gate with no DC path, so the snm sweep
+       aborts, and a layout-only cut loses the dynamic node's name.
+     - high
+     - X and KG are labelled as li1 text in the stick diagram, and rshunt = 1e12 lets the open
+       gate settle.
+     - Labels: cells/dnand2_kp_4/dnand2_kp_4.stick and tests/test_lef.py (inner labels kept out
+       of the LEF). Fault: step 3 ([[fault]] keeper_feedback_input_cut).
+   * - R7
+     - A blanket pending row hides a landed cell's failure.
+     - high
+     - Pending rows name their cell.
+     - signoff/pending keeps per-cell rows, and the sign-off fails a row under which nothing
+       fails.
+   * - R8
+     - A correct check_mv of 0.02 mV reads as a value missing its unit prefix.
+     - medium
+     - The snm bench lists check_mv under as_printed.
+     - Step 3 (snm bench).
+   * - R9
+     - The sign-off stage had a time budget with no run count.
+     - high
+     - The run count is in the plan, and the measured stage times go to reports/ci-times.md.
+     - reports/ci-times.md, from this step's CI runs.
+   * - R10
+     - make mc by reset would need 3,000 circuit builds.
+     - high
+     - 200 instances per deck, three decks in one session.
+     - Step 8 (timing run of 20 instances first).
+   * - R11
+     - At low s the NTP input capacitance runs up to 18% above its keeper twin.
+     - high
+     - The NTP nfets are trimmed to hold the input within 5%.
+     - Step 6 (cin rows) and step 7 (sweep report).
+   * - R12
+     - The finish_ps cross-check compared ss -40 C at 90% with ss 100 C Liberty at 50%.
+     - medium
+     - The cross-check runs at ss_100C_1v60 timed at 50%.
+     - Step 3 (eval cross-check test).
+
+3 Cases of the second review
+----------------------------
+
+The second review found the two cases below by reading the plan and the specification. Both
+concern parts that are not built yet, so each rule is written into the description of the part
+that will carry it and into the pending row of that part. The shortest simulation of each on
+dnand2_kp_4 is reported in reports/second-review.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Rule for the part
+     - Status
+   * - S1
+     - Data-to-Y arcs exist for rising data only, so a precharge that ends after CLK rises
+       again reaches the next gate's input with no check. dnand2 driving A1 of dao22 with a
+       short CLK low phase would give a false carry for a whole cycle, and no row measures
+       the precharge.
+     - The characteriser writes the setup of falling data to CLK rising, the setup of rising
+       data to CLK falling, and the minimum CLK high and low pulse widths into the Liberty of
+       every domino cell.
+     - Not built yet. The Liberty comes in step 2, and the rule stands in the reason of the
+       pending rows usdyn:liberty:dnand2_kp_4* and usdyn:arcs:dnand2_kp_4*.
+   * - S2
+     - A share margin of +10 mV puts the output inverter's input just above its switching
+       point, so Y heads for about half of VDD, far above the 25% of VDD that the next domino
+       gate tolerates at its input.
+     - The share bench also exits non-zero when the peak of Y at light load exceeds 25% of
+       VDD, the input noise margin that every domino cell is held to.
+     - Not built yet. The share bench comes in step 3, and the rule stands in the reason of
+       the pending row usdyn:spec:share_dnand2_kp_4.

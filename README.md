@@ -1,7 +1,7 @@
 # usdyn
 
 usdyn is a SKY130 library of footed domino gates with sized keepers for high-drive rows, with
-the row cells that a domino block needs. Block designers instantiate its cells by hand in
+the row cells that a domino block needs. Block designers instantiate its cells one by one in
 datapaths. Every cell is drawn from a text stick diagram, signed off after extraction and
 delivered with its schematic, CDL, Magic layout, LEF, Liberty, Verilog and datasheet views.
 
