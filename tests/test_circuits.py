@@ -1,9 +1,8 @@
-"""usdyn/circuits.py: the schematic and CDL writer.
-
-circuits.py runs in build/venv-hdl21, so every test calls it as a subprocess, on a copy of
-the cells in a temporary root (cells/CELL/cell.toml and tech/template.toml), never in the
-work tree itself.
-"""
+# ==============================================================================
+#  test_circuits.py  ·  schematic and CDL writer
+# ==============================================================================
+# Run circuits.py as a subprocess: it needs build/venv-hdl21. Each test works on
+# copies of cell.toml and the template in a temporary root, never in the work tree.
 
 from __future__ import annotations
 
@@ -15,18 +14,18 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "circuits"
-HDL21_PY = ROOT / "build" / "venv-hdl21" / "bin" / "python"
-CELLS = ["dnand2_kp_4", "tap_1", "fill_1"]
+ROOT         = Path(__file__).resolve().parent.parent
+CASES        = ROOT / "tests" / "cases" / "circuits"
+HDL21_PYTHON = ROOT / "build" / "venv-hdl21" / "bin" / "python"
+CELLS        = ["dnand2_kp_4", "tap_1", "fill_1"]
 
 
 def run_circuits(root: Path, *cells: str, check: bool = False) -> subprocess.CompletedProcess:
-    assert HDL21_PY.exists(), f"{HDL21_PY} is missing: run make venv"
-    args = [str(HDL21_PY), "-m", "usdyn.circuits", "--root", str(root), *cells]
+    assert HDL21_PYTHON.exists(), f"{HDL21_PYTHON} is missing: run make venv"
+    command = [str(HDL21_PYTHON), "-m", "usdyn.circuits", "--root", str(root), *cells]
     if check:
-        args.append("--check")
-    return subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=120)
+        command.append("--check")
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
 def make_root(tmp_path: Path) -> Path:
@@ -51,42 +50,40 @@ def add_case(root: Path, case: str, edit=None) -> Path:
     return add_cell(root, "case_inv", text)
 
 
-def subckt(text: str, keyword: str) -> tuple[str, list[str]]:
-    line = next(ln for ln in text.splitlines() if ln.startswith(keyword + " "))
+def subcircuit(text: str, keyword: str) -> tuple[str, list[str]]:
+    line = next(line for line in text.splitlines() if line.startswith(keyword + " "))
     words = line.split()
     return words[1], words[2:]
 
 
 def devices(spice: str) -> dict[str, list[str]]:
     """Instance name -> [d, g, s, b, model, w=, l=] from a .spice file."""
-    return {ln.split()[0]: ln.split()[1:] for ln in spice.splitlines() if ln.startswith("x")}
+    return {line.split()[0]: line.split()[1:] for line in spice.splitlines() if line.startswith("x")}
 
 
 def files_in(folder: Path) -> set[str]:
-    return {p.name for p in folder.iterdir()}
+    return {path.name for path in folder.iterdir()}
 
 
 # ------------------------------------------------------------------------------
 #  The committed netlists
 # ------------------------------------------------------------------------------
-
-
 @pytest.fixture(scope="module")
 def rebuilt(tmp_path_factory) -> Path:
     """The three cells rebuilt from their cell.toml alone, in a temporary root."""
     root = make_root(tmp_path_factory.mktemp("rebuild"))
     for cell in CELLS:
         add_cell(root, cell, (ROOT / "cells" / cell / "cell.toml").read_text())
-    r = run_circuits(root, *CELLS)
-    assert r.returncode == 0, r.stderr
+    result = run_circuits(root, *CELLS)
+    assert result.returncode == 0, result.stderr
     return root
 
 
 @pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("ext", ["spice", "cdl"])
-def test_committed_equals_rebuild(rebuilt, cell, ext):
-    committed = (ROOT / "cells" / cell / f"{cell}.{ext}").read_bytes()
-    assert (rebuilt / "cells" / cell / f"{cell}.{ext}").read_bytes() == committed
+@pytest.mark.parametrize("extension", ["spice", "cdl"])
+def test_committed_equals_rebuild(rebuilt, cell, extension):
+    committed = (ROOT / "cells" / cell / f"{cell}.{extension}").read_bytes()
+    assert (rebuilt / "cells" / cell / f"{cell}.{extension}").read_bytes() == committed
 
 
 def test_rebuild_is_stable(rebuilt, tmp_path):
@@ -96,94 +93,91 @@ def test_rebuild_is_stable(rebuilt, tmp_path):
         add_cell(root, cell, (ROOT / "cells" / cell / "cell.toml").read_text())
     assert run_circuits(root, *CELLS).returncode == 0
     for cell in CELLS:
-        for ext in ("spice", "cdl"):
-            a = (root / "cells" / cell / f"{cell}.{ext}").read_bytes()
-            assert a == (rebuilt / "cells" / cell / f"{cell}.{ext}").read_bytes()
+        for extension in ("spice", "cdl"):
+            second = (root / "cells" / cell / f"{cell}.{extension}").read_bytes()
+            assert second == (rebuilt / "cells" / cell / f"{cell}.{extension}").read_bytes()
     assert run_circuits(root, *CELLS, check=True).returncode == 0
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_first_line_and_port_order(rebuilt, cell):
-    with open(ROOT / "cells" / cell / "cell.toml", "rb") as f:
-        ports = tomllib.load(f)["cell"]["ports"]
+    with open(ROOT / "cells" / cell / "cell.toml", "rb") as handle:
+        ports = tomllib.load(handle)["cell"]["ports"]
     spice = (rebuilt / "cells" / cell / f"{cell}.spice").read_text()
     cdl = (rebuilt / "cells" / cell / f"{cell}.cdl").read_text()
     first = f"* Generated by usdyn/circuits.py from cells/{cell}/cell.toml; do not edit."
     assert spice.splitlines()[0] == first
     assert cdl.splitlines()[0] == first
-    assert subckt(spice, ".subckt") == (cell, ports)
-    assert subckt(cdl, ".SUBCKT") == (cell, ports)
+    assert subcircuit(spice, ".subckt") == (cell, ports)
+    assert subcircuit(cdl, ".SUBCKT") == (cell, ports)
     assert f".ENDS {cell}" in cdl.splitlines()
-    pininfo = next(ln for ln in cdl.splitlines() if ln.startswith("*.PININFO "))
-    assert [p.split(":")[0] for p in pininfo.split()[1:]] == ports
+    pininfo = next(line for line in cdl.splitlines() if line.startswith("*.PININFO "))
+    assert [entry.split(":")[0] for entry in pininfo.split()[1:]] == ports
 
 
 @pytest.mark.parametrize("cell", ["tap_1", "fill_1"])
 def test_row_cells_are_empty(rebuilt, cell):
     spice = (rebuilt / "cells" / cell / f"{cell}.spice").read_text()
-    body = [ln for ln in spice.splitlines() if ln and not ln.startswith("*")]
+    body = [line for line in spice.splitlines() if line and not line.startswith("*")]
     assert body[1:] == [".ends"]
 
 
 def test_devices_follow_cell_toml(rebuilt):
     """Each [[device]] is `fingers` kit subcircuits of w_um / fingers, in the kit's form."""
-    with open(ROOT / "cells" / "dnand2_kp_4" / "cell.toml", "rb") as f:
-        toml = tomllib.load(f)
+    with open(ROOT / "cells" / "dnand2_kp_4" / "cell.toml", "rb") as handle:
+        description = tomllib.load(handle)
     spice = (rebuilt / "cells" / "dnand2_kp_4" / "dnand2_kp_4.spice").read_text()
-    devs = devices(spice)
-    assert len(devs) == sum(d["fingers"] for d in toml["device"])
-    line_re = re.compile(r"^x\w+( \w+){4} sky130_fd_pr__[np]fet_01v8(_hvt)? w=[0-9.]+ l=[0-9.]+$")
-    for ln in spice.splitlines():
-        if ln.startswith("x"):
-            assert line_re.match(ln), ln
-    for d in toml["device"]:
-        for f in range(d["fingers"]):
-            words = devs[f"x{d['name']}_{f}"]
-            assert words[4] == f"sky130_fd_pr__{d['kind']}"
-            assert float(words[5].removeprefix("w=")) == pytest.approx(d["w_um"] / d["fingers"])
-            assert float(words[6].removeprefix("l=")) == pytest.approx(d["l_um"])
+    instances = devices(spice)
+    assert len(instances) == sum(device["fingers"] for device in description["device"])
+    instance_line = re.compile(r"^x\w+( \w+){4} sky130_fd_pr__[np]fet_01v8(_hvt)? w=[0-9.]+ l=[0-9.]+$")
+    for line in spice.splitlines():
+        if line.startswith("x"):
+            assert instance_line.match(line), line
+    for device in description["device"]:
+        for finger in range(device["fingers"]):
+            words = instances[f"x{device['name']}_{finger}"]
+            assert words[4] == f"sky130_fd_pr__{device['kind']}"
+            assert float(words[5].removeprefix("w=")) == pytest.approx(device["w_um"] / device["fingers"])
+            assert float(words[6].removeprefix("l=")) == pytest.approx(device["l_um"])
     cdl = (rebuilt / "cells" / "dnand2_kp_4" / "dnand2_kp_4.cdl").read_text()
-    m_lines = [ln for ln in cdl.splitlines() if ln.startswith("M")]
-    assert len(m_lines) == len(devs)
-    assert m_lines[0].startswith("Mfooter_0 n1_0 CLK VGND VNB nfet_01v8 m=1 w=")
-    assert m_lines[0].endswith(" mult=1")
+    mos_lines = [line for line in cdl.splitlines() if line.startswith("M")]
+    assert len(mos_lines) == len(instances)
+    assert mos_lines[0].startswith("Mfooter_0 n1_0 CLK VGND VNB nfet_01v8 m=1 w=")
+    assert mos_lines[0].endswith(" mult=1")
 
 
 def test_split_nets_make_one_chain_per_finger(rebuilt):
     spice = (rebuilt / "cells" / "dnand2_kp_4" / "dnand2_kp_4.spice").read_text()
-    devs = devices(spice)
-    nets = {n for words in devs.values() for n in words[:4]}
+    instances = devices(spice)
+    nets = {net for words in instances.values() for net in words[:4]}
     assert "n1" not in nets and "n2" not in nets
-    for f in (0, 1):
-        # footer_f -> n1_f -> in_b_f -> n2_f -> in_a_f -> X
-        assert devs[f"xfooter_{f}"][:4] == [f"n1_{f}", "CLK", "VGND", "VNB"]
-        assert devs[f"xin_b_{f}"][:4] == [f"n2_{f}", "B", f"n1_{f}", "VNB"]
-        assert devs[f"xin_a_{f}"][:4] == ["X", "A", f"n2_{f}", "VNB"]
-        for net in (f"n1_{f}", f"n2_{f}"):
-            users = [name for name, words in devs.items() if net in words[:4]]
-            assert len(users) == 2 and all(u.endswith(f"_{f}") for u in users), (net, users)
-    # Shared nets stay shared: both chains end on the one X, and the fingers of a
-    # device that uses no split net share its nets.
-    assert devs["xin_a_0"][0] == devs["xin_a_1"][0] == "X"
-    assert devs["xoutput_p_0"][:4] == devs["xoutput_p_1"][:4] == ["Y", "X", "VPWR", "VPB"]
-    assert sum("KG" in words[:4] for words in devs.values()) >= 3
+    for finger in (0, 1):
+        # One chain a finger: footer, n1, in_b, n2, in_a, X
+        assert instances[f"xfooter_{finger}"][:4] == [f"n1_{finger}", "CLK", "VGND", "VNB"]
+        assert instances[f"xin_b_{finger}"][:4]   == [f"n2_{finger}", "B", f"n1_{finger}", "VNB"]
+        assert instances[f"xin_a_{finger}"][:4]   == ["X", "A", f"n2_{finger}", "VNB"]
+        for net in (f"n1_{finger}", f"n2_{finger}"):
+            users = [name for name, words in instances.items() if net in words[:4]]
+            assert len(users) == 2 and all(user.endswith(f"_{finger}") for user in users), (net, users)
+    # Shared nets stay shared
+    assert instances["xin_a_0"][0] == instances["xin_a_1"][0] == "X"
+    assert instances["xoutput_p_0"][:4] == instances["xoutput_p_1"][:4] == ["Y", "X", "VPWR", "VPB"]
+    assert sum("KG" in words[:4] for words in instances.values()) >= 3
 
 
 # ------------------------------------------------------------------------------
 #  Cases
 # ------------------------------------------------------------------------------
-
-
 def test_case_builds_with_inner_and_split_nets(tmp_path):
     root = make_root(tmp_path)
     folder = add_case(root, "min_w.toml")
-    r = run_circuits(root, "case_inv")
-    assert r.returncode == 0, r.stderr
-    devs = devices((folder / "case_inv.spice").read_text())
-    assert devs["xpull_down_0"][:4] == ["Y", "A", "m_0", "VNB"]
-    assert devs["xfoot_1"][:4] == ["m_1", "A", "VGND", "VNB"]
-    assert devs["xpull_up_0"][4:] == ["sky130_fd_pr__pfet_01v8_hvt", "w=0.42", "l=0.15"]
-    assert devs["xspare_0"][0] == "inner"
+    result = run_circuits(root, "case_inv")
+    assert result.returncode == 0, result.stderr
+    instances = devices((folder / "case_inv.spice").read_text())
+    assert instances["xpull_down_0"][:4] == ["Y", "A", "m_0", "VNB"]
+    assert instances["xfoot_1"][:4]      == ["m_1", "A", "VGND", "VNB"]
+    assert instances["xpull_up_0"][4:]   == ["sky130_fd_pr__pfet_01v8_hvt", "w=0.42", "l=0.15"]
+    assert instances["xspare_0"][0]      == "inner"
     cdl = (folder / "case_inv.cdl").read_text()
     assert "*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O" in cdl.splitlines()
     assert files_in(folder) == {"cell.toml", "case_inv.spice", "case_inv.cdl"}
@@ -192,32 +186,32 @@ def test_case_builds_with_inner_and_split_nets(tmp_path):
 @pytest.mark.parametrize("width, ok", [("0.419", False), ("0.42", True), ("0.4199", False)])
 def test_minimum_width(tmp_path, width, ok):
     root = make_root(tmp_path)
-    folder = add_case(root, "min_w.toml", lambda t: t.replace("w_um    = 0.42", f"w_um    = {width}"))
-    r = run_circuits(root, "case_inv")
+    folder = add_case(root, "min_w.toml", lambda text: text.replace("w_um    = 0.42", f"w_um    = {width}"))
+    result = run_circuits(root, "case_inv")
     if ok:
-        assert r.returncode == 0, r.stderr
+        assert result.returncode == 0, result.stderr
         assert (folder / "case_inv.spice").exists()
     else:
-        assert r.returncode != 0
-        assert "cells/case_inv/cell.toml" in r.stderr
-        assert "'pull_up'" in r.stderr and "w_um" in r.stderr and "0.42" in r.stderr
+        assert result.returncode != 0
+        assert "cells/case_inv/cell.toml" in result.stderr
+        assert "'pull_up'" in result.stderr and "w_um" in result.stderr and "0.42" in result.stderr
         assert files_in(folder) == {"cell.toml"}
 
 
 def test_minimum_width_counts_per_finger(tmp_path):
     """0.82 um over two fingers is 0.41 um a transistor: too narrow."""
     root = make_root(tmp_path)
-    folder = add_case(root, "min_w.toml", lambda t: t.replace("w_um    = 0.84", "w_um    = 0.82", 1))
-    r = run_circuits(root, "case_inv")
-    assert r.returncode != 0 and "'pull_down'" in r.stderr and "per finger" in r.stderr
+    folder = add_case(root, "min_w.toml", lambda text: text.replace("w_um    = 0.84", "w_um    = 0.82", 1))
+    result = run_circuits(root, "case_inv")
+    assert result.returncode != 0 and "'pull_down'" in result.stderr and "per finger" in result.stderr
     assert files_in(folder) == {"cell.toml"}
 
 
 def test_minimum_length(tmp_path):
     root = make_root(tmp_path)
-    add_case(root, "min_w.toml", lambda t: t.replace("l_um    = 0.15", "l_um    = 0.149", 1))
-    r = run_circuits(root, "case_inv")
-    assert r.returncode != 0 and "l_um" in r.stderr and "0.15" in r.stderr
+    add_case(root, "min_w.toml", lambda text: text.replace("l_um    = 0.15", "l_um    = 0.149", 1))
+    result = run_circuits(root, "case_inv")
+    assert result.returncode != 0 and "l_um" in result.stderr and "0.15" in result.stderr
 
 
 def test_garbled_toml_leaves_old_files_alone(tmp_path):
@@ -225,9 +219,9 @@ def test_garbled_toml_leaves_old_files_alone(tmp_path):
     folder = add_case(root, "garbled.toml")
     (folder / "case_inv.spice").write_text("old spice\n")
     (folder / "case_inv.cdl").write_text("old cdl\n")
-    r = run_circuits(root, "case_inv")
-    assert r.returncode != 0
-    assert "cells/case_inv/cell.toml: not valid TOML" in r.stderr
+    result = run_circuits(root, "case_inv")
+    assert result.returncode != 0
+    assert "cells/case_inv/cell.toml: not valid TOML" in result.stderr
     assert (folder / "case_inv.spice").read_text() == "old spice\n"
     assert (folder / "case_inv.cdl").read_text() == "old cdl\n"
     assert files_in(folder) == {"cell.toml", "case_inv.spice", "case_inv.cdl"}
@@ -238,16 +232,16 @@ def test_one_bad_cell_writes_nothing(tmp_path):
     root = make_root(tmp_path)
     add_cell(root, "tap_1", (ROOT / "cells" / "tap_1" / "cell.toml").read_text())
     add_case(root, "garbled.toml")
-    r = run_circuits(root, "tap_1", "case_inv")
-    assert r.returncode != 0
+    result = run_circuits(root, "tap_1", "case_inv")
+    assert result.returncode != 0
     assert files_in(root / "cells" / "tap_1") == {"cell.toml"}
 
 
 def test_missing_cell_toml(tmp_path):
     root = make_root(tmp_path)
-    r = run_circuits(root, "ghost_1")
-    assert r.returncode != 0
-    assert "cells/ghost_1/cell.toml: no such file" in r.stderr
+    result = run_circuits(root, "ghost_1")
+    assert result.returncode != 0
+    assert "cells/ghost_1/cell.toml: no such file" in result.stderr
     assert not (root / "cells" / "ghost_1").exists()
 
 
@@ -262,33 +256,33 @@ def test_missing_cell_toml(tmp_path):
 def test_bad_input_names_file_and_key(tmp_path, case, words):
     root = make_root(tmp_path)
     folder = add_case(root, case)
-    r = run_circuits(root, "case_inv")
-    assert r.returncode != 0
-    assert "cells/case_inv/cell.toml" in r.stderr
-    for w in words:
-        assert w in r.stderr
+    result = run_circuits(root, "case_inv")
+    assert result.returncode != 0
+    assert "cells/case_inv/cell.toml" in result.stderr
+    for word in words:
+        assert word in result.stderr
     assert files_in(folder) == {"cell.toml"}
 
 
 @pytest.mark.parametrize("fingers", ["0", "-1", "1.5", "true", '"2"'])
 def test_fingers_must_be_a_positive_integer(tmp_path, fingers):
     root = make_root(tmp_path)
-    add_case(root, "min_w.toml", lambda t: t.replace("fingers = 1", f"fingers = {fingers}", 1))
-    r = run_circuits(root, "case_inv")
-    assert r.returncode != 0
-    assert "'pull_up'.fingers must be a positive integer" in r.stderr
+    add_case(root, "min_w.toml", lambda text: text.replace("fingers = 1", f"fingers = {fingers}", 1))
+    result = run_circuits(root, "case_inv")
+    assert result.returncode != 0
+    assert "'pull_up'.fingers must be a positive integer" in result.stderr
 
 
 def test_split_net_with_unequal_fingers(tmp_path):
     root = make_root(tmp_path)
-    add_case(root, "min_w.toml", lambda t: t.replace("fingers = 2", "fingers = 1", 1))
-    r = run_circuits(root, "case_inv")
-    assert r.returncode != 0 and "split net m" in r.stderr
+    add_case(root, "min_w.toml", lambda text: text.replace("fingers = 2", "fingers = 1", 1))
+    result = run_circuits(root, "case_inv")
+    assert result.returncode != 0 and "split net m" in result.stderr
 
 
 def test_names_that_differ_only_in_case(tmp_path):
     """SPICE folds case, so an inner net y would short to the port Y."""
     root = make_root(tmp_path)
-    add_case(root, "min_w.toml", lambda t: t.replace('"inner"', '"y"'))
-    r = run_circuits(root, "case_inv")
-    assert r.returncode != 0 and "differ only in case" in r.stderr
+    add_case(root, "min_w.toml", lambda text: text.replace('"inner"', '"y"'))
+    result = run_circuits(root, "case_inv")
+    assert result.returncode != 0 and "differ only in case" in result.stderr

@@ -1,4 +1,6 @@
-"""usdyn/drive.py: the saturation drive per um and the precharge width."""
+# ==============================================================================
+#  test_drive.py  ·  drive per um, precharge width, ngspice failures
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -9,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "drive"
 sys.path.insert(0, str(ROOT))
 
@@ -26,10 +28,13 @@ def run_drive(*args: str) -> subprocess.CompletedProcess:
     )
 
 
+# ------------------------------------------------------------------------------
+#  Results and sizing
+# ------------------------------------------------------------------------------
 def test_parse_good_results():
-    d = drive.parse_results((CASES / "good_results.txt").read_text())
-    assert d.nfet_ua_per_um == pytest.approx(476.884, abs=1e-3)
-    assert d.pfet_ua_per_um == pytest.approx(182.959, abs=1e-3)
+    measured = drive.parse_results((CASES / "good_results.txt").read_text())
+    assert measured.nfet_ua_per_um == pytest.approx(476.884, abs=1e-3)
+    assert measured.pfet_ua_per_um == pytest.approx(182.959, abs=1e-3)
 
 
 @pytest.mark.parametrize(
@@ -56,34 +61,38 @@ def test_missing_results_file_fails(tmp_path):
         drive.read_results(tmp_path / "results.txt")
 
 
-def test_precharge_formula_by_hand():
+def test_precharge_formula():
     # Stack of three: 3.5 um x 476.9 uA/um / 3 = 556.38 uA; half is 278.19 uA;
     # 278.19 / 183.0 uA/um = 1.520 um.
     assert drive.precharge_width(3.5, 476.9, 183.0) == pytest.approx(1.520, abs=5e-4)
 
 
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
 @pytest.mark.parametrize("fake", ["fake_ngspice_garbled", "fake_ngspice_silent"])
 def test_cli_fails_on_bad_ngspice_output(tmp_path, fake):
-    exe = tmp_path / fake
-    shutil.copy(CASES / fake, exe)
-    exe.chmod(0o755)
-    r = run_drive("cells/dnand2_kp_4/cell.toml", "--run-dir", str(tmp_path / "run"), "--ngspice", str(exe))
-    assert r.returncode != 0
-    assert "usdyn.drive: error:" in r.stderr
-    assert "_ua_per_um" not in r.stdout
+    executable = tmp_path / fake
+    shutil.copy(CASES / fake, executable)
+    executable.chmod(0o755)
+    result = run_drive("cells/dnand2_kp_4/cell.toml", "--run-dir", str(tmp_path / "run"),
+                       "--ngspice", str(executable))
+    assert result.returncode != 0
+    assert "usdyn.drive: error:" in result.stderr
+    assert "_ua_per_um" not in result.stdout
 
 
 def test_cli_fails_without_w_in(tmp_path):
-    r = run_drive("cells/tap_1/cell.toml", "--run-dir", str(tmp_path / "run"))
-    assert r.returncode != 0 and "[cell].w_in_um" in r.stderr
+    result = run_drive("cells/tap_1/cell.toml", "--run-dir", str(tmp_path / "run"))
+    assert result.returncode != 0 and "[cell].w_in_um" in result.stderr
 
 
 def test_measured_drive(tmp_path):
     """The real ngspice run, about 7 s: the figures cells/dnand2_kp_4/cell.toml quotes."""
-    r = run_drive("cells/dnand2_kp_4/cell.toml", "--run-dir", str(tmp_path / "run"))
-    assert r.returncode == 0, r.stderr
-    out = dict(ln.split(" = ") for ln in r.stdout.splitlines())
-    assert float(out["nfet_ua_per_um"]) == pytest.approx(476.9, abs=0.2)
-    assert float(out["pfet_ua_per_um"]) == pytest.approx(183.0, abs=0.2)
-    assert float(out["precharge_w_um"]) == pytest.approx(1.52, abs=0.005)
+    result = run_drive("cells/dnand2_kp_4/cell.toml", "--run-dir", str(tmp_path / "run"))
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["nfet_ua_per_um"]) == pytest.approx(476.9, abs=0.2)
+    assert float(printed["pfet_ua_per_um"]) == pytest.approx(183.0, abs=0.2)
+    assert float(printed["precharge_w_um"]) == pytest.approx(1.52, abs=0.005)
     assert (tmp_path / "run" / "drive.sp").exists()

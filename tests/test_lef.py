@@ -1,4 +1,6 @@
-"""Tests of usdyn/lef.py, the LEF writer, on small GDS fixtures drawn by tests/cases/lef_fixtures.py."""
+# ==============================================================================
+#  test_lef.py  ·  LEF writer on small GDS fixtures
+# ==============================================================================
 
 from __future__ import annotations
 
@@ -18,17 +20,15 @@ sys.path.insert(0, str(PROJECT / "tests" / "cases"))
 from lef_fixtures import LI1, LI1_TEXT, MET1, TEMPLATE, Case, box, crossing  # noqa: E402
 from usdyn import lef  # noqa: E402
 
-TMPL = tomllib.loads(TEMPLATE.read_text())
-SIGNALS = ["A", "B", "CLK", "Y"]
+TEMPLATE_NUMBERS = tomllib.loads(TEMPLATE.read_text())
+SIGNALS          = ["A", "B", "CLK", "Y"]
 
 
 # ------------------------------------------------------------------------------
-#  A small reader of the LEF that the writer emits
+#  LEF reader
 # ------------------------------------------------------------------------------
-
 def parse(text: str) -> dict:
-    """{'size': (w, h), 'site', 'pins': {name: {'direction', 'use', 'shapes': [(layer, kind, numbers)]}},
-    'obs': [(layer, kind, numbers)], 'order': [pin names]}."""
+    """Size, site, pins with their shapes, OBS and pin order of the writer's LEF."""
     found = {"pins": {}, "obs": [], "order": []}
     pin, shapes, layer = None, None, None
     for raw in text.splitlines():
@@ -56,7 +56,7 @@ def parse(text: str) -> dict:
         elif key == "LAYER":
             layer = words[1]
         elif key in ("RECT", "POLYGON"):
-            shapes.append((layer, key, tuple(float(w) for w in words[1:])))
+            shapes.append((layer, key, tuple(float(word) for word in words[1:])))
         elif key == "END":
             if shapes is not None:
                 shapes = None
@@ -77,11 +77,11 @@ def region(shapes) -> list:
 
 
 def covers(shapes, x, y) -> bool:
-    return any(poly.contain((x, y)) for poly in region(shapes))
+    return any(polygon.contain((x, y)) for polygon in region(shapes))
 
 
-def area(polys) -> float:
-    return sum(p.area() for p in gdstk.boolean(polys, [], "or", precision=1e-4))
+def area(polygons) -> float:
+    return sum(polygon.area() for polygon in gdstk.boolean(polygons, [], "or", precision=1e-4))
 
 
 def build(tmp_path, case=None) -> Path:
@@ -91,7 +91,7 @@ def build(tmp_path, case=None) -> Path:
 
 
 def expect_failure(tmp_path, case, *words):
-    """The writer refuses the case with a message holding all words, and writes no LEF or temporary file."""
+    """The writer refuses the case, names all words, and leaves lef/ empty."""
     case.write(tmp_path)
     with pytest.raises(lef.LefError) as caught:
         lef.make_cell(case.name, tmp_path)
@@ -107,11 +107,10 @@ def expect_failure(tmp_path, case, *words):
 # ------------------------------------------------------------------------------
 #  Pins
 # ------------------------------------------------------------------------------
-
 def test_each_signal_pin_is_li1_at_a_track_crossing(tmp_path):
     case = Case.default()
     got = parse(build(tmp_path, case).read_text())
-    tracks = TMPL["tracks"]
+    tracks = TEMPLATE_NUMBERS["tracks"]
     labels = {text: (x, y) for text, layer, x, y in case.labels if layer == LI1_TEXT}
     for name in SIGNALS:
         pin = got["pins"][name]
@@ -137,17 +136,18 @@ def test_pins_follow_cell_toml_with_directions_and_uses(tmp_path):
 
 def test_a_pin_takes_the_whole_li1_piece_and_an_l_shape_is_a_polygon(tmp_path):
     got = parse(build(tmp_path).read_text())
-    a = got["pins"]["A"]["shapes"]
-    assert len(a) == 2 and all(kind == "RECT" for _, kind, _ in a), "A's pad and the rectangle that abuts it"
-    y = got["pins"]["Y"]["shapes"]
-    assert len(y) == 1 and y[0][1] == "POLYGON" and len(y[0][2]) == 12
+    a_shapes = got["pins"]["A"]["shapes"]
+    assert len(a_shapes) == 2 and all(kind == "RECT" for _, kind, _ in a_shapes), \
+        "A's pad and the rectangle that abuts it"
+    y_shapes = got["pins"]["Y"]["shapes"]
+    assert len(y_shapes) == 1 and y_shapes[0][1] == "POLYGON" and len(y_shapes[0][2]) == 12
 
 
 def test_wells_are_nwell_and_pwell_pins(tmp_path):
     got = parse(build(tmp_path).read_text())
     vpb, vnb = got["pins"]["VPB"]["shapes"], got["pins"]["VNB"]["shapes"]
     assert [layer for layer, _, _ in vpb] == ["nwell"]
-    assert vpb == [("nwell", "RECT", (-0.19, TMPL["wells"]["nwell_y_um"], 2.03, 5.63))]
+    assert vpb == [("nwell", "RECT", (-0.19, TEMPLATE_NUMBERS["wells"]["nwell_y_um"], 2.03, 5.63))]
     assert vnb == [("pwell", "RECT", (0.145, -0.085, 0.315, 0.085))]
 
 
@@ -193,7 +193,6 @@ def test_two_ports_on_one_piece_of_li1_fail(tmp_path):
 # ------------------------------------------------------------------------------
 #  Labels and ports
 # ------------------------------------------------------------------------------
-
 def test_a_port_without_a_label_fails(tmp_path):
     case = Case.default()
     case.drop_label("B")
@@ -215,7 +214,7 @@ def test_a_label_without_a_port_fails(tmp_path):
 
 
 def test_the_probe_label_of_an_inner_net_is_allowed(tmp_path):
-    # The default case labels the dynamic node X, which cell.toml names as dynamic_node.
+    # X labels the default case's dynamic_node
     got = parse(build(tmp_path).read_text())
     assert "X" not in got["pins"]
 
@@ -261,13 +260,12 @@ def test_a_gds_without_the_cell_fails(tmp_path):
 # ------------------------------------------------------------------------------
 #  Size
 # ------------------------------------------------------------------------------
-
 def test_width_that_is_no_whole_number_of_sites_fails(tmp_path):
     case = Case.default()
-    half_site = TMPL["site"]["width_um"] / 2
+    half_site = TEMPLATE_NUMBERS["site"]["width_um"] / 2
     case.shapes = [(layer, box(0, 0, round(case.width + half_site, 3), case.height)) if layer == (235, 4)
                    else (layer, points) for layer, points in case.shapes]
-    expect_failure(tmp_path, case, "whole number", TMPL["site"]["name"])
+    expect_failure(tmp_path, case, "whole number", TEMPLATE_NUMBERS["site"]["name"])
 
 
 def test_height_other_than_the_site_fails(tmp_path):
@@ -279,8 +277,8 @@ def test_height_other_than_the_site_fails(tmp_path):
 
 def test_size_and_site_come_from_the_boundary_and_template(tmp_path):
     got = parse(build(tmp_path).read_text())
-    assert got["size"] == (1.84, TMPL["site"]["height_um"])
-    assert got["site"] == TMPL["site"]["name"]
+    assert got["size"] == (1.84, TEMPLATE_NUMBERS["site"]["height_um"])
+    assert got["site"] == TEMPLATE_NUMBERS["site"]["name"]
     assert got["class"] == ["CORE"] and got["symmetry"] == ["X", "Y"]
     assert got["origin"] == ["0", "0"] and got["foreign"] == ["lef_and3", "0", "0"]
 
@@ -288,26 +286,26 @@ def test_size_and_site_come_from_the_boundary_and_template(tmp_path):
 # ------------------------------------------------------------------------------
 #  Rails and cover
 # ------------------------------------------------------------------------------
-
 def test_rails_are_vpwr_and_vgnd_met1_pins(tmp_path):
     got = parse(build(tmp_path).read_text())
-    height, half = TMPL["site"]["height_um"], TMPL["rails"]["met1_width_um"] / 2
-    for name, y in ((TMPL["rails"]["power"], height), (TMPL["rails"]["ground"], 0.0)):
+    height, half = TEMPLATE_NUMBERS["site"]["height_um"], TEMPLATE_NUMBERS["rails"]["met1_width_um"] / 2
+    for name, y in ((TEMPLATE_NUMBERS["rails"]["power"], height), (TEMPLATE_NUMBERS["rails"]["ground"], 0.0)):
         pin = got["pins"][name]
         assert pin["shape"] == "ABUTMENT"
         met1 = [numbers for layer, kind, numbers in pin["shapes"] if layer == "met1"]
         assert met1 == [(0.0, round(y - half, 3), 1.84, round(y + half, 3))]
         li1 = [numbers for layer, kind, numbers in pin["shapes"] if layer == "li1"]
-        assert any(n[0] == 0.0 and n[2] == 1.84 and n[1] < y < n[3] for n in li1), "the li1 rail beneath"
-    # The li1 wire under the VPWR met1 rail is not on VPWR's net, so it is an obstruction.
+        assert any(rail[0] == 0.0 and rail[2] == 1.84 and rail[1] < y < rail[3] for rail in li1), \
+            "the li1 rail beneath"
+    # An li1 wire under VPWR's met1 but off its net is an obstruction
     assert ("li1", "RECT", (0.3, 5.0, 1.5, 5.17)) in got["obs"]
-    assert all(n != (0.3, 5.0, 1.5, 5.17) for _, _, n in got["pins"]["VPWR"]["shapes"])
+    assert all(numbers != (0.3, 5.0, 1.5, 5.17) for _, _, numbers in got["pins"]["VPWR"]["shapes"])
 
 
 def test_a_rail_labelled_on_li1_gives_the_same_pin(tmp_path):
     first = parse(build(tmp_path / "met1").read_text())["pins"]["VGND"]
     case = Case.default()
-    case.labels = [(t, LI1_TEXT if t == "VGND" else layer, x, y) for t, layer, x, y in case.labels]
+    case.labels = [(text, LI1_TEXT if text == "VGND" else layer, x, y) for text, layer, x, y in case.labels]
     assert parse(build(tmp_path / "li1", case).read_text())["pins"]["VGND"] == first
 
 
@@ -323,17 +321,18 @@ def test_a_rail_short_of_the_width_fails(tmp_path):
     case = Case.default()
     case.shapes = [(layer, box(0, -0.48, 1.0, 0.48)) if layer == MET1 and points[0][1] == -0.48 else (layer, points)
                    for layer, points in case.shapes]
-    case.labels = [(t, layer, 0.5, y) if t == "VGND" else (t, layer, x, y) for t, layer, x, y in case.labels]
+    case.labels = [(text, layer, 0.5, y) if text == "VGND" else (text, layer, x, y)
+                   for text, layer, x, y in case.labels]
     expect_failure(tmp_path, case, "VGND", "whole width")
 
 
 def test_obs_holds_the_remaining_metal(tmp_path):
     case = Case.default()
     got = parse(build(tmp_path, case).read_text())
-    pinned = [s for pin in got["pins"].values() for s in pin["shapes"]]
+    pinned = [shape for pin in got["pins"].values() for shape in pin["shapes"]]
     for layer_name, layer in (("li1", LI1), ("met1", MET1)):
         drawn = [gdstk.Polygon(points) for key, points in case.shapes if key == layer]
-        cover = region([s for s in pinned + got["obs"] if s[0] == layer_name])
+        cover = region([shape for shape in pinned + got["obs"] if shape[0] == layer_name])
         assert area(gdstk.boolean(drawn, cover, "not", precision=1e-4)) == pytest.approx(0, abs=1e-9)
         assert area(cover) == pytest.approx(area(drawn), abs=1e-9), "no more than the drawn metal"
     obs = {(layer, numbers) for layer, _, numbers in got["obs"]}
@@ -347,7 +346,7 @@ def test_obs_holds_the_remaining_metal(tmp_path):
 def test_fill_cell_has_only_supply_pins_and_no_signal_obs(tmp_path):
     got = parse(build(tmp_path, Case.fill()).read_text())
     assert got["order"] == ["VGND", "VNB", "VPB", "VPWR"] and got["obs"] == []
-    assert got["size"] == (TMPL["site"]["width_um"], TMPL["site"]["height_um"])
+    assert got["size"] == (TEMPLATE_NUMBERS["site"]["width_um"], TEMPLATE_NUMBERS["site"]["height_um"])
     assert [layer for layer, _, _ in got["pins"]["VPWR"]["shapes"]] == ["met1", "li1"]
 
 
@@ -362,7 +361,6 @@ def test_tap_cell_without_well_pins(tmp_path):
 # ------------------------------------------------------------------------------
 #  Output form
 # ------------------------------------------------------------------------------
-
 def test_first_line_names_the_generator_and_source(tmp_path):
     text = build(tmp_path).read_text()
     assert text.splitlines()[0] == "# Generated by usdyn/lef.py from build/gds/lef_and3.gds; do not edit."
@@ -399,18 +397,16 @@ def test_function_outputs():
 
 def test_layer_names_exist_in_the_kit_technology_lef():
     import os
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    tlef = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
-    if not tlef.exists():
-        pytest.skip(f"no technology LEF at {tlef}")
-    layers = set(re.findall(r"^LAYER (\S+)", tlef.read_text(), re.M))
+    kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    tech_lef = kit_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+    assert tech_lef.is_file(), f"no technology LEF at {tech_lef}"
+    layers = set(re.findall(r"^LAYER (\S+)", tech_lef.read_text(), re.M))
     assert {"li1", "met1", "nwell", "pwell"} <= layers
 
 
 # ------------------------------------------------------------------------------
 #  The site
 # ------------------------------------------------------------------------------
-
 def site_numbers(text: str) -> dict:
     body = re.search(r"SITE (\S+)\n(.*?)END \1", text, re.S)
     assert body, text
@@ -423,7 +419,7 @@ def site_numbers(text: str) -> dict:
 def test_site_lef_numbers_equal_the_template(tmp_path):
     Case.default().write(tmp_path)
     written = lef.make_site(tmp_path)
-    site = TMPL["site"]
+    site = TEMPLATE_NUMBERS["site"]
     want = {"name": site["name"], "class": site["class"], "symmetry": site["symmetry"],
             "size": (site["width_um"], site["height_um"])}
     assert written.name == f"{site['name']}.lef"
@@ -434,19 +430,21 @@ def test_site_lef_numbers_equal_the_template(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-#  Real layouts, once Magic has written them
+#  Real layouts, drawn afresh by Magic
 # ------------------------------------------------------------------------------
-
-REAL = sorted(path.stem for path in (PROJECT / "build" / "gds").glob("*.gds")
-              if (PROJECT / "cells" / path.stem / "cell.toml").exists())
+DRAWN = sorted(path.parent.name for path in (PROJECT / "cells").glob("*/*.stick"))
 
 
-@pytest.mark.skipif(not REAL, reason="no build/gds/CELL.gds with a cells/CELL/cell.toml yet")
-@pytest.mark.parametrize("name", REAL or ["none"])
+@pytest.mark.parametrize("name", DRAWN)
 def test_real_layouts_give_lef(tmp_path, name):
-    for part in ("tech/template.toml", f"cells/{name}/cell.toml", f"build/gds/{name}.gds"):
+    from usdyn import magic
+
+    magic.compile_cell(name, build=tmp_path / "build", into=tmp_path / "views")
+    for part in ("tech/template.toml", f"cells/{name}/cell.toml"):
         (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / part).write_bytes((PROJECT / part).read_bytes())
-    got = parse(lef.make_cell(name, tmp_path).read_text())
+    written = lef.make_cell(name, tmp_path).read_text()
+    assert written == (PROJECT / "lef" / f"{name}.lef").read_text()
+    got = parse(written)
     ports = tomllib.loads((PROJECT / "cells" / name / "cell.toml").read_text())["cell"]["ports"]
     assert got["order"] == ports

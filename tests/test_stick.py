@@ -79,6 +79,17 @@ def test_topology_errors(case, cell, message):
         check(parse(CASES / case), cell_toml, template)
 
 
+def test_finger_off_the_grid_fails():
+    cell_toml = load_toml(ROOT / "cells" / "dnand2_kp_4" / "cell.toml")
+    template = load_toml(ROOT / "tech" / "template.toml")
+    output = next(device for device in cell_toml["device"] if device["name"] == "output_p")
+    output["w_um"] = 4.01                                          # 2.005 um a finger: on grid
+    check(parse(ROOT / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick"), cell_toml, template)
+    output["w_um"] = 4.002                                         # 2.001 um a finger: off grid
+    with pytest.raises(StickError, match="off the 0.005 um manufacturing grid"):
+        check(parse(ROOT / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick"), cell_toml, template)
+
+
 def test_contact_on_no_poly_fails():
     stick = parse(CASES / "floating_contact.stick")
     shape = magic.Geometry(stick, load_toml(ROOT / "cells" / "fill_1" / "cell.toml"),

@@ -1,1 +1,3 @@
-"""usdyn: a SKY130 standard-cell library of footed domino gates and the row cells they need."""
+# ==============================================================================
+#  __init__.py  ·  usdyn footed domino cells for SKY130
+# ==============================================================================

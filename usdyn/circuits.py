@@ -22,17 +22,15 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-GENERATOR = "usdyn/circuits.py"
+ROOT       = Path(__file__).resolve().parent.parent
+GENERATOR  = "usdyn/circuits.py"
+KIT_PREFIX = "sky130_fd_pr__"    # kit subcircuit of each template device kind
 
-# The kit's subcircuit for each device kind of tech/template.toml.
-KIT_PREFIX = "sky130_fd_pr__"
-
-# Per-finger sizes are written to 1 pm; a finger width such as 1.0 / 3 would otherwise
-# carry 28 digits.
+# Write per-finger sizes to 1 pm: a finger width such as 1.0 / 3 would
+# otherwise carry 28 digits.
 SIZE_QUANTUM = Decimal("0.000001")
 
-NET_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+NET_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class CellError(Exception):
@@ -50,17 +48,17 @@ class Limits:
 
 @dataclass(frozen=True)
 class Transistor:
-    inst: str  # instance name, DEVICE_F
-    kind: str  # template kind, e.g. nfet_01v8
-    nets: tuple[str, str, str, str]  # drain gate source body
-    w: Decimal  # um, one finger
-    l: Decimal  # um
+    instance: str                     # DEVICE_FINGER
+    kind: str                         # template kind, e.g. nfet_01v8
+    nets: tuple[str, str, str, str]   # drain gate source body
+    w: Decimal                        # um, one finger
+    l: Decimal                        # um
 
 
 @dataclass(frozen=True)
 class Cell:
     name: str
-    source: str  # cell.toml, relative to the root, for messages and headers
+    source: str                       # cell.toml, relative to the root
     function: str
     style: str
     ports: tuple[str, ...]
@@ -71,9 +69,7 @@ class Cell:
 # ------------------------------------------------------------------------------
 #  Reading
 # ------------------------------------------------------------------------------
-
-
-def _rel(path: Path, root: Path) -> str:
+def _relative(path: Path, root: Path) -> str:
     try:
         return path.resolve().relative_to(root.resolve()).as_posix()
     except ValueError:
@@ -82,14 +78,14 @@ def _rel(path: Path, root: Path) -> str:
 
 def _load_toml(path: Path, shown: str) -> dict:
     try:
-        with open(path, "rb") as f:
-            return tomllib.load(f)
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise CellError(f"{shown}: no such file") from None
-    except tomllib.TOMLDecodeError as e:
-        raise CellError(f"{shown}: not valid TOML: {e}") from None
-    except OSError as e:
-        raise CellError(f"{shown}: cannot read: {e.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{shown}: not valid TOML: {error}") from None
+    except OSError as error:
+        raise CellError(f"{shown}: cannot read: {error.strerror}") from None
 
 
 def _number(value, shown: str, key: str) -> Decimal:
@@ -126,28 +122,28 @@ def _names(table: dict, key: str, shown: str, where: str, required: bool) -> tup
     if not isinstance(value, list):
         raise CellError(f"{shown}: {where}.{key} must be a list of net names")
     for item in value:
-        if not isinstance(item, str) or not NET_RE.match(item):
+        if not isinstance(item, str) or not NET_NAME.match(item):
             raise CellError(f"{shown}: {where}.{key} holds {item!r}, which is not a net name")
     if len(set(value)) != len(value):
-        dup = sorted({v for v in value if value.count(v) > 1})
-        raise CellError(f"{shown}: {where}.{key} names {', '.join(dup)} more than once")
+        repeated = sorted({name for name in value if value.count(name) > 1})
+        raise CellError(f"{shown}: {where}.{key} names {', '.join(repeated)} more than once")
     return tuple(value)
 
 
 def load_limits(root: Path) -> Limits:
     path = root / "tech" / "template.toml"
-    shown = _rel(path, root)
+    shown = _relative(path, root)
     data = _load_toml(path, shown)
-    dev = _table(data, "devices", shown)
+    devices = _table(data, "devices", shown)
     rails = _table(data, "rails", shown)
-    kinds = _names(dev, "kinds", shown, "[devices]", required=True)
+    kinds = _names(devices, "kinds", shown, "[devices]", required=True)
     for key in ("min_w_um", "min_l_um"):
-        if key not in dev:
+        if key not in devices:
             raise CellError(f"{shown}: missing key [devices].{key}")
     return Limits(
         kinds=kinds,
-        min_w=_number(dev["min_w_um"], shown, "[devices].min_w_um"),
-        min_l=_number(dev["min_l_um"], shown, "[devices].min_l_um"),
+        min_w=_number(devices["min_w_um"], shown, "[devices].min_w_um"),
+        min_l=_number(devices["min_l_um"], shown, "[devices].min_l_um"),
         ground=_string(rails, "ground", shown, "[rails]"),
         power=_string(rails, "power", shown, "[rails]"),
     )
@@ -161,15 +157,16 @@ def _size(value: Decimal) -> Decimal:
 
 def load_cell(name: str, root: Path, limits: Limits) -> Cell:
     path = root / "cells" / name / "cell.toml"
-    shown = _rel(path, root)
-    if not NET_RE.match(name):
+    shown = _relative(path, root)
+    if not NET_NAME.match(name):
         raise CellError(f"{shown}: {name!r} is not a cell name")
     data = _load_toml(path, shown)
 
+    # [cell]
     cell = _table(data, "cell", shown)
-    cname = _string(cell, "name", shown, "[cell]")
-    if cname != name:
-        raise CellError(f"{shown}: [cell].name is {cname!r}, but the folder is {name!r}")
+    given_name = _string(cell, "name", shown, "[cell]")
+    if given_name != name:
+        raise CellError(f"{shown}: [cell].name is {given_name!r}, but the folder is {name!r}")
     ports = _names(cell, "ports", shown, "[cell]", required=True)
     if not ports:
         raise CellError(f"{shown}: [cell].ports is empty")
@@ -180,51 +177,52 @@ def load_cell(name: str, root: Path, limits: Limits) -> Cell:
     function = cell.get("function", "")
     style = cell.get("style", "")
 
+    # [[device]]
     devices = data.get("device", [])
-    if not isinstance(devices, list) or not all(isinstance(d, dict) for d in devices):
+    if not isinstance(devices, list) or not all(isinstance(device, dict) for device in devices):
         raise CellError(f"{shown}: device must be an array of tables, [[device]]")
 
     transistors: list[Transistor] = []
-    dev_names: set[str] = set()
+    device_names: set[str] = set()
     split_fingers: dict[str, tuple[int, str]] = {}  # split net -> (fingers, first device)
-    for i, dev in enumerate(devices, 1):
-        label = f"[[device]] #{i}"
-        dname = _string(dev, "name", shown, label)
-        if not NET_RE.match(dname):
-            raise CellError(f"{shown}: {label}.name {dname!r} is not a valid name")
-        label = f"[[device]] {dname!r}"
-        if dname in dev_names:
+    for number, device in enumerate(devices, 1):
+        label = f"[[device]] #{number}"
+        device_name = _string(device, "name", shown, label)
+        if not NET_NAME.match(device_name):
+            raise CellError(f"{shown}: {label}.name {device_name!r} is not a valid name")
+        label = f"[[device]] {device_name!r}"
+        if device_name in device_names:
             raise CellError(f"{shown}: {label}: name used twice")
-        dev_names.add(dname)
-        kind = _string(dev, "kind", shown, label)
+        device_names.add(device_name)
+        kind = _string(device, "kind", shown, label)
         if kind not in limits.kinds:
             raise CellError(
                 f"{shown}: {label}.kind {kind!r} is not a known device kind"
                 f" ({', '.join(limits.kinds)})"
             )
-        if "pins" not in dev:
+        if "pins" not in device:
             raise CellError(f"{shown}: missing key {label}.pins")
-        raw_pins = dev["pins"]
+        raw_pins = device["pins"]
         if not isinstance(raw_pins, list) or len(raw_pins) != 4:
             raise CellError(
                 f"{shown}: {label}.pins must list 4 nets (drain gate source body), not {raw_pins!r}"
             )
         for net in raw_pins:
-            if not isinstance(net, str) or not NET_RE.match(net):
+            if not isinstance(net, str) or not NET_NAME.match(net):
                 raise CellError(f"{shown}: {label}.pins holds {net!r}, which is not a net name")
         for key in ("w_um", "l_um", "fingers"):
-            if key not in dev:
+            if key not in device:
                 raise CellError(f"{shown}: missing key {label}.{key}")
-        fingers = dev["fingers"]
+        fingers = device["fingers"]
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise CellError(f"{shown}: {label}.fingers must be a positive integer, not {fingers!r}")
-        w_total = _number(dev["w_um"], shown, f"{label}.w_um")
-        l = _number(dev["l_um"], shown, f"{label}.l_um")
+        w_total = _number(device["w_um"], shown, f"{label}.w_um")
+        l = _number(device["l_um"], shown, f"{label}.l_um")
         w = w_total / fingers
         if w < limits.min_w:
-            per = f" ({w_total} / {fingers} fingers = {w} per finger)" if fingers > 1 else ""
+            per_finger = f" ({w_total} / {fingers} fingers = {w} per finger)" if fingers > 1 else ""
             raise CellError(
-                f"{shown}: {label}.w_um = {w_total}{per} is below the minimum width"
+                f"{shown}: {label}.w_um = {w_total}{per_finger} is below the minimum width"
                 f" {limits.min_w} um (tech/template.toml [devices].min_w_um)"
             )
         if l < limits.min_l:
@@ -234,39 +232,42 @@ def load_cell(name: str, root: Path, limits: Limits) -> Cell:
             )
         for net in raw_pins:
             if net in split:
-                seen = split_fingers.setdefault(net, (fingers, dname))
-                if seen[0] != fingers:
+                first = split_fingers.setdefault(net, (fingers, device_name))
+                if first[0] != fingers:
                     raise CellError(
                         f"{shown}: split net {net} joins {label} ({fingers} fingers) and"
-                        f" [[device]] {seen[1]!r} ({seen[0]} fingers); a split net needs"
+                        f" [[device]] {first[1]!r} ({first[0]} fingers); a split net needs"
                         " one finger count"
                     )
-        for f in range(fingers):
-            nets = tuple(f"{n}_{f}" if n in split else n for n in raw_pins)
-            transistors.append(Transistor(f"{dname}_{f}", kind, nets, _size(w), _size(l)))
+        for finger in range(fingers):
+            nets = tuple(f"{net}_{finger}" if net in split else net for net in raw_pins)
+            transistors.append(
+                Transistor(f"{device_name}_{finger}", kind, nets, _size(w), _size(l))
+            )
 
     for net in split:
         if net not in split_fingers:
             raise CellError(f"{shown}: [cell].split_nets names {net}, which no device uses")
 
-    # Split copies and instance names must not collide with any other name.
-    plain = {n for t in transistors for n in t.nets}
-    raw_nets = {n for d in devices for n in d["pins"]} | set(ports)
+    # Name collisions
+    plain = {net for transistor in transistors for net in transistor.nets}
+    raw_nets = {net for device in devices for net in device["pins"]} | set(ports)
     for net, (fingers, _) in split_fingers.items():
-        for f in range(fingers):
-            if f"{net}_{f}" in raw_nets:
+        for finger in range(fingers):
+            if f"{net}_{finger}" in raw_nets:
                 raise CellError(
-                    f"{shown}: split net {net} makes {net}_{f}, which is also a net of its own"
+                    f"{shown}: split net {net} makes {net}_{finger}, which is also a net of its own"
                 )
-    for t in transistors:
-        if t.inst in plain or t.inst in ports:
-            raise CellError(f"{shown}: instance name {t.inst} is also a net name")
-    # SPICE, Magic and netgen fold case: X and x would be one net.
+    for transistor in transistors:
+        if transistor.instance in plain or transistor.instance in ports:
+            raise CellError(f"{shown}: instance name {transistor.instance} is also a net name")
+    # Refuse names that differ only in case: SPICE, Magic and netgen fold case.
     seen: dict[str, str] = {}
-    for n in (*ports, *sorted(plain - set(ports)), *(t.inst for t in transistors)):
-        other = seen.setdefault(n.lower(), n)
-        if other != n:
-            raise CellError(f"{shown}: names {other} and {n} differ only in case")
+    instances = (transistor.instance for transistor in transistors)
+    for candidate in (*ports, *sorted(plain - set(ports)), *instances):
+        other = seen.setdefault(candidate.lower(), candidate)
+        if other != candidate:
+            raise CellError(f"{shown}: names {other} and {candidate} differ only in case")
 
     return Cell(
         name=name,
@@ -282,49 +283,45 @@ def load_cell(name: str, root: Path, limits: Limits) -> Cell:
 # ------------------------------------------------------------------------------
 #  Hdl21
 # ------------------------------------------------------------------------------
-
-
 def pin_directions(cell: Cell, limits: Limits) -> dict[str, str]:
-    """I or O for each port, as the kit's *.PININFO lines have them: supplies and bodies
-    are I, a port on a drain or source is O, a port on gates only (or on nothing) is I."""
-    bodies = {t.nets[3] for t in cell.transistors}
-    channel = {n for t in cell.transistors for n in (t.nets[0], t.nets[2])}
-    out = {}
-    for p in cell.ports:
-        supply = p in (limits.ground, limits.power) or p in bodies
-        out[p] = "O" if (p in channel and not supply) else "I"
-    return out
+    """I or O for each port, as the kit's *.PININFO lines have them."""
+    bodies = {transistor.nets[3] for transistor in cell.transistors}
+    channel = {net for transistor in cell.transistors for net in (transistor.nets[0], transistor.nets[2])}
+    directions = {}
+    for port in cell.ports:
+        supply = port in (limits.ground, limits.power) or port in bodies
+        directions[port] = "O" if (port in channel and not supply) else "I"
+    return directions
 
 
 def build_module(cell: Cell, limits: Limits):
-    """The cell as an Hdl21 module of sky130-hdl21 devices."""
     import hdl21 as h
     from sky130_hdl21.pdk_data import MosParams
-    from sky130_hdl21.primitives import primitives as prims
+    from sky130_hdl21.primitives import primitives
 
-    xtors = {
-        "nfet_01v8": prims.NMOS_1p8V_STD,
-        "pfet_01v8": prims.PMOS_1p8V_STD,
-        "pfet_01v8_hvt": prims.PMOS_1p8V_HIGH,
+    devices = {
+        "nfet_01v8":     primitives.NMOS_1p8V_STD,
+        "pfet_01v8":     primitives.PMOS_1p8V_STD,
+        "pfet_01v8_hvt": primitives.PMOS_1p8V_HIGH,
     }
     module = h.Module(name=cell.name)
     nets = {}
     direction = pin_directions(cell, limits)
-    for p in cell.ports:
-        port = h.Output(name=p) if direction[p] == "O" else h.Input(name=p)
-        nets[p] = module.add(port)
-    for t in cell.transistors:
-        if t.kind not in xtors:
+    for port in cell.ports:
+        signal = h.Output(name=port) if direction[port] == "O" else h.Input(name=port)
+        nets[port] = module.add(signal)
+    for transistor in cell.transistors:
+        if transistor.kind not in devices:
             raise CellError(
-                f"{cell.source}: device kind {t.kind!r} has no sky130-hdl21 device in"
-                f" {GENERATOR} (it knows {', '.join(xtors)})"
+                f"{cell.source}: device kind {transistor.kind!r} has no sky130-hdl21 device in"
+                f" {GENERATOR} (it knows {', '.join(devices)})"
             )
-        for n in t.nets:
-            if n not in nets:
-                nets[n] = module.add(h.Signal(name=n))
-        d, g, s, b = (nets[n] for n in t.nets)
-        inst = xtors[t.kind](MosParams(w=t.w, l=t.l))(d=d, g=g, s=s, b=b)
-        module.add(inst, name=t.inst)
+        for net in transistor.nets:
+            if net not in nets:
+                nets[net] = module.add(h.Signal(name=net))
+        drain, gate, source, body = (nets[net] for net in transistor.nets)
+        device = devices[transistor.kind](MosParams(w=transistor.w, l=transistor.l))
+        module.add(device(d=drain, g=gate, s=source, b=body), name=transistor.instance)
     return module
 
 
@@ -332,12 +329,12 @@ def hdl21_spice(cell: Cell, limits: Limits) -> str:
     """vlsirtools' SPICE netlist of the Hdl21 module, unchanged."""
     import hdl21 as h
 
-    buf = io.StringIO()
-    h.netlist(build_module(cell, limits), dest=buf, fmt="spice")
-    return buf.getvalue()
+    buffer = io.StringIO()
+    h.netlist(build_module(cell, limits), dest=buffer, fmt="spice")
+    return buffer.getvalue()
 
 
-PARAM_RE = re.compile(r"(\w+)=(?:'([^']*)'|(\S+))")
+PARAMETER = re.compile(r"(\w+)=(?:'([^']*)'|(\S+))")
 
 
 @dataclass(frozen=True)
@@ -345,11 +342,12 @@ class Line:
     name: str
     nets: tuple[str, ...]
     model: str
-    params: dict
+    parameters: dict
 
 
 def parse_spice(text: str, cell: Cell) -> tuple[tuple[str, ...], list[Line]]:
     """Subcircuit ports and instance lines of a vlsirtools SPICE netlist."""
+    # Join continuation lines
     logical: list[str] = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -361,21 +359,23 @@ def parse_spice(text: str, cell: Cell) -> tuple[tuple[str, ...], list[Line]]:
             logical[-1] += " " + line[1:].strip()
         else:
             logical.append(line)
-    subckts = [i for i, s in enumerate(logical) if s.lower().startswith(".subckt")]
-    if len(subckts) != 1 or not logical[-1].lower().startswith(".ends"):
+    subcircuits = [index for index, line in enumerate(logical) if line.lower().startswith(".subckt")]
+    if len(subcircuits) != 1 or not logical[-1].lower().startswith(".ends"):
         raise RuntimeError(f"Hdl21 netlist of {cell.name} is not one subcircuit:\n{text}")
-    head = logical[subckts[0]].split()
+    head = logical[subcircuits[0]].split()
     if head[1] != cell.name:
         raise RuntimeError(f"Hdl21 named the subcircuit {head[1]}, not {cell.name}")
+
+    # Instances
     lines = []
-    for s in logical[subckts[0] + 1 : -1]:
-        m = re.search(r"\s\w+=", s)
-        words = (s[: m.start()] if m else s).split()
-        params = {}
-        if m:
-            for k, q, u in PARAM_RE.findall(s[m.start() :]):
-                params[k] = q if q or not u else u
-        lines.append(Line(words[0], tuple(words[1:-1]), words[-1], params))
+    for line in logical[subcircuits[0] + 1 : -1]:
+        match = re.search(r"\s\w+=", line)
+        words = (line[: match.start()] if match else line).split()
+        parameters = {}
+        if match:
+            for key, quoted, unquoted in PARAMETER.findall(line[match.start() :]):
+                parameters[key] = quoted if quoted or not unquoted else unquoted
+        lines.append(Line(words[0], tuple(words[1:-1]), words[-1], parameters))
     return tuple(head[2:]), lines
 
 
@@ -386,28 +386,28 @@ def netlist_lines(cell: Cell, limits: Limits) -> list[Line]:
         raise RuntimeError(f"Hdl21 port order {ports} differs from cell.toml {cell.ports}")
     if len(lines) != len(cell.transistors):
         raise RuntimeError(f"Hdl21 wrote {len(lines)} instances for {len(cell.transistors)}")
-    out = []
-    for line, t in zip(lines, cell.transistors):
-        for k in ("nf", "mult", "m"):
-            if line.params.get(k, "1") != "1":
-                raise RuntimeError(f"{line.name}: Hdl21 wrote {k}={line.params[k]}, not 1")
-        want = (f"x{t.inst}", t.nets, KIT_PREFIX + t.kind)
-        if (line.name.lower(), line.nets, line.model) != want or Decimal(
-            line.params["w"]
-        ) != t.w or Decimal(line.params["l"]) != t.l:
-            raise RuntimeError(f"Hdl21 wrote {line}, expected {want} w={t.w} l={t.l}")
-        out.append(Line(line.name, line.nets, line.model, {"w": line.params["w"], "l": line.params["l"]}))
-    return out
+    kept = []
+    for line, transistor in zip(lines, cell.transistors):
+        for key in ("nf", "mult", "m"):
+            if line.parameters.get(key, "1") != "1":
+                raise RuntimeError(f"{line.name}: Hdl21 wrote {key}={line.parameters[key]}, not 1")
+        expected = (f"x{transistor.instance}", transistor.nets, KIT_PREFIX + transistor.kind)
+        if (line.name.lower(), line.nets, line.model) != expected or Decimal(
+            line.parameters["w"]
+        ) != transistor.w or Decimal(line.parameters["l"]) != transistor.l:
+            raise RuntimeError(
+                f"Hdl21 wrote {line}, expected {expected} w={transistor.w} l={transistor.l}"
+            )
+        kept.append(Line(line.name, line.nets, line.model, {"w": line.parameters["w"], "l": line.parameters["l"]}))
+    return kept
 
 
 # ------------------------------------------------------------------------------
 #  Writing
 # ------------------------------------------------------------------------------
-
-
 def _header(cell: Cell, comment: str) -> list[str]:
     lines = [f"{comment} Generated by {GENERATOR} from {cell.source}; do not edit."]
-    what = ", ".join(s for s in (cell.function, cell.style) if s)
+    what = ", ".join(part for part in (cell.function, cell.style) if part)
     if what:
         lines.append(f"{comment} {cell.name}: {what}")
     if cell.transistors:
@@ -423,105 +423,108 @@ def _header(cell: Cell, comment: str) -> list[str]:
     return lines
 
 
-def spice_text(cell: Cell, lines: list[Line]) -> str:
-    out = _header(cell, "*")
+def spice_text(cell: Cell, instances: list[Line]) -> str:
+    lines = _header(cell, "*")
     if not cell.transistors:
-        out.append("* No devices.")
-    out.append("")
-    out.append(f".subckt {cell.name} {' '.join(cell.ports)}")
-    for ln in lines:
-        out.append(f"{ln.name} {' '.join(ln.nets)} {ln.model} w={ln.params['w']} l={ln.params['l']}")
-    out.append(".ends")
-    return "\n".join(out) + "\n"
-
-
-def cdl_text(cell: Cell, lines: list[Line], limits: Limits) -> str:
-    direction = pin_directions(cell, limits)
-    out = _header(cell, "*")
-    out.append("")
-    out.append(f".SUBCKT {cell.name} {' '.join(cell.ports)}")
-    out.append("*.PININFO " + " ".join(f"{p}:{direction[p]}" for p in cell.ports))
-    if not cell.transistors:
-        out.append("* Notes: cell contains no devices")
-    for ln, t in zip(lines, cell.transistors):
-        model = ln.model[len(KIT_PREFIX) :]
-        out.append(
-            f"M{t.inst} {' '.join(ln.nets)} {model} m=1 w={ln.params['w']} l={ln.params['l']} mult=1"
+        lines.append("* No devices.")
+    lines.append("")
+    lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
+    for line in instances:
+        lines.append(
+            f"{line.name} {' '.join(line.nets)} {line.model} w={line.parameters['w']} l={line.parameters['l']}"
         )
-    out.append(f".ENDS {cell.name}")
-    return "\n".join(out) + "\n"
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def cdl_text(cell: Cell, instances: list[Line], limits: Limits) -> str:
+    direction = pin_directions(cell, limits)
+    lines = _header(cell, "*")
+    lines.append("")
+    lines.append(f".SUBCKT {cell.name} {' '.join(cell.ports)}")
+    lines.append("*.PININFO " + " ".join(f"{port}:{direction[port]}" for port in cell.ports))
+    if not cell.transistors:
+        lines.append("* Notes: cell contains no devices")
+    for line, transistor in zip(instances, cell.transistors):
+        model = line.model[len(KIT_PREFIX) :]
+        lines.append(
+            f"M{transistor.instance} {' '.join(line.nets)} {model} m=1"
+            f" w={line.parameters['w']} l={line.parameters['l']} mult=1"
+        )
+    lines.append(f".ENDS {cell.name}")
+    return "\n".join(lines) + "\n"
 
 
 def render(name: str, root: Path, limits: Limits, into: Path | None = None) -> dict[Path, str]:
     """The files of one cell, path -> text, without writing anything."""
     cell = load_cell(name, root, limits)
     try:
-        lines = netlist_lines(cell, limits) if cell.transistors else []
+        instances = netlist_lines(cell, limits) if cell.transistors else []
     except CellError:
         raise
-    except Exception as e:  # Hdl21, or a netlist this file cannot read back
-        raise CellError(f"{cell.source}: netlisting failed: {type(e).__name__}: {e}") from e
+    except Exception as error:  # Hdl21, or a netlist this file cannot read back
+        raise CellError(f"{cell.source}: netlisting failed: {type(error).__name__}: {error}") from error
     folder = (into or root) / "cells" / name
     return {
-        folder / f"{name}.spice": spice_text(cell, lines),
-        folder / f"{name}.cdl": cdl_text(cell, lines, limits),
+        folder / f"{name}.spice": spice_text(cell, instances),
+        folder / f"{name}.cdl":   cdl_text(cell, instances, limits),
     }
 
 
 def write_all(files: dict[Path, str]) -> None:
     """Write each file to a temporary file beside it, then rename them all."""
-    temps: list[tuple[str, Path]] = []
+    temporaries: list[tuple[str, Path]] = []
     umask = os.umask(0)
     os.umask(umask)
     try:
         for path, text in files.items():
-            fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-            temps.append((tmp, path))
-            with os.fdopen(fd, "w", encoding="utf-8", newline="\n") as f:
-                f.write(text)
-            os.chmod(tmp, 0o666 & ~umask)  # mkstemp makes 0600
-        for tmp, path in temps:
-            os.replace(tmp, path)
+            fd, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+            temporaries.append((temporary, path))
+            with os.fdopen(fd, "w", encoding="utf-8", newline="\n") as handle:
+                handle.write(text)
+            os.chmod(temporary, 0o666 & ~umask)  # mkstemp makes 0600
+        for temporary, path in temporaries:
+            os.replace(temporary, path)
     finally:
-        for tmp, _ in temps:
-            if os.path.exists(tmp):
-                os.unlink(tmp)
+        for temporary, _ in temporaries:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
 
 
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(
+    parser = argparse.ArgumentParser(
         prog="python -m usdyn.circuits",
         description="Write cells/CELL/CELL.spice and CELL.cdl from cells/CELL/cell.toml.",
     )
-    ap.add_argument("cells", nargs="+", metavar="CELL")
-    ap.add_argument("--root", type=Path, default=ROOT, help="repository root (default: %(default)s)")
-    ap.add_argument("--into", type=Path, default=None,
-                    help="folder under which cells/CELL/ is written (default: the root)")
-    ap.add_argument(
-        "--check",
-        action="store_true",
-        help="write nothing; exit 1 if a committed file differs from its rebuild",
-    )
-    args = ap.parse_args(argv)
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--root", type=Path, default=ROOT, help="repository root (default: %(default)s)")
+    parser.add_argument("--into", type=Path, default=None,
+                        help="folder under which cells/CELL/ is written (default: the root)")
+    parser.add_argument("--check", action="store_true",
+                        help="write nothing; exit 1 if a committed file differs from its rebuild")
+    args = parser.parse_args(argv)
     root = args.root
     try:
         limits = load_limits(root)
         files: dict[Path, str] = {}
         for name in args.cells:
             files.update(render(name, root, limits, args.into))
-    except CellError as e:
-        print(f"usdyn.circuits: error: {e}", file=sys.stderr)
+    except CellError as error:
+        print(f"usdyn.circuits: error: {error}", file=sys.stderr)
         return 1
     if args.check:
-        stale = [p for p, t in files.items() if not p.exists() or p.read_text() != t]
-        for p in stale:
-            print(f"usdyn.circuits: {_rel(p, root)} differs from its rebuild", file=sys.stderr)
+        stale = [path for path, text in files.items() if not path.exists() or path.read_text() != text]
+        for path in stale:
+            print(f"usdyn.circuits: {_relative(path, root)} differs from its rebuild", file=sys.stderr)
         return 1 if stale else 0
-    for p in files:
-        p.parent.mkdir(parents=True, exist_ok=True)
+    for path in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
     write_all(files)
-    for p in files:
-        print(f"wrote {_rel(p, root)}")
+    for path in files:
+        print(f"wrote {_relative(path, root)}")
     return 0
 
 

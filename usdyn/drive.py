@@ -1,20 +1,8 @@
-"""Saturation drive per um of nfet_01v8 and pfet_01v8, and the precharge width it gives.
-
-    python3 -m usdyn.drive cells/CELL/cell.toml [--run-dir DIR]
-
-One ngspice run (one process, one thread) biases a W = 1 um, L = 0.15 um nfet_01v8 and
-pfet_01v8 at |Vgs| = |Vds| = 1.8 V, tt, 25 C, models from the kit's combined
-sky130.lib.spice, and reads each drain current. The precharge pfet is sized to half the
-pull-down strength of the three-high evaluate stack (architecture section 3):
-
-    precharge_w_um = 0.5 * (w_in_um * nfet_ua_per_um / 3) / pfet_ua_per_um
-
-with w_in_um from the cell's [cell] w_in_um. The run folder (default build/drive/CELL/)
-holds the deck, ngspice's log and its results file. A missing or garbled result exits
-non-zero with a message; no number is ever made up.
-
-Plain python3 (3.11, stdlib).
-"""
+# ==============================================================================
+#  drive.py  ·  nfet and pfet drive per um, precharge width
+# ==============================================================================
+# Size the precharge pfet to half the pull-down strength of the three-high
+# evaluate stack (architecture, section 3).
 
 from __future__ import annotations
 
@@ -31,16 +19,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-VDD = 1.8  # V, |Vgs| = |Vds|
-W_UM = 1.0
-L_UM = 0.15
+VDD    = 1.8     # V, |Vgs| = |Vds|
+W_UM   = 1.0
+L_UM   = 0.15
 TEMP_C = 25
 CORNER = "tt"
-STACK = 3  # footer and two data nfets
-SHARE = 0.5  # precharge strength as a share of the stack's
+STACK  = 3       # footer and two data nfets
+SHARE  = 0.5     # precharge strength as a share of the stack's
 
 RESULTS = "results.txt"
-KEYS = ("nfet_a", "pfet_a")
+KEYS    = ("nfet_a", "pfet_a")
+
+DESCRIPTION = "Saturation drive per um of nfet_01v8 and pfet_01v8, and the precharge width it gives."
 
 
 class DriveError(Exception):
@@ -53,15 +43,17 @@ class Drive:
     pfet_ua_per_um: float
 
 
-def model_lib() -> Path:
-    pdk = os.environ.get("PDK_ROOT") or "/opt/pdk"
-    return Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+# ------------------------------------------------------------------------------
+#  ngspice deck
+# ------------------------------------------------------------------------------
+def model_library() -> Path:
+    kit_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    return Path(kit_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def deck(lib: Path) -> str:
-    """The ngspice deck: both devices in one circuit, one .op."""
+def deck(library: Path) -> str:
     return f"""* usdyn/drive.py: saturation drive per um, {CORNER} {TEMP_C} C, |Vgs| = |Vds| = {VDD} V
-.lib {lib} {CORNER}
+.lib {library} {CORNER}
 .temp {TEMP_C}
 * nfet: drain and gate at VDD, source and body at 0
 vdn dn 0 {VDD}
@@ -84,23 +76,28 @@ quit
 """
 
 
-# ngspice reads .spiceinit from its working folder: the kit's compatibility mode, and one thread.
+# Set the kit's hsa compatibility mode and one thread in .spiceinit, which
+# ngspice reads from its working folder.
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
 
-LINE_RE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+# ------------------------------------------------------------------------------
+#  Results and sizing
+# ------------------------------------------------------------------------------
+RESULT_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def parse_results(text: str, source: str = RESULTS) -> Drive:
-    """Currents in A per um of width from ngspice's `print nfet_a pfet_a` output."""
+    """Drive in uA per um from ngspice's `print nfet_a pfet_a` output."""
     found: dict[str, float] = {}
     for line in text.splitlines():
-        m = LINE_RE.match(line)
-        if not m or m.group(1) not in KEYS:
+        match = RESULT_LINE.match(line)
+        if not match or match.group(1) not in KEYS:
             continue
-        key, raw = m.groups()
+        key, raw = match.groups()
         if key in found:
             raise DriveError(f"{source}: {key} is given twice")
         try:
@@ -110,7 +107,7 @@ def parse_results(text: str, source: str = RESULTS) -> Drive:
         if not math.isfinite(value) or value <= 0:
             raise DriveError(f"{source}: {key} = {raw} is not a positive current")
         found[key] = value
-    missing = [k for k in KEYS if k not in found]
+    missing = [key for key in KEYS if key not in found]
     if missing:
         raise DriveError(f"{source}: no value for {', '.join(missing)}")
     return Drive(
@@ -135,12 +132,12 @@ def precharge_width(w_in_um: float, nfet_ua_per_um: float, pfet_ua_per_um: float
 def read_w_in(path: Path) -> tuple[str, float]:
     """The cell's name and [cell] w_in_um."""
     try:
-        with open(path, "rb") as f:
-            data = tomllib.load(f)
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
     except FileNotFoundError:
         raise DriveError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as e:
-        raise DriveError(f"{path}: not valid TOML: {e}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DriveError(f"{path}: not valid TOML: {error}") from None
     cell = data.get("cell")
     if not isinstance(cell, dict):
         raise DriveError(f"{path}: missing table [cell]")
@@ -153,55 +150,60 @@ def read_w_in(path: Path) -> tuple[str, float]:
     return name, float(w_in)
 
 
-def measure(run_dir: Path, ngspice: str = "ngspice", lib: Path | None = None) -> Drive:
-    """Run ngspice once in run_dir and read both currents."""
-    lib = lib or model_lib()
-    if not lib.exists():
-        raise DriveError(f"{lib}: model library not found (set PDK_ROOT)")
-    exe = shutil.which(ngspice)
-    if exe is None:
+# ------------------------------------------------------------------------------
+#  ngspice run
+# ------------------------------------------------------------------------------
+def measure(run_folder: Path, ngspice: str = "ngspice", library: Path | None = None) -> Drive:
+    library = library or model_library()
+    if not library.exists():
+        raise DriveError(f"{library}: model library not found (set PDK_ROOT)")
+    executable = shutil.which(ngspice)
+    if executable is None:
         raise DriveError(f"{ngspice}: ngspice not found")
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (RESULTS, "ngspice.log"):
-        (run_dir / stale).unlink(missing_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / "drive.sp").write_text(deck(lib))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run_dir / "ngspice.log", "w") as log:
-        rc = subprocess.run(
-            [exe, "-b", "drive.sp"],
-            cwd=run_dir,
+        (run_folder / stale).unlink(missing_ok=True)
+    (run_folder / ".spiceinit").write_text(SPICEINIT)
+    (run_folder / "drive.sp").write_text(deck(library))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(run_folder / "ngspice.log", "w") as log:
+        status = subprocess.run(
+            [executable, "-b", "drive.sp"],
+            cwd=run_folder,
             stdin=subprocess.DEVNULL,
             stdout=log,
             stderr=subprocess.STDOUT,
-            env=env,
+            env=environment,
         ).returncode
-    if rc != 0:
-        tail = (run_dir / "ngspice.log").read_text(errors="replace").splitlines()[-15:]
+    if status != 0:
+        tail = (run_folder / "ngspice.log").read_text(errors="replace").splitlines()[-15:]
         raise DriveError(
-            f"ngspice exited with {rc}; see {run_dir / 'ngspice.log'}:\n  " + "\n  ".join(tail)
+            f"ngspice exited with {status}; see {run_folder / 'ngspice.log'}:\n  " + "\n  ".join(tail)
         )
-    return read_results(run_dir / RESULTS)
+    return read_results(run_folder / RESULTS)
 
 
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m usdyn.drive", description=__doc__.split("\n")[0])
-    ap.add_argument("cell_toml", type=Path, help="cells/CELL/cell.toml, for [cell] w_in_um")
-    ap.add_argument("--run-dir", type=Path, help="run folder (default build/drive/CELL)")
-    ap.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: %(default)s)")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m usdyn.drive", description=DESCRIPTION)
+    parser.add_argument("cell_toml", type=Path, help="cells/CELL/cell.toml, for [cell] w_in_um")
+    parser.add_argument("--run-dir", type=Path, help="run folder (default build/drive/CELL)")
+    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: %(default)s)")
+    args = parser.parse_args(argv)
     try:
         name, w_in = read_w_in(args.cell_toml)
-        run_dir = args.run_dir or ROOT / "build" / "drive" / name
-        d = measure(run_dir, args.ngspice)
-    except DriveError as e:
-        print(f"usdyn.drive: error: {e}", file=sys.stderr)
+        run_folder = args.run_dir or ROOT / "build" / "drive" / name
+        measured = measure(run_folder, args.ngspice)
+    except DriveError as error:
+        print(f"usdyn.drive: error: {error}", file=sys.stderr)
         return 1
-    w_p = precharge_width(w_in, d.nfet_ua_per_um, d.pfet_ua_per_um)
+    precharge_w = precharge_width(w_in, measured.nfet_ua_per_um, measured.pfet_ua_per_um)
     print(f"w_in_um = {w_in:g}")
-    print(f"nfet_ua_per_um = {d.nfet_ua_per_um:.1f}")
-    print(f"pfet_ua_per_um = {d.pfet_ua_per_um:.1f}")
-    print(f"precharge_w_um = {w_p:.3f}")
+    print(f"nfet_ua_per_um = {measured.nfet_ua_per_um:.1f}")
+    print(f"pfet_ua_per_um = {measured.pfet_ua_per_um:.1f}")
+    print(f"precharge_w_um = {precharge_w:.3f}")
     return 0
 
 

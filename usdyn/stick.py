@@ -72,6 +72,7 @@ class Stick:
 # ------------------------------------------------------------------------------
 #  Parser
 # ------------------------------------------------------------------------------
+MANUFACTURING_GRID_UM = 0.005
 POINT = re.compile(r"^(-?\d+),(-?\d+)$")
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 PATH_LAYERS = {"poly": "poly", "li1": "li1", "met1": "met1"}
@@ -255,6 +256,10 @@ def check(stick: Stick, cell: dict, template: dict) -> dict[str, Device]:
                 raise StickError(f"{at}: '{gate}' has L {device.length_um} um; strips draw "
                                  f"L {minimum_l} um only")
             used[gate] += 1
+            steps = device.width_um / MANUFACTURING_GRID_UM
+            if abs(steps - round(steps)) > 1e-6:
+                raise StickError(f"{at}: '{gate}' finger width {device.width_um:.6g} um is off "
+                                 f"the {MANUFACTURING_GRID_UM} um manufacturing grid")
             widths.add(round(device.width_um, 4))
             left, right = strip.tokens[index - 1], strip.tokens[index + 1]
             ends = {device.drain, device.source}

@@ -1,12 +1,8 @@
-"""Small GDS fixtures for tests/test_lef.py, drawn with gdstk the way Magic writes usdyn cells.
-
-Case.default() gives a four-site domino-like cell, lef_and3, with the layers of a real one: boundary
-235/4, nwell with its pin and label, the VNB substrate pin 122/16 with text on 64/59, met1 rails
-over li1 rails with one mcon per site, li1 signal pins with a pin rectangle and a label on a track
-crossing, an L-shaped output, a probe label X on an inner li1 wire, an inner met1 wire, and an
-li1 wire that runs under the VPWR met1 rail without touching its net. Tests change the lists
-before Case.write() puts the GDS, cell.toml and a copy of the template under a root folder.
-"""
+# ==============================================================================
+#  lef_fixtures.py  ·  small GDS cells for the LEF tests
+# ==============================================================================
+# Draw with gdstk on the layers Magic writes for usdyn cells; tests edit a Case's
+# shape and label lists before Case.write().
 
 from __future__ import annotations
 
@@ -18,16 +14,16 @@ from pathlib import Path
 
 import gdstk
 
-PROJECT = Path(__file__).resolve().parents[2]
+PROJECT  = Path(__file__).resolve().parents[2]
 TEMPLATE = PROJECT / "tech" / "template.toml"
 
-LI1, LI1_PIN, LI1_TEXT = (67, 20), (67, 16), (67, 5)
-MET1, MET1_PIN, MET1_TEXT = (68, 20), (68, 16), (68, 5)
-MCON = (67, 44)
+LI1,   LI1_PIN,   LI1_TEXT   = (67, 20), (67, 16), (67, 5)
+MET1,  MET1_PIN,  MET1_TEXT  = (68, 20), (68, 16), (68, 5)
 NWELL, NWELL_PIN, NWELL_TEXT = (64, 20), (64, 16), (64, 5)
-PWELL_PIN, PWELL_TEXT = (122, 16), (64, 59)
-BOUNDARY = (235, 4)
-_EPOCH = datetime.datetime(2000, 1, 1)  # a fixed GDS timestamp
+PWELL_PIN, PWELL_TEXT        = (122, 16), (64, 59)
+MCON                         = (67, 44)
+BOUNDARY                     = (235, 4)
+_EPOCH = datetime.datetime(2000, 1, 1)  # fixed GDS timestamp
 
 
 def template() -> dict:
@@ -52,13 +48,13 @@ class Case:
     function: str
     width: float
     height: float
-    shapes: list = field(default_factory=list)  # ((layer, datatype), [points in um])
-    labels: list = field(default_factory=list)  # (text, (layer, texttype), x, y)
+    shapes: list = field(default_factory=list)    # ((layer, datatype), [points in um])
+    labels: list = field(default_factory=list)    # (text, (layer, texttype), x, y)
     extra_toml: str = ""
 
-    # -- drawing helpers -----------------------------------------------------
+    # Drawing
     def add(self, layer, points):
-        self.shapes.append((layer, [tuple(p) for p in points]))
+        self.shapes.append((layer, [tuple(point) for point in points]))
 
     def label(self, text, layer, x, y):
         self.labels.append((text, layer, x, y))
@@ -76,36 +72,36 @@ class Case:
         self.labels = [one for one in self.labels if one[0] != text]
 
     def move_label(self, text, dx, dy):
-        self.labels = [(t, layer, round(x + dx, 4), round(y + dy, 4)) if t == text else (t, layer, x, y)
-                       for t, layer, x, y in self.labels]
+        self.labels = [(name, layer, round(x + dx, 4), round(y + dy, 4)) if name == text else (name, layer, x, y)
+                       for name, layer, x, y in self.labels]
 
-    # -- the standard case ---------------------------------------------------
+    # Standard cases
     @classmethod
     def rails_and_wells(cls, name, sites, ports, function, extra_toml=""):
         """A cell of whole sites with its boundary, wells, well pins and rails only (a fill cell)."""
-        tmpl = template()
-        site_w, height = tmpl["site"]["width_um"], tmpl["site"]["height_um"]
-        rails = tmpl["rails"]
-        width = round(sites * site_w, 3)
+        numbers = template()
+        site_width, height = numbers["site"]["width_um"], numbers["site"]["height_um"]
+        rails = numbers["rails"]
+        width = round(sites * site_width, 3)
         case = cls(name, ports, function, width, height, extra_toml=extra_toml)
         case.add(BOUNDARY, box(0, 0, width, height))
-        # Wells: nwell above the template's edge, with its pin; the substrate pin at the bottom.
-        nwell_y = tmpl["wells"]["nwell_y_um"]
+        # Wells and well pins
+        nwell_y = numbers["wells"]["nwell_y_um"]
         case.add(NWELL, box(-0.19, nwell_y, round(width + 0.19, 3), round(height + 0.19, 3)))
         x, _ = crossing(0, 0)
         case.add(NWELL_PIN, box(round(x - 0.1, 3), 4.0, round(x + 0.1, 3), 4.2))
         case.label("VPB", NWELL_TEXT, x, 4.1)
         case.add(PWELL_PIN, box(round(x - 0.085, 3), -0.085, round(x + 0.085, 3), 0.085))
         case.label("VNB", PWELL_TEXT, x, 0.0)
-        # Rails: met1 over li1, one mcon per site on the track line.
-        half_m, half_l = rails["met1_width_um"] / 2, rails["li1_width_um"] / 2
+        # Rails: met1 over li1, one mcon a site
+        half_met1, half_li1 = rails["met1_width_um"] / 2, rails["li1_width_um"] / 2
         for y, net in ((0.0, rails["ground"]), (height, rails["power"])):
-            case.add(MET1, box(0, round(y - half_m, 3), width, round(y + half_m, 3)))
-            case.add(LI1, box(0, round(y - half_l, 3), width, round(y + half_l, 3)))
+            case.add(MET1, box(0, round(y - half_met1, 3), width, round(y + half_met1, 3)))
+            case.add(LI1,  box(0, round(y - half_li1, 3),  width, round(y + half_li1, 3)))
             for i in range(sites):
                 x, _ = crossing(i, 0)
                 case.add(MCON, box(round(x - 0.085, 3), round(y - 0.085, 3), round(x + 0.085, 3), round(y + 0.085, 3)))
-            case.add(MET1_PIN, box(0, round(y - half_m, 3), width, round(y + half_m, 3)))
+            case.add(MET1_PIN, box(0, round(y - half_met1, 3), width, round(y + half_met1, 3)))
             case.label(net, MET1_TEXT, round(width / 2, 3), y)
         return case
 
@@ -115,37 +111,44 @@ class Case:
 
     @classmethod
     def default(cls, name="lef_and3", sites=4):
+        """A four-site domino-like cell, lef_and3, on the layers of a real one."""
         case = cls.rails_and_wells(name, sites, ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"],
                                    "Y = CLK&A&B", extra_toml='dynamic_node = "X"\n')
-        half_l = template()["rails"]["li1_width_um"] / 2
-        # A strap from the ground rail up, drawn as a second li1 rectangle (VGND's net, under its met1).
+        half_li1 = template()["rails"]["li1_width_um"] / 2
+        # Ground strap: a second li1 rectangle on VGND's net
         x, _ = crossing(3, 0)
-        case.add(LI1, box(round(x - 0.085, 3), round(half_l, 3), round(x + 0.085, 3), 0.6))
-        # Inputs on li1 at track crossings; A has a second rectangle sharing an edge with its pad.
-        ax, ay = case.signal_pin("A", 0, 4)
-        case.add(LI1, box(round(ax - 0.085, 3), round(ay + 0.25, 3), round(ax + 0.085, 3), round(ay + 0.6, 3)))
+        case.add(LI1, box(round(x - 0.085, 3), round(half_li1, 3), round(x + 0.085, 3), 0.6))
+        # Inputs; A's pad has a second rectangle on one edge
+        a_x, a_y = case.signal_pin("A", 0, 4)
+        case.add(LI1, box(round(a_x - 0.085, 3), round(a_y + 0.25, 3),
+                          round(a_x + 0.085, 3), round(a_y + 0.6, 3)))
         case.signal_pin("B", 1, 4)
         case.signal_pin("CLK", 2, 4)
-        # The output: an L-shaped li1 polygon with its pin rectangle and label.
-        yx, yy = crossing(3, 8)
-        case.add(LI1, [(round(yx - 0.085, 3), round(yy - 0.25, 3)), (round(yx + 0.085, 3), round(yy - 0.25, 3)),
-                       (round(yx + 0.085, 3), round(yy + 0.6, 3)), (round(yx - 0.3, 3), round(yy + 0.6, 3)),
-                       (round(yx - 0.3, 3), round(yy + 0.43, 3)), (round(yx - 0.085, 3), round(yy + 0.43, 3))])
-        pin = box(round(yx - 0.085, 3), round(yy - 0.25, 3), round(yx + 0.085, 3), round(yy + 0.25, 3))
+        # Output Y: an L-shaped li1 polygon
+        output_x, output_y = crossing(3, 8)
+        case.add(LI1, [(round(output_x - 0.085, 3), round(output_y - 0.25, 3)),
+                       (round(output_x + 0.085, 3), round(output_y - 0.25, 3)),
+                       (round(output_x + 0.085, 3), round(output_y + 0.6, 3)),
+                       (round(output_x - 0.3, 3),   round(output_y + 0.6, 3)),
+                       (round(output_x - 0.3, 3),   round(output_y + 0.43, 3)),
+                       (round(output_x - 0.085, 3), round(output_y + 0.43, 3))])
+        pin = box(round(output_x - 0.085, 3), round(output_y - 0.25, 3),
+                  round(output_x + 0.085, 3), round(output_y + 0.25, 3))
         case.add(LI1_PIN, pin)
-        case.label("Y", LI1_TEXT, yx, yy)
-        # Inner metal: the probed dynamic node X on li1, and a met1 wire.
-        xx, xy = crossing(1, 10)
-        case.add(LI1, box(round(xx - 0.085, 3), round(xy - 0.3, 3), round(xx + 0.085, 3), round(xy + 0.3, 3)))
-        case.label("X", LI1_TEXT, xx, xy)
+        case.label("Y", LI1_TEXT, output_x, output_y)
+        # Inner metal: probe label X on li1, a met1 wire
+        node_x, node_y = crossing(1, 10)
+        case.add(LI1, box(round(node_x - 0.085, 3), round(node_y - 0.3, 3),
+                          round(node_x + 0.085, 3), round(node_y + 0.3, 3)))
+        case.label("X", LI1_TEXT, node_x, node_y)
         case.add(MET1, box(0.3, 3.0, 1.3, 3.2))
-        # An li1 wire under the VPWR met1 rail that does not touch the rail's net.
+        # li1 under VPWR's met1, off the rail's net
         case.add(LI1, box(0.3, 5.0, 1.5, 5.17))
         return case
 
-    # -- writing -------------------------------------------------------------
+    # Writing
     def toml(self) -> str:
-        ports = ", ".join(f'"{p}"' for p in self.ports)
+        ports = ", ".join(f'"{port}"' for port in self.ports)
         return (f'# test case for tests/test_lef.py\n[cell]\nname = "{self.name}"\nfunction = "{self.function}"\n'
                 f'ports = [{ports}]\n{self.extra_toml}')
 
