@@ -102,7 +102,14 @@ The table below gives each finding's failing case, its severity, the fix and wha
 The second review found the two cases below by reading the plan and the specification. Both
 concern parts that are not built yet, so each rule is written into the description of the part
 that will carry it and into the pending row of that part. The shortest simulation of each on
-dnand2_kp_4 is reported in reports/second-review.md.
+the extracted dnand2_kp_4 is reported in reports/second-review.md, from the decks
+precharge.sp and share_levels.sp.
+
+S1 holds for the plan, since its Liberty has no constraint arc for the precharge edge. The
+failure it describes did not appear at the loads run: CLK falling to Y falling took at most
+335 ps at ss 100 C with 20 fF, under the 0.6 ns the case assumes. S2 holds at every corner
+run: with the dynamic node held 10 mV above the output inverter's switching point, Y peaked
+at 38.8% of VDD at tt, 50.9% at ff 125 C and 25.8% at ss.
 
 .. list-table::
    :header-rows: 1
