@@ -14,7 +14,8 @@ TIMES   := build/stage-times.txt
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all venv netlists layout extract lef views update signoff test clean
+.PHONY: all venv netlists layout extract lef lib verilog doc views update signoff test \
+        results compare clean
 
 all: views signoff
 
@@ -50,10 +51,24 @@ extract: layout
 lef: layout
 	@$(call timed,lef,$(VENV)/bin/python -m usdyn.lef --into $(VIEWS) --site $(CELLS))
 
-views: netlists layout lef
+lib: extract lef
+	@$(call timed,characterise,$(VENV)/bin/python -m usdyn.characterise --into $(VIEWS) $(CELLS))
 
-# Copy the rebuilt views over the committed ones.
+# Verilog and datasheets read the committed Liberty, which the sign-off holds
+# to its rebuild within 1%, so they compare to the byte.
+verilog: venv
+	@$(call timed,verilog,$(VENV)/bin/python -m usdyn.verilog --into $(VIEWS) $(CELLS))
+
+doc: venv
+	@$(call timed,datasheets,$(VENV)/bin/python -m usdyn.datasheet --into $(VIEWS) $(CELLS))
+
+views: netlists layout lef lib verilog doc
+
+# Copy the rebuilt views over the committed ones: the Liberty first, then the
+# views that read it, built again.
 update: views
+	cp -r $(VIEWS)/lib .
+	$(MAKE) verilog doc
 	cp -r $(VIEWS)/. .
 
 # ------------------------------------------------------------------------------
@@ -62,9 +77,19 @@ update: views
 signoff: views
 	@$(call timed,signoff,signoff run $(CONFIG))
 
-test: views extract
+test: views
 	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
 	@$(call timed,signoff,signoff run $(CONFIG))
 
+# ------------------------------------------------------------------------------
+#  Reports
+# ------------------------------------------------------------------------------
+results:
+	$(VENV)/bin/python -m usdyn.results
+
+compare: extract
+	$(VENV)/bin/python -m usdyn.compare
+
 clean:
-	rm -rf build/views build/gds build/layout build/extracted build/signoff $(TIMES)
+	rm -rf build/views build/gds build/layout build/extracted build/characterise build/signoff \
+	       build/compare $(TIMES)

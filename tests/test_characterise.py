@@ -1,0 +1,184 @@
+# ==============================================================================
+#  test_characterise.py  ·  characteriser arithmetic, parsing and picks
+# ==============================================================================
+
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from usdyn import characterise, liberty
+from usdyn.characterise import CharacteriseError, Corner
+from usdyn.logic import Expression, LogicError, cell_logic
+
+ROOT = Path(__file__).resolve().parent.parent
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+# ------------------------------------------------------------------------------
+#  Indices
+# ------------------------------------------------------------------------------
+def test_indices_rise_strictly():
+    characterise.check_index(characterise.SLEWS_NS, "slew index")
+    characterise.check_index(characterise.LOADS_PF, "load index")
+
+
+@pytest.mark.parametrize("values", [(0.01, 0.04, 0.04, 0.3, 0.7),
+                                    (0.01, 0.04, 0.03, 0.3, 0.7),
+                                    (0.0, 0.04, 0.12, 0.3, 0.7),
+                                    (0.01, 0.04, 0.12, 0.3)])
+def test_bad_indices_fail(values):
+    with pytest.raises(CharacteriseError):
+        characterise.check_index(values, "slew index")
+
+
+# ------------------------------------------------------------------------------
+#  Measures
+# ------------------------------------------------------------------------------
+def test_measures_read_in_any_case():
+    text = "clock_y_0_0_0_rise_delay = 5.5e-11 targ= 1e-9 trig= 9e-10\nleak_0_current = -7e-10\n"
+    values = characterise.read_measures(text, ["clock_Y_0_0_0_rise_delay", "leak_0_current"])
+    assert values["clock_Y_0_0_0_rise_delay"] == pytest.approx(5.5e-11)
+
+
+def test_missing_measure_fails():
+    text = "clock_y_0_0_0_rise_delay = 5.5e-11\n meas tran leak_0_current avg i(vpwr) failed!\n"
+    with pytest.raises(CharacteriseError, match="1 measures missing or garbled: leak_0_current"):
+        characterise.read_measures(text, ["clock_Y_0_0_0_rise_delay", "leak_0_current"])
+
+
+def test_garbled_measure_fails():
+    text = "clock_y_0_0_0_rise_delay = nan\n"
+    with pytest.raises(CharacteriseError, match="missing or garbled"):
+        characterise.read_measures(text, ["clock_Y_0_0_0_rise_delay"])
+
+
+# ------------------------------------------------------------------------------
+#  Worst picks
+# ------------------------------------------------------------------------------
+def test_worst_table_in_both_orders():
+    slow = [[2.0, 1.0], [3.0, 4.0]]
+    fast = [[1.0, 2.0], [3.5, 0.5]]
+    expected = [[2.0, 2.0], [3.5, 4.0]]
+    assert characterise.worst([slow, fast]) == expected
+    assert characterise.worst([fast, slow]) == expected
+
+
+def test_worst_leakage_in_both_orders():
+    low, high = {"when": "A", "value_nw": 1.2}, {"when": "!A", "value_nw": 7.5}
+    assert characterise.worst_leakage([low, high]) == 7.5
+    assert characterise.worst_leakage([high, low]) == 7.5
+    with pytest.raises(CharacteriseError):
+        characterise.worst_leakage([])
+
+
+# ------------------------------------------------------------------------------
+#  Energy and settling
+# ------------------------------------------------------------------------------
+def test_energy_hand_calculation():
+    # 100 fC from the supply over 2 ns with 1 uA of leakage, 10 fF charged to 1.8 V:
+    # 1.8 x (100 fC - 2 fC) = 176.4 fJ, less 10 fF x 1.8^2 = 32.4 fJ, gives 144 fJ.
+    values = characterise.Measures({"x_charge": -100e-15, "x_base": -1e-6})
+    assert characterise.energy_pj(values, "x", 1.0, 3.0, 1.8, 0.01, True) == pytest.approx(0.144)
+    assert characterise.energy_pj(values, "x", 1.0, 3.0, 1.8, 0.01, False) == pytest.approx(0.1764)
+
+
+def test_unsettled_output_fails():
+    values = characterise.Measures({"x_final": 1.72})
+    characterise.settled(values, "x", 1.8, True)
+    with pytest.raises(CharacteriseError, match="does not settle"):
+        characterise.settled(values, "x", 1.8, False)
+    values = characterise.Measures({"x_final": 1.70})
+    with pytest.raises(CharacteriseError, match="does not settle"):
+        characterise.settled(values, "x", 1.8, True)
+
+
+# ------------------------------------------------------------------------------
+#  Cells and netlists
+# ------------------------------------------------------------------------------
+def copy_cell(tmp_path: Path, netlist_text: str | None) -> Path:
+    shutil.copytree(ROOT / "cells" / "dnand2_kp_4", tmp_path / "cells" / "dnand2_kp_4")
+    if netlist_text is not None:
+        (tmp_path / "build" / "extracted").mkdir(parents=True)
+        (tmp_path / "build" / "extracted" / "dnand2_kp_4.spice").write_text(netlist_text)
+    return tmp_path
+
+
+def test_cell_missing_from_netlist_fails(tmp_path):
+    root = copy_cell(tmp_path, ".subckt other A B\n.ends\n")
+    with pytest.raises(CharacteriseError, match="holds no subcircuit dnand2_kp_4"):
+        characterise.netlist("dnand2_kp_4", root)
+
+
+def test_missing_netlist_names_the_extraction(tmp_path):
+    root = copy_cell(tmp_path, None)
+    with pytest.raises(CharacteriseError, match="run signoff extract"):
+        characterise.netlist("dnand2_kp_4", root)
+
+
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no cells/nosuch/cell.toml"):
+        characterise.read_cell("nosuch", tmp_path)
+
+
+def test_deck_takes_every_run():
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    runs = characterise.plan(logic, TT.vdd)
+    text = characterise.deck("dnand2_kp_4", cell["cell"]["ports"], logic, TT, runs,
+                             Path("netlist.spice"), Path("/opt/pdk"))
+    assert text.count("\ntran ") == len(runs) == 6 * 6 * (1 + 2) + 3 + 8
+    assert "xcell a b clk 0 0 vpwr vpwr y dnand2_kp_4" in text
+
+
+# ------------------------------------------------------------------------------
+#  Logic
+# ------------------------------------------------------------------------------
+def test_domino_and_sensitising_states():
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    assert logic.clock == "CLK" and logic.data == ["A", "B"]
+    assert logic.sensitising("Y", "A") == [{"B": 1, "CLK": 1}]
+    assert logic.sensitising("Y", "CLK") == [{"A": 1, "B": 1}]
+    assert logic.sense("Y", "CLK") == "positive_unate"
+
+
+def test_or_has_two_states_for_clock():
+    cell = {"cell": {"name": "probe", "function": "Y = CLK&(A|B)",
+                     "ports": ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                     "precharge": "!CLK"}}
+    logic = cell_logic(cell)
+    assert logic.sensitising("Y", "A") == [{"B": 0, "CLK": 1}]
+    assert len(logic.sensitising("Y", "CLK")) == 3
+
+
+@pytest.mark.parametrize("text", ["CLK&", "(A|B", "A B", "A+B", ""])
+def test_garbled_function_fails(text):
+    with pytest.raises(LogicError):
+        Expression(text)
+
+
+def test_function_of_unknown_pin_fails():
+    cell = {"cell": {"name": "probe", "function": "Y = A&C", "ports": ["A", "B", "Y"]}}
+    with pytest.raises(LogicError, match="reads C"):
+        cell_logic(cell)
+
+
+# ------------------------------------------------------------------------------
+#  Liberty writer
+# ------------------------------------------------------------------------------
+def test_number_format():
+    assert liberty.number(0.1000004) == "0.1"
+    assert liberty.number(-0.0000001) == "0"
+    assert liberty.number(12.0) == "12"
+
+
+def test_physical_cell_needs_its_lef(tmp_path):
+    shutil.copytree(ROOT / "cells" / "tap_1", tmp_path / "cells" / "tap_1")
+    with pytest.raises(liberty.LibertyWriteError, match="no lef/tap_1.lef"):
+        liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path)
+    (tmp_path / "lef").mkdir()
+    shutil.copy(ROOT / "lef" / "tap_1.lef", tmp_path / "lef")
+    text = liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path)
+    assert "area : 2.5024;" in text and "pg_type : primary_power;" in text
+    assert "\n    pin (" not in text

@@ -1,0 +1,550 @@
+# ==============================================================================
+#  characterise.py  ·  ngspice characterisation of the extracted cells
+# ==============================================================================
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from usdyn.logic import CellLogic, LogicError, cell_logic
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+#  Table indices for a _4 cell
+# ------------------------------------------------------------------------------
+# Slews are 20% to 80% of the swing; the straight ramp that gives one takes
+# slew / 0.6 from rail to rail. Loads reach 0.12 pF, where the HI-skew output's
+# 1 um pull-down still falls within about 2 ns at ss.
+SLEWS_NS = (0.01, 0.04, 0.12, 0.3, 0.7, 1.5)
+LOADS_PF = (0.0005, 0.004, 0.012, 0.03, 0.06, 0.12)
+RAMP_SHARE = 0.6
+LOW, HIGH = 0.2, 0.8
+SETTLE_NS = 3.0              # hold after an edge before the next one
+SETTLE_NS_PER_PF = 40.0      # more hold for the output to settle at larger loads
+EDGE_NS = 0.05               # set-up edges that are not measured
+WINDOW_NS = 0.2              # baseline current before the next edge
+# Hold a leakage state for 10 us, the hold check's evaluate phase: inner nodes
+# charged through a source follower creep for microseconds, so a short hold
+# reads their charging current as leakage.
+LEAKAGE_HOLD_NS   = 10000.0
+LEAKAGE_WINDOW_NS = 1000.0
+LEAKAGE_STEP_PS   = 20000.0
+STEP_PS = 2.0                # largest time step of every transient
+
+MODELS = "libs.tech/combined/sky130.lib.spice"
+
+
+def check_index(values: tuple[float, ...], name: str) -> None:
+    if len(values) < 5:
+        raise CharacteriseError(f"{name}: {len(values)} points, at least 5 needed")
+    for first, second in zip(values, values[1:]):
+        if not second > first > 0:
+            raise CharacteriseError(f"{name}: {first} then {second} is not strictly increasing "
+                             "and positive")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class CharacteriseError(Exception):
+    """A run that cannot be set up, simulated or read."""
+
+
+# ------------------------------------------------------------------------------
+#  Inputs
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path: Path = ROOT / "signoff" / "usdyn.limits.toml") -> list[Corner]:
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no specification with corners")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+             for entry in table.get("corner", [])]
+    if not found:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return found
+
+
+def read_cell(name: str, root: Path) -> tuple[dict, CellLogic | None]:
+    path = root / "cells" / name / "cell.toml"
+    if not path.is_file():
+        raise CharacteriseError(f"{name}: no cells/{name}/cell.toml")
+    cell = tomllib.loads(path.read_text())
+    try:
+        return cell, cell_logic(cell)
+    except LogicError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def netlist(name: str, root: Path) -> Path:
+    path = root / "build" / "extracted" / f"{name}.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"{name}: no {path.relative_to(root)}; run "
+                                f"signoff extract signoff/usdyn.toml {name}")
+    if not re.search(rf"^\.subckt\s+{re.escape(name)}\s", path.read_text(), re.M | re.I):
+        raise CharacteriseError(f"{name}: {path.relative_to(root)} holds no subcircuit {name}")
+    return path
+
+
+# ------------------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------------------
+@dataclass
+class Run:
+    key: str
+    sources: dict[str, list[float]]          # pin -> PWL time, value pairs flattened
+    load_pf: float
+    stop_ns: float
+    measures: list[str] = field(default_factory=list)
+    step_ps: float = STEP_PS
+
+
+def ramp_ns(slew_ns: float) -> float:
+    return slew_ns / RAMP_SHARE
+
+
+def settle_ns(load_pf: float) -> float:
+    return SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+
+
+def level(vdd: float, share: float) -> str:
+    return f"{vdd * share:.6g}"
+
+
+def edge_measures(key: str, pin: str, output: str, rising_in: bool, rising_out: bool,
+                  vdd: float) -> list[str]:
+    into = "rise" if rising_in else "fall"
+    out = "rise" if rising_out else "fall"
+    first, second = (LOW, HIGH) if rising_out else (HIGH, LOW)
+    return [f"meas tran {key}_delay trig v({pin.lower()}) val={level(vdd, 0.5)} {into}=1 "
+            f"targ v({output.lower()}) val={level(vdd, 0.5)} {out}=1",
+            f"meas tran {key}_slew trig v({output.lower()}) val={level(vdd, first)} {out}=1 "
+            f"targ v({output.lower()}) val={level(vdd, second)} {out}=1"]
+
+
+def energy_measures(key: str, start_ns: float, end_ns: float, output: str) -> list[str]:
+    return [f"meas tran {key}_charge integ i(vpwr) from={start_ns:.6g}n to={end_ns:.6g}n",
+            f"meas tran {key}_base avg i(vpwr) from={end_ns - WINDOW_NS:.6g}n to={end_ns:.6g}n",
+            f"meas tran {key}_final find v({output.lower()}) at={end_ns - 0.001:.6g}n"]
+
+
+def clock_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    runs = []
+    for side_index, side in enumerate(logic.sensitising(output, logic.clock)):
+        for i, slew in enumerate(SLEWS_NS):
+            for j, load in enumerate(LOADS_PF):
+                key = f"clock_{output}_{side_index}_{i}_{j}"
+                ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+                start = 0.5
+                fall = start + ramp + hold
+                stop = fall + ramp + hold
+                sources = {pin: [0.0, vdd * side[pin]] for pin in logic.data}
+                sources[logic.clock] = [0, 0, start, 0, start + ramp, vdd, fall, vdd,
+                                        fall + ramp, 0]
+                run = Run(key, sources, load, stop)
+                run.measures += edge_measures(f"{key}_rise", logic.clock, output, True, True, vdd)
+                run.measures += edge_measures(f"{key}_fall", logic.clock, output, False, False,
+                                              vdd)
+                run.measures += energy_measures(f"{key}_rise", start, fall, output)
+                run.measures += energy_measures(f"{key}_fall", fall, stop, output)
+                runs.append(run)
+    return runs
+
+
+def data_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    runs = []
+    for pin in logic.data:
+        for side_index, side in enumerate(logic.sensitising(output, pin)):
+            for i, slew in enumerate(SLEWS_NS):
+                for j, load in enumerate(LOADS_PF):
+                    key = f"data_{pin}_{output}_{side_index}_{i}_{j}"
+                    ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+                    clock_edge, start = 0.3, 1.0
+                    stop = start + ramp + hold
+                    sources = {name: [0.0, vdd * side[name]] for name in logic.data if name != pin}
+                    sources[logic.clock] = [0, 0, clock_edge, 0, clock_edge + EDGE_NS, vdd]
+                    sources[pin] = [0, 0, start, 0, start + ramp, vdd]
+                    run = Run(key, sources, load, stop)
+                    run.measures += edge_measures(key, pin, output, True, True, vdd)
+                    run.measures += energy_measures(key, start, stop, output)
+                    runs.append(run)
+    return runs
+
+
+def pin_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    """Each input up and down with the output held low: capacitance and hidden energy."""
+    runs = []
+    slew, load = SLEWS_NS[len(SLEWS_NS) // 2], LOADS_PF[0]
+    ramp, hold = ramp_ns(slew), SETTLE_NS + ramp_ns(slew)
+    for pin in logic.inputs:
+        key = f"pin_{pin}"
+        start = 0.5
+        fall = start + ramp + hold
+        stop = fall + ramp + hold
+        sources = {name: [0.0, 0.0] for name in logic.inputs}
+        sources[pin] = [0, 0, start, 0, start + ramp, vdd, fall, vdd, fall + ramp, 0]
+        run = Run(key, sources, load, stop)
+        name = pin.lower()
+        run.measures += [
+            f"meas tran {key}_rise_input integ i(v{name}) from={start:.6g}n to={fall:.6g}n",
+            f"meas tran {key}_fall_input integ i(v{name}) from={fall:.6g}n to={stop:.6g}n"]
+        run.measures += energy_measures(f"{key}_rise", start, fall, output)
+        run.measures += energy_measures(f"{key}_fall", fall, stop, output)
+        runs.append(run)
+    return runs
+
+
+def leakage_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    """Each input state reached the way a domino cell reaches it: monotonic data."""
+    runs = []
+    for index, state in enumerate(logic.states()):
+        key = f"leak_{index}"
+        clock_up, data_up, clock_down = 0.5, 1.0, 2.0
+        sources = {}
+        for pin in logic.data:
+            sources[pin] = ([0, 0, data_up, 0, data_up + EDGE_NS, vdd] if state[pin]
+                            else [0.0, 0.0])
+        if logic.clock:
+            sources[logic.clock] = [0, 0, clock_up, 0, clock_up + EDGE_NS, vdd]
+            if not state[logic.clock]:
+                sources[logic.clock] += [clock_down, vdd, clock_down + EDGE_NS, 0]
+        stop = clock_down + LEAKAGE_HOLD_NS
+        run = Run(key, sources, LOADS_PF[0], stop, step_ps=LEAKAGE_STEP_PS)
+        run.measures.append(f"meas tran {key}_current avg i(vpwr) "
+                            f"from={stop - LEAKAGE_WINDOW_NS:.6g}n to={stop:.6g}n")
+        runs.append(run)
+    return runs
+
+
+def plan(logic: CellLogic, vdd: float) -> list[Run]:
+    check_index(SLEWS_NS, "slew index")
+    check_index(LOADS_PF, "load index")
+    if len(logic.outputs) != 1 or logic.clock is None:
+        raise CharacteriseError(f"{logic.name}: only domino cells with one output are "
+                                "characterised so far")
+    output = next(iter(logic.outputs))
+    return (clock_runs(logic, output, vdd) + data_runs(logic, output, vdd)
+            + pin_runs(logic, output, vdd) + leakage_runs(logic, output, vdd))
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+def pwl(values: list[float]) -> str:
+    """A PWL vector for alter, times given in ns."""
+    if len(values) == 2:
+        values = [0.0, values[1], 1.0, values[1]]
+    pairs = [f"{values[k] * 1e-9:.6g} {values[k + 1]:.6g}" for k in range(0, len(values), 2)]
+    return "[ " + " ".join(pairs) + " ]"
+
+
+def deck(cell: str, ports: list[str], logic: CellLogic, corner: Corner, runs: list[Run],
+         netlist_path: Path, pdk_root: Path) -> str:
+    supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    nodes = " ".join(supplies.get(port, port.lower()) for port in ports)
+    lines = [f"* {cell} at {corner.name}",
+             f".lib {pdk_root / 'sky130A' / MODELS} {corner.process}",
+             f".include {netlist_path}",
+             f".temp {corner.temp:g}",
+             f"vpwr vpwr 0 {corner.vdd:g}",
+             f"xcell {nodes} {cell}"]
+    output = next(iter(logic.outputs)).lower()
+    lines.append(f"cload {output} 0 1f")
+    for pin in logic.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)")
+    lines += [".control", "set noaskquit"]
+    for run in runs:
+        for pin in logic.inputs:
+            lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(run.sources[pin])}")
+        lines.append(f"alter @cload[capacitance] = {run.load_pf:.6g}p")
+        lines.append(f"tran 1p {run.stop_ns:.6g}n 0 {run.step_ps:g}p")
+        lines += run.measures
+        lines.append("destroy all")
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+#  Results
+# ------------------------------------------------------------------------------
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+class Measures(dict):
+    """Measured values by name; ngspice prints every name in lower case."""
+
+    def __getitem__(self, name: str) -> float:
+        return super().__getitem__(name.lower())
+
+
+def read_measures(text: str, expected: list[str]) -> Measures:
+    wanted = {name.lower() for name in expected}
+    found = Measures()
+    for line in text.splitlines():
+        match = MEASURE.match(line.strip())
+        if match and match.group(1).lower() in wanted:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in expected if name.lower() not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
+        raise CharacteriseError(f"{len(missing)} measures missing or garbled: {shown}")
+    return found
+
+
+def measure_names(runs: list[Run]) -> list[str]:
+    return [line.split()[2] for run in runs for line in run.measures]
+
+
+
+def worst(tables: list[list[list[float]]]) -> list[list[float]]:
+    """The largest value at each point over the side states' tables."""
+    if not tables:
+        raise CharacteriseError("no table to take the worst of")
+    rows, columns = len(tables[0]), len(tables[0][0])
+    return [[max(table[i][j] for table in tables) for j in range(columns)] for i in range(rows)]
+
+
+def worst_leakage(entries: list[dict]) -> float:
+    """The cell's figure is its leakiest state."""
+    if not entries:
+        raise CharacteriseError("no leakage state")
+    return max(entry["value_nw"] for entry in entries)
+
+
+def settled(values: dict[str, float], key: str, vdd: float, high: bool) -> None:
+    final = values[f"{key}_final"]
+    if (high and final < 0.95 * vdd) or (not high and final > 0.05 * vdd):
+        raise CharacteriseError(f"{key}: output at {final:.3g} V when the window closes; "
+                                "the run does not settle")
+
+
+def energy_pj(values: dict[str, float], key: str, start_ns: float, end_ns: float, vdd: float,
+              load_pf: float, charges_load: bool) -> float:
+    """Supply energy of a window, less leakage and, where it charges the load, C V^2."""
+    charge = -values[f"{key}_charge"]                       # coulomb out of the supply
+    base = -values[f"{key}_base"] * (end_ns - start_ns) * 1e-9
+    energy = vdd * (charge - base) * 1e12
+    if charges_load:
+        energy -= load_pf * vdd * vdd
+    return energy
+
+
+def tables(logic: CellLogic, corner: Corner, values: dict[str, float]) -> dict:
+    vdd = corner.vdd
+    output = next(iter(logic.outputs))
+    result = {"output": output, "arcs": [], "pins": {}, "leakage": []}
+
+    def grid(template: str, scale: float) -> list[list[float]]:
+        return [[values[template.format(i=i, j=j)] * scale for j in range(len(LOADS_PF))]
+                for i in range(len(SLEWS_NS))]
+
+    # Clock arc
+    sides = logic.sensitising(output, logic.clock)
+    arc = {"pin": logic.clock, "sense": logic.sense(output, logic.clock), "type": "combinational"}
+    for edge in ("rise", "fall"):
+        delays, slews, energies = [], [], []
+        for side in range(len(sides)):
+            key = f"clock_{output}_{side}_{{i}}_{{j}}_{edge}"
+            delays.append(grid(key + "_delay", 1e9))
+            slews.append(grid(key + "_slew", 1e9))
+            energy = []
+            for i, slew in enumerate(SLEWS_NS):
+                row = []
+                for j, load in enumerate(LOADS_PF):
+                    name = f"clock_{output}_{side}_{i}_{j}_{edge}"
+                    ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+                    start = 0.5 if edge == "rise" else 0.5 + ramp + hold
+                    settled(values, name, vdd, edge == "rise")
+                    row.append(energy_pj(values, name, start, start + ramp + hold, vdd, load,
+                                         edge == "rise"))
+                energy.append(row)
+            energies.append(energy)
+        arc[f"cell_{edge}"] = worst(delays)
+        arc[f"{edge}_transition"] = worst(slews)
+        arc[f"{edge}_power"] = worst(energies)
+    result["arcs"].append(arc)
+
+    # Data arcs
+    for pin in logic.data:
+        sides = logic.sensitising(output, pin)
+        arc = {"pin": pin, "sense": logic.sense(output, pin), "type": "combinational_rise"}
+        delays, slews, energies = [], [], []
+        for side in range(len(sides)):
+            key = f"data_{pin}_{output}_{side}_{{i}}_{{j}}"
+            delays.append(grid(key + "_delay", 1e9))
+            slews.append(grid(key + "_slew", 1e9))
+            energy = []
+            for i, slew in enumerate(SLEWS_NS):
+                row = []
+                for j, load in enumerate(LOADS_PF):
+                    name = f"data_{pin}_{output}_{side}_{i}_{j}"
+                    ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+                    settled(values, name, vdd, True)
+                    row.append(energy_pj(values, name, 1.0, 1.0 + ramp + hold, vdd, load, True))
+                energy.append(row)
+            energies.append(energy)
+        arc["cell_rise"] = worst(delays)
+        arc["rise_transition"] = worst(slews)
+        arc["rise_power"] = worst(energies)
+        result["arcs"].append(arc)
+
+    # Pins
+    slew = SLEWS_NS[len(SLEWS_NS) // 2]
+    ramp, hold = ramp_ns(slew), SETTLE_NS + ramp_ns(slew)
+    for pin in logic.inputs:
+        key = f"pin_{pin}"
+        start, fall = 0.5, 0.5 + ramp + hold
+        rise_c = -values[f"{key}_rise_input"] / vdd * 1e12
+        fall_c = values[f"{key}_fall_input"] / vdd * 1e12
+        for edge in ("rise", "fall"):
+            settled(values, f"{key}_{edge}", vdd, False)
+        result["pins"][pin] = {
+            "rise_capacitance": rise_c,
+            "fall_capacitance": fall_c,
+            "capacitance": (rise_c + fall_c) / 2,
+            "rise_power": energy_pj(values, f"{key}_rise", start, fall, vdd, 0, False),
+            "fall_power": energy_pj(values, f"{key}_fall", fall, fall + ramp + hold, vdd, 0,
+                                    False)}
+
+    # Leakage
+    for index, state in enumerate(logic.states()):
+        current = -values[f"leak_{index}_current"]
+        when = "&".join(pin if state[pin] else f"!{pin}" for pin in logic.inputs)
+        result["leakage"].append({"when": when, "value_nw": current * vdd * 1e9})
+    result["cell_leakage_nw"] = worst_leakage(result["leakage"])
+    return result
+
+
+# ------------------------------------------------------------------------------
+#  Running
+# ------------------------------------------------------------------------------
+def pdk_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / "sky130A" / MODELS).is_file():
+        raise CharacteriseError(f"no sky130A models under {root}")
+    return root
+
+
+def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
+    header, logic = read_cell(cell, root)
+    if logic is None:
+        return {"cell": cell, "corner": corner.name, "logic": False}
+    path = netlist(cell, root)
+    runs = plan(logic, corner.vdd)
+    folder = build / "characterise" / cell / corner.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
+                                         path.resolve(), pdk_root()))
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    began = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=3600, stdin=subprocess.DEVNULL,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{cell} at {corner.name}: ngspice did not finish") from None
+    seconds = time.monotonic() - began
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{cell} at {corner.name}: ngspice exited {result.returncode}; "
+                                f"see {folder / 'run.log'}")
+    try:
+        values = read_measures(result.stdout, measure_names(runs))
+        data = tables(logic, corner, values)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
+    data.update({"cell": cell, "corner": corner.name, "logic": True, "seconds": seconds,
+                 "runs": len(runs)})
+    (folder / "results.json").write_text(json.dumps(data, indent=1, sort_keys=True))
+    return data
+
+
+def characterise(cells: list[str], chosen: list[Corner], root: Path = ROOT,
+                 build: Path | None = None, jobs: int | None = None) -> dict[str, dict]:
+    build = build or root / "build"
+    jobs = jobs or os.cpu_count() or 1
+    work = [(cell, corner) for corner in chosen for cell in cells]
+    results: dict[str, dict] = {corner.name: {} for corner in chosen}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(simulate, cell, corner, root, build): (cell, corner)
+                   for cell, corner in work}
+        errors = []
+        for future, (cell, corner) in futures.items():
+            try:
+                results[corner.name][cell] = future.result()
+            except CharacteriseError as error:
+                errors.append(str(error))
+    if errors:
+        raise CharacteriseError("\n".join(errors))
+    return results
+
+
+def main(argv: list[str] | None = None) -> int:
+    from usdyn import liberty
+
+    parser = argparse.ArgumentParser(prog="python -m usdyn.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", default=None,
+                        help="a corner of the specification (default: all)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once")
+    parser.add_argument("--into", type=Path, default=ROOT,
+                        help="folder under which lib/ is written (default: the root)")
+    arguments = parser.parse_args(argv)
+    try:
+        every = corners()
+        chosen = every
+        if arguments.corner:
+            known = {corner.name: corner for corner in every}
+            unknown = [name for name in arguments.corner if name not in known]
+            if unknown:
+                raise CharacteriseError(f"unknown corner {', '.join(unknown)}")
+            chosen = [known[name] for name in arguments.corner]
+        for cell in arguments.cells:
+            read_cell(cell, ROOT)
+        results = characterise(arguments.cells, chosen, jobs=arguments.jobs)
+        command = "python -m usdyn.characterise " + " ".join(arguments.cells)
+        for corner in chosen:
+            path = liberty.write(arguments.into, corner, arguments.cells,
+                                 results[corner.name], command, ROOT)
+            print(f"wrote {path}")
+        times = ROOT / "build" / "characterise" / "times.txt"
+        times.parent.mkdir(parents=True, exist_ok=True)
+        with times.open("w") as handle:
+            for corner in chosen:
+                for cell in arguments.cells:
+                    data = results[corner.name][cell]
+                    if data.get("logic"):
+                        handle.write(f"{cell} {corner.name} {data['runs']} runs "
+                                     f"{data['seconds']:.1f} s\n")
+    except (CharacteriseError, liberty.LibertyWriteError) as error:
+        print(f"usdyn.characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

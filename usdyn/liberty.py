@@ -1,0 +1,220 @@
+# ==============================================================================
+#  liberty.py  ·  Liberty files from the characterised tables
+# ==============================================================================
+
+from __future__ import annotations
+
+import os
+import re
+import tempfile
+import tomllib
+from pathlib import Path
+
+from usdyn.characterise import LOADS_PF, SLEWS_NS, HIGH, LOW, Corner
+
+LIBRARY = "usdyn"
+POWER_PINS = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
+              "VPB": ("nwell", "VPWR"), "VNB": ("pwell", "VGND")}
+
+
+class LibertyWriteError(Exception):
+    """A Liberty file that cannot be written from what the runs gave."""
+
+
+# ------------------------------------------------------------------------------
+#  Formatting
+# ------------------------------------------------------------------------------
+def number(value: float, digits: int = 6) -> str:
+    text = f"{value:.{digits}f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def row(values) -> str:
+    return ", ".join(number(value) for value in values)
+
+
+def table(name: str, template: str, values: list[list[float]], indent: str) -> list[str]:
+    lines = [f"{indent}{name} ({template}) {{",
+             f'{indent}  index_1 ("{row(SLEWS_NS)}");',
+             f'{indent}  index_2 ("{row(LOADS_PF)}");',
+             f"{indent}  values ( \\"]
+    body = [f'{indent}    "{row(line)}"' for line in values]
+    lines += [text + (", \\" if k < len(body) - 1 else " \\") for k, text in enumerate(body)]
+    lines += [f"{indent}  );", f"{indent}}}"]
+    return lines
+
+
+def cell_area(name: str, root: Path) -> float:
+    path = root / "lef" / f"{name}.lef"
+    if not path.is_file():
+        raise LibertyWriteError(f"{name}: no lef/{name}.lef to take the area from")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise LibertyWriteError(f"{name}: lef/{name}.lef has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+# ------------------------------------------------------------------------------
+#  Cells
+# ------------------------------------------------------------------------------
+def pg_pins(ports: list[str]) -> list[str]:
+    lines = []
+    for port in ports:
+        if port not in POWER_PINS:
+            continue
+        kind, related = POWER_PINS[port]
+        lines.append(f"    pg_pin ({port}) {{")
+        lines.append(f"      pg_type : {kind};")
+        lines.append(f"      voltage_name : {port};")
+        if related:
+            lines.append("      physical_connection : device_layer;")
+        lines.append("    }")
+    return lines
+
+
+def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
+    ports = cell["cell"]["ports"]
+    output = data["output"]
+    function = cell["cell"]["function"].split("=", 1)[1].strip()
+    lines = [f"  cell ({name}) {{",
+             f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(data['cell_leakage_nw'], 4)};"]
+    for entry in data["leakage"]:
+        lines += ["    leakage_power () {",
+                  f'      when : "{entry["when"]}";',
+                  f"      value : {number(entry['value_nw'], 4)};",
+                  "    }"]
+    lines += pg_pins(ports)
+    for pin, figures in data["pins"].items():
+        lines += [f"    pin ({pin}) {{",
+                  "      direction : input;",
+                  "      related_power_pin : VPWR;",
+                  "      related_ground_pin : VGND;",
+                  f"      capacitance : {number(figures['capacitance'])};",
+                  f"      rise_capacitance : {number(figures['rise_capacitance'])};",
+                  f"      fall_capacitance : {number(figures['fall_capacitance'])};",
+                  "      internal_power () {",
+                  f'        rise_power (scalar) {{ values ("{number(figures["rise_power"])}"); }}',
+                  f'        fall_power (scalar) {{ values ("{number(figures["fall_power"])}"); }}',
+                  "      }",
+                  "    }"]
+    lines += [f"    pin ({output}) {{",
+              "      direction : output;",
+              "      related_power_pin : VPWR;",
+              "      related_ground_pin : VGND;",
+              f'      function : "({function})";',
+              f"      max_capacitance : {number(LOADS_PF[-1])};"]
+    for arc in data["arcs"]:
+        lines += ["      timing () {",
+                  f'        related_pin : "{arc["pin"]}";',
+                  f"        timing_sense : {arc['sense']};",
+                  f"        timing_type : {arc['type']};"]
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            if kind in arc:
+                lines += table(kind, "delay_template", arc[kind], "        ")
+        lines.append("      }")
+    for arc in data["arcs"]:
+        lines += ["      internal_power () {",
+                  f'        related_pin : "{arc["pin"]}";']
+        for kind in ("rise_power", "fall_power"):
+            if kind in arc:
+                lines += table(kind, "energy_template", arc[kind], "        ")
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
+
+
+def physical_cell(name: str, cell: dict, area: float) -> list[str]:
+    return ([f"  cell ({name}) {{", f"    area : {number(area)};"]
+            + pg_pins(cell["cell"]["ports"]) + ["  }"])
+
+
+# ------------------------------------------------------------------------------
+#  Library
+# ------------------------------------------------------------------------------
+def text(corner: Corner, cells: list[str], results: dict, command: str, root: Path) -> str:
+    name = f"{LIBRARY}__{corner.name}"
+    low, high = number(LOW * 100), number(HIGH * 100)
+    lines = [f"/* Generated by usdyn/characterise.py and usdyn/liberty.py: {command} */",
+             "/* Tables from ngspice on build/extracted/CELL.spice with the kit's combined",
+             "   models. Indices chosen for a _4 cell: input slew 20% to 80% in ns,",
+             "   output load in pF. Delay 50% to 50%, straight-ramp driver. Energies in pJ",
+             "   less leakage and, on a rising output, the load's C V^2. */",
+             f"library ({name}) {{",
+             "  technology (cmos);",
+             "  delay_model : table_lookup;",
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             '  current_unit : "1mA";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  leakage_power_unit : "1nW";',
+             "  capacitive_load_unit (1, pf);",
+             f"  nom_process : 1;",
+             f"  nom_temperature : {number(corner.temp)};",
+             f"  nom_voltage : {number(corner.vdd)};",
+             f"  voltage_map (VPWR, {number(corner.vdd)});",
+             "  voltage_map (VGND, 0);",
+             f"  voltage_map (VPB, {number(corner.vdd)});",
+             "  voltage_map (VNB, 0);",
+             f"  operating_conditions ({corner.name}) {{",
+             "    process : 1;",
+             f"    temperature : {number(corner.temp)};",
+             f"    voltage : {number(corner.vdd)};",
+             "  }",
+             f"  default_operating_conditions : {corner.name};",
+             "  input_threshold_pct_rise : 50;",
+             "  input_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  output_threshold_pct_fall : 50;",
+             f"  slew_lower_threshold_pct_rise : {low};",
+             f"  slew_lower_threshold_pct_fall : {low};",
+             f"  slew_upper_threshold_pct_rise : {high};",
+             f"  slew_upper_threshold_pct_fall : {high};",
+             "  slew_derate_from_library : 1;",
+             "  default_cell_leakage_power : 0;",
+             "  default_fanout_load : 1;",
+             "  default_inout_pin_cap : 0;",
+             "  default_input_pin_cap : 0;",
+             "  default_output_pin_cap : 0;",
+             f"  default_max_transition : {number(SLEWS_NS[-1])};",
+             "  lu_table_template (delay_template) {",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{row(SLEWS_NS)}");',
+             f'    index_2 ("{row(LOADS_PF)}");',
+             "  }",
+             "  power_lut_template (energy_template) {",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{row(SLEWS_NS)}");',
+             f'    index_2 ("{row(LOADS_PF)}");',
+             "  }"]
+    for cell_name in cells:
+        path = root / "cells" / cell_name / "cell.toml"
+        cell = tomllib.loads(path.read_text())
+        area = cell_area(cell_name, root)
+        data = results.get(cell_name)
+        if data is None:
+            raise LibertyWriteError(f"{cell_name}: no results at {corner.name}")
+        if data.get("logic"):
+            lines += logic_cell(cell_name, cell, data, area)
+        else:
+            lines += physical_cell(cell_name, cell, area)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write(into: Path, corner: Corner, cells: list[str], results: dict, command: str,
+          root: Path) -> Path:
+    content = text(corner, cells, results, command, root)
+    path = Path(into) / "lib" / f"{LIBRARY}__{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(content)
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+    return path
