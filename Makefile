@@ -8,6 +8,7 @@ HDL21   := build/venv-hdl21
 VIEWS   := build/views
 CONFIG  := signoff/usdyn.toml
 CELLS   := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
+KIT     := sky130_fd_sc_hd__and3_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4
 TIMES   := build/stage-times.txt
 
 # Run a stage and append its wall time to $(TIMES).
@@ -46,7 +47,7 @@ layout: venv
 	@$(call timed,layout,$(VENV)/bin/python -m usdyn.magic --into $(VIEWS) $(CELLS))
 
 extract: layout
-	@$(call timed,extract,signoff extract $(CONFIG) $(CELLS))
+	@$(call timed,extract,signoff extract $(CONFIG) $(CELLS) $(KIT))
 
 lef: layout
 	@$(call timed,lef,$(VENV)/bin/python -m usdyn.lef --into $(VIEWS) --site $(CELLS))

@@ -31,8 +31,8 @@ SLEWS_NS = (0.01, 0.04, 0.12, 0.3, 0.7, 1.5)
 LOADS_PF = (0.0005, 0.004, 0.012, 0.03, 0.06, 0.12)
 RAMP_SHARE = 0.6
 LOW, HIGH = 0.2, 0.8
-SETTLE_NS = 3.0              # hold after an edge before the next one
-SETTLE_NS_PER_PF = 40.0      # more hold for the output to settle at larger loads
+SETTLE_NS = 1.0              # hold after an edge before the next one
+SETTLE_NS_PER_PF = 15.0      # more hold for the output to settle at larger loads
 EDGE_NS = 0.05               # set-up edges that are not measured
 WINDOW_NS = 0.2              # baseline current before the next edge
 # Hold a leakage state for 10 us, the hold check's evaluate phase: inner nodes

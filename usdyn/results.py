@@ -72,7 +72,9 @@ def git(root: Path, *arguments: str) -> str:
 def run_name(root: Path, report_path: Path) -> tuple[str, bool, str]:
     """(commit, whether the tree had uncommitted changes, report time in UTC)."""
     commit = git(root, "rev-parse", "HEAD").strip()
-    changed = bool(git(root, "status", "--porcelain", "--untracked-files=no").strip())
+    # Leave this page out: it is the one file a results run rewrites.
+    status = git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
+    changed = any(line[3:].strip() != OUTPUT for line in status if line.strip())
     modified = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc)
     return commit, changed, modified.strftime("%Y-%m-%d %H:%M:%S UTC")
 

@@ -16,7 +16,12 @@ Two commands build and judge the library from a clean clone.
 
 `make update` copies the views rebuilt under build/views over the committed ones, after a change
 to a cell.toml, a stick diagram or a generator. The sign-off compares each committed view with
-its rebuild, so a stale view fails it.
+its rebuild, so a stale view fails it. Two reports are written on request.
+
+| Command        | What it writes                                                              |
+|----------------|-----------------------------------------------------------------------------|
+| `make results` | doc/results.md, from the report of the last sign-off run, naming that run    |
+| `make compare` | doc/kit-comparison.md, dnand2_kp_4 against the kit's and3_4 in one ngspice run |
 
 ## 2 Sign-off
 
@@ -45,8 +50,9 @@ usdyn/circuits.py writes the CDL itself from the netlist that Hdl21 produces.
 | tech/template.toml     | every number of the row template                       |
 | cells/CELL/            | cell.toml, stick diagram and the committed cell views  |
 | lef/                   | LEF abstracts and the site                             |
+| lib/                   | Liberty at the three corners                           |
 | usdyn/                 | generators and checks                                  |
 | signoff/               | sign-off configuration, locked limits, pending list    |
-| doc/                   | stick format, design review table                      |
+| doc/                   | datasheets, stick format, review table, reports        |
 | reports/               | measured CI stage times                                |
 | tests/                 | pytest, with project inputs in tests/cases             |

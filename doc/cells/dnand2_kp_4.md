@@ -16,9 +16,9 @@ dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in f
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 2.78         | 2.78         | 2.79         |
+| A   | input     | 2.80         | 2.81         | 2.80         |
 | B   | input     | 3.93         | 3.96         | 3.90         |
-| CLK | input     | 7.26         | 7.11         | 7.40         |
+| CLK | input     | 7.27         | 7.11         | 7.40         |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -77,9 +77,9 @@ dnand2_kp_4's internal energy per output transition in fJ follows, at the same p
 | CLK to Y | rise | tt_025C_1v80 | 34.50  | 35.76 | 36.88  |
 | CLK to Y | rise | ss_100C_1v60 | 28.51  | 29.48 | 30.19  |
 | CLK to Y | rise | ff_n40C_1v95 | 39.50  | 40.82 | 42.37  |
-| CLK to Y | fall | tt_025C_1v80 | 76.40  | 77.19 | 80.05  |
-| CLK to Y | fall | ss_100C_1v60 | 60.97  | 61.77 | 64.35  |
-| CLK to Y | fall | ff_n40C_1v95 | 89.05  | 89.60 | 92.49  |
+| CLK to Y | fall | tt_025C_1v80 | 75.42  | 76.27 | 79.34  |
+| CLK to Y | fall | ss_100C_1v60 | 59.77  | 60.66 | 63.52  |
+| CLK to Y | fall | ff_n40C_1v95 | 88.26  | 88.85 | 91.91  |
 | A to Y   | rise | tt_025C_1v80 | 40.67  | 41.65 | 42.95  |
 | A to Y   | rise | ss_100C_1v60 | 32.93  | 33.79 | 34.63  |
 | A to Y   | rise | ff_n40C_1v95 | 47.15  | 48.02 | 49.66  |
