@@ -50,7 +50,8 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - high
      - Datasheets use only inputs that exist before the sign-off, and measured figures go to
        doc/results.md.
-     - Step 2 (datasheet writer, rebuilt check on doc/cells).
+     - usdyn/datasheet.py reads cell.toml, the committed Liberty and the limits only, and the
+       sign-off's rebuilt check compares doc/cells/\*.md with its rebuild.
    * - R5
      - A reset loop re-applies the seed and repeats one mismatch sample.
      - high
@@ -79,7 +80,7 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - The sign-off stage had a time budget with no run count.
      - high
      - The run count is in the plan, and the measured stage times go to reports/ci-times.md.
-     - reports/ci-times.md, from this step's CI runs.
+     - reports/ci-times.md, from measured CI runs on 8 and on 2 cores.
    * - R10
      - make mc by reset would need 3,000 circuit builds.
      - high
@@ -99,13 +100,13 @@ The table below gives each finding's failing case, its severity, the fix and wha
 3 Cases of the second review
 ----------------------------
 
-The second review found the two cases below by reading the plan and the specification. Both
-concern parts that are not built yet, so each rule is written into the description of the part
-that will carry it and into the pending row of that part. The shortest simulation of each on
-the extracted dnand2_kp_4 is reported in reports/second-review.md, from the decks
-precharge.sp and share_levels.sp.
+The second review found the two cases below by reading the plan and the specification. The
+shortest simulation of each on the extracted dnand2_kp_4 is reported in
+reports/second-review.md, from the decks precharge.sp and share_levels.sp. S1 concerns the
+Liberty, which this project now builds, and S2 the share bench, which is not built yet, so its
+rule stands in the reason of that bench's pending row.
 
-S1 holds for the plan, since its Liberty has no constraint arc for the precharge edge. The
+S1 held for the plan, whose Liberty had no constraint arc for the precharge edge. The
 failure it describes did not appear at the loads run: CLK falling to Y falling took at most
 335 ps at ss 100 C with 20 fF, under the 0.6 ns the case assumes. S2 holds at every corner
 run: with the dynamic node held 10 mV above the output inverter's switching point, Y peaked
@@ -127,8 +128,12 @@ at 38.8% of VDD at tt, 50.9% at ff 125 C and 25.8% at ss.
      - The characteriser writes the setup of falling data to CLK rising, the setup of rising
        data to CLK falling, and the minimum CLK high and low pulse widths into the Liberty of
        every domino cell.
-     - Not built yet. The Liberty comes in step 2, and the rule stands in the reason of the
-       pending rows usdyn:liberty:dnand2_kp_4* and usdyn:arcs:dnand2_kp_4*.
+     - Fixed. usdyn/characterise.py searches both setups of each data input on a 3 x 3 grid
+       of CLK and data slews, and CLK's least high and low widths, and usdyn/liberty.py writes
+       them as setup_rising, setup_falling and min_pulse_width. The sign-off reads them but
+       does not simulate them, so tests/test_constraints.py places each edge just inside and
+       just outside the tt figure in a second ngspice run and requires the cell to work on
+       the inside only.
    * - S2
      - A share margin of +10 mV puts the output inverter's input just above its switching
        point, so Y heads for about half of VDD, far above the 25% of VDD that the next domino

@@ -43,6 +43,16 @@ LEAKAGE_WINDOW_NS = 1000.0
 LEAKAGE_STEP_PS   = 20000.0
 STEP_PS = 2.0                # largest time step of every transient
 
+# Constraint searches: bisection steps, brackets in ns and the output levels
+# that decide them. Setups run on a 3 x 3 grid of CLK and data slews.
+SEARCH_STEPS     = 8
+SEARCH_STEP_PS   = 5.0
+CONSTRAINT_SLEWS = (0, 2, 4)          # positions in SLEWS_NS
+GLITCH_SHARE     = 0.1                # Y must stay below this share of VDD
+COMPLETE_SHARE   = 0.9                # Y must reach this share of VDD
+BRACKETS_NS      = {"setup_fall": (-0.6, 0.4), "setup_rise": (0.0, 1.2),
+                    "pulse_high": (0.05, 1.5), "pulse_low": (0.1, 2.5)}
+
 MODELS = "libs.tech/combined/sky130.lib.spice"
 
 
@@ -248,6 +258,118 @@ def plan(logic: CellLogic, vdd: float) -> list[Run]:
 
 
 # ------------------------------------------------------------------------------
+#  Constraint searches
+# ------------------------------------------------------------------------------
+@dataclass
+class Search:
+    """Smallest value of a time variable in ns for which the cell still works."""
+    key: str
+    kind: str                                 # a key of BRACKETS_NS
+    sources: dict[str, list[str]]             # pin -> PWL pairs, times as expressions of t
+    load_pf: float
+    stop_ns: float
+    output: str
+    window_ns: tuple[float | str, float]       # the first may be an expression of t
+    vdd: float
+
+    @property
+    def must_reach(self) -> bool:
+        return self.kind in ("setup_rise", "pulse_high")
+
+
+def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Search]:
+    """Setups of each data pin against CLK, and CLK's least high and low widths.
+
+    The time variable t is in ns. A fall setup t puts the data input's falling 50%
+    point t before CLK's rising one; a rise setup puts its rising 50% point t
+    before CLK's falling one. A pulse width t separates CLK's two 50% points.
+    """
+    searches = []
+    clock, high = logic.clock, f"{vdd:.6g}"
+    for pin in logic.data:
+        side = logic.sensitising(output, pin)[0]
+        for i in CONSTRAINT_SLEWS:
+            for j in CONSTRAINT_SLEWS:
+                clock_ramp, data_ramp = ramp_ns(SLEWS_NS[i]), ramp_ns(SLEWS_NS[j])
+                edge = 0.6 + data_ramp + BRACKETS_NS["setup_fall"][1]
+                others = {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data
+                          if name != pin}
+                # data falls t before CLK rises, with the smallest load: the largest glitch
+                sources = dict(others)
+                sources[clock] = ["0 0", f"{edge - clock_ramp / 2:.6g} 0",
+                                  f"{edge + clock_ramp / 2:.6g} {high}"]
+                sources[pin] = [f"0 {high}", f"({edge:.6g}-t-{data_ramp / 2:.6g}) {high}",
+                                f"({edge:.6g}-t+{data_ramp / 2:.6g}) 0"]
+                stop = edge + clock_ramp + 0.6
+                searches.append(Search(f"setup_fall_{pin}_{i}_{j}", "setup_fall", sources,
+                                       LOADS_PF[0], stop, output, (0.5, stop), vdd))
+                # data rises t before CLK falls, with the largest load: the slowest rise
+                edge = 0.6 + data_ramp + BRACKETS_NS["setup_rise"][1]
+                sources = dict(others)
+                sources[clock] = ["0 0", f"0.3 0", f"{0.3 + EDGE_NS:.6g} {high}",
+                                  f"{edge - clock_ramp / 2:.6g} {high}",
+                                  f"{edge + clock_ramp / 2:.6g} 0"]
+                sources[pin] = ["0 0", f"({edge:.6g}-t-{data_ramp / 2:.6g}) 0",
+                                f"({edge:.6g}-t+{data_ramp / 2:.6g}) {high}"]
+                stop = edge + clock_ramp + 0.3
+                searches.append(Search(f"setup_rise_{pin}_{i}_{j}", "setup_rise", sources,
+                                       LOADS_PF[-1], stop, output, (0.5, stop), vdd))
+    middle = ramp_ns(SLEWS_NS[CONSTRAINT_SLEWS[1]])
+    side = logic.sensitising(output, clock)[0]
+    data = {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data}
+    # CLK high for t with the data set: Y must complete its rise at the largest load
+    start = 0.5
+    sources = dict(data)
+    sources[clock] = ["0 0", f"{start:.6g} 0", f"{start + middle:.6g} {high}",
+                      f"({start:.6g}+t) {high}", f"({start + middle:.6g}+t) 0"]
+    stop = start + middle + BRACKETS_NS["pulse_high"][1] + middle + 1.0
+    searches.append(Search("pulse_high", "pulse_high", sources, LOADS_PF[-1], stop, output,
+                           (start, stop), vdd))
+    # CLK low for t after an evaluation, the data falling with CLK: Y must fall and stay low
+    fall = 0.5 + middle + settle_ns(LOADS_PF[-1]) + middle
+    sources = dict(data)
+    sources[clock] = ["0 0", f"0.5 0", f"{0.5 + middle:.6g} {high}", f"{fall:.6g} {high}",
+                      f"{fall + middle:.6g} 0", f"({fall:.6g}+t) 0", f"({fall + middle:.6g}+t) {high}"]
+    for name in logic.data:
+        if side[name]:
+            sources[name] = [f"0 {high}", f"{fall:.6g} {high}", f"{fall + middle:.6g} 0"]
+    stop = fall + middle + BRACKETS_NS["pulse_low"][1] + middle + 1.5
+    searches.append(Search("pulse_low", "pulse_low", sources, LOADS_PF[-1], stop, output,
+                           (f"{fall:.6g}+t", stop), vdd))
+    return searches
+
+
+def search_block(search: Search, inputs: list[str]) -> list[str]:
+    """ngspice lines that bisect the search's bracket and echo its result."""
+    low, high = BRACKETS_NS[search.kind]
+    level = (COMPLETE_SHARE if search.must_reach else GLITCH_SHARE) * search.vdd
+    lines = ["setplot const", f"set low = {low}", f"set high = {high}", "let count = 0",
+             f"while count < {SEARCH_STEPS}",
+             "  let t = ($low + $high) / 2"]
+    for pin in inputs:
+        pairs = search.sources[pin]
+        if len(pairs) == 1:
+            pairs = ["0 " + pairs[0].split(" ", 1)[1], "1 " + pairs[0].split(" ", 1)[1]]
+        points = []
+        for index, pair in enumerate(pairs):
+            time_text, value = pair.split(" ", 1)
+            name = f"p{pin.lower()}{index}"
+            lines.append(f"  let {name} = ({time_text}) * 1e-9")
+            points.append(f"$&{name} {value}")
+        lines.append(f"  alter @v{pin.lower()}[pwl] = [ " + " ".join(points) + " ]")
+    first, last = search.window_ns
+    lines += [f"  alter @cload[capacitance] = {search.load_pf:.6g}p",
+              f"  tran 1p {search.stop_ns:.6g}n 0 {SEARCH_STEP_PS:g}p",
+              f"  let opens = ({first}) * 1e-9",
+              f"  meas tran peak max v({search.output.lower()}) from=$&opens to={last:.6g}n"]
+    works = f"peak > {level:.6g}" if search.must_reach else f"peak < {level:.6g}"
+    lines += [f"  if {works}", '    set high = "$&t"', "  else", '    set low = "$&t"', "  end",
+              "  setplot const", "  destroy all", "  let count = count + 1", "end",
+              f'echo "{search.key} = $high $low"']
+    return lines
+
+
+# ------------------------------------------------------------------------------
 #  Deck
 # ------------------------------------------------------------------------------
 def pwl(values: list[float]) -> str:
@@ -259,7 +381,7 @@ def pwl(values: list[float]) -> str:
 
 
 def deck(cell: str, ports: list[str], logic: CellLogic, corner: Corner, runs: list[Run],
-         netlist_path: Path, pdk_root: Path) -> str:
+         netlist_path: Path, pdk_root: Path, searches: list[Search] = ()) -> str:
     supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     nodes = " ".join(supplies.get(port, port.lower()) for port in ports)
     lines = [f"* {cell} at {corner.name}",
@@ -280,6 +402,8 @@ def deck(cell: str, ports: list[str], logic: CellLogic, corner: Corner, runs: li
         lines.append(f"tran 1p {run.stop_ns:.6g}n 0 {run.step_ps:g}p")
         lines += run.measures
         lines.append("destroy all")
+    for search in searches:
+        lines += search_block(search, logic.inputs)
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -308,6 +432,36 @@ def read_measures(text: str, expected: list[str]) -> Measures:
     if missing:
         shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
         raise CharacteriseError(f"{len(missing)} measures missing or garbled: {shown}")
+    return found
+
+
+SEARCH_RESULT = re.compile(r"^(\w+) = (\S+) (\S+)\s*$")
+
+
+def read_searches(text: str, searches: list[Search]) -> dict[str, float]:
+    """The least working value of each search, in ns; an undecided search fails."""
+    printed = {}
+    for line in text.splitlines():
+        match = SEARCH_RESULT.match(line.strip())
+        if match:
+            printed[match.group(1).lower()] = (match.group(2), match.group(3))
+    found = {}
+    for search in searches:
+        if search.key.lower() not in printed:
+            raise CharacteriseError(f"search {search.key} printed no result")
+        try:
+            works, fails = (float(value) for value in printed[search.key.lower()])
+        except ValueError:
+            raise CharacteriseError(f"search {search.key} printed "
+                                    f"'{' '.join(printed[search.key.lower()])}'") from None
+        low, high = BRACKETS_NS[search.kind]
+        if works >= high:
+            raise CharacteriseError(f"search {search.key}: the cell fails across the bracket "
+                                    f"up to {high} ns")
+        if fails <= low:
+            raise CharacteriseError(f"search {search.key}: the cell works across the bracket "
+                                    f"down to {low} ns")
+        found[search.key] = works
     return found
 
 
@@ -435,6 +589,17 @@ def tables(logic: CellLogic, corner: Corner, values: dict[str, float]) -> dict:
     return result
 
 
+def constraint_tables(logic: CellLogic, found: dict[str, float]) -> dict:
+    result = {"slews": [SLEWS_NS[k] for k in CONSTRAINT_SLEWS], "setup_fall": {},
+              "setup_rise": {}, "pulse_high": found["pulse_high"],
+              "pulse_low": found["pulse_low"]}
+    for kind in ("setup_fall", "setup_rise"):
+        for pin in logic.data:
+            result[kind][pin] = [[found[f"{kind}_{pin}_{i}_{j}"] for j in CONSTRAINT_SLEWS]
+                                 for i in CONSTRAINT_SLEWS]
+    return result
+
+
 # ------------------------------------------------------------------------------
 #  Running
 # ------------------------------------------------------------------------------
@@ -451,13 +616,14 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
         return {"cell": cell, "corner": corner.name, "logic": False}
     path = netlist(cell, root)
     runs = plan(logic, corner.vdd)
+    searches = constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
     folder = build / "characterise" / cell / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
-                                         path.resolve(), pdk_root()))
+                                         path.resolve(), pdk_root(), searches))
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
     began = time.monotonic()
@@ -475,10 +641,11 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     try:
         values = read_measures(result.stdout, measure_names(runs))
         data = tables(logic, corner, values)
+        data["constraints"] = constraint_tables(logic, read_searches(result.stdout, searches))
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
     data.update({"cell": cell, "corner": corner.name, "logic": True, "seconds": seconds,
-                 "runs": len(runs)})
+                 "runs": len(runs), "searches": len(searches)})
     (folder / "results.json").write_text(json.dumps(data, indent=1, sort_keys=True))
     return data
 

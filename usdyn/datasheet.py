@@ -263,6 +263,38 @@ def domino_rules(sheet: Sheet, cell: str, section: dict, limits: list[dict]) -> 
               f"at 50% duty.")
 
 
+def constraint_rows(cell: str, corners: list[Corner], cells: dict, clock: str,
+                    data: list[str]) -> list[list[str]]:
+    """CLK's least pulse widths and each data input's setups, in ps at each corner."""
+    rows = []
+    for attribute, label in (("min_pulse_width_high", "least CLK high"),
+                             ("min_pulse_width_low", "least CLK low")):
+        row = [label, clock]
+        for corner in corners:
+            value = liberty_reader.pin(cells[corner.name], clock).number(attribute)
+            if value is None:
+                raise DatasheetError(f"{corner.source}: cell {cell} pin {clock} has no {attribute}")
+            row.append(fixed(value * 1000, 0))
+        rows.append(row)
+    for kind, table_name, label in (("setup_rising", "fall_constraint", "setup, falling data"),
+                                    ("setup_falling", "rise_constraint", "setup, rising data")):
+        for pin in data:
+            row = [label, pin]
+            for corner in corners:
+                found = [arc.tables[table_name] for arc in
+                         liberty_reader.arcs(liberty_reader.pin(cells[corner.name], pin),
+                                             corner.library)
+                         if arc.type == kind and arc.related_pin == clock
+                         and table_name in arc.tables]
+                if len(found) != 1:
+                    raise DatasheetError(f"{corner.source}: cell {cell} pin {pin} has "
+                                         f"{len(found)} {kind} tables, not one")
+                values = found[0].values
+                row.append(f"{fixed(values.min() * 1000, 0)} to {fixed(values.max() * 1000, 0)}")
+            rows.append(row)
+    return rows
+
+
 def spec_conditions(at: dict) -> list[str]:
     """A spec row's at = {...} as words: temperatures in C, other keys by name."""
     words = []
@@ -310,6 +342,19 @@ def datasheet(cell: str, root: Path, corners: list[Corner], limits: dict, libert
 
     if "precharge" in section:
         domino_rules(sheet, cell, section, rows)
+        clock = section["precharge"].lstrip("!").strip()
+        data_pins = [port for port in signals if port not in outputs and port != clock]
+        sheet.heading("Timing constraints")
+        sheet.table(f"{cell} works when CLK and its data inputs keep the limits below, in ps "
+                    "from 50% to 50%. A falling data input must fall that long before CLK "
+                    "rises, and a negative setup lets it fall after, with Y staying below 10% "
+                    "of VDD at the least load. A rising data input must rise that long before "
+                    "CLK falls for Y to reach 90% of VDD at the greatest load, and each CLK "
+                    "phase must last as long for Y to come within 10% of its rail at the "
+                    "greatest load. "
+                    "Setups span the tables over CLK and data slews.",
+                    ["Constraint", "Pin"] + [corner.name for corner in corners],
+                    constraint_rows(cell, corners, cells, clock, data_pins))
 
     # pins
     sheet.heading("Pins")

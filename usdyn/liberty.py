@@ -10,7 +10,9 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from usdyn.characterise import LOADS_PF, SLEWS_NS, HIGH, LOW, Corner
+from usdyn.characterise import CONSTRAINT_SLEWS, HIGH, LOADS_PF, LOW, SLEWS_NS, Corner
+
+CONSTRAINT_INDEX = tuple(SLEWS_NS[position] for position in CONSTRAINT_SLEWS)
 
 LIBRARY = "usdyn"
 POWER_PINS = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
@@ -33,10 +35,11 @@ def row(values) -> str:
     return ", ".join(number(value) for value in values)
 
 
-def table(name: str, template: str, values: list[list[float]], indent: str) -> list[str]:
+def table(name: str, template: str, values: list[list[float]], indent: str,
+          first=SLEWS_NS, second=LOADS_PF) -> list[str]:
     lines = [f"{indent}{name} ({template}) {{",
-             f'{indent}  index_1 ("{row(SLEWS_NS)}");',
-             f'{indent}  index_2 ("{row(LOADS_PF)}");',
+             f'{indent}  index_1 ("{row(first)}");',
+             f'{indent}  index_2 ("{row(second)}");',
              f"{indent}  values ( \\"]
     body = [f'{indent}    "{row(line)}"' for line in values]
     lines += [text + (", \\" if k < len(body) - 1 else " \\") for k, text in enumerate(body)]
@@ -85,12 +88,26 @@ def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
                   f"      value : {number(entry['value_nw'], 4)};",
                   "    }"]
     lines += pg_pins(ports)
+    constraints = data["constraints"]
+    clock = next(arc["pin"] for arc in data["arcs"] if arc["type"] == "combinational")
     for pin, figures in data["pins"].items():
         lines += [f"    pin ({pin}) {{",
                   "      direction : input;",
                   "      related_power_pin : VPWR;",
-                  "      related_ground_pin : VGND;",
-                  f"      capacitance : {number(figures['capacitance'])};",
+                  "      related_ground_pin : VGND;"]
+        if pin == clock:
+            lines += [f"      min_pulse_width_high : {number(constraints['pulse_high'])};",
+                      f"      min_pulse_width_low : {number(constraints['pulse_low'])};"]
+        for kind, timing_type, table_name in (("setup_fall", "setup_rising", "fall_constraint"),
+                                              ("setup_rise", "setup_falling", "rise_constraint")):
+            if pin in constraints[kind]:
+                lines += ["      timing () {",
+                          f'        related_pin : "{clock}";',
+                          f"        timing_type : {timing_type};"]
+                lines += table(table_name, "constraint_template", constraints[kind][pin],
+                               "        ", constraints["slews"], constraints["slews"])
+                lines.append("      }")
+        lines += [f"      capacitance : {number(figures['capacitance'])};",
                   f"      rise_capacitance : {number(figures['rise_capacitance'])};",
                   f"      fall_capacitance : {number(figures['fall_capacitance'])};",
                   "      internal_power () {",
@@ -139,7 +156,11 @@ def text(corner: Corner, cells: list[str], results: dict, command: str, root: Pa
              "/* Tables from ngspice on build/extracted/CELL.spice with the kit's combined",
              "   models. Indices chosen for a _4 cell: input slew 20% to 80% in ns,",
              "   output load in pF. Delay 50% to 50%, straight-ramp driver. Energies in pJ",
-             "   less leakage and, on a rising output, the load's C V^2. */",
+             "   less leakage and, on a rising output, the load's C V^2. A setup is the",
+             "   least time from the data edge to the CLK edge, 50% to 50%, that keeps Y",
+             "   below 10% of VDD (falling data, smallest load) or lets it reach 90%",
+             "   (rising data, largest load). CLK's pulse widths hold the same levels at",
+             f"   the largest load with CLK slews of {number(CONSTRAINT_INDEX[1])} ns. */",
              f"library ({name}) {{",
              "  technology (cmos);",
              "  delay_model : table_lookup;",
@@ -182,6 +203,12 @@ def text(corner: Corner, cells: list[str], results: dict, command: str, root: Pa
              "    variable_2 : total_output_net_capacitance;",
              f'    index_1 ("{row(SLEWS_NS)}");',
              f'    index_2 ("{row(LOADS_PF)}");',
+             "  }",
+             "  lu_table_template (constraint_template) {",
+             "    variable_1 : related_pin_transition;",
+             "    variable_2 : constrained_pin_transition;",
+             f'    index_1 ("{row(CONSTRAINT_INDEX)}");',
+             f'    index_2 ("{row(CONSTRAINT_INDEX)}");',
              "  }",
              "  power_lut_template (energy_template) {",
              "    variable_1 : input_transition_time;",

@@ -60,13 +60,27 @@ def supplies() -> str:
                                       ("VPB", "nwell"), ("VPWR", "primary_power")))
 
 
-def input_pin(name: str, capacitance: float) -> str:
-    return (f'        pin ("{name}") {{\n'
+def setup(kind: str, table_name: str, base: float, scale: float) -> str:
+    return (f'            timing () {{\n'
+            f'                related_pin : "CLK";\n'
+            f'                timing_type : {kind};\n'
+            + table(table_name, grid(base, scale), "constraint_5x5")
+            + '            }\n')
+
+
+def input_pin(name: str, capacitance: float, scale: float = 1.0, clock: bool = False) -> str:
+    text = (f'        pin ("{name}") {{\n'
             f'            direction : input;\n'
             f'            capacitance : {capacitance:.6f};\n'
             f'            rise_capacitance : {capacitance * 1.02:.6f};\n'
-            f'            fall_capacitance : {capacitance * 0.98:.6f};\n'
-            f'        }}\n')
+            f'            fall_capacitance : {capacitance * 0.98:.6f};\n')
+    if clock:
+        text += (f'            min_pulse_width_high : {0.35 * scale:.6f};\n'
+                 f'            min_pulse_width_low : {0.80 * scale:.6f};\n')
+    elif name != "CLK":
+        text += setup("setup_rising", "fall_constraint", -0.2, scale)
+        text += setup("setup_falling", "rise_constraint", 0.2, scale)
+    return text + '        }\n'
 
 
 def dnand2(scale: float) -> str:
@@ -75,9 +89,9 @@ def dnand2(scale: float) -> str:
             f'        cell_leakage_power : {0.5 * scale:.6f};\n'
             '        leakage_power () { when : "!CLK"; value : 0.4; }\n'
             + supplies()
-            + input_pin("A", 0.0041 * scale)
-            + input_pin("B", 0.0043 * scale)
-            + input_pin("CLK", 0.0062 * scale)
+            + input_pin("A", 0.0041 * scale, scale)
+            + input_pin("B", 0.0043 * scale, scale)
+            + input_pin("CLK", 0.0062 * scale, scale, clock=True)
             + '        pin ("Y") {\n'
               '            direction : output;\n'
               '            function : "(CLK&A&B)";\n'

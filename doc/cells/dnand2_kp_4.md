@@ -10,7 +10,20 @@ Its style is footed domino, feedback keeper, and its area is 37.536 um2.
 
 dnand2_kp_4 precharges while CLK is low and evaluates while it is high. Data inputs only rise while CLK is high and fall only while it is low. The keeper holds the dynamic node for an evaluate phase of at most 10 us, the time of the hold check, so CLK runs at 50 kHz or faster at 50% duty.
 
-## 3 Pins
+## 3 Timing constraints
+
+dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 50% to 50%. A falling data input must fall that long before CLK rises, and a negative setup lets it fall after, with Y staying below 10% of VDD at the least load. A rising data input must rise that long before CLK falls for Y to reach 90% of VDD at the greatest load, and each CLK phase must last as long for Y to come within 10% of its rail at the greatest load. Setups span the tables over CLK and data slews.
+
+| Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---------------------|-----|--------------|--------------|--------------|
+| least CLK high      | CLK | 373          | 497          | 305          |
+| least CLK low       | CLK | 822          | 1206         | 625          |
+| setup, falling data | A   | -178 to -34  | -330 to -53  | -65 to -22   |
+| setup, falling data | B   | -151 to -26  | -295 to -41  | -49 to -14   |
+| setup, rising data  | A   | 225 to 455   | 323 to 638   | 178 to 342   |
+| setup, rising data  | B   | 239 to 469   | 342 to 652   | 188 to 352   |
+
+## 4 Pins
 
 dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner.
 
@@ -23,7 +36,7 @@ dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in f
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
 
-## 4 Devices
+## 5 Devices
 
 dnand2_kp_4's transistors follow as cell.toml sizes them, each width split evenly over its fingers.
 
@@ -49,7 +62,7 @@ The sizes follow from the reasons below.
 | feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length            |
 | output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                            |
 
-## 5 Delay
+## 6 Delay
 
 dnand2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the slew index, at the least, middle and greatest load of the tables.
 
@@ -68,7 +81,7 @@ dnand2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 | B to Y   | rise | ss_100C_1v60 | 115.7  | 146.1 | 341.0  |
 | B to Y   | rise | ff_n40C_1v95 | 55.8   | 74.6  | 205.2  |
 
-## 6 Energy
+## 7 Energy
 
 dnand2_kp_4's internal energy per output transition in fJ follows, at the same points of the internal_power tables.
 
@@ -87,7 +100,7 @@ dnand2_kp_4's internal energy per output transition in fJ follows, at the same p
 | B to Y   | rise | ss_100C_1v60 | 32.15  | 33.07 | 33.83  |
 | B to Y   | rise | ff_n40C_1v95 | 45.62  | 46.72 | 48.32  |
 
-## 7 Leakage
+## 8 Leakage
 
 dnand2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power states it.
 
@@ -97,7 +110,7 @@ dnand2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 | ss_100C_1v60 | 6.663        |
 | ff_n40C_1v95 | 0.4785       |
 
-## 8 Specification
+## 9 Specification
 
 The specification holds dnand2_kp_4 to the limits below. A row with a temperature in its conditions runs at that temperature in place of the corner's. A stretch limit is printed by the sign-off and gates nothing.
 
