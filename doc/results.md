@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-19 19:55:57 UTC. This page was written at commit 567365618332c95bb18fa8a23ba6af546cc816bc, with uncommitted changes in tracked files.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-19 20:20:41 UTC. This page was written at commit 8adfb06a99ca72ce17f4881a005f4c02f4e2f70f, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -13,19 +13,19 @@ Each check follows with its status and the count of its items by status. Pending
 
 | Check    | Status | Items | Items pass | Items fail | Items error | Pending | Seconds |
 |----------|--------|-------|------------|------------|-------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0           | 0       | 0.4     |
-| drc      | pass   | 3     | 3          | 0          | 0           | 0       | 6.2     |
-| abutment | pass   | 1     | 1          | 0          | 0           | 0       | 6.6     |
-| lvs      | pass   | 6     | 6          | 0          | 0           | 0       | 1.9     |
-| pex      | pass   | 3     | 3          | 0          | 0           | 0       | 1.9     |
-| lef      | pass   | 9     | 9          | 0          | 0           | 0       | 1.7     |
-| original | pass   | 1     | 1          | 0          | 0           | 0       | 1.3     |
+| lock     | pass   | 3     | 3          | 0          | 0           | 0       | 0.3     |
+| drc      | pass   | 3     | 3          | 0          | 0           | 0       | 6.6     |
+| abutment | pass   | 1     | 1          | 0          | 0           | 0       | 8.3     |
+| lvs      | pass   | 6     | 6          | 0          | 0           | 0       | 1.3     |
+| pex      | pass   | 3     | 3          | 0          | 0           | 0       | 1.3     |
+| lef      | pass   | 9     | 9          | 0          | 0           | 0       | 2.3     |
+| original | pass   | 1     | 1          | 0          | 0           | 0       | 1.4     |
 | routed   | open   | 1     | 0          | 0          | 1           | 1       | 0.0     |
-| logic    | pass   | 7     | 7          | 0          | 0           | 0       | 3.0     |
-| liberty  | pass   | 46    | 46         | 0          | 0           | 0       | 1.8     |
-| arcs     | pass   | 55    | 55         | 0          | 0           | 0       | 4.7     |
-| spec     | open   | 43    | 0          | 43         | 0           | 43      | 0.1     |
-| rebuilt  | pass   | 22    | 22         | 0          | 0           | 0       | 1.7     |
+| logic    | pass   | 7     | 7          | 0          | 0           | 0       | 2.6     |
+| liberty  | pass   | 46    | 46         | 0          | 0           | 0       | 1.5     |
+| arcs     | pass   | 55    | 55         | 0          | 0           | 0       | 4.1     |
+| spec     | open   | 43    | 0          | 43         | 0           | 43      | 0.0     |
+| rebuilt  | pass   | 22    | 22         | 0          | 0           | 0       | 2.0     |
 | goals    | n/a    | 0     | 0          | 0          | 0           | 0       | 0.0     |
 | faults   | n/a    | 0     | 0          | 0          | 0           | 0       | 0.0     |
 
