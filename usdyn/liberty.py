@@ -4,13 +4,12 @@
 
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 import tomllib
 from pathlib import Path
 
 from usdyn.characterise import CONSTRAINT_SLEWS, HIGH, LOADS_PF, LOW, SLEWS_NS, Corner
+from usdyn.files import write_atomic
 
 CONSTRAINT_INDEX = tuple(SLEWS_NS[position] for position in CONSTRAINT_SLEWS)
 
@@ -235,13 +234,5 @@ def write(into: Path, corner: Corner, cells: list[str], results: dict, command: 
           root: Path) -> Path:
     content = text(corner, cells, results, command, root)
     path = Path(into) / "lib" / f"{LIBRARY}__{corner.name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(content)
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+    write_atomic(path, content)
     return path

@@ -15,14 +15,13 @@
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
 from usdyn import liberty_reader
+from usdyn.files import write_atomic
 from usdyn.liberty_reader import LibertyError
 
 LIBERTY  = "lib/usdyn__tt_025C_1v80.lib"
@@ -194,22 +193,6 @@ def model(cell_name: str, section: dict, library, liberty_name: str) -> str:
         lines.append("    endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
-
-
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w", newline="\n") as out:
-            out.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        try:
-            os.unlink(temporary)
-        except FileNotFoundError:
-            pass
-        raise
 
 
 def make(cells: list[str], root: Path, into: Path, liberty: str) -> list[Path]:
