@@ -1,0 +1,60 @@
+# ==============================================================================
+#  snm.py  ·  static noise margin of a domino cell
+# ==============================================================================
+# Sweep the data input on the transistor nearest the rail, with CLK high and
+# the other inputs tied so that the swept one controls Y. The dynamic node
+# starts high from a nodeset, as the precharge leaves it.
+
+from __future__ import annotations
+
+import sys
+
+from usdyn import snm
+from usdyn.benches import common
+
+STEP_V = 0.001
+
+
+def bench(run: common.Setting) -> dict[str, float]:
+    cell, logic, vdd = run.cell, run.logic, run.vdd
+    output = next(iter(logic.outputs))
+    swept = run.description["cell"].get("nearest_rail")
+    if swept not in logic.data:
+        raise common.BenchError(f"{cell}: cell.toml nearest_rail '{swept}' is no data input")
+    side = logic.sensitising(output, swept)
+    if not side:
+        raise common.BenchError(f"{cell}: {swept} never controls {output}")
+    text = run.netlist.read_text()
+    ports, _ = common.subcircuit(text, cell)
+    signals = {pin: pin.lower() for pin in logic.inputs}
+    signals[output] = "y"
+    lines = [f"* snm of {cell} at {run.corner}", f".include {run.header}",
+             f"vdd vdd 0 {vdd:g}"]
+    lines += common.flatten(text, cell, common.supply_nets(ports, signals), "")
+    for pin in logic.inputs:
+        level = 0.0 if pin == swept else vdd * side[0][pin]
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {level:g}")
+    dynamic = run.description["cell"].get("dynamic_node", "X").lower()
+    keeper = run.description["cell"].get("keeper_gate", "KG").lower()
+    lines += [f".nodeset v({dynamic})={vdd:g} v({keeper})=0 v(y)=0",
+              ".control",
+              f"dc v{swept.lower()} 0 {vdd:g} {STEP_V:g}",
+              f"let gain_x = deriv(v({dynamic}))",
+              "let gain_y = deriv(v(y))",
+              "meas dc x_unity when gain_x=-1 cross=1",
+              "meas dc y_unity when gain_y=1 cross=1",
+              f"wrdata sweep.txt v({dynamic}) v(y)",
+              "quit 0", ".endc", ".end"]
+    found = common.measures(common.run(run.folder, "snm", "\n".join(lines) + "\n"),
+                            ["x_unity", "y_unity"])
+    try:
+        margin = snm.smaller_margin_pct(found["x_unity"], found["y_unity"], vdd)
+        check = snm.check_mv(run.folder / "sweep.txt", found["x_unity"], found["y_unity"])
+    except snm.SweepError as error:
+        raise common.BenchError(str(error)) from None
+    return {"margin_pct": margin, "check_mv": check, "x_unity_v": found["x_unity"],
+            "y_unity_v": found["y_unity"]}
+
+
+if __name__ == "__main__":
+    sys.exit(common.main(bench))
