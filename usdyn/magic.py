@@ -32,11 +32,18 @@ MET1_WIDTH       = 0.17    # above met.1 (0.14), to match li1
 MCON             = 0.17    # ct.1
 MET1_OVER_MCON_X = 0.03    # ct.4
 MET1_OVER_MCON_Y = 0.06    # ct.4, two opposite sides
+LICON_TO_GATE    = 0.055   # licon.11
+HVTP_OVER_GATE   = 0.18    # hvtp.3
+HVTP_WIDTH       = 0.38    # hvtp.1
+HVTP_SPACING     = 0.38    # hvtp.2
 NWELL_WIDTH      = 0.84    # nwell.1
 
 # Skip the tap and latch-up rules in this early check: a lone row cell has no
 # tap by design, and the sign-off judges them in a row between tap_1 cells.
 ROW_RULES = ("nwell.4", "LU.2", "LU.3")
+
+# Device kinds drawn as a Magic device type over the gate, not plain poly on diff.
+FLAVOURS = {"pfet_01v8_hvt": "pfethvt"}
 
 
 @dataclass(frozen=True)
@@ -89,7 +96,8 @@ class Geometry:
         self.shapes: list[Shape] = []
         self.texts: list[Text] = []
         self.is_tap = bool(stick.taps)
-        self._gates: list[tuple[int, float, float, str]] = []   # column, y1, y2, strip kind
+        # column, y1, y2, L, Magic device type of a flavoured gate
+        self._gates: list[tuple[int, float, float, float, str | None]] = []
 
     def x(self, column: int) -> float:
         return column * self.pitch_x
@@ -131,11 +139,61 @@ class Geometry:
         strip = self.template["tap_implants"]["rail_strip_um"]
         gap = self.template["tap_implants"]["well_gap_um"]
         if not self.is_tap:
-            return {"NSDM": [(0.0, -strip, width, edge)], "PSDM": [(0.0, edge, width, height + strip)]}
+            found = {"NSDM": [(0.0, -strip, width, edge)],
+                     "PSDM": [(0.0, edge, width, height + strip)]}
+            # Carry HVTP to the cell's top edge, where the flipped row above meets
+            # its own copy instead of leaving a gap under the spacing rule.
+            hvtp = [self.hvtp_box(column, y1, length)
+                    for column, y1, y2, length, flavour in self._gates if flavour == "pfethvt"]
+            if hvtp:
+                found["HVTP"] = hvtp
+            return found
         return {"NSDM": [(0.0, -strip, width, strip), (0.0, edge + gap, width, height - strip)],
                 "PSDM": [(0.0, strip, width, edge - gap), (0.0, height - strip, width, height + strip)]}
 
+    def hvtp_box(self, column: int, bottom: float, length: float) -> tuple[float, ...]:
+        """HVTP over a gate, reaching any line that a flipped or mirrored copy meets."""
+        x = self.x(column)
+        reach = max(HVTP_WIDTH / 2, length / 2 + HVTP_OVER_GATE)
+        x1, x2 = x - reach, x + reach
+        # Carry HVTP across the cell's centre line when it stops short of it: the
+        # mirrored copy in the row above then overlaps it instead of meeting it at
+        # a corner or leaving a gap under hvtp.2.
+        half, centre = HVTP_SPACING / 2, self.width / 2
+        if 0 < x1 - centre < half:
+            x1 = centre - half
+        if 0 < centre - x2 < half:
+            x2 = centre + half
+        if x1 < half or self.width - x2 < half:
+            raise StickError(f"{self.stick.source}: the HVTP of the gate on column {column} "
+                             f"comes within {half} um of the cell's side")
+        for other, y1, y2, other_length, flavour in self._gates:
+            ox = self.x(other)
+            if flavour != "pfethvt" and y2 > bottom and ox + other_length / 2 > x1 \
+                    and ox - other_length / 2 < x2:
+                raise StickError(f"{self.stick.source}: the HVTP of the gate on column {column} "
+                                 f"would cover the gate on column {other}")
+        return (x1, bottom - HVTP_OVER_GATE, x2, self.height)
+
     # ---- diffusion strips ---------------------------------------------------
+    def contact_x(self, strip, index: int) -> float:
+        """A node's contact, moved off its column by any longer gate beside it."""
+        x = self.x(strip.column + index)
+        push = []
+        for side in (-1, 1):
+            gate = index + side
+            if 0 < gate < len(strip.tokens):
+                length = self.devices[strip.tokens[gate]].length_um
+                room = self.pitch_x - length / 2 - LICON / 2 - LICON_TO_GATE
+                if room < -1e-9:
+                    push.append((side, -room))
+        if len(push) > 1:
+            raise StickError(f"{self.stick.source}:{strip.line}: contact {index} sits between "
+                             "two long gates; give one a column of its own")
+        for side, distance in push:
+            x -= side * round(distance / 0.005 + 0.4999) * 0.005
+        return x
+
     def strips(self) -> None:
         for strip in self.stick.strips:
             gate = self.devices[strip.tokens[1]]
@@ -145,18 +203,20 @@ class Geometry:
             else:
                 y1, y2 = self.p_top - gate.width_um, self.p_top
                 diffusion, contact = "pdiff", "pdc"
-            first = self.x(strip.column)
-            last = self.x(strip.column + len(strip.tokens) - 1)
+            first = self.contact_x(strip, 0)
+            last = self.contact_x(strip, len(strip.tokens) - 1)
             reach = LICON / 2 + DIFF_OVER_LICON
             self.add(diffusion, first - reach, y1, last + reach, y2)
             for index, token in enumerate(strip.tokens):
                 column = strip.column + index
-                x = self.x(column)
                 if index % 2 == 1:
-                    self._gates.append((column, y1, y2, strip.kind))
+                    device = self.devices[token]
+                    self._gates.append((column, y1, y2, device.length_um,
+                                        FLAVOURS.get(device.kind)))
                     continue
                 if token == "-":
                     continue
+                x = self.contact_x(strip, index)
                 cy1, cy2 = y1 + DIFF_OVER_LICON, y2 - DIFF_OVER_LICON
                 self.add(contact, x - LICON / 2, cy1, x + LICON / 2, cy2)
                 self._stripe(x, cy1 - LI_OVER_LICON, cy2 + LI_OVER_LICON, token)
@@ -186,10 +246,11 @@ class Geometry:
 
     # ---- poly, contacts, wires ----------------------------------------------
     def gates(self) -> None:
-        width = float(self.template["devices"]["min_l_um"])
-        for column, y1, y2, _ in self._gates:
+        for column, y1, y2, length, flavour in self._gates:
             x = self.x(column)
-            self.add("poly", x - width / 2, y1 - POLY_ENDCAP, x + width / 2, y2 + POLY_ENDCAP)
+            self.add("poly", x - length / 2, y1 - POLY_ENDCAP, x + length / 2, y2 + POLY_ENDCAP)
+            if flavour:
+                self.add(flavour, x - length / 2, y1, x + length / 2, y2)
 
     def on_poly(self, column: int, row: int) -> bool:
         x, y = self.x(column), self.y(row)
@@ -244,8 +305,8 @@ class Geometry:
 # ------------------------------------------------------------------------------
 #  Magic Tcl
 # ------------------------------------------------------------------------------
-PAINT_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "nsd", "psd", "poly", "locali", "metal1",
-               "ndc", "pdc", "nsc", "psc", "pc", "viali"]
+PAINT_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "nsd", "psd", "poly", "pfethvt", "locali",
+               "metal1", "ndc", "pdc", "nsc", "psc", "pc", "viali"]
 
 
 def units(value: float) -> int:

@@ -252,9 +252,9 @@ def check(stick: Stick, cell: dict, template: dict) -> dict[str, Device]:
             expected = "n" if device.kind.startswith("nfet") else "p"
             if expected != strip.kind:
                 raise StickError(f"{at}: {device.kind} '{gate}' drawn in a {strip.kind} strip")
-            if device.length_um != minimum_l:
-                raise StickError(f"{at}: '{gate}' has L {device.length_um} um; strips draw "
-                                 f"L {minimum_l} um only")
+            if device.length_um < minimum_l - 1e-9:
+                raise StickError(f"{at}: '{gate}' has L {device.length_um} um, under the "
+                                 f"least {minimum_l} um")
             used[gate] += 1
             steps = device.width_um / MANUFACTURING_GRID_UM
             if abs(steps - round(steps)) > 1e-6:

@@ -33,7 +33,7 @@ rect 1227 58 1257 158
 << pmos >>
 rect 123 880 153 1030
 rect 215 880 245 1030
-rect 767 946 797 1030
+rect 583 946 613 1030
 rect 859 946 889 1030
 rect 1135 630 1165 1030
 rect 1227 630 1257 1030
@@ -86,14 +86,18 @@ rect 153 880 215 892
 rect 245 1018 305 1030
 rect 245 892 259 1018
 rect 293 892 305 1018
-rect 707 1018 767 1030
-rect 707 958 719 1018
-rect 753 958 767 1018
-rect 707 946 767 958
-rect 797 1018 859 1030
-rect 797 958 811 1018
+rect 523 1018 583 1030
+rect 523 958 535 1018
+rect 569 958 583 1018
+rect 523 946 583 958
+rect 613 1018 673 1030
+rect 613 958 627 1018
+rect 661 958 673 1018
+rect 613 946 673 958
+rect 799 1018 859 1030
+rect 799 958 811 1018
 rect 845 958 859 1018
-rect 797 946 859 958
+rect 799 946 859 958
 rect 889 1018 949 1030
 rect 889 958 903 1018
 rect 937 958 949 1018
@@ -124,7 +128,8 @@ rect 1271 70 1305 146
 rect 75 892 109 1018
 rect 167 892 201 1018
 rect 259 892 293 1018
-rect 719 958 753 1018
+rect 535 958 569 1018
+rect 627 958 661 1018
 rect 811 958 845 1018
 rect 903 958 937 1018
 rect 1087 642 1121 1018
@@ -133,15 +138,19 @@ rect 1271 642 1305 1018
 << poly >>
 rect 123 1030 153 1056
 rect 215 1030 245 1056
-rect 767 1030 797 1056
+rect 583 1030 613 1056
 rect 859 1030 889 1056
 rect 1135 1030 1165 1056
 rect 1227 1030 1257 1056
 rect 123 831 153 880
 rect 215 831 245 880
+rect 583 849 613 946
 rect 123 801 245 831
+rect 565 833 631 849
 rect 123 543 153 801
-rect 767 747 797 946
+rect 565 799 581 833
+rect 615 799 631 833
+rect 565 783 631 799
 rect 197 731 263 747
 rect 197 697 213 731
 rect 247 697 263 731
@@ -150,10 +159,6 @@ rect 473 731 539 747
 rect 473 697 489 731
 rect 523 697 539 731
 rect 473 681 539 697
-rect 749 731 815 747
-rect 749 697 765 731
-rect 799 697 815 731
-rect 749 681 815 697
 rect 105 527 171 543
 rect 105 493 121 527
 rect 155 493 171 527
@@ -198,9 +203,9 @@ rect 859 32 889 58
 rect 1135 32 1165 58
 rect 1227 32 1257 58
 << polycont >>
+rect 581 799 615 833
 rect 213 697 247 731
 rect 489 697 523 731
-rect 765 697 799 731
 rect 121 493 155 527
 rect 305 493 339 527
 rect 581 493 615 527
@@ -228,21 +233,23 @@ rect 75 876 109 892
 rect 167 1018 201 1034
 rect 167 876 201 892
 rect 259 1018 293 1071
-rect 719 1018 753 1034
-rect 719 935 753 958
+rect 535 1018 569 1034
+rect 535 935 569 958
+rect 627 1018 661 1071
+rect 627 942 661 958
 rect 811 1018 845 1071
 rect 811 942 845 958
 rect 903 1018 937 1034
 rect 259 876 293 892
+rect 581 833 615 849
+rect 903 833 937 958
+rect 615 799 937 833
+rect 581 783 615 799
 rect 213 731 247 747
 rect 489 731 523 747
 rect 247 697 489 731
 rect 213 681 247 697
 rect 489 681 523 697
-rect 765 731 799 747
-rect 903 731 937 958
-rect 799 697 937 731
-rect 765 681 799 697
 rect 121 595 615 629
 rect 121 527 155 595
 rect 121 477 155 493
@@ -260,7 +267,7 @@ rect 811 409 845 425
 rect 627 17 661 70
 rect 811 130 845 146
 rect 811 17 845 70
-rect 903 130 937 697
+rect 903 130 937 799
 rect 903 54 937 70
 rect 1087 1018 1121 1034
 rect 1087 527 1121 642
@@ -310,7 +317,7 @@ rect 1133 1071 1167 1105
 rect 1225 1071 1259 1105
 rect 1317 1071 1351 1105
 rect 167 901 201 935
-rect 719 901 753 935
+rect 535 901 569 935
 rect 811 493 845 527
 rect 351 289 385 323
 rect 1179 425 1213 459
@@ -349,13 +356,13 @@ rect 1259 1071 1317 1105
 rect 1351 1071 1380 1105
 rect 0 992 1380 1071
 rect 161 935 207 947
-rect 713 935 759 947
+rect 529 935 575 947
 rect 161 901 167 935
-rect 201 901 719 935
-rect 753 901 1213 935
+rect 201 901 535 935
+rect 569 901 1213 935
 rect 161 889 207 901
 rect 351 335 385 901
-rect 713 889 759 901
+rect 529 889 575 901
 rect 811 539 845 901
 rect 805 527 851 539
 rect 805 493 811 527

@@ -16,7 +16,7 @@ dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 373          | 497          | 305          |
+| least CLK high      | CLK | 367          | 497          | 305          |
 | least CLK low       | CLK | 822          | 1206         | 625          |
 | setup, falling data | A   | -178 to -34  | -330 to -53  | -65 to -22   |
 | setup, falling data | B   | -151 to -26  | -295 to -41  | -49 to -14   |
@@ -68,18 +68,18 @@ dnand2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 80.7   | 103.2 | 253.8  |
-| CLK to Y | rise | ss_100C_1v60 | 121.3  | 151.5 | 346.3  |
-| CLK to Y | rise | ff_n40C_1v95 | 56.4   | 75.1  | 205.4  |
-| CLK to Y | fall | tt_025C_1v80 | 202.3  | 240.7 | 482.5  |
-| CLK to Y | fall | ss_100C_1v60 | 269.9  | 326.7 | 706.4  |
-| CLK to Y | fall | ff_n40C_1v95 | 160.9  | 189.9 | 358.5  |
-| A to Y   | rise | tt_025C_1v80 | 72.6   | 95.1  | 246.2  |
-| A to Y   | rise | ss_100C_1v60 | 104.8  | 135.1 | 330.1  |
-| A to Y   | rise | ff_n40C_1v95 | 50.8   | 69.1  | 199.9  |
-| B to Y   | rise | tt_025C_1v80 | 79.1   | 101.9 | 252.7  |
-| B to Y   | rise | ss_100C_1v60 | 115.7  | 146.1 | 341.0  |
-| B to Y   | rise | ff_n40C_1v95 | 55.8   | 74.6  | 205.2  |
+| CLK to Y | rise | tt_025C_1v80 | 80.7   | 103.2 | 253.6  |
+| CLK to Y | rise | ss_100C_1v60 | 121.2  | 151.3 | 345.9  |
+| CLK to Y | rise | ff_n40C_1v95 | 56.4   | 75.0  | 205.3  |
+| CLK to Y | fall | tt_025C_1v80 | 202.2  | 240.4 | 482.0  |
+| CLK to Y | fall | ss_100C_1v60 | 269.7  | 326.2 | 705.8  |
+| CLK to Y | fall | ff_n40C_1v95 | 160.8  | 189.6 | 358.2  |
+| A to Y   | rise | tt_025C_1v80 | 72.6   | 95.0  | 246.0  |
+| A to Y   | rise | ss_100C_1v60 | 104.7  | 134.9 | 329.7  |
+| A to Y   | rise | ff_n40C_1v95 | 50.8   | 69.0  | 199.7  |
+| B to Y   | rise | tt_025C_1v80 | 79.0   | 101.8 | 252.5  |
+| B to Y   | rise | ss_100C_1v60 | 115.7  | 145.9 | 340.6  |
+| B to Y   | rise | ff_n40C_1v95 | 55.8   | 74.6  | 205.1  |
 
 ## 7 Energy
 
@@ -87,18 +87,18 @@ dnand2_kp_4's internal energy per output transition in fJ follows, at the same p
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 34.50  | 35.76 | 36.88  |
-| CLK to Y | rise | ss_100C_1v60 | 28.51  | 29.48 | 30.19  |
-| CLK to Y | rise | ff_n40C_1v95 | 39.50  | 40.82 | 42.37  |
-| CLK to Y | fall | tt_025C_1v80 | 75.42  | 76.27 | 79.34  |
-| CLK to Y | fall | ss_100C_1v60 | 59.77  | 60.66 | 63.52  |
-| CLK to Y | fall | ff_n40C_1v95 | 88.26  | 88.85 | 91.91  |
-| A to Y   | rise | tt_025C_1v80 | 40.67  | 41.65 | 42.95  |
-| A to Y   | rise | ss_100C_1v60 | 32.93  | 33.79 | 34.63  |
-| A to Y   | rise | ff_n40C_1v95 | 47.15  | 48.02 | 49.66  |
-| B to Y   | rise | tt_025C_1v80 | 39.44  | 40.58 | 41.78  |
-| B to Y   | rise | ss_100C_1v60 | 32.15  | 33.07 | 33.83  |
-| B to Y   | rise | ff_n40C_1v95 | 45.62  | 46.72 | 48.32  |
+| CLK to Y | rise | tt_025C_1v80 | 34.22  | 35.48 | 36.58  |
+| CLK to Y | rise | ss_100C_1v60 | 28.25  | 29.21 | 29.91  |
+| CLK to Y | rise | ff_n40C_1v95 | 39.22  | 40.53 | 42.08  |
+| CLK to Y | fall | tt_025C_1v80 | 75.31  | 76.17 | 79.24  |
+| CLK to Y | fall | ss_100C_1v60 | 59.70  | 60.58 | 63.44  |
+| CLK to Y | fall | ff_n40C_1v95 | 88.12  | 88.73 | 91.78  |
+| A to Y   | rise | tt_025C_1v80 | 40.38  | 41.36 | 42.65  |
+| A to Y   | rise | ss_100C_1v60 | 32.65  | 33.51 | 34.35  |
+| A to Y   | rise | ff_n40C_1v95 | 46.86  | 47.73 | 49.36  |
+| B to Y   | rise | tt_025C_1v80 | 39.16  | 40.29 | 41.48  |
+| B to Y   | rise | ss_100C_1v60 | 31.87  | 32.79 | 33.53  |
+| B to Y   | rise | ff_n40C_1v95 | 45.33  | 46.42 | 48.01  |
 
 ## 8 Leakage
 
@@ -107,8 +107,8 @@ dnand2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
 | tt_025C_1v80 | 1.431        |
-| ss_100C_1v60 | 6.663        |
-| ff_n40C_1v95 | 0.4785       |
+| ss_100C_1v60 | 6.66         |
+| ff_n40C_1v95 | 0.4777       |
 
 ## 9 Specification
 
