@@ -175,3 +175,50 @@ def test_implant_bands_reach_the_gds(rebuilt):
     (px1, py1), (px2, py2) = bands[(94, 20)]
     assert (round(nx1, 3), round(nx2, 3)) == (0.0, 6.9)
     assert round(ny2, 3) == round(py1, 3) == 2.72
+
+
+# ------------------------------------------------------------------------------
+#  Long and hvt gates
+# ------------------------------------------------------------------------------
+def long_keeper(tmp_path: Path) -> Path:
+    import tomllib
+    root = copy_project(tmp_path, ["dnand2_kp_4"])
+    change = tomllib.loads((CASES / "long_gate.toml").read_text())
+    path = root / "cells" / "dnand2_kp_4" / "cell.toml"
+    text = path.read_text()
+    old = 'name    = "keeper"\nkind    = "pfet_01v8"\npins    = ["X", "KG", "VPWR", "VPB"]\nw_um    = 0.42\nl_um    = 0.15'
+    assert old in text
+    new = (f'name    = "keeper"\nkind    = "{change["kind"]}"\npins    = ["X", "KG", "VPWR", "VPB"]\n'
+           f'w_um    = {change["w_um"]}\nl_um    = {change["l_um"]}')
+    path.write_text(text.replace(old, new))
+    return root
+
+
+def test_long_gate_pushes_its_contacts_out(tmp_path):
+    shape = geometry(long_keeper(tmp_path), "dnand2_kp_4")
+    keeper_x = 13 * 0.23
+    contacts = sorted(s.x1 + 0.085 for s in shape.shapes
+                      if s.layer == "pdc" and abs(s.y2 - 5.09) < 1e-6 and abs(s.y1 - 4.79) < 1e-6)
+    beside = [x for x in contacts if abs(x - keeper_x) < 0.5]
+    assert len(beside) == 2
+    for x in beside:
+        assert abs(x - keeper_x) - 0.15 - 0.085 >= 0.055 - 1e-9     # licon.11 kept
+    poly = [s for s in shape.shapes if s.layer == "poly" and abs((s.x1 + s.x2) / 2 - keeper_x) < 1e-6
+            and s.y2 > 5.0]
+    assert round(poly[0].x2 - poly[0].x1, 3) == 0.3
+
+
+def test_hvt_gate_gets_hvtp_to_the_top_edge(tmp_path):
+    shape = geometry(long_keeper(tmp_path), "dnand2_kp_4")
+    boxes = shape.implants()["HVTP"]
+    assert len(boxes) == 1
+    x1, y1, x2, y2 = boxes[0]
+    assert y2 == 5.44 and x2 - x1 >= 0.38
+    assert [s for s in shape.shapes if s.layer == "pfethvt"]
+
+
+def test_hvtp_over_a_plain_gate_fails(tmp_path):
+    shape = geometry(long_keeper(tmp_path), "dnand2_kp_4")
+    shape._gates.append((14, 4.73, 5.15, 0.15, None))       # a plain pfet beside the keeper
+    with pytest.raises(StickError, match="would cover the gate on column 14"):
+        shape.implants()
