@@ -65,9 +65,12 @@ doc: venv
 
 views: netlists layout lef lib verilog doc
 
-# Copy the rebuilt views over the committed ones: the Liberty first, then the
-# views that read it, built again.
-update: views
+# Copy the rebuilt views over the committed ones in the order they read each
+# other: extraction takes the committed schematic, the Liberty the committed
+# LEF, and the Verilog and datasheets the committed Liberty.
+update: netlists layout lef
+	cp -r $(VIEWS)/cells $(VIEWS)/lef .
+	$(MAKE) lib
 	cp -r $(VIEWS)/lib .
 	$(MAKE) verilog doc
 	cp -r $(VIEWS)/. .

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -247,10 +248,12 @@ class Geometry:
     # ---- poly, contacts, wires ----------------------------------------------
     def gates(self) -> None:
         for column, y1, y2, length, flavour in self._gates:
-            x = self.x(column)
-            self.add("poly", x - length / 2, y1 - POLY_ENDCAP, x + length / 2, y2 + POLY_ENDCAP)
+            # Snap the left edge down and keep L whole: an odd L in grid steps would
+            # otherwise round both edges inward and draw the gate one step short.
+            left = math.floor((self.x(column) - length / 2) / MAGIC_UNIT_UM + 1e-6) * MAGIC_UNIT_UM
+            self.add("poly", left, y1 - POLY_ENDCAP, left + length, y2 + POLY_ENDCAP)
             if flavour:
-                self.add(flavour, x - length / 2, y1, x + length / 2, y2)
+                self.add(flavour, left, y1, left + length, y2)
 
     def on_poly(self, column: int, row: int) -> bool:
         x, y = self.x(column), self.y(row)

@@ -33,7 +33,7 @@ rect 1227 58 1257 158
 << pmos >>
 rect 123 880 153 1030
 rect 215 880 245 1030
-rect 583 946 613 1030
+rect 575 946 620 1030
 rect 859 946 889 1030
 rect 1135 630 1165 1030
 rect 1227 630 1257 1030
@@ -86,14 +86,14 @@ rect 153 880 215 892
 rect 245 1018 305 1030
 rect 245 892 259 1018
 rect 293 892 305 1018
-rect 523 1018 583 1030
-rect 523 958 535 1018
-rect 569 958 583 1018
-rect 523 946 583 958
-rect 613 1018 673 1030
-rect 613 958 627 1018
-rect 661 958 673 1018
-rect 613 946 673 958
+rect 518 1018 575 1030
+rect 518 958 530 1018
+rect 564 958 575 1018
+rect 518 946 575 958
+rect 620 1018 678 1030
+rect 620 958 632 1018
+rect 666 958 678 1018
+rect 620 946 678 958
 rect 799 1018 859 1030
 rect 799 958 811 1018
 rect 845 958 859 1018
@@ -128,8 +128,8 @@ rect 1271 70 1305 146
 rect 75 892 109 1018
 rect 167 892 201 1018
 rect 259 892 293 1018
-rect 535 958 569 1018
-rect 627 958 661 1018
+rect 530 958 564 1018
+rect 632 958 666 1018
 rect 811 958 845 1018
 rect 903 958 937 1018
 rect 1087 642 1121 1018
@@ -138,13 +138,14 @@ rect 1271 642 1305 1018
 << poly >>
 rect 123 1030 153 1056
 rect 215 1030 245 1056
-rect 583 1030 613 1056
+rect 575 1030 620 1056
 rect 859 1030 889 1056
 rect 1135 1030 1165 1056
 rect 1227 1030 1257 1056
+rect 575 920 620 946
 rect 123 831 153 880
 rect 215 831 245 880
-rect 583 849 613 946
+rect 583 849 613 920
 rect 123 801 245 831
 rect 565 833 631 849
 rect 123 543 153 801
@@ -233,13 +234,15 @@ rect 75 876 109 892
 rect 167 1018 201 1034
 rect 167 876 201 892
 rect 259 1018 293 1071
-rect 535 1018 569 1034
-rect 535 935 569 958
-rect 627 1018 661 1071
-rect 627 942 661 958
+rect 530 1018 564 1034
+rect 632 1018 666 1071
+rect 564 958 569 1003
+rect 530 942 569 958
+rect 632 942 666 958
 rect 811 1018 845 1071
 rect 811 942 845 958
 rect 903 1018 937 1034
+rect 535 935 569 942
 rect 259 876 293 892
 rect 581 833 615 849
 rect 903 833 937 958

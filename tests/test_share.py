@@ -1,0 +1,338 @@
+# ==============================================================================
+#  test_share.py  ·  share bench checks and its charge cross-check
+# ==============================================================================
+
+from __future__ import annotations
+
+import copy
+import dataclasses
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from usdyn.benches import common, share  # noqa: E402
+from usdyn.logic import cell_logic  # noqa: E402
+
+CELL           = "dnand2_kp_4"
+NETLIST        = ROOT / "build" / "extracted" / f"{CELL}.spice"
+VERILOG        = ROOT / "cells" / CELL / f"{CELL}.v"
+KIT_LIB        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" \
+    / "sky130.lib.spice"
+VDD            = 1.8
+ANALYSIS_HZ    = 100e6
+COUPLING_STEPS = 6
+
+# Ideal sharing against the bench's drop; a factor of 2 either way is caught.
+IDEAL_TOLERANCE      = 0.30
+# Keeper held off, with the stack node's measured end voltage and A's coupling
+# charge in the balance; the tt run of this file left 3% (325 against 314 mV).
+KEEPER_OFF_TOLERANCE = 0.15
+
+
+# ------------------------------------------------------------------------------
+#  Setting
+# ------------------------------------------------------------------------------
+def environment(folder: Path) -> dict[str, str]:
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {KIT_LIB} tt\n.temp 25\n.param vdd={VDD:g}\n")
+    return {**os.environ, "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(NETLIST), "SIGNOFF_VDD": f"{VDD:g}", "SIGNOFF_TEMP": "25",
+            "SIGNOFF_CORNER": "tt"}
+
+
+def setting_with(folder: Path, vector) -> common.Setting:
+    """A tt Setting whose cell.toml description carries the given share vector."""
+    run = common.setting(CELL, environment(folder))
+    description = copy.deepcopy(run.description)
+    if vector is None:
+        description["cell"].pop("share_vector", None)
+    else:
+        description["cell"]["share_vector"] = vector
+    return dataclasses.replace(run, description=description)
+
+
+def run_bench(env: dict[str, str]) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "usdyn.benches.share", CELL], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120, env=env)
+
+
+# ------------------------------------------------------------------------------
+#  Share vector and Verilog model
+# ------------------------------------------------------------------------------
+def test_vector_that_evaluates_is_refused(tmp_path):
+    run = setting_with(tmp_path, ["A", "B"])
+    with pytest.raises(common.BenchError, match="would evaluate"):
+        share.bench(run)
+    assert not list(run.folder.glob("*.sp"))
+
+
+def test_vector_of_cell_passes_the_model():
+    logic = cell_logic({"cell": {"name": CELL, "function": "Y = CLK&A&B", "precharge": "!CLK",
+                                "ports": ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"]}})
+    share.check_vector(CELL, logic, ["A"], VERILOG)
+    share.check_vector(CELL, logic, ["B"], VERILOG)
+
+
+def test_inverting_operators_and_comments_are_read(tmp_path):
+    run = setting_with(tmp_path, ["A"])
+    with pytest.raises(common.BenchError, match="would evaluate"):
+        share.check_vector(CELL, run.logic, ["A"], CASES / "share_inverted.v")
+    share.check_vector(CELL, run.logic, ["B"], CASES / "share_inverted.v")
+
+
+@pytest.mark.parametrize("case, message", [("share_unparsed.v", "cannot read"),
+                                           ("share_no_assign.v", "0 'assign Y"),
+                                           ("share_absent.v", "no Verilog model")])
+def test_unreadable_model_fails(tmp_path, case, message):
+    run = setting_with(tmp_path, ["A"])
+    with pytest.raises(common.BenchError, match=message):
+        share.check_vector(CELL, run.logic, ["A"], CASES / case)
+
+
+def test_model_naming_no_input_fails(tmp_path):
+    run = setting_with(tmp_path, ["A"])
+    model = tmp_path / "stranger.v"
+    model.write_text("module m (A, B, CLK, Y);\n    assign Y = CLK & A & D;\nendmodule\n")
+    with pytest.raises(common.BenchError, match="no value for D"):
+        share.check_vector(CELL, run.logic, ["A"], model)
+
+
+@pytest.mark.parametrize("vector, message", [(None, "no share_vector"),
+                                             (["CLK"], "not data inputs"),
+                                             (["C"], "not data inputs"),
+                                             (["A", "A"], "twice"),
+                                             ("A", "not a list")])
+def test_bad_share_vector_fails(tmp_path, vector, message):
+    run = setting_with(tmp_path, vector)
+    with pytest.raises(common.BenchError, match=message):
+        share.bench(run)
+    assert not list(run.folder.glob("*.sp"))
+
+
+# ------------------------------------------------------------------------------
+#  Figures
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("x_lowest, vsw, expected", [(1.3, 0.9, 400.0), (0.9, 1.3, -400.0),
+                                                     (1.677, 0.915, 762.0)])
+def test_margin_is_lowest_node_less_switching_point(x_lowest, vsw, expected):
+    assert share.margin_mv(x_lowest, vsw) == pytest.approx(expected)
+
+
+def test_y_peak_just_past_limit_fails():
+    with pytest.raises(common.BenchError, match="25% the next domino gate"):
+        share.y_peak_pct(0.2501 * VDD, VDD)
+
+
+@pytest.mark.parametrize("fraction", [0.2499, 0.25])
+def test_y_peak_up_to_limit_passes(fraction):
+    assert share.y_peak_pct(fraction * VDD, VDD) == pytest.approx(100 * fraction)
+
+
+def test_y_peak_fails_even_with_positive_margin():
+    found = {"vsw": 0.9, "x_before": 1.8, "x_lowest": 1.5, "y_peak": 0.26 * VDD}
+    with pytest.raises(common.BenchError, match=r"margin_mv = 600"):
+        share.figures(found, VDD)
+
+
+@pytest.mark.parametrize("name, value, message", [("vsw", 0.0, "not between the rails"),
+                                                  ("vsw", 3.0, "outside the rails"),
+                                                  ("x_lowest", -1.0, "outside the rails"),
+                                                  ("x_before", 1.5, "before the share vector")])
+def test_implausible_measure_fails(name, value, message):
+    found = {"vsw": 0.9, "x_before": 1.8, "x_lowest": 1.5, "y_peak": 0.01}
+    found[name] = value
+    with pytest.raises(common.BenchError, match=message):
+        share.figures(found, VDD)
+
+
+# ------------------------------------------------------------------------------
+#  ngspice output
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("fake, message", [("share_ngspice_garbled", "missing or garbled"),
+                                           ("share_ngspice_silent", "missing or garbled"),
+                                           ("share_ngspice_failed", "ngspice exited 1")])
+def test_bad_ngspice_output_fails(tmp_path, fake, message):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").symlink_to(CASES / fake)
+    env = environment(tmp_path)
+    env["PATH"] = f"{tools}{os.pathsep}{env['PATH']}"
+    result = run_bench(env)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_missing_ngspice_fails(tmp_path):
+    env = environment(tmp_path)
+    env["PATH"] = str(tmp_path / "empty")
+    result = subprocess.run([sys.executable, "-m", "usdyn.benches.share", CELL], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60, env=env)
+    assert result.returncode != 0
+    assert "ngspice is not on PATH" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+#  Cross-check: charge conservation (architecture, section 5)
+# ------------------------------------------------------------------------------
+def shared_nodes(text: str, dynamic: str, vector: list[str]) -> list[str]:
+    """Inner nets that a transistor gated by the vector joins to the dynamic node."""
+    _, body = common.subcircuit(text, CELL)
+    found = []
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() not in "xm":
+            continue
+        drain, gate, source = words[1:4]
+        if gate in vector and dynamic in (drain, source):
+            found.append(source if drain == dynamic else drain)
+    return found
+
+
+def capacitance_lines(text: str, dynamic: str, nodes: list[str]) -> list[str]:
+    """A copy of the cell with X, the shared nodes and A forced, for AC charge."""
+    ports, _ = common.subcircuit(text, CELL)
+    nets = common.supply_nets(ports, {"A": "cap_a", "B": "0", "CLK": "vdd", "Y": "cap_y"})
+    lines = common.flatten(text, CELL, nets, "cap_")
+    lines += [f"ccapload cap_y 0 {common.LIGHT_LOAD_PF:g}p",
+              f"vcapx cap_{dynamic} 0 dc {VDD:g} ac 1",
+              "vcapa cap_a 0 dc 0 ac 0"]
+    lines += [f"vcapn{number} cap_{node} 0 dc 0 ac 1" for number, node in enumerate(nodes)]
+    return lines
+
+
+def trapezoid(values: list[float], span: float) -> float:
+    """Integral over a span of values at evenly spaced points, ends included."""
+    return span / (len(values) - 1) * (sum(values) - (values[0] + values[-1]) / 2)
+
+
+@pytest.fixture(scope="module")
+def crosscheck(tmp_path_factory):
+    """The bench at tt, and one second ngspice run on the extracted netlist.
+
+    The second run holds the keeper off (KG forced to VDD, as the eval bench's
+    reference run) on the bench's own stimulus, and, on a separate copy of the
+    cell, takes node capacitances as the imaginary part of the current of a
+    source driving 1 V AC at 100 MHz: C_x and C_n with X and the shared nodes
+    driven together (their mutual capacitance carries no current then), at
+    COUPLING_STEPS + 1 points on a straight path from the keeper-off run's
+    start voltages to its end voltages with A = 0 and averaged (trapezoids);
+    then A's coupling into them with A driven alone, at A = 0 to VDD in as
+    many steps, X and the nodes at the end voltages. The meas results live in
+    the tran1 plot, so alter names them so.
+    """
+    folder = tmp_path_factory.mktemp("share")
+    result = run_bench(environment(folder))
+    assert result.returncode == 0, result.stderr
+    bench = common.measures(result.stdout, ["margin_mv", "y_peak_pct", "vsw_v", "x_lowest_v"])
+
+    run = setting_with(folder / "second", ["A"])
+    text = NETLIST.read_text()
+    dynamic = run.description["cell"].get("dynamic_node", "X").lower()
+    keeper = run.description["cell"].get("keeper_gate", "KG").lower()
+    nodes = shared_nodes(text, dynamic, ["A"])
+    assert len(nodes) == 2, nodes
+    window, stop = share.VECTOR_NS, share.STOP_NS
+    deck = share.deck(run, ["A"])
+    extra = [f"vkeeperoff {keeper} 0 {VDD:g}"] + capacitance_lines(text, dynamic, nodes)
+    sum_n = " + ".join(f"i(vcapn{number})" for number in range(len(nodes)))
+    mean_start = " + ".join(f"v({node})" for node in nodes)
+    omega = 2 * math.pi * ANALYSIS_HZ
+    control = [f"meas tran x_start find v({dynamic}) at={window - 0.05:g}n",
+               f"meas tran x_end find v({dynamic}) at={stop:g}n",
+               f"let n_mean = ({mean_start}) / {len(nodes)}",
+               f"meas tran n_start find n_mean at={window - 0.05:g}n",
+               f"meas tran n_end find n_mean at={stop:g}n",
+               ]
+    for step in range(COUPLING_STEPS + 1):
+        share_of_path = step / COUPLING_STEPS
+        control += [f"alter vcapx dc = tran1.x_start + (tran1.x_end - tran1.x_start) * "
+                    f"{share_of_path:.6g}"]
+        control += [f"alter vcapn{number} dc = tran1.n_start + (tran1.n_end - tran1.n_start) "
+                    f"* {share_of_path:.6g}" for number in range(len(nodes))]
+        control += [f"ac lin 1 {ANALYSIS_HZ:g} {ANALYSIS_HZ:g}",
+                    f"let c_x_{step} = -imag(i(vcapx)) / {omega:.10g}",
+                    f"let c_n_{step} = -imag({sum_n}) / {omega:.10g}",
+                    f"print c_x_{step} c_n_{step}"]
+    control += ["alter vcapx ac = 0", "alter vcapa ac = 1"]
+    control += [f"alter vcapn{number} ac = 0" for number in range(len(nodes))]
+    control += ["let x_bias = @vcapx[dc]", "let n_bias = @vcapn0[dc]", "print x_bias n_bias"]
+    for step in range(COUPLING_STEPS + 1):
+        control += [f"alter vcapa dc = {VDD * step / COUPLING_STEPS:.6g}",
+                    f"ac lin 1 {ANALYSIS_HZ:g} {ANALYSIS_HZ:g}",
+                    f"let c_a_{step} = imag(i(vcapx) + {sum_n}) / {omega:.10g}",
+                    f"print c_a_{step}"]
+    deck = deck.replace(".control\n", "\n".join(extra) + "\n.control\n", 1)
+    deck = deck.replace("quit 0\n", "\n".join(control) + "\nquit 0\n", 1)
+    output = common.run(run.folder, "crosscheck", deck)
+    second = common.measures(output, ["x_start", "x_end", "n_start", "n_end", "x_lowest",
+                                      "x_bias", "n_bias"]
+                             + [f"c_{kind}_{step}" for kind in ("x", "n", "a")
+                                for step in range(COUPLING_STEPS + 1)])
+    second["c_x"] = trapezoid([second[f"c_x_{step}"] for step in range(COUPLING_STEPS + 1)], 1)
+    second["c_n"] = trapezoid([second[f"c_n_{step}"] for step in range(COUPLING_STEPS + 1)], 1)
+    log = (run.folder / "crosscheck.log").read_text()
+    assert "Error" not in log, log
+    assert second["x_bias"] == pytest.approx(second["x_end"])
+    assert second["n_bias"] == pytest.approx(second["n_end"])
+    return {"bench": bench, "second": second}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: ideal sharing predicts a drop about 4 times "
+                   "the keeper-on bench's; see doc/misses.md")
+def test_bench_drop_against_ideal_sharing(crosscheck):
+    """Ideal sharing: V_share = (C_x VDD + C_n V_n0) / (C_x + C_n), V_n0 = 0.
+
+    A listed miss: the tt run of this file gave a bench drop of 123 mV against
+    504 mV. The keeper-off run shows why: the stack node starts at -0.36 V, not
+    0, ends at 1.18 V (in_a cuts off at VDD less its threshold) and A's gate
+    couples 3.3 fC in; with the keeper on, X also refills while in_a conducts.
+    """
+    bench, second = crosscheck["bench"], crosscheck["second"]
+    c_x, c_n = second["c_x"], second["c_n"]
+    v_share = c_x * VDD / (c_x + c_n)
+    ideal_drop, drop = VDD - v_share, VDD - bench["x_lowest_v"]
+    assert 5e-15 < c_x < 30e-15 and 1e-15 < c_n < 15e-15, (c_x, c_n)
+    assert drop == pytest.approx(ideal_drop, rel=IDEAL_TOLERANCE), (
+        f"bench drop {drop * 1000:.0f} mV, ideal sharing {ideal_drop * 1000:.0f} mV "
+        f"(C_x {c_x * 1e15:.2f} fF, C_n {c_n * 1e15:.2f} fF)")
+
+
+def test_keeper_off_drop_against_charge_balance(crosscheck):
+    """Charge on X and the shared nodes, with A's coupling charge, is conserved.
+
+    C_x (x_start - x_end) = C_n (n_end - n_start) - Q_a, with C_x and C_n the
+    path means and Q_a A's coupling capacitance integrated from 0 to VDD at
+    the end state: charge is a function of state, so this path gives it.
+    The stack node stops below X (in_a cuts off at VDD less its threshold), so
+    its end voltage comes from the keeper-off run.
+    """
+    second = crosscheck["second"]
+    coupling = [second[f"c_a_{step}"] for step in range(COUPLING_STEPS + 1)]
+    charge_a = trapezoid(coupling, VDD)
+    predicted = (second["c_n"] * (second["n_end"] - second["n_start"]) - charge_a) \
+        / second["c_x"]
+    drop = second["x_start"] - second["x_end"]
+    print(f"keeper off: drop {drop * 1000:.1f} mV, charge balance {predicted * 1000:.1f} mV, "
+          f"C_x {second['c_x'] * 1e15:.2f} fF, C_n {second['c_n'] * 1e15:.2f} fF, "
+          f"Q_a {charge_a * 1e15:.2f} fC, n {second['n_start']:.3f} to {second['n_end']:.3f} V")
+    assert drop > 0.1
+    assert drop == pytest.approx(predicted, rel=KEEPER_OFF_TOLERANCE), (drop, predicted)
+
+
+def test_keeper_narrows_the_drop(crosscheck):
+    bench, second = crosscheck["bench"], crosscheck["second"]
+    keeper_on = VDD - bench["x_lowest_v"]
+    keeper_off = second["x_start"] - second["x_lowest"]
+    assert 0 < keeper_on < keeper_off
+    assert bench["margin_mv"] == pytest.approx((bench["x_lowest_v"] - bench["vsw_v"]) * 1000,
+                                               abs=0.01)

@@ -18,10 +18,10 @@ dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from
 |---------------------|-----|--------------|--------------|--------------|
 | least CLK high      | CLK | 367          | 497          | 305          |
 | least CLK low       | CLK | 822          | 1206         | 625          |
-| setup, falling data | A   | -178 to -34  | -330 to -53  | -65 to -22   |
-| setup, falling data | B   | -151 to -26  | -295 to -41  | -49 to -14   |
-| setup, rising data  | A   | 225 to 455   | 323 to 638   | 178 to 342   |
-| setup, rising data  | B   | 239 to 469   | 342 to 652   | 188 to 352   |
+| setup, falling data | A   | -159 to -34  | -311 to -49  | -57 to -14   |
+| setup, falling data | B   | -131 to -26  | -276 to -41  | -45 to -6    |
+| setup, rising data  | A   | 220 to 441   | 319 to 623   | 178 to 333   |
+| setup, rising data  | B   | 239 to 459   | 338 to 642   | 188 to 342   |
 
 ## 4 Pins
 
@@ -46,7 +46,7 @@ dnand2_kp_4's transistors follow as cell.toml sizes them, each width split evenl
 | in_b       | nfet_01v8 | 3.5    | 0.15   | 2       | n2 B n1 VNB            |
 | in_a       | nfet_01v8 | 3.5    | 0.15   | 2       | X A n2 VNB             |
 | precharge  | pfet_01v8 | 1.5    | 0.15   | 2       | X CLK VPWR VPB         |
-| keeper     | pfet_01v8 | 0.42   | 0.15   | 1       | X KG VPWR VPB          |
+| keeper     | pfet_01v8 | 0.42   | 0.225  | 1       | X KG VPWR VPB          |
 | feedback_n | nfet_01v8 | 0.42   | 0.15   | 1       | KG X VGND VNB          |
 | feedback_p | pfet_01v8 | 0.42   | 0.15   | 1       | KG X VPWR VPB          |
 | output_n   | nfet_01v8 | 1      | 0.15   | 2       | Y X VGND VNB           |
@@ -54,13 +54,14 @@ dnand2_kp_4's transistors follow as cell.toml sizes them, each width split evenl
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                          |
-|-----------|---------------------------------------------------------------------------------|
-| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um |
-| layout    | precharge in two 0.75 um fingers, so its strip leaves room for the B contacts   |
-| keeper    | s = 0.12 of W_in gives 0.42 um, the minimum width, at the minimum length        |
-| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length            |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                            |
+| Part      | Reason                                                                                         |
+|-----------|------------------------------------------------------------------------------------------------|
+| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um                |
+| layout    | precharge in two 0.75 um fingers, so its strip leaves room for the B contacts                  |
+| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um |
+| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 14.4% against 13.6% at s = 0.08         |
+| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                           |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                           |
 
 ## 6 Delay
 
@@ -68,18 +69,18 @@ dnand2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 80.7   | 103.2 | 253.6  |
-| CLK to Y | rise | ss_100C_1v60 | 121.2  | 151.3 | 345.9  |
-| CLK to Y | rise | ff_n40C_1v95 | 56.4   | 75.0  | 205.3  |
-| CLK to Y | fall | tt_025C_1v80 | 202.2  | 240.4 | 482.0  |
-| CLK to Y | fall | ss_100C_1v60 | 269.7  | 326.2 | 705.8  |
-| CLK to Y | fall | ff_n40C_1v95 | 160.8  | 189.6 | 358.2  |
-| A to Y   | rise | tt_025C_1v80 | 72.6   | 95.0  | 246.0  |
-| A to Y   | rise | ss_100C_1v60 | 104.7  | 134.9 | 329.7  |
-| A to Y   | rise | ff_n40C_1v95 | 50.8   | 69.0  | 199.7  |
-| B to Y   | rise | tt_025C_1v80 | 79.0   | 101.8 | 252.5  |
-| B to Y   | rise | ss_100C_1v60 | 115.7  | 145.9 | 340.6  |
-| B to Y   | rise | ff_n40C_1v95 | 55.8   | 74.6  | 205.1  |
+| CLK to Y | rise | tt_025C_1v80 | 79.9   | 102.0 | 252.2  |
+| CLK to Y | rise | ss_100C_1v60 | 120.2  | 149.6 | 343.8  |
+| CLK to Y | rise | ff_n40C_1v95 | 55.7   | 74.0  | 204.1  |
+| CLK to Y | fall | tt_025C_1v80 | 202.1  | 240.9 | 483.5  |
+| CLK to Y | fall | ss_100C_1v60 | 269.7  | 326.8 | 707.6  |
+| CLK to Y | fall | ff_n40C_1v95 | 160.8  | 190.1 | 359.5  |
+| A to Y   | rise | tt_025C_1v80 | 71.1   | 93.0  | 243.8  |
+| A to Y   | rise | ss_100C_1v60 | 103.1  | 132.7 | 327.1  |
+| A to Y   | rise | ff_n40C_1v95 | 49.3   | 67.1  | 197.8  |
+| B to Y   | rise | tt_025C_1v80 | 78.0   | 100.3 | 250.8  |
+| B to Y   | rise | ss_100C_1v60 | 114.4  | 144.0 | 338.3  |
+| B to Y   | rise | ff_n40C_1v95 | 54.7   | 73.2  | 203.6  |
 
 ## 7 Energy
 
@@ -87,18 +88,18 @@ dnand2_kp_4's internal energy per output transition in fJ follows, at the same p
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 34.22  | 35.48 | 36.58  |
-| CLK to Y | rise | ss_100C_1v60 | 28.25  | 29.21 | 29.91  |
-| CLK to Y | rise | ff_n40C_1v95 | 39.22  | 40.53 | 42.08  |
-| CLK to Y | fall | tt_025C_1v80 | 75.31  | 76.17 | 79.24  |
-| CLK to Y | fall | ss_100C_1v60 | 59.70  | 60.58 | 63.44  |
-| CLK to Y | fall | ff_n40C_1v95 | 88.12  | 88.73 | 91.78  |
-| A to Y   | rise | tt_025C_1v80 | 40.38  | 41.36 | 42.65  |
-| A to Y   | rise | ss_100C_1v60 | 32.65  | 33.51 | 34.35  |
-| A to Y   | rise | ff_n40C_1v95 | 46.86  | 47.73 | 49.36  |
-| B to Y   | rise | tt_025C_1v80 | 39.16  | 40.29 | 41.48  |
-| B to Y   | rise | ss_100C_1v60 | 31.87  | 32.79 | 33.53  |
-| B to Y   | rise | ff_n40C_1v95 | 45.33  | 46.42 | 48.01  |
+| CLK to Y | rise | tt_025C_1v80 | 32.14  | 33.31 | 34.33  |
+| CLK to Y | rise | ss_100C_1v60 | 26.73  | 27.63 | 28.25  |
+| CLK to Y | rise | ff_n40C_1v95 | 36.34  | 37.57 | 39.00  |
+| CLK to Y | fall | tt_025C_1v80 | 75.89  | 76.75 | 79.82  |
+| CLK to Y | fall | ss_100C_1v60 | 60.17  | 61.05 | 63.91  |
+| CLK to Y | fall | ff_n40C_1v95 | 88.79  | 89.38 | 92.44  |
+| A to Y   | rise | tt_025C_1v80 | 37.84  | 38.75 | 39.96  |
+| A to Y   | rise | ss_100C_1v60 | 30.89  | 31.69 | 32.46  |
+| A to Y   | rise | ff_n40C_1v95 | 43.36  | 44.18 | 45.72  |
+| B to Y   | rise | tt_025C_1v80 | 36.80  | 37.85 | 38.95  |
+| B to Y   | rise | ss_100C_1v60 | 30.20  | 31.05 | 31.73  |
+| B to Y   | rise | ff_n40C_1v95 | 42.06  | 43.08 | 44.57  |
 
 ## 8 Leakage
 
@@ -107,8 +108,8 @@ dnand2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
 | tt_025C_1v80 | 1.431        |
-| ss_100C_1v60 | 6.66         |
-| ff_n40C_1v95 | 0.4777       |
+| ss_100C_1v60 | 6.659        |
+| ff_n40C_1v95 | 0.4784       |
 
 ## 9 Specification
 
