@@ -16,7 +16,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
 .PHONY: all venv netlists layout extract lef lib verilog doc views update signoff test \
-        results compare clean
+        results compare keeper clean
 
 all: views signoff
 
@@ -82,7 +82,7 @@ signoff: views
 	@$(call timed,signoff,signoff run $(CONFIG))
 
 test: views
-	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q tests)
+	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q -n auto --dist loadfile tests)
 	@$(call timed,signoff,signoff run $(CONFIG))
 
 # ------------------------------------------------------------------------------
@@ -93,6 +93,10 @@ results:
 
 compare: extract
 	$(VENV)/bin/python -m usdyn.compare
+
+# The keeper sweep of each domino cell, on schematic netlists.
+keeper: venv
+	$(VENV)/bin/python -m usdyn.keeper dnand2_kp_4
 
 clean:
 	rm -rf build/views build/gds build/layout build/extracted build/characterise build/signoff \

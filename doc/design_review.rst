@@ -29,7 +29,9 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - high
      - The share vector is the largest set of inputs that leaves Y at 0, and the CLK edge with
        inputs low for dnor2. The bench checks its vector against the Verilog model.
-     - Step 3 (share bench of dnand2_kp_4) and step 4 (dnor2_kp_4, dao22_kp_4).
+     - usdyn/benches/share.py checks its vector against cells/CELL/CELL.v, and
+       tests/test_share.py refuses a vector that evaluates. dnor2_kp_4 and dao22_kp_4 come in
+       step 4.
    * - R2
      - Magic refuses a .mag whose first line is not "magic", and its own timestamp makes every
        rebuild differ.
@@ -44,7 +46,8 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - medium
      - The hold cross-check is a DC balance of the node, and the keeper-cut fault is caught by
        snm, not hold.
-     - Step 3 (hold bench and its DC cross-check).
+     - tests/test_hold.py compares the hold bench with a DC operating point, and with a
+       20 uA leak where the droop is 7.8%. The cut fault is caught by snm at 6.6% of VDD.
    * - R4
      - Datasheets read sign-off output that a landing has not yet rewritten.
      - high
@@ -64,7 +67,8 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - X and KG are labelled as li1 text in the stick diagram, and rshunt = 1e12 lets the open
        gate settle.
      - Labels: cells/dnand2_kp_4/dnand2_kp_4.stick and tests/test_lef.py (inner labels kept out
-       of the LEF). Fault: step 3 ([[fault]] keeper_feedback_input_cut).
+       of the LEF). Fault: [[fault]] keeper_feedback_input_cut, caught by
+       spec:snm_dnand2_kp_4 at 6.6% of VDD in the sign-off run.
    * - R7
      - A blanket pending row hides a landed cell's failure.
      - high
@@ -75,7 +79,7 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - A correct check_mv of 0.02 mV reads as a value missing its unit prefix.
      - medium
      - The snm bench lists check_mv under as_printed.
-     - Step 3 (snm bench).
+     - The [[bench]] snm_dnand2_kp_4 in signoff/usdyn.toml lists check_mv under as_printed.
    * - R9
      - The sign-off stage had a time budget with no run count.
      - high
@@ -95,7 +99,8 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - The finish_ps cross-check compared ss -40 C at 90% with ss 100 C Liberty at 50%.
      - medium
      - The cross-check runs at ss_100C_1v60 timed at 50%.
-     - Step 3 (eval cross-check test).
+     - tests/test_eval.py times the eval bench at ss_100C_1v60 at 50% against the ss Liberty
+       at a 0.6 ns slew and 0.012 pF, within 5% (1.1% measured).
 
 3 Cases of the second review
 ----------------------------

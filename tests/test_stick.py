@@ -181,16 +181,18 @@ def test_implant_bands_reach_the_gds(rebuilt):
 #  Long and hvt gates
 # ------------------------------------------------------------------------------
 def long_keeper(tmp_path: Path) -> Path:
+    import re
     import tomllib
     root = copy_project(tmp_path, ["dnand2_kp_4"])
     change = tomllib.loads((CASES / "long_gate.toml").read_text())
     path = root / "cells" / "dnand2_kp_4" / "cell.toml"
     text = path.read_text()
-    old = 'name    = "keeper"\nkind    = "pfet_01v8"\npins    = ["X", "KG", "VPWR", "VPB"]\nw_um    = 0.42\nl_um    = 0.15'
-    assert old in text
-    new = (f'name    = "keeper"\nkind    = "{change["kind"]}"\npins    = ["X", "KG", "VPWR", "VPB"]\n'
+    block = re.search(r'name    = "keeper"\nkind    = "[^"]+"\n(pins    = .*\n)w_um    = [\d.]+\n'
+                      r'l_um    = [\d.]+', text)
+    assert block, "cell.toml has no keeper block of the usual form"
+    new = (f'name    = "keeper"\nkind    = "{change["kind"]}"\n{block.group(1)}'
            f'w_um    = {change["w_um"]}\nl_um    = {change["l_um"]}')
-    path.write_text(text.replace(old, new))
+    path.write_text(text[:block.start()] + new + text[block.end():])
     return root
 
 

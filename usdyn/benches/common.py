@@ -170,6 +170,11 @@ def run(folder: Path, name: str, deck: str, limit_seconds: int = 1800) -> str:
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
+    # Fail on an error line too: ngspice reports a failed alter or let in its
+    # control block and still exits 0.
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.strip().lower().startswith("error"):
+            raise BenchError(f"{name}: ngspice says '{line.strip()}'; see {folder / name}.log")
     return result.stdout
 
 

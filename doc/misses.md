@@ -1,0 +1,27 @@
+# Listed misses
+
+## 1 Scope
+
+This page lists the test cases that fail and stay in, and the weaknesses that runs and probes
+found, each with the run that showed it. A failing case is marked in pytest as an expected
+failure with strict = True, so CI stays green while it fails and turns red when it starts to
+pass, which is when its mark and its row here go.
+
+## 2 Failing test cases
+
+The table below gives each case that fails today.
+
+| Test                                                            | What fails                                                                                                           |
+|-----------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------|
+| tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 504 mV drop at tt, and the share bench with the keeper on gives 123 mV. The keeper refills X while in_a conducts, the stack node starts at -0.36 V and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 3%. |
+
+## 3 Weaknesses found by runs
+
+The table below gives findings that no failing test holds, with the run behind each.
+
+| Finding | Run |
+|---------|-----|
+| dnand2_kp_4's keeper penalty is larger at ss 100 C (8.2%) than at the specification's ss -40 C (4.7%), so the locked row's reason, contention worst at low temperature, does not hold for this cell. Both are within the 10% limit at s = 0.08. | usdyn/benches/eval.py on build/extracted/dnand2_kp_4.spice at ss 1.60 V, 100 C and -40 C |
+| The fault keeper_twice_s is caught by a narrow margin: eval_penalty_dnand2_kp_4 reads 10.31% against the 10% limit. | signoff run signoff/usdyn.toml --only faults |
+| The keeper sweep runs on schematic netlists without wiring, where the penalty at s = 0.12 reads 10.4% against 7.7% after extraction, so the sweep is pessimistic in penalty. | python -m usdyn.keeper dnand2_kp_4 against the sign-off's spec run |
+| Every row of dnand2_kp_4 holds at s = 0.06, the smallest s of the plan's sweep, so the least passing s may lie below the swept range. | reports/keeper-dnand2_kp_4.md |
