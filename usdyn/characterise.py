@@ -106,6 +106,18 @@ def read_cell(name: str, root: Path) -> tuple[dict, CellLogic | None]:
         raise CharacteriseError(str(error)) from None
 
 
+def spice_options(root: Path) -> str:
+    """The [spice] options of the sign-off configuration, which every run here shares."""
+    path = root / "signoff" / "usdyn.toml"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no sign-off configuration")
+    try:
+        options = tomllib.loads(path.read_text()).get("spice", {}).get("options", "")
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+    return options
+
+
 def netlist(name: str, root: Path) -> Path:
     path = root / "build" / "extracted" / f"{name}.spice"
     if not path.is_file():
@@ -381,13 +393,14 @@ def pwl(values: list[float]) -> str:
 
 
 def deck(cell: str, ports: list[str], logic: CellLogic, corner: Corner, runs: list[Run],
-         netlist_path: Path, pdk_root: Path, searches: list[Search] = ()) -> str:
+         netlist_path: Path, pdk_root: Path, searches: list[Search] = (),
+         options: str = "") -> str:
     supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     nodes = " ".join(supplies.get(port, port.lower()) for port in ports)
     lines = [f"* {cell} at {corner.name}",
              f".lib {pdk_root / 'sky130A' / MODELS} {corner.process}",
              f".include {netlist_path}",
-             f".temp {corner.temp:g}",
+             f".temp {corner.temp:g}"] + ([f".options {options}"] if options else []) + [
              f"vpwr vpwr 0 {corner.vdd:g}",
              f"xcell {nodes} {cell}"]
     output = next(iter(logic.outputs)).lower()
@@ -623,7 +636,8 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
-                                         path.resolve(), pdk_root(), searches))
+                                         path.resolve(), pdk_root(), searches,
+                                         spice_options(root)))
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
     began = time.monotonic()

@@ -18,8 +18,8 @@ dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from
 |---------------------|-----|--------------|--------------|--------------|
 | least CLK high      | CLK | 367          | 497          | 305          |
 | least CLK low       | CLK | 822          | 1206         | 625          |
-| setup, falling data | A   | -159 to -34  | -311 to -49  | -57 to -14   |
-| setup, falling data | B   | -131 to -26  | -276 to -41  | -45 to -6    |
+| setup, falling data | A   | -155 to -34  | -311 to -49  | -57 to -14   |
+| setup, falling data | B   | -127 to -26  | -276 to -41  | -45 to -6    |
 | setup, rising data  | A   | 220 to 441   | 319 to 623   | 178 to 333   |
 | setup, rising data  | B   | 239 to 459   | 338 to 642   | 188 to 342   |
 
@@ -29,8 +29,8 @@ dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in f
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 2.80         | 2.81         | 2.80         |
-| B   | input     | 3.93         | 3.96         | 3.90         |
+| A   | input     | 2.80         | 2.80         | 2.80         |
+| B   | input     | 3.94         | 3.96         | 3.90         |
 | CLK | input     | 7.27         | 7.11         | 7.40         |
 
 The output is Y.
@@ -69,18 +69,18 @@ dnand2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 79.9   | 102.0 | 252.2  |
-| CLK to Y | rise | ss_100C_1v60 | 120.2  | 149.6 | 343.8  |
-| CLK to Y | rise | ff_n40C_1v95 | 55.7   | 74.0  | 204.1  |
+| CLK to Y | rise | tt_025C_1v80 | 79.7   | 101.8 | 252.0  |
+| CLK to Y | rise | ss_100C_1v60 | 120.0  | 149.5 | 343.7  |
+| CLK to Y | rise | ff_n40C_1v95 | 55.6   | 73.9  | 204.0  |
 | CLK to Y | fall | tt_025C_1v80 | 202.1  | 240.9 | 483.5  |
 | CLK to Y | fall | ss_100C_1v60 | 269.7  | 326.8 | 707.6  |
 | CLK to Y | fall | ff_n40C_1v95 | 160.8  | 190.1 | 359.5  |
 | A to Y   | rise | tt_025C_1v80 | 71.1   | 93.0  | 243.8  |
 | A to Y   | rise | ss_100C_1v60 | 103.1  | 132.7 | 327.1  |
 | A to Y   | rise | ff_n40C_1v95 | 49.3   | 67.1  | 197.8  |
-| B to Y   | rise | tt_025C_1v80 | 78.0   | 100.3 | 250.8  |
-| B to Y   | rise | ss_100C_1v60 | 114.4  | 144.0 | 338.3  |
-| B to Y   | rise | ff_n40C_1v95 | 54.7   | 73.2  | 203.6  |
+| B to Y   | rise | tt_025C_1v80 | 77.8   | 100.2 | 250.7  |
+| B to Y   | rise | ss_100C_1v60 | 114.3  | 143.9 | 338.2  |
+| B to Y   | rise | ff_n40C_1v95 | 54.7   | 73.1  | 203.5  |
 
 ## 7 Energy
 
@@ -90,16 +90,16 @@ dnand2_kp_4's internal energy per output transition in fJ follows, at the same p
 |----------|------|--------------|--------|-------|--------|
 | CLK to Y | rise | tt_025C_1v80 | 32.14  | 33.31 | 34.33  |
 | CLK to Y | rise | ss_100C_1v60 | 26.73  | 27.63 | 28.25  |
-| CLK to Y | rise | ff_n40C_1v95 | 36.34  | 37.57 | 39.00  |
+| CLK to Y | rise | ff_n40C_1v95 | 36.35  | 37.58 | 39.02  |
 | CLK to Y | fall | tt_025C_1v80 | 75.89  | 76.75 | 79.82  |
 | CLK to Y | fall | ss_100C_1v60 | 60.17  | 61.05 | 63.91  |
 | CLK to Y | fall | ff_n40C_1v95 | 88.79  | 89.38 | 92.44  |
 | A to Y   | rise | tt_025C_1v80 | 37.84  | 38.75 | 39.96  |
 | A to Y   | rise | ss_100C_1v60 | 30.89  | 31.69 | 32.46  |
 | A to Y   | rise | ff_n40C_1v95 | 43.36  | 44.18 | 45.72  |
-| B to Y   | rise | tt_025C_1v80 | 36.80  | 37.85 | 38.95  |
+| B to Y   | rise | tt_025C_1v80 | 36.80  | 37.85 | 38.96  |
 | B to Y   | rise | ss_100C_1v60 | 30.20  | 31.05 | 31.73  |
-| B to Y   | rise | ff_n40C_1v95 | 42.06  | 43.08 | 44.57  |
+| B to Y   | rise | ff_n40C_1v95 | 42.07  | 43.09 | 44.58  |
 
 ## 8 Leakage
 
@@ -107,9 +107,9 @@ dnand2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
-| tt_025C_1v80 | 1.431        |
-| ss_100C_1v60 | 6.659        |
-| ff_n40C_1v95 | 0.4784       |
+| tt_025C_1v80 | 1.549        |
+| ss_100C_1v60 | 6.756        |
+| ff_n40C_1v95 | 0.6199       |
 
 ## 9 Specification
 
