@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-19 20:20:41 UTC. This page was written at commit 8adfb06a99ca72ce17f4881a005f4c02f4e2f70f, with no uncommitted change.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-19 21:11:34 UTC. This page was written at commit 49951627dbcca319ec41e9080b887cd2cf43f007, with uncommitted changes in tracked files.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -14,85 +14,85 @@ Each check follows with its status and the count of its items by status. Pending
 | Check    | Status | Items | Items pass | Items fail | Items error | Pending | Seconds |
 |----------|--------|-------|------------|------------|-------------|---------|---------|
 | lock     | pass   | 3     | 3          | 0          | 0           | 0       | 0.3     |
-| drc      | pass   | 3     | 3          | 0          | 0           | 0       | 6.6     |
-| abutment | pass   | 1     | 1          | 0          | 0           | 0       | 8.3     |
-| lvs      | pass   | 6     | 6          | 0          | 0           | 0       | 1.3     |
-| pex      | pass   | 3     | 3          | 0          | 0           | 0       | 1.3     |
-| lef      | pass   | 9     | 9          | 0          | 0           | 0       | 2.3     |
-| original | pass   | 1     | 1          | 0          | 0           | 0       | 1.4     |
+| drc      | pass   | 3     | 3          | 0          | 0           | 0       | 6.8     |
+| abutment | pass   | 1     | 1          | 0          | 0           | 0       | 11.8    |
+| lvs      | pass   | 6     | 6          | 0          | 0           | 0       | 1.5     |
+| pex      | pass   | 3     | 3          | 0          | 0           | 0       | 1.5     |
+| lef      | pass   | 9     | 9          | 0          | 0           | 0       | 2.0     |
+| original | pass   | 1     | 1          | 0          | 0           | 0       | 1.3     |
 | routed   | open   | 1     | 0          | 0          | 1           | 1       | 0.0     |
-| logic    | pass   | 7     | 7          | 0          | 0           | 0       | 2.6     |
-| liberty  | pass   | 46    | 46         | 0          | 0           | 0       | 1.5     |
-| arcs     | pass   | 55    | 55         | 0          | 0           | 0       | 4.1     |
-| spec     | open   | 43    | 0          | 43         | 0           | 43      | 0.0     |
-| rebuilt  | pass   | 22    | 22         | 0          | 0           | 0       | 2.0     |
+| logic    | pass   | 7     | 7          | 0          | 0           | 0       | 4.8     |
+| liberty  | pass   | 46    | 46         | 0          | 0           | 0       | 1.4     |
+| arcs     | pass   | 55    | 55         | 0          | 0           | 0       | 7.1     |
+| spec     | open   | 43    | 6          | 37         | 0           | 37      | 26.4    |
+| rebuilt  | pass   | 22    | 22         | 0          | 0           | 0       | 1.8     |
 | goals    | n/a    | 0     | 0          | 0          | 0           | 0       | 0.0     |
-| faults   | n/a    | 0     | 0          | 0          | 0           | 0       | 0.0     |
+| faults   | pass   | 2     | 2          | 0          | 0           | 0       | 14.0    |
 
 ## 3 Items not passed
 
 The items that did not pass follow, with the pending reason where one stands.
 
-| Check  | Item                     | Status | Text                                                                                                      | Pending reason                                                                                                                                                                                                                                                                            |
-|--------|--------------------------|--------|-----------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| routed | run                      | error  | the configuration has no routed.odb (a block placed and routed with the row cells; routed.def serves too) | the adder-carry block is not placed and routed yet                                                                                                                                                                                                                                        |
-| spec   | height_dnand2_kp_4       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_dnor2_kp_4        | fail   | dnor2_kp_4 has no layout yet                                                                              | cell dnor2_kp_4 is not drawn yet                                                                                                                                                                                                                                                          |
-| spec   | height_dao22_kp_4        | fail   | dao22_kp_4 has no layout yet                                                                              | cell dao22_kp_4 is not drawn yet                                                                                                                                                                                                                                                          |
-| spec   | height_dnand2_ntp_4      | fail   | dnand2_ntp_4 has no layout yet                                                                            | cell dnand2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                        |
-| spec   | height_dnor2_ntp_4       | fail   | dnor2_ntp_4 has no layout yet                                                                             | cell dnor2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                         |
-| spec   | height_inv_4             | fail   | inv_4 has no layout yet                                                                                   | cell inv_4 is not drawn yet                                                                                                                                                                                                                                                               |
-| spec   | height_inv_8             | fail   | inv_8 has no layout yet                                                                                   | cell inv_8 is not drawn yet                                                                                                                                                                                                                                                               |
-| spec   | height_buf_16            | fail   | buf_16 has no layout yet                                                                                  | cell buf_16 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | height_conb_1            | fail   | conb_1 has no layout yet                                                                                  | cell conb_1 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | height_tap_1             | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_fill_1            | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_fill_2            | fail   | fill_2 has no layout yet                                                                                  | cell fill_2 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | height_fill_4            | fail   | fill_4 has no layout yet                                                                                  | cell fill_4 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | snm_dnand2_kp_4          | fail   | there is no [[bench]] named snm_dnand2_kp_4 yet                                                           | bench snm for dnand2_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | snm_check_dnand2_kp_4    | fail   | there is no [[bench]] named snm_dnand2_kp_4 yet                                                           | bench snm_check for dnand2_kp_4 is not built yet                                                                                                                                                                                                                                          |
-| spec   | hold_dnand2_kp_4         | fail   | there is no [[bench]] named hold_dnand2_kp_4 yet                                                          | bench hold for dnand2_kp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | eval_dnand2_kp_4         | fail   | there is no [[bench]] named eval_dnand2_kp_4 yet                                                          | bench eval for dnand2_kp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | eval_penalty_dnand2_kp_4 | fail   | there is no [[bench]] named eval_dnand2_kp_4 yet                                                          | bench eval for dnand2_kp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | share_dnand2_kp_4        | fail   | there is no [[bench]] named share_dnand2_kp_4 yet                                                         | bench share for dnand2_kp_4 is not built yet; it must also fail when the peak of Y at light load exceeds 25% of VDD (second review, case S2)                                                                                                                                              |
-| spec   | snm_dnor2_kp_4           | fail   | there is no [[bench]] named snm_dnor2_kp_4 yet                                                            | bench snm for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                 |
-| spec   | snm_check_dnor2_kp_4     | fail   | there is no [[bench]] named snm_dnor2_kp_4 yet                                                            | bench snm_check for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                           |
-| spec   | hold_dnor2_kp_4          | fail   | there is no [[bench]] named hold_dnor2_kp_4 yet                                                           | bench hold for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_dnor2_kp_4          | fail   | there is no [[bench]] named eval_dnor2_kp_4 yet                                                           | bench eval for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_penalty_dnor2_kp_4  | fail   | there is no [[bench]] named eval_dnor2_kp_4 yet                                                           | bench eval for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | share_dnor2_kp_4         | fail   | there is no [[bench]] named share_dnor2_kp_4 yet                                                          | bench share for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | snm_dao22_kp_4           | fail   | there is no [[bench]] named snm_dao22_kp_4 yet                                                            | bench snm for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                 |
-| spec   | snm_check_dao22_kp_4     | fail   | there is no [[bench]] named snm_dao22_kp_4 yet                                                            | bench snm_check for dao22_kp_4 is not built yet                                                                                                                                                                                                                                           |
-| spec   | hold_dao22_kp_4          | fail   | there is no [[bench]] named hold_dao22_kp_4 yet                                                           | bench hold for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_dao22_kp_4          | fail   | there is no [[bench]] named eval_dao22_kp_4 yet                                                           | bench eval for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_penalty_dao22_kp_4  | fail   | there is no [[bench]] named eval_dao22_kp_4 yet                                                           | bench eval for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | share_dao22_kp_4         | fail   | there is no [[bench]] named share_dao22_kp_4 yet                                                          | bench share for dao22_kp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | snm_dnand2_ntp_4         | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | snm_check_dnand2_ntp_4   | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm_check for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                         |
-| spec   | hold_dnand2_ntp_4        | fail   | there is no [[bench]] named hold_dnand2_ntp_4 yet                                                         | bench hold for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | eval_dnand2_ntp_4        | fail   | there is no [[bench]] named eval_dnand2_ntp_4 yet                                                         | bench eval for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | share_dnand2_ntp_4       | fail   | there is no [[bench]] named share_dnand2_ntp_4 yet                                                        | bench share for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                             |
-| spec   | snm_dnor2_ntp_4          | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | snm_check_dnor2_ntp_4    | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm_check for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                          |
-| spec   | hold_dnor2_ntp_4         | fail   | there is no [[bench]] named hold_dnor2_ntp_4 yet                                                          | bench hold for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | eval_dnor2_ntp_4         | fail   | there is no [[bench]] named eval_dnor2_ntp_4 yet                                                          | bench eval for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | share_dnor2_ntp_4        | fail   | there is no [[bench]] named share_dnor2_ntp_4 yet                                                         | bench share for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | cin_dnand2_ntp_4         | fail   | there is no [[bench]] named cin_dnand2_ntp_4 yet                                                          | input capacitance bench for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                 |
-| spec   | cin_dnor2_ntp_4          | fail   | there is no [[bench]] named cin_dnor2_ntp_4 yet                                                           | input capacitance bench for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                  |
+| Check  | Item                    | Status | Text                                                                                                      | Pending reason                                                                                                                                                                                                                                                                            |
+|--------|-------------------------|--------|-----------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| routed | run                     | error  | the configuration has no routed.odb (a block placed and routed with the row cells; routed.def serves too) | the adder-carry block is not placed and routed yet                                                                                                                                                                                                                                        |
+| spec   | height_dnand2_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_dnor2_kp_4       | fail   | dnor2_kp_4 has no layout yet                                                                              | cell dnor2_kp_4 is not drawn yet                                                                                                                                                                                                                                                          |
+| spec   | height_dao22_kp_4       | fail   | dao22_kp_4 has no layout yet                                                                              | cell dao22_kp_4 is not drawn yet                                                                                                                                                                                                                                                          |
+| spec   | height_dnand2_ntp_4     | fail   | dnand2_ntp_4 has no layout yet                                                                            | cell dnand2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                        |
+| spec   | height_dnor2_ntp_4      | fail   | dnor2_ntp_4 has no layout yet                                                                             | cell dnor2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                         |
+| spec   | height_inv_4            | fail   | inv_4 has no layout yet                                                                                   | cell inv_4 is not drawn yet                                                                                                                                                                                                                                                               |
+| spec   | height_inv_8            | fail   | inv_8 has no layout yet                                                                                   | cell inv_8 is not drawn yet                                                                                                                                                                                                                                                               |
+| spec   | height_buf_16           | fail   | buf_16 has no layout yet                                                                                  | cell buf_16 is not drawn yet                                                                                                                                                                                                                                                              |
+| spec   | height_conb_1           | fail   | conb_1 has no layout yet                                                                                  | cell conb_1 is not drawn yet                                                                                                                                                                                                                                                              |
+| spec   | height_tap_1            | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_fill_1           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_fill_2           | fail   | fill_2 has no layout yet                                                                                  | cell fill_2 is not drawn yet                                                                                                                                                                                                                                                              |
+| spec   | height_fill_4           | fail   | fill_4 has no layout yet                                                                                  | cell fill_4 is not drawn yet                                                                                                                                                                                                                                                              |
+| spec   | snm_dnor2_kp_4          | fail   | there is no [[bench]] named snm_dnor2_kp_4 yet                                                            | bench snm for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                 |
+| spec   | snm_check_dnor2_kp_4    | fail   | there is no [[bench]] named snm_dnor2_kp_4 yet                                                            | bench snm_check for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                           |
+| spec   | hold_dnor2_kp_4         | fail   | there is no [[bench]] named hold_dnor2_kp_4 yet                                                           | bench hold for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | eval_dnor2_kp_4         | fail   | there is no [[bench]] named eval_dnor2_kp_4 yet                                                           | bench eval for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | eval_penalty_dnor2_kp_4 | fail   | there is no [[bench]] named eval_dnor2_kp_4 yet                                                           | bench eval for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | share_dnor2_kp_4        | fail   | there is no [[bench]] named share_dnor2_kp_4 yet                                                          | bench share for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | snm_dao22_kp_4          | fail   | there is no [[bench]] named snm_dao22_kp_4 yet                                                            | bench snm for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                 |
+| spec   | snm_check_dao22_kp_4    | fail   | there is no [[bench]] named snm_dao22_kp_4 yet                                                            | bench snm_check for dao22_kp_4 is not built yet                                                                                                                                                                                                                                           |
+| spec   | hold_dao22_kp_4         | fail   | there is no [[bench]] named hold_dao22_kp_4 yet                                                           | bench hold for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | eval_dao22_kp_4         | fail   | there is no [[bench]] named eval_dao22_kp_4 yet                                                           | bench eval for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | eval_penalty_dao22_kp_4 | fail   | there is no [[bench]] named eval_dao22_kp_4 yet                                                           | bench eval for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | share_dao22_kp_4        | fail   | there is no [[bench]] named share_dao22_kp_4 yet                                                          | bench share for dao22_kp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | snm_dnand2_ntp_4        | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | snm_check_dnand2_ntp_4  | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm_check for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                         |
+| spec   | hold_dnand2_ntp_4       | fail   | there is no [[bench]] named hold_dnand2_ntp_4 yet                                                         | bench hold for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
+| spec   | eval_dnand2_ntp_4       | fail   | there is no [[bench]] named eval_dnand2_ntp_4 yet                                                         | bench eval for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
+| spec   | share_dnand2_ntp_4      | fail   | there is no [[bench]] named share_dnand2_ntp_4 yet                                                        | bench share for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                             |
+| spec   | snm_dnor2_ntp_4         | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | snm_check_dnor2_ntp_4   | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm_check for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                          |
+| spec   | hold_dnor2_ntp_4        | fail   | there is no [[bench]] named hold_dnor2_ntp_4 yet                                                          | bench hold for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | eval_dnor2_ntp_4        | fail   | there is no [[bench]] named eval_dnor2_ntp_4 yet                                                          | bench eval for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | share_dnor2_ntp_4       | fail   | there is no [[bench]] named share_dnor2_ntp_4 yet                                                         | bench share for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
+| spec   | cin_dnand2_ntp_4        | fail   | there is no [[bench]] named cin_dnand2_ntp_4 yet                                                          | input capacitance bench for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                 |
+| spec   | cin_dnor2_ntp_4         | fail   | there is no [[bench]] named cin_dnor2_ntp_4 yet                                                           | input capacitance bench for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                  |
 
 ## 4 Figures
 
 Every figure of the report follows by cell and corner, with no corner where its name gives none.
 
-| Cell        | Corner | Figure                  | Value   |
-|-------------|--------|-------------------------|---------|
-| dnand2_kp_4 |        | dnand2_kp_4.area_um2    | 37.536  |
-| dnand2_kp_4 |        | dnand2_kp_4.wiring_fF   | 11.7106 |
-| dnand2_kp_4 |        | spec.area_dnand2_kp_4   | 44.16   |
-| dnand2_kp_4 |        | spec.height_dnand2_kp_4 | 6.4     |
-| fill_1      |        | fill_1.area_um2         | 2.5024  |
-| fill_1      |        | fill_1.wiring_fF        | 0.49767 |
-| fill_1      |        | spec.height_fill_1      | 6.4     |
-| tap_1       |        | spec.height_tap_1       | 6.4     |
-| tap_1       |        | tap_1.area_um2          | 2.5024  |
-| tap_1       |        | tap_1.wiring_fF         | 0.56484 |
+| Cell        | Corner | Figure                        | Value     |
+|-------------|--------|-------------------------------|-----------|
+| dnand2_kp_4 |        | dnand2_kp_4.area_um2          | 37.536    |
+| dnand2_kp_4 |        | dnand2_kp_4.wiring_fF         | 11.7506   |
+| dnand2_kp_4 |        | spec.area_dnand2_kp_4         | 44.16     |
+| dnand2_kp_4 |        | spec.eval_dnand2_kp_4         | 318.941   |
+| dnand2_kp_4 |        | spec.eval_penalty_dnand2_kp_4 | 4.69627   |
+| dnand2_kp_4 |        | spec.height_dnand2_kp_4       | 6.4       |
+| dnand2_kp_4 |        | spec.hold_dnand2_kp_4         | 0.0401538 |
+| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 572.499   |
+| dnand2_kp_4 |        | spec.snm_check_dnand2_kp_4    | 0.0126405 |
+| dnand2_kp_4 |        | spec.snm_dnand2_kp_4          | 28.6035   |
+| fill_1      |        | fill_1.area_um2               | 2.5024    |
+| fill_1      |        | fill_1.wiring_fF              | 0.49767   |
+| fill_1      |        | spec.height_fill_1            | 6.4       |
+| tap_1       |        | spec.height_tap_1             | 6.4       |
+| tap_1       |        | tap_1.area_um2                | 2.5024    |
+| tap_1       |        | tap_1.wiring_fF               | 0.56484   |

@@ -2,31 +2,34 @@
 
 ## 1 Runs
 
-Each figure below comes from `bash .ci/run` on a fresh clone of main at commit 7da476a, with
+Each figure below comes from `bash .ci/run` on a fresh clone of main at commit 4995162, with
 an empty HOME, on this session's 8-core machine. .ci/run writes each stage's wall time to
 build/stage-times.txt and prints it. One run used all 8 cores and one was held to two cores
-with `taskset -c 0,1`. Both ended with 250 tests passed and the sign-off verdict SIGNOFF OPEN.
+with `taskset -c 0,1`. Both ended with 342 tests passed, one listed miss and the sign-off
+verdict SIGNOFF OPEN.
 
 ## 2 Stage times
 
 The table below gives each stage's wall time in seconds against the plan's two-core budget
 (architecture, section 8). Set-up builds both venvs from the registry. The budget of
 netlists, layout, extraction and LEF is shared by those four stages, and the Verilog and
-datasheet writers take under a second.
+datasheet writers take about a second. pytest runs on as many workers as there are cores.
+The sign-off now holds the keeper benches of dnand2_kp_4 and its two faults, which took 48 s
+and 18 s of its 68 s on two cores.
 
 | Stage                     | 8 cores (s) | 2 cores (s) | Budget, 2 cores (s) |
 |---------------------------|-------------|-------------|---------------------|
-| set-up                    | 49          | 42          | 300                 |
-| netlists                  | 2           | 1           | 300, shared         |
-| layout                    | 5           | 6           |                     |
+| set-up                    | 51          | 52          | 300                 |
+| netlists                  | 2           | 2           | 300, shared         |
+| layout                    | 6           | 6           |                     |
 | extraction                | 2           | 3           |                     |
-| LEF                       | 0           | 0           |                     |
-| characterisation          | 59          | 90          | 900                 |
-| pytest                    | 81          | 93          | 180                 |
-| sign-off                  | 9           | 16          | 1320                |
-| whole run                 | 207         | 252         | 3480                |
+| LEF                       | 0           | 1           |                     |
+| characterisation          | 62          | 100         | 900                 |
+| pytest                    | 44          | 112         | 180                 |
+| sign-off                  | 43          | 68          | 1320                |
+| whole run                 | 210         | 345         | 3480                |
 
-The whole run took 4.2 minutes on two cores, inside the 60 minutes that CI may take.
+The whole run took 5.8 minutes on two cores, inside the 60 minutes that CI may take.
 
 ## 3 Characterisation
 
@@ -37,9 +40,9 @@ fill_1 need no simulation.
 
 | Corner       | Time (s) |
 |--------------|----------|
-| tt_025C_1v80 | 53.9     |
-| ss_100C_1v60 | 58.9     |
-| ff_n40C_1v95 | 56.5     |
+| tt_025C_1v80 | 61.3     |
+| ss_100C_1v60 | 61.4     |
+| ff_n40C_1v95 | 57.0     |
 
 A table transient costs about 0.24 s and a search step about 0.1 s, from runs of the tables
 alone (28 s) and of tables and searches together. The count per corner follows from each
