@@ -18,6 +18,10 @@ EXTRACTED = ROOT / "build" / "extracted"
 
 from usdyn import compare  # noqa: E402
 
+NAND2, NOR2, AO22 = compare.PAIRS
+TWO_PAIRS         = (NAND2, NOR2)
+TWO_PAIR_OPTIONS  = ("--pair", "dnand2_kp_4", "--pair", "dnor2_kp_4")
+
 
 def run_compare(*args: str) -> subprocess.CompletedProcess:
     return subprocess.run(
@@ -30,7 +34,25 @@ def run_compare(*args: str) -> subprocess.CompletedProcess:
 
 
 def good_results() -> dict[str, float]:
-    return compare.read_results(CASES / "compare_results_good.txt")
+    return compare.read_results(CASES / "compare_results_good.txt", compare.keys(TWO_PAIRS))
+
+
+def fake_netlists(folder: Path, pairs: tuple[compare.Pair, ...] = compare.PAIRS,
+                  leave_out: tuple[str, ...] = ()) -> Path:
+    """A .subckt line with the wired ports for each cell of pairs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, ports in compare.ports(pairs).items():
+        if cell not in leave_out:
+            (folder / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends\n")
+    return folder
+
+
+def fake_ngspice(folder: Path, fake: str) -> Path:
+    executable = folder / fake
+    shutil.copy(CASES / fake, executable)
+    shutil.copy(CASES / "compare_results_good.txt", folder)
+    executable.chmod(0o755)
+    return executable
 
 
 # ------------------------------------------------------------------------------
@@ -38,51 +60,116 @@ def good_results() -> dict[str, float]:
 # ------------------------------------------------------------------------------
 def test_parse_good_results():
     results = good_results()
-    assert set(results) == set(compare.KEYS)
-    assert results["domino_delay"] == pytest.approx(1.112898e-10, rel=1e-9)
-    assert results["static_supply_integral"] == pytest.approx(-1.03298e-13, rel=1e-9)
+    assert set(results) == set(compare.keys(TWO_PAIRS))
+    assert results["nand2_domino_delay"] == pytest.approx(1.096997e-10, rel=1e-9)
+    assert results["nor2_domino_delay"] == pytest.approx(1.041718e-10, rel=1e-9)
+    assert results["nand2_static_supply_integral"] == pytest.approx(-1.032979e-13, rel=1e-9)
+    assert results["nor2_static_supply_integral"] == pytest.approx(-1.135198e-13, rel=1e-9)
 
 
 @pytest.mark.parametrize(
     "case, words",
     [
-        ("compare_results_garbled.txt", "domino_delay = '1.11289#0000e-10' is not a number"),
-        ("compare_results_missing.txt", "no value for static_a_charge"),
+        ("compare_results_garbled.txt", "nor2_domino_delay = '1.04171#0000e-10' is not a number"),
+        ("compare_results_missing.txt", "no value for nor2_static_input_charge"),
     ],
 )
 def test_garbled_or_missing_measure_fails(case, words):
     with pytest.raises(compare.CompareError, match=words):
-        compare.read_results(CASES / case)
+        compare.read_results(CASES / case, compare.keys(TWO_PAIRS))
 
 
 @pytest.mark.parametrize(
     "extra, words",
     [
-        ("domino_delay = 1e-10\n", "domino_delay is given twice"),
-        ("domino_unknown = 1e-10\n", "unknown measure domino_unknown"),
+        ("nor2_domino_delay = 1e-10\n", "nor2_domino_delay is given twice"),
+        ("nand2_domino_unknown = 1e-10\n", "unknown measure nand2_domino_unknown"),
+        ("ao22_domino_delay = 1e-10\n", "unknown measure ao22_domino_delay"),
     ],
 )
 def test_doubled_or_unknown_measure_fails(extra, words):
     text = (CASES / "compare_results_good.txt").read_text() + extra
     with pytest.raises(compare.CompareError, match=words):
-        compare.parse_results(text)
+        compare.parse_results(text, compare.keys(TWO_PAIRS))
 
 
-@pytest.mark.parametrize("text", ["", "ngspice-45 done\n", "domino_delay = nan\n"])
+def test_results_of_one_pair_miss_the_other():
+    with pytest.raises(compare.CompareError, match="no value for ao22_domino_delay"):
+        compare.read_results(CASES / "compare_results_good.txt", compare.keys(compare.PAIRS))
+
+
+@pytest.mark.parametrize("text", ["", "ngspice-45 done\n", "nand2_domino_delay = nan\n"])
 def test_empty_or_not_finite_fails(text):
     with pytest.raises(compare.CompareError):
-        compare.parse_results(text)
+        compare.parse_results(text, compare.keys(TWO_PAIRS))
 
 
 def test_missing_results_file_fails(tmp_path):
     with pytest.raises(compare.CompareError, match="ngspice wrote no results"):
-        compare.read_results(tmp_path / "results.txt")
+        compare.read_results(tmp_path / "results.txt", compare.keys(TWO_PAIRS))
 
 
 def test_failed_measure_lines_found():
-    log = "Initial Transient Solution\n meas tran domino_delay trig v(a) val=0.9 rise=1 failed!\n"
-    assert compare.failed_measures(log) == ["meas tran domino_delay trig v(a) val=0.9 rise=1 failed!"]
+    log = "Initial Transient Solution\n meas tran nor2_domino_delay trig v(a) val=0.9 rise=1 failed!\n"
+    assert compare.failed_measures(log) == ["meas tran nor2_domino_delay trig v(a) val=0.9 rise=1 failed!"]
     assert compare.failed_measures("gmin stepping completed\nngspice-45 done\n") == []
+
+
+# ------------------------------------------------------------------------------
+#  Pairs and deck
+# ------------------------------------------------------------------------------
+def test_pairs_default_to_all_in_table_order():
+    assert compare.select(None) == compare.PAIRS
+    assert compare.select([]) == compare.PAIRS
+    assert compare.select(["dnor2_kp_4", "dnand2_kp_4"]) == TWO_PAIRS
+    assert compare.select(["dao22_kp_4", "dnand2_kp_4"]) == (NAND2, AO22)
+
+
+def test_unknown_pair_fails():
+    with pytest.raises(compare.CompareError, match="no pair for nocell"):
+        compare.select(["dnand2_kp_4", "nocell"])
+    result = run_compare("--pair", "nocell")
+    assert result.returncode == 2 and "invalid choice: 'nocell'" in result.stderr
+
+
+def test_every_port_of_the_table_is_wired():
+    for pair in compare.PAIRS:
+        domino = pair.domino
+        compare.connect(domino, {domino.input: "in", compare.CLOCK: "clk", domino.output: "out"}, "vdd")
+        for gate in pair.kit:
+            compare.connect(gate, {gate.input: "in", gate.output: "out"}, "vdd")
+
+
+@pytest.mark.parametrize(
+    "gate, words",
+    [
+        (compare.Gate("cell_open", "", "A B VGND VNB VPB VPWR X", "A"), "cell_open leaves B unconnected"),
+        (compare.Gate("cell_twice", "", "A B VGND VNB VPB VPWR X", "A", high=("B",), low=("B",)),
+         "cell_twice port B is connected twice"),
+        (compare.Gate("cell_other", "", "A B VGND VNB VPB VPWR X", "A", high=("B", "C")),
+         "cell_other has no port C"),
+    ],
+)
+def test_badly_wired_gate_fails(gate, words):
+    with pytest.raises(compare.CompareError, match=words):
+        compare.connect(gate, {gate.input: "in", gate.output: "out"}, "vdd")
+
+
+def test_deck_chains_the_kit_cells_of_ao22():
+    included = {cell: Path(f"/netlists/{cell}.spice") for cell in compare.cells(compare.PAIRS)}
+    deck = compare.deck(Path("/models/sky130.lib.spice"), included, compare.PAIRS).splitlines()
+    assert ("xao22_static1 ao22_static_in tie 0 0 0 0 ao22_static_vdd ao22_static_vdd "
+            "ao22_static_stage1 sky130_fd_sc_hd__a22o_4") in deck
+    assert ("xao22_static2 ao22_static_stage1 tie 0 0 ao22_static_vdd ao22_static_vdd "
+            "ao22_static_out sky130_fd_sc_hd__and2_4") in deck
+    assert ("xao22_domino ao22_domino_in tie 0 0 ao22_domino_clk 0 0 ao22_domino_vdd "
+            "ao22_domino_vdd ao22_domino_out dao22_kp_4") in deck
+    assert ("xnor2_static1 nor2_static_in 0 tie 0 0 nor2_static_vdd nor2_static_vdd "
+            "nor2_static_out sky130_fd_sc_hd__o21a_4") in deck
+    # Loads hang on the and2_4 output only, one include per cell.
+    assert sum("ao22_static_out" in line and "inv_4" in line for line in deck) == compare.LOADS
+    assert not any("ao22_static_stage1" in line and "inv_4" in line for line in deck)
+    assert sum(line.startswith(".include") and "buf_2" in line for line in deck) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -97,20 +184,31 @@ def test_energy_and_capacitance_of_round_numbers():
     assert compare.leakage_energy(-1e-9, 4.6e-9, 1.8) == pytest.approx(8.28e-18, rel=1e-12)
 
 
-def test_figures_of_the_good_case():
+@pytest.mark.parametrize(
+    "name, delay_ps, energy_fj, input_ff",
+    [
+        # 132.6456 fC x 1.8 V; 10.36734 fC / (1.8 V + 2.64 uV)
+        ("nand2_domino", 109.6997, 238.7621, 5.7596),
+        # 103.2979 fC x 1.8 V; 4.881644 fC / 1.8 V
+        ("nand2_static", 255.0312, 185.9362, 2.7120),
+        # 131.5567 fC x 1.8 V; 10.44448 fC / (1.8 V + 5.90 uV)
+        ("nor2_domino", 104.1718, 236.8021, 5.8025),
+        # 113.5198 fC x 1.8 V; 9.126978 fC / 1.799984 V
+        ("nor2_static", 179.2168, 204.3356, 5.0706),
+    ],
+)
+def test_figures_of_the_good_case(name, delay_ps, energy_fj, input_ff):
+    figure = compare.figures(good_results(), name, 1.0)
+    assert figure.delay_ps == pytest.approx(delay_ps, abs=1e-4)
+    assert figure.energy_fj == pytest.approx(energy_fj, abs=1e-4)
+    assert figure.input_ff == pytest.approx(input_ff, abs=1e-4)
+
+
+def test_clock_capacitance_of_each_pair():
     results = good_results()
-    domino = compare.figures(results, "domino", 37.536)
-    static = compare.figures(results, "static", 11.2608)
-    # 1.337566e-13 C x 1.8 V = 240.762 fJ; 1.03298e-13 C x 1.8 V = 185.936 fJ.
-    assert domino.energy_fj == pytest.approx(240.762, abs=1e-3)
-    assert static.energy_fj == pytest.approx(185.936, abs=1e-3)
-    # 10.367 fC / (1.8 V + 0.58 uV) = 5.7594 fF; 4.8816 fC / 1.8 V = 2.7120 fF.
-    assert domino.input_ff == pytest.approx(5.7594, abs=1e-4)
-    assert static.input_ff == pytest.approx(2.7120, abs=1e-4)
-    assert domino.delay_ps == pytest.approx(111.2898, abs=1e-4)
-    assert static.delay_ps == pytest.approx(255.0312, abs=1e-4)
-    # 13.189 fC / 1.8 V = 7.3272 fF
-    assert compare.clock_capacitance_ff(results) == pytest.approx(7.3272, abs=1e-4)
+    # 13.19016 fC / 1.799998 V and 14.63465 fC / 1.799994 V
+    assert compare.clock_capacitance_ff(results, NAND2) == pytest.approx(7.3279, abs=1e-4)
+    assert compare.clock_capacitance_ff(results, NOR2) == pytest.approx(8.1304, abs=1e-4)
 
 
 def test_no_supply_charge_fails():
@@ -133,6 +231,7 @@ def test_pin_without_charge_fails():
         compare.pin_capacitance(0.0, 0.0, 1.8, 1.8)
 
 
+@pytest.mark.parametrize("name", ["nand2_domino", "nor2_static"])
 @pytest.mark.parametrize(
     "state, level, passes",
     [
@@ -141,20 +240,21 @@ def test_pin_without_charge_fails():
         ("restored", 0.179, True), ("restored", 0.181, False),
     ],
 )
-def test_output_state_limits(state, level, passes):
+def test_output_state_limits(name, state, level, passes):
     # Low is under 10% of 1.8 V (0.18 V), high over 90% (1.62 V).
-    results = dict(good_results(), **{f"domino_output_{state}": level})
+    results = dict(good_results(), **{f"{name}_output_{state}": level})
     if passes:
-        compare.check_states(results, "domino", 1.8)
+        compare.check_states(results, name, 1.8)
     else:
-        with pytest.raises(compare.CompareError, match=f"domino output is {level} V when {state}"):
-            compare.check_states(results, "domino", 1.8)
+        with pytest.raises(compare.CompareError, match=f"{name} output is {level} V when {state}"):
+            compare.check_states(results, name, 1.8)
 
 
 def test_delay_not_positive_fails():
-    results = dict(good_results(), static_delay=-1e-12)
-    with pytest.raises(compare.CompareError, match="static_delay .* is not positive"):
-        compare.figures(results, "static", 1.0)
+    results = dict(good_results(), nor2_static_delay=-1e-12)
+    compare.figures(results, "nand2_static", 1.0)
+    with pytest.raises(compare.CompareError, match="nor2_static_delay .* is not positive"):
+        compare.figures(results, "nor2_static", 1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -180,54 +280,103 @@ def test_lef_size_broken_fails(macro, words):
         compare.read_lef_size(CASES / "compare_size.lef", macro)
 
 
+def test_area_sums_unequal_cells_in_either_order():
+    sizes = {"cell_good": (4.14, 2.72), "cell_good_longer": (6.9, 5.44)}
+    small = compare.Gate("cell_good", "", "A X", "A")
+    large = compare.Gate("cell_good_longer", "", "A X", "A")
+    # 11.2608 + 37.536 um2
+    assert compare.total_area(sizes, (small, large)) == pytest.approx(48.7968, abs=1e-9)
+    assert compare.total_area(sizes, (large, small)) == pytest.approx(48.7968, abs=1e-9)
+    assert compare.total_area(sizes, (small,)) == pytest.approx(11.2608, abs=1e-9)
+
+
 def test_project_and_kit_areas():
-    domino = compare.read_lef_size(ROOT / "lef" / "dnand2_kp_4.lef", "dnand2_kp_4")
-    static = compare.read_lef_size(compare.kit_lef(), compare.STATIC)
-    assert domino[0] * domino[1] == pytest.approx(37.536, abs=1e-3)
-    assert static[0] * static[1] == pytest.approx(11.2608, abs=1e-4)
+    area = lambda cell: np.prod(compare.read_lef_size(compare.lef_path(cell), cell))
+    sizes = {cell: compare.read_lef_size(compare.lef_path(cell), cell)
+             for pair in compare.PAIRS for cell in (gate.cell for gate in pair.kit)}
+    assert area("dnand2_kp_4") == pytest.approx(37.536, abs=1e-3)
+    assert area("dnor2_kp_4") == pytest.approx(37.536, abs=1e-3)
+    # Architecture, section 1: 11.26, 15.01 and 26.28 um2.
+    assert compare.total_area(sizes, NAND2.kit) == pytest.approx(11.2608, abs=1e-4)
+    assert compare.total_area(sizes, NOR2.kit) == pytest.approx(15.0144, abs=1e-4)
+    assert compare.total_area(sizes, AO22.kit) == pytest.approx(26.2752, abs=1e-4)
 
 
 def test_missing_netlist_names_the_extraction(tmp_path):
-    with pytest.raises(compare.CompareError, match="run `signoff extract signoff/usdyn.toml"):
-        compare.netlist(tmp_path, compare.DOMINO)
+    with pytest.raises(compare.CompareError,
+                       match="run `signoff extract signoff/usdyn.toml dnand2_kp_4` first"):
+        compare.netlist(tmp_path, "dnand2_kp_4", NAND2.domino.ports)
+
+
+def test_missing_netlists_named_together(tmp_path):
+    folder = fake_netlists(tmp_path, leave_out=("dao22_kp_4", "sky130_fd_sc_hd__and2_4"))
+    with pytest.raises(compare.CompareError,
+                       match=r"dao22_kp_4.spice, .*sky130_fd_sc_hd__and2_4.spice: no such file; "
+                             r"run `signoff extract signoff/usdyn.toml dao22_kp_4 "
+                             r"sky130_fd_sc_hd__and2_4` from the project root first"):
+        compare.netlists(folder, compare.PAIRS)
+    assert set(compare.netlists(folder, TWO_PAIRS)) == set(compare.cells(TWO_PAIRS))
 
 
 def test_netlist_with_other_port_order_fails(tmp_path):
     (tmp_path / f"{compare.LOAD}.spice").write_text(
         f".subckt {compare.LOAD} A VGND VNB VPWR VPB Y\n.ends\n")
     with pytest.raises(compare.CompareError, match="ports are 'A VGND VNB VPWR VPB Y'"):
-        compare.netlist(tmp_path, compare.LOAD)
+        compare.netlist(tmp_path, compare.LOAD, "A VGND VNB VPB VPWR Y")
 
 
 # ------------------------------------------------------------------------------
 #  Command line and ngspice failures
 # ------------------------------------------------------------------------------
+def test_cli_default_needs_every_pair(tmp_path):
+    folder = fake_netlists(tmp_path / "extracted", leave_out=("dao22_kp_4",))
+    report = tmp_path / "kit-comparison.md"
+    ngspice = fake_ngspice(tmp_path, "compare_ngspice_good")
+    result = run_compare("--extracted", str(folder), "--run-dir", str(tmp_path / "run"),
+                         "--out", str(report), "--ngspice", str(ngspice))
+    assert result.returncode == 1
+    assert "run `signoff extract signoff/usdyn.toml dao22_kp_4` from the project root" in result.stderr
+    assert not report.exists() and not (tmp_path / "run").exists()
+
+
+def test_cli_writes_the_report_of_two_pairs(tmp_path):
+    folder = fake_netlists(tmp_path / "extracted", TWO_PAIRS)
+    report = tmp_path / "kit-comparison.md"
+    ngspice = fake_ngspice(tmp_path, "compare_ngspice_good")
+    result = run_compare(*TWO_PAIR_OPTIONS, "--extracted", str(folder), "--run-dir", str(tmp_path / "run"),
+                         "--out", str(report), "--ngspice", str(ngspice))
+    assert result.returncode == 0, result.stderr
+    text = report.read_text()
+    assert text.splitlines()[0] == "<!-- Generated by usdyn/compare.py with `make compare`; do not edit. -->"
+    assert "`python -m usdyn.compare --pair dnand2_kp_4 --pair dnor2_kp_4`, the last step" in text
+    assert "leaves out dao22_kp_4 against a22o_4 + and2_4" in text
+    assert "| delay, input 50% to output 50% | 104.2 ps   | 179.2 ps  | 0.58  |" in text
+    assert "nor2_static_delay_ps = 179.22" in result.stdout
+
+
 @pytest.mark.parametrize(
     "fake, words",
     [
-        ("compare_ngspice_failed", "domino_delay trig"),
-        ("compare_ngspice_quit", "compare: measure static_delay failed"),
+        ("compare_ngspice_failed", "nor2_domino_delay trig"),
+        ("compare_ngspice_quit", "compare: measure nor2_static_delay failed"),
         ("compare_ngspice_silent", "ngspice wrote no results"),
     ],
 )
 def test_cli_fails_on_bad_ngspice_run(tmp_path, fake, words):
-    executable = tmp_path / fake
-    shutil.copy(CASES / fake, executable)
-    shutil.copy(CASES / "compare_results_good.txt", tmp_path)
-    executable.chmod(0o755)
+    folder = fake_netlists(tmp_path / "extracted", TWO_PAIRS)
     report = tmp_path / "kit-comparison.md"
-    result = run_compare("--run-dir", str(tmp_path / "run"), "--out", str(report),
-                         "--ngspice", str(executable))
+    result = run_compare(*TWO_PAIR_OPTIONS, "--extracted", str(folder), "--run-dir", str(tmp_path / "run"),
+                         "--out", str(report), "--ngspice", str(fake_ngspice(tmp_path, fake)))
     assert result.returncode != 0
     assert "usdyn.compare: error:" in result.stderr and words in result.stderr
     assert not report.exists()
 
 
 def test_real_failed_measure_stops_the_run(tmp_path):
-    """ngspice itself, about 7 s: the run stops at 1 ns, before A rises."""
+    """ngspice itself, about 9 s: the run stops at 1 ns, before A rises."""
     with pytest.raises(compare.CompareError,
-                       match="(?s)ngspice exited with 1.*compare: measure domino_delay failed"):
-        compare.simulate(tmp_path, EXTRACTED, stop_ns=1.0, names=("domino_delay",))
+                       match="(?s)ngspice exited with 1.*compare: measure nand2_domino_delay failed"):
+        compare.simulate(tmp_path, EXTRACTED, (NAND2,), stop_ns=1.0, names=("nand2_domino_delay",))
 
 
 # ------------------------------------------------------------------------------
@@ -241,19 +390,22 @@ def rising_crossing(time: np.ndarray, value: np.ndarray, level: float, after: fl
     return float(time[first] + step * (time[first + 1] - time[first]))
 
 
-def test_delay_against_a_tenth_of_the_step(tmp_path):
-    """Two ngspice runs, about 20 s: the comparison's measures against numpy
+@pytest.mark.parametrize("pair", compare.PAIRS, ids=lambda pair: pair.key)
+def test_delay_against_a_tenth_of_the_step(tmp_path, pair):
+    """Two ngspice runs of one pair, about 30 s: the comparison's measures against numpy
     crossings on waveforms written with a tenth of its maximum step."""
-    delays = ("domino_delay", "static_delay")
-    main = compare.simulate(tmp_path / "main", EXTRACTED)
-    # Stop the fine run at 2.2 ns, after both outputs pass 50% near 1.9 ns.
-    fine = compare.simulate(tmp_path / "fine", EXTRACTED, max_step_ps=compare.MAX_STEP_PS / 10,
-                            waveforms="waves.txt", stop_ns=2.2, names=delays)
+    delays = tuple(f"{compare.bench(pair, side)}_delay" for side in compare.SIDES)
+    main = compare.simulate(tmp_path / "main", EXTRACTED, (pair,), names=delays)
+    # Stop the fine run at 2.2 ns, after both outputs pass 50%.
+    fine = compare.simulate(tmp_path / "fine", EXTRACTED, (pair,),
+                            max_step_ps=compare.MAX_STEP_PS / 10, waveforms="waves.txt",
+                            stop_ns=2.2, names=delays)
     columns = np.loadtxt(tmp_path / "fine" / "waves.txt")
     half = compare.SUPPLY_V / 2
-    for bench, pin, output in (("domino", 1, 3), ("static", 5, 7)):
+    # wrdata writes a time and a value column for each input and output in turn.
+    for index, name in enumerate(delays):
         time = columns[:, 0]
-        start = rising_crossing(time, columns[:, pin], half)
-        end = rising_crossing(time, columns[:, output], half, after=start)
-        assert end - start == pytest.approx(main.results[f"{bench}_delay"], rel=0.03), bench
-        assert fine.results[f"{bench}_delay"] == pytest.approx(main.results[f"{bench}_delay"], rel=0.03)
+        start = rising_crossing(time, columns[:, 4 * index + 1], half)
+        end = rising_crossing(time, columns[:, 4 * index + 3], half, after=start)
+        assert end - start == pytest.approx(main.results[name], rel=0.03), name
+        assert fine.results[name] == pytest.approx(main.results[name], rel=0.03), name

@@ -119,3 +119,29 @@ def test_margin_against_slow_ramp(ff_hot):
     assert y_unity == pytest.approx(figures["y_unity_v"], abs=0.01)
     assert snm.smaller_margin_pct(x_unity, y_unity, 1.95) == pytest.approx(
         figures["margin_pct"], abs=0.6)
+
+
+# ------------------------------------------------------------------------------
+#  Tie-offs by input position
+# ------------------------------------------------------------------------------
+def logic_of(function: str, ports: list[str]):
+    from usdyn.logic import cell_logic
+    return cell_logic({"cell": {"name": "probe", "function": function, "ports": ports,
+                                "precharge": "!CLK"}})
+
+
+def test_series_input_tied_high():
+    logic = logic_of("Y = CLK&A&B", ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    assert snm_bench.tie_offs(logic, "Y", "B", 1.8) == {"A": 1.8, "B": 0.0, "CLK": 1.8}
+
+
+def test_parallel_input_tied_low():
+    logic = logic_of("Y = CLK&(A|B)", ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    assert snm_bench.tie_offs(logic, "Y", "A", 1.8) == {"A": 0.0, "B": 0.0, "CLK": 1.8}
+
+
+def test_and_or_ties_its_partner_high_and_the_other_branch_low():
+    logic = logic_of("Y = CLK&(A1&A2|B1&B2)",
+                     ["A1", "A2", "B1", "B2", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    assert snm_bench.tie_offs(logic, "Y", "A2", 1.8) == {"A1": 1.8, "A2": 0.0, "B1": 0.0,
+                                                       "B2": 0.0, "CLK": 1.8}

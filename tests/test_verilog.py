@@ -168,3 +168,9 @@ def test_function_naming_no_input_fails():
         verilog.expression("A&C", ["A", "B"], "cell.toml")
     with pytest.raises(VerilogError, match="cannot read"):
         verilog.expression("A+B", ["A", "B"], "cell.toml")
+
+
+def test_parenthesised_function_becomes_verilog():
+    from usdyn import verilog
+    text = verilog.expression("CLK&(A1&A2|B1&B2)", ["A1", "A2", "B1", "B2", "CLK"], "test")
+    assert text == "CLK & (A1 & A2 | B1 & B2)"

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  compare.py  ·  dnand2_kp_4 against the kit's and3_4
+#  compare.py  ·  domino cells against the kit's nearest static cells
 # ==============================================================================
 
 from __future__ import annotations
@@ -19,18 +19,11 @@ from usdyn.lef import write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
 
-DOMINO = "dnand2_kp_4"
-STATIC = "sky130_fd_sc_hd__and3_4"
-DRIVER = "sky130_fd_sc_hd__buf_2"
-LOAD   = "sky130_fd_sc_hd__inv_4"
-CELLS  = (DOMINO, STATIC, DRIVER, LOAD)
-
-PORTS = {
-    DOMINO: "A B CLK VGND VNB VPB VPWR Y",
-    STATIC: "A B C VGND VNB VPB VPWR X",
-    DRIVER: "A VGND VNB VPB VPWR X",
-    LOAD:   "A VGND VNB VPB VPWR Y",
-}
+KIT_PREFIX = "sky130_fd_sc_hd__"
+DRIVER     = "sky130_fd_sc_hd__buf_2"
+LOAD       = "sky130_fd_sc_hd__inv_4"
+SUPPLIES   = ("VGND", "VNB", "VPB", "VPWR")
+CLOCK      = "CLK"
 
 SUPPLY_V    = 1.8
 TEMP_C      = 25
@@ -50,7 +43,7 @@ CYCLE_END_NS   = 5.0
 STOP_NS        = 5.2
 QUIET_NS       = 0.2            # supply current read as leakage, before any edge
 CLK_SWING_NS   = (0.4, 1.4)     # CLK pin charge window
-DATA_SWING_NS  = (1.4, 2.9)     # A pin charge window, before CLK falls
+DATA_SWING_NS  = (1.4, 2.9)     # data pin charge window, before CLK falls
 
 # State limits, as shares of the supply
 LOW_LIMIT   = 0.1
@@ -61,10 +54,11 @@ DECK     = "compare.sp"
 RESULTS  = "results.txt"
 LOG      = "ngspice.log"
 REPORT   = ROOT / "doc" / "kit-comparison.md"
-EXTRACT  = "signoff extract signoff/usdyn.toml " + " ".join(CELLS)
+EXTRACT  = "signoff extract signoff/usdyn.toml"
 COMMAND  = "make compare"
 
-DESCRIPTION = "Delay, energy, input capacitance and area of dnand2_kp_4 against the kit's and3_4."
+DESCRIPTION = ("Delay, energy, input capacitance and area of each domino cell "
+               "against the kit's nearest static cell.")
 
 
 class CompareError(Exception):
@@ -72,56 +66,171 @@ class CompareError(Exception):
 
 
 # ------------------------------------------------------------------------------
-#  Measures
+#  Pairs
 # ------------------------------------------------------------------------------
-# Name and ngspice measure; every name must come back as a number.
-def measures() -> dict[str, str]:
-    half, low, high = SUPPLY_V / 2, 0.2 * SUPPLY_V, 0.8 * SUPPLY_V
-    table: dict[str, str] = {}
-    for bench, output, supply in (("domino", "domino_y", "vcell_domino"),
-                                  ("static", "static_x", "vcell_static")):
-        pin = f"{bench}_a"
-        table[f"{bench}_delay"] = (f"trig v({pin}) val={half:g} rise=1 "
-                                   f"targ v({output}) val={half:g} rise=1")
-        table[f"{bench}_input_slew"] = (f"trig v({pin}) val={low:g} rise=1 "
-                                        f"targ v({pin}) val={high:g} rise=1")
-        table[f"{bench}_supply_integral"] = (f"integ i({supply}) "
-                                             f"from={CYCLE_START_NS}n to={CYCLE_END_NS}n")
-        table[f"{bench}_quiet_current"] = f"find i({supply}) at={QUIET_NS}n"
-        table[f"{bench}_a_charge"] = (f"integ i(vsense_{pin}) "
-                                      f"from={DATA_SWING_NS[0]}n to={DATA_SWING_NS[1]}n")
-        table[f"{bench}_a_start"] = f"find v({pin}) at={DATA_SWING_NS[0]}n"
-        table[f"{bench}_a_end"]   = f"find v({pin}) at={DATA_SWING_NS[1]}n"
-        table[f"{bench}_output_idle"]      = f"find v({output}) at={DATA_SWING_NS[0]}n"
-        table[f"{bench}_output_evaluated"] = f"find v({output}) at={DATA_SWING_NS[1]}n"
-        table[f"{bench}_output_restored"]  = f"find v({output}) at={CYCLE_END_NS}n"
-    table["domino_clk_charge"] = (f"integ i(vsense_domino_clk) "
-                                  f"from={CLK_SWING_NS[0]}n to={CLK_SWING_NS[1]}n")
-    table["domino_clk_start"] = f"find v(domino_clk) at={CLK_SWING_NS[0]}n"
-    table["domino_clk_end"]   = f"find v(domino_clk) at={CLK_SWING_NS[1]}n"
+@dataclass(frozen=True)
+class Gate:
+    """One cell of a bench and the level of each of its inputs."""
+    cell:     str
+    function: str
+    ports:    str
+    input:    str                       # driven, the last input
+    high:     tuple[str, ...] = ()
+    low:      tuple[str, ...] = ()
+
+    @property
+    def output(self) -> str:
+        return self.ports.split()[-1]
+
+    @property
+    def short(self) -> str:
+        return self.cell.removeprefix(KIT_PREFIX)
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A domino cell and the kit cells that make its function.
+
+    Each kit gate after the first takes the previous gate's output on its
+    input; the pair's kit delay runs from the first gate's input to the last
+    gate's output.
+    """
+    key:    str                         # prefix of the pair's nets and measures
+    domino: Gate
+    kit:    tuple[Gate, ...]
+
+    @property
+    def kit_name(self) -> str:
+        return " + ".join(gate.short for gate in self.kit)
+
+
+# Side inputs in series with the driven input are held high, those in parallel
+# low, so the driven input alone makes the output rise (architecture, section 5).
+PAIRS = (
+    Pair("nand2",
+         Gate("dnand2_kp_4", "Y = CLK&A&B", "A B CLK VGND VNB VPB VPWR Y",
+              "A", high=("B",)),
+         (Gate("sky130_fd_sc_hd__and3_4", "X = A&B&C", "A B C VGND VNB VPB VPWR X",
+               "A", high=("B", "C")),)),
+    Pair("nor2",
+         Gate("dnor2_kp_4", "Y = CLK&(A|B)", "A B CLK VGND VNB VPB VPWR Y",
+              "A", low=("B",)),
+         (Gate("sky130_fd_sc_hd__o21a_4", "X = (A1|A2)&B1", "A1 A2 B1 VGND VNB VPB VPWR X",
+               "A1", high=("B1",), low=("A2",)),)),
+    Pair("ao22",
+         Gate("dao22_kp_4", "Y = CLK&(A1&A2|B1&B2)", "A1 A2 B1 B2 CLK VGND VNB VPB VPWR Y",
+              "A1", high=("A2",), low=("B1", "B2")),
+         (Gate("sky130_fd_sc_hd__a22o_4", "X = A1&A2|B1&B2", "A1 A2 B1 B2 VGND VNB VPB VPWR X",
+               "A1", high=("A2",), low=("B1", "B2")),
+          Gate("sky130_fd_sc_hd__and2_4", "X = A&B", "A B VGND VNB VPB VPWR X",
+               "A", high=("B",)))),
+)
+
+PAIR_NAMES = tuple(pair.domino.cell for pair in PAIRS)
+SIDES      = ("domino", "static")
+
+
+def select(names: list[str] | None) -> tuple[Pair, ...]:
+    """The pairs of names in table order, all of them for none."""
+    if not names:
+        return PAIRS
+    unknown = sorted(set(names) - set(PAIR_NAMES))
+    if unknown:
+        raise CompareError(f"no pair for {', '.join(unknown)}; pairs are {', '.join(PAIR_NAMES)}")
+    return tuple(pair for pair in PAIRS if pair.domino.cell in names)
+
+
+def bench(pair: Pair, side: str) -> str:
+    return f"{pair.key}_{side}"
+
+
+def cells(pairs: tuple[Pair, ...]) -> tuple[str, ...]:
+    """Every cell the deck includes, each once."""
+    listed: list[str] = []
+    for pair in pairs:
+        listed += [pair.domino.cell, *(gate.cell for gate in pair.kit)]
+    listed += [DRIVER, LOAD]
+    return tuple(dict.fromkeys(listed))
+
+
+def ports(pairs: tuple[Pair, ...]) -> dict[str, str]:
+    table = {DRIVER: "A VGND VNB VPB VPWR X", LOAD: "A VGND VNB VPB VPWR Y"}
+    for pair in pairs:
+        for gate in (pair.domino, *pair.kit):
+            table[gate.cell] = gate.ports
     return table
 
 
-KEYS = tuple(measures())
+def extract_command(names: tuple[str, ...]) -> str:
+    return f"{EXTRACT} {' '.join(names)}"
+
+
+# ------------------------------------------------------------------------------
+#  Measures
+# ------------------------------------------------------------------------------
+# Name and ngspice measure; every name must come back as a number.
+def measures(pairs: tuple[Pair, ...]) -> dict[str, str]:
+    half, low, high = SUPPLY_V / 2, 0.2 * SUPPLY_V, 0.8 * SUPPLY_V
+    table: dict[str, str] = {}
+    for pair in pairs:
+        for side in SIDES:
+            name = bench(pair, side)
+            pin, output, supply = f"{name}_in", f"{name}_out", f"vcell_{name}"
+            table[f"{name}_delay"] = (f"trig v({pin}) val={half:g} rise=1 "
+                                      f"targ v({output}) val={half:g} rise=1")
+            table[f"{name}_input_slew"] = (f"trig v({pin}) val={low:g} rise=1 "
+                                           f"targ v({pin}) val={high:g} rise=1")
+            table[f"{name}_supply_integral"] = (f"integ i({supply}) "
+                                                f"from={CYCLE_START_NS}n to={CYCLE_END_NS}n")
+            table[f"{name}_quiet_current"] = f"find i({supply}) at={QUIET_NS}n"
+            table[f"{name}_input_charge"] = (f"integ i(vsense_{pin}) "
+                                             f"from={DATA_SWING_NS[0]}n to={DATA_SWING_NS[1]}n")
+            table[f"{name}_input_start"] = f"find v({pin}) at={DATA_SWING_NS[0]}n"
+            table[f"{name}_input_end"]   = f"find v({pin}) at={DATA_SWING_NS[1]}n"
+            table[f"{name}_output_idle"]      = f"find v({output}) at={DATA_SWING_NS[0]}n"
+            table[f"{name}_output_evaluated"] = f"find v({output}) at={DATA_SWING_NS[1]}n"
+            table[f"{name}_output_restored"]  = f"find v({output}) at={CYCLE_END_NS}n"
+        name = bench(pair, "domino")
+        table[f"{name}_clk_charge"] = (f"integ i(vsense_{name}_clk) "
+                                       f"from={CLK_SWING_NS[0]}n to={CLK_SWING_NS[1]}n")
+        table[f"{name}_clk_start"] = f"find v({name}_clk) at={CLK_SWING_NS[0]}n"
+        table[f"{name}_clk_end"]   = f"find v({name}_clk) at={CLK_SWING_NS[1]}n"
+    return table
+
+
+def keys(pairs: tuple[Pair, ...] = PAIRS) -> tuple[str, ...]:
+    return tuple(measures(pairs))
 
 
 # ------------------------------------------------------------------------------
 #  Netlists
 # ------------------------------------------------------------------------------
-def netlist(extracted: Path, cell: str) -> Path:
+def netlist(extracted: Path, cell: str, wired: str) -> Path:
     """The extracted netlist of cell, with the port order the bench wires."""
     path = extracted / f"{cell}.spice"
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise CompareError(f"{path}: no such file; run `{EXTRACT}` first") from None
+        raise CompareError(f"{path}: no such file; run `{extract_command((cell,))}` first") from None
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
     if match is None:
         raise CompareError(f"{path}: no .subckt {cell}")
-    ports = " ".join(match.group(1).split())
-    if ports != PORTS[cell]:
-        raise CompareError(f"{path}: ports are '{ports}', the bench wires '{PORTS[cell]}'")
+    found = " ".join(match.group(1).split())
+    if found != wired:
+        raise CompareError(f"{path}: ports are '{found}', the bench wires '{wired}'")
     return path.resolve()
+
+
+def netlists(extracted: Path, pairs: tuple[Pair, ...]) -> dict[str, Path]:
+    """Every netlist of the pairs; all missing ones named in one error."""
+    needed = cells(pairs)
+    missing = [cell for cell in needed if not (extracted / f"{cell}.spice").exists()]
+    if missing:
+        files = ", ".join(str(extracted / f"{cell}.spice") for cell in missing)
+        raise CompareError(f"{files}: no such file; run `{extract_command(tuple(missing))}` "
+                           "from the project root first")
+    wired = ports(pairs)
+    return {cell: netlist(extracted, cell, wired[cell]) for cell in needed}
 
 
 # ------------------------------------------------------------------------------
@@ -134,51 +243,93 @@ def ramp(rise_ns: float, fall_ns: float) -> str:
     return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in points) + ")"
 
 
-def loads(bench: str, output: str) -> list[str]:
-    return [f"x{bench}_load{index} {output} 0 0 load_vdd load_vdd {bench}_load{index}_y {LOAD}"
+def connect(gate: Gate, driven: dict[str, str], supply: str) -> str:
+    """The instance's nets in port order; every port gets exactly one."""
+    nets: dict[str, str] = {}
+    named = [*driven.items(), *((pin, "tie") for pin in gate.high), *((pin, "0") for pin in gate.low),
+             ("VGND", "0"), ("VNB", "0"), ("VPB", supply), ("VPWR", supply)]
+    port_list = gate.ports.split()
+    for pin, net in named:
+        if pin not in port_list:
+            raise CompareError(f"{gate.cell} has no port {pin}")
+        if pin in nets:
+            raise CompareError(f"{gate.cell} port {pin} is connected twice")
+        nets[pin] = net
+    unconnected = [pin for pin in port_list if pin not in nets]
+    if unconnected:
+        raise CompareError(f"{gate.cell} leaves {', '.join(unconnected)} unconnected")
+    return " ".join(nets[pin] for pin in port_list)
+
+
+def driven_pin(name: str, pin: str, ramp_net: str) -> list[str]:
+    net = f"{name}_{pin}"
+    return [f"x{net}_driver {ramp_net} 0 0 drive_vdd drive_vdd {net}_driven {DRIVER}",
+            f"vsense_{net} {net}_driven {net} 0"]
+
+
+def loads(name: str) -> list[str]:
+    return [f"x{name}_load{index} {name}_out 0 0 load_vdd load_vdd {name}_load{index}_y {LOAD}"
             for index in range(1, LOADS + 1)]
 
 
-def deck(library: Path, netlists: dict[str, Path], max_step_ps: float = MAX_STEP_PS,
-         waveforms: str | None = None, stop_ns: float = STOP_NS,
-         names: tuple[str, ...] = KEYS) -> str:
-    table = {name: text for name, text in measures().items() if name in names}
+def levels(gate: Gate) -> str:
+    held = [f"{', '.join(pins)} {level}" for pins, level in ((gate.high, "high"), (gate.low, "low"))
+            if pins]
+    return " and ".join(held) if held else "no side inputs"
+
+
+def bench_lines(pair: Pair) -> list[str]:
+    domino, name = pair.domino, bench(pair, "domino")
+    driven = {domino.input: f"{name}_in", CLOCK: f"{name}_clk", domino.output: f"{name}_out"}
+    lines = [f"* {domino.cell}: {levels(domino)}, CLK and {domino.input} through buf_2",
+             f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
+             *driven_pin(name, "clk", "clk_ramp"),
+             *driven_pin(name, "in", "data_ramp"),
+             f"x{name} {connect(domino, driven, f'{name}_vdd')} {domino.cell}",
+             *loads(name),
+             ""]
+    name = bench(pair, "static")
+    lines += [f"* {pair.kit_name}: {'; '.join(levels(gate) for gate in pair.kit)}, "
+              f"{pair.kit[0].input} through buf_2",
+              f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
+              *driven_pin(name, "in", "data_ramp")]
+    previous = f"{name}_in"
+    for index, gate in enumerate(pair.kit, 1):
+        output = f"{name}_out" if index == len(pair.kit) else f"{name}_stage{index}"
+        nets = connect(gate, {gate.input: previous, gate.output: output}, f"{name}_vdd")
+        lines.append(f"x{name}{index} {nets} {gate.cell}")
+        previous = output
+    return lines + [*loads(name), ""]
+
+
+def deck(library: Path, included: dict[str, Path], pairs: tuple[Pair, ...],
+         max_step_ps: float = MAX_STEP_PS, waveforms: str | None = None,
+         stop_ns: float = STOP_NS, names: tuple[str, ...] | None = None) -> str:
+    table = {name: text for name, text in measures(pairs).items() if names is None or name in names}
     lines = [
-        f"* usdyn/compare.py: {DOMINO} against {STATIC}, {CORNER} {TEMP_C} C {SUPPLY_V} V",
+        f"* usdyn/compare.py: {', '.join(f'{pair.domino.cell} against {pair.kit_name}' for pair in pairs)}, "
+        f"{CORNER} {TEMP_C} C {SUPPLY_V} V",
         f".lib {library} {CORNER}",
         f".temp {TEMP_C}",
-        *[f".include {netlists[cell]}" for cell in CELLS],
+        *[f".include {included[cell]}" for cell in cells(pairs)],
         "",
-        "* Each cell's VPWR and VPB on a supply apart from the drivers and loads",
-        f"vcell_domino domino_vdd 0 {SUPPLY_V}",
-        f"vcell_static static_vdd 0 {SUPPLY_V}",
-        f"vdrive       drive_vdd  0 {SUPPLY_V}",
-        f"vload        load_vdd   0 {SUPPLY_V}",
-        f"vtie         tie        0 {SUPPLY_V}",
+        "* Each bench's VPWR and VPB on a supply apart from the drivers and loads",
+        f"vdrive drive_vdd 0 {SUPPLY_V}",
+        f"vload  load_vdd  0 {SUPPLY_V}",
+        f"vtie   tie       0 {SUPPLY_V}",
         "",
         "* Straight ramps into the buf_2 drivers",
         f"vclk_ramp  clk_ramp  0 {ramp(CLK_RISE_NS, CLK_FALL_NS)}",
         f"vdata_ramp data_ramp 0 {ramp(DATA_RISE_NS, DATA_FALL_NS)}",
         "",
-        "* Domino bench: B tied high, CLK and A through buf_2, ammeters at the pins",
-        f"xdomino_clk_driver clk_ramp  0 0 drive_vdd drive_vdd domino_clk_out {DRIVER}",
-        "vsense_domino_clk domino_clk_out domino_clk 0",
-        f"xdomino_a_driver   data_ramp 0 0 drive_vdd drive_vdd domino_a_out {DRIVER}",
-        "vsense_domino_a domino_a_out domino_a 0",
-        f"xdomino domino_a tie domino_clk 0 0 domino_vdd domino_vdd domino_y {DOMINO}",
-        *loads("domino", "domino_y"),
-        "",
-        "* Static bench: B and C tied high, A through buf_2",
-        f"xstatic_a_driver   data_ramp 0 0 drive_vdd drive_vdd static_a_out {DRIVER}",
-        "vsense_static_a static_a_out static_a 0",
-        f"xstatic static_a tie tie 0 0 static_vdd static_vdd static_x {STATIC}",
-        *loads("static", "static_x"),
-        "",
-        ".control",
-        f"tran {STEP_PS:g}p {stop_ns:g}n 0 {max_step_ps:g}p",
     ]
+    for pair in pairs:
+        lines += bench_lines(pair)
+    lines += [".control", f"tran {STEP_PS:g}p {stop_ns:g}n 0 {max_step_ps:g}p"]
     if waveforms:
-        lines.append(f"wrdata {waveforms} v(domino_a) v(domino_y) v(static_a) v(static_x)")
+        vectors = [f"v({bench(pair, side)}_{net})" for pair in pairs for side in SIDES
+                   for net in ("in", "out")]
+        lines.append(f"wrdata {waveforms} {' '.join(vectors)}")
     lines += [f"meas tran {name} {text}" for name, text in table.items()]
     # Count a measure only where length() = 1: ngspice takes any test of a
     # missing vector as false, so length() = 0 would never fire.
@@ -210,16 +361,15 @@ def deck(library: Path, netlists: dict[str, Path], max_step_ps: float = MAX_STEP
 RESULT_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def parse_results(text: str, source: str = RESULTS,
-                  keys: tuple[str, ...] = KEYS) -> dict[str, float]:
-    """Every measure of keys from ngspice's print output, as a finite number."""
+def parse_results(text: str, wanted: tuple[str, ...], source: str = RESULTS) -> dict[str, float]:
+    """Every measure of wanted from ngspice's print output, as a finite number."""
     found: dict[str, float] = {}
     for line in text.splitlines():
         match = RESULT_LINE.match(line)
         if not match:
             continue
         key, raw = match.groups()
-        if key not in keys:
+        if key not in wanted:
             raise CompareError(f"{source}: unknown measure {key}")
         if key in found:
             raise CompareError(f"{source}: {key} is given twice")
@@ -230,18 +380,18 @@ def parse_results(text: str, source: str = RESULTS,
         if not math.isfinite(value):
             raise CompareError(f"{source}: {key} = {raw} is not finite")
         found[key] = value
-    missing = [key for key in keys if key not in found]
+    missing = [key for key in wanted if key not in found]
     if missing:
         raise CompareError(f"{source}: no value for {', '.join(missing)}")
     return found
 
 
-def read_results(path: Path, keys: tuple[str, ...] = KEYS) -> dict[str, float]:
+def read_results(path: Path, wanted: tuple[str, ...]) -> dict[str, float]:
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise CompareError(f"{path}: ngspice wrote no results") from None
-    return parse_results(text, str(path), keys)
+    return parse_results(text, wanted, str(path))
 
 
 def failed_measures(log: str) -> list[str]:
@@ -281,14 +431,14 @@ def leakage_energy(quiet_current: float, window_s: float, supply_v: float = SUPP
     return -quiet_current * supply_v * window_s
 
 
-def check_states(results: dict[str, float], bench: str, supply_v: float = SUPPLY_V) -> None:
+def check_states(results: dict[str, float], name: str, supply_v: float = SUPPLY_V) -> None:
     """Output low before, high after the evaluation and low again after the cycle."""
     low, high = LOW_LIMIT * supply_v, HIGH_LIMIT * supply_v
     for state, wanted in (("idle", "low"), ("evaluated", "high"), ("restored", "low")):
-        level = results[f"{bench}_output_{state}"]
+        level = results[f"{name}_output_{state}"]
         if (wanted == "low" and level > low) or (wanted == "high" and level < high):
             bound = low if wanted == "low" else high
-            raise CompareError(f"{bench} output is {level:.4g} V when {state}, "
+            raise CompareError(f"{name} output is {level:.4g} V when {state}, "
                                f"not {wanted} (limit {bound:.4g} V)")
 
 
@@ -302,26 +452,27 @@ class Figures:
     area_um2:       float
 
 
-def figures(results: dict[str, float], bench: str, area_um2: float) -> Figures:
-    check_states(results, bench)
-    delay = results[f"{bench}_delay"]
+def figures(results: dict[str, float], name: str, area_um2: float) -> Figures:
+    check_states(results, name)
+    delay = results[f"{name}_delay"]
     if delay <= 0:
-        raise CompareError(f"{bench}_delay = {delay:.4g} s is not positive")
+        raise CompareError(f"{name}_delay = {delay:.4g} s is not positive")
     return Figures(
         delay_ps=delay * 1e12,
-        input_slew_ps=results[f"{bench}_input_slew"] * 1e12,
-        energy_fj=supply_energy(results[f"{bench}_supply_integral"]) * 1e15,
-        leakage_fj=leakage_energy(results[f"{bench}_quiet_current"],
+        input_slew_ps=results[f"{name}_input_slew"] * 1e12,
+        energy_fj=supply_energy(results[f"{name}_supply_integral"]) * 1e15,
+        leakage_fj=leakage_energy(results[f"{name}_quiet_current"],
                                   (CYCLE_END_NS - CYCLE_START_NS) * 1e-9) * 1e15,
-        input_ff=pin_capacitance(results[f"{bench}_a_charge"], results[f"{bench}_a_start"],
-                                 results[f"{bench}_a_end"]) * 1e15,
+        input_ff=pin_capacitance(results[f"{name}_input_charge"], results[f"{name}_input_start"],
+                                 results[f"{name}_input_end"]) * 1e15,
         area_um2=area_um2,
     )
 
 
-def clock_capacitance_ff(results: dict[str, float]) -> float:
-    return pin_capacitance(results["domino_clk_charge"], results["domino_clk_start"],
-                           results["domino_clk_end"]) * 1e15
+def clock_capacitance_ff(results: dict[str, float], pair: Pair) -> float:
+    name = bench(pair, "domino")
+    return pin_capacitance(results[f"{name}_clk_charge"], results[f"{name}_clk_start"],
+                           results[f"{name}_clk_end"]) * 1e15
 
 
 # ------------------------------------------------------------------------------
@@ -359,6 +510,15 @@ def kit_lef() -> Path:
     return Path(kit_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
 
 
+def lef_path(cell: str) -> Path:
+    return kit_lef() if cell.startswith(KIT_PREFIX) else ROOT / "lef" / f"{cell}.lef"
+
+
+def total_area(sizes: dict[str, tuple[float, float]], gates: tuple[Gate, ...]) -> float:
+    """Summed area in um2 of the gates."""
+    return sum(math.prod(sizes[gate.cell]) for gate in gates)
+
+
 # ------------------------------------------------------------------------------
 #  ngspice run
 # ------------------------------------------------------------------------------
@@ -369,22 +529,25 @@ class Run:
     results: dict[str, float]
 
 
-def simulate(run_folder: Path, extracted: Path, ngspice: str = "ngspice",
-             max_step_ps: float = MAX_STEP_PS, waveforms: str | None = None,
-             stop_ns: float = STOP_NS, names: tuple[str, ...] = KEYS) -> Run:
+def simulate(run_folder: Path, extracted: Path, pairs: tuple[Pair, ...] = PAIRS,
+             ngspice: str = "ngspice", max_step_ps: float = MAX_STEP_PS,
+             waveforms: str | None = None, stop_ns: float = STOP_NS,
+             names: tuple[str, ...] | None = None) -> Run:
     library = model_library()
     if not library.exists():
         raise CompareError(f"{library}: model library not found (set PDK_ROOT)")
     executable = shutil.which(ngspice)
     if executable is None:
         raise CompareError(f"{ngspice}: ngspice not found")
-    netlists = {cell: netlist(extracted, cell) for cell in CELLS}
+    included = netlists(extracted, pairs)
+    wanted = names if names is not None else keys(pairs)
     run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (RESULTS, LOG, waveforms):
         if stale:
             (run_folder / stale).unlink(missing_ok=True)
     (run_folder / ".spiceinit").write_text(SPICEINIT)
-    (run_folder / DECK).write_text(deck(library, netlists, max_step_ps, waveforms, stop_ns, names))
+    (run_folder / DECK).write_text(deck(library, included, pairs, max_step_ps, waveforms,
+                                        stop_ns, wanted))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(run_folder / LOG, "w") as log:
         status = subprocess.run(
@@ -404,12 +567,29 @@ def simulate(run_folder: Path, extracted: Path, ngspice: str = "ngspice",
     version = re.search(r"\b(ngspice-\d+)\b", text)
     if version is None:
         raise CompareError(f"{run_folder / LOG}: no ngspice version line")
-    return Run(run_folder, version.group(1), read_results(run_folder / RESULTS, names))
+    return Run(run_folder, version.group(1), read_results(run_folder / RESULTS, wanted))
 
 
 # ------------------------------------------------------------------------------
 #  Report
 # ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Outcome:
+    pair:     Pair
+    domino:   Figures
+    static:   Figures
+    clock_ff: float
+
+
+def outcomes(run: Run, pairs: tuple[Pair, ...],
+             sizes: dict[str, tuple[float, float]]) -> list[Outcome]:
+    return [Outcome(pair,
+                    figures(run.results, bench(pair, "domino"), total_area(sizes, (pair.domino,))),
+                    figures(run.results, bench(pair, "static"), total_area(sizes, pair.kit)),
+                    clock_capacitance_ff(run.results, pair))
+            for pair in pairs]
+
+
 def relative(path: Path) -> str:
     try:
         return str(Path(path).resolve().relative_to(ROOT))
@@ -432,119 +612,225 @@ def markdown_table(header: tuple[str, ...], rows: list[tuple[str, ...]]) -> list
             *[line(row) for row in rows]]
 
 
-def report(run: Run, domino: Figures, static: Figures, clock_ff: float,
-           domino_lef: Path, static_lef: Path, sizes: dict[str, tuple[float, float]]) -> str:
+def escaped(function: str) -> str:
+    return function.replace("|", "\\|")
+
+
+def joined(words: list[str]) -> str:
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def command_line(pairs: tuple[Pair, ...]) -> str:
+    options = "" if pairs == PAIRS else "".join(f" --pair {pair.domino.cell}" for pair in pairs)
+    return f"python -m usdyn.compare{options}"
+
+
+def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float]]) -> str:
+    pairs = tuple(outcome.pair for outcome in results)
     folder = relative(run.folder)
-    quiet_na = {bench: -run.results[f"{bench}_quiet_current"] * 1e9 for bench in ("domino", "static")}
-    clock_fj = run.results["domino_clk_charge"] * SUPPLY_V * 1e15
-    deck_path = f"{folder}/{DECK}"
+    window_ns = CYCLE_END_NS - CYCLE_START_NS
+    row_height = sizes[pairs[0].kit[0].cell][1]
     ratio = lambda ours, kit: f"{ours / kit:.2f}"
-    rows = [
-        ("delay, A 50% to output 50%", f"{domino.delay_ps:.1f} ps", f"{static.delay_ps:.1f} ps",
-         ratio(domino.delay_ps, static.delay_ps)),
-        ("energy per evaluation", f"{domino.energy_fj:.1f} fJ", f"{static.energy_fj:.1f} fJ",
-         ratio(domino.energy_fj, static.energy_fj)),
-        ("input capacitance of A", f"{domino.input_ff:.2f} fF", f"{static.input_ff:.2f} fF",
-         ratio(domino.input_ff, static.input_ff)),
-        ("area", f"{domino.area_um2:.2f} um2", f"{static.area_um2:.2f} um2",
-         ratio(domino.area_um2, static.area_um2)),
-    ]
-    (domino_width, domino_height), (static_width, static_height) = sizes[DOMINO], sizes[STATIC]
+
+    # Scope
+    scope_rows = []
+    for pair in pairs:
+        scope_rows.append((pair.domino.cell, escaped(pair.domino.function),
+                           pair.kit[0].cell, escaped(pair.kit[0].function)))
+        scope_rows += [("", "", gate.cell, escaped(gate.function)) for gate in pair.kit[1:]]
+    absent = [pair for pair in PAIRS if pair not in pairs]
     text = [
         f"<!-- Generated by usdyn/compare.py with `{COMMAND}`; do not edit. -->",
-        f"# {DOMINO} against the kit's and3_4",
+        "# Domino cells against the kit's static cells",
         "",
         "## 1 Scope",
         "",
-        f"{DOMINO} computes Y = CLK&A&B as a footed domino gate with a feedback keeper. The kit's",
-        f"nearest static cell is {STATIC}, X = A&B&C (architecture, section 1). This report",
-        f"compares their delay, energy per evaluation, input capacitance and area at {CORNER} {TEMP_C} C",
-        f"{SUPPLY_V:.1f} V, with the same driver and load on both cells.",
+        "Each domino cell of usdyn is a footed domino gate with a feedback keeper. This report",
+        "compares each one with the kit's nearest static cell (architecture, section 1) for delay,",
+        f"energy per evaluation, input capacitance and area at {CORNER} {TEMP_C} C {SUPPLY_V:.1f} V, "
+        "with the same driver",
+        "and load on both cells. The table below gives the pairs in this report.",
         "",
+        *markdown_table(("Domino cell", "Function", "Kit cells", "Function"), scope_rows),
+        "",
+    ]
+    for pair in pairs:
+        if len(pair.kit) > 1:
+            first, last = pair.kit[0], pair.kit[-1]
+            text += [
+                f"The kit has no single cell for {pair.domino.function.removeprefix('Y = ')}, so "
+                f"{first.short} drives input {last.input} of",
+                f"{last.short}, whose {', '.join(last.high)} is held high in place of the clock. "
+                f"The kit figures of that pair",
+                "are those of the two cells together.",
+                "",
+            ]
+    if absent:
+        left_out = [f"{pair.domino.cell} against {pair.kit_name}" for pair in absent]
+        text += [
+            f"The comparison holds {len(PAIRS)} pairs. This run holds {len(pairs)} of them and leaves "
+            f"out {joined(left_out)}.",
+            "",
+        ]
+
+    # Run
+    text += [
         "## 2 Run",
         "",
-        f"Every simulated figure comes from one ngspice run, the deck {deck_path} run by",
-        f"`{COMMAND}` in {folder} ({run.version}, one process, one thread, ngbehavior hsa). The",
-        f"deck loads section {CORNER} of the kit's sky130.lib.spice and the netlists that",
-        f"`{EXTRACT}`",
+        f"Every simulated figure comes from one ngspice run, the deck {folder}/{DECK} written and run",
+        f"in {folder} by `{command_line(pairs)}`, the last step of `{COMMAND}`",
+        f"({run.version}, one process, one thread, ngbehavior hsa). The deck loads section {CORNER} of the",
+        "kit's sky130.lib.spice and the netlists that",
+        f"`{extract_command(cells(pairs))}`",
         "writes to build/extracted. Each netlist is flat, with Magic's coupling capacitance and no",
         f"wire resistance. The transient runs to {STOP_NS:g} ns with a maximum step of "
         f"{MAX_STEP_PS:g} ps. Every measure",
         "the run takes must return a number, or the run stops with an error and writes no report.",
         "",
+    ]
+
+    # Bench
+    bench_rows = []
+    for pair in pairs:
+        domino = pair.domino
+        bench_rows.append((domino.cell, domino.input, ", ".join(domino.high) or "none",
+                           ", ".join(domino.low) or "none", f"{CLOCK}, {domino.input} from buf_2"))
+        previous = "buf_2"
+        for gate in pair.kit:
+            bench_rows.append((gate.cell, gate.input, ", ".join(gate.high) or "none",
+                               ", ".join(gate.low) or "none", f"{gate.input} from {previous}"))
+            previous = f"{gate.short} {gate.output}"
+    text += [
         "## 3 Bench",
         "",
-        f"Each cell's input under test is driven by the output of a kit {DRIVER}, whose own",
-        f"input is a straight ramp of {RAMP_PS} ps from 0 to {SUPPLY_V:.1f} V, so the driver pays for the cell's",
-        f"input capacitance. Each output carries the A inputs of {LOADS} kit {LOAD}. The cell's VPWR and",
-        "VPB share a supply of its own, apart from the supplies of the drivers and the loads. Inputs that",
-        "are held high connect to an ideal source.",
+        f"Each bench's input under test is driven by the output of a kit {DRIVER}, whose own",
+        f"input is a straight ramp of {RAMP_PS} ps from 0 to {SUPPLY_V:.1f} V, so the driver pays "
+        "for the cell's",
+        f"input capacitance. Each bench output carries the A inputs of {LOADS} kit {LOAD}. The "
+        "VPWR and VPB of",
+        "each bench share a supply of its own, apart from the supplies of the drivers and the loads.",
+        "Inputs held high connect to an ideal source and inputs held low to ground.",
         "",
+        "The input under test is the last input to arrive, from which delay is measured (architecture,",
+        "section 5). Side inputs in series with it are held high and those in parallel with it are held",
+        "low, so it alone makes the output rise.",
         "The table below gives the inputs of each cell over the run.",
         "",
-        *markdown_table(("Cell", "Input under test", "Held high", "Driven by buf_2"),
-               [(DOMINO, "A", "B", "CLK, A"),
-                (STATIC, "A", "B, C", "A")]),
+        *markdown_table(("Cell", "Switching input", "Held high", "Held low", "Driven"), bench_rows),
         "",
-        f"In {DOMINO} CLK rises at {CLK_RISE_NS:g} ns while A is low, so Y stays low. A then rises at",
-        f"{DATA_RISE_NS:g} ns as the last input, and Y rises. CLK falls at {CLK_FALL_NS:g} ns and Y falls. "
-        f"A falls at {DATA_FALL_NS:g} ns while",
-        "CLK is low, so the data input rises only while CLK is high, as a domino input must. In",
-        f"{STATIC} A rises at {DATA_RISE_NS:g} ns with B and C high and falls at {DATA_FALL_NS:g} ns, "
-        "so X rises and",
-        "falls once. These times are the starts of the driver input ramps. The run requires each output",
-        f"below {LOW_LIMIT:.0%} of VDD at {DATA_SWING_NS[0]:g} ns, above {HIGH_LIMIT:.0%} at "
-        f"{DATA_SWING_NS[1]:g} ns and below {LOW_LIMIT:.0%} again at {CYCLE_END_NS:g} ns.",
+        f"In each domino cell CLK rises at {CLK_RISE_NS:g} ns while the input under test is low, "
+        "so Y stays low. The",
+        f"input then rises at {DATA_RISE_NS:g} ns as the last input, and Y rises. CLK falls at "
+        f"{CLK_FALL_NS:g} ns and Y falls. The",
+        f"input falls at {DATA_FALL_NS:g} ns while CLK is low, so a data input rises only while "
+        "CLK is high, as a domino",
+        f"input must. In each kit bench the input under test rises at {DATA_RISE_NS:g} ns and "
+        f"falls at {DATA_FALL_NS:g} ns, so X rises",
+        "and falls once. These times are the starts of the driver input ramps. The run requires each",
+        f"bench output below {LOW_LIMIT:.0%} of VDD at {DATA_SWING_NS[0]:g} ns, above "
+        f"{HIGH_LIMIT:.0%} at {DATA_SWING_NS[1]:g} ns and below {LOW_LIMIT:.0%} again at "
+        f"{CYCLE_END_NS:g} ns.",
         "",
+    ]
+
+    # Results
+    text += [
         "## 4 Results",
         "",
-        f"The table below gives the figures of both cells from the run in {folder}, except the area,",
-        f"which is read from the LEF. The ratio is {DOMINO}'s figure over and3_4's.",
+        f"Each table below gives the figures of one pair from the run in {folder}, except the area,",
+        "which is read from the LEF. The ratio is the domino cell's figure over the kit's.",
         "",
-        *markdown_table(("Figure", DOMINO, "and3_4", "Ratio"), rows),
+    ]
+    for number, outcome in enumerate(results, 1):
+        pair, domino, static = outcome.pair, outcome.domino, outcome.static
+        rows = [
+            ("delay, input 50% to output 50%", f"{domino.delay_ps:.1f} ps",
+             f"{static.delay_ps:.1f} ps", ratio(domino.delay_ps, static.delay_ps)),
+            ("energy per evaluation", f"{domino.energy_fj:.1f} fJ", f"{static.energy_fj:.1f} fJ",
+             ratio(domino.energy_fj, static.energy_fj)),
+            ("input capacitance", f"{domino.input_ff:.2f} fF", f"{static.input_ff:.2f} fF",
+             ratio(domino.input_ff, static.input_ff)),
+            ("area", f"{domino.area_um2:.2f} um2", f"{static.area_um2:.2f} um2",
+             ratio(domino.area_um2, static.area_um2)),
+        ]
+        text += [
+            f"### 4.{number} {pair.domino.cell} against {pair.kit_name}",
+            "",
+            f"The table below gives the figures of {pair.domino.cell} beside those of {pair.kit_name}.",
+            "",
+            *markdown_table(("Figure", pair.domino.cell, pair.kit_name, "Ratio"), rows),
+            "",
+        ]
+    pin_rows = []
+    for outcome in results:
+        pair = outcome.pair
+        clock_fj = run.results[f"{bench(pair, 'domino')}_clk_charge"] * SUPPLY_V * 1e15
+        pin_rows.append((pair.domino.cell, f"{outcome.domino.input_slew_ps:.1f} ps",
+                         f"{outcome.clock_ff:.2f} fF", f"{clock_fj:.1f} fJ"))
+        pin_rows.append((pair.kit_name, f"{outcome.static.input_slew_ps:.1f} ps", "none", "none"))
+    text += [
+        f"### 4.{len(results) + 1} Pins",
         "",
-        f"At the pin, the driver gives A a 20% to 80% rise of {domino.input_slew_ps:.1f} ps "
-        f"on {DOMINO} and",
-        f"{static.input_slew_ps:.1f} ps on {STATIC}. The CLK pin of {DOMINO} presents "
-        f"{clock_ff:.2f} fF to its driver by",
-        f"the same method in the same run, which costs the clock driver's supply {clock_fj:.1f} fJ "
-        "a cycle outside",
-        "the cell's own energy. and3_4 has no clock.",
+        "The table below gives the 20% to 80% rise the driver gives the input under test at the pin,",
+        "the capacitance the CLK pin presents to its driver by the same method in the same run, and",
+        "the energy that costs the clock driver's supply a cycle, outside the cell's own energy.",
         "",
+        *markdown_table(("Bench", "Input rise", "CLK capacitance", "Clock driver energy"), pin_rows),
+        "",
+    ]
+
+    # Method
+    leak_rows = []
+    for outcome in results:
+        pair = outcome.pair
+        for side, figure, label in (("domino", outcome.domino, pair.domino.cell),
+                                    ("static", outcome.static, pair.kit_name)):
+            quiet_na = -run.results[f"{bench(pair, side)}_quiet_current"] * 1e9
+            leak_rows.append((label, f"{quiet_na:.3g} nA", f"{figure.leakage_fj:.2g} fJ"))
+    text += [
         "## 5 Method",
         "",
         "Delay runs from the last input rising through 50% at the cell's pin to the output rising",
-        "through 50% (architecture, section 5). The last input is A in both cells.",
+        "through 50% (architecture, section 5). Where the kit side is two cells, it runs from the first",
+        "cell's input pin to the second cell's output.",
         "",
-        f"Energy per evaluation is the charge delivered by the cell's own supply, which feeds VPWR and",
+        "Energy per evaluation is the charge delivered by the bench's own supply, which feeds VPWR and",
         f"VPB, times {SUPPLY_V:.1f} V, integrated from {CYCLE_START_NS:g} ns to {CYCLE_END_NS:g} ns. "
-        f"For {DOMINO} the window holds one",
+        "For a domino cell the window holds one",
         "whole cycle, the CLK rise, the evaluation with Y rising and the precharge with Y falling. For",
-        f"{STATIC} it holds X rising and falling once. The energy excludes the charge the drivers",
-        "put into the cell's input pins, the ideal source on the inputs held high and the load",
-        "inverters' own supply. It includes the cell's leakage over the window. The current each",
-        f"supply delivers at {QUIET_NS:g} ns, before any input moves, is {quiet_na['domino']:.3g} nA for "
-        f"{DOMINO} and",
-        f"{quiet_na['static']:.3g} nA for and3_4. Over the {CYCLE_END_NS - CYCLE_START_NS:g} ns window "
-        f"that current comes to {domino.leakage_fj:.2g} fJ and",
-        f"{static.leakage_fj:.2g} fJ.",
+        "a kit bench it holds X rising and falling once. Both cells of a two-cell kit bench share its",
+        "supply, so their energies add. The energy excludes the charge the drivers put into the input",
+        "pins, the ideal source on the inputs held high and the load inverters' own supply. It",
+        "includes the bench's leakage over the window.",
+        "",
+        f"The table below gives the current each bench's supply delivers at {QUIET_NS:g} ns, before any "
+        "input moves,",
+        f"and the energy that current comes to over the {window_ns:g} ns window.",
+        "",
+        *markdown_table(("Bench", "Quiet current", "Over the window"), leak_rows),
         "",
         "Input capacitance is the charge that flows from the driver's output into the pin, through a 0 V",
         f"source in series, from {DATA_SWING_NS[0]:g} ns to {DATA_SWING_NS[1]:g} ns, divided by the "
         "pin's voltage change over that",
-        "window. It is the capacitance the driver sees on A's rising edge, with the Miller charge of the",
-        "switching cell included. The CLK figure uses the window from "
-        f"{CLK_SWING_NS[0]:g} ns to {CLK_SWING_NS[1]:g} ns.",
+        "window. It is the capacitance the driver sees on the input's rising edge, with the Miller",
+        "charge of the switching cell included. The CLK figure uses the window from "
+        f"{CLK_SWING_NS[0]:g} ns to",
+        f"{CLK_SWING_NS[1]:g} ns.",
         "",
-        f"Area is the SIZE of each cell's LEF macro. {DOMINO} is {domino_height / static_height:g} of the "
-        f"kit's {static_height:.2f} um rows",
-        "high. The table below gives the sizes read.",
-        "",
-        *markdown_table(("Cell", "LEF", "Width", "Height"),
-               [(DOMINO, relative(domino_lef), f"{domino_width:.3f} um", f"{domino_height:.3f} um"),
-                (STATIC, kit_relative(static_lef), f"{static_width:.3f} um", f"{static_height:.3f} um")]),
+        "Area is the SIZE of each cell's LEF macro, summed over the cells of a two-cell kit bench.",
+        f"Rows counts the kit's {row_height:.2f} um rows of the height. The table below gives the "
+        "sizes read.",
         "",
     ]
+    area_rows = []
+    for cell in dict.fromkeys(cell for pair in pairs for cell in
+                              (pair.domino.cell, *(gate.cell for gate in pair.kit))):
+        width, height = sizes[cell]
+        path = lef_path(cell)
+        shown = kit_relative(path) if cell.startswith(KIT_PREFIX) else relative(path)
+        area_rows.append((cell, shown, f"{width:.3f} um", f"{height:.3f} um",
+                          f"{height / row_height:g}"))
+    text += [*markdown_table(("Cell", "LEF", "Width", "Height", "Rows"), area_rows), ""]
     return "\n".join(text)
 
 
@@ -553,6 +839,9 @@ def report(run: Run, domino: Figures, static: Figures, clock_ff: float,
 # ------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m usdyn.compare", description=DESCRIPTION)
+    parser.add_argument("--pair", action="append", choices=PAIR_NAMES, metavar="CELL",
+                        help=f"domino cell of a pair to run, repeatable (default all: "
+                             f"{', '.join(PAIR_NAMES)})")
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "compare",
                         help="run folder (default build/compare)")
     parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
@@ -561,24 +850,26 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
-        domino_lef, static_lef = ROOT / "lef" / f"{DOMINO}.lef", kit_lef()
-        sizes = {DOMINO: read_lef_size(domino_lef, DOMINO), STATIC: read_lef_size(static_lef, STATIC)}
-        run = simulate(args.run_dir, args.extracted, args.ngspice)
-        domino = figures(run.results, "domino", math.prod(sizes[DOMINO]))
-        static = figures(run.results, "static", math.prod(sizes[STATIC]))
-        clock_ff = clock_capacitance_ff(run.results)
-        text = report(run, domino, static, clock_ff, domino_lef, static_lef, sizes)
+        pairs = select(args.pair)
+        netlists(args.extracted, pairs)
+        sizes = {cell: read_lef_size(lef_path(cell), cell)
+                 for cell in cells(pairs) if cell not in (DRIVER, LOAD)}
+        run = simulate(args.run_dir, args.extracted, pairs, args.ngspice)
+        results = outcomes(run, pairs, sizes)
+        text = report(run, results, sizes)
     except CompareError as error:
         print(f"usdyn.compare: error: {error}; {args.out} not written", file=sys.stderr)
         return 1
     write_atomic(args.out, text)
     print(f"wrote {relative(args.out)}")
-    for name, figure in (("domino", domino), ("static", static)):
-        print(f"{name}_delay_ps = {figure.delay_ps:.2f}")
-        print(f"{name}_energy_fj = {figure.energy_fj:.2f}")
-        print(f"{name}_input_ff = {figure.input_ff:.3f}")
-        print(f"{name}_area_um2 = {figure.area_um2:.2f}")
-    print(f"domino_clk_ff = {clock_ff:.3f}")
+    for outcome in results:
+        for side, figure in (("domino", outcome.domino), ("static", outcome.static)):
+            name = bench(outcome.pair, side)
+            print(f"{name}_delay_ps = {figure.delay_ps:.2f}")
+            print(f"{name}_energy_fj = {figure.energy_fj:.2f}")
+            print(f"{name}_input_ff = {figure.input_ff:.3f}")
+            print(f"{name}_area_um2 = {figure.area_um2:.2f}")
+        print(f"{bench(outcome.pair, 'domino')}_clk_ff = {outcome.clock_ff:.3f}")
     return 0
 
 

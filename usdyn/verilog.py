@@ -58,7 +58,7 @@ def expression(text: str, inputs: list[str], where: str) -> str:
         elif constant is not None:
             out.append(f"1'b{constant}")
         else:
-            out.append({"!": "~", "&": " & ", "|": " | ", "^": " ^ "}[operator])
+            out.append({"!": "~", "&": " & ", "|": " | ", "^": " ^ ", "(": "(", ")": ")"}[operator])
         position = match.end()
     return "".join(out)
 

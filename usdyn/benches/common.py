@@ -18,6 +18,7 @@ from usdyn.logic import CellLogic, LogicError, cell_logic
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 
 # The standard load is the middle of the Liberty load index; the light load is
 # its first point.

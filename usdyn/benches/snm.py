@@ -15,15 +15,24 @@ from usdyn.benches import common
 STEP_V = 0.001
 
 
+def tie_offs(logic, output: str, swept: str, vdd: float) -> dict[str, float]:
+    """Levels of every input: the swept one starts low, CLK is high, and each other
+    data input takes the first side state under which the swept one controls the
+    output, so inputs in series with it sit high and those in parallel low."""
+    sides = logic.sensitising(output, swept)
+    if not sides:
+        raise common.BenchError(f"{logic.name}: {swept} never controls {output}")
+    side = min(sides, key=lambda state: sum(state.values()))
+    return {pin: 0.0 if pin == swept else vdd * side[pin] for pin in logic.inputs}
+
+
 def bench(run: common.Setting) -> dict[str, float]:
     cell, logic, vdd = run.cell, run.logic, run.vdd
     output = next(iter(logic.outputs))
     swept = run.description["cell"].get("nearest_rail")
     if swept not in logic.data:
         raise common.BenchError(f"{cell}: cell.toml nearest_rail '{swept}' is no data input")
-    side = logic.sensitising(output, swept)
-    if not side:
-        raise common.BenchError(f"{cell}: {swept} never controls {output}")
+    levels = tie_offs(logic, output, swept, vdd)
     text = run.netlist.read_text()
     ports, _ = common.subcircuit(text, cell)
     signals = {pin: pin.lower() for pin in logic.inputs}
@@ -32,8 +41,7 @@ def bench(run: common.Setting) -> dict[str, float]:
              f"vdd vdd 0 {vdd:g}"]
     lines += common.flatten(text, cell, common.supply_nets(ports, signals), "")
     for pin in logic.inputs:
-        level = 0.0 if pin == swept else vdd * side[0][pin]
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {level:g}")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {levels[pin]:g}")
     dynamic = run.description["cell"].get("dynamic_node", "X").lower()
     keeper = run.description["cell"].get("keeper_gate", "KG").lower()
     lines += [f".nodeset v({dynamic})={vdd:g} v({keeper})=0 v(y)=0",
