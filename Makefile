@@ -97,7 +97,8 @@ compare: extract
 
 # The keeper sweep of each domino cell, on schematic netlists.
 keeper: venv
-	$(VENV)/bin/python -m usdyn.keeper dnand2_kp_4
+	for cell in dnand2_kp_4 dnor2_kp_4 dao22_kp_4; do \
+	    $(VENV)/bin/python -m usdyn.keeper $$cell || exit 1; done
 
 clean:
 	rm -rf build/views build/gds build/layout build/extracted build/characterise build/signoff \

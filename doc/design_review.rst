@@ -30,8 +30,9 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - The share vector is the largest set of inputs that leaves Y at 0, and the CLK edge with
        inputs low for dnor2. The bench checks its vector against the Verilog model.
      - usdyn/benches/share.py checks its vector against cells/CELL/CELL.v, and
-       tests/test_share.py refuses a vector that evaluates. dnor2_kp_4 and dao22_kp_4 come in
-       step 4.
+       tests/test_share.py refuses a vector that evaluates. The share rows of dnand2_kp_4 (A),
+       dnor2_kp_4 (the CLK edge with the data low) and dao22_kp_4 (A1 with B1) pass in the
+       sign-off run.
    * - R2
      - Magic refuses a .mag whose first line is not "magic", and its own timestamp makes every
        rebuild differ.

@@ -162,3 +162,25 @@ def test_leaky_droop_against_dc_balance(tmp_path, settled):
     assert settled["leak_v"] > 3
     assert figures["end_droop_pct"] == pytest.approx(settled["leak_v"], rel=0.02)
     assert figures["droop_pct"] == pytest.approx(settled["leak_v"], rel=0.02)
+
+
+def test_nor_droop_against_dc_balance(tmp_path):
+    """dnor2_kp_4, where two single nfets leak from the node, against its own DC balance."""
+    cell = "dnor2_kp_4"
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make extract"
+    (tmp_path / "bench").mkdir()
+    figures = hold.bench(common.setting(cell, environment(tmp_path / "bench", netlist)))
+    text = netlist.read_text()
+    ports, _ = common.subcircuit(text, cell)
+    lines = ["* settled dynamic node", f".lib {MODELS} ff", f".temp {TEMP}",
+             f"vdd vdd 0 {VDD}", f"vclk clk 0 {VDD}"]
+    nets = common.supply_nets(ports, {"A": "0", "B": "0", "CLK": "clk", "Y": "y"})
+    lines += common.flatten(text, cell, nets, "")
+    lines += [f".nodeset v(x)={VDD} v(kg)=0", ".control", "op", "let settled = v(x)",
+              "print settled", "quit 0", ".endc", ".end"]
+    (tmp_path / "op").mkdir()
+    found = common.measures(common.run(tmp_path / "op", "settled", "\n".join(lines) + "\n"),
+                            ["settled"])
+    settled = hold.droop_pct(VDD, found["settled"])
+    assert abs(figures["droop_pct"] - settled) < 0.3, (figures["droop_pct"], settled)

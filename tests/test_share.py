@@ -336,3 +336,27 @@ def test_keeper_narrows_the_drop(crosscheck):
     assert 0 < keeper_on < keeper_off
     assert bench["margin_mv"] == pytest.approx((bench["x_lowest_v"] - bench["vsw_v"]) * 1000,
                                                abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+#  Vectors of the other domino cells
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell, vector, evaluates", [
+    ("dnor2_kp_4", [],             False),
+    ("dnor2_kp_4", ["A"],          True),
+    ("dnor2_kp_4", ["B"],          True),
+    ("dao22_kp_4", ["A1", "B1"],   False),
+    ("dao22_kp_4", ["A1", "A2"],   True),
+    ("dao22_kp_4", ["B1", "B2"],   True),
+])
+def test_vectors_of_each_cell_against_its_model(cell, vector, evaluates):
+    import tomllib
+    description = tomllib.loads((ROOT / "cells" / cell / "cell.toml").read_text())
+    logic = cell_logic(description)
+    verilog = ROOT / "cells" / cell / f"{cell}.v"
+    if evaluates:
+        with pytest.raises(common.BenchError, match="it would evaluate"):
+            share.check_vector(cell, logic, vector, verilog)
+    else:
+        share.check_vector(cell, logic, vector, verilog)
+        assert description["cell"]["share_vector"] == vector

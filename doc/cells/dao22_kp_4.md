@@ -62,13 +62,14 @@ dao22_kp_4's transistors follow as cell.toml sizes them, each width split evenly
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                          |
-|-----------|---------------------------------------------------------------------------------|
-| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um |
-| layout    | precharge in two 0.75 um fingers, so its strip leaves room for the A2 contacts  |
-| keeper    | s = 0.08 as drawn, W 0.42 um, L 0.225 um, until its own sweep                   |
-| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length            |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                            |
+| Part      | Reason                                                                                         |
+|-----------|------------------------------------------------------------------------------------------------|
+| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um                |
+| layout    | precharge in two 0.75 um fingers, so its strip leaves room for the A2 contacts                 |
+| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um |
+| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 14.4% against 13.6% at s = 0.08         |
+| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                           |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                           |
 
 ## 6 Delay
 

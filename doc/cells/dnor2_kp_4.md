@@ -54,13 +54,14 @@ dnor2_kp_4's transistors follow as cell.toml sizes them, each width split evenly
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                                    |
-|-----------|-------------------------------------------------------------------------------------------|
-| precharge | half the strength of one stack path from the measured drive per um, 2.28 um, drawn 2.3 um |
-| layout    | precharge in two 1.15 um fingers over the stack's left end                                |
-| keeper    | s = 0.08 as drawn, W 0.42 um, L 0.225 um, until its own sweep                             |
-| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                      |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                      |
+| Part      | Reason                                                                                         |
+|-----------|------------------------------------------------------------------------------------------------|
+| precharge | half the strength of one stack path from the measured drive per um, 2.28 um, drawn 2.3 um      |
+| layout    | precharge in two 1.15 um fingers over the stack's left end                                     |
+| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um |
+| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 9.4% against 8.6% at s = 0.08           |
+| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                           |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                           |
 
 ## 6 Delay
 
