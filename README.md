@@ -30,7 +30,23 @@ The project needs the `signoff` command of this machine, which `make signoff` ru
 SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and
 no release is cut while that list holds a row. CI prints the list at the end of every run.
 
-## 3 Tools and packages
+## 3 Cells
+
+The cells drawn so far are listed below with their function and size. Each has a datasheet in
+doc/cells, and signoff/pending lists the cells of the first release that are not built yet.
+
+| Cell        | Function                   | Width (um) | Area (um2) |
+|-------------|----------------------------|------------|------------|
+| dnand2_kp_4 | Y = CLK&A&B                | 6.90       | 37.54      |
+| dnor2_kp_4  | Y = CLK&(A\|B)             | 6.90       | 37.54      |
+| dao22_kp_4  | Y = CLK&(A1&A2\|B1&B2)     | 9.66       | 52.55      |
+| tap_1       | ntap to VPWR, ptap to VGND | 0.46       | 2.50       |
+| fill_1      | rails and wells            | 0.46       | 2.50       |
+
+All cells stand in the 5.44 um row of usdyn_site. Domino data inputs only rise while CLK is
+high and fall only while it is low.
+
+## 4 Tools and packages
 
 The flow uses Magic, netgen, KLayout and ngspice as this machine installs them, with the sky130A
 process under PDK_ROOT. `make venv` builds two Python environments from the registry.
@@ -43,7 +59,7 @@ process under PDK_ROOT. `make venv` builds two Python environments from the regi
 Every package that the plan names is served. Hdl21's netlister writes no CDL, so
 usdyn/circuits.py writes the CDL itself from the netlist that Hdl21 produces.
 
-## 4 Layout
+## 5 Layout
 
 | Path                   | Contents                                               |
 |------------------------|--------------------------------------------------------|
