@@ -182,3 +182,35 @@ def test_physical_cell_needs_its_lef(tmp_path):
     text = liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path)
     assert "area : 2.5024;" in text and "pg_type : primary_power;" in text
     assert "\n    pin (" not in text
+
+
+# ------------------------------------------------------------------------------
+#  Side states kept for the tables
+# ------------------------------------------------------------------------------
+def test_slowest_side_in_both_orders():
+    assert characterise.slowest({0: [1.0, 5.0], 1: [2.0, 4.5]}) == 1
+    assert characterise.slowest({1: [2.0, 4.5], 0: [1.0, 5.0]}) == 1
+    assert characterise.slowest({0: [2.0, 4.5], 1: [1.0, 5.0]}) == 0
+    with pytest.raises(CharacteriseError):
+        characterise.slowest({})
+
+
+def test_probe_keeps_the_slowest_state_of_each_edge():
+    cell = {"cell": {"name": "probe", "function": "Y = CLK&(A|B)",
+                     "ports": ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                     "precharge": "!CLK"}}
+    logic = cell_logic(cell)
+    assert characterise.needs_probe(logic)
+    delays = {0: (3e-10, 2e-10), 1: (2e-10, 4e-10), 2: (1e-10, 1e-10)}   # rise, fall per side
+    values = characterise.Measures()
+    for side, (rise, fall) in delays.items():
+        for i, j in characterise.PROBE_POINTS:
+            values[f"clock_y_{side}_{i}_{j}_rise_delay"] = rise
+            values[f"clock_y_{side}_{i}_{j}_fall_delay"] = fall
+    for pin in ("A", "B"):
+        for i, j in characterise.PROBE_POINTS:
+            values[f"data_{pin.lower()}_y_0_{i}_{j}_delay"] = 1e-10
+    chosen = characterise.choose_sides(logic, values)
+    assert chosen == {"CLK": {0, 1}, "A": {0}, "B": {0}}
+    runs = characterise.plan(logic, 1.8, chosen)
+    assert sum(run.key.startswith("clock_") for run in runs) == 2 * 36

@@ -170,46 +170,56 @@ def energy_measures(key: str, start_ns: float, end_ns: float, output: str) -> li
             f"meas tran {key}_final find v({output.lower()}) at={end_ns - 0.001:.6g}n"]
 
 
-def clock_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+def grid_points() -> list[tuple[int, int]]:
+    return [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+
+
+def clock_runs(logic: CellLogic, output: str, vdd: float, chosen: set[int] | None = None,
+               points: list[tuple[int, int]] | None = None) -> list[Run]:
     runs = []
     for side_index, side in enumerate(logic.sensitising(output, logic.clock)):
-        for i, slew in enumerate(SLEWS_NS):
-            for j, load in enumerate(LOADS_PF):
-                key = f"clock_{output}_{side_index}_{i}_{j}"
-                ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
-                start = 0.5
-                fall = start + ramp + hold
-                stop = fall + ramp + hold
-                sources = {pin: [0.0, vdd * side[pin]] for pin in logic.data}
-                sources[logic.clock] = [0, 0, start, 0, start + ramp, vdd, fall, vdd,
-                                        fall + ramp, 0]
-                run = Run(key, sources, load, stop)
-                run.measures += edge_measures(f"{key}_rise", logic.clock, output, True, True, vdd)
-                run.measures += edge_measures(f"{key}_fall", logic.clock, output, False, False,
-                                              vdd)
-                run.measures += energy_measures(f"{key}_rise", start, fall, output)
-                run.measures += energy_measures(f"{key}_fall", fall, stop, output)
-                runs.append(run)
+        if chosen is not None and side_index not in chosen:
+            continue
+        for i, j in points or grid_points():
+            slew, load = SLEWS_NS[i], LOADS_PF[j]
+            key = f"clock_{output}_{side_index}_{i}_{j}"
+            ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+            start = 0.5
+            fall = start + ramp + hold
+            stop = fall + ramp + hold
+            sources = {pin: [0.0, vdd * side[pin]] for pin in logic.data}
+            sources[logic.clock] = [0, 0, start, 0, start + ramp, vdd, fall, vdd,
+                                    fall + ramp, 0]
+            run = Run(key, sources, load, stop)
+            run.measures += edge_measures(f"{key}_rise", logic.clock, output, True, True, vdd)
+            run.measures += edge_measures(f"{key}_fall", logic.clock, output, False, False, vdd)
+            run.measures += energy_measures(f"{key}_rise", start, fall, output)
+            run.measures += energy_measures(f"{key}_fall", fall, stop, output)
+            runs.append(run)
     return runs
 
 
-def data_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+def data_runs(logic: CellLogic, output: str, vdd: float,
+              chosen: dict[str, set[int]] | None = None,
+              points: list[tuple[int, int]] | None = None) -> list[Run]:
     runs = []
     for pin in logic.data:
         for side_index, side in enumerate(logic.sensitising(output, pin)):
-            for i, slew in enumerate(SLEWS_NS):
-                for j, load in enumerate(LOADS_PF):
-                    key = f"data_{pin}_{output}_{side_index}_{i}_{j}"
-                    ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
-                    clock_edge, start = 0.3, 1.0
-                    stop = start + ramp + hold
-                    sources = {name: [0.0, vdd * side[name]] for name in logic.data if name != pin}
-                    sources[logic.clock] = [0, 0, clock_edge, 0, clock_edge + EDGE_NS, vdd]
-                    sources[pin] = [0, 0, start, 0, start + ramp, vdd]
-                    run = Run(key, sources, load, stop)
-                    run.measures += edge_measures(key, pin, output, True, True, vdd)
-                    run.measures += energy_measures(key, start, stop, output)
-                    runs.append(run)
+            if chosen is not None and side_index not in chosen[pin]:
+                continue
+            for i, j in points or grid_points():
+                slew, load = SLEWS_NS[i], LOADS_PF[j]
+                key = f"data_{pin}_{output}_{side_index}_{i}_{j}"
+                ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+                clock_edge, start = 0.3, 1.0
+                stop = start + ramp + hold
+                sources = {name: [0.0, vdd * side[name]] for name in logic.data if name != pin}
+                sources[logic.clock] = [0, 0, clock_edge, 0, clock_edge + EDGE_NS, vdd]
+                sources[pin] = [0, 0, start, 0, start + ramp, vdd]
+                run = Run(key, sources, load, stop)
+                run.measures += edge_measures(key, pin, output, True, True, vdd)
+                run.measures += energy_measures(key, start, stop, output)
+                runs.append(run)
     return runs
 
 
@@ -258,15 +268,62 @@ def leakage_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
     return runs
 
 
-def plan(logic: CellLogic, vdd: float) -> list[Run]:
+# ------------------------------------------------------------------------------
+#  Side states
+# ------------------------------------------------------------------------------
+# Probe every side state of an arc at the two far corners of its table, then
+# tabulate only the slowest: the sign-off holds each table to the slowest side
+# state, and a full table of every state costs a cell like dao22_kp_4 three
+# times its time.
+PROBE_POINTS = [(0, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1)]
+
+
+def slowest(delays: dict[int, list[float]]) -> int:
+    """The side state with the largest summed delay over the probe points."""
+    if not delays:
+        raise CharacteriseError("no side state to choose from")
+    return max(sorted(delays), key=lambda side: sum(delays[side]))
+
+
+def probe_plan(logic: CellLogic, vdd: float) -> list[Run]:
+    output = next(iter(logic.outputs))
+    return (clock_runs(logic, output, vdd, points=PROBE_POINTS)
+            + data_runs(logic, output, vdd, points=PROBE_POINTS))
+
+
+def choose_sides(logic: CellLogic, values: "Measures") -> dict:
+    """Side states to tabulate: per data input one, for CLK the slowest of each edge."""
+    output = next(iter(logic.outputs))
+    chosen = {}
+    clock_sides = range(len(logic.sensitising(output, logic.clock)))
+    edges = set()
+    for edge in ("rise", "fall"):
+        edges.add(slowest({side: [values[f"clock_{output}_{side}_{i}_{j}_{edge}_delay"]
+                                  for i, j in PROBE_POINTS] for side in clock_sides}))
+    chosen[logic.clock] = edges
+    for pin in logic.data:
+        sides = range(len(logic.sensitising(output, pin)))
+        chosen[pin] = {slowest({side: [values[f"data_{pin}_{output}_{side}_{i}_{j}_delay"]
+                                       for i, j in PROBE_POINTS] for side in sides})}
+    return chosen
+
+
+def plan(logic: CellLogic, vdd: float, chosen: dict | None = None) -> list[Run]:
     check_index(SLEWS_NS, "slew index")
     check_index(LOADS_PF, "load index")
     if len(logic.outputs) != 1 or logic.clock is None:
         raise CharacteriseError(f"{logic.name}: only domino cells with one output are "
                                 "characterised so far")
     output = next(iter(logic.outputs))
-    return (clock_runs(logic, output, vdd) + data_runs(logic, output, vdd)
+    clock_chosen = None if chosen is None else chosen[logic.clock]
+    return (clock_runs(logic, output, vdd, clock_chosen)
+            + data_runs(logic, output, vdd, chosen)
             + pin_runs(logic, output, vdd) + leakage_runs(logic, output, vdd))
+
+
+def needs_probe(logic: CellLogic) -> bool:
+    output = next(iter(logic.outputs))
+    return any(len(logic.sensitising(output, pin)) > 1 for pin in logic.inputs)
 
 
 # ------------------------------------------------------------------------------
@@ -516,21 +573,25 @@ def energy_pj(values: dict[str, float], key: str, start_ns: float, end_ns: float
     return energy
 
 
-def tables(logic: CellLogic, corner: Corner, values: dict[str, float]) -> dict:
+def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
+           chosen: dict | None = None) -> dict:
     vdd = corner.vdd
     output = next(iter(logic.outputs))
     result = {"output": output, "arcs": [], "pins": {}, "leakage": []}
+
+    def tabulated(pin: str) -> list[int]:
+        every = range(len(logic.sensitising(output, pin)))
+        return sorted(every if chosen is None else chosen[pin])
 
     def grid(template: str, scale: float) -> list[list[float]]:
         return [[values[template.format(i=i, j=j)] * scale for j in range(len(LOADS_PF))]
                 for i in range(len(SLEWS_NS))]
 
     # Clock arc
-    sides = logic.sensitising(output, logic.clock)
     arc = {"pin": logic.clock, "sense": logic.sense(output, logic.clock), "type": "combinational"}
     for edge in ("rise", "fall"):
         delays, slews, energies = [], [], []
-        for side in range(len(sides)):
+        for side in tabulated(logic.clock):
             key = f"clock_{output}_{side}_{{i}}_{{j}}_{edge}"
             delays.append(grid(key + "_delay", 1e9))
             slews.append(grid(key + "_slew", 1e9))
@@ -553,10 +614,9 @@ def tables(logic: CellLogic, corner: Corner, values: dict[str, float]) -> dict:
 
     # Data arcs
     for pin in logic.data:
-        sides = logic.sensitising(output, pin)
         arc = {"pin": pin, "sense": logic.sense(output, pin), "type": "combinational_rise"}
         delays, slews, energies = [], [], []
-        for side in range(len(sides)):
+        for side in tabulated(pin):
             key = f"data_{pin}_{output}_{side}_{{i}}_{{j}}"
             delays.append(grid(key + "_delay", 1e9))
             slews.append(grid(key + "_slew", 1e9))
@@ -623,43 +683,62 @@ def pdk_root() -> Path:
     return root
 
 
+def ngspice(folder: Path, deck_name: str, label: str) -> str:
+    """One ngspice process on a deck of the folder; its log sits beside it."""
+    log = folder / (Path(deck_name).stem + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
+                                text=True, timeout=3600, stdin=subprocess.DEVNULL,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{label}: ngspice did not finish {deck_name}") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{label}: ngspice exited {result.returncode}; see {log}")
+    return result.stdout
+
+
 def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     header, logic = read_cell(cell, root)
     if logic is None:
         return {"cell": cell, "corner": corner.name, "logic": False}
     path = netlist(cell, root)
-    runs = plan(logic, corner.vdd)
-    searches = constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
     folder = build / "characterise" / cell / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
-                                         path.resolve(), pdk_root(), searches,
-                                         spice_options(root)))
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
     began = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=3600, stdin=subprocess.DEVNULL,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{cell} at {corner.name}: ngspice did not finish") from None
+    chosen = None
+    if needs_probe(logic):
+        probe = probe_plan(logic, corner.vdd)
+        (folder / "probe.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner,
+                                              probe, path.resolve(), pdk_root(),
+                                              options=spice_options(root)))
+        text = ngspice(folder, "probe.sp", f"{cell} at {corner.name}")
+        try:
+            chosen = choose_sides(logic, read_measures(text, [name for name in
+                                  measure_names(probe) if name.endswith("_delay")]))
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{cell} at {corner.name}, probe: {error}") from None
+    runs = plan(logic, corner.vdd, chosen)
+    searches = constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
+    (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
+                                         path.resolve(), pdk_root(), searches,
+                                         spice_options(root)))
+    stdout = ngspice(folder, "deck.sp", f"{cell} at {corner.name}")
     seconds = time.monotonic() - began
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{cell} at {corner.name}: ngspice exited {result.returncode}; "
-                                f"see {folder / 'run.log'}")
     try:
-        values = read_measures(result.stdout, measure_names(runs))
-        data = tables(logic, corner, values)
-        data["constraints"] = constraint_tables(logic, read_searches(result.stdout, searches))
+        values = read_measures(stdout, measure_names(runs))
+        data = tables(logic, corner, values, chosen)
+        data["constraints"] = constraint_tables(logic, read_searches(stdout, searches))
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
     data.update({"cell": cell, "corner": corner.name, "logic": True, "seconds": seconds,
-                 "runs": len(runs), "searches": len(searches)})
+                 "runs": len(runs), "searches": len(searches),
+                 "side_states": {pin: sorted(sides) for pin, sides in (chosen or {}).items()}})
     (folder / "results.json").write_text(json.dumps(data, indent=1, sort_keys=True))
     return data
 

@@ -77,9 +77,9 @@ dao22_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 97.1   | 120.3 | 273.9  |
-| CLK to Y | rise | ss_100C_1v60 | 144.5  | 178.5 | 380.6  |
-| CLK to Y | rise | ff_n40C_1v95 | 68.3   | 87.2  | 218.4  |
+| CLK to Y | rise | tt_025C_1v80 | 94.2   | 120.3 | 273.9  |
+| CLK to Y | rise | ss_100C_1v60 | 141.1  | 178.5 | 380.6  |
+| CLK to Y | rise | ff_n40C_1v95 | 66.0   | 86.7  | 218.4  |
 | CLK to Y | fall | tt_025C_1v80 | 271.9  | 314.7 | 562.0  |
 | CLK to Y | fall | ss_100C_1v60 | 366.5  | 428.3 | 815.5  |
 | CLK to Y | fall | ff_n40C_1v95 | 213.1  | 246.5 | 420.0  |
@@ -103,7 +103,7 @@ dao22_kp_4's internal energy per output transition in fJ follows, at the same po
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF  | 120 fF |
 |----------|------|--------------|--------|--------|--------|
 | CLK to Y | rise | tt_025C_1v80 | 34.96  | 36.07  | 37.17  |
-| CLK to Y | rise | ss_100C_1v60 | 29.15  | 30.04  | 30.76  |
+| CLK to Y | rise | ss_100C_1v60 | 29.15  | 30.04  | 30.75  |
 | CLK to Y | rise | ff_n40C_1v95 | 39.50  | 40.58  | 42.06  |
 | CLK to Y | fall | tt_025C_1v80 | 113.26 | 113.91 | 117.65 |
 | CLK to Y | fall | ss_100C_1v60 | 89.31  | 90.20  | 94.03  |

@@ -69,7 +69,7 @@ dnor2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 73.7   | 94.1  | 242.9  |
+| CLK to Y | rise | tt_025C_1v80 | 73.1   | 93.5  | 242.1  |
 | CLK to Y | rise | ss_100C_1v60 | 106.8  | 133.2 | 324.4  |
 | CLK to Y | rise | ff_n40C_1v95 | 52.3   | 70.0  | 199.3  |
 | CLK to Y | fall | tt_025C_1v80 | 165.2  | 200.0 | 439.0  |
