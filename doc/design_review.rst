@@ -109,8 +109,7 @@ The table below gives each finding's failing case, its severity, the fix and wha
 The second review found the two cases below by reading the plan and the specification. The
 shortest simulation of each on the extracted dnand2_kp_4 is reported in
 reports/second-review.md, from the decks precharge.sp and share_levels.sp. S1 concerns the
-Liberty, which this project now builds, and S2 the share bench, which is not built yet, so its
-rule stands in the reason of that bench's pending row.
+Liberty and S2 the share bench, and the project now builds both.
 
 S1 held for the plan, whose Liberty had no constraint arc for the precharge edge. The
 failure it describes did not appear at the loads run: CLK falling to Y falling took at most
@@ -146,5 +145,7 @@ at 38.8% of VDD at tt, 50.9% at ff 125 C and 25.8% at ss.
        gate tolerates at its input.
      - The share bench also exits non-zero when the peak of Y at light load exceeds 25% of
        VDD, the input noise margin that every domino cell is held to.
-     - Not built yet. The share bench comes in step 3, and the rule stands in the reason of
-       the pending row usdyn:spec:share_dnand2_kp_4.
+     - Fixed. usdyn/benches/share.py prints y_peak_pct at the light load and exits non-zero
+       above 25% of VDD, and tests/test_share.py holds that bound just past and just under
+       it. In the sign-off run the peak stays at or under 0.15% of VDD in the share runs of
+       all three domino cells.
