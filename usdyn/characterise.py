@@ -223,6 +223,30 @@ def data_runs(logic: CellLogic, output: str, vdd: float,
     return runs
 
 
+def static_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    """Each input of a static cell up then down over the grid, under its first side state."""
+    runs = []
+    for pin in logic.inputs:
+        side = logic.sensitising(output, pin)[0]
+        rising_out = logic.sense(output, pin) == "positive_unate"
+        for i, j in grid_points():
+            slew, load = SLEWS_NS[i], LOADS_PF[j]
+            key = f"static_{pin}_{output}_{i}_{j}"
+            ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+            start = 0.5
+            fall = start + ramp + hold
+            stop = fall + ramp + hold
+            sources = {name: [0.0, vdd * side[name]] for name in logic.inputs if name != pin}
+            sources[pin] = [0, 0, start, 0, start + ramp, vdd, fall, vdd, fall + ramp, 0]
+            run = Run(key, sources, load, stop)
+            run.measures += edge_measures(f"{key}_up", pin, output, True, rising_out, vdd)
+            run.measures += edge_measures(f"{key}_down", pin, output, False, not rising_out, vdd)
+            run.measures += energy_measures(f"{key}_up", start, fall, output)
+            run.measures += energy_measures(f"{key}_down", fall, stop, output)
+            runs.append(run)
+    return runs
+
+
 def pin_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
     """Each input up and down with the output held low: capacitance and hidden energy."""
     runs = []
@@ -311,10 +335,15 @@ def choose_sides(logic: CellLogic, values: "Measures") -> dict:
 def plan(logic: CellLogic, vdd: float, chosen: dict | None = None) -> list[Run]:
     check_index(SLEWS_NS, "slew index")
     check_index(LOADS_PF, "load index")
-    if len(logic.outputs) != 1 or logic.clock is None:
-        raise CharacteriseError(f"{logic.name}: only domino cells with one output are "
-                                "characterised so far")
+    if not logic.inputs:
+        return leakage_runs(logic, "", vdd)
+    if len(logic.outputs) != 1:
+        raise CharacteriseError(f"{logic.name}: cells with inputs and several outputs are "
+                                "not characterised yet")
     output = next(iter(logic.outputs))
+    if logic.clock is None:
+        return (static_runs(logic, output, vdd) + pin_runs(logic, output, vdd)
+                + leakage_runs(logic, output, vdd))
     clock_chosen = None if chosen is None else chosen[logic.clock]
     return (clock_runs(logic, output, vdd, clock_chosen)
             + data_runs(logic, output, vdd, chosen)
@@ -322,6 +351,8 @@ def plan(logic: CellLogic, vdd: float, chosen: dict | None = None) -> list[Run]:
 
 
 def needs_probe(logic: CellLogic) -> bool:
+    if logic.clock is None:
+        return False
     output = next(iter(logic.outputs))
     return any(len(logic.sensitising(output, pin)) > 1 for pin in logic.inputs)
 
@@ -573,11 +604,69 @@ def energy_pj(values: dict[str, float], key: str, start_ns: float, end_ns: float
     return energy
 
 
-def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
-           chosen: dict | None = None) -> dict:
+def leakage_table(logic: CellLogic, vdd: float, values: dict[str, float]) -> list[dict]:
+    found = []
+    for index, state in enumerate(logic.states()):
+        current = -values[f"leak_{index}_current"]
+        when = "&".join(pin if state[pin] else f"!{pin}" for pin in logic.inputs)
+        found.append({"when": when, "value_nw": current * vdd * 1e9})
+    return found
+
+
+def static_tables(logic: CellLogic, corner: Corner, values: dict[str, float]) -> dict:
+    """Tables of a static cell: each input's arc with both edges, pins and leakage."""
     vdd = corner.vdd
+    if not logic.inputs:
+        leakage = leakage_table(logic, vdd, values)
+        return {"outputs": {name: expression.text for name, expression in logic.outputs.items()},
+                "arcs": [], "pins": {}, "leakage": [],
+                "cell_leakage_nw": worst_leakage(leakage)}
     output = next(iter(logic.outputs))
     result = {"output": output, "arcs": [], "pins": {}, "leakage": []}
+    for pin in logic.inputs:
+        sense = logic.sense(output, pin)
+        arc = {"pin": pin, "sense": sense, "type": "combinational"}
+        # the input edge that makes each output edge
+        making = {"rise": "up", "fall": "down"} if sense == "positive_unate" else \
+                 {"rise": "down", "fall": "up"}
+        for edge, input_edge in making.items():
+            delays, slews, energy = [], [], []
+            for i, slew in enumerate(SLEWS_NS):
+                delay_row, slew_row, energy_row = [], [], []
+                for j, load in enumerate(LOADS_PF):
+                    name = f"static_{pin}_{output}_{i}_{j}_{input_edge}"
+                    ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+                    start = 0.5 if input_edge == "up" else 0.5 + ramp + hold
+                    delay_row.append(values[name + "_delay"] * 1e9)
+                    slew_row.append(values[name + "_slew"] * 1e9)
+                    settled(values, name, vdd, edge == "rise")
+                    energy_row.append(energy_pj(values, name, start, start + ramp + hold, vdd,
+                                                load, edge == "rise"))
+                delays.append(delay_row)
+                slews.append(slew_row)
+                energy.append(energy_row)
+            arc[f"cell_{edge}"] = delays
+            arc[f"{edge}_transition"] = slews
+            arc[f"{edge}_power"] = energy
+        result["arcs"].append(arc)
+    slew = SLEWS_NS[len(SLEWS_NS) // 2]
+    for pin in logic.inputs:
+        rise_c = -values[f"pin_{pin}_rise_input"] / vdd * 1e12
+        fall_c = values[f"pin_{pin}_fall_input"] / vdd * 1e12
+        result["pins"][pin] = {"rise_capacitance": rise_c, "fall_capacitance": fall_c,
+                               "capacitance": (rise_c + fall_c) / 2}
+    result["leakage"] = leakage_table(logic, vdd, values)
+    result["cell_leakage_nw"] = worst_leakage(result["leakage"])
+    return result
+
+
+def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
+           chosen: dict | None = None) -> dict:
+    if logic.clock is None:
+        return static_tables(logic, corner, values)
+    vdd = corner.vdd
+    output = next(iter(logic.outputs))
+    result = {"output": output, "arcs": [], "pins": {}, "leakage": [], "clock": logic.clock}
 
     def tabulated(pin: str) -> list[int]:
         every = range(len(logic.sensitising(output, pin)))
@@ -654,10 +743,7 @@ def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
                                     False)}
 
     # Leakage
-    for index, state in enumerate(logic.states()):
-        current = -values[f"leak_{index}_current"]
-        when = "&".join(pin if state[pin] else f"!{pin}" for pin in logic.inputs)
-        result["leakage"].append({"when": when, "value_nw": current * vdd * 1e9})
+    result["leakage"] = leakage_table(logic, vdd, values)
     result["cell_leakage_nw"] = worst_leakage(result["leakage"])
     return result
 
@@ -724,7 +810,8 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
         except CharacteriseError as error:
             raise CharacteriseError(f"{cell} at {corner.name}, probe: {error}") from None
     runs = plan(logic, corner.vdd, chosen)
-    searches = constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
+    searches = (constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
+                if logic.clock else [])
     (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
                                          path.resolve(), pdk_root(), searches,
                                          spice_options(root)))
@@ -733,7 +820,8 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     try:
         values = read_measures(stdout, measure_names(runs))
         data = tables(logic, corner, values, chosen)
-        data["constraints"] = constraint_tables(logic, read_searches(stdout, searches))
+        if logic.clock:
+            data["constraints"] = constraint_tables(logic, read_searches(stdout, searches))
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
     data.update({"cell": cell, "corner": corner.name, "logic": True, "seconds": seconds,

@@ -74,10 +74,16 @@ def pg_pins(ports: list[str]) -> list[str]:
     return lines
 
 
+def output_pin(name: str, function: str) -> list[str]:
+    return [f"    pin ({name}) {{",
+            "      direction : output;",
+            "      related_power_pin : VPWR;",
+            "      related_ground_pin : VGND;",
+            f'      function : "({function})";']
+
+
 def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
     ports = cell["cell"]["ports"]
-    output = data["output"]
-    function = cell["cell"]["function"].split("=", 1)[1].strip()
     lines = [f"  cell ({name}) {{",
              f"    area : {number(area)};",
              f"    cell_leakage_power : {number(data['cell_leakage_nw'], 4)};"]
@@ -87,8 +93,14 @@ def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
                   f"      value : {number(entry['value_nw'], 4)};",
                   "    }"]
     lines += pg_pins(ports)
-    constraints = data["constraints"]
-    clock = next(arc["pin"] for arc in data["arcs"] if arc["type"] == "combinational")
+    if "outputs" in data:
+        for output, function in data["outputs"].items():
+            lines += output_pin(output, function) + ["    }"]
+        return lines + ["  }"]
+    output = data["output"]
+    function = cell["cell"]["function"].split("=", 1)[1].strip()
+    constraints = data.get("constraints", {"setup_fall": {}, "setup_rise": {}})
+    clock = data.get("clock")
     for pin, figures in data["pins"].items():
         lines += [f"    pin ({pin}) {{",
                   "      direction : input;",
@@ -108,18 +120,14 @@ def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
                 lines.append("      }")
         lines += [f"      capacitance : {number(figures['capacitance'])};",
                   f"      rise_capacitance : {number(figures['rise_capacitance'])};",
-                  f"      fall_capacitance : {number(figures['fall_capacitance'])};",
-                  "      internal_power () {",
-                  f'        rise_power (scalar) {{ values ("{number(figures["rise_power"])}"); }}',
-                  f'        fall_power (scalar) {{ values ("{number(figures["fall_power"])}"); }}',
-                  "      }",
-                  "    }"]
-    lines += [f"    pin ({output}) {{",
-              "      direction : output;",
-              "      related_power_pin : VPWR;",
-              "      related_ground_pin : VGND;",
-              f'      function : "({function})";',
-              f"      max_capacitance : {number(LOADS_PF[-1])};"]
+                  f"      fall_capacitance : {number(figures['fall_capacitance'])};"]
+        if "rise_power" in figures:
+            lines += ["      internal_power () {",
+                      f'        rise_power (scalar) {{ values ("{number(figures["rise_power"])}"); }}',
+                      f'        fall_power (scalar) {{ values ("{number(figures["fall_power"])}"); }}',
+                      "      }"]
+        lines.append("    }")
+    lines += output_pin(output, function) + [f"      max_capacitance : {number(LOADS_PF[-1])};"]
     for arc in data["arcs"]:
         lines += ["      timing () {",
                   f'        related_pin : "{arc["pin"]}";',

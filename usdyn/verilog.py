@@ -130,6 +130,9 @@ def paths(cell_name: str, library, outputs: list[str], inputs: list[str]) -> lis
     for output in outputs:
         pin  = liberty_reader.pin(cell, output)
         arcs = liberty_reader.arcs(pin, library)
+        constant = pin.attributes.get("function", "").strip('"() ') in ("0", "1")
+        if not arcs and constant:
+            continue
         if not arcs:
             raise VerilogError(f"{pin.where()}: {cell_name} pin {output} has no timing arc")
         for arc in arcs:
@@ -186,11 +189,13 @@ def model(cell_name: str, section: dict, library, liberty_name: str) -> str:
         lines.append("")
         for output, right in assigns:
             lines.append(f"    assign {output} = {expression(right, inputs, where)};")
-        lines.append("")
-        lines.append("    // Delays in ns, the middle entry of each tt table in slew and load")
-        lines.append("    specify")
-        lines.extend(paths(cell_name, library, outputs, inputs))
-        lines.append("    endspecify")
+        specified = paths(cell_name, library, outputs, inputs)
+        if specified:
+            lines.append("")
+            lines.append("    // Delays in ns, the middle entry of each tt table in slew and load")
+            lines.append("    specify")
+            lines.extend(specified)
+            lines.append("    endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
