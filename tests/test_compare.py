@@ -409,3 +409,21 @@ def test_delay_against_a_tenth_of_the_step(tmp_path, pair):
         end = rising_crossing(time, columns[:, 4 * index + 3], half, after=start)
         assert end - start == pytest.approx(main.results[name], rel=0.03), name
         assert fine.results[name] == pytest.approx(main.results[name], rel=0.03), name
+
+
+# ------------------------------------------------------------------------------
+#  Row cells by area
+# ------------------------------------------------------------------------------
+def test_row_cell_section_follows_the_last_section():
+    from usdyn import compare as module
+    text = module.row_cell_section("# title\n\n## 1 Scope\n\ntext\n\n## 5 Method\n\nmore\n")
+    assert "## 6 Row cells" in text
+    row = next(line for line in text.splitlines() if line.startswith("| inv_4 "))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert float(cells[4]) == pytest.approx(float(cells[1]) / float(cells[3]), abs=0.01)
+
+
+def test_row_cell_section_needs_numbered_sections():
+    from usdyn import compare as module
+    with pytest.raises(module.CompareError, match="no numbered section"):
+        module.row_cell_section("# title\n\ntext\n")

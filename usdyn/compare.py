@@ -837,6 +837,37 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
 # ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------
+#  Row cells by area
+# ------------------------------------------------------------------------------
+ROW_CELLS = (("inv_4",  "sky130_fd_sc_hd__inv_4"),  ("inv_8",  "sky130_fd_sc_hd__inv_8"),
+             ("buf_16", "sky130_fd_sc_hd__buf_16"), ("conb_1", "sky130_fd_sc_hd__conb_1"))
+
+
+def row_cell_section(text: str) -> str:
+    """A closing section comparing the row cells' LEF areas with the kit's."""
+    numbers = [int(found) for found in re.findall(r"^## (\d+) ", text, re.M)]
+    if not numbers:
+        raise CompareError("the report has no numbered section")
+    rows = []
+    for ours, kit in ROW_CELLS:
+        width, height = read_lef_size(lef_path(ours), ours)
+        kit_width, kit_height = read_lef_size(lef_path(kit), kit)
+        rows.append((ours, f"{width * height:.2f}", kit, f"{kit_width * kit_height:.2f}",
+                     f"{width * height / (kit_width * kit_height):.2f}"))
+    header = ("Cell", "Area (um2)", "Kit cell", "Kit area (um2)", "Ratio")
+    widths = [max(len(row[k]) for row in rows + [header]) for k in range(len(header))]
+    lines = [f"## {max(numbers) + 1} Row cells", "",
+             "The row cells are compared by area alone, from the SIZE of each LEF macro, "
+             "usdyn's in lef/ and the kit's in its sky130_fd_sc_hd.lef. The usdyn row is "
+             "twice the kit's height.", ""]
+    for index, row in enumerate([header] + rows):
+        lines.append("| " + " | ".join(cell.ljust(widths[k]) for k, cell in enumerate(row)) + " |")
+        if index == 0:
+            lines.append("|" + "|".join("-" * (width + 2) for width in widths) + "|")
+    return text.rstrip("\n") + "\n\n" + "\n".join(lines) + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m usdyn.compare", description=DESCRIPTION)
     parser.add_argument("--pair", action="append", choices=PAIR_NAMES, metavar="CELL",
@@ -856,7 +887,7 @@ def main(argv: list[str] | None = None) -> int:
                  for cell in cells(pairs) if cell not in (DRIVER, LOAD)}
         run = simulate(args.run_dir, args.extracted, pairs, args.ngspice)
         results = outcomes(run, pairs, sizes)
-        text = report(run, results, sizes)
+        text = row_cell_section(report(run, results, sizes))
     except CompareError as error:
         print(f"usdyn.compare: error: {error}; {args.out} not written", file=sys.stderr)
         return 1

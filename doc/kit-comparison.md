@@ -157,3 +157,14 @@ Rows counts the kit's 2.72 um rows of the height. The table below gives the size
 | dao22_kp_4              | lef/dao22_kp_4.lef                                                | 9.660 um | 5.440 um | 2    |
 | sky130_fd_sc_hd__a22o_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 6.440 um | 2.720 um | 1    |
 | sky130_fd_sc_hd__and2_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 3.220 um | 2.720 um | 1    |
+
+## 6 Row cells
+
+The row cells are compared by area alone, from the SIZE of each LEF macro, usdyn's in lef/ and the kit's in its sky130_fd_sc_hd.lef. The usdyn row is twice the kit's height.
+
+| Cell   | Area (um2) | Kit cell                | Kit area (um2) | Ratio |
+|--------|------------|-------------------------|----------------|-------|
+| inv_4  | 10.01      | sky130_fd_sc_hd__inv_4  | 6.26           | 1.60  |
+| inv_8  | 15.01      | sky130_fd_sc_hd__inv_8  | 11.26          | 1.33  |
+| buf_16 | 30.03      | sky130_fd_sc_hd__buf_16 | 27.53          | 1.09  |
+| conb_1 | 7.51       | sky130_fd_sc_hd__conb_1 | 3.75           | 2.00  |
