@@ -40,8 +40,14 @@ doc/cells, and signoff/pending lists the cells of the first release that are not
 | dnand2_kp_4 | Y = CLK&A&B                | 6.90       | 37.54      |
 | dnor2_kp_4  | Y = CLK&(A\|B)             | 6.90       | 37.54      |
 | dao22_kp_4  | Y = CLK&(A1&A2\|B1&B2)     | 9.66       | 52.55      |
+| inv_4       | Y = !A                     | 1.84       | 10.01      |
+| inv_8       | Y = !A                     | 2.76       | 15.01      |
+| buf_16      | X = A, two stages          | 5.52       | 30.03      |
+| conb_1      | HI = 1, LO = 0             | 1.38       | 7.51       |
 | tap_1       | ntap to VPWR, ptap to VGND | 0.46       | 2.50       |
 | fill_1      | rails and wells            | 0.46       | 2.50       |
+| fill_2      | rails and wells            | 0.92       | 5.00       |
+| fill_4      | rails and wells            | 1.84       | 10.01      |
 
 All cells stand in the 5.44 um row of usdyn_site. Domino data inputs only rise while CLK is
 high and fall only while it is low.
