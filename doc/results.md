@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-19 21:11:34 UTC. This page was written at commit 49951627dbcca319ec41e9080b887cd2cf43f007, with uncommitted changes in tracked files.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-19 22:50:34 UTC. This page was written at commit 813766745c2f5d0ca1c1343c9aa845ea8edaa0cf, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -13,86 +13,116 @@ Each check follows with its status and the count of its items by status. Pending
 
 | Check    | Status | Items | Items pass | Items fail | Items error | Pending | Seconds |
 |----------|--------|-------|------------|------------|-------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0           | 0       | 0.3     |
-| drc      | pass   | 3     | 3          | 0          | 0           | 0       | 6.8     |
-| abutment | pass   | 1     | 1          | 0          | 0           | 0       | 11.8    |
-| lvs      | pass   | 6     | 6          | 0          | 0           | 0       | 1.5     |
-| pex      | pass   | 3     | 3          | 0          | 0           | 0       | 1.5     |
-| lef      | pass   | 9     | 9          | 0          | 0           | 0       | 2.0     |
-| original | pass   | 1     | 1          | 0          | 0           | 0       | 1.3     |
+| lock     | pass   | 3     | 3          | 0          | 0           | 0       | 0.1     |
+| drc      | pass   | 11    | 11         | 0          | 0           | 0       | 9.5     |
+| abutment | pass   | 1     | 1          | 0          | 0           | 0       | 20.9    |
+| lvs      | pass   | 22    | 22         | 0          | 0           | 0       | 2.3     |
+| pex      | pass   | 11    | 11         | 0          | 0           | 0       | 2.3     |
+| lef      | pass   | 33    | 33         | 0          | 0           | 0       | 3.7     |
+| original | pass   | 7     | 7          | 0          | 0           | 0       | 2.0     |
 | routed   | open   | 1     | 0          | 0          | 1           | 1       | 0.0     |
-| logic    | pass   | 7     | 7          | 0          | 0           | 0       | 4.8     |
-| liberty  | pass   | 46    | 46         | 0          | 0           | 0       | 1.4     |
-| arcs     | pass   | 55    | 55         | 0          | 0           | 0       | 7.1     |
-| spec     | open   | 43    | 6          | 37         | 0           | 37      | 26.4    |
-| rebuilt  | pass   | 22    | 22         | 0          | 0           | 0       | 1.8     |
+| logic    | pass   | 49    | 49         | 0          | 0           | 0       | 20.5    |
+| liberty  | pass   | 159   | 159        | 0          | 0           | 0       | 2.9     |
+| arcs     | pass   | 327   | 327        | 0          | 0           | 0       | 22.9    |
+| spec     | open   | 43    | 18         | 25         | 0           | 25      | 33.0    |
+| rebuilt  | pass   | 70    | 70         | 0          | 0           | 0       | 4.0     |
 | goals    | n/a    | 0     | 0          | 0          | 0           | 0       | 0.0     |
-| faults   | pass   | 2     | 2          | 0          | 0           | 0       | 14.0    |
+| faults   | pass   | 3     | 3          | 0          | 0           | 0       | 22.8    |
 
 ## 3 Items not passed
 
 The items that did not pass follow, with the pending reason where one stands.
 
-| Check  | Item                    | Status | Text                                                                                                      | Pending reason                                                                                                                                                                                                                                                                            |
-|--------|-------------------------|--------|-----------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| routed | run                     | error  | the configuration has no routed.odb (a block placed and routed with the row cells; routed.def serves too) | the adder-carry block is not placed and routed yet                                                                                                                                                                                                                                        |
-| spec   | height_dnand2_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_dnor2_kp_4       | fail   | dnor2_kp_4 has no layout yet                                                                              | cell dnor2_kp_4 is not drawn yet                                                                                                                                                                                                                                                          |
-| spec   | height_dao22_kp_4       | fail   | dao22_kp_4 has no layout yet                                                                              | cell dao22_kp_4 is not drawn yet                                                                                                                                                                                                                                                          |
-| spec   | height_dnand2_ntp_4     | fail   | dnand2_ntp_4 has no layout yet                                                                            | cell dnand2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                        |
-| spec   | height_dnor2_ntp_4      | fail   | dnor2_ntp_4 has no layout yet                                                                             | cell dnor2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                         |
-| spec   | height_inv_4            | fail   | inv_4 has no layout yet                                                                                   | cell inv_4 is not drawn yet                                                                                                                                                                                                                                                               |
-| spec   | height_inv_8            | fail   | inv_8 has no layout yet                                                                                   | cell inv_8 is not drawn yet                                                                                                                                                                                                                                                               |
-| spec   | height_buf_16           | fail   | buf_16 has no layout yet                                                                                  | cell buf_16 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | height_conb_1           | fail   | conb_1 has no layout yet                                                                                  | cell conb_1 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | height_tap_1            | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_fill_1           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_fill_2           | fail   | fill_2 has no layout yet                                                                                  | cell fill_2 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | height_fill_4           | fail   | fill_4 has no layout yet                                                                                  | cell fill_4 is not drawn yet                                                                                                                                                                                                                                                              |
-| spec   | snm_dnor2_kp_4          | fail   | there is no [[bench]] named snm_dnor2_kp_4 yet                                                            | bench snm for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                 |
-| spec   | snm_check_dnor2_kp_4    | fail   | there is no [[bench]] named snm_dnor2_kp_4 yet                                                            | bench snm_check for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                           |
-| spec   | hold_dnor2_kp_4         | fail   | there is no [[bench]] named hold_dnor2_kp_4 yet                                                           | bench hold for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_dnor2_kp_4         | fail   | there is no [[bench]] named eval_dnor2_kp_4 yet                                                           | bench eval for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_penalty_dnor2_kp_4 | fail   | there is no [[bench]] named eval_dnor2_kp_4 yet                                                           | bench eval for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | share_dnor2_kp_4        | fail   | there is no [[bench]] named share_dnor2_kp_4 yet                                                          | bench share for dnor2_kp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | snm_dao22_kp_4          | fail   | there is no [[bench]] named snm_dao22_kp_4 yet                                                            | bench snm for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                 |
-| spec   | snm_check_dao22_kp_4    | fail   | there is no [[bench]] named snm_dao22_kp_4 yet                                                            | bench snm_check for dao22_kp_4 is not built yet                                                                                                                                                                                                                                           |
-| spec   | hold_dao22_kp_4         | fail   | there is no [[bench]] named hold_dao22_kp_4 yet                                                           | bench hold for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_dao22_kp_4         | fail   | there is no [[bench]] named eval_dao22_kp_4 yet                                                           | bench eval for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | eval_penalty_dao22_kp_4 | fail   | there is no [[bench]] named eval_dao22_kp_4 yet                                                           | bench eval for dao22_kp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | share_dao22_kp_4        | fail   | there is no [[bench]] named share_dao22_kp_4 yet                                                          | bench share for dao22_kp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | snm_dnand2_ntp_4        | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | snm_check_dnand2_ntp_4  | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm_check for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                         |
-| spec   | hold_dnand2_ntp_4       | fail   | there is no [[bench]] named hold_dnand2_ntp_4 yet                                                         | bench hold for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | eval_dnand2_ntp_4       | fail   | there is no [[bench]] named eval_dnand2_ntp_4 yet                                                         | bench eval for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | share_dnand2_ntp_4      | fail   | there is no [[bench]] named share_dnand2_ntp_4 yet                                                        | bench share for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                             |
-| spec   | snm_dnor2_ntp_4         | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | snm_check_dnor2_ntp_4   | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm_check for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                          |
-| spec   | hold_dnor2_ntp_4        | fail   | there is no [[bench]] named hold_dnor2_ntp_4 yet                                                          | bench hold for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | eval_dnor2_ntp_4        | fail   | there is no [[bench]] named eval_dnor2_ntp_4 yet                                                          | bench eval for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | share_dnor2_ntp_4       | fail   | there is no [[bench]] named share_dnor2_ntp_4 yet                                                         | bench share for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | cin_dnand2_ntp_4        | fail   | there is no [[bench]] named cin_dnand2_ntp_4 yet                                                          | input capacitance bench for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                 |
-| spec   | cin_dnor2_ntp_4         | fail   | there is no [[bench]] named cin_dnor2_ntp_4 yet                                                           | input capacitance bench for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                  |
+| Check  | Item                   | Status | Text                                                                                                      | Pending reason                                                                                                                                                                                                                                                                            |
+|--------|------------------------|--------|-----------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| routed | run                    | error  | the configuration has no routed.odb (a block placed and routed with the row cells; routed.def serves too) | the adder-carry block is not placed and routed yet                                                                                                                                                                                                                                        |
+| spec   | height_dnand2_kp_4     | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_dnor2_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_kp_4                                    | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_dao22_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dao22_kp_4                                    | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_dnand2_ntp_4    | fail   | dnand2_ntp_4 has no layout yet                                                                            | cell dnand2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                        |
+| spec   | height_dnor2_ntp_4     | fail   | dnor2_ntp_4 has no layout yet                                                                             | cell dnor2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                         |
+| spec   | height_inv_4           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_4                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_inv_8           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_8                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_buf_16          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of buf_16                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_conb_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of conb_1                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_tap_1           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_fill_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_fill_2          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_2                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | height_fill_4          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_4                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
+| spec   | snm_dnand2_ntp_4       | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | snm_check_dnand2_ntp_4 | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm_check for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                         |
+| spec   | hold_dnand2_ntp_4      | fail   | there is no [[bench]] named hold_dnand2_ntp_4 yet                                                         | bench hold for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
+| spec   | eval_dnand2_ntp_4      | fail   | there is no [[bench]] named eval_dnand2_ntp_4 yet                                                         | bench eval for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
+| spec   | share_dnand2_ntp_4     | fail   | there is no [[bench]] named share_dnand2_ntp_4 yet                                                        | bench share for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                             |
+| spec   | snm_dnor2_ntp_4        | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                |
+| spec   | snm_check_dnor2_ntp_4  | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm_check for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                          |
+| spec   | hold_dnor2_ntp_4       | fail   | there is no [[bench]] named hold_dnor2_ntp_4 yet                                                          | bench hold for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | eval_dnor2_ntp_4       | fail   | there is no [[bench]] named eval_dnor2_ntp_4 yet                                                          | bench eval for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
+| spec   | share_dnor2_ntp_4      | fail   | there is no [[bench]] named share_dnor2_ntp_4 yet                                                         | bench share for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
+| spec   | cin_dnand2_ntp_4       | fail   | there is no [[bench]] named cin_dnand2_ntp_4 yet                                                          | input capacitance bench for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                 |
+| spec   | cin_dnor2_ntp_4        | fail   | there is no [[bench]] named cin_dnor2_ntp_4 yet                                                           | input capacitance bench for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                  |
 
 ## 4 Figures
 
 Every figure of the report follows by cell and corner, with no corner where its name gives none.
 
-| Cell        | Corner | Figure                        | Value     |
-|-------------|--------|-------------------------------|-----------|
-| dnand2_kp_4 |        | dnand2_kp_4.area_um2          | 37.536    |
-| dnand2_kp_4 |        | dnand2_kp_4.wiring_fF         | 11.7506   |
-| dnand2_kp_4 |        | spec.area_dnand2_kp_4         | 44.16     |
-| dnand2_kp_4 |        | spec.eval_dnand2_kp_4         | 318.941   |
-| dnand2_kp_4 |        | spec.eval_penalty_dnand2_kp_4 | 4.69627   |
-| dnand2_kp_4 |        | spec.height_dnand2_kp_4       | 6.4       |
-| dnand2_kp_4 |        | spec.hold_dnand2_kp_4         | 0.0401538 |
-| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 572.499   |
-| dnand2_kp_4 |        | spec.snm_check_dnand2_kp_4    | 0.0126405 |
-| dnand2_kp_4 |        | spec.snm_dnand2_kp_4          | 28.6035   |
-| fill_1      |        | fill_1.area_um2               | 2.5024    |
-| fill_1      |        | fill_1.wiring_fF              | 0.49767   |
-| fill_1      |        | spec.height_fill_1            | 6.4       |
-| tap_1       |        | spec.height_tap_1             | 6.4       |
-| tap_1       |        | tap_1.area_um2                | 2.5024    |
-| tap_1       |        | tap_1.wiring_fF               | 0.56484   |
+| Cell        | Corner | Figure                        | Value      |
+|-------------|--------|-------------------------------|------------|
+| buf_16      |        | buf_16.area_um2               | 30.0288    |
+| buf_16      |        | buf_16.wiring_fF              | 10.0525    |
+| buf_16      |        | spec.area_buf_16              | 35.328     |
+| buf_16      |        | spec.height_buf_16            | 6.4        |
+| conb_1      |        | conb_1.area_um2               | 7.5072     |
+| conb_1      |        | conb_1.wiring_fF              | 2.4208     |
+| conb_1      |        | spec.area_conb_1              | 8.832      |
+| conb_1      |        | spec.height_conb_1            | 6.4        |
+| dao22_kp_4  |        | dao22_kp_4.area_um2           | 52.5504    |
+| dao22_kp_4  |        | dao22_kp_4.wiring_fF          | 16.7432    |
+| dao22_kp_4  |        | spec.area_dao22_kp_4          | 61.824     |
+| dao22_kp_4  |        | spec.eval_dao22_kp_4          | 357.803    |
+| dao22_kp_4  |        | spec.eval_penalty_dao22_kp_4  | 4.37597    |
+| dao22_kp_4  |        | spec.height_dao22_kp_4        | 6.4        |
+| dao22_kp_4  |        | spec.hold_dao22_kp_4          | 0.0385641  |
+| dao22_kp_4  |        | spec.share_dao22_kp_4         | 449.642    |
+| dao22_kp_4  |        | spec.snm_check_dao22_kp_4     | 0.0126861  |
+| dao22_kp_4  |        | spec.snm_dao22_kp_4           | 28.6035    |
+| dnand2_kp_4 |        | dnand2_kp_4.area_um2          | 37.536     |
+| dnand2_kp_4 |        | dnand2_kp_4.wiring_fF         | 11.7506    |
+| dnand2_kp_4 |        | spec.area_dnand2_kp_4         | 44.16      |
+| dnand2_kp_4 |        | spec.eval_dnand2_kp_4         | 318.941    |
+| dnand2_kp_4 |        | spec.eval_penalty_dnand2_kp_4 | 4.69627    |
+| dnand2_kp_4 |        | spec.height_dnand2_kp_4       | 6.4        |
+| dnand2_kp_4 |        | spec.hold_dnand2_kp_4         | 0.0401538  |
+| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 572.499    |
+| dnand2_kp_4 |        | spec.snm_check_dnand2_kp_4    | 0.0126405  |
+| dnand2_kp_4 |        | spec.snm_dnand2_kp_4          | 28.6035    |
+| dnor2_kp_4  |        | dnor2_kp_4.area_um2           | 37.536     |
+| dnor2_kp_4  |        | dnor2_kp_4.wiring_fF          | 12.5971    |
+| dnor2_kp_4  |        | spec.area_dnor2_kp_4          | 44.16      |
+| dnor2_kp_4  |        | spec.eval_dnor2_kp_4          | 293.114    |
+| dnor2_kp_4  |        | spec.eval_penalty_dnor2_kp_4  | 3.04439    |
+| dnor2_kp_4  |        | spec.height_dnor2_kp_4        | 6.4        |
+| dnor2_kp_4  |        | spec.hold_dnor2_kp_4          | 0.0561026  |
+| dnor2_kp_4  |        | spec.share_dnor2_kp_4         | 737.513    |
+| dnor2_kp_4  |        | spec.snm_check_dnor2_kp_4     | 0.00557983 |
+| dnor2_kp_4  |        | spec.snm_dnor2_kp_4           | 27.3523    |
+| fill_1      |        | fill_1.area_um2               | 2.5024     |
+| fill_1      |        | fill_1.wiring_fF              | 0.49767    |
+| fill_1      |        | spec.height_fill_1            | 6.4        |
+| fill_2      |        | fill_2.area_um2               | 5.0048     |
+| fill_2      |        | fill_2.wiring_fF              | 0.81188    |
+| fill_2      |        | spec.height_fill_2            | 6.4        |
+| fill_4      |        | fill_4.area_um2               | 10.0096    |
+| fill_4      |        | fill_4.wiring_fF              | 1.44029    |
+| fill_4      |        | spec.height_fill_4            | 6.4        |
+| inv_4       |        | inv_4.area_um2                | 10.0096    |
+| inv_4       |        | inv_4.wiring_fF               | 3.04345    |
+| inv_4       |        | spec.area_inv_4               | 11.776     |
+| inv_4       |        | spec.height_inv_4             | 6.4        |
+| inv_8       |        | inv_8.area_um2                | 15.0144    |
+| inv_8       |        | inv_8.wiring_fF               | 4.75611    |
+| inv_8       |        | spec.area_inv_8               | 17.664     |
+| inv_8       |        | spec.height_inv_8             | 6.4        |
+| tap_1       |        | spec.height_tap_1             | 6.4        |
+| tap_1       |        | tap_1.area_um2                | 2.5024     |
+| tap_1       |        | tap_1.wiring_fF               | 0.56484    |
