@@ -214,3 +214,14 @@ def test_probe_keeps_the_slowest_state_of_each_edge():
     assert chosen == {"CLK": {0, 1}, "A": {0}, "B": {0}}
     runs = characterise.plan(logic, 1.8, chosen)
     assert sum(run.key.startswith("clock_") for run in runs) == 2 * 36
+
+
+def test_error_line_fails_a_characterisation_run(tmp_path, monkeypatch):
+    import os
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "bench_ngspice_error", tools / "ngspice")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    with pytest.raises(CharacteriseError, match="ngspice says 'Error: no such vector pa0'"):
+        characterise.ngspice(tmp_path, "deck.sp", "probe")

@@ -9,7 +9,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -17,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from usdyn import spice
 from usdyn.logic import CellLogic, LogicError, cell_logic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,7 +63,6 @@ def check_index(values: tuple[float, ...], name: str) -> None:
         if not second > first > 0:
             raise CharacteriseError(f"{name}: {first} then {second} is not strictly increasing "
                              "and positive")
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class CharacteriseError(Exception):
@@ -771,17 +770,10 @@ def pdk_root() -> Path:
 
 def ngspice(folder: Path, deck_name: str, label: str) -> str:
     """One ngspice process on a deck of the folder; its log sits beside it."""
-    log = folder / (Path(deck_name).stem + ".log")
     try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
-                                text=True, timeout=3600, stdin=subprocess.DEVNULL,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{label}: ngspice did not finish {deck_name}") from None
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{label}: ngspice exited {result.returncode}; see {log}")
-    return result.stdout
+        return spice.run(folder, deck_name, label)
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
@@ -793,9 +785,6 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    if shutil.which("ngspice") is None:
-        raise CharacteriseError("ngspice is not on PATH")
     began = time.monotonic()
     chosen = None
     if needs_probe(logic):

@@ -6,18 +6,17 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from usdyn import spice
 from usdyn.characterise import LOADS_PF
 from usdyn.logic import CellLogic, LogicError, cell_logic
+from usdyn.spice import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 
 # The standard load is the middle of the Liberty load index; the light load is
@@ -158,25 +157,11 @@ def supply_nets(ports: list[str], signals: dict[str, str]) -> dict[str, str]:
 # ------------------------------------------------------------------------------
 def run(folder: Path, name: str, deck: str, limit_seconds: int = 1800) -> str:
     """Run one ngspice process on a deck; its log is NAME.log in the folder."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=limit_seconds, stdin=subprocess.DEVNULL,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice did not finish") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
-    # Fail on an error line too: ngspice reports a failed alter or let in its
-    # control block and still exits 0.
-    for line in (result.stdout + result.stderr).splitlines():
-        if line.strip().lower().startswith("error"):
-            raise BenchError(f"{name}: ngspice says '{line.strip()}'; see {folder / name}.log")
-    return result.stdout
+        return spice.run(folder, f"{name}.sp", name, limit_seconds)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def measures(text: str, names: list[str]) -> dict[str, float]:
