@@ -2,24 +2,27 @@
 #  Makefile  ·  usdyn views, sign-off and tests
 # ==============================================================================
 
-PYTHON  ?= python3
-VENV    := build/venv
-HDL21   := build/venv-hdl21
-VIEWS   := build/views
-CONFIG  := signoff/usdyn.toml
-CELLS   := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
-KIT     := sky130_fd_sc_hd__and3_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4 \
-           sky130_fd_sc_hd__o21a_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4
-TIMES   := build/stage-times.txt
+PYTHON    ?= python3
+VENV      := build/venv
+HDL21     := build/venv-hdl21
+VIEWS     := build/views
+CONFIG    := signoff/usdyn.toml
+CELLS     := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
+KIT       := sky130_fd_sc_hd__and3_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4 \
+             sky130_fd_sc_hd__o21a_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4
+TIMES     := build/stage-times.txt
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM  := build/platform/usdyn
+BLOCK     := build/block
 
 # Run a stage and append its wall time to $(TIMES).
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all venv netlists layout extract lef lib verilog doc views update signoff test \
-        results compare keeper clean
+.PHONY: all venv netlists layout extract lef lib verilog doc views update platform block \
+        signoff test results compare keeper clean
 
-all: views signoff
+all: views block signoff
 
 # ------------------------------------------------------------------------------
 #  Environment
@@ -77,12 +80,26 @@ update: netlists layout lef
 	cp -r $(VIEWS)/. .
 
 # ------------------------------------------------------------------------------
+#  Platform and the carry4 block
+# ------------------------------------------------------------------------------
+platform: venv
+	$(VENV)/bin/python -m usdyn.platform --into $(dir $(PLATFORM))
+
+# The flow reads the committed LEF and Liberty and the GDS of make layout. Its
+# log goes to $(BLOCK)/flow.log, whose tail is printed when a step fails.
+block: platform layout
+	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	@$(call timed,block,$(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(abspath block/carry4/config.mk) PLATFORM_DIR=$(abspath $(PLATFORM)) \
+	    WORK_HOME=$(abspath $(BLOCK)) > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; false; })
+
+# ------------------------------------------------------------------------------
 #  Sign-off and tests
 # ------------------------------------------------------------------------------
-signoff: views
+signoff: views block
 	@$(call timed,signoff,signoff run $(CONFIG))
 
-test: views
+test: views block
 	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q -n auto --dist loadfile tests)
 	@$(call timed,signoff,signoff run $(CONFIG))
 
@@ -102,4 +119,4 @@ keeper: venv
 
 clean:
 	rm -rf build/views build/gds build/layout build/extracted build/characterise build/signoff \
-	       build/compare $(TIMES)
+	       build/compare build/platform $(BLOCK) $(TIMES)

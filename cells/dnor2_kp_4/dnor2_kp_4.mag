@@ -265,8 +265,9 @@ rect 489 731 523 747
 rect 489 681 523 697
 rect 121 595 615 629
 rect 121 527 155 595
-rect 121 477 155 493
 rect 305 527 339 543
+rect 259 493 305 527
+rect 121 477 155 493
 rect 305 477 339 493
 rect 581 527 615 595
 rect 581 477 615 493

@@ -9,19 +9,27 @@ delivered with its schematic, CDL, Magic layout, LEF, Liberty, Verilog and datas
 
 Two commands build and judge the library from a clean clone.
 
-| Command     | What it does                                                                 |
-|-------------|------------------------------------------------------------------------------|
-| `make`      | builds every view under build/ and runs the sign-off                         |
-| `make test` | rebuilds every view, extracts the cells, runs pytest and then the sign-off   |
+| Command     | What it does                                                                  |
+|-------------|-------------------------------------------------------------------------------|
+| `make`      | builds every view under build/, routes the carry4 block and runs the sign-off |
+| `make test` | rebuilds every view and the block, runs pytest and then the sign-off          |
 
 `make update` copies the views rebuilt under build/views over the committed ones, after a change
 to a cell.toml, a stick diagram or a generator. The sign-off compares each committed view with
 its rebuild, so a stale view fails it. Two reports are written on request.
 
-| Command        | What it writes                                                              |
-|----------------|-----------------------------------------------------------------------------|
-| `make results` | doc/results.md, from the report of the last sign-off run, naming that run    |
-| `make compare` | doc/kit-comparison.md, dnand2_kp_4 against the kit's and3_4 in one ngspice run |
+| Command        | What it writes                                                                 |
+|----------------|--------------------------------------------------------------------------------|
+| `make results` | doc/results.md, from the report of the last sign-off run, naming that run      |
+| `make compare` | doc/kit-comparison.md, each domino cell against the kit's nearest static cells |
+
+The carry4 block of block/carry4 places and routes every cell of the library through
+OpenROAD-flow-scripts. Its two steps can also be run alone.
+
+| Command         | What it does                                                              |
+|-----------------|---------------------------------------------------------------------------|
+| `make platform` | writes the usdyn platform under build/platform from tech/template.toml    |
+| `make block`    | runs the flow on block/carry4 into build/block, with its log in flow.log  |
 
 ## 2 Sign-off
 
@@ -54,8 +62,9 @@ high and fall only while it is low.
 
 ## 4 Tools and packages
 
-The flow uses Magic, netgen, KLayout and ngspice as this machine installs them, with the sky130A
-process under PDK_ROOT. `make venv` builds two Python environments from the registry.
+The flow uses Magic, netgen, KLayout, ngspice, Yosys, OpenROAD and OpenROAD-flow-scripts
+(FLOW_HOME, /opt/orfs/flow by default) as this machine installs them, with the sky130A process
+under PDK_ROOT. `make venv` builds two Python environments from the registry.
 
 | Environment      | Packages                     | Used by                                  |
 |------------------|------------------------------|------------------------------------------|
@@ -73,6 +82,7 @@ usdyn/circuits.py writes the CDL itself from the netlist that Hdl21 produces.
 | cells/CELL/            | cell.toml, stick diagram and the committed cell views  |
 | lef/                   | LEF abstracts and the site                             |
 | lib/                   | Liberty at the three corners                           |
+| block/carry4/          | the block's netlist, SDC and flow settings             |
 | usdyn/                 | generators and checks                                  |
 | signoff/               | sign-off configuration, locked limits, pending list    |
 | doc/                   | datasheets, stick format, review table, reports        |

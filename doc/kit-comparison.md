@@ -71,9 +71,9 @@ The table below gives the figures of dnand2_kp_4 beside those of and3_4.
 
 | Figure                         | dnand2_kp_4 | and3_4    | Ratio |
 |--------------------------------|-------------|-----------|-------|
-| delay, input 50% to output 50% | 109.7 ps    | 255.0 ps  | 0.43  |
+| delay, input 50% to output 50% | 109.8 ps    | 255.0 ps  | 0.43  |
 | energy per evaluation          | 238.8 fJ    | 185.9 fJ  | 1.28  |
-| input capacitance              | 5.76 fF     | 2.71 fF   | 2.12  |
+| input capacitance              | 5.79 fF     | 2.71 fF   | 2.13  |
 | area                           | 37.54 um2   | 11.26 um2 | 3.33  |
 
 ### 4.2 dnor2_kp_4 against o21a_4
@@ -82,9 +82,9 @@ The table below gives the figures of dnor2_kp_4 beside those of o21a_4.
 
 | Figure                         | dnor2_kp_4 | o21a_4    | Ratio |
 |--------------------------------|------------|-----------|-------|
-| delay, input 50% to output 50% | 104.2 ps   | 179.2 ps  | 0.58  |
+| delay, input 50% to output 50% | 104.3 ps   | 179.2 ps  | 0.58  |
 | energy per evaluation          | 236.8 fJ   | 204.3 fJ  | 1.16  |
-| input capacitance              | 5.80 fF    | 5.07 fF   | 1.14  |
+| input capacitance              | 5.84 fF    | 5.07 fF   | 1.15  |
 | area                           | 37.54 um2  | 15.01 um2 | 2.50  |
 
 ### 4.3 dao22_kp_4 against a22o_4 + and2_4
@@ -93,9 +93,9 @@ The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4.
 
 | Figure                         | dao22_kp_4 | a22o_4 + and2_4 | Ratio |
 |--------------------------------|------------|-----------------|-------|
-| delay, input 50% to output 50% | 116.3 ps   | 314.2 ps        | 0.37  |
+| delay, input 50% to output 50% | 116.4 ps   | 314.2 ps        | 0.37  |
 | energy per evaluation          | 256.0 fJ   | 271.7 fJ        | 0.94  |
-| input capacitance              | 5.78 fF    | 4.62 fF         | 1.25  |
+| input capacitance              | 5.81 fF    | 4.62 fF         | 1.26  |
 | area                           | 52.55 um2  | 26.28 um2       | 2.00  |
 
 ### 4.4 Pins
@@ -106,11 +106,11 @@ the energy that costs the clock driver's supply a cycle, outside the cell's own 
 
 | Bench           | Input rise | CLK capacitance | Clock driver energy |
 |-----------------|------------|-----------------|---------------------|
-| dnand2_kp_4     | 39.0 ps    | 7.33 fF         | 23.7 fJ             |
+| dnand2_kp_4     | 39.2 ps    | 7.33 fF         | 23.8 fJ             |
 | and3_4          | 26.9 ps    | none            | none                |
-| dnor2_kp_4      | 41.2 ps    | 8.13 fF         | 26.3 fJ             |
+| dnor2_kp_4      | 41.3 ps    | 8.14 fF         | 26.4 fJ             |
 | o21a_4          | 40.7 ps    | none            | none                |
-| dao22_kp_4      | 38.5 ps    | 7.36 fF         | 23.8 fJ             |
+| dao22_kp_4      | 38.7 ps    | 7.37 fF         | 23.9 fJ             |
 | a22o_4 + and2_4 | 35.5 ps    | none            | none                |
 
 ## 5 Method

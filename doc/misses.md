@@ -25,3 +25,4 @@ The table below gives findings that no failing test holds, with the run behind e
 | The fault keeper_twice_s is caught by a narrow margin: eval_penalty_dnand2_kp_4 reads 10.31% against the 10% limit. | signoff run signoff/usdyn.toml --only faults |
 | The keeper sweep runs on schematic netlists without wiring, where the penalty at s = 0.12 reads 10.4% against 7.7% after extraction, so the sweep is pessimistic in penalty. | python -m usdyn.keeper dnand2_kp_4 against the sign-off's spec run |
 | Every row of dnand2_kp_4 holds at s = 0.06, the smallest s of the plan's sweep, so the least passing s may lie below the swept range. | reports/keeper-dnand2_kp_4.md |
+| carry4's SDC times CLK as a data input of a virtual clock. With CLK as a clock on its port, OpenROAD's clock-tree step follows it through the domino cells' combinational CLK to Y arcs and stops on a segmentation fault in TritonCTS::separateMacroRegSinks, so the block is routed with no clock timing yet. | make block with create_clock on the CLK port, 4_1_cts |

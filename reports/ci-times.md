@@ -58,3 +58,10 @@ functions and take about 170 and 200 core-seconds alone. The projection for all 
 three corners is about 1570 core-seconds, 13 minutes on two cores, inside the 15 minutes
 budgeted. dao22_kp_4 takes the largest share, for its four data inputs with 18 constraint
 searches each.
+
+## 4 Block flow
+
+`make block` runs OpenROAD-flow-scripts on block/carry4, from the netlist as written to the
+merged GDS. Alone on two cores (`taskset -c 0,1 make block`, on this session's machine, with
+the platform and layout already built), the flow took 48 s against its 8-minute budget. The
+budget also holds the block's timing at three corners, which is not built yet.

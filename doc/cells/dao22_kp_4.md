@@ -33,11 +33,11 @@ dao22_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A1  | input     | 2.81         | 2.82         | 2.81         |
+| A1  | input     | 2.84         | 2.85         | 2.84         |
 | A2  | input     | 4.34         | 4.31         | 4.34         |
 | B1  | input     | 2.79         | 2.79         | 2.79         |
 | B2  | input     | 4.19         | 4.17         | 4.19         |
-| CLK | input     | 7.32         | 7.16         | 7.45         |
+| CLK | input     | 7.32         | 7.16         | 7.46         |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -84,14 +84,14 @@ dao22_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 | CLK to Y | fall | ss_100C_1v60 | 366.5  | 428.3 | 815.5  |
 | CLK to Y | fall | ff_n40C_1v95 | 213.1  | 246.5 | 420.0  |
 | A1 to Y  | rise | tt_025C_1v80 | 83.7   | 110.3 | 264.3  |
-| A1 to Y  | rise | ss_100C_1v60 | 118.3  | 155.9 | 358.1  |
+| A1 to Y  | rise | ss_100C_1v60 | 118.4  | 155.9 | 358.1  |
 | A1 to Y  | rise | ff_n40C_1v95 | 59.8   | 80.8  | 212.9  |
 | A2 to Y  | rise | tt_025C_1v80 | 88.5   | 115.1 | 269.0  |
 | A2 to Y  | rise | ss_100C_1v60 | 128.6  | 166.3 | 368.4  |
 | A2 to Y  | rise | ff_n40C_1v95 | 63.3   | 84.4  | 216.3  |
 | B1 to Y  | rise | tt_025C_1v80 | 83.7   | 110.3 | 264.3  |
 | B1 to Y  | rise | ss_100C_1v60 | 118.3  | 155.8 | 358.1  |
-| B1 to Y  | rise | ff_n40C_1v95 | 59.8   | 80.8  | 212.9  |
+| B1 to Y  | rise | ff_n40C_1v95 | 59.7   | 80.8  | 212.9  |
 | B2 to Y  | rise | tt_025C_1v80 | 88.5   | 115.1 | 268.9  |
 | B2 to Y  | rise | ss_100C_1v60 | 128.6  | 166.2 | 368.4  |
 | B2 to Y  | rise | ff_n40C_1v95 | 63.3   | 84.4  | 216.3  |
@@ -103,15 +103,15 @@ dao22_kp_4's internal energy per output transition in fJ follows, at the same po
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF  | 120 fF |
 |----------|------|--------------|--------|--------|--------|
 | CLK to Y | rise | tt_025C_1v80 | 34.96  | 36.07  | 37.17  |
-| CLK to Y | rise | ss_100C_1v60 | 29.15  | 30.04  | 30.75  |
+| CLK to Y | rise | ss_100C_1v60 | 29.15  | 30.04  | 30.76  |
 | CLK to Y | rise | ff_n40C_1v95 | 39.50  | 40.58  | 42.06  |
-| CLK to Y | fall | tt_025C_1v80 | 113.26 | 113.91 | 117.65 |
-| CLK to Y | fall | ss_100C_1v60 | 89.31  | 90.20  | 94.03  |
+| CLK to Y | fall | tt_025C_1v80 | 113.26 | 113.91 | 117.64 |
+| CLK to Y | fall | ss_100C_1v60 | 89.30  | 90.20  | 94.03  |
 | CLK to Y | fall | ff_n40C_1v95 | 132.52 | 132.47 | 135.84 |
 | A1 to Y  | rise | tt_025C_1v80 | 40.69  | 41.53  | 42.78  |
-| A1 to Y  | rise | ss_100C_1v60 | 33.18  | 33.97  | 34.81  |
-| A1 to Y  | rise | ff_n40C_1v95 | 46.89  | 47.45  | 48.94  |
-| A2 to Y  | rise | tt_025C_1v80 | 39.49  | 40.48  | 41.66  |
+| A1 to Y  | rise | ss_100C_1v60 | 33.18  | 33.97  | 34.80  |
+| A1 to Y  | rise | ff_n40C_1v95 | 46.88  | 47.45  | 48.94  |
+| A2 to Y  | rise | tt_025C_1v80 | 39.50  | 40.48  | 41.66  |
 | A2 to Y  | rise | ss_100C_1v60 | 32.45  | 33.30  | 34.06  |
 | A2 to Y  | rise | ff_n40C_1v95 | 45.29  | 46.09  | 47.59  |
 | B1 to Y  | rise | tt_025C_1v80 | 40.69  | 41.53  | 42.78  |
@@ -128,7 +128,7 @@ dao22_kp_4's leakage power in nW follows at each corner, as cell_leakage_power s
 | Corner       | Leakage (nW) |
 |--------------|--------------|
 | tt_025C_1v80 | 1.666        |
-| ss_100C_1v60 | 6.79         |
+| ss_100C_1v60 | 6.833        |
 | ff_n40C_1v95 | 0.6727       |
 
 ## 9 Specification

@@ -29,9 +29,9 @@ dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in f
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 2.80         | 2.80         | 2.80         |
+| A   | input     | 2.82         | 2.83         | 2.82         |
 | B   | input     | 3.94         | 3.96         | 3.90         |
-| CLK | input     | 7.27         | 7.11         | 7.40         |
+| CLK | input     | 7.27         | 7.11         | 7.41         |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -70,13 +70,13 @@ dnand2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
 | CLK to Y | rise | tt_025C_1v80 | 79.7   | 101.8 | 252.0  |
-| CLK to Y | rise | ss_100C_1v60 | 120.0  | 149.5 | 343.7  |
+| CLK to Y | rise | ss_100C_1v60 | 120.0  | 149.5 | 343.6  |
 | CLK to Y | rise | ff_n40C_1v95 | 55.6   | 73.9  | 204.0  |
 | CLK to Y | fall | tt_025C_1v80 | 202.1  | 240.9 | 483.5  |
 | CLK to Y | fall | ss_100C_1v60 | 269.7  | 326.8 | 707.6  |
 | CLK to Y | fall | ff_n40C_1v95 | 160.8  | 190.1 | 359.5  |
 | A to Y   | rise | tt_025C_1v80 | 71.1   | 93.0  | 243.8  |
-| A to Y   | rise | ss_100C_1v60 | 103.1  | 132.7 | 327.1  |
+| A to Y   | rise | ss_100C_1v60 | 103.1  | 132.8 | 327.1  |
 | A to Y   | rise | ff_n40C_1v95 | 49.3   | 67.1  | 197.8  |
 | B to Y   | rise | tt_025C_1v80 | 77.8   | 100.2 | 250.7  |
 | B to Y   | rise | ss_100C_1v60 | 114.3  | 143.9 | 338.2  |
@@ -94,9 +94,9 @@ dnand2_kp_4's internal energy per output transition in fJ follows, at the same p
 | CLK to Y | fall | tt_025C_1v80 | 75.89  | 76.75 | 79.82  |
 | CLK to Y | fall | ss_100C_1v60 | 60.17  | 61.05 | 63.91  |
 | CLK to Y | fall | ff_n40C_1v95 | 88.79  | 89.38 | 92.44  |
-| A to Y   | rise | tt_025C_1v80 | 37.84  | 38.75 | 39.96  |
-| A to Y   | rise | ss_100C_1v60 | 30.89  | 31.69 | 32.46  |
-| A to Y   | rise | ff_n40C_1v95 | 43.36  | 44.18 | 45.72  |
+| A to Y   | rise | tt_025C_1v80 | 37.83  | 38.75 | 39.96  |
+| A to Y   | rise | ss_100C_1v60 | 30.89  | 31.68 | 32.46  |
+| A to Y   | rise | ff_n40C_1v95 | 43.36  | 44.17 | 45.71  |
 | B to Y   | rise | tt_025C_1v80 | 36.80  | 37.85 | 38.96  |
 | B to Y   | rise | ss_100C_1v60 | 30.20  | 31.05 | 31.73  |
 | B to Y   | rise | ff_n40C_1v95 | 42.07  | 43.09 | 44.58  |

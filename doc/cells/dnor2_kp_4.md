@@ -29,9 +29,9 @@ dnor2_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 2.87         | 2.88         | 2.88         |
+| A   | input     | 2.90         | 2.91         | 2.90         |
 | B   | input     | 3.11         | 3.12         | 3.11         |
-| CLK | input     | 8.08         | 7.93         | 8.21         |
+| CLK | input     | 8.09         | 7.93         | 8.21         |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -75,12 +75,12 @@ dnor2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 | CLK to Y | fall | tt_025C_1v80 | 165.2  | 200.0 | 439.0  |
 | CLK to Y | fall | ss_100C_1v60 | 215.3  | 267.1 | 642.6  |
 | CLK to Y | fall | ff_n40C_1v95 | 138.6  | 165.1 | 331.7  |
-| A to Y   | rise | tt_025C_1v80 | 67.8   | 88.1  | 237.2  |
+| A to Y   | rise | tt_025C_1v80 | 67.8   | 88.1  | 237.3  |
 | A to Y   | rise | ss_100C_1v60 | 97.7   | 124.4 | 315.8  |
 | A to Y   | rise | ff_n40C_1v95 | 47.0   | 64.0  | 193.7  |
 | B to Y   | rise | tt_025C_1v80 | 67.8   | 88.1  | 237.3  |
 | B to Y   | rise | ss_100C_1v60 | 97.7   | 124.5 | 315.8  |
-| B to Y   | rise | ff_n40C_1v95 | 47.0   | 64.0  | 193.7  |
+| B to Y   | rise | ff_n40C_1v95 | 47.0   | 64.1  | 193.7  |
 
 ## 7 Energy
 
@@ -89,17 +89,17 @@ dnor2_kp_4's internal energy per output transition in fJ follows, at the same po
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
 | CLK to Y | rise | tt_025C_1v80 | 30.60  | 31.76 | 32.79  |
-| CLK to Y | rise | ss_100C_1v60 | 25.46  | 26.35 | 26.96  |
-| CLK to Y | rise | ff_n40C_1v95 | 34.70  | 35.85 | 37.31  |
-| CLK to Y | fall | tt_025C_1v80 | 83.55  | 84.57 | 87.34  |
+| CLK to Y | rise | ss_100C_1v60 | 25.47  | 26.35 | 26.96  |
+| CLK to Y | rise | ff_n40C_1v95 | 34.70  | 35.86 | 37.32  |
+| CLK to Y | fall | tt_025C_1v80 | 83.56  | 84.58 | 87.35  |
 | CLK to Y | fall | ss_100C_1v60 | 66.91  | 67.90 | 70.34  |
-| CLK to Y | fall | ff_n40C_1v95 | 97.36  | 98.17 | 101.08 |
-| A to Y   | rise | tt_025C_1v80 | 38.52  | 39.48 | 40.66  |
-| A to Y   | rise | ss_100C_1v60 | 31.44  | 32.25 | 33.00  |
-| A to Y   | rise | ff_n40C_1v95 | 44.13  | 44.99 | 46.53  |
+| CLK to Y | fall | ff_n40C_1v95 | 97.37  | 98.18 | 101.09 |
+| A to Y   | rise | tt_025C_1v80 | 38.51  | 39.47 | 40.65  |
+| A to Y   | rise | ss_100C_1v60 | 31.43  | 32.24 | 32.99  |
+| A to Y   | rise | ff_n40C_1v95 | 44.12  | 44.98 | 46.52  |
 | B to Y   | rise | tt_025C_1v80 | 37.86  | 38.81 | 40.00  |
-| B to Y   | rise | ss_100C_1v60 | 30.92  | 31.73 | 32.48  |
-| B to Y   | rise | ff_n40C_1v95 | 43.35  | 44.22 | 45.75  |
+| B to Y   | rise | ss_100C_1v60 | 30.91  | 31.72 | 32.47  |
+| B to Y   | rise | ff_n40C_1v95 | 43.35  | 44.21 | 45.75  |
 
 ## 8 Leakage
 
