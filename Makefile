@@ -99,9 +99,13 @@ block: platform layout
 signoff: views block
 	@$(call timed,signoff,signoff run $(CONFIG))
 
+# Run the sign-off even when pytest fails, so that CI prints both verdicts.
 test: views block
-	@$(call timed,pytest,$(VENV)/bin/python -m pytest -q -n auto --dist loadfile tests)
-	@$(call timed,signoff,signoff run $(CONFIG))
+	@failed=""; \
+	( $(call timed,pytest,$(VENV)/bin/python -m pytest -q -n auto --dist loadfile tests) ) \
+	    || failed="pytest"; \
+	( $(call timed,signoff,signoff run $(CONFIG)) ) || failed="$$failed sign-off"; \
+	if [ -n "$$failed" ]; then echo "make test: failed:$$failed" >&2; exit 1; fi
 
 # ------------------------------------------------------------------------------
 #  Reports

@@ -7,7 +7,7 @@ usdyn design review table
 This table follows each finding of the plan's design review (*usdyn design review*, R1 to R12)
 and each case of the second review of the plan into the project. A finding is covered when the
 test or run named beside it exists and passes. Until then the step of the order of work
-(architecture, section 9) that will cover it is named.
+(*usdyn architecture*, section 9) that will cover it is named.
 
 2 Findings of the design review
 -------------------------------
@@ -39,8 +39,8 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - high
      - usdyn/magic.py names the generator in the property GENERATOR and fixes the timestamp
        at 1 after Magic saves.
-     - tests/test_stick.py (committed .mag equals its rebuild, its header, loads in Magic) and
-       the sign-off's rebuilt check on cells/\*/\*.mag.
+     - The sign-off's rebuilt check on cells/\*/\*.mag, and tests/test_stick.py (the committed
+       .mag's header, and Magic loads it).
    * - R3
      - At ff 125 C the off precharge pfet out-leaks the stack, so droop reads about 0 with or
        without a keeper.
@@ -84,8 +84,9 @@ The table below gives each finding's failing case, its severity, the fix and wha
    * - R9
      - The sign-off stage had a time budget with no run count.
      - high
-     - The run count is in the plan, and the measured stage times go to reports/ci-times.md.
-     - reports/ci-times.md, from measured CI runs on 8 and on 2 cores.
+     - The run count is in the plan, and the measured stage times go to the report *CI stage
+       times*.
+     - *CI stage times*, section 2, from clean-clone CI runs on 6 cores and, twice, on 2 cores.
    * - R10
      - make mc by reset would need 3,000 circuit builds.
      - high
@@ -107,9 +108,10 @@ The table below gives each finding's failing case, its severity, the fix and wha
 ----------------------------
 
 The second review found the two cases below by reading the plan and the specification. The
-shortest simulation of each on the extracted dnand2_kp_4 is reported in
-reports/second-review.md, from the decks precharge.sp and share_levels.sp. S1 concerns the
-Liberty and S2 the share bench, and the project now builds both.
+shortest simulation of each on the extracted dnand2_kp_4 is reported in *Second review:
+precharge timing and charge-sharing levels of dnand2_kp_4*, from its decks precharge.sp and
+share_levels.sp, rerun at commit 083dc69. S1 concerns the Liberty and S2 the share bench, and
+the project now builds both.
 
 S1 held for the plan, whose Liberty had no constraint arc for the precharge edge. The
 failure it describes did not appear at the loads run: CLK falling to Y falling took at most

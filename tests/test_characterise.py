@@ -56,6 +56,54 @@ def test_garbled_measure_fails():
 
 
 # ------------------------------------------------------------------------------
+#  Constraint searches
+# ------------------------------------------------------------------------------
+def search(key: str, kind: str) -> characterise.Search:
+    return characterise.Search(key, kind, {}, 0.0, 1.0, "Y", (0.5, 1.0), 1.8)
+
+
+SETUP     = search("setup_fall_A_0_0", "setup_fall")
+PULSE     = search("pulse_high", "pulse_high")
+LOW, HIGH = characterise.BRACKETS_NS["setup_fall"]
+
+
+def test_search_results_read_in_any_case():
+    text = "setup_fall_a_0_0 = 0.0125 0.00859375\npulse_high = 0.3 0.29\n"
+    found = characterise.read_searches(text, [SETUP, PULSE])
+    assert found == {"setup_fall_A_0_0": 0.0125, "pulse_high": 0.3}
+
+
+def test_search_just_inside_its_bracket_passes():
+    text = f"setup_fall_a_0_0 = {HIGH - 0.001} {LOW + 0.001}\n"
+    assert characterise.read_searches(text, [SETUP]) == {"setup_fall_A_0_0": HIGH - 0.001}
+
+
+def test_search_at_the_top_of_its_bracket_fails():
+    text = f"setup_fall_a_0_0 = {HIGH} {HIGH - 0.004}\n"
+    with pytest.raises(CharacteriseError, match=f"fails across the bracket up to {HIGH} ns"):
+        characterise.read_searches(text, [SETUP])
+
+
+def test_search_at_the_bottom_of_its_bracket_fails():
+    text = f"setup_fall_a_0_0 = {LOW + 0.004} {LOW}\n"
+    with pytest.raises(CharacteriseError, match=f"works across the bracket down to {LOW} ns"):
+        characterise.read_searches(text, [SETUP])
+
+
+def test_missing_search_result_fails():
+    text = "setup_fall_a_0_0 = 0.0125 0.00859375\n"
+    with pytest.raises(CharacteriseError, match="search pulse_high printed no result"):
+        characterise.read_searches(text, [SETUP, PULSE])
+
+
+@pytest.mark.parametrize("printed", ["$high $low", "0.0125 zero", "nan 0.0086",
+                                     "0.0086 0.0125", "0.0125 0.0125"])
+def test_garbled_search_result_fails(printed):
+    with pytest.raises(CharacteriseError, match="search setup_fall_A_0_0 printed"):
+        characterise.read_searches(f"setup_fall_a_0_0 = {printed}\n", [SETUP])
+
+
+# ------------------------------------------------------------------------------
 #  Worst picks
 # ------------------------------------------------------------------------------
 def test_worst_table_in_both_orders():

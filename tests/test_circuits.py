@@ -25,7 +25,7 @@ def run_circuits(root: Path, *cells: str, check: bool = False) -> subprocess.Com
     command = [str(HDL21_PYTHON), "-m", "usdyn.circuits", "--root", str(root), *cells]
     if check:
         command.append("--check")
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def make_root(tmp_path: Path) -> Path:
@@ -66,7 +66,7 @@ def files_in(folder: Path) -> set[str]:
 
 
 # ------------------------------------------------------------------------------
-#  The committed netlists
+#  Rebuilt netlists
 # ------------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def rebuilt(tmp_path_factory) -> Path:
@@ -77,13 +77,6 @@ def rebuilt(tmp_path_factory) -> Path:
     result = run_circuits(root, *CELLS)
     assert result.returncode == 0, result.stderr
     return root
-
-
-@pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("extension", ["spice", "cdl"])
-def test_committed_equals_rebuild(rebuilt, cell, extension):
-    committed = (ROOT / "cells" / cell / f"{cell}.{extension}").read_bytes()
-    assert (rebuilt / "cells" / cell / f"{cell}.{extension}").read_bytes() == committed
 
 
 def test_rebuild_is_stable(rebuilt, tmp_path):

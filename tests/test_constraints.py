@@ -109,7 +109,7 @@ def peaks(tmp_path_factory) -> tuple[dict[str, float], list]:
     lines += ["quit 0", ".endc", ".end"]
     (folder / "deck.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600, stdin=subprocess.DEVNULL)
+                            text=True, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     found = {}
     for line in result.stdout.splitlines():

@@ -34,7 +34,7 @@ def write_liberties(tmp_path: Path, edit=None) -> str:
 def run(tmp_path: Path, liberty: str, *cells: str) -> subprocess.CompletedProcess:
     command = [PYTHON, "-m", "usdyn.datasheet", "--root", str(ROOT), "--into", str(tmp_path / "out"),
                "--liberty", liberty, *cells]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def page(tmp_path: Path, cell: str) -> str:

@@ -24,7 +24,6 @@ def run_drive(*args: str) -> subprocess.CompletedProcess:
         cwd=ROOT,
         capture_output=True,
         text=True,
-        timeout=120,
     )
 
 
@@ -80,6 +79,18 @@ def test_cli_fails_on_bad_ngspice_output(tmp_path, fake):
     assert result.returncode != 0
     assert "usdyn.drive: error:" in result.stderr
     assert "_ua_per_um" not in result.stdout
+
+
+def test_cli_fails_on_an_error_line_though_ngspice_exits_0(tmp_path):
+    executable = tmp_path / "fake_ngspice_error"
+    shutil.copy(CASES / "fake_ngspice_error", executable)
+    executable.chmod(0o755)
+    result = run_drive("cells/dnand2_kp_4/cell.toml", "--run-dir", str(tmp_path / "run"),
+                       "--ngspice", str(executable))
+    assert result.returncode == 1
+    assert "usdyn.drive: error: drive: ngspice says 'Error: RHS \"-i(vdn)\" invalid'" in result.stderr
+    assert "_ua_per_um" not in result.stdout
+    assert (tmp_path / "run" / "results.txt").exists()
 
 
 def test_cli_fails_without_w_in(tmp_path):

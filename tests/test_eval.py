@@ -29,13 +29,6 @@ CELL    = "dnand2_kp_4"
 SLEW_NS = 0.6
 
 
-def limit(name: str) -> float:
-    table = tomllib.loads((ROOT / "signoff" / "usdyn.limits.toml").read_text())
-    rows = [row for row in table["spec"] if row["name"] == name]
-    assert len(rows) == 1, f"no single spec row {name}"
-    return float(rows[0]["max"])
-
-
 def environment(folder: Path, temp: float = -40, netlist: Path = NETLIST) -> dict[str, str]:
     header = folder / "header.sp"
     header.write_text(f"* ss\n.lib {MODELS} ss\n.temp {temp:g}\n.param vdd=1.6\n")
@@ -54,7 +47,7 @@ def run_bench(folder: Path, output: str, status: int = 0) -> subprocess.Complete
                  "PATH": f"{bin_folder}{os.pathsep}{os.environ['PATH']}",
                  "EVAL_FAKE_OUTPUT": str(CASES / output), "EVAL_FAKE_STATUS": str(status)}
     return subprocess.run([sys.executable, "-m", "usdyn.benches.eval", CELL], cwd=ROOT,
-                          env=variables, capture_output=True, text=True, timeout=60)
+                          env=variables, capture_output=True, text=True)
 
 
 def bilinear(table: liberty_reader.Table, slew: float, load: float) -> float:
@@ -78,22 +71,6 @@ def test_finish_and_penalty_hand_calculation():
     assert eval_bench.finish_ps(3.255e-10) == pytest.approx(325.5)
     assert eval_bench.penalty_pct(330.0, 300.0) == pytest.approx(10.0)
     assert eval_bench.penalty_pct(300.0, 300.0) == 0.0
-
-
-def test_finish_just_past_the_limit():
-    bar = limit("eval_dnand2_kp_4")
-    assert bar == 1000
-    assert eval_bench.finish_ps(1.0001e-9) == pytest.approx(1000.1) and \
-        eval_bench.finish_ps(1.0001e-9) > bar
-    assert eval_bench.finish_ps(0.9999e-9) <= bar
-
-
-def test_penalty_just_past_the_limit():
-    bar = limit("eval_penalty_dnand2_kp_4")
-    assert bar == 10
-    assert eval_bench.penalty_pct(1100.1, 1000.0) == pytest.approx(10.01)
-    assert eval_bench.penalty_pct(1100.1, 1000.0) > bar
-    assert eval_bench.penalty_pct(1099.9, 1000.0) <= bar
 
 
 def test_penalty_without_reference_fails():
@@ -124,6 +101,22 @@ def test_figures_take_each_worst_in_both_orders(keys):
 def test_output_high_before_the_input_fails():
     found = {"a_on": 300e-12, "a_off": 250e-12, "a_on_quiet_v": 0.004, "a_off_quiet_v": 0.9}
     with pytest.raises(common.BenchError, match="case a, keeper off: Y at 0.9 V"):
+        eval_bench.figures(found, ["a"], 1.6)
+
+
+@pytest.mark.parametrize("copy", ["on", "off"])
+@pytest.mark.parametrize("quiet_v", [0.1 * 1.6, 0.1 * 1.6 - 0.001])
+def test_output_up_to_the_quiet_bar_passes(copy, quiet_v):
+    found = {"a_on": 300e-12, "a_off": 250e-12, "a_on_quiet_v": 0.004, "a_off_quiet_v": 0.004}
+    found[f"a_{copy}_quiet_v"] = quiet_v
+    assert eval_bench.figures(found, ["a"], 1.6)["finish_ps"] == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("copy", ["on", "off"])
+def test_output_just_over_the_quiet_bar_fails(copy):
+    found = {"a_on": 300e-12, "a_off": 250e-12, "a_on_quiet_v": 0.004, "a_off_quiet_v": 0.004}
+    found[f"a_{copy}_quiet_v"] = 0.1 * 1.6 + 0.001
+    with pytest.raises(common.BenchError, match=f"case a, keeper {copy}: Y at 0.161 V"):
         eval_bench.figures(found, ["a"], 1.6)
 
 

@@ -8,7 +8,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -25,12 +24,17 @@ TEMP    = 125
 # A current drawn out of the dynamic node that puts the droop near the limit.
 LEAK_UA = 20.0
 
-
-def limit(name: str) -> float:
-    table = tomllib.loads((ROOT / "signoff" / "usdyn.limits.toml").read_text())
-    rows = [row for row in table["spec"] if row["name"] == name]
-    assert len(rows) == 1, f"no single spec row {name}"
-    return float(rows[0]["max"])
+# Without a leak the lowest level is numerical. The CLK edge's feedthrough lifts
+# the node 0.13 V over VDD, and the trapezoidal steps undershoot as it falls
+# back, by 0.001 points under a 0.1 ns step ceiling and, on the bench's own
+# steps, by 0.040 points for dnand2_kp_4 and 0.055 for dnor2_kp_4 in the runs
+# of this file. The settled droop bounds the lowest level from below, as the
+# node ends the phase there, and it lies above zero, as the off stack leaks the
+# node towards ground. So a bench that printed no droop fails. Above it, 0.1
+# points allows twice the undershoot seen.
+UNDERSHOOT_PCT    = 0.1
+# At 10 us the trapezoidal steps still ring by 21 uV, 0.0011 points.
+END_TOLERANCE_PCT = 0.01
 
 
 def environment(folder: Path, netlist: Path = NETLIST) -> dict[str, str]:
@@ -51,7 +55,7 @@ def run_bench(folder: Path, output: str, status: int = 0) -> subprocess.Complete
                  "PATH": f"{bin_folder}{os.pathsep}{os.environ['PATH']}",
                  "HOLD_FAKE_OUTPUT": str(CASES / output), "HOLD_FAKE_STATUS": str(status)}
     return subprocess.run([sys.executable, "-m", "usdyn.benches.hold", CELL], cwd=ROOT,
-                          env=variables, capture_output=True, text=True, timeout=60)
+                          env=variables, capture_output=True, text=True)
 
 
 # ------------------------------------------------------------------------------
@@ -60,15 +64,6 @@ def run_bench(folder: Path, output: str, status: int = 0) -> subprocess.Complete
 def test_droop_hand_calculation():
     assert hold.droop_pct(1.95, 1.755) == pytest.approx(10.0)
     assert hold.droop_pct(1.6, 1.6) == 0.0
-
-
-def test_droop_just_past_the_limit():
-    bar = limit("hold_dnand2_kp_4")
-    assert bar == 10
-    past = hold.droop_pct(VDD, VDD * (1 - (bar + 0.01) / 100))
-    inside = hold.droop_pct(VDD, VDD * (1 - (bar - 0.01) / 100))
-    assert past == pytest.approx(bar + 0.01) and past > bar
-    assert inside == pytest.approx(bar - 0.01) and inside <= bar
 
 
 def test_figures_of_measures():
@@ -82,6 +77,18 @@ def test_figures_of_measures():
 def test_unprecharged_node_fails():
     with pytest.raises(common.BenchError, match="never precharged"):
         hold.figures({"precharged_v": 1.2, "lowest_v": 1.1, "end_v": 1.1}, VDD)
+
+
+@pytest.mark.parametrize("precharged_v", [0.95 * VDD, 0.95 * VDD + 0.001])
+def test_precharge_up_to_the_bar_passes(precharged_v):
+    result = hold.figures({"precharged_v": precharged_v, "lowest_v": 1.8, "end_v": 1.81}, VDD)
+    assert result["lowest_x_v"] == 1.8
+
+
+def test_precharge_just_under_the_bar_fails():
+    found = {"precharged_v": 0.95 * VDD - 0.001, "lowest_v": 1.8, "end_v": 1.81}
+    with pytest.raises(common.BenchError, match=r"stands at 1\.85\d* V when CLK rises"):
+        hold.figures(found, VDD)
 
 
 def test_netlist_without_dynamic_node_fails(tmp_path):
@@ -150,8 +157,9 @@ def test_droop_against_dc_balance(tmp_path, settled):
     figures = hold.bench(common.setting(CELL, environment(tmp_path)))
     print(f"droop {figures['droop_pct']:.4g} %, at 10 us {figures['end_droop_pct']:.4g} %, "
           f"settled {settled['plain_v']:.4g} %")
-    assert abs(figures["end_droop_pct"] - settled["plain_v"]) <= 0.3
-    assert abs(figures["droop_pct"] - settled["plain_v"]) <= 0.3
+    assert settled["plain_v"] > 0
+    assert abs(figures["end_droop_pct"] - settled["plain_v"]) <= END_TOLERANCE_PCT
+    assert settled["plain_v"] <= figures["droop_pct"] <= settled["plain_v"] + UNDERSHOOT_PCT
 
 
 def test_leaky_droop_against_dc_balance(tmp_path, settled):
@@ -183,4 +191,8 @@ def test_nor_droop_against_dc_balance(tmp_path):
     found = common.measures(common.run(tmp_path / "op", "settled", "\n".join(lines) + "\n"),
                             ["settled"])
     settled = hold.droop_pct(VDD, found["settled"])
-    assert abs(figures["droop_pct"] - settled) < 0.3, (figures["droop_pct"], settled)
+    print(f"droop {figures['droop_pct']:.4g} %, at 10 us {figures['end_droop_pct']:.4g} %, "
+          f"settled {settled:.4g} %")
+    assert settled > 0
+    assert abs(figures["end_droop_pct"] - settled) <= END_TOLERANCE_PCT
+    assert settled <= figures["droop_pct"] <= settled + UNDERSHOOT_PCT

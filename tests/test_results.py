@@ -32,7 +32,7 @@ def run(tmp_path: Path, case: str) -> subprocess.CompletedProcess:
     os.utime(report, (REPORT_TIME, REPORT_TIME))
     command = [PYTHON, "-m", "usdyn.results", "--root", str(ROOT), "--report", str(report),
                "--output", str(tmp_path / "results.md")]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def test_page_names_the_run_and_lists_every_check(tmp_path):
@@ -90,7 +90,7 @@ def test_bad_report_fails(tmp_path, case, message):
 def test_missing_report_fails(tmp_path):
     command = [PYTHON, "-m", "usdyn.results", "--root", str(ROOT), "--report", str(tmp_path / "absent.json"),
                "--output", str(tmp_path / "results.md")]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1 and "no such report; run the sign-off first" in result.stderr
     assert not (tmp_path / "results.md").exists()
 

@@ -10,6 +10,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -33,7 +34,7 @@ COUPLING_STEPS = 6
 # Ideal sharing against the bench's drop; a factor of 2 either way is caught.
 IDEAL_TOLERANCE      = 0.30
 # Keeper held off, with the stack node's measured end voltage and A's coupling
-# charge in the balance; the tt run of this file left 3% (325 against 314 mV).
+# charge in the balance. The tt run of this file left 4.5% (324 against 310 mV).
 KEEPER_OFF_TOLERANCE = 0.15
 
 
@@ -62,7 +63,7 @@ def setting_with(folder: Path, vector) -> common.Setting:
 
 def run_bench(env: dict[str, str]) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", "usdyn.benches.share", CELL], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120, env=env)
+                          capture_output=True, text=True, env=env)
 
 
 # ------------------------------------------------------------------------------
@@ -155,6 +156,67 @@ def test_implausible_measure_fails(name, value, message):
 
 
 # ------------------------------------------------------------------------------
+#  Bars of the measures
+# ------------------------------------------------------------------------------
+SOUND      = {"vsw": 0.9, "x_before": 1.8, "x_lowest": 1.5, "y_peak": 0.01}
+RAIL_LOW   = -0.1 * VDD
+RAIL_HIGH  = 1.1 * VDD
+PRECHARGED = 0.9 * VDD
+
+
+@pytest.mark.parametrize("name", ["vsw", "x_before", "x_lowest", "y_peak"])
+@pytest.mark.parametrize("value", [RAIL_LOW - 0.001, RAIL_HIGH + 0.001])
+def test_measure_just_outside_a_rail_fails(name, value):
+    found = dict(SOUND, **{name: value})
+    with pytest.raises(common.BenchError, match=f"measure {name} = .* outside the rails"):
+        share.figures(found, VDD)
+
+
+@pytest.mark.parametrize("name, value", [("x_lowest", RAIL_LOW + 0.001),
+                                         ("x_lowest", RAIL_HIGH - 0.001),
+                                         ("x_before", RAIL_HIGH - 0.001),
+                                         ("y_peak",   RAIL_LOW + 0.001)])
+def test_measure_just_inside_a_rail_passes(name, value):
+    found = dict(SOUND, **{name: value})
+    result = share.figures(found, VDD)
+    assert result["x_lowest_v"] == found["x_lowest"]
+    assert result["y_peak_pct"] == pytest.approx(100 * found["y_peak"] / VDD)
+
+
+# Inside the rails, these levels meet the bench's next bar instead.
+@pytest.mark.parametrize("name, value, message", [
+    ("vsw",      RAIL_LOW + 0.001,  "switching point -0.179 V is not between the rails"),
+    ("vsw",      RAIL_HIGH - 0.001, "switching point 1.979 V is not between the rails"),
+    ("x_before", RAIL_LOW + 0.001,  "stands at -0.179 V before the share vector"),
+    ("y_peak",   RAIL_HIGH - 0.001, "Y peaks at 109.94% of VDD"),
+])
+def test_measure_just_inside_a_rail_meets_the_next_bar(name, value, message):
+    with pytest.raises(common.BenchError, match=message):
+        share.figures(dict(SOUND, **{name: value}), VDD)
+
+
+@pytest.mark.parametrize("vsw", [0.001, VDD - 0.001])
+def test_switching_point_just_inside_the_rails_passes(vsw):
+    assert share.figures(dict(SOUND, vsw=vsw), VDD)["vsw_v"] == vsw
+
+
+def test_switching_point_on_the_upper_rail_fails():
+    with pytest.raises(common.BenchError, match="switching point 1.8 V is not between"):
+        share.figures(dict(SOUND, vsw=VDD), VDD)
+
+
+@pytest.mark.parametrize("x_before", [PRECHARGED, PRECHARGED + 0.001])
+def test_precharge_up_to_the_bar_passes(x_before):
+    assert share.figures(dict(SOUND, x_before=x_before), VDD)["x_lowest_v"] == 1.5
+
+
+def test_precharge_just_under_the_bar_fails():
+    with pytest.raises(common.BenchError, match="stands at 1.619 V before the share vector, "
+                                                "below 90% of VDD"):
+        share.figures(dict(SOUND, x_before=PRECHARGED - 0.001), VDD)
+
+
+# ------------------------------------------------------------------------------
 #  ngspice output
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("fake, message", [("share_ngspice_garbled", "missing or garbled"),
@@ -176,7 +238,7 @@ def test_missing_ngspice_fails(tmp_path):
     env = environment(tmp_path)
     env["PATH"] = str(tmp_path / "empty")
     result = subprocess.run([sys.executable, "-m", "usdyn.benches.share", CELL], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60, env=env)
+                            capture_output=True, text=True, env=env)
     assert result.returncode != 0
     assert "ngspice is not on PATH" in result.stderr
 
@@ -287,15 +349,16 @@ def crosscheck(tmp_path_factory):
     return {"bench": bench, "second": second}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ideal sharing predicts a drop about 4 times "
-                   "the keeper-on bench's; see doc/misses.md")
+@pytest.mark.xfail(strict=True, reason="listed miss: ideal sharing predicts a drop 3.5 times "
+                   "the keeper-on bench's, see Listed misses, section 2 "
+                   "(Failing test cases)")
 def test_bench_drop_against_ideal_sharing(crosscheck):
     """Ideal sharing: V_share = (C_x VDD + C_n V_n0) / (C_x + C_n), V_n0 = 0.
 
-    A listed miss: the tt run of this file gave a bench drop of 123 mV against
-    504 mV. The keeper-off run shows why: the stack node starts at -0.36 V, not
+    A listed miss: the tt run of this file gave a bench drop of 143 mV against
+    501 mV. The keeper-off run shows why: the stack node starts at -0.36 V, not
     0, ends at 1.18 V (in_a cuts off at VDD less its threshold) and A's gate
-    couples 3.3 fC in; with the keeper on, X also refills while in_a conducts.
+    couples 3.3 fC in. With the keeper on, X also refills while in_a conducts.
     """
     bench, second = crosscheck["bench"], crosscheck["second"]
     c_x, c_n = second["c_x"], second["c_n"]
@@ -350,7 +413,6 @@ def test_keeper_narrows_the_drop(crosscheck):
     ("dao22_kp_4", ["B1", "B2"],   True),
 ])
 def test_vectors_of_each_cell_against_its_model(cell, vector, evaluates):
-    import tomllib
     description = tomllib.loads((ROOT / "cells" / cell / "cell.toml").read_text())
     logic = cell_logic(description)
     verilog = ROOT / "cells" / cell / f"{cell}.v"

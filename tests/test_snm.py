@@ -48,6 +48,76 @@ def test_smaller_margin_in_both_orders():
     assert snm.smaller_margin_pct(0.60, 0.45, 1.8) == pytest.approx(25.0)
 
 
+@pytest.mark.parametrize("vdd", [0.0, -1.8])
+def test_vdd_at_or_below_zero_fails(vdd):
+    with pytest.raises(snm.SweepError, match="is not above 0"):
+        snm.smaller_margin_pct(0.0, 0.0, vdd)
+
+
+def test_unity_points_at_the_sweep_ends_pass():
+    assert snm.smaller_margin_pct(0.0, 0.001, 0.001) == pytest.approx(0.0)
+    assert snm.smaller_margin_pct(1.8, 1.8, 1.8) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("x_unity, y_unity", [(-0.001, 0.9), (0.9, -0.001),
+                                              (1.801, 0.9), (0.9, 1.801)])
+def test_unity_point_just_outside_the_sweep_fails(x_unity, y_unity):
+    with pytest.raises(snm.SweepError, match="outside the sweep from 0 to 1.8 V"):
+        snm.smaller_margin_pct(x_unity, y_unity, 1.8)
+
+
+def test_three_points_are_enough():
+    assert snm.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.5, 2.0]),
+                              1.0) == pytest.approx(1.0)
+
+
+def test_two_points_are_too_few(tmp_path):
+    with pytest.raises(snm.SweepError, match="2 points are too few"):
+        snm.leftmost_unity(np.array([0.0, 1.0]), np.array([0.0, 2.0]), 1.0)
+    path = write_sweep(tmp_path / "sweep.txt", [0.0, 0.001], [1.8, 1.8], [0.0, 0.0])
+    with pytest.raises(snm.SweepError, match="sweep.txt: 2 points are too few"):
+        snm.read_sweep(path)
+
+
+def test_empty_sweep_fails(tmp_path):
+    (tmp_path / "sweep.txt").write_text("\n")
+    with pytest.raises(snm.SweepError, match="0 points are too few"):
+        snm.read_sweep(tmp_path / "sweep.txt")
+
+
+@pytest.mark.parametrize("swept", [[0.0, 0.002, 0.001, 0.003],     # one step falls
+                                   [0.0, 0.001, 0.001, 0.002],     # one step stands
+                                   [0.003, 0.002, 0.001, 0.0]])    # the whole sweep falls
+def test_sweep_that_does_not_rise_fails(tmp_path, swept):
+    values = [1.8, 1.7, 1.5, 1.2]
+    with pytest.raises(snm.SweepError, match="does not rise at every step"):
+        snm.leftmost_unity(np.array(swept), np.array(values), -1.0)
+    path = write_sweep(tmp_path / "sweep.txt", swept, values, values)
+    with pytest.raises(snm.SweepError, match="sweep.txt: the swept input does not rise"):
+        snm.read_sweep(path)
+
+
+def test_unequal_lengths_and_unfinite_values_fail():
+    with pytest.raises(snm.SweepError, match="3 inputs against 4 values"):
+        snm.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0, 3.0]), 1.0)
+    with pytest.raises(snm.SweepError, match="not a finite number"):
+        snm.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 2.0]), 1.0)
+
+
+def test_sweep_starting_at_unity_gain_passes():
+    swept = np.array([0.0, 1.0, 2.0, 3.0])
+    assert snm.leftmost_unity(swept, np.array([0.0, 1.0, 3.0, 6.0]), 1.0) == pytest.approx(0.5)
+    assert snm.leftmost_unity(swept, -np.array([0.0, 1.0, 3.0, 6.0]), -1.0) == pytest.approx(0.5)
+
+
+def test_sweep_starting_past_unity_gain_fails():
+    swept = np.array([0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(snm.SweepError, match="starts past a gain of \\+1"):
+        snm.leftmost_unity(swept, np.array([0.0, 1.001, 3.0, 6.0]), 1.0)
+    with pytest.raises(snm.SweepError, match="starts past a gain of -1"):
+        snm.leftmost_unity(swept, -np.array([0.0, 1.001, 3.0, 6.0]), -1.0)
+
+
 def test_no_unity_point_fails(tmp_path):
     swept = np.arange(0, 1.8, 0.001)
     path = write_sweep(tmp_path / "sweep.txt", swept, 1.8 - 0.1 * swept, 0.1 * swept)
@@ -66,12 +136,32 @@ def test_garbled_and_missing_sweeps_fail(tmp_path):
         snm.read_sweep(tmp_path / "short.txt")
 
 
-def test_check_reads_the_difference(tmp_path):
-    swept = np.arange(0, 1.8, 0.001)
-    path = write_sweep(tmp_path / "sweep.txt", swept, 1.8 - 0.5 * swept ** 2,
+@pytest.fixture
+def known_sweep(tmp_path) -> Path:
+    swept = np.arange(0, 1.8, 0.001)                # unity points at 1.0 V and 1.2 V
+    return write_sweep(tmp_path / "sweep.txt", swept, 1.8 - 0.5 * swept ** 2,
                        0.5 * (swept - 0.2) ** 2)
-    assert snm.check_mv(path, 1.0, 1.2) < 0.1
-    assert snm.check_mv(path, 1.004, 1.2) == pytest.approx(4.0, abs=0.1)
+
+
+def test_check_reads_the_difference(known_sweep):
+    assert snm.check_mv(known_sweep, 1.0, 1.2) < 0.1
+    assert snm.check_mv(known_sweep, 1.004, 1.2) == pytest.approx(4.0, abs=0.1)
+
+
+def test_check_takes_the_larger_distance_of_x(known_sweep):
+    assert snm.check_mv(known_sweep, 1.004, 1.201) == pytest.approx(4.0, abs=0.1)
+    assert snm.check_mv(known_sweep, 0.996, 1.199) == pytest.approx(4.0, abs=0.1)
+
+
+def test_check_takes_the_larger_distance_of_y(known_sweep):
+    assert snm.check_mv(known_sweep, 1.001, 1.204) == pytest.approx(4.0, abs=0.1)
+    assert snm.check_mv(known_sweep, 0.999, 1.196) == pytest.approx(4.0, abs=0.1)
+
+
+@pytest.mark.parametrize("x_unity, y_unity", [(np.nan, 1.2), (1.0, np.nan), (1.0, np.inf)])
+def test_check_of_an_unfinite_meas_point_fails(known_sweep, x_unity, y_unity):
+    with pytest.raises(snm.SweepError, match="the .meas unity point of [xy] is"):
+        snm.check_mv(known_sweep, x_unity, y_unity)
 
 
 def test_bench_needs_the_sign_off_setting(tmp_path):
@@ -107,7 +197,7 @@ def test_margin_against_slow_ramp(ff_hot):
               "quit 0", ".endc", ".end"]
     (folder / "ramp.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
+                            text=True)
     assert result.returncode == 0, result.stdout[-1500:]
     data = np.loadtxt(folder / "ramp.txt")
     data = data[data[:, 0] > 10.5e-6]
@@ -138,6 +228,33 @@ def test_series_input_tied_high():
 def test_parallel_input_tied_low():
     logic = logic_of("Y = CLK&(A|B)", ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"])
     assert snm_bench.tie_offs(logic, "Y", "A", 1.8) == {"A": 0.0, "B": 0.0, "CLK": 1.8}
+
+
+class SideStates:
+    """A cell logic that offers the given side states of the swept input."""
+
+    name, inputs = "probe", ["A", "B", "C", "CLK"]
+
+    def __init__(self, sides: list[dict[str, int]]):
+        self.sides = sides
+
+    def sensitising(self, output: str, pin: str) -> list[dict[str, int]]:
+        return self.sides
+
+
+FEWER_HIGH = {"B": 1, "C": 0, "CLK": 1}
+MORE_HIGH  = {"B": 1, "C": 1, "CLK": 1}
+
+
+@pytest.mark.parametrize("sides", [[MORE_HIGH, FEWER_HIGH], [FEWER_HIGH, MORE_HIGH]])
+def test_side_state_with_fewest_high_in_both_orders(sides):
+    assert snm_bench.tie_offs(SideStates(sides), "Y", "A", 1.8) == {"A": 0.0, "B": 1.8,
+                                                                   "C": 0.0, "CLK": 1.8}
+
+
+def test_input_that_never_controls_the_output_fails():
+    with pytest.raises(common.BenchError, match="probe: A never controls Y"):
+        snm_bench.tie_offs(SideStates([]), "Y", "A", 1.8)
 
 
 def test_and_or_ties_its_partner_high_and_the_other_branch_low():

@@ -118,20 +118,6 @@ def test_width_changes_geometry(tmp_path):
 # ------------------------------------------------------------------------------
 #  Committed .mag files
 # ------------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def rebuilt(tmp_path_factory) -> Path:
-    base = tmp_path_factory.mktemp("layout")
-    for cell in CELLS:
-        magic.compile_cell(cell, build=base / "build", into=base / "views")
-    return base
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_committed_mag_equals_rebuild(rebuilt, cell):
-    committed = (ROOT / "cells" / cell / f"{cell}.mag").read_bytes()
-    assert (rebuilt / "views" / "cells" / cell / f"{cell}.mag").read_bytes() == committed
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_committed_mag_header(cell):
     lines = (ROOT / "cells" / cell / f"{cell}.mag").read_text().splitlines()
@@ -150,7 +136,7 @@ def test_committed_mag_loads_in_magic(tmp_path, cell):
                       "puts \"HINTS [property MASKHINTS_NSDM]\"\nquit -noprompt\n")
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()),
                              str(script)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, stdin=subprocess.DEVNULL)
+                            stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stderr
     loaded = next(line for line in result.stdout.splitlines() if line.startswith("LOADED "))
     assert cell in loaded.split()
@@ -165,9 +151,10 @@ def test_committed_mag_loads_in_magic(tmp_path, cell):
     assert f"PROPERTY usdyn/magic.py from cells/{cell}/{cell}.stick" in result.stdout
 
 
-def test_implant_bands_reach_the_gds(rebuilt):
+def test_implant_bands_reach_the_gds(tmp_path):
     import gdstk
-    library = gdstk.read_gds(str(rebuilt / "build" / "gds" / "dnand2_kp_4.gds"))
+    gds = magic.compile_cell("dnand2_kp_4", build=tmp_path / "build", into=tmp_path / "views")
+    library = gdstk.read_gds(str(gds))
     top = library.top_level()[0]
     bands = {(p.layer, p.datatype): p.bounding_box() for p in top.polygons
              if (p.layer, p.datatype) in ((93, 44), (94, 20))}

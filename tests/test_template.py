@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 import gdstk
@@ -12,7 +13,7 @@ import pytest
 from usdyn import magic, template
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["dnand2_kp_4", "tap_1", "fill_1"]
+CELLS = tomllib.loads((ROOT / "signoff" / "usdyn.toml").read_text())["library"]["cells"]
 
 
 @pytest.fixture()
@@ -90,14 +91,17 @@ def drawn(tmp_path_factory) -> Path:
     return base / "build" / "gds"
 
 
+# Every cell of the sign-off's list: its boundary one row tall, no drawn shape
+# past the rails' half-width outside the row, and its LEF SIZE the same box.
 @pytest.mark.parametrize("cell", CELLS)
 def test_drawn_cell_is_one_row_tall(drawn, numbers, cell):
+    row, site = numbers["site"]["height_um"], numbers["site"]["width_um"]
     width, height = template.cell_box(drawn / f"{cell}.gds", cell, numbers)
-    assert height == 5.44
-    assert round(width / 0.46, 6) == round(width / 0.46)
+    assert height == row
+    assert round(width / site, 6) == round(width / site)
     size = [line for line in (ROOT / "lef" / f"{cell}.lef").read_text().splitlines()
             if line.strip().startswith("SIZE")]
-    assert size == [f"  SIZE {width:.3f} BY 5.440 ;"]
+    assert size == [f"  SIZE {width:.3f} BY {row:.3f} ;"]
 
 
 def write_cell(path: Path, shapes) -> None:

@@ -30,7 +30,7 @@ PATH = re.compile(r"^\s+\((\w+) => (\w+)\) = (\(([\d.e-]+), ([\d.e-]+)\)|([\d.e-
 def run(tmp_path: Path, liberty: Path, *cells: str) -> subprocess.CompletedProcess:
     command = [PYTHON, "-m", "usdyn.verilog", "--root", str(ROOT), "--into", str(tmp_path / "out"),
                "--liberty", str(liberty), *cells]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def write_liberty(tmp_path: Path, text: str | None = None) -> Path:

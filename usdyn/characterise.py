@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -549,11 +550,14 @@ def read_searches(text: str, searches: list[Search]) -> dict[str, float]:
     for search in searches:
         if search.key.lower() not in printed:
             raise CharacteriseError(f"search {search.key} printed no result")
+        shown = " ".join(printed[search.key.lower()])
         try:
             works, fails = (float(value) for value in printed[search.key.lower()])
         except ValueError:
-            raise CharacteriseError(f"search {search.key} printed "
-                                    f"'{' '.join(printed[search.key.lower()])}'") from None
+            raise CharacteriseError(f"search {search.key} printed '{shown}'") from None
+        if not (math.isfinite(works) and math.isfinite(fails) and fails < works):
+            raise CharacteriseError(f"search {search.key} printed '{shown}', not a working "
+                                    "value above a failing one")
         low, high = BRACKETS_NS[search.kind]
         if works >= high:
             raise CharacteriseError(f"search {search.key}: the cell fails across the bracket "

@@ -8,13 +8,13 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from usdyn.drive import SPICEINIT, model_library
+from usdyn import spice
+from usdyn.drive import model_library
 from usdyn.lef import write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,7 +52,7 @@ SWING_LIMIT = 0.9
 
 DECK     = "compare.sp"
 RESULTS  = "results.txt"
-LOG      = "ngspice.log"
+LOG      = "compare.log"
 REPORT   = ROOT / "doc" / "kit-comparison.md"
 EXTRACT  = "signoff extract signoff/usdyn.toml"
 COMMAND  = "make compare"
@@ -526,7 +526,17 @@ def total_area(sizes: dict[str, tuple[float, float]], gates: tuple[Gate, ...]) -
 class Run:
     folder:  Path
     version: str
+    library: Path
     results: dict[str, float]
+
+
+def log_excerpt(path: Path) -> str:
+    """The failed measures of a log, or its last lines."""
+    if not path.exists():
+        return ""
+    text = path.read_text(errors="replace")
+    shown = failed_measures(text) or text.splitlines()[-15:]
+    return ":\n  " + "\n  ".join(shown)
 
 
 def simulate(run_folder: Path, extracted: Path, pairs: tuple[Pair, ...] = PAIRS,
@@ -536,38 +546,78 @@ def simulate(run_folder: Path, extracted: Path, pairs: tuple[Pair, ...] = PAIRS,
     library = model_library()
     if not library.exists():
         raise CompareError(f"{library}: model library not found (set PDK_ROOT)")
-    executable = shutil.which(ngspice)
-    if executable is None:
-        raise CompareError(f"{ngspice}: ngspice not found")
     included = netlists(extracted, pairs)
     wanted = names if names is not None else keys(pairs)
     run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (RESULTS, LOG, waveforms):
         if stale:
             (run_folder / stale).unlink(missing_ok=True)
-    (run_folder / ".spiceinit").write_text(SPICEINIT)
     (run_folder / DECK).write_text(deck(library, included, pairs, max_step_ps, waveforms,
                                         stop_ns, wanted))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run_folder / LOG, "w") as log:
-        status = subprocess.run(
-            [executable, "-b", DECK],
-            cwd=run_folder,
-            stdin=subprocess.DEVNULL,
-            stdout=log,
-            stderr=subprocess.STDOUT,
-            env=environment,
-        ).returncode
+    try:
+        spice.run(run_folder, DECK, "compare", ngspice)
+    except spice.SpiceError as error:
+        raise CompareError(f"{error}{log_excerpt(run_folder / LOG)}") from None
     text = (run_folder / LOG).read_text(errors="replace")
     failed = failed_measures(text)
-    if status != 0 or failed:
-        shown = failed or text.splitlines()[-15:]
-        raise CompareError(f"ngspice exited with {status}; see {run_folder / LOG}:\n  "
-                           + "\n  ".join(shown))
+    if failed:
+        raise CompareError(f"ngspice reports failed measures; see {run_folder / LOG}:\n  "
+                           + "\n  ".join(failed))
     version = re.search(r"\b(ngspice-\d+)\b", text)
     if version is None:
         raise CompareError(f"{run_folder / LOG}: no ngspice version line")
-    return Run(run_folder, version.group(1), read_results(run_folder / RESULTS, wanted))
+    return Run(run_folder, version.group(1), library,
+               read_results(run_folder / RESULTS, wanted))
+
+
+# ------------------------------------------------------------------------------
+#  Commit
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Tree:
+    commit:  str
+    changed: bool                       # tracked files other than the report
+
+
+def git(root: Path, *arguments: str) -> str:
+    try:
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise CompareError("git is not installed, so the report's commit cannot be named") from None
+    if result.returncode != 0:
+        raise CompareError(f"git {' '.join(arguments)} failed in {root}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def changed_paths(status: str) -> list[str]:
+    """Paths of `git status --porcelain -z`, without the origins of renames and copies."""
+    records = status.split("\0")
+    paths, index = [], 0
+    while index < len(records):
+        record = records[index]
+        index += 1
+        if not record:
+            continue
+        if len(record) < 4 or record[2] != " ":
+            raise CompareError(f"git status gave the line {record!r}, which is not a path")
+        paths.append(record[3:])
+        if "R" in record[:2] or "C" in record[:2]:
+            index += 1
+    return paths
+
+
+def tree_state(root: Path, report_path: Path) -> Tree:
+    """The commit of root and whether tracked files other than the report differ from it."""
+    commit = git(root, "rev-parse", "HEAD").strip()
+    if not re.fullmatch(r"[0-9a-f]{40}|[0-9a-f]{64}", commit):
+        raise CompareError(f"git rev-parse HEAD gave {commit!r}, not a commit")
+    try:
+        own = str(Path(report_path).resolve().relative_to(Path(root).resolve()))
+    except ValueError:
+        own = None
+    status = git(root, "status", "--porcelain", "-z", "--untracked-files=no")
+    return Tree(commit, any(path != own for path in changed_paths(status)))
 
 
 # ------------------------------------------------------------------------------
@@ -625,7 +675,8 @@ def command_line(pairs: tuple[Pair, ...]) -> str:
     return f"python -m usdyn.compare{options}"
 
 
-def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float]]) -> str:
+def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float]],
+           tree: Tree) -> str:
     pairs = tuple(outcome.pair for outcome in results)
     folder = relative(run.folder)
     window_ns = CYCLE_END_NS - CYCLE_START_NS
@@ -674,13 +725,17 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         ]
 
     # Run
+    changes = ("with uncommitted changes in tracked files" if tree.changed
+               else "with no uncommitted change in tracked files but this report")
     text += [
         "## 2 Run",
+        "",
+        f"This report was written at commit {tree.commit}, {changes}.",
         "",
         f"Every simulated figure comes from one ngspice run, the deck {folder}/{DECK} written and run",
         f"in {folder} by `{command_line(pairs)}`, the last step of `{COMMAND}`",
         f"({run.version}, one process, one thread, ngbehavior hsa). The deck loads section {CORNER} of the",
-        "kit's sky130.lib.spice and the netlists that",
+        f"model library {kit_relative(run.library)} and the netlists that",
         f"`{extract_command(cells(pairs))}`",
         "writes to build/extracted. Each netlist is flat, with Magic's coupling capacitance and no",
         f"wire resistance. The transient runs to {STOP_NS:g} ns with a maximum step of "
@@ -835,9 +890,6 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
 
 
 # ------------------------------------------------------------------------------
-#  Command line
-# ------------------------------------------------------------------------------
-# ------------------------------------------------------------------------------
 #  Row cells by area
 # ------------------------------------------------------------------------------
 ROW_CELLS = (("inv_4",  "sky130_fd_sc_hd__inv_4"),  ("inv_8",  "sky130_fd_sc_hd__inv_8"),
@@ -868,6 +920,9 @@ def row_cell_section(text: str) -> str:
     return text.rstrip("\n") + "\n\n" + "\n".join(lines) + "\n"
 
 
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m usdyn.compare", description=DESCRIPTION)
     parser.add_argument("--pair", action="append", choices=PAIR_NAMES, metavar="CELL",
@@ -882,12 +937,13 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         pairs = select(args.pair)
+        tree = tree_state(ROOT, args.out)
         netlists(args.extracted, pairs)
         sizes = {cell: read_lef_size(lef_path(cell), cell)
                  for cell in cells(pairs) if cell not in (DRIVER, LOAD)}
         run = simulate(args.run_dir, args.extracted, pairs, args.ngspice)
         results = outcomes(run, pairs, sizes)
-        text = row_cell_section(report(run, results, sizes))
+        text = row_cell_section(report(run, results, sizes, tree))
     except CompareError as error:
         print(f"usdyn.compare: error: {error}; {args.out} not written", file=sys.stderr)
         return 1

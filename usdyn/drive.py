@@ -10,12 +10,12 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from usdyn import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,6 +27,8 @@ CORNER = "tt"
 STACK  = 3       # footer and two data nfets
 SHARE  = 0.5     # precharge strength as a share of the stack's
 
+DECK    = "drive.sp"
+LOG     = "drive.log"
 RESULTS = "results.txt"
 KEYS    = ("nfet_a", "pfet_a")
 
@@ -73,14 +75,6 @@ print nfet_a pfet_a > {RESULTS}
 quit
 .endc
 .end
-"""
-
-
-# Set the kit's hsa compatibility mode and one thread in .spiceinit, which
-# ngspice reads from its working folder.
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
 """
 
 
@@ -157,29 +151,14 @@ def measure(run_folder: Path, ngspice: str = "ngspice", library: Path | None = N
     library = library or model_library()
     if not library.exists():
         raise DriveError(f"{library}: model library not found (set PDK_ROOT)")
-    executable = shutil.which(ngspice)
-    if executable is None:
-        raise DriveError(f"{ngspice}: ngspice not found")
     run_folder.mkdir(parents=True, exist_ok=True)
-    for stale in (RESULTS, "ngspice.log"):
+    for stale in (RESULTS, LOG):
         (run_folder / stale).unlink(missing_ok=True)
-    (run_folder / ".spiceinit").write_text(SPICEINIT)
-    (run_folder / "drive.sp").write_text(deck(library))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run_folder / "ngspice.log", "w") as log:
-        status = subprocess.run(
-            [executable, "-b", "drive.sp"],
-            cwd=run_folder,
-            stdin=subprocess.DEVNULL,
-            stdout=log,
-            stderr=subprocess.STDOUT,
-            env=environment,
-        ).returncode
-    if status != 0:
-        tail = (run_folder / "ngspice.log").read_text(errors="replace").splitlines()[-15:]
-        raise DriveError(
-            f"ngspice exited with {status}; see {run_folder / 'ngspice.log'}:\n  " + "\n  ".join(tail)
-        )
+    (run_folder / DECK).write_text(deck(library))
+    try:
+        spice.run(run_folder, DECK, "drive", ngspice)
+    except spice.SpiceError as error:
+        raise DriveError(str(error)) from None
     return read_results(run_folder / RESULTS)
 
 

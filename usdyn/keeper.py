@@ -122,6 +122,10 @@ def rows(limits: dict, cell: str, all_corners: list[Corner]) -> list[Row]:
 
 def slack(row: Row, value: float) -> float:
     """Distance inside the limit, as a share of it; negative where the row fails."""
+    if row.minimum is None and row.maximum is None:
+        raise KeeperError(f"{row.name}: the row has neither min nor max")
+    if not math.isfinite(value):
+        raise KeeperError(f"{row.name}: {row.bench} printed {row.figure} = {value}")
     if row.minimum is not None and row.maximum is not None:
         return min(slack(Row(row.name, row.bench, row.figure, row.minimum, None, (), ()), value),
                    slack(Row(row.name, row.bench, row.figure, None, row.maximum, (), ()), value))
@@ -144,7 +148,7 @@ def schematic(folder: Path, name: str, cell: dict) -> Path:
     if not HDL21.is_file():
         raise KeeperError(f"{HDL21} is missing; run make venv")
     result = subprocess.run([str(HDL21), "-m", "usdyn.circuits", "--root", str(folder), name],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+                            cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise KeeperError(f"{name}: schematic of {folder.name} failed: {result.stderr.strip()}")
     return target / f"{name}.spice"
@@ -217,10 +221,16 @@ def worst_figures(sweep_result: dict) -> dict[tuple[str, float], dict[str, float
                 values = []
                 for corner in row.corners:
                     for temp in row.temps:
-                        figures = sweep_result["results"][(flavour, s, row.bench, corner, temp)]
+                        key = (flavour, s, row.bench, corner, temp)
+                        if key not in sweep_result["results"]:
+                            raise KeeperError(f"{row.name}: no {row.bench} run of {flavour} "
+                                              f"at s = {s} at {corner} and {temp}")
+                        figures = sweep_result["results"][key]
                         if row.figure not in figures:
                             raise KeeperError(f"{row.bench} printed no {row.figure}")
                         values.append(figures[row.figure])
+                if not values:
+                    raise KeeperError(f"{row.name}: the row names no corner or temperature")
                 per_row[row.name] = min(values, key=lambda value: slack(row, value))
             found[(flavour, s)] = per_row
     return found
@@ -250,7 +260,13 @@ def choose(slacks: dict[tuple[str, float], dict[str, float]], binding: tuple[str
         s = round(smallest_passing(per_s) + S_STEP, 2)
         if s not in per_s:
             raise KeeperError(f"{flavour}: s = {s} was not swept")
-        worst = min(value for row, value in per_s[s].items() if row in binding)
+        missed = sorted(row for row, value in per_s[s].items() if value < 0)
+        if missed:
+            raise KeeperError(f"{flavour}: s = {s} misses {', '.join(missed)}")
+        chosen = [value for row, value in per_s[s].items() if row in binding]
+        if not chosen:
+            raise KeeperError(f"{flavour}: no binding row among {', '.join(sorted(per_s[s]))}")
+        worst = min(chosen)
         summary[flavour] = (s, worst)
     flavour = max(summary, key=lambda name: (summary[name][1], name == FLAVOURS[0]))
     return flavour, summary[flavour][0], summary
@@ -271,8 +287,10 @@ def report(name: str, sweep_result: dict, slacks: dict, choice: tuple, command: 
              "them. A figure marked with an asterisk misses its limit.", ""]
     limits = []
     for row in rows_:
-        bound = (f">= {row.minimum:g}" if row.minimum is not None else f"<= {row.maximum:g}")
-        limits.append(f"{row.name} ({bound})")
+        bounds = [f"{sign} {bound:g}" for sign, bound in ((">=", row.minimum),
+                                                           ("<=", row.maximum))
+                  if bound is not None]
+        limits.append(f"{row.name} ({' and '.join(bounds)})")
     for index, flavour in enumerate(sweep_result["flavours"]):
         lines += [f"## {2 + index} {flavour}", "",
                   f"The table below gives each row's worst figure with a {flavour} keeper.", ""]

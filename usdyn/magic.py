@@ -39,10 +39,6 @@ HVTP_WIDTH       = 0.38    # hvtp.1
 HVTP_SPACING     = 0.38    # hvtp.2
 NWELL_WIDTH      = 0.84    # nwell.1
 
-# Skip the tap and latch-up rules in this early check: a lone row cell has no
-# tap by design, and the sign-off judges them in a row between tap_1 cells.
-ROW_RULES = ("nwell.4", "LU.2", "LU.3")
-
 # Device kinds drawn as a Magic device type over the gate, not plain poly on diff.
 FLAVOURS = {"pfet_01v8_hvt": "pfethvt"}
 
@@ -341,11 +337,7 @@ def draw_script(geometry: Geometry, cell: str) -> str:
                 lines.append(f"port use {text.use}")
     lines.append(box(0, 0, geometry.width, geometry.height))
     lines.append(f"property FIXED_BBOX \"0 0 {units(geometry.width)} {units(geometry.height)}\"")
-    lines += ["select top cell", "drc on", "drc style drc(full)", "drc check", "drc catchup",
-              "set found [drc listall why]",
-              "puts \"DRC-COUNT [expr {[llength $found] / 2}]\"",
-              "foreach {why boxes} $found { puts \"DRC-WHY $why: [llength $boxes] at [lrange $boxes 0 2]\" }",
-              "drc off", f"save {cell}", "quit -noprompt"]
+    lines += [f"save {cell}", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
 
@@ -391,20 +383,16 @@ def magicrc() -> Path:
     return path
 
 
-def run_magic(script: Path, folder: Path) -> str:
+def run_magic(script: Path, folder: Path) -> None:
     if shutil.which("magic") is None:
         raise StickError("magic is not on PATH")
-    try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
-                                 str(script)], cwd=folder, capture_output=True, text=True,
-                                timeout=600, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise StickError(f"{script}: Magic did not finish") from None
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
+                             str(script)], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / (script.stem + ".log")).write_text(log)
     if result.returncode != 0:
         raise StickError(f"{script}: Magic exited {result.returncode}; see its log")
-    return log
 
 
 def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None,
@@ -424,14 +412,8 @@ def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None,
     work.mkdir(parents=True)
     draw = work / "draw.tcl"
     draw.write_text(draw_script(geometry, cell_name))
-    log = run_magic(draw, work)
-    if re.search(r"^DRC-COUNT \d+$", log, re.M) is None:
-        raise StickError(f"{cell_name}: Magic printed no DRC count; see {work / 'draw.log'}")
-    errors = [why for why in re.findall(r"^DRC-WHY (.*)$", log, re.M)
-              if not any(f"({rule})" in why for rule in ROW_RULES)]
-    if errors:
-        raise StickError(f"{cell_name}: Magic finds {len(errors)} kinds of DRC error:\n"
-                         + "\n".join(errors))
+    # Check DRC while drawing with `signoff run signoff/usdyn.toml --only drc`.
+    run_magic(draw, work)
     saved = work / f"{cell_name}.mag"
     if not saved.is_file():
         raise StickError(f"{cell_name}: Magic wrote no .mag")

@@ -61,7 +61,7 @@ def read_report(path: Path) -> dict:
 
 def git(root: Path, *arguments: str) -> str:
     try:
-        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, timeout=60)
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
         raise ResultsError("git is not installed, so the run's commit cannot be named") from None
     if result.returncode != 0:

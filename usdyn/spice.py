@@ -21,19 +21,17 @@ def error_lines(text: str) -> list[str]:
     return [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
 
 
-def run(folder: Path, deck_name: str, label: str, limit_seconds: int = 3600) -> str:
+def run(folder: Path, deck_name: str, label: str, ngspice: str = "ngspice") -> str:
     """Run ngspice on FOLDER/DECK_NAME; the log is written beside it as STEM.log."""
-    if shutil.which("ngspice") is None:
-        raise SpiceError(f"{label}: ngspice is not on PATH")
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise SpiceError(f"{label}: {ngspice} is not on PATH")
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / (Path(deck_name).stem + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
-                                text=True, timeout=limit_seconds, stdin=subprocess.DEVNULL,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{label}: ngspice did not finish {deck_name}") from None
+    result = subprocess.run([executable, "-b", deck_name], cwd=folder, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"{label}: ngspice exited {result.returncode}; see {log}")

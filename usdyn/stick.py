@@ -1,9 +1,9 @@
 # ==============================================================================
 #  stick.py  ·  text stick diagrams and their checks
 # ==============================================================================
-# The format is described in doc/stick-format.md. A stick file gives topology
-# and placement on the half-track grid; every width comes from cell.toml and
-# every row number from tech/template.toml.
+# The grammar is that of the Stick diagram format, sections 1 to 4. A stick
+# file gives topology and placement on the half-track grid only. Widths come
+# from cell.toml and row numbers from tech/template.toml.
 
 from __future__ import annotations
 

@@ -2,19 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< error_p >>
-rect 0 544 1104 1088
-rect 63 58 123 318
-rect 153 58 215 318
-rect 245 58 307 318
-rect 337 58 399 318
-rect 429 58 491 318
-rect 521 58 583 318
-rect 613 58 675 318
-rect 705 58 767 318
-rect 797 58 859 318
-rect 889 58 951 318
-rect 981 58 1041 318
 << nwell >>
 rect 0 544 1104 1088
 << pwell >>

@@ -2,10 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< error_p >>
-rect 0 544 276 1088
-rect 63 58 123 142
-rect 153 58 213 142
 << nwell >>
 rect 0 544 276 1088
 << pwell >>

@@ -2,25 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< error_p >>
-rect 0 544 1932 1088
-rect 63 58 123 408
-rect 153 58 215 408
-rect 245 58 307 408
-rect 337 58 399 408
-rect 429 58 491 408
-rect 521 58 583 408
-rect 613 58 673 408
-rect 799 58 859 408
-rect 889 58 951 408
-rect 981 58 1043 408
-rect 1073 58 1135 408
-rect 1165 58 1225 408
-rect 1351 58 1411 142
-rect 1441 58 1501 142
-rect 1627 58 1687 158
-rect 1717 58 1779 158
-rect 1809 58 1869 158
 << nwell >>
 rect 0 544 1932 1088
 << pwell >>

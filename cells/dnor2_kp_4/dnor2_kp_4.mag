@@ -2,20 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< error_p >>
-rect 0 544 1380 1088
-rect 63 58 123 408
-rect 153 58 215 408
-rect 245 58 307 408
-rect 337 58 399 408
-rect 429 58 491 408
-rect 521 58 583 408
-rect 613 58 673 408
-rect 799 58 859 142
-rect 889 58 949 142
-rect 1075 58 1135 158
-rect 1165 58 1227 158
-rect 1257 58 1317 158
 << nwell >>
 rect 0 544 1380 1088
 << pwell >>

@@ -2,8 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< error_p >>
-rect 0 544 168 1088
 << nwell >>
 rect 0 544 92 1088
 << pwell >>

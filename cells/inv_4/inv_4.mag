@@ -2,11 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< error_p >>
-rect 0 544 368 1088
-rect 63 58 123 318
-rect 153 58 215 318
-rect 245 58 305 318
 << nwell >>
 rect 0 544 368 1088
 << pwell >>

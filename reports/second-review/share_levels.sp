@@ -53,15 +53,17 @@ foreach corner tt ff ss
     let measured       = measured + 1
     let x_y25_mv       = x_y25 * 1e3
     echo share $corner x_y25_mv = $&x_y25_mv
+    if length(vsw) = 1
+      let x_y25_above_mv = (x_y25 - vsw) * 1e3
+      echo share $corner x_y25_above_vsw_mv = $&x_y25_above_mv
+    end
   end
   if length(y_share) = 1
     let measured       = measured + 1
     let y_share_mv     = y_share * 1e3
     let y_share_pct    = 100 * y_share / supply
-    let x_y25_above_mv = (x_y25 - vsw) * 1e3
     echo share $corner y_share_mv = $&y_share_mv
     echo share $corner y_share_pct = $&y_share_pct
-    echo share $corner x_y25_above_vsw_mv = $&x_y25_above_mv
   end
 
 * ------------------------------------------------------------------------------

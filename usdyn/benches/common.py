@@ -155,11 +155,11 @@ def supply_nets(ports: list[str], signals: dict[str, str]) -> dict[str, str]:
 # ------------------------------------------------------------------------------
 #  Running
 # ------------------------------------------------------------------------------
-def run(folder: Path, name: str, deck: str, limit_seconds: int = 1800) -> str:
+def run(folder: Path, name: str, deck: str) -> str:
     """Run one ngspice process on a deck; its log is NAME.log in the folder."""
     (folder / f"{name}.sp").write_text(deck)
     try:
-        return spice.run(folder, f"{name}.sp", name, limit_seconds)
+        return spice.run(folder, f"{name}.sp", name)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
 

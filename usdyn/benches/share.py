@@ -109,8 +109,9 @@ def margin_mv(x_lowest_v: float, vsw_v: float) -> float:
 def y_peak_pct(y_peak_v: float, vdd: float) -> float:
     """Y's peak as % of VDD; above the limit is a failure of its own.
 
-    A Y level above 25% of VDD fails even when margin_mv >= 0: the next domino
-    gate tolerates no more (second review, case S2).
+    A Y level above 25% of VDD fails even when margin_mv >= 0, since the next
+    domino gate tolerates no more (Second review: precharge timing and
+    charge-sharing levels of dnand2_kp_4, section 4).
     """
     peak = 100.0 * y_peak_v / vdd
     if peak > Y_PEAK_LIMIT_PCT:

@@ -16,9 +16,10 @@ STEP_V = 0.001
 
 
 def tie_offs(logic, output: str, swept: str, vdd: float) -> dict[str, float]:
-    """Levels of every input: the swept one starts low, CLK is high, and each other
-    data input takes the first side state under which the swept one controls the
-    output, so inputs in series with it sit high and those in parallel low."""
+    """Levels of every input. The swept one starts low and CLK is high. The other
+    data inputs take the side state with the fewest inputs high among those under
+    which the swept one controls the output, so inputs in series with it sit high
+    and those in parallel low."""
     sides = logic.sensitising(output, swept)
     if not sides:
         raise common.BenchError(f"{logic.name}: {swept} never controls {output}")

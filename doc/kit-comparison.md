@@ -21,10 +21,12 @@ are those of the two cells together.
 
 ## 2 Run
 
+This report was written at commit 083dc69a1af2b61da64dfcc2832c72530122846e, with uncommitted changes in tracked files.
+
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.compare`, the last step of `make compare`
 (ngspice-45, one process, one thread, ngbehavior hsa). The deck loads section tt of the
-kit's sky130.lib.spice and the netlists that
+model library PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and the netlists that
 `signoff extract signoff/usdyn.toml dnand2_kp_4 sky130_fd_sc_hd__and3_4 dnor2_kp_4 sky130_fd_sc_hd__o21a_4 dao22_kp_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4`
 writes to build/extracted. Each netlist is flat, with Magic's coupling capacitance and no
 wire resistance. The transient runs to 5.2 ns with a maximum step of 2 ps. Every measure

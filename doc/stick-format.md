@@ -59,7 +59,7 @@ the bands as mask hints, which the compiler writes into the .mag.
 The compiler writes build/gds/CELL.gds and cells/CELL/CELL.mag under the folder it is given,
 build/views by default in make. The .mag begins with the line "magic", carries a fixed
 timestamp of 1 and names its generator in the property GENERATOR, so a rebuild gives the same
-bytes. Magic's DRC runs on each cell before it is saved, and any error fails the build except
-the tap and latch-up rules, which the sign-off judges with the cell placed between taps.
+bytes. The compiler runs no DRC. The sign-off judges the rules with the cell placed between
+taps, and `signoff run signoff/usdyn.toml --only drc` runs that check alone while drawing.
 Loading a .mag with mask hints makes Magic 8.3.629 print "Mask-hint property number of values
 is not divisible by four" once per hint, although every value is read, as the tests show.

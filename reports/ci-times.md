@@ -4,34 +4,37 @@
 
 Each figure below comes from `bash .ci/run` on a fresh clone of main, with an empty HOME, on
 this session's 8-core machine. .ci/run writes each stage's wall time to
-build/stage-times.txt and prints it. The run at commit baeebfe was held to two cores with
-`taskset -c 0,1`, with other work on the remaining cores. The six-core column comes from the
-run at commit 55b4d7d on cores 2 to 7, before the static cells were drawn and before the
-characteriser kept only the slowest side state of each arc. Both ended with the sign-off
-verdict SIGNOFF OPEN, and the two-core run with 393 tests passed and one listed miss.
+build/stage-times.txt and prints it. The runs at commits baeebfe and 083dc69 were held to two
+cores with `taskset -c 0,1`, with other work on the remaining cores. The six-core column comes
+from the run at commit 55b4d7d on cores 2 to 7, before the static cells were drawn and before
+the characteriser kept only the slowest side state of each arc. Every run ended with the
+sign-off verdict SIGNOFF OPEN. The run at baeebfe passed 393 tests with one listed miss, and
+the run at 083dc69, the first with the carry4 block, passed 420 tests with one listed miss.
 
 ## 2 Stage times
 
 The table below gives each stage's wall time in seconds against the plan's two-core budget
-(architecture, section 8). Set-up builds both venvs from the registry. The budget of
+(*usdyn architecture*, section 8). Set-up builds both venvs from the registry. The budget of
 netlists, layout, extraction and LEF is shared by those four stages, and the Verilog and
-datasheet writers take about a second. pytest runs on as many workers as there are cores.
+datasheet writers take about a second. The block budget also holds the block's timing, which
+is not built yet. pytest runs on as many workers as there are cores.
 
-| Stage                     | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | Budget, 2 cores (s) |
-|---------------------------|----------------------|----------------------|---------------------|
-| set-up                    | 52                   | 53                   | 300                 |
-| netlists                  | 1                    | 1                    | 300, shared         |
-| layout                    | 10                   | 22                   |                     |
-| extraction                | 3                    | 7                    |                     |
-| LEF                       | 0                    | 0                    |                     |
-| characterisation          | 351                  | 601                  | 900                 |
-| pytest                    | 93                   | 140                  | 180                 |
-| sign-off                  | 56                   | 138                  | 1320                |
-| whole run                 | 566                  | 964                  | 3480                |
+| Stage                     | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | 2 cores, 083dc69 (s) | Budget, 2 cores (s) |
+|---------------------------|----------------------|----------------------|----------------------|---------------------|
+| set-up                    | 52                   | 53                   | 47                   | 300                 |
+| netlists                  | 1                    | 1                    | 2                    | 300, shared         |
+| layout                    | 10                   | 22                   | 22                   |                     |
+| extraction                | 3                    | 7                    | 7                    |                     |
+| LEF                       | 0                    | 0                    | 0                    |                     |
+| characterisation          | 351                  | 601                  | 582                  | 900                 |
+| block flow                | none                 | none                 | 48                   | 480                 |
+| pytest                    | 93                   | 140                  | 144                  | 180                 |
+| sign-off                  | 56                   | 138                  | 117                  | 1320                |
+| whole run                 | 566                  | 964                  | 971                  | 3480                |
 
-The whole run took 16.1 minutes on two cores, inside the 60 minutes that CI may take. The
-sign-off holds the keeper benches of the three domino cells and the three faults of the brief,
-which took 37 s of its 138 s on two cores.
+The whole run at 083dc69 took 16.2 minutes on two cores, inside the 60 minutes that CI may
+take. Its sign-off holds the routed check of carry4, which took 19 s of the 117 s, the keeper
+benches of the three domino cells and the three faults of the brief.
 
 ## 3 Characterisation
 
@@ -52,16 +55,17 @@ tap_1 and the fill cells need no simulation.
 | buf_16      | 39               | none     | 115    | 60     | 107    |
 | conb_1      | 1                | none     | 37     | 13     | 35     |
 
-The twelve cells drawn so far took 601 s of wall time on two cores, about 1200
-core-seconds. The rest of the library is the two NTP twins, which share their keeper twins'
-functions and take about 170 and 200 core-seconds alone. The projection for all 14 cells at
-three corners is about 1570 core-seconds, 13 minutes on two cores, inside the 15 minutes
-budgeted. dao22_kp_4 takes the largest share, for its four data inputs with 18 constraint
+The eleven cells drawn so far took 601 s of wall time on two cores at baeebfe, about 1200
+core-seconds. The first release holds 13 cells, and the rest of it is the two NTP twins, which
+share their keeper twins' functions and take about 170 and 200 core-seconds alone. The
+projection for all 13 cells at three corners is about 1570 core-seconds, 13 minutes on two
+cores, inside the 15 minutes budgeted. dao22_kp_4 takes the largest share, for its four data inputs with 18 constraint
 searches each.
 
 ## 4 Block flow
 
 `make block` runs OpenROAD-flow-scripts on block/carry4, from the netlist as written to the
-merged GDS. Alone on two cores (`taskset -c 0,1 make block`, on this session's machine, with
-the platform and layout already built), the flow took 48 s against its 8-minute budget. The
-budget also holds the block's timing at three corners, which is not built yet.
+merged GDS. It took 48 s against its 8-minute budget both alone on two cores
+(`taskset -c 0,1 make block`, with the platform and layout already built) and within the
+two-core run at 083dc69. The budget also holds the block's timing at three corners, which is
+not built yet.
