@@ -21,7 +21,7 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit 083dc69a1af2b61da64dfcc2832c72530122846e, with uncommitted changes in tracked files.
+This report was written at commit b4aeb11177c6affc73a211c4204608cc0f0556ad, with no uncommitted change in tracked files but this report.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.compare`, the last step of `make compare`
