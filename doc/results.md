@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-19 22:50:34 UTC. This page was written at commit 813766745c2f5d0ca1c1343c9aa845ea8edaa0cf, with no uncommitted change.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 01:33:46 UTC. This page was written at commit 43ebb04fa9603bb3206f0a87a051c656b9c27370, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -11,56 +11,55 @@ The run left out no check.
 
 Each check follows with its status and the count of its items by status. Pending counts the items that stand on the pending list.
 
-| Check    | Status | Items | Items pass | Items fail | Items error | Pending | Seconds |
-|----------|--------|-------|------------|------------|-------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0           | 0       | 0.1     |
-| drc      | pass   | 11    | 11         | 0          | 0           | 0       | 9.5     |
-| abutment | pass   | 1     | 1          | 0          | 0           | 0       | 20.9    |
-| lvs      | pass   | 22    | 22         | 0          | 0           | 0       | 2.3     |
-| pex      | pass   | 11    | 11         | 0          | 0           | 0       | 2.3     |
-| lef      | pass   | 33    | 33         | 0          | 0           | 0       | 3.7     |
-| original | pass   | 7     | 7          | 0          | 0           | 0       | 2.0     |
-| routed   | open   | 1     | 0          | 0          | 1           | 1       | 0.0     |
-| logic    | pass   | 49    | 49         | 0          | 0           | 0       | 20.5    |
-| liberty  | pass   | 159   | 159        | 0          | 0           | 0       | 2.9     |
-| arcs     | pass   | 327   | 327        | 0          | 0           | 0       | 22.9    |
-| spec     | open   | 43    | 18         | 25         | 0           | 25      | 33.0    |
-| rebuilt  | pass   | 70    | 70         | 0          | 0           | 0       | 4.0     |
-| goals    | n/a    | 0     | 0          | 0          | 0           | 0       | 0.0     |
-| faults   | pass   | 3     | 3          | 0          | 0           | 0       | 22.8    |
+| Check    | Status | Items | Items pass | Items fail | Pending | Seconds |
+|----------|--------|-------|------------|------------|---------|---------|
+| lock     | pass   | 3     | 3          | 0          | 0       | 0.3     |
+| drc      | pass   | 11    | 11         | 0          | 0       | 9.1     |
+| abutment | pass   | 1     | 1          | 0          | 0       | 23.7    |
+| lvs      | pass   | 22    | 22         | 0          | 0       | 2.9     |
+| pex      | pass   | 11    | 11         | 0          | 0       | 2.8     |
+| lef      | pass   | 33    | 33         | 0          | 0       | 3.5     |
+| original | pass   | 7     | 7          | 0          | 0       | 1.9     |
+| routed   | pass   | 14    | 14         | 0          | 0       | 14.8    |
+| logic    | pass   | 49    | 49         | 0          | 0       | 24.2    |
+| liberty  | pass   | 159   | 159        | 0          | 0       | 2.6     |
+| arcs     | pass   | 327   | 327        | 0          | 0       | 27.0    |
+| spec     | open   | 43    | 18         | 25         | 25      | 50.4    |
+| rebuilt  | pass   | 70    | 70         | 0          | 0       | 2.1     |
+| goals    | n/a    | 0     | 0          | 0          | 0       | 0.0     |
+| faults   | pass   | 3     | 3          | 0          | 0       | 22.1    |
 
 ## 3 Items not passed
 
 The items that did not pass follow, with the pending reason where one stands.
 
-| Check  | Item                   | Status | Text                                                                                                      | Pending reason                                                                                                                                                                                                                                                                            |
-|--------|------------------------|--------|-----------------------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| routed | run                    | error  | the configuration has no routed.odb (a block placed and routed with the row cells; routed.def serves too) | the adder-carry block is not placed and routed yet                                                                                                                                                                                                                                        |
-| spec   | height_dnand2_kp_4     | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_dnor2_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_kp_4                                    | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_dao22_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dao22_kp_4                                    | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_dnand2_ntp_4    | fail   | dnand2_ntp_4 has no layout yet                                                                            | cell dnand2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                        |
-| spec   | height_dnor2_ntp_4     | fail   | dnor2_ntp_4 has no layout yet                                                                             | cell dnor2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                         |
-| spec   | height_inv_4           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_4                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_inv_8           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_8                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_buf_16          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of buf_16                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_conb_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of conb_1                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_tap_1           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1                                         | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_fill_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_fill_2          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_2                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | height_fill_4          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_4                                        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py holds the boundary and LEF height to 5.44 um instead |
-| spec   | snm_dnand2_ntp_4       | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | snm_check_dnand2_ntp_4 | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                                                          | bench snm_check for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                         |
-| spec   | hold_dnand2_ntp_4      | fail   | there is no [[bench]] named hold_dnand2_ntp_4 yet                                                         | bench hold for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | eval_dnand2_ntp_4      | fail   | there is no [[bench]] named eval_dnand2_ntp_4 yet                                                         | bench eval for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | share_dnand2_ntp_4     | fail   | there is no [[bench]] named share_dnand2_ntp_4 yet                                                        | bench share for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                             |
-| spec   | snm_dnor2_ntp_4        | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                |
-| spec   | snm_check_dnor2_ntp_4  | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                                                           | bench snm_check for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                          |
-| spec   | hold_dnor2_ntp_4       | fail   | there is no [[bench]] named hold_dnor2_ntp_4 yet                                                          | bench hold for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | eval_dnor2_ntp_4       | fail   | there is no [[bench]] named eval_dnor2_ntp_4 yet                                                          | bench eval for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                               |
-| spec   | share_dnor2_ntp_4      | fail   | there is no [[bench]] named share_dnor2_ntp_4 yet                                                         | bench share for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                              |
-| spec   | cin_dnand2_ntp_4       | fail   | there is no [[bench]] named cin_dnand2_ntp_4 yet                                                          | input capacitance bench for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                 |
-| spec   | cin_dnor2_ntp_4        | fail   | there is no [[bench]] named cin_dnor2_ntp_4 yet                                                           | input capacitance bench for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                  |
+| Check | Item                   | Status | Text                                                                    | Pending reason                                                                                                                                                                                                                                                                                                                                                                                                                               |
+|-------|------------------------|--------|-------------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| spec  | height_dnand2_kp_4     | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4 | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnor2_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_kp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dao22_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dao22_kp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnand2_ntp_4    | fail   | dnand2_ntp_4 has no layout yet                                          | cell dnand2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | height_dnor2_ntp_4     | fail   | dnor2_ntp_4 has no layout yet                                           | cell dnor2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | height_inv_4           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_4       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_inv_8           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_8       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_buf_16          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of buf_16      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_conb_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of conb_1      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_tap_1           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_2          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_2      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_4          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_4      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | snm_dnand2_ntp_4       | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                        | bench snm for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                  |
+| spec  | snm_check_dnand2_ntp_4 | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                        | bench snm_check for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | hold_dnand2_ntp_4      | fail   | there is no [[bench]] named hold_dnand2_ntp_4 yet                       | bench hold for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                 |
+| spec  | eval_dnand2_ntp_4      | fail   | there is no [[bench]] named eval_dnand2_ntp_4 yet                       | bench eval for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                 |
+| spec  | share_dnand2_ntp_4     | fail   | there is no [[bench]] named share_dnand2_ntp_4 yet                      | bench share for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | snm_dnor2_ntp_4        | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                         | bench snm for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                   |
+| spec  | snm_check_dnor2_ntp_4  | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                         | bench snm_check for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | hold_dnor2_ntp_4       | fail   | there is no [[bench]] named hold_dnor2_ntp_4 yet                        | bench hold for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                  |
+| spec  | eval_dnor2_ntp_4       | fail   | there is no [[bench]] named eval_dnor2_ntp_4 yet                        | bench eval for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                  |
+| spec  | share_dnor2_ntp_4      | fail   | there is no [[bench]] named share_dnor2_ntp_4 yet                       | bench share for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                 |
+| spec  | cin_dnand2_ntp_4       | fail   | there is no [[bench]] named cin_dnand2_ntp_4 yet                        | input capacitance bench for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                    |
+| spec  | cin_dnor2_ntp_4        | fail   | there is no [[bench]] named cin_dnor2_ntp_4 yet                         | input capacitance bench for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                     |
 
 ## 4 Figures
 
@@ -77,32 +76,32 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | conb_1      |        | spec.area_conb_1              | 8.832      |
 | conb_1      |        | spec.height_conb_1            | 6.4        |
 | dao22_kp_4  |        | dao22_kp_4.area_um2           | 52.5504    |
-| dao22_kp_4  |        | dao22_kp_4.wiring_fF          | 16.7432    |
+| dao22_kp_4  |        | dao22_kp_4.wiring_fF          | 16.7615    |
 | dao22_kp_4  |        | spec.area_dao22_kp_4          | 61.824     |
-| dao22_kp_4  |        | spec.eval_dao22_kp_4          | 357.803    |
-| dao22_kp_4  |        | spec.eval_penalty_dao22_kp_4  | 4.37597    |
+| dao22_kp_4  |        | spec.eval_dao22_kp_4          | 357.801    |
+| dao22_kp_4  |        | spec.eval_penalty_dao22_kp_4  | 4.37571    |
 | dao22_kp_4  |        | spec.height_dao22_kp_4        | 6.4        |
 | dao22_kp_4  |        | spec.hold_dao22_kp_4          | 0.0385641  |
-| dao22_kp_4  |        | spec.share_dao22_kp_4         | 449.642    |
+| dao22_kp_4  |        | spec.share_dao22_kp_4         | 449.983    |
 | dao22_kp_4  |        | spec.snm_check_dao22_kp_4     | 0.0126861  |
 | dao22_kp_4  |        | spec.snm_dao22_kp_4           | 28.6035    |
 | dnand2_kp_4 |        | dnand2_kp_4.area_um2          | 37.536     |
-| dnand2_kp_4 |        | dnand2_kp_4.wiring_fF         | 11.7506    |
+| dnand2_kp_4 |        | dnand2_kp_4.wiring_fF         | 11.7688    |
 | dnand2_kp_4 |        | spec.area_dnand2_kp_4         | 44.16      |
-| dnand2_kp_4 |        | spec.eval_dnand2_kp_4         | 318.941    |
-| dnand2_kp_4 |        | spec.eval_penalty_dnand2_kp_4 | 4.69627    |
+| dnand2_kp_4 |        | spec.eval_dnand2_kp_4         | 318.939    |
+| dnand2_kp_4 |        | spec.eval_penalty_dnand2_kp_4 | 4.6944     |
 | dnand2_kp_4 |        | spec.height_dnand2_kp_4       | 6.4        |
 | dnand2_kp_4 |        | spec.hold_dnand2_kp_4         | 0.0401538  |
-| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 572.499    |
+| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 572.89     |
 | dnand2_kp_4 |        | spec.snm_check_dnand2_kp_4    | 0.0126405  |
 | dnand2_kp_4 |        | spec.snm_dnand2_kp_4          | 28.6035    |
 | dnor2_kp_4  |        | dnor2_kp_4.area_um2           | 37.536     |
-| dnor2_kp_4  |        | dnor2_kp_4.wiring_fF          | 12.5971    |
+| dnor2_kp_4  |        | dnor2_kp_4.wiring_fF          | 12.6142    |
 | dnor2_kp_4  |        | spec.area_dnor2_kp_4          | 44.16      |
-| dnor2_kp_4  |        | spec.eval_dnor2_kp_4          | 293.114    |
-| dnor2_kp_4  |        | spec.eval_penalty_dnor2_kp_4  | 3.04439    |
+| dnor2_kp_4  |        | spec.eval_dnor2_kp_4          | 293.135    |
+| dnor2_kp_4  |        | spec.eval_penalty_dnor2_kp_4  | 3.04704    |
 | dnor2_kp_4  |        | spec.height_dnor2_kp_4        | 6.4        |
-| dnor2_kp_4  |        | spec.hold_dnor2_kp_4          | 0.0561026  |
+| dnor2_kp_4  |        | spec.hold_dnor2_kp_4          | 0.0558974  |
 | dnor2_kp_4  |        | spec.share_dnor2_kp_4         | 737.513    |
 | dnor2_kp_4  |        | spec.snm_check_dnor2_kp_4     | 0.00557983 |
 | dnor2_kp_4  |        | spec.snm_dnor2_kp_4           | 27.3523    |
@@ -126,3 +125,4 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | tap_1       |        | spec.height_tap_1             | 6.4        |
 | tap_1       |        | tap_1.area_um2                | 2.5024     |
 | tap_1       |        | tap_1.wiring_fF               | 0.56484    |
+| library     |        | routed_instances              | 161        |
