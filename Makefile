@@ -8,7 +8,7 @@ HDL21     := build/venv-hdl21
 VIEWS     := build/views
 CONFIG    := signoff/usdyn.toml
 CELLS     := $(sort $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml)))
-KIT       := sky130_fd_sc_hd__and3_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4 \
+KIT       := sky130_fd_sc_hd__and3_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
              sky130_fd_sc_hd__o21a_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4
 TIMES     := build/stage-times.txt
 FLOW_HOME ?= /opt/orfs/flow

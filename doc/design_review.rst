@@ -4,8 +4,9 @@ usdyn design review table
 1 Scope
 -------
 
-This table follows each finding of the plan's design review (*usdyn design review*, R1 to R12)
-and each case of the second review of the plan into the project. A finding is covered when the
+This table follows each finding of the plan's design review (*usdyn design review*, R1 to R14
+and R17) and each case of the second review of the plan into the project. R15 and R16 join it
+with the block's timing and the NTP cells. A finding is covered when the
 test or run named beside it exists and passes. Until then the step of the order of work
 (*usdyn architecture*, section 9) that will cover it is named.
 
@@ -103,6 +104,31 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - The cross-check runs at ss_100C_1v60 timed at 50%.
      - tests/test_eval.py times the eval bench at ss_100C_1v60 at 50% against the ss Liberty
        at a 0.6 ns slew and 0.012 pF, within 5% (1.1% measured).
+   * - R13
+     - Eleven cells took 19 minutes of characterisation on two loaded cores, and a hold and a
+       load axis multiply the constraint searches.
+     - high
+     - Only the setup of rising data to CLK falling has a load axis, of three points, and each
+       domino cell's searches run as an ngspice process of their own beside its tables. The
+       staggered-copies deck was timed against the serial bisection and not adopted, since it
+       costs more per search.
+     - *CI stage times*, sections 2 and 5, with the characterisation time before and after.
+   * - R14
+     - The sign-off's arcs check files every domino setup, hold and pulse width as not
+       simulated, so a hold against the wrong edge or a setup at the wrong load would pass.
+     - high
+     - Each constraint is placed a bisection step inside and two steps outside its Liberty
+       figure in a second ngspice deck, at two loads for the load-dependent setup.
+     - tests/test_constraints.py, for dnand2_kp_4, dnor2_kp_4 and dao22_kp_4 at tt.
+   * - R17
+     - A capacitance cross-check that reuses the measurement would agree with a figure taken
+       in the held state.
+     - medium
+     - The delay and transition of a kit inv_2 into the pin in ngspice are compared with
+       OpenSTA's on the Liberty figure, a copy with the held figure must fail, and the ratio of
+       evaluating to held capacitance is compared with a hand estimate of the Miller charge.
+     - tests/test_capacitance.py. Its delay comparison agrees only by a cancellation, which
+       *Listed misses*, section 2, records.
 
 3 Cases of the second review
 ----------------------------

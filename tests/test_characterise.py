@@ -9,12 +9,14 @@ from pathlib import Path
 
 import pytest
 
-from usdyn import characterise, liberty
+from usdyn import characterise, liberty, liberty_reader
 from usdyn.characterise import CharacteriseError, Corner
 from usdyn.logic import Expression, LogicError, cell_logic
+from usdyn.provenance import Provenance
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+RUN = Provenance("0" * 40, False, "2026-12-20 00:00 UTC", "ngspice-45")
 
 
 # ------------------------------------------------------------------------------
@@ -176,7 +178,8 @@ def test_deck_takes_every_run():
     runs = characterise.plan(logic, TT.vdd)
     text = characterise.deck("dnand2_kp_4", cell["cell"]["ports"], logic, TT, runs,
                              Path("netlist.spice"), Path("/opt/pdk"))
-    assert text.count("\ntran ") == len(runs) == 6 * 6 * (1 + 2) + 3 + 8
+    # tables of CLK, A and B, three pin runs, three capacitance runs, eight leakage states
+    assert text.count("\ntran ") == len(runs) == 6 * 6 * (1 + 2) + 3 + 3 + 8
     assert "xcell a b clk 0 0 vpwr vpwr y dnand2_kp_4" in text
 
 
@@ -224,12 +227,13 @@ def test_number_format():
 def test_physical_cell_needs_its_lef(tmp_path):
     shutil.copytree(ROOT / "cells" / "tap_1", tmp_path / "cells" / "tap_1")
     with pytest.raises(liberty.LibertyWriteError, match="no lef/tap_1.lef"):
-        liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path)
+        liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path, RUN)
     (tmp_path / "lef").mkdir()
     shutil.copy(ROOT / "lef" / "tap_1.lef", tmp_path / "lef")
-    text = liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path)
+    text = liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path, RUN)
     assert "area : 2.5024;" in text and "pg_type : primary_power;" in text
     assert "\n    pin (" not in text
+    assert "    dont_use : true;" in text
 
 
 # ------------------------------------------------------------------------------
@@ -273,3 +277,165 @@ def test_error_line_fails_a_characterisation_run(tmp_path, monkeypatch):
     (tmp_path / "deck.sp").write_text("* deck\n")
     with pytest.raises(CharacteriseError, match="ngspice says 'Error: no such vector pa0'"):
         characterise.ngspice(tmp_path, "deck.sp", "probe")
+
+
+# ------------------------------------------------------------------------------
+#  Capacitance in the evaluating state
+# ------------------------------------------------------------------------------
+def charges(rise: dict[int, float], evaluated: float = 1.8) -> characterise.Measures:
+    values = characterise.Measures()
+    for side, charge in rise.items():
+        values[f"cap_a_{side}_rise_input"] = -charge
+        values[f"cap_a_{side}_fall_input"] = charge / 2 + side * 1e-16
+        values[f"cap_a_{side}_evaluated"] = evaluated
+    return values
+
+
+def test_evaluating_capacitance_hand_calculation():
+    figures = characterise.evaluating_capacitance("A", 1, charges({0: 1.8e-14}), 1.8)
+    assert figures["rise_capacitance"] == pytest.approx(0.01)          # 18 fC / 1.8 V = 10 fF
+    assert figures["fall_capacitance"] == pytest.approx(0.005)
+    assert figures["capacitance"] == pytest.approx(0.01)
+
+
+def test_evaluating_capacitance_takes_the_most_charge_in_both_orders():
+    first = characterise.evaluating_capacitance("A", 2, charges({0: 1e-14, 1: 2e-14}), 1.8)
+    second = characterise.evaluating_capacitance("A", 2, charges({0: 2e-14, 1: 1e-14}), 1.8)
+    assert (first["capacitance_side"], second["capacitance_side"]) == (1, 0)
+    assert first["rise_capacitance"] == pytest.approx(second["rise_capacitance"])
+    assert first["fall_capacitance"] == pytest.approx(1e-14 / 1.8 * 1e12 + 1e-16 / 1.8 * 1e12)
+
+
+def test_state_that_does_not_evaluate_fails():
+    with pytest.raises(CharacteriseError, match="did not evaluate"):
+        characterise.evaluating_capacitance("A", 1, charges({0: 1e-14}, evaluated=0.9 * 1.8 - 0.01),
+                                            1.8)
+    assert characterise.evaluating_capacitance("A", 1, charges({0: 1e-14}, evaluated=0.9 * 1.8),
+                                               1.8)["rise_capacitance"] > 0
+
+
+def test_missing_capacitance_measure_fails():
+    values = charges({0: 1e-14})
+    del values["cap_a_0_fall_input"]
+    with pytest.raises(KeyError):
+        characterise.evaluating_capacitance("A", 1, values, 1.8)
+
+
+def level_at(points: list[float], time_ns: float) -> float:
+    """A PWL source's value at a time, points as flattened (time, value) pairs."""
+    pairs = list(zip(points[::2], points[1::2]))
+    if len(pairs) == 1:
+        return pairs[0][1]
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        if t0 <= time_ns <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time_ns - t0) / (t1 - t0)
+    return pairs[-1][1]
+
+
+def test_capacitance_runs_rise_with_clock_high_and_fall_with_it_low():
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    runs = {run.key: run for run in characterise.capacitance_runs(logic, "Y", 1.8)}
+    assert set(runs) == {"cap_A_0", "cap_B_0", "cap_CLK_0"}
+    run = runs["cap_A_0"]
+    rise = float(run.measures[0].split("from=")[1].split("n")[0])
+    fall = float(run.measures[1].split("from=")[1].split("n")[0])
+    assert level_at(run.sources["CLK"], rise) == 1.8 and level_at(run.sources["B"], rise) == 1.8
+    assert level_at(run.sources["A"], rise) == 0 and level_at(run.sources["A"], fall) == 1.8
+    assert level_at(run.sources["CLK"], fall) == 0
+    clock = runs["cap_CLK_0"]
+    assert level_at(clock.sources["A"], 0) == level_at(clock.sources["B"], 0) == 1.8
+
+
+# ------------------------------------------------------------------------------
+#  Holds and the load axis of the rising setup
+# ------------------------------------------------------------------------------
+def resolve(pairs: list[str], t: float) -> list[tuple[float, float]]:
+    """A search's PWL pairs with t put in, times in ns."""
+    found = []
+    for pair in pairs:
+        time_text, value = pair.split(" ", 1)
+        found.append((eval(time_text.replace("t", repr(t))), float(value)))
+    return found
+
+
+def crossing(points: list[tuple[float, float]], level: float, rising: bool) -> float:
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError("no crossing")
+
+
+@pytest.mark.parametrize("t", [-0.3, 0.0, 0.25])
+def test_hold_puts_rising_data_t_after_clock_falls(t):
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    searches = [s for s in characterise.constraint_searches(logic, "Y", 1.8)
+                if s.kind == "hold_rise"]
+    assert len(searches) == 2 * 9
+    for search in searches:
+        pin = search.key.split("_")[2]
+        clock_fall = crossing(resolve(search.sources["CLK"], t), 0.9, False)
+        data_rise = crossing(resolve(search.sources[pin], t), 0.9, True)
+        assert data_rise - clock_fall == pytest.approx(t, abs=1e-5)   # times of 6 digits
+        assert not search.must_reach and search.load_pf == characterise.LOADS_PF[0]
+        assert resolve(search.sources[pin], characterise.BRACKETS_NS["hold_rise"][0])[1][0] > 0.35
+
+
+def test_rising_setup_runs_at_three_loads():
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    searches = [s for s in characterise.constraint_searches(logic, "Y", 1.8)
+                if s.kind == "setup_rise" and s.key.startswith("setup_rise_A_0_0_")]
+    assert [s.load_pf for s in searches] == [characterise.LOADS_PF[k]
+                                             for k in characterise.CONSTRAINT_LOADS]
+    assert all(s.must_reach for s in searches)
+
+
+def test_constraint_tables_put_load_last():
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    found = {}
+    for index, search in enumerate(characterise.constraint_searches(logic, "Y", 1.8)):
+        found[search.key] = float(index)
+    tables = characterise.constraint_tables(logic, found)
+    rise = tables["setup_rise"]["A"]
+    assert len(rise) == len(rise[0]) == len(rise[0][0]) == 3
+    assert rise[1][2][0] == found["setup_rise_A_2_4_0"]
+    assert rise[1][2][2] == found["setup_rise_A_2_4_5"]
+    assert tables["hold_rise"]["B"][2][0] == found["hold_rise_B_4_0"]
+
+
+def test_three_axis_table_reads_back(tmp_path):
+    values = [[[i * 100 + j * 10 + k for k in range(3)] for j in range(3)] for i in range(3)]
+    lines = liberty.table("rise_constraint", "constraint_load_template", values, "",
+                          (0.01, 0.12, 0.7), (0.01, 0.12, 0.7), (0.0005, 0.012, 0.12))
+    path = tmp_path / "probe.lib"
+    path.write_text("library (probe) {\n cell (c) {\n  pin (A) {\n   timing () {\n"
+                    + "\n".join(lines) + "\n   }\n  }\n }\n}\n")
+    group = liberty_reader.read(path)
+    arc = liberty_reader.arcs(liberty_reader.pin(liberty_reader.cell(group, "c"), "A"))[0]
+    table = arc.tables["rise_constraint"]
+    assert table.values.shape == (3, 3, 3)
+    assert table.values[1, 2, 0] == 120 and table.values[2, 0, 1] == 201
+    assert list(table.index_3) == [0.0005, 0.012, 0.12]
+
+
+def test_three_axis_table_of_the_wrong_size_fails(tmp_path):
+    lines = liberty.table("rise_constraint", "t", [[[1, 2, 3]] * 3] * 3, "",
+                          (0.01, 0.12, 0.7), (0.01, 0.12, 0.7), (0.0005, 0.012, 0.12))
+    text = "\n".join(lines).replace('"1, 2, 3" \\', '"1, 2" \\', 1)
+    path = tmp_path / "probe.lib"
+    path.write_text("library (probe) {\n cell (c) {\n  pin (A) {\n   timing () {\n"
+                    + text + "\n   }\n  }\n }\n}\n")
+    group = liberty_reader.read(path)
+    with pytest.raises(liberty_reader.LibertyError, match="x 3 x 3"):
+        liberty_reader.arcs(liberty_reader.pin(liberty_reader.cell(group, "c"), "A"))
+
+
+@pytest.mark.parametrize("field", ["commit", "date", "ngspice"])
+def test_header_without_a_run_field_fails(tmp_path, field):
+    shutil.copytree(ROOT / "cells" / "tap_1", tmp_path / "cells" / "tap_1")
+    (tmp_path / "lef").mkdir()
+    shutil.copy(ROOT / "lef" / "tap_1.lef", tmp_path / "lef")
+    run = Provenance(**{**RUN.__dict__, field: ""})
+    with pytest.raises(liberty.LibertyWriteError, match=f"no {field} of the run"):
+        liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path, run)
+    text = liberty.text(TT, ["tap_1"], {"tap_1": {"logic": False}}, "test", tmp_path, RUN)
+    assert f"/* Made at commit {'0' * 40}," in text and "with ngspice-45," in text

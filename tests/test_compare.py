@@ -15,6 +15,7 @@ import pytest
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
+GOOD      = CASES / "compare_results_inverter_good.txt"
 
 from usdyn import compare  # noqa: E402
 
@@ -33,7 +34,7 @@ def run_compare(*args: str) -> subprocess.CompletedProcess:
 
 
 def good_results() -> dict[str, float]:
-    return compare.read_results(CASES / "compare_results_good.txt", compare.keys(TWO_PAIRS))
+    return compare.read_results(GOOD, compare.keys(TWO_PAIRS))
 
 
 def fake_netlists(folder: Path, pairs: tuple[compare.Pair, ...] = compare.PAIRS,
@@ -49,7 +50,8 @@ def fake_netlists(folder: Path, pairs: tuple[compare.Pair, ...] = compare.PAIRS,
 def fake_ngspice(folder: Path, fake: str) -> Path:
     executable = folder / fake
     shutil.copy(CASES / fake, executable)
-    shutil.copy(CASES / "compare_results_good.txt", folder)
+    # The stand-ins copy compare_results_good.txt from beside themselves.
+    shutil.copy(GOOD, folder / "compare_results_good.txt")
     executable.chmod(0o755)
     return executable
 
@@ -60,17 +62,20 @@ def fake_ngspice(folder: Path, fake: str) -> Path:
 def test_parse_good_results():
     results = good_results()
     assert set(results) == set(compare.keys(TWO_PAIRS))
-    assert results["nand2_domino_delay"] == pytest.approx(1.096997e-10, rel=1e-9)
-    assert results["nor2_domino_delay"] == pytest.approx(1.041718e-10, rel=1e-9)
-    assert results["nand2_static_supply_integral"] == pytest.approx(-1.032979e-13, rel=1e-9)
-    assert results["nor2_static_supply_integral"] == pytest.approx(-1.135198e-13, rel=1e-9)
+    assert results["nand2_domino_delay"] == pytest.approx(1.097559e-10, rel=1e-9)
+    assert results["nor2_domino_delay"] == pytest.approx(1.042552e-10, rel=1e-9)
+    assert results["nand2_static_supply_integral"] == pytest.approx(-1.032989e-13, rel=1e-9)
+    assert results["nor2_static_supply_integral"] == pytest.approx(-1.135199e-13, rel=1e-9)
+    assert results["nor2_domino_greatest_clock_supply_integral"] == pytest.approx(-1.992317e-14,
+                                                                                 rel=1e-9)
 
 
 @pytest.mark.parametrize(
     "case, words",
     [
-        ("compare_results_garbled.txt", "nor2_domino_delay = '1.04171#0000e-10' is not a number"),
-        ("compare_results_missing.txt", "no value for nor2_static_input_charge"),
+        ("compare_results_inverter_garbled.txt",
+         "nor2_domino_delay = '1.04255#0000e-10' is not a number"),
+        ("compare_results_inverter_missing.txt", "no value for nor2_static_input_charge"),
     ],
 )
 def test_garbled_or_missing_measure_fails(case, words):
@@ -87,14 +92,24 @@ def test_garbled_or_missing_measure_fails(case, words):
     ],
 )
 def test_doubled_or_unknown_measure_fails(extra, words):
-    text = (CASES / "compare_results_good.txt").read_text() + extra
+    text = GOOD.read_text() + extra
     with pytest.raises(compare.CompareError, match=words):
+        compare.parse_results(text, compare.keys(TWO_PAIRS))
+
+
+@pytest.mark.parametrize("name", ["nand2_domino_least_clock_supply_integral",
+                                  "nor2_static_greatest_input_rise_integral",
+                                  "nor2_domino_greatest_driver_delay"])
+def test_missing_inverter_bench_measure_fails(name):
+    lines = GOOD.read_text().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith(f"{name} ="))
+    with pytest.raises(compare.CompareError, match=f"no value for {name}$"):
         compare.parse_results(text, compare.keys(TWO_PAIRS))
 
 
 def test_results_of_one_pair_miss_the_other():
     with pytest.raises(compare.CompareError, match="no value for ao22_domino_delay"):
-        compare.read_results(CASES / "compare_results_good.txt", compare.keys(compare.PAIRS))
+        compare.read_results(GOOD, compare.keys(compare.PAIRS))
 
 
 @pytest.mark.parametrize("text", ["", "ngspice-45 done\n", "nand2_domino_delay = nan\n"])
@@ -171,6 +186,65 @@ def test_deck_chains_the_kit_cells_of_ao22():
     assert sum(line.startswith(".include") and "buf_2" in line for line in deck) == 1
 
 
+def test_deck_drives_inverter_benches_through_inv_2():
+    included = {cell: Path(f"/netlists/{cell}.spice") for cell in compare.cells(compare.PAIRS)}
+    deck = compare.deck(Path("/models/sky130.lib.spice"), included, compare.PAIRS).splitlines()
+    # Complements of the buf_2 ramps, so each pin rises at 0.5 ns (CLK) and 1.5 ns (data).
+    assert "vclk_ramp  clk_ramp  0 pwl(0n 0 0.5n 0 0.6n 1.8 3n 1.8 3.1n 0)" in deck
+    assert "vclock_fall clock_fall 0 pwl(0n 1.8 0.5n 1.8 0.6n 0 3n 0 3.1n 1.8)" in deck
+    assert "vdata_fall  data_fall  0 pwl(0n 1.8 1.5n 1.8 1.6n 0 4n 0 4.1n 1.8)" in deck
+    name = "nand2_domino_greatest"
+    assert (f"x{name}_clk_driver clock_fall 0 0 {name}_clock_vdd {name}_clock_vdd {name}_clk "
+            "sky130_fd_sc_hd__inv_2") in deck
+    assert (f"x{name}_in_driver data_fall 0 0 {name}_input_vdd {name}_input_vdd {name}_in "
+            "sky130_fd_sc_hd__inv_2") in deck
+    assert f"vclock_{name} {name}_clock_vdd 0 1.8" in deck
+    assert f"vinput_{name} {name}_input_vdd 0 1.8" in deck
+    assert f"cload_{name} {name}_out 0 0.12p" in deck
+    assert "cload_nor2_static_least nor2_static_least_out 0 0.0005p" in deck
+    assert (f"meas tran {name}_delay trig v(data_fall) val=0.9 fall=1 "
+            f"targ v({name}_out) val=0.9 rise=1") in deck
+    assert (f"meas tran {name}_clock_supply_integral integ i(vclock_{name}) "
+            "from=0.4n to=5.0n") in deck
+    assert (f"meas tran {name}_input_rise_integral integ i(vinput_{name}) "
+            "from=0.4n to=2.9n") in deck
+    # The kit side has no clock inverter, and no inverter bench has inv_4 loads.
+    assert not any("ao22_static_greatest_clk" in line or "vclock_ao22_static" in line for line in deck)
+    assert not any("_least_load" in line or "_greatest_load" in line for line in deck)
+    assert ("xao22_static_greatest2 ao22_static_greatest_stage1 tie 0 0 ao22_static_greatest_vdd "
+            "ao22_static_greatest_vdd ao22_static_greatest_out sky130_fd_sc_hd__and2_4") in deck
+
+
+def test_deck_holds_the_benches_of_wanted_measures_alone():
+    included = {cell: Path(f"/netlists/{cell}.spice") for cell in compare.cells(compare.PAIRS)}
+    deck = compare.deck(Path("/models/sky130.lib.spice"), included, compare.PAIRS,
+                        names=("nor2_static_least_delay",)).splitlines()
+    instances = [line.split()[0] for line in deck if line.startswith("x")]
+    assert instances == ["xnor2_static_least_in_driver", "xnor2_static_least1"]
+    assert [line for line in deck if line.startswith("meas ")] == [
+        "meas tran nor2_static_least_delay trig v(data_fall) val=0.9 fall=1 "
+        "targ v(nor2_static_least_out) val=0.9 rise=1"]
+
+
+@pytest.mark.parametrize("stop_ns, passes", [(4.99, False), (5.0, True)])
+def test_window_past_the_stop_fails(stop_ns, passes):
+    # ngspice ends an integral at the stop without an error; the window ends at 5 ns.
+    included = {cell: Path(f"/netlists/{cell}.spice") for cell in compare.cells((NAND2,))}
+    names = ("nand2_domino_greatest_clock_supply_integral",)
+    if passes:
+        compare.deck(Path("/models/sky130.lib.spice"), included, (NAND2,), stop_ns=stop_ns,
+                     names=names)
+    else:
+        with pytest.raises(compare.CompareError,
+                           match=f"{names[0]} reads to 5 ns, past the run's stop at 4.99 ns"):
+            compare.deck(Path("/models/sky130.lib.spice"), included, (NAND2,), stop_ns=stop_ns,
+                         names=names)
+
+
+def test_inverter_loads_are_the_ends_of_the_tables():
+    assert compare.INVERTER_LOADS == (("least", 0.0005), ("greatest", 0.12))
+
+
 # ------------------------------------------------------------------------------
 #  Arithmetic
 # ------------------------------------------------------------------------------
@@ -186,14 +260,14 @@ def test_energy_and_capacitance_of_round_numbers():
 @pytest.mark.parametrize(
     "name, delay_ps, energy_fj, input_ff",
     [
-        # 132.6456 fC x 1.8 V; 10.36734 fC / (1.8 V + 2.64 uV)
-        ("nand2_domino", 109.6997, 238.7621, 5.7596),
-        # 103.2979 fC x 1.8 V; 4.881644 fC / 1.8 V
-        ("nand2_static", 255.0312, 185.9362, 2.7120),
-        # 131.5567 fC x 1.8 V; 10.44448 fC / (1.8 V + 5.90 uV)
-        ("nor2_domino", 104.1718, 236.8021, 5.8025),
-        # 113.5198 fC x 1.8 V; 9.126978 fC / 1.799984 V
-        ("nor2_static", 179.2168, 204.3356, 5.0706),
+        # 132.6456 fC x 1.8 V; 10.41993 fC / (1.8 V + 2.64 uV)
+        ("nand2_domino", 109.7559, 238.7621, 5.7888),
+        # 103.2989 fC x 1.8 V; 4.881647 fC / 1.8 V
+        ("nand2_static", 255.0312, 185.9380, 2.7120),
+        # 131.5820 fC x 1.8 V; 10.50699 fC / (1.8 V + 5.93 uV)
+        ("nor2_domino", 104.2552, 236.8476, 5.8372),
+        # 113.5199 fC x 1.8 V; 9.126974 fC / 1.799984 V
+        ("nor2_static", 179.2167, 204.3358, 5.0706),
     ],
 )
 def test_figures_of_the_good_case(name, delay_ps, energy_fj, input_ff):
@@ -205,9 +279,9 @@ def test_figures_of_the_good_case(name, delay_ps, energy_fj, input_ff):
 
 def test_clock_capacitance_of_each_pair():
     results = good_results()
-    # 13.19016 fC / 1.799998 V and 14.63465 fC / 1.799994 V
-    assert compare.clock_capacitance_ff(results, NAND2) == pytest.approx(7.3279, abs=1e-4)
-    assert compare.clock_capacitance_ff(results, NOR2) == pytest.approx(8.1304, abs=1e-4)
+    # 13.19880 fC / 1.799998 V and 14.64308 fC / 1.799994 V
+    assert compare.clock_capacitance_ff(results, NAND2) == pytest.approx(7.3327, abs=1e-4)
+    assert compare.clock_capacitance_ff(results, NOR2) == pytest.approx(8.1351, abs=1e-4)
 
 
 def test_no_supply_charge_fails():
@@ -230,7 +304,7 @@ def test_pin_without_charge_fails():
         compare.pin_capacitance(0.0, 0.0, 1.8, 1.8)
 
 
-@pytest.mark.parametrize("name", ["nand2_domino", "nor2_static"])
+@pytest.mark.parametrize("name", ["nand2_domino", "nor2_static", "nand2_domino_greatest"])
 @pytest.mark.parametrize(
     "state, level, passes",
     [
@@ -254,6 +328,97 @@ def test_delay_not_positive_fails():
     compare.figures(results, "nand2_static", 1.0)
     with pytest.raises(compare.CompareError, match="nor2_static_delay .* is not positive"):
         compare.figures(results, "nor2_static", 1.0)
+
+
+def round_bench(**changed: float) -> dict[str, float]:
+    """An inverter bench named cell of round, unequal figures, output states good."""
+    values = dict(delay=300e-12, driver_delay=50e-12, supply_integral=-100e-15,
+                  clock_supply_integral=-20e-15, input_supply_integral=-10e-15,
+                  input_rise_integral=-15e-15, output_idle=0.0, output_evaluated=1.8,
+                  output_restored=0.0)
+    values.update(changed)
+    return {f"cell_{key}": value for key, value in values.items()}
+
+
+def test_inverter_figures_of_round_numbers():
+    domino = compare.inverter_figures(round_bench(), "cell", True)
+    assert domino.delay_ps == pytest.approx(300.0, abs=1e-9)
+    assert domino.driver_delay_ps == pytest.approx(50.0, abs=1e-9)
+    # 100 fC x 1.8 V, 20 fC x 1.8 V, 10 fC x 1.8 V and 15 fC x 1.8 V
+    assert domino.energy_fj == pytest.approx(180.0, abs=1e-9)
+    assert domino.clock_fj == pytest.approx(36.0, abs=1e-9)
+    assert domino.input_fj == pytest.approx(18.0, abs=1e-9)
+    assert domino.input_rise_fj == pytest.approx(27.0, abs=1e-9)
+    # The clock inverter's 36 fJ once: 216 fJ, not 252 fJ.
+    assert domino.with_clock_fj == pytest.approx(216.0, abs=1e-9)
+    static = compare.inverter_figures(round_bench(), "cell", False)
+    assert static.clock_fj is None
+    assert static.with_clock_fj == pytest.approx(180.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "name, clocked, delay_ps, driver_ps, energy_fj, with_clock_fj",
+    [
+        # 280.7844 fC x 1.8 V; plus the clock inverter's 18.39005 fC x 1.8 V
+        ("nand2_domino_greatest", True, 279.4102, 54.2212, 505.4119, 538.5140),
+        # 61.4094 fC x 1.8 V; plus 19.92311 fC x 1.8 V
+        ("nor2_domino_least", True, 105.2828, 54.5855, 110.5369, 146.3985),
+        # 43.27645 fC x 1.8 V, no clock
+        ("nor2_static_least", False, 159.9338, 57.6774, 77.8976, 77.8976),
+    ],
+)
+def test_inverter_figures_of_the_good_case(name, clocked, delay_ps, driver_ps, energy_fj,
+                                           with_clock_fj):
+    figure = compare.inverter_figures(good_results(), name, clocked)
+    assert figure.delay_ps == pytest.approx(delay_ps, abs=1e-4)
+    assert figure.driver_delay_ps == pytest.approx(driver_ps, abs=1e-4)
+    assert figure.energy_fj == pytest.approx(energy_fj, abs=1e-4)
+    assert figure.with_clock_fj == pytest.approx(with_clock_fj, abs=1e-4)
+
+
+def test_each_pair_has_both_loads_in_order():
+    for pair in TWO_PAIRS:
+        driven = compare.inverter_pairs(good_results(), pair)
+        assert [each.load_pf for each in driven] == [0.0005, 0.12]
+        assert all(each.static.clock_fj is None and each.domino.clock_fj > 0 for each in driven)
+    least, greatest = compare.inverter_pairs(good_results(), NAND2)
+    # 62.77521 fC and 280.7844 fC x 1.8 V: the 0.12 pF bench is not the 0.0005 pF one.
+    assert least.domino.energy_fj == pytest.approx(112.9954, abs=1e-4)
+    assert greatest.domino.energy_fj == pytest.approx(505.4119, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "delay_ps, driver_ps, words",
+    [
+        (300, 50, None),
+        (50, 300, r"cell_driver_delay = 3e-10 s is not between 0 and cell_delay = 5e-11 s"),
+        (300, 300, r"cell_driver_delay = 3e-10 s is not between 0"),
+        # Timed from the inverter input's rise at 4 ns, the output's rise comes first.
+        (-2400, 50, r"cell_delay = -2.4e-09 s is not positive"),
+        (300, -10, r"cell_driver_delay = -1e-11 s is not between 0"),
+    ],
+)
+def test_swapped_delay_edges_fail(delay_ps, driver_ps, words):
+    results = round_bench(delay=delay_ps * 1e-12, driver_delay=driver_ps * 1e-12)
+    if words is None:
+        compare.inverter_figures(results, "cell", True)
+    else:
+        with pytest.raises(compare.CompareError, match=words):
+            compare.inverter_figures(results, "cell", True)
+
+
+@pytest.mark.parametrize("key", ["supply_integral", "clock_supply_integral",
+                                 "input_supply_integral", "input_rise_integral"])
+def test_inverter_bench_supply_without_charge_fails(key):
+    # A source integrating to a positive charge took charge back over the window.
+    with pytest.raises(compare.CompareError, match="delivered no charge"):
+        compare.inverter_figures(round_bench(**{key: 20e-15}), "cell", True)
+
+
+def test_precharged_output_at_evaluation_fails():
+    # CLK fed by the uncomplemented ramp stays low while the data input rises.
+    with pytest.raises(compare.CompareError, match="cell output is 0 V when evaluated"):
+        compare.inverter_figures(round_bench(output_evaluated=0.0), "cell", True)
 
 
 # ------------------------------------------------------------------------------
@@ -353,14 +518,26 @@ def test_cli_writes_the_report_of_two_pairs(tmp_path):
                             text=True, check=True).stdout.strip()
     assert f"This report was written at commit {commit}, with " in text
     assert "section tt of the\nmodel library PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and" in text
-    assert "| delay, input 50% to output 50% | 104.2 ps   | 179.2 ps  | 0.58  |" in text
+    assert "| delay, input 50% to output 50% | 104.3 ps   | 179.2 ps  | 0.58  |" in text
     assert "nor2_static_delay_ps = 179.22" in result.stdout
+    lines = text.splitlines()
+    titles = [line for line in lines if line.startswith("## ")]
+    assert titles == ["## 1 Scope", "## 2 Run", "## 3 Bench", "## 4 Results", "## 5 Method",
+                      "## 6 Inverter drivers and the clock driver", "## 7 Row cells"]
+    assert "### 6.2 dnor2_kp_4 against o21a_4" in lines
+    assert ("| energy per evaluation with the clock driver | 0.12 pF   | 539.1 fJ   | 471.9 fJ "
+            "| 1.14  |") in lines
+    assert ("| clock inv_2 energy                          | 0.0005 pF | 35.9 fJ    | none     "
+            "| none  |") in lines
+    assert "nor2_domino_greatest_with_clock_fj = 539.15" in result.stdout
+    assert "nor2_static_least_with_clock_fj = 77.90" in result.stdout
 
 
 @pytest.mark.parametrize(
     "fake, words",
     [
         ("compare_ngspice_failed", "nor2_domino_delay trig"),
+        ("compare_ngspice_failed_inverter", "nor2_domino_greatest_clock_supply_integral integ"),
         ("compare_ngspice_quit", "compare: measure nor2_static_delay failed"),
         ("compare_ngspice_silent", "ngspice wrote no results"),
         ("compare_ngspice_error", "ngspice says 'Error: no such device or model name xnor2_domino'"),
@@ -376,11 +553,12 @@ def test_cli_fails_on_bad_ngspice_run(tmp_path, fake, words):
     assert not report.exists()
 
 
-def test_real_failed_measure_stops_the_run(tmp_path):
-    """ngspice itself, about 9 s: the run stops at 1 ns, before A rises."""
+@pytest.mark.parametrize("name", ["nand2_domino_delay", "nand2_domino_greatest_delay"])
+def test_real_failed_measure_stops_the_run(tmp_path, name):
+    """ngspice itself, about 6 s: the run of one bench stops at 1 ns, before A rises."""
     with pytest.raises(compare.CompareError,
-                       match="(?s)ngspice exited 1.*compare: measure nand2_domino_delay failed"):
-        compare.simulate(tmp_path, EXTRACTED, (NAND2,), stop_ns=1.0, names=("nand2_domino_delay",))
+                       match=f"(?s)ngspice exited 1.*compare: measure {name} failed"):
+        compare.simulate(tmp_path, EXTRACTED, (NAND2,), stop_ns=1.0, names=(name,))
 
 
 # ------------------------------------------------------------------------------
@@ -470,6 +648,8 @@ def test_report_names_commit_and_model_library(tmp_path, monkeypatch, changed, w
     lines = text.splitlines()
     assert f"This report was written at commit 0123456789abcdef0123456789abcdef01234567, {words}" in lines
     assert "model library PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and the netlists that" in lines
+    assert "## 6 Inverter drivers and the clock driver" in lines
+    assert "### 6.1 dnand2_kp_4 against and3_4" in lines
 
 
 def test_cli_without_git_writes_no_report(tmp_path):

@@ -1,134 +1,305 @@
 # ==============================================================================
-#  test_constraints.py  ·  Liberty setups and pulse widths in a second run
+#  test_constraints.py  ·  domino setups, holds and pulse widths re-simulated
 # ==============================================================================
-# The sign-off does not simulate a domino cell's setups or CLK pulse widths, so
-# this deck, written apart from the characteriser, places each edge a little
-# inside and a little outside the tt Liberty's figure and checks that the cell
-# works on one side only.
+# The sign-off's arcs check leaves every domino constraint unsimulated, so this
+# deck, written apart from the characteriser's bisection, places each data edge
+# and each CLK phase a little inside and a little outside the tt Liberty's
+# figure and checks that the cell works on the inside only. Every case is a
+# copy of the cell in one transient of one ngspice process.
 
 from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
 
-from usdyn import liberty_reader
+from usdyn import liberty_reader, spice
+from usdyn.characterise import BRACKETS_NS, SEARCH_STEPS
 
-ROOT    = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "extracted" / "dnand2_kp_4.spice"
-LIBERTY = ROOT / "lib" / "usdyn__tt_025C_1v80.lib"
-VDD     = 1.8
-SLEW    = 0.12                    # ns, 20% to 80%, the middle of the constraint index
-RAMP    = SLEW / 0.6
+ROOT      = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+LIBERTY   = ROOT / "lib" / "usdyn__tt_025C_1v80.lib"
+CONFIG    = ROOT / "signoff" / "usdyn.toml"
+VDD       = 1.8
+SLEW      = 0.12                   # ns, 20% to 80%, the middle of the constraint index
+RAMP      = SLEW / 0.6             # ns, rail to rail
+GLITCH    = 0.1 * VDD              # Y must stay below this
+COMPLETE  = 0.9 * VDD              # or reach this
+CLOCK_NS  = 1.5                    # the CLK edge each data edge is stepped against
+STOP_NS   = 4.5
+# The characteriser's step ceiling. A trial run of this deck at 2 ps moved no
+# peak by more than 4 mV.
+STEP_PS   = 5.0
+
+# ------------------------------------------------------------------------------
+#  Margins
+# ------------------------------------------------------------------------------
+# The characteriser halves each bracket of BRACKETS_NS SEARCH_STEPS times and
+# writes the working end of the last bracket, so the cell's limit lies within
+# one step below the figure (3.9 ps for a falling setup, 4.7 ps for a rising
+# one, 7.8 ps for the hold, 5.7 and 9.4 ps for the high and low widths). Each
+# case sits one further step clear of that bracket, inside one step above the
+# figure and outside two steps below it.
+STEPS = {"inside": 1, "outside": -2}
 
 
-def figures() -> dict[str, float]:
+def resolution(search: str) -> float:
+    low, high = BRACKETS_NS[search]
+    return (high - low) / 2 ** SEARCH_STEPS
+
+
+# ------------------------------------------------------------------------------
+#  Cells and side states
+# ------------------------------------------------------------------------------
+# Side states are the first sensitising state of each pin, the one the
+# characteriser's searches hold: series inputs high, parallel ones low.
+@dataclass(frozen=True)
+class Cell:
+    name:       str
+    pin:        str                      # data pin whose edges are stepped
+    side:       dict[str, int]           # the other data pins meanwhile
+    clock_side: dict[str, int]           # every data pin while CLK's phases are stepped
+
+
+CELLS = (
+    Cell("dnand2_kp_4", "A",  {"B": 1},                     {"A": 1, "B": 1}),
+    Cell("dnor2_kp_4",  "A",  {"B": 0},                     {"A": 0, "B": 1}),
+    Cell("dao22_kp_4",  "A1", {"A2": 1, "B1": 0, "B2": 0},  {"A1": 0, "A2": 0, "B1": 1, "B2": 1}),
+)
+
+# Liberty group, table and BRACKETS_NS key of each kind, and whether Y must
+# reach 90% (True) or stay below 10% (False) on the working side
+KINDS = {
+    "setup_rising":           ("setup_rising",  "fall_constraint", "setup_fall", False),
+    "setup_falling_least":    ("setup_falling", "rise_constraint", "setup_rise", True),
+    "setup_falling_greatest": ("setup_falling", "rise_constraint", "setup_rise", True),
+    "hold_falling":           ("hold_falling",  "rise_constraint", "hold_rise",  False),
+    "pulse_high":             ("min_pulse_width_high", None,       "pulse_high", True),
+    "pulse_low":              ("min_pulse_width_low",  None,       "pulse_low",  False),
+}
+
+
+# ------------------------------------------------------------------------------
+#  Liberty figures
+# ------------------------------------------------------------------------------
+def timing_group(pin: liberty_reader.Group, kind: str) -> liberty_reader.Group:
+    found = [group for group in pin.children("timing")
+             if group.attributes.get("timing_type") == kind
+             and group.attributes.get("related_pin") == "CLK"]
+    assert len(found) == 1, f"{pin.where()}: {len(found)} {kind} groups against CLK, one expected"
+    return found[0]
+
+
+def lookup(library, pin, kind: str, table_kind: str) -> liberty_reader.Table:
+    group = timing_group(pin, kind)
+    tables = [child for child in group.groups if child.kind == table_kind]
+    assert len(tables) == 1, f"{group.where()}: {kind} has no single {table_kind}"
+    return liberty_reader.table(tables[0], library)
+
+
+def figures(library: liberty_reader.Group, cell: Cell) -> dict[str, float]:
+    """Each kind's Liberty figure in ns, and the loads of the two setup_falling cases."""
+    group   = liberty_reader.cell(library, cell.name)
+    pin     = liberty_reader.pin(group, cell.pin)
+    clock   = liberty_reader.pin(group, "CLK")
+    found   = {}
+    for kind, (name, table_kind, _, _) in KINDS.items():
+        if table_kind is None:
+            value = clock.number(name)
+            assert value is not None, f"{cell.name} CLK has no {name}"
+            found[kind] = value
+            continue
+        table = lookup(library, pin, name, table_kind)
+        i = list(table.index_1).index(SLEW)
+        j = list(table.index_2).index(SLEW)
+        if name == "setup_falling":
+            assert table.index_3 is not None and table.values.shape == (3, 3, 3), \
+                f"{table.where}: setup_falling is not a 3 x 3 x 3 table"
+            k = 0 if kind.endswith("least") else -1
+            found[kind] = float(table.values[i][j][k])
+            found[f"{kind}_load"] = float(table.index_3[k])
+        else:
+            found[kind] = float(table.values[i][j])
+    return found
+
+
+# ------------------------------------------------------------------------------
+#  Benches
+# ------------------------------------------------------------------------------
+@dataclass
+class Bench:
+    cell:     Cell
+    kind:     str
+    side:     str
+    offset:   float                      # stepped time, ns
+    figure:   float                      # the Liberty's, ns
+    load:     float                      # pF
+    start:    float                      # Y's peak is read from here on, ns
+    sources:  dict[str, list[tuple[float, float]]] = field(default_factory=dict)
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell.name}_{self.kind}_{self.side}"
+
+    @property
+    def must_reach(self) -> bool:
+        return KINDS[self.kind][3]
+
+
+def rising(middle: float) -> list[tuple[float, float]]:
+    """A rail-to-rail ramp whose 50% point is at middle."""
+    return [(middle - RAMP / 2, 0.0), (middle + RAMP / 2, VDD)]
+
+
+def falling(middle: float) -> list[tuple[float, float]]:
+    return [(middle - RAMP / 2, VDD), (middle + RAMP / 2, 0.0)]
+
+
+def held(level: int) -> list[tuple[float, float]]:
+    return [(0.0, VDD * level)]
+
+
+def bench(cell: Cell, kind: str, side: str, limits: dict[str, float]) -> Bench:
+    figure = limits[kind]
+    step   = resolution(KINDS[kind][2])
+    offset = figure + STEPS[side] * step
+    least, greatest = limits["setup_falling_least_load"], limits["setup_falling_greatest_load"]
+    sources = {name: held(level) for name, level in cell.side.items()}
+    if kind == "setup_rising":
+        # data falls offset before CLK rises
+        sources["CLK"]    = held(0) + rising(CLOCK_NS)
+        sources[cell.pin] = held(1) + falling(CLOCK_NS - offset)
+        return Bench(cell, kind, side, offset, figure, least, 0.5, sources)
+    if kind.startswith("setup_falling"):
+        # data rises offset before CLK falls, Y must complete its rise
+        sources["CLK"]    = held(0) + rising(0.4) + falling(CLOCK_NS)
+        sources[cell.pin] = held(0) + rising(CLOCK_NS - offset)
+        return Bench(cell, kind, side, offset, figure, limits[f"{kind}_load"], 0.5, sources)
+    if kind == "hold_falling":
+        # next cycle's data rises offset after CLK falls
+        sources["CLK"]    = held(0) + rising(0.4) + falling(CLOCK_NS)
+        sources[cell.pin] = held(0) + rising(CLOCK_NS + offset)
+        return Bench(cell, kind, side, offset, figure, least, 0.5, sources)
+    sources = {name: held(level) for name, level in cell.clock_side.items()}
+    if kind == "pulse_high":
+        # CLK high for offset with the data set, Y must complete its rise
+        sources["CLK"] = held(0) + rising(0.4) + falling(0.4 + offset)
+        return Bench(cell, kind, side, offset, figure, greatest, 0.3, sources)
+    # CLK low for offset after an evaluation, the set data falling with CLK
+    fall = 2.4
+    sources["CLK"] = held(0) + rising(0.4) + falling(fall) + rising(fall + offset)
+    for name, level in cell.clock_side.items():
+        if level:
+            sources[name] = held(1) + falling(fall)
+    return Bench(cell, kind, side, offset, figure, greatest, fall + offset - RAMP / 2, sources)
+
+
+def benches() -> list[Bench]:
     library = liberty_reader.read(LIBERTY)
-    cell = liberty_reader.cell(library, "dnand2_kp_4")
-    clock = liberty_reader.pin(cell, "CLK")
-    found = {"high": clock.number("min_pulse_width_high"),
-             "low": clock.number("min_pulse_width_low")}
-    for arc in liberty_reader.arcs(liberty_reader.pin(cell, "A"), library):
-        for kind, name in (("setup_rising", "fall_constraint"), ("setup_falling", "rise_constraint")):
-            if arc.type == kind:
-                table = arc.tables[name]
-                i = list(table.index_1).index(SLEW)
-                j = list(table.index_2).index(SLEW)
-                found[kind] = float(table.values[i][j])
-    assert set(found) == {"high", "low", "setup_rising", "setup_falling"}, found
-    return found
-
-
-def ramp(start: float, low_to_high: bool) -> list[tuple[float, float]]:
-    first, last = (0.0, VDD) if low_to_high else (VDD, 0.0)
-    return [(start, first), (start + RAMP, last)]
-
-
-def source(name: str, points: list[tuple[float, float]]) -> str:
-    text = " ".join(f"{time:.4f}n {value:.4f}" for time, value in [(0.0, points[0][1])] + points)
-    return f"v{name} {name} 0 pwl({text})"
-
-
-def cases(limits: dict[str, float]) -> list[tuple[str, bool, dict[str, list], float, float]]:
-    """(name, expected to work, sources, load in pF, peak window start in ns)."""
     found = []
-    for label, shift, works in (("inside", 0.015, True), ("outside", -0.030, False)):
-        # falling A against CLK rising at 2 ns, smallest load
-        setup = limits["setup_rising"] + shift
-        found.append((f"fall_{label}", works,
-                      {"clk": ramp(2.0 - RAMP / 2, True),
-                       "a": [(0.0, VDD)] + ramp(2.0 - setup - RAMP / 2, False)},
-                      0.0005, 1.0))
-        # rising A against CLK falling at 3 ns, largest load
-        setup = limits["setup_falling"] + shift
-        found.append((f"rise_{label}", works,
-                      {"clk": ramp(0.3, True) + ramp(3.0 - RAMP / 2, False),
-                       "a": ramp(3.0 - setup - RAMP / 2, True)},
-                      0.12, 0.5))
-        # CLK high for the least width, A high, largest load
-        width = limits["high"] + shift
-        found.append((f"high_{label}", works,
-                      {"clk": ramp(0.5, True) + ramp(0.5 + width, False),
-                       "a": [(0.0, VDD)]},
-                      0.12, 0.5))
-        # CLK low for the least width after an evaluation, A falling with CLK
-        width = limits["low"] + 2 * shift
-        fall = 3.5
-        found.append((f"low_{label}", works,
-                      {"clk": ramp(0.5, True) + ramp(fall, False) + ramp(fall + width, True),
-                       "a": [(0.0, VDD)] + ramp(fall, False)},
-                      0.12, fall + width))
+    for cell in CELLS:
+        limits = figures(library, cell)
+        found += [bench(cell, kind, side, limits) for kind in KINDS for side in STEPS]
     return found
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+def ports(cell: str) -> list[str]:
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run signoff extract signoff/usdyn.toml {cell}"
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", path.read_text(), re.M | re.I)
+    assert match, f"{path} holds no subcircuit {cell}"
+    return match.group(1).split()
+
+
+def pwl(name: str, points: list[tuple[float, float]]) -> str:
+    text = " ".join(f"{time:.5f}n {value:.4f}" for time, value in points)
+    return f"v{name.lower()} {name.lower()} 0 pwl({text})"
+
+
+def deck(cases: list[Bench], models: Path, options: str) -> str:
+    lines = ["* domino constraints, tt", f".lib {models} tt", ".temp 25"]
+    lines += [f".options {options}"] if options else []
+    lines += [f".include {EXTRACTED / cell.name}.spice" for cell in CELLS]
+    for index, case in enumerate(cases):
+        wired = ports(case.cell.name)
+        inputs = [port for port in wired if port not in SUPPLIES and port != "Y"]
+        assert sorted(case.sources) == sorted(inputs), f"{case.name}: sources for {inputs}"
+        lines.append(f".subckt bench{index} vpwr")
+        lines += [pwl(pin, points) for pin, points in case.sources.items()]
+        nodes = " ".join(SUPPLIES.get(port, port.lower()) for port in wired)
+        lines += [f"xcell {nodes} {case.cell.name}", f"cload y 0 {case.load}p", ".ends",
+                  f"xbench{index} vpwr bench{index}"]
+    lines += [f"vpwr vpwr 0 {VDD}", ".control", f"tran 1p {STOP_NS}n 0 {STEP_PS}p"]
+    lines += [f"meas tran peak{index} max v(xbench{index}.y) from={case.start:.5f}n "
+              f"to={STOP_NS}n" for index, case in enumerate(cases)]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def models() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.is_file(), f"{path} is missing: set PDK_ROOT"
+    return path
+
+
+def options() -> str:
+    """The sign-off's [spice] options, which the Liberty's runs share."""
+    assert CONFIG.is_file(), f"{CONFIG} is missing"
+    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
 
 
 @pytest.fixture(scope="module")
-def peaks(tmp_path_factory) -> tuple[dict[str, float], list]:
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run make extract"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    limits = figures()
+def peaks(tmp_path_factory) -> dict[str, tuple[Bench, float]]:
+    cases = benches()
     folder = tmp_path_factory.mktemp("constraints")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = ["* constraint cross-check", f".lib {models} tt", f".include {NETLIST}", ".temp 25"]
-    checks = cases(limits)
-    for index, (name, _, sources, load, _) in enumerate(checks):
-        lines += [f".subckt bench{index} vpwr",
-                  source("clk", sources["clk"]), source("a", sources["a"]),
-                  "vb b 0 1.8",
-                  "xcell a b clk 0 0 vpwr vpwr y dnand2_kp_4",
-                  f"cload y 0 {load}p",
-                  ".ends",
-                  f"xbench{index} vpwr bench{index}"]
-    lines += ["vpwr vpwr 0 1.8", ".control", "tran 1p 7n 0 2p"]
-    for index, (name, works, _, _, start) in enumerate(checks):
-        lines.append(f"meas tran peak_{name} max v(xbench{index}.y) from={start:.4f}n to=7n")
-    lines += ["quit 0", ".endc", ".end"]
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    (folder / "deck.sp").write_text(deck(cases, models(), options()))
+    text = spice.run(folder, "deck.sp", "constraint deck")
     found = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^peak_(\w+)\s*=\s*([-+\d.eE]+)", line.strip())
+    for line in text.splitlines():
+        match = re.match(r"^peak(\d+)\s*=\s*([-+\d.eE]+)\s", line.strip() + " ")
         if match:
-            found[match.group(1)] = float(match.group(2))
-    assert len(found) == len(checks), result.stdout[-2000:]
-    return found, checks
+            found[int(match.group(1))] = float(match.group(2))
+    assert sorted(found) == list(range(len(cases))), \
+        f"{len(cases) - len(found)} peaks missing or garbled; see {folder / 'deck.log'}"
+    return {case.name: (case, found[index]) for index, case in enumerate(cases)}
 
 
-@pytest.mark.parametrize("kind", ["fall", "rise", "high", "low"])
-@pytest.mark.parametrize("side", ["inside", "outside"])
-def test_limit_separates_working_from_failing(peaks, kind, side):
-    found, checks = peaks
-    name = f"{kind}_{side}"
-    works = next(check[1] for check in checks if check[0] == name)
-    peak = found[name]
-    if kind in ("fall", "low"):
-        held = peak < 0.1 * VDD
-    else:
-        held = peak > 0.9 * VDD
-    assert held == works, f"{name}: Y peaks at {peak:.3f} V"
+# ------------------------------------------------------------------------------
+#  Tables
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
+def test_setup_falling_has_a_load_axis(cell):
+    library = liberty_reader.read(LIBERTY)
+    pin = liberty_reader.pin(liberty_reader.cell(library, cell.name), cell.pin)
+    group = timing_group(pin, "setup_falling")
+    table = lookup(library, pin, "setup_falling", "rise_constraint")
+    assert group.attributes.get("related_output_pin") == "Y", f"{group.where()}: no related Y"
+    assert table.index_3 is not None and list(table.index_3) == [0.0005, 0.012, 0.12], \
+        f"{table.where}: index_3 is {table.index_3}"
+
+
+# ------------------------------------------------------------------------------
+#  Stepped edges
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("side", list(STEPS))
+@pytest.mark.parametrize("kind", list(KINDS))
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
+def test_limit_separates_working_from_failing(peaks, cell, kind, side):
+    case, peak = peaks[f"{cell.name}_{kind}_{side}"]
+    works = peak > COMPLETE if case.must_reach else peak < GLITCH
+    wanted = "reach 90%" if case.must_reach else "stay below 10%"
+    assert works == (side == "inside"), (
+        f"{case.name}: stepped to {case.offset:.4f} ns against the Liberty's "
+        f"{case.figure:.4f} ns at {case.load} pF, Y peaks at {peak:.3f} V and should "
+        f"{'' if side == 'inside' else 'not '}{wanted} of VDD")

@@ -56,7 +56,9 @@ def test_domino_page_states_the_rules(tmp_path):
                   "## 9 Specification"):
         assert title in text
     assert "| least CLK high      | CLK | 350          | 560          | 245          |" in text
-    assert "| A   | input     | 4.10         | 6.56         | 2.87         |" in text
+    # rise / fall: 1.02 and 0.98 times the made-up capacitance of each corner
+    assert "| A   | input     | 4.18 / 4.02  | 6.69 / 6.43  | 2.93 / 2.81  |" in text
+    assert "| hold, rising data   | A   |" in text
     assert "area is 37.536 um2" in text
     assert "| keeper     | pfet_01v8 | 0.42" in text
     assert "| eval_dnand2_kp_4 " in text and "height_dnor2_kp_4" not in text
@@ -144,6 +146,26 @@ def test_table_missing_at_one_corner_fails(tmp_path):
     result = run(tmp_path, write_liberties(tmp_path, drop), "dnand2_kp_4")
     assert result.returncode == 1
     assert "A to Y has a cell_rise table at" in result.stderr and "not at ff_n40C_1v95" in result.stderr
+
+
+def test_input_without_fall_capacitance_fails(tmp_path):
+    def drop(corner, text):
+        if corner != "ss_100C_1v60":
+            return text
+        start = text.index('pin ("B")')
+        line = text.index("fall_capacitance", start)
+        return text[:line] + text[text.index("\n", line) + 1:]
+    result = run(tmp_path, write_liberties(tmp_path, drop), "dnand2_kp_4")
+    assert result.returncode == 1
+    assert "input B has no rise and fall capacitance" in result.stderr
+
+
+def test_hold_missing_at_one_corner_fails(tmp_path):
+    def drop(corner, text):
+        return text.replace("hold_falling", "hold_rising", 1) if corner == "tt_025C_1v80" else text
+    result = run(tmp_path, write_liberties(tmp_path, drop), "dnand2_kp_4")
+    assert result.returncode == 1
+    assert "pin A has 0 hold_falling tables, not one" in result.stderr
 
 
 def test_limits_without_corners_fail(tmp_path):

@@ -34,7 +34,7 @@ COUPLING_STEPS = 6
 # Ideal sharing against the bench's drop; a factor of 2 either way is caught.
 IDEAL_TOLERANCE      = 0.30
 # Keeper held off, with the stack node's measured end voltage and A's coupling
-# charge in the balance. The tt run of this file left 4.5% (324 against 310 mV).
+# charge in the balance. The tt run of this file left 4.4% (327 against 313 mV).
 KEEPER_OFF_TOLERANCE = 0.15
 
 
@@ -97,6 +97,33 @@ def test_unreadable_model_fails(tmp_path, case, message):
     run = setting_with(tmp_path, ["A"])
     with pytest.raises(common.BenchError, match=message):
         share.check_vector(CELL, run.logic, ["A"], CASES / case)
+
+
+def test_every_candidate_is_checked_against_the_model(tmp_path):
+    run = setting_with(tmp_path, ["A"])
+    model = tmp_path / "b_alone.v"
+    model.write_text("module m (A, B, CLK, Y);\n    assign Y = CLK & B;\nendmodule\n")
+    with pytest.raises(common.BenchError, match="vector B makes Y = 1 in b_alone.v"):
+        share.cases(run, model)
+
+
+@pytest.mark.parametrize("cell, vector, expected", [
+    ("dnand2_kp_4", ["A"],        [("A",), ("B",)]),
+    ("dnor2_kp_4",  [],           [()]),
+    ("dao22_kp_4",  ["A1", "B1"], [("A1", "B1"), ("A1", "B2"), ("A2", "B1"), ("A2", "B2")]),
+    ("dao22_kp_4",  ["A1"],       [("A1",), ("A1", "B1"), ("A1", "B2"), ("A2", "B1"),
+                                   ("A2", "B2")]),
+])
+def test_candidates_are_the_vector_then_the_largest_quiet_sets(cell, vector, expected):
+    description = tomllib.loads((ROOT / "cells" / cell / "cell.toml").read_text())
+    assert share.candidate_vectors(cell, cell_logic(description), vector) == expected
+
+
+def test_function_that_always_evaluates_fails():
+    logic = cell_logic({"cell": {"name": CELL, "function": "Y = CLK&(A|!A)", "precharge": "!CLK",
+                                "ports": ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"]}})
+    with pytest.raises(common.BenchError, match="every set of data inputs"):
+        share.candidate_vectors(CELL, logic, [])
 
 
 def test_model_naming_no_input_fails(tmp_path):
@@ -217,21 +244,142 @@ def test_precharge_just_under_the_bar_fails():
 
 
 # ------------------------------------------------------------------------------
+#  Worst of the cases
+# ------------------------------------------------------------------------------
+FAST_A = share.Case(("A",), "fast")
+SLOW_A = share.Case(("A",), "slow")
+FAST_B = share.Case(("B",), "fast")
+
+
+def result(margin: float, peak: float) -> dict[str, float]:
+    return {"margin_mv": margin, "y_peak_pct": peak, "vsw_v": 0.9,
+            "x_lowest_v": 0.9 + margin / 1000}
+
+
+@pytest.mark.parametrize("order", [[FAST_A, SLOW_A], [SLOW_A, FAST_A]])
+def test_least_margin_is_picked_in_either_order(order):
+    verdict = share.worst(order, {FAST_A: result(600.0, 0.2), SLOW_A: result(500.0, 0.2)})
+    assert verdict.least_margin == SLOW_A
+    assert verdict.figures["margin_mv"] == 500.0
+    assert verdict.figures["x_lowest_v"] == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("order", [[FAST_A, SLOW_A], [SLOW_A, FAST_A]])
+def test_highest_peak_is_picked_in_either_order(order):
+    verdict = share.worst(order, {FAST_A: result(600.0, 0.3), SLOW_A: result(600.0, 0.1)})
+    assert verdict.highest_peak == FAST_A
+    assert verdict.figures["y_peak_pct"] == 0.3
+
+
+def test_least_margin_and_highest_peak_come_from_their_own_cases():
+    results = {FAST_A: result(600.0, 0.2), SLOW_A: result(500.0, 0.1),
+               FAST_B: result(700.0, 0.3)}
+    verdict = share.worst([FAST_A, SLOW_A, FAST_B], results)
+    assert (verdict.least_margin, verdict.highest_peak) == (SLOW_A, FAST_B)
+    assert verdict.figures == {"margin_mv": 500.0, "y_peak_pct": 0.3, "vsw_v": 0.9,
+                               "x_lowest_v": pytest.approx(1.4)}
+
+
+def test_missing_case_result_fails():
+    with pytest.raises(common.BenchError, match="no result for vector A, 1500 ps data edge"):
+        share.worst([FAST_A, SLOW_A], {FAST_A: result(600.0, 0.2)})
+
+
+def test_result_of_no_case_fails():
+    with pytest.raises(common.BenchError, match="a result for vector B, 10 ps data edge"):
+        share.worst([FAST_A], {FAST_A: result(600.0, 0.2), FAST_B: result(700.0, 0.3)})
+
+
+def test_no_case_fails():
+    with pytest.raises(common.BenchError, match="no share case"):
+        share.worst([], {})
+
+
+# ------------------------------------------------------------------------------
+#  Edges in the deck
+# ------------------------------------------------------------------------------
+def pwl(deck: str, source: str) -> list[tuple[float, float]]:
+    """Points of a PWL source in the deck, times in ps."""
+    line = next(line for line in deck.splitlines() if line.split()[0] == source)
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(word[:-1]) * 1000 if word.endswith("n") else float(word) * 1e12
+             for word in words[0::2]]
+    return list(zip(times, [float(word) for word in words[1::2]]))
+
+
+def crossing(points: list[tuple[float, float]], level: float, rising: bool) -> float:
+    """The first time the source passes a level in the given direction."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"never passes {level} V")
+
+
+def slew_ps(points: list[tuple[float, float]], rising: bool) -> float:
+    low, high = crossing(points, 0.2 * VDD, rising), crossing(points, 0.8 * VDD, rising)
+    return abs(high - low)
+
+
+def test_fast_edge_is_10_ps_in_the_deck_written(tmp_path):
+    assert run_with_fake(tmp_path, "share_ngspice_silent").returncode != 0
+    deck = (tmp_path / "run" / "share.sp").read_text()
+    assert slew_ps(pwl(deck, "va_fast_a"), rising=True) == pytest.approx(10.0, abs=0.01)
+    assert slew_ps(pwl(deck, "va_slow_a"), rising=True) == pytest.approx(1500.0, abs=0.01)
+    for case in ("a_fast", "a_slow"):
+        other, clock = pwl(deck, f"v{case}_b"), pwl(deck, f"v{case}_clk")
+        assert slew_ps(other, rising=False) == pytest.approx(1500.0, abs=0.01)
+        # B has fallen before CLK rises for the second evaluation.
+        second_clock = [point for point in clock if point[0] > share.OTHERS_FALL_NS * 1000]
+        assert crossing(other, 0.2 * VDD, rising=False) < crossing(second_clock, 0.2 * VDD,
+                                                                    rising=True)
+
+
+def test_empty_vector_takes_the_edge_on_clk(tmp_path):
+    env = environment(tmp_path)
+    env["SIGNOFF_NETLIST"] = str(ROOT / "build" / "extracted" / "dnor2_kp_4.spice")
+    run = common.setting("dnor2_kp_4", env)
+    deck = share.deck(run, share.cases(run))
+    for case, expected in (("clk_fast", 10.0), ("clk_slow", 1500.0)):
+        clock = [point for point in pwl(deck, f"v{case}_clk")
+                 if point[0] > share.OTHERS_FALL_NS * 1000]
+        assert slew_ps(clock, rising=True) == pytest.approx(expected, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
 #  ngspice output
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("fake, message", [("share_ngspice_garbled", "missing or garbled"),
-                                           ("share_ngspice_silent", "missing or garbled"),
-                                           ("share_ngspice_failed", "ngspice exited 1")])
-def test_bad_ngspice_output_fails(tmp_path, fake, message):
+def run_with_fake(tmp_path: Path, fake: str) -> subprocess.CompletedProcess:
     tools = tmp_path / "bin"
     tools.mkdir()
     (tools / "ngspice").symlink_to(CASES / fake)
     env = environment(tmp_path)
     env["PATH"] = f"{tools}{os.pathsep}{env['PATH']}"
-    result = run_bench(env)
+    return run_bench(env)
+
+
+@pytest.mark.parametrize("fake, message", [
+    ("share_ngspice_garbled",            "missing or garbled"),
+    ("share_ngspice_silent",             "missing or garbled"),
+    ("share_ngspice_failed",             "ngspice exited 1"),
+    ("share_cases_ngspice_garbled",      "missing or garbled: x_lowest_a_slow"),
+    ("share_cases_ngspice_missing_case", "missing or garbled: x_before_b_slow, x_lowest_b_slow, "
+                                         "y_peak_b_slow"),
+    ("share_cases_ngspice_y_high",       "vector B, 10 ps data edge: Y peaks at 25.56% of VDD"),
+])
+def test_bad_ngspice_output_fails(tmp_path, fake, message):
+    result = run_with_fake(tmp_path, fake)
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def test_output_names_the_worst_cases_beside_the_figures(tmp_path):
+    result = run_with_fake(tmp_path, "share_cases_ngspice_good")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "worst margin_mv: vector A, 1500 ps data edge",
+        "worst y_peak_pct: vector B, 10 ps data edge",
+        "margin_mv = 600", "y_peak_pct = 2", "vsw_v = 0.9", "x_lowest_v = 1.5"]
 
 
 def test_missing_ngspice_fails(tmp_path):
@@ -282,15 +430,16 @@ def crosscheck(tmp_path_factory):
     """The bench at tt, and one second ngspice run on the extracted netlist.
 
     The second run holds the keeper off (KG forced to VDD, as the eval bench's
-    reference run) on the bench's own stimulus, and, on a separate copy of the
-    cell, takes node capacitances as the imaginary part of the current of a
-    source driving 1 V AC at 100 MHz: C_x and C_n with X and the shared nodes
-    driven together (their mutual capacitance carries no current then), at
-    COUPLING_STEPS + 1 points on a straight path from the keeper-off run's
-    start voltages to its end voltages with A = 0 and averaged (trapezoids);
-    then A's coupling into them with A driven alone, at A = 0 to VDD in as
-    many steps, X and the nodes at the end voltages. The meas results live in
-    the tran1 plot, so alter names them so.
+    reference run) on the stimulus of the bench's case of least margin, which
+    its output names. On a separate copy of the cell, it takes node
+    capacitances as the imaginary part of the current of a source driving 1 V
+    AC at 100 MHz: C_x and C_n with X and the shared nodes driven together
+    (their mutual capacitance carries no current then), at COUPLING_STEPS + 1
+    points on a straight path from the keeper-off run's start voltages to its
+    end voltages with A = 0 and averaged (trapezoids), then A's coupling into
+    them with A driven alone, at A = 0 to VDD in as many steps, X and the nodes
+    at the end voltages. The meas results live in the tran1 plot, so alter
+    names them so.
     """
     folder = tmp_path_factory.mktemp("share")
     result = run_bench(environment(folder))
@@ -298,19 +447,23 @@ def crosscheck(tmp_path_factory):
     bench = common.measures(result.stdout, ["margin_mv", "y_peak_pct", "vsw_v", "x_lowest_v"])
 
     run = setting_with(folder / "second", ["A"])
+    case = next(case for case in share.cases(run)
+                if f"worst margin_mv: {case.describe()}\n" in result.stdout)
+    assert case.vector == ("A",), case
     text = NETLIST.read_text()
     dynamic = run.description["cell"].get("dynamic_node", "X").lower()
     keeper = run.description["cell"].get("keeper_gate", "KG").lower()
     nodes = shared_nodes(text, dynamic, ["A"])
     assert len(nodes) == 2, nodes
-    window, stop = share.VECTOR_NS, share.STOP_NS
-    deck = share.deck(run, ["A"])
-    extra = [f"vkeeperoff {keeper} 0 {VDD:g}"] + capacitance_lines(text, dynamic, nodes)
+    prefix = f"{case.label}_"
+    window, stop = share.window_ns(case), share.STOP_NS
+    deck = share.deck(run, [case])
+    extra = [f"vkeeperoff {prefix}{keeper} 0 {VDD:g}"] + capacitance_lines(text, dynamic, nodes)
     sum_n = " + ".join(f"i(vcapn{number})" for number in range(len(nodes)))
-    mean_start = " + ".join(f"v({node})" for node in nodes)
+    mean_start = " + ".join(f"v({prefix}{node})" for node in nodes)
     omega = 2 * math.pi * ANALYSIS_HZ
-    control = [f"meas tran x_start find v({dynamic}) at={window - 0.05:g}n",
-               f"meas tran x_end find v({dynamic}) at={stop:g}n",
+    control = [f"meas tran x_start find v({prefix}{dynamic}) at={window - 0.05:g}n",
+               f"meas tran x_end find v({prefix}{dynamic}) at={stop:g}n",
                f"let n_mean = ({mean_start}) / {len(nodes)}",
                f"meas tran n_start find n_mean at={window - 0.05:g}n",
                f"meas tran n_end find n_mean at={stop:g}n",
@@ -336,10 +489,11 @@ def crosscheck(tmp_path_factory):
     deck = deck.replace(".control\n", "\n".join(extra) + "\n.control\n", 1)
     deck = deck.replace("quit 0\n", "\n".join(control) + "\nquit 0\n", 1)
     output = common.run(run.folder, "crosscheck", deck)
-    second = common.measures(output, ["x_start", "x_end", "n_start", "n_end", "x_lowest",
-                                      "x_bias", "n_bias"]
+    second = common.measures(output, ["x_start", "x_end", "n_start", "n_end",
+                                      f"x_lowest_{case.label}", "x_bias", "n_bias"]
                              + [f"c_{kind}_{step}" for kind in ("x", "n", "a")
                                 for step in range(COUPLING_STEPS + 1)])
+    second["x_lowest"] = second[f"x_lowest_{case.label}"]
     second["c_x"] = trapezoid([second[f"c_x_{step}"] for step in range(COUPLING_STEPS + 1)], 1)
     second["c_n"] = trapezoid([second[f"c_n_{step}"] for step in range(COUPLING_STEPS + 1)], 1)
     log = (run.folder / "crosscheck.log").read_text()
@@ -349,16 +503,17 @@ def crosscheck(tmp_path_factory):
     return {"bench": bench, "second": second}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: ideal sharing predicts a drop 3.5 times "
+@pytest.mark.xfail(strict=True, reason="listed miss: ideal sharing predicts a drop 2.5 times "
                    "the keeper-on bench's, see Listed misses, section 2 "
                    "(Failing test cases)")
 def test_bench_drop_against_ideal_sharing(crosscheck):
     """Ideal sharing: V_share = (C_x VDD + C_n V_n0) / (C_x + C_n), V_n0 = 0.
 
-    A listed miss: the tt run of this file gave a bench drop of 143 mV against
-    501 mV. The keeper-off run shows why: the stack node starts at -0.36 V, not
-    0, ends at 1.18 V (in_a cuts off at VDD less its threshold) and A's gate
-    couples 3.3 fC in. With the keeper on, X also refills while in_a conducts.
+    A listed miss: the tt run of this file gave a bench drop of 198 mV, under
+    A's 10 ps edge, against 501 mV. The keeper-off run shows why: the stack
+    node starts at -0.36 V, not 0, ends at 1.18 V (in_a cuts off at VDD less
+    its threshold) and A's gate couples 3.3 fC in. With the keeper on, X also
+    refills while in_a conducts.
     """
     bench, second = crosscheck["bench"], crosscheck["second"]
     c_x, c_n = second["c_x"], second["c_n"]

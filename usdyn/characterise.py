@@ -45,13 +45,17 @@ LEAKAGE_STEP_PS   = 20000.0
 STEP_PS = 2.0                # largest time step of every transient
 
 # Constraint searches: bisection steps, brackets in ns and the output levels
-# that decide them. Setups run on a 3 x 3 grid of CLK and data slews.
+# that decide them. Setups and holds run on a 3 x 3 grid of CLK and data
+# slews, and the setup of rising data to CLK falling also on three loads,
+# since Y's rise to 90% slows with the load.
 SEARCH_STEPS     = 8
 SEARCH_STEP_PS   = 5.0
 CONSTRAINT_SLEWS = (0, 2, 4)          # positions in SLEWS_NS
+CONSTRAINT_LOADS = (0, 2, 5)          # positions in LOADS_PF
 GLITCH_SHARE     = 0.1                # Y must stay below this share of VDD
 COMPLETE_SHARE   = 0.9                # Y must reach this share of VDD
 BRACKETS_NS      = {"setup_fall": (-0.6, 0.4), "setup_rise": (0.0, 1.2),
+                    "hold_rise": (-0.8, 1.2),
                     "pulse_high": (0.05, 1.5), "pulse_low": (0.1, 2.5)}
 
 MODELS = "libs.tech/combined/sky130.lib.spice"
@@ -270,6 +274,44 @@ def pin_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
     return runs
 
 
+def capacitance_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    """Domino pins through a cycle that evaluates, one run per side state.
+
+    A data pin rises with CLK high, so X falls and adds its Miller charge, and
+    falls again once CLK is low. CLK rises with the data set, so the cell
+    evaluates, and falls to precharge X.
+    """
+    runs = []
+    slew, load = SLEWS_NS[len(SLEWS_NS) // 2], LOADS_PF[0]
+    ramp, hold = ramp_ns(slew), SETTLE_NS + ramp_ns(slew)
+    clock = logic.clock
+    for pin in [*logic.data, clock]:
+        for side_index, side in enumerate(logic.sensitising(output, pin)):
+            key = f"cap_{pin}_{side_index}"
+            sources = {name: [0.0, vdd * side[name]] for name in logic.data if name != pin}
+            if pin == clock:
+                rise = 0.5
+                precharge = rise + ramp + hold
+                fall, stop = precharge, precharge + ramp + hold
+                sources[clock] = [0, 0, rise, 0, rise + ramp, vdd, fall, vdd, fall + ramp, 0]
+            else:
+                rise = 1.0
+                precharge = rise + ramp + hold
+                fall = precharge + EDGE_NS + hold
+                stop = fall + ramp + hold
+                sources[clock] = [0, 0, 0.3, 0, 0.3 + EDGE_NS, vdd, precharge, vdd,
+                                  precharge + EDGE_NS, 0]
+                sources[pin] = [0, 0, rise, 0, rise + ramp, vdd, fall, vdd, fall + ramp, 0]
+            run = Run(key, sources, load, stop)
+            name = pin.lower()
+            run.measures += [
+                f"meas tran {key}_rise_input integ i(v{name}) from={rise:.6g}n to={precharge:.6g}n",
+                f"meas tran {key}_fall_input integ i(v{name}) from={fall:.6g}n to={stop:.6g}n",
+                f"meas tran {key}_evaluated find v({output.lower()}) at={precharge - 0.001:.6g}n"]
+            runs.append(run)
+    return runs
+
+
 def leakage_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
     """Each input state reached the way a domino cell reaches it: monotonic data."""
     runs = []
@@ -347,7 +389,8 @@ def plan(logic: CellLogic, vdd: float, chosen: dict | None = None) -> list[Run]:
     clock_chosen = None if chosen is None else chosen[logic.clock]
     return (clock_runs(logic, output, vdd, clock_chosen)
             + data_runs(logic, output, vdd, chosen)
-            + pin_runs(logic, output, vdd) + leakage_runs(logic, output, vdd))
+            + pin_runs(logic, output, vdd) + capacitance_runs(logic, output, vdd)
+            + leakage_runs(logic, output, vdd))
 
 
 def needs_probe(logic: CellLogic) -> bool:
@@ -377,12 +420,24 @@ class Search:
         return self.kind in ("setup_rise", "pulse_high")
 
 
+def rising_near_clock_fall(others: dict, clock: str, pin: str, edge: float, offset: str,
+                           clock_ramp: float, data_ramp: float, high: str) -> dict:
+    """CLK high from 0.3 ns and falling through 50% at EDGE, the pin rising at EDGE OFFSET."""
+    sources = dict(others)
+    sources[clock] = ["0 0", "0.3 0", f"{0.3 + EDGE_NS:.6g} {high}",
+                      f"{edge - clock_ramp / 2:.6g} {high}", f"{edge + clock_ramp / 2:.6g} 0"]
+    sources[pin] = ["0 0", f"({edge:.6g}{offset}-{data_ramp / 2:.6g}) 0",
+                    f"({edge:.6g}{offset}+{data_ramp / 2:.6g}) {high}"]
+    return sources
+
+
 def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Search]:
-    """Setups of each data pin against CLK, and CLK's least high and low widths.
+    """Setups and holds of each data pin against CLK, and CLK's least widths.
 
     The time variable t is in ns. A fall setup t puts the data input's falling 50%
     point t before CLK's rising one; a rise setup puts its rising 50% point t
-    before CLK's falling one. A pulse width t separates CLK's two 50% points.
+    before CLK's falling one; a rise hold puts it t after CLK's falling one. A
+    pulse width t separates CLK's two 50% points.
     """
     searches = []
     clock, high = logic.clock, f"{vdd:.6g}"
@@ -403,17 +458,23 @@ def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Searc
                 stop = edge + clock_ramp + 0.6
                 searches.append(Search(f"setup_fall_{pin}_{i}_{j}", "setup_fall", sources,
                                        LOADS_PF[0], stop, output, (0.5, stop), vdd))
-                # data rises t before CLK falls, with the largest load: the slowest rise
+                # data rises t before CLK falls: Y must reach 90% at each load
                 edge = 0.6 + data_ramp + BRACKETS_NS["setup_rise"][1]
-                sources = dict(others)
-                sources[clock] = ["0 0", f"0.3 0", f"{0.3 + EDGE_NS:.6g} {high}",
-                                  f"{edge - clock_ramp / 2:.6g} {high}",
-                                  f"{edge + clock_ramp / 2:.6g} 0"]
-                sources[pin] = ["0 0", f"({edge:.6g}-t-{data_ramp / 2:.6g}) 0",
-                                f"({edge:.6g}-t+{data_ramp / 2:.6g}) {high}"]
+                sources = rising_near_clock_fall(others, clock, pin, edge, "-t", clock_ramp,
+                                                 data_ramp, high)
                 stop = edge + clock_ramp + 0.3
-                searches.append(Search(f"setup_rise_{pin}_{i}_{j}", "setup_rise", sources,
-                                       LOADS_PF[-1], stop, output, (0.5, stop), vdd))
+                for k in CONSTRAINT_LOADS:
+                    searches.append(Search(f"setup_rise_{pin}_{i}_{j}_{k}", "setup_rise",
+                                           sources, LOADS_PF[k], stop, output, (0.5, stop),
+                                           vdd))
+                # data rises t after CLK falls, with the smallest load: the largest glitch
+                lowest, highest = BRACKETS_NS["hold_rise"]
+                edge = 0.4 + (clock_ramp + data_ramp) / 2 - lowest
+                sources = rising_near_clock_fall(others, clock, pin, edge, "+t", clock_ramp,
+                                                 data_ramp, high)
+                stop = edge + highest + data_ramp + 0.6
+                searches.append(Search(f"hold_rise_{pin}_{i}_{j}", "hold_rise", sources,
+                                       LOADS_PF[0], stop, output, (0.5, stop), vdd))
     middle = ramp_ns(SLEWS_NS[CONSTRAINT_SLEWS[1]])
     side = logic.sensitising(output, clock)[0]
     data = {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data}
@@ -727,23 +788,22 @@ def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
         arc["rise_power"] = worst(energies)
         result["arcs"].append(arc)
 
-    # Pins
+    # Pins: capacitance in the evaluating cycle, hidden energy with the output low
     slew = SLEWS_NS[len(SLEWS_NS) // 2]
     ramp, hold = ramp_ns(slew), SETTLE_NS + ramp_ns(slew)
     for pin in logic.inputs:
         key = f"pin_{pin}"
         start, fall = 0.5, 0.5 + ramp + hold
-        rise_c = -values[f"{key}_rise_input"] / vdd * 1e12
-        fall_c = values[f"{key}_fall_input"] / vdd * 1e12
         for edge in ("rise", "fall"):
             settled(values, f"{key}_{edge}", vdd, False)
-        result["pins"][pin] = {
-            "rise_capacitance": rise_c,
-            "fall_capacitance": fall_c,
-            "capacitance": (rise_c + fall_c) / 2,
+        figures = evaluating_capacitance(pin, len(logic.sensitising(output, pin)), values, vdd)
+        figures.update({
+            "held_rise_capacitance": -values[f"{key}_rise_input"] / vdd * 1e12,
+            "held_fall_capacitance": values[f"{key}_fall_input"] / vdd * 1e12,
             "rise_power": energy_pj(values, f"{key}_rise", start, fall, vdd, 0, False),
             "fall_power": energy_pj(values, f"{key}_fall", fall, fall + ramp + hold, vdd, 0,
-                                    False)}
+                                    False)})
+        result["pins"][pin] = figures
 
     # Leakage
     result["leakage"] = leakage_table(logic, vdd, values)
@@ -751,14 +811,37 @@ def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
     return result
 
 
+def evaluating_capacitance(pin: str, sides: int, values: dict[str, float], vdd: float) -> dict:
+    """Capacitance of the side state that draws the most charge while X falls, in pF."""
+    charges = {}
+    for side in range(sides):
+        key = f"cap_{pin}_{side}"
+        if values[f"{key}_evaluated"] < COMPLETE_SHARE * vdd:
+            raise CharacteriseError(f"{key}: Y at {values[f'{key}_evaluated']:.3g} V, so the "
+                                    "cell did not evaluate")
+        charges[side] = -values[f"{key}_rise_input"]
+    if not charges:
+        raise CharacteriseError(f"{pin}: no side state that evaluates")
+    side = max(sorted(charges), key=lambda index: charges[index])
+    rise_c = charges[side] / vdd * 1e12
+    fall_c = values[f"cap_{pin}_{side}_fall_input"] / vdd * 1e12
+    return {"rise_capacitance": rise_c, "fall_capacitance": fall_c,
+            "capacitance": max(rise_c, fall_c), "capacitance_side": side}
+
+
 def constraint_tables(logic: CellLogic, found: dict[str, float]) -> dict:
-    result = {"slews": [SLEWS_NS[k] for k in CONSTRAINT_SLEWS], "setup_fall": {},
-              "setup_rise": {}, "pulse_high": found["pulse_high"],
+    result = {"slews": [SLEWS_NS[k] for k in CONSTRAINT_SLEWS],
+              "loads": [LOADS_PF[k] for k in CONSTRAINT_LOADS], "setup_fall": {},
+              "setup_rise": {}, "hold_rise": {}, "pulse_high": found["pulse_high"],
               "pulse_low": found["pulse_low"]}
-    for kind in ("setup_fall", "setup_rise"):
+    for kind in ("setup_fall", "hold_rise"):
         for pin in logic.data:
             result[kind][pin] = [[found[f"{kind}_{pin}_{i}_{j}"] for j in CONSTRAINT_SLEWS]
                                  for i in CONSTRAINT_SLEWS]
+    for pin in logic.data:
+        result["setup_rise"][pin] = [[[found[f"setup_rise_{pin}_{i}_{j}_{k}"]
+                                       for k in CONSTRAINT_LOADS] for j in CONSTRAINT_SLEWS]
+                                     for i in CONSTRAINT_SLEWS]
     return result
 
 
@@ -780,15 +863,21 @@ def ngspice(folder: Path, deck_name: str, label: str) -> str:
         raise CharacteriseError(str(error)) from None
 
 
+def run_folder(build: Path, cell: str, corner: Corner, part: str) -> Path:
+    folder = build / "characterise" / cell / corner.name / part
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
+    """Tables, pins and leakage of one cell at one corner, in one ngspice process."""
     header, logic = read_cell(cell, root)
     if logic is None:
         return {"cell": cell, "corner": corner.name, "logic": False}
     path = netlist(cell, root)
-    folder = build / "characterise" / cell / corner.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = run_folder(build, cell, corner, "tables")
     began = time.monotonic()
     chosen = None
     if needs_probe(logic):
@@ -803,49 +892,73 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
         except CharacteriseError as error:
             raise CharacteriseError(f"{cell} at {corner.name}, probe: {error}") from None
     runs = plan(logic, corner.vdd, chosen)
-    searches = (constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
-                if logic.clock else [])
     (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
-                                         path.resolve(), pdk_root(), searches,
-                                         spice_options(root)))
+                                         path.resolve(), pdk_root(), (), spice_options(root)))
     stdout = ngspice(folder, "deck.sp", f"{cell} at {corner.name}")
-    seconds = time.monotonic() - began
     try:
-        values = read_measures(stdout, measure_names(runs))
-        data = tables(logic, corner, values, chosen)
-        if logic.clock:
-            data["constraints"] = constraint_tables(logic, read_searches(stdout, searches))
+        data = tables(logic, corner, read_measures(stdout, measure_names(runs)), chosen)
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
-    data.update({"cell": cell, "corner": corner.name, "logic": True, "seconds": seconds,
-                 "runs": len(runs), "searches": len(searches),
+    data.update({"cell": cell, "corner": corner.name, "logic": True, "runs": len(runs),
+                 "seconds": time.monotonic() - began,
                  "side_states": {pin: sorted(sides) for pin, sides in (chosen or {}).items()}})
     (folder / "results.json").write_text(json.dumps(data, indent=1, sort_keys=True))
     return data
 
 
+def search(cell: str, corner: Corner, root: Path, build: Path) -> dict:
+    """Constraints of one domino cell at one corner, in an ngspice process of their own."""
+    header, logic = read_cell(cell, root)
+    path = netlist(cell, root)
+    folder = run_folder(build, cell, corner, "constraints")
+    began = time.monotonic()
+    searches = constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
+    (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, [],
+                                         path.resolve(), pdk_root(), searches,
+                                         spice_options(root)))
+    stdout = ngspice(folder, "deck.sp", f"{cell} constraints at {corner.name}")
+    try:
+        found = constraint_tables(logic, read_searches(stdout, searches))
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
+    return {"constraints": found, "searches": len(searches),
+            "search_seconds": time.monotonic() - began}
+
+
 def characterise(cells: list[str], chosen: list[Corner], root: Path = ROOT,
                  build: Path | None = None, jobs: int | None = None) -> dict[str, dict]:
+    """Every cell at every corner; a domino cell's constraints run as a job of their own."""
     build = build or root / "build"
     jobs = jobs or os.cpu_count() or 1
-    work = [(cell, corner) for corner in chosen for cell in cells]
+    work = [(simulate, cell, corner) for corner in chosen for cell in cells]
+    for corner in chosen:
+        for cell in cells:
+            _, logic = read_cell(cell, root)
+            if logic is not None and logic.clock:
+                work.insert(0, (search, cell, corner))
     results: dict[str, dict] = {corner.name: {} for corner in chosen}
+    constraints: dict[tuple[str, str], dict] = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, cell, corner, root, build): (cell, corner)
-                   for cell, corner in work}
+        futures = {pool.submit(job, cell, corner, root, build): (job, cell, corner)
+                   for job, cell, corner in work}
         errors = []
-        for future, (cell, corner) in futures.items():
+        for future, (job, cell, corner) in futures.items():
             try:
-                results[corner.name][cell] = future.result()
+                if job is search:
+                    constraints[cell, corner.name] = future.result()
+                else:
+                    results[corner.name][cell] = future.result()
             except CharacteriseError as error:
                 errors.append(str(error))
     if errors:
         raise CharacteriseError("\n".join(errors))
+    for (cell, corner_name), found in constraints.items():
+        results[corner_name][cell].update(found)
     return results
 
 
 def main(argv: list[str] | None = None) -> int:
-    from usdyn import liberty
+    from usdyn import liberty, provenance
 
     parser = argparse.ArgumentParser(prog="python -m usdyn.characterise")
     parser.add_argument("cells", nargs="+")
@@ -866,11 +979,12 @@ def main(argv: list[str] | None = None) -> int:
             chosen = [known[name] for name in arguments.corner]
         for cell in arguments.cells:
             read_cell(cell, ROOT)
+        run = provenance.of_run(ROOT)
         results = characterise(arguments.cells, chosen, jobs=arguments.jobs)
         command = "python -m usdyn.characterise " + " ".join(arguments.cells)
         for corner in chosen:
             path = liberty.write(arguments.into, corner, arguments.cells,
-                                 results[corner.name], command, ROOT)
+                                 results[corner.name], command, ROOT, run)
             print(f"wrote {path}")
         times = ROOT / "build" / "characterise" / "times.txt"
         times.parent.mkdir(parents=True, exist_ok=True)
@@ -880,8 +994,9 @@ def main(argv: list[str] | None = None) -> int:
                     data = results[corner.name][cell]
                     if data.get("logic"):
                         handle.write(f"{cell} {corner.name} {data['runs']} runs "
-                                     f"{data['seconds']:.1f} s\n")
-    except (CharacteriseError, liberty.LibertyWriteError) as error:
+                                     f"{data['seconds']:.1f} s, {data.get('searches', 0)} "
+                                     f"searches {data.get('search_seconds', 0.0):.1f} s\n")
+    except (CharacteriseError, liberty.LibertyWriteError, provenance.ProvenanceError) as error:
         print(f"usdyn.characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from usdyn import spice
+from usdyn.characterise import LOADS_PF
 from usdyn.drive import model_library
 from usdyn.lef import write_atomic
 
@@ -22,8 +23,13 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_PREFIX = "sky130_fd_sc_hd__"
 DRIVER     = "sky130_fd_sc_hd__buf_2"
 LOAD       = "sky130_fd_sc_hd__inv_4"
+INVERTER   = "sky130_fd_sc_hd__inv_2"    # drives the inputs of the inverter benches
 SUPPLIES   = ("VGND", "VNB", "VPB", "VPWR")
 CLOCK      = "CLK"
+
+# Loads of the inverter benches, the least and the greatest of the characterisation
+# tables, the greatest being each domino cell's max_capacitance.
+INVERTER_LOADS = (("least", LOADS_PF[0]), ("greatest", LOADS_PF[-1]))
 
 SUPPLY_V    = 1.8
 TEMP_C      = 25
@@ -144,17 +150,22 @@ def bench(pair: Pair, side: str) -> str:
     return f"{pair.key}_{side}"
 
 
+def inverter_bench(pair: Pair, side: str, label: str) -> str:
+    return f"{pair.key}_{side}_{label}"
+
+
 def cells(pairs: tuple[Pair, ...]) -> tuple[str, ...]:
     """Every cell the deck includes, each once."""
     listed: list[str] = []
     for pair in pairs:
         listed += [pair.domino.cell, *(gate.cell for gate in pair.kit)]
-    listed += [DRIVER, LOAD]
+    listed += [DRIVER, LOAD, INVERTER]
     return tuple(dict.fromkeys(listed))
 
 
 def ports(pairs: tuple[Pair, ...]) -> dict[str, str]:
-    table = {DRIVER: "A VGND VNB VPB VPWR X", LOAD: "A VGND VNB VPB VPWR Y"}
+    table = {DRIVER: "A VGND VNB VPB VPWR X", LOAD: "A VGND VNB VPB VPWR Y",
+             INVERTER: "A VGND VNB VPB VPWR Y"}
     for pair in pairs:
         for gate in (pair.domino, *pair.kit):
             table[gate.cell] = gate.ports
@@ -168,34 +179,63 @@ def extract_command(names: tuple[str, ...]) -> str:
 # ------------------------------------------------------------------------------
 #  Measures
 # ------------------------------------------------------------------------------
-# Name and ngspice measure; every name must come back as a number.
-def measures(pairs: tuple[Pair, ...]) -> dict[str, str]:
+def cycle_integral(source: str, end_ns: float = CYCLE_END_NS) -> str:
+    return f"integ i({source}) from={CYCLE_START_NS}n to={end_ns}n"
+
+
+def states(name: str) -> dict[str, str]:
+    output = f"{name}_out"
+    return {f"{name}_output_idle":      f"find v({output}) at={DATA_SWING_NS[0]}n",
+            f"{name}_output_evaluated": f"find v({output}) at={DATA_SWING_NS[1]}n",
+            f"{name}_output_restored":  f"find v({output}) at={CYCLE_END_NS}n"}
+
+
+# Name and ngspice measure of each bench; every name must come back as a number.
+def bench_measures(pairs: tuple[Pair, ...]) -> dict[str, dict[str, str]]:
     half, low, high = SUPPLY_V / 2, 0.2 * SUPPLY_V, 0.8 * SUPPLY_V
-    table: dict[str, str] = {}
+    benches: dict[str, dict[str, str]] = {}
     for pair in pairs:
         for side in SIDES:
             name = bench(pair, side)
+            table = benches[name] = {}
             pin, output, supply = f"{name}_in", f"{name}_out", f"vcell_{name}"
             table[f"{name}_delay"] = (f"trig v({pin}) val={half:g} rise=1 "
                                       f"targ v({output}) val={half:g} rise=1")
             table[f"{name}_input_slew"] = (f"trig v({pin}) val={low:g} rise=1 "
                                            f"targ v({pin}) val={high:g} rise=1")
-            table[f"{name}_supply_integral"] = (f"integ i({supply}) "
-                                                f"from={CYCLE_START_NS}n to={CYCLE_END_NS}n")
+            table[f"{name}_supply_integral"] = cycle_integral(supply)
             table[f"{name}_quiet_current"] = f"find i({supply}) at={QUIET_NS}n"
             table[f"{name}_input_charge"] = (f"integ i(vsense_{pin}) "
                                              f"from={DATA_SWING_NS[0]}n to={DATA_SWING_NS[1]}n")
             table[f"{name}_input_start"] = f"find v({pin}) at={DATA_SWING_NS[0]}n"
             table[f"{name}_input_end"]   = f"find v({pin}) at={DATA_SWING_NS[1]}n"
-            table[f"{name}_output_idle"]      = f"find v({output}) at={DATA_SWING_NS[0]}n"
-            table[f"{name}_output_evaluated"] = f"find v({output}) at={DATA_SWING_NS[1]}n"
-            table[f"{name}_output_restored"]  = f"find v({output}) at={CYCLE_END_NS}n"
+            table.update(states(name))
         name = bench(pair, "domino")
+        table = benches[name]
         table[f"{name}_clk_charge"] = (f"integ i(vsense_{name}_clk) "
                                        f"from={CLK_SWING_NS[0]}n to={CLK_SWING_NS[1]}n")
         table[f"{name}_clk_start"] = f"find v({name}_clk) at={CLK_SWING_NS[0]}n"
         table[f"{name}_clk_end"]   = f"find v({name}_clk) at={CLK_SWING_NS[1]}n"
-    return table
+        # Inverter benches, timed from the data inverter's falling input
+        for label, _ in INVERTER_LOADS:
+            for side in SIDES:
+                name = inverter_bench(pair, side, label)
+                table = benches[name] = {}
+                start = f"trig v(data_fall) val={half:g} fall=1"
+                table[f"{name}_delay"] = f"{start} targ v({name}_out) val={half:g} rise=1"
+                table[f"{name}_driver_delay"] = f"{start} targ v({name}_in) val={half:g} rise=1"
+                table[f"{name}_supply_integral"] = cycle_integral(f"vcell_{name}")
+                table[f"{name}_input_supply_integral"] = cycle_integral(f"vinput_{name}")
+                table[f"{name}_input_rise_integral"] = cycle_integral(f"vinput_{name}",
+                                                                      DATA_SWING_NS[1])
+                if side == "domino":
+                    table[f"{name}_clock_supply_integral"] = cycle_integral(f"vclock_{name}")
+                table.update(states(name))
+    return benches
+
+
+def measures(pairs: tuple[Pair, ...]) -> dict[str, str]:
+    return {name: text for table in bench_measures(pairs).values() for name, text in table.items()}
 
 
 def keys(pairs: tuple[Pair, ...] = PAIRS) -> tuple[str, ...]:
@@ -236,10 +276,13 @@ def netlists(extracted: Path, pairs: tuple[Pair, ...]) -> dict[str, Path]:
 # ------------------------------------------------------------------------------
 #  ngspice deck
 # ------------------------------------------------------------------------------
-def ramp(rise_ns: float, fall_ns: float) -> str:
+def ramp(rise_ns: float, fall_ns: float, inverted: bool = False) -> str:
+    """A pulse up at rise_ns and down at fall_ns, or its complement for an inverter."""
     edge = RAMP_PS / 1000
     points = [(0, 0), (rise_ns, 0), (rise_ns + edge, SUPPLY_V),
               (fall_ns, SUPPLY_V), (fall_ns + edge, 0)]
+    if inverted:
+        points = [(time, SUPPLY_V - level) for time, level in points]
     return "pwl(" + " ".join(f"{time:g}n {level:g}" for time, level in points) + ")"
 
 
@@ -278,34 +321,89 @@ def levels(gate: Gate) -> str:
     return " and ".join(held) if held else "no side inputs"
 
 
-def bench_lines(pair: Pair) -> list[str]:
-    domino, name = pair.domino, bench(pair, "domino")
+def domino_instance(pair: Pair, name: str) -> str:
+    domino = pair.domino
     driven = {domino.input: f"{name}_in", CLOCK: f"{name}_clk", domino.output: f"{name}_out"}
-    lines = [f"* {domino.cell}: {levels(domino)}, CLK and {domino.input} through buf_2",
-             f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
-             *driven_pin(name, "clk", "clk_ramp"),
-             *driven_pin(name, "in", "data_ramp"),
-             f"x{name} {connect(domino, driven, f'{name}_vdd')} {domino.cell}",
-             *loads(name),
-             ""]
-    name = bench(pair, "static")
-    lines += [f"* {pair.kit_name}: {'; '.join(levels(gate) for gate in pair.kit)}, "
-              f"{pair.kit[0].input} through buf_2",
-              f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
-              *driven_pin(name, "in", "data_ramp")]
-    previous = f"{name}_in"
+    return f"x{name} {connect(domino, driven, f'{name}_vdd')} {domino.cell}"
+
+
+def kit_chain(pair: Pair, name: str) -> list[str]:
+    """The kit cells of pair from {name}_in to {name}_out, each on the next one's input."""
+    lines, previous = [], f"{name}_in"
     for index, gate in enumerate(pair.kit, 1):
         output = f"{name}_out" if index == len(pair.kit) else f"{name}_stage{index}"
         nets = connect(gate, {gate.input: previous, gate.output: output}, f"{name}_vdd")
         lines.append(f"x{name}{index} {nets} {gate.cell}")
         previous = output
-    return lines + [*loads(name), ""]
+    return lines
+
+
+def kit_levels(pair: Pair) -> str:
+    return "; ".join(levels(gate) for gate in pair.kit)
+
+
+def inverter_driver(name: str, pin: str, supply: str, ramp_net: str) -> list[str]:
+    """A kit inverter on its own supply, driving {name}_{pin} from ramp_net."""
+    return [f"v{supply}_{name} {name}_{supply}_vdd 0 {SUPPLY_V}",
+            f"x{name}_{pin}_driver {ramp_net} 0 0 {name}_{supply}_vdd {name}_{supply}_vdd "
+            f"{name}_{pin} {INVERTER}"]
+
+
+def benches(pair: Pair) -> dict[str, list[str]]:
+    """The deck lines of each bench of pair, by bench name."""
+    lines: dict[str, list[str]] = {}
+    domino, name = pair.domino, bench(pair, "domino")
+    lines[name] = [f"* {domino.cell}: {levels(domino)}, CLK and {domino.input} through buf_2",
+                   f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
+                   *driven_pin(name, "clk", "clk_ramp"),
+                   *driven_pin(name, "in", "data_ramp"),
+                   domino_instance(pair, name),
+                   *loads(name),
+                   ""]
+    name = bench(pair, "static")
+    lines[name] = [f"* {pair.kit_name}: {kit_levels(pair)}, {pair.kit[0].input} through buf_2",
+                   f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
+                   *driven_pin(name, "in", "data_ramp"),
+                   *kit_chain(pair, name),
+                   *loads(name),
+                   ""]
+    # Inverter benches with inv_2 drivers and a capacitor load
+    driver = INVERTER.removeprefix(KIT_PREFIX)
+    for label, load_pf in INVERTER_LOADS:
+        name = inverter_bench(pair, "domino", label)
+        lines[name] = [f"* {domino.cell} into {load_pf:g} pF: {levels(domino)}, "
+                       f"CLK and {domino.input} through {driver}",
+                       f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
+                       *inverter_driver(name, "clk", "clock", "clock_fall"),
+                       *inverter_driver(name, "in", "input", "data_fall"),
+                       domino_instance(pair, name),
+                       f"cload_{name} {name}_out 0 {load_pf:g}p",
+                       ""]
+        name = inverter_bench(pair, "static", label)
+        lines[name] = [f"* {pair.kit_name} into {load_pf:g} pF: {kit_levels(pair)}, "
+                       f"{pair.kit[0].input} through {driver}",
+                       f"vcell_{name} {name}_vdd 0 {SUPPLY_V}",
+                       *inverter_driver(name, "in", "input", "data_fall"),
+                       *kit_chain(pair, name),
+                       f"cload_{name} {name}_out 0 {load_pf:g}p",
+                       ""]
+    return lines
 
 
 def deck(library: Path, included: dict[str, Path], pairs: tuple[Pair, ...],
          max_step_ps: float = MAX_STEP_PS, waveforms: str | None = None,
          stop_ns: float = STOP_NS, names: tuple[str, ...] | None = None) -> str:
-    table = {name: text for name, text in measures(pairs).items() if names is None or name in names}
+    # A bench goes into the deck when one of its measures is wanted.
+    wanted = lambda name: names is None or name in names
+    per_bench = bench_measures(pairs)
+    table = {name: text for measured in per_bench.values() for name, text in measured.items()
+             if wanted(name)}
+    # Refuse a window past the stop, where ngspice ends an integral without a word.
+    for name, text in table.items():
+        for end in re.findall(r"\b(?:to|at)=([-+.\deE]+)n\b", text):
+            if float(end) > stop_ns:
+                raise CompareError(f"measure {name} reads to {float(end):g} ns, past the run's "
+                                   f"stop at {stop_ns:g} ns")
     lines = [
         f"* usdyn/compare.py: {', '.join(f'{pair.domino.cell} against {pair.kit_name}' for pair in pairs)}, "
         f"{CORNER} {TEMP_C} C {SUPPLY_V} V",
@@ -322,13 +420,19 @@ def deck(library: Path, included: dict[str, Path], pairs: tuple[Pair, ...],
         f"vclk_ramp  clk_ramp  0 {ramp(CLK_RISE_NS, CLK_FALL_NS)}",
         f"vdata_ramp data_ramp 0 {ramp(DATA_RISE_NS, DATA_FALL_NS)}",
         "",
+        "* Complements of those ramps into the inv_2 drivers",
+        f"vclock_fall clock_fall 0 {ramp(CLK_RISE_NS, CLK_FALL_NS, inverted=True)}",
+        f"vdata_fall  data_fall  0 {ramp(DATA_RISE_NS, DATA_FALL_NS, inverted=True)}",
+        "",
     ]
+    included_benches = [name for name, measured in per_bench.items() if any(map(wanted, measured))]
     for pair in pairs:
-        lines += bench_lines(pair)
+        lines += [line for name, bench_text in benches(pair).items() if name in included_benches
+                  for line in bench_text]
     lines += [".control", f"tran {STEP_PS:g}p {stop_ns:g}n 0 {max_step_ps:g}p"]
     if waveforms:
         vectors = [f"v({bench(pair, side)}_{net})" for pair in pairs for side in SIDES
-                   for net in ("in", "out")]
+                   if bench(pair, side) in included_benches for net in ("in", "out")]
         lines.append(f"wrdata {waveforms} {' '.join(vectors)}")
     lines += [f"meas tran {name} {text}" for name, text in table.items()]
     # Count a measure only where length() = 1: ngspice takes any test of a
@@ -473,6 +577,40 @@ def clock_capacitance_ff(results: dict[str, float], pair: Pair) -> float:
     name = bench(pair, "domino")
     return pin_capacitance(results[f"{name}_clk_charge"], results[f"{name}_clk_start"],
                            results[f"{name}_clk_end"]) * 1e15
+
+
+@dataclass(frozen=True)
+class InverterFigures:
+    """Figures of a bench driven by inverters into a capacitor."""
+    delay_ps:        float              # inverter input 50% to output 50%
+    driver_delay_ps: float              # inverter input 50% to pin 50%
+    energy_fj:       float              # the cell's own supply
+    clock_fj:        float | None       # the clock inverter's supply, domino cells alone
+    input_fj:        float              # the data inverter's supply
+    input_rise_fj:   float              # the same, up to the end of the evaluation
+
+    @property
+    def with_clock_fj(self) -> float:
+        return self.energy_fj + (self.clock_fj or 0.0)
+
+
+def inverter_figures(results: dict[str, float], name: str, clocked: bool) -> InverterFigures:
+    check_states(results, name)
+    delay, driver = results[f"{name}_delay"], results[f"{name}_driver_delay"]
+    if delay <= 0:
+        raise CompareError(f"{name}_delay = {delay:.4g} s is not positive")
+    if not 0 < driver < delay:
+        raise CompareError(f"{name}_driver_delay = {driver:.4g} s is not between 0 and "
+                           f"{name}_delay = {delay:.4g} s")
+    energy = lambda key: supply_energy(results[f"{name}_{key}"]) * 1e15
+    return InverterFigures(
+        delay_ps=delay * 1e12,
+        driver_delay_ps=driver * 1e12,
+        energy_fj=energy("supply_integral"),
+        clock_fj=energy("clock_supply_integral") if clocked else None,
+        input_fj=energy("input_supply_integral"),
+        input_rise_fj=energy("input_rise_integral"),
+    )
 
 
 # ------------------------------------------------------------------------------
@@ -624,11 +762,26 @@ def tree_state(root: Path, report_path: Path) -> Tree:
 #  Report
 # ------------------------------------------------------------------------------
 @dataclass(frozen=True)
+class InverterPair:
+    load_pf: float
+    domino:  InverterFigures
+    static:  InverterFigures
+
+
+@dataclass(frozen=True)
 class Outcome:
     pair:     Pair
     domino:   Figures
     static:   Figures
     clock_ff: float
+    inverter: tuple[InverterPair, ...]
+
+
+def inverter_pairs(results: dict[str, float], pair: Pair) -> tuple[InverterPair, ...]:
+    return tuple(InverterPair(load_pf,
+                              inverter_figures(results, inverter_bench(pair, "domino", label), True),
+                              inverter_figures(results, inverter_bench(pair, "static", label), False))
+                 for label, load_pf in INVERTER_LOADS)
 
 
 def outcomes(run: Run, pairs: tuple[Pair, ...],
@@ -636,7 +789,8 @@ def outcomes(run: Run, pairs: tuple[Pair, ...],
     return [Outcome(pair,
                     figures(run.results, bench(pair, "domino"), total_area(sizes, (pair.domino,))),
                     figures(run.results, bench(pair, "static"), total_area(sizes, pair.kit)),
-                    clock_capacitance_ff(run.results, pair))
+                    clock_capacitance_ff(run.results, pair),
+                    inverter_pairs(run.results, pair))
             for pair in pairs]
 
 
@@ -700,7 +854,9 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         "compares each one with the kit's nearest static cell (architecture, section 1) for delay,",
         f"energy per evaluation, input capacitance and area at {CORNER} {TEMP_C} C {SUPPLY_V:.1f} V, "
         "with the same driver",
-        "and load on both cells. The table below gives the pairs in this report.",
+        "and load on both cells. Section 6 compares each pair again with kit inverters driving the",
+        "inputs and with the clock driver's energy counted, at two loads. The table below gives the",
+        "pairs in this report.",
         "",
         *markdown_table(("Domino cell", "Function", "Kit cells", "Function"), scope_rows),
         "",
@@ -758,12 +914,12 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
     text += [
         "## 3 Bench",
         "",
-        f"Each bench's input under test is driven by the output of a kit {DRIVER}, whose own",
-        f"input is a straight ramp of {RAMP_PS} ps from 0 to {SUPPLY_V:.1f} V, so the driver pays "
-        "for the cell's",
-        f"input capacitance. Each bench output carries the A inputs of {LOADS} kit {LOAD}. The "
-        "VPWR and VPB of",
-        "each bench share a supply of its own, apart from the supplies of the drivers and the loads.",
+        "In the benches of sections 3 to 5, the input under test is driven by the output of a kit",
+        f"{DRIVER}, whose own input is a straight ramp of {RAMP_PS} ps from 0 to "
+        f"{SUPPLY_V:.1f} V, so the driver",
+        f"pays for the cell's input capacitance. Each bench output carries the A inputs of {LOADS} kit",
+        f"{LOAD}. The VPWR and VPB of each bench share a supply of its own, apart",
+        "from the supplies of the drivers and the loads.",
         "Inputs held high connect to an ideal source and inputs held low to ground.",
         "",
         "The input under test is the last input to arrive, from which delay is measured (architecture,",
@@ -886,7 +1042,78 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         area_rows.append((cell, shown, f"{width:.3f} um", f"{height:.3f} um",
                           f"{height / row_height:g}"))
     text += [*markdown_table(("Cell", "LEF", "Width", "Height", "Rows"), area_rows), ""]
+    text += inverter_section(results, 6)
     return "\n".join(text)
+
+
+def inverter_section(results: list[Outcome], number: int) -> list[str]:
+    """Inverter drivers, the clock driver's energy and capacitor loads."""
+    driver = INVERTER.removeprefix(KIT_PREFIX)
+    (_, least_pf), (_, greatest_pf) = INVERTER_LOADS
+    next_pf = max(load for load in LOADS_PF if load < greatest_pf)
+    evaluated_ns = DATA_SWING_NS[1]
+    text = [
+        f"## {number} Inverter drivers and the clock driver",
+        "",
+        "This section compares each pair again with a kit inverter on every driven input, with the",
+        "energy of the clock driver counted, at the least and the greatest load of the characterisation",
+        "tables.",
+        "",
+        "Each bench of this section differs from the bench of section 3 in its drivers and its load.",
+        f"A kit {INVERTER} drives the input under test of both cells, so that each",
+        f"inverter pays for the input capacitance it sees, and another {driver} drives CLK of the "
+        "domino",
+        "cell. Each inverter has a supply of its own, apart from the bench's. Its input is the",
+        "complement of the ramp of section 3, so each pin moves at the times of section 3 plus the",
+        f"inverter's delay. The output carries a capacitor of {least_pf:g} pF or {greatest_pf:g} pF "
+        "in place of the",
+        f"inverter loads. The large load is {greatest_pf:g} pF rather than {next_pf:g} pF because "
+        "it is the max_capacitance",
+        "of each domino cell's Y in the usdyn Liberty, the heaviest load a mapped design may put on",
+        "the cell.",
+        "",
+        "Delay runs from the inverter's input falling through 50% to the cell's output rising through",
+        "50%, so it holds the inverter's delay into the cell's input capacitance. The inverter's share",
+        "runs from the same point to the pin rising through 50%. The cell's own energy is the charge of",
+        f"the bench's own supply times {SUPPLY_V:.1f} V over the window of section 5. The energy "
+        "with the clock driver",
+        "adds once the charge of the clock inverter's supply over the same window. The kit cells have",
+        "no clock, so their energy with the clock driver is their own energy. The data inverter's",
+        f"energy is outside both. It is given up to {evaluated_ns:g} ns, over the input's rise and "
+        "the evaluation, and",
+        f"over the whole window, which adds the precharge at {CLK_FALL_NS:g} ns with the input "
+        "still high and the",
+        "input's fall. The ratio is the domino cell's figure over the kit's.",
+        "",
+    ]
+    figures_of = (
+        (f"delay, {driver} input 50% to output 50%", "ps", lambda figure: figure.delay_ps),
+        (f"{driver} delay, to the pin's 50%", "ps", lambda figure: figure.driver_delay_ps),
+        ("energy per evaluation, cell alone", "fJ", lambda figure: figure.energy_fj),
+        ("energy per evaluation with the clock driver", "fJ",
+         lambda figure: figure.with_clock_fj),
+        (f"clock {driver} energy", "fJ", lambda figure: figure.clock_fj),
+        (f"data {driver} energy to {evaluated_ns:g} ns", "fJ", lambda figure: figure.input_rise_fj),
+        (f"data {driver} energy over the window", "fJ", lambda figure: figure.input_fj),
+    )
+    for index, outcome in enumerate(results, 1):
+        pair, rows = outcome.pair, []
+        for label, unit, value in figures_of:
+            for driven in outcome.inverter:
+                ours, kit = value(driven.domino), value(driven.static)
+                rows.append((label, f"{driven.load_pf:g} pF", f"{ours:.1f} {unit}",
+                             "none" if kit is None else f"{kit:.1f} {unit}",
+                             "none" if kit is None else f"{ours / kit:.2f}"))
+        text += [
+            f"### {number}.{index} {pair.domino.cell} against {pair.kit_name}",
+            "",
+            f"The table below gives the figures of {pair.domino.cell} beside those of "
+            f"{pair.kit_name} at each load.",
+            "",
+            *markdown_table(("Figure", "Load", pair.domino.cell, pair.kit_name, "Ratio"), rows),
+            "",
+        ]
+    return text
 
 
 # ------------------------------------------------------------------------------
@@ -957,6 +1184,12 @@ def main(argv: list[str] | None = None) -> int:
             print(f"{name}_input_ff = {figure.input_ff:.3f}")
             print(f"{name}_area_um2 = {figure.area_um2:.2f}")
         print(f"{bench(outcome.pair, 'domino')}_clk_ff = {outcome.clock_ff:.3f}")
+        for (label, _), driven in zip(INVERTER_LOADS, outcome.inverter):
+            for side, figure in (("domino", driven.domino), ("static", driven.static)):
+                name = inverter_bench(outcome.pair, side, label)
+                print(f"{name}_delay_ps = {figure.delay_ps:.2f}")
+                print(f"{name}_energy_fj = {figure.energy_fj:.2f}")
+                print(f"{name}_with_clock_fj = {figure.with_clock_fj:.2f}")
     return 0
 
 

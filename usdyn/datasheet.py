@@ -265,7 +265,7 @@ def domino_rules(sheet: Sheet, cell: str, section: dict, limits: list[dict]) -> 
 
 def constraint_rows(cell: str, corners: list[Corner], cells: dict, clock: str,
                     data: list[str]) -> list[list[str]]:
-    """CLK's least pulse widths and each data input's setups, in ps at each corner."""
+    """CLK's least pulse widths and each data input's setups and hold, in ps at each corner."""
     rows = []
     for attribute, label in (("min_pulse_width_high", "least CLK high"),
                              ("min_pulse_width_low", "least CLK low")):
@@ -277,7 +277,8 @@ def constraint_rows(cell: str, corners: list[Corner], cells: dict, clock: str,
             row.append(fixed(value * 1000, 0))
         rows.append(row)
     for kind, table_name, label in (("setup_rising", "fall_constraint", "setup, falling data"),
-                                    ("setup_falling", "rise_constraint", "setup, rising data")):
+                                    ("setup_falling", "rise_constraint", "setup, rising data"),
+                                    ("hold_falling", "rise_constraint", "hold, rising data")):
         for pin in data:
             row = [label, pin]
             for corner in corners:
@@ -349,10 +350,12 @@ def datasheet(cell: str, root: Path, corners: list[Corner], limits: dict, libert
                     "from 50% to 50%. A falling data input must fall that long before CLK "
                     "rises, and a negative setup lets it fall after, with Y staying below 10% "
                     "of VDD at the least load. A rising data input must rise that long before "
-                    "CLK falls for Y to reach 90% of VDD at the greatest load, and each CLK "
-                    "phase must last as long for Y to come within 10% of its rail at the "
-                    "greatest load. "
-                    "Setups span the tables over CLK and data slews.",
+                    "CLK falls for Y to reach 90% of VDD, and this setup grows with Y's load. "
+                    "Data of the next cycle must rise no sooner than the hold after CLK falls, "
+                    "and a negative hold lets it rise before, with Y staying below 10% of VDD "
+                    "at the least load. Each CLK phase must last as long for Y to come within "
+                    "10% of its rail at the greatest load. "
+                    "Setups and holds span the tables over CLK and data slews and Y's load.",
                     ["Constraint", "Pin"] + [corner.name for corner in corners],
                     constraint_rows(cell, corners, cells, clock, data_pins))
 
@@ -380,13 +383,19 @@ def datasheet(cell: str, root: Path, corners: list[Corner], limits: dict, libert
                 if stated != direction:
                     raise DatasheetError(f"{pin.where()}: {cell} pin {port} is {stated or 'of no direction'}, "
                                          f"cell.toml makes it an {direction}")
-                value = liberty_reader.capacitance(pin).get("capacitance")
-                if value is None and direction == "input":
-                    raise DatasheetError(f"{pin.where()}: {cell} input {port} has no capacitance")
-                row.append("" if value is None else fixed(value * corner.to_ff, 2))
+                found = liberty_reader.capacitance(pin)
+                if direction == "input" and not {"rise_capacitance", "fall_capacitance"} <= set(found):
+                    raise DatasheetError(f"{pin.where()}: {cell} input {port} has no rise and "
+                                         "fall capacitance")
+                row.append("" if direction != "input" else
+                           f"{fixed(found['rise_capacitance'] * corner.to_ff, 2)} / "
+                           f"{fixed(found['fall_capacitance'] * corner.to_ff, 2)}")
             body.append(row)
+        measured = ("over a cycle that evaluates. A data pin rises with CLK high as Y rises "
+                    "and falls with CLK low, and CLK rises and falls with the data set"
+                    if "precharge" in section else "as the pin rises and falls")
         sheet.table(f"{cell}'s inputs follow in port order, with the Liberty pin capacitance "
-                    "in fF at each corner.",
+                    f"in fF at each corner, rise / fall, taken {measured}.",
                     ["Pin", "Direction"] + [corner.name for corner in corners], body)
         sheet.lines.append("")
     if outputs:

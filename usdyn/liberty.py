@@ -8,14 +8,19 @@ import re
 import tomllib
 from pathlib import Path
 
-from usdyn.characterise import CONSTRAINT_SLEWS, HIGH, LOADS_PF, LOW, SLEWS_NS, Corner
+from usdyn.characterise import (CONSTRAINT_LOADS, CONSTRAINT_SLEWS, HIGH, LOADS_PF, LOW, MODELS,
+                                SLEWS_NS, Corner)
 from usdyn.files import write_atomic
+from usdyn.provenance import Provenance
 
 CONSTRAINT_INDEX = tuple(SLEWS_NS[position] for position in CONSTRAINT_SLEWS)
+CONSTRAINT_LOAD_INDEX = tuple(LOADS_PF[position] for position in CONSTRAINT_LOADS)
 
 LIBRARY = "usdyn"
-POWER_PINS = {"VPWR": ("primary_power", None), "VGND": ("primary_ground", None),
-              "VPB": ("nwell", "VPWR"), "VNB": ("pwell", "VGND")}
+# pg_type, well pin (bias), and whether it is the cell's main rail, as in the kit
+POWER_PINS = {"VPWR": ("primary_power", "VPB", True), "VGND": ("primary_ground", "VNB", False),
+              "VPB": ("nwell", None, False), "VNB": ("pwell", None, False)}
+PHYSICAL_ONLY = ("tap_", "fill_")
 
 
 class LibertyWriteError(Exception):
@@ -34,12 +39,16 @@ def row(values) -> str:
     return ", ".join(number(value) for value in values)
 
 
-def table(name: str, template: str, values: list[list[float]], indent: str,
-          first=SLEWS_NS, second=LOADS_PF) -> list[str]:
+def table(name: str, template: str, values: list, indent: str,
+          first=SLEWS_NS, second=LOADS_PF, third=None) -> list[str]:
+    """A 2-D table, or with a third index a 3-D one: a row of index_3 per (i, j)."""
     lines = [f"{indent}{name} ({template}) {{",
              f'{indent}  index_1 ("{row(first)}");',
-             f'{indent}  index_2 ("{row(second)}");',
-             f"{indent}  values ( \\"]
+             f'{indent}  index_2 ("{row(second)}");']
+    if third is not None:
+        lines.append(f'{indent}  index_3 ("{row(third)}");')
+        values = [line for plane in values for line in plane]
+    lines.append(f"{indent}  values ( \\")
     body = [f'{indent}    "{row(line)}"' for line in values]
     lines += [text + (", \\" if k < len(body) - 1 else " \\") for k, text in enumerate(body)]
     lines += [f"{indent}  );", f"{indent}}}"]
@@ -64,13 +73,40 @@ def pg_pins(ports: list[str]) -> list[str]:
     for port in ports:
         if port not in POWER_PINS:
             continue
-        kind, related = POWER_PINS[port]
+        kind, bias, main = POWER_PINS[port]
         lines.append(f"    pg_pin ({port}) {{")
         lines.append(f"      pg_type : {kind};")
         lines.append(f"      voltage_name : {port};")
-        if related:
+        if bias and bias in ports:
+            lines.append(f'      related_bias_pin : "{bias}";')
+        elif not bias:
             lines.append("      physical_connection : device_layer;")
+        if main:
+            lines.append("      std_cell_main_rail : true;")
         lines.append("    }")
+    return lines
+
+
+def constraint_groups(pin: str, clock: str, output: str, constraints: dict) -> list[str]:
+    """Setups of falling and rising data and the hold of rising data against CLK."""
+    lines = []
+    slews = constraints.get("slews")
+    for kind, timing_type, table_name in (("setup_fall", "setup_rising", "fall_constraint"),
+                                          ("setup_rise", "setup_falling", "rise_constraint"),
+                                          ("hold_rise", "hold_falling", "rise_constraint")):
+        if pin not in constraints.get(kind, {}):
+            continue
+        lines += ["      timing () {",
+                  f'        related_pin : "{clock}";',
+                  f"        timing_type : {timing_type};"]
+        if kind == "setup_rise":
+            lines.append(f'        related_output_pin : "{output}";')
+            lines += table(table_name, "constraint_load_template", constraints[kind][pin],
+                           "        ", slews, slews, constraints["loads"])
+        else:
+            lines += table(table_name, "constraint_template", constraints[kind][pin],
+                           "        ", slews, slews)
+        lines.append("      }")
     return lines
 
 
@@ -99,7 +135,7 @@ def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
         return lines + ["  }"]
     output = data["output"]
     function = cell["cell"]["function"].split("=", 1)[1].strip()
-    constraints = data.get("constraints", {"setup_fall": {}, "setup_rise": {}})
+    constraints = data.get("constraints", {"setup_fall": {}, "setup_rise": {}, "hold_rise": {}})
     clock = data.get("clock")
     for pin, figures in data["pins"].items():
         lines += [f"    pin ({pin}) {{",
@@ -107,17 +143,10 @@ def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
                   "      related_power_pin : VPWR;",
                   "      related_ground_pin : VGND;"]
         if pin == clock:
-            lines += [f"      min_pulse_width_high : {number(constraints['pulse_high'])};",
+            lines += ["      clock : true;",
+                      f"      min_pulse_width_high : {number(constraints['pulse_high'])};",
                       f"      min_pulse_width_low : {number(constraints['pulse_low'])};"]
-        for kind, timing_type, table_name in (("setup_fall", "setup_rising", "fall_constraint"),
-                                              ("setup_rise", "setup_falling", "rise_constraint")):
-            if pin in constraints[kind]:
-                lines += ["      timing () {",
-                          f'        related_pin : "{clock}";',
-                          f"        timing_type : {timing_type};"]
-                lines += table(table_name, "constraint_template", constraints[kind][pin],
-                               "        ", constraints["slews"], constraints["slews"])
-                lines.append("      }")
+        lines += constraint_groups(pin, clock, output, constraints)
         lines += [f"      capacitance : {number(figures['capacitance'])};",
                   f"      rise_capacitance : {number(figures['rise_capacitance'])};",
                   f"      fall_capacitance : {number(figures['fall_capacitance'])};"]
@@ -149,26 +178,40 @@ def logic_cell(name: str, cell: dict, data: dict, area: float) -> list[str]:
 
 
 def physical_cell(name: str, cell: dict, area: float) -> list[str]:
-    return ([f"  cell ({name}) {{", f"    area : {number(area)};"]
-            + pg_pins(cell["cell"]["ports"]) + ["  }"])
+    lines = [f"  cell ({name}) {{", f"    area : {number(area)};"]
+    if name.startswith(PHYSICAL_ONLY):
+        lines.append("    dont_use : true;")
+    return lines + pg_pins(cell["cell"]["ports"]) + ["  }"]
 
 
 # ------------------------------------------------------------------------------
 #  Library
 # ------------------------------------------------------------------------------
-def text(corner: Corner, cells: list[str], results: dict, command: str, root: Path) -> str:
+def text(corner: Corner, cells: list[str], results: dict, command: str, root: Path,
+         run: Provenance) -> str:
     name = f"{LIBRARY}__{corner.name}"
+    for field, value in (("commit", run.commit), ("date", run.date), ("ngspice", run.ngspice)):
+        if not value:
+            raise LibertyWriteError(f"{name}: the header has no {field} of the run")
     low, high = number(LOW * 100), number(HIGH * 100)
     lines = [f"/* Generated by usdyn/characterise.py and usdyn/liberty.py: {command} */",
-             "/* Tables from ngspice on build/extracted/CELL.spice with the kit's combined",
-             "   models and the sign-off's [spice] options, whose rshunt adds a shunt",
-             "   current to leakage. Indices chosen for a _4 cell: input slew 20% to 80% in ns,",
-             "   output load in pF. Delay 50% to 50%, straight-ramp driver. Energies in pJ",
-             "   less leakage and, on a rising output, the load's C V^2. A setup is the",
-             "   least time from the data edge to the CLK edge, 50% to 50%, that keeps Y",
-             "   below 10% of VDD (falling data, smallest load) or lets it reach 90%",
-             "   (rising data, largest load). CLK's pulse widths hold the same levels at",
-             f"   the largest load with CLK slews of {number(CONSTRAINT_INDEX[1])} ns. */",
+             f"/* Made at commit {run.commit},",
+             f"   {run.tree()}, on {run.date}, with {run.ngspice},",
+             f"   from the models PDK_ROOT/sky130A/{MODELS}, section {corner.process}. */",
+             "/* Tables from ngspice on build/extracted/CELL.spice with the sign-off's",
+             "   [spice] options, whose rshunt adds a shunt current to leakage. Indices",
+             "   chosen for a _4 cell: input slew 20% to 80% in ns, output load in pF.",
+             "   Delay 50% to 50%, straight-ramp driver. Energies in pJ less leakage and, on",
+             "   a rising output, the load's C V^2. A domino data pin's rise_capacitance is",
+             "   its charge over VDD while it rises with CLK high and X falls, in the state",
+             "   of the most charge, and its fall_capacitance while it falls with CLK low.",
+             "   CLK's are taken over a cycle that evaluates. capacitance is the larger.",
+             "   A setup is the least time from the data edge to the CLK edge, 50% to 50%,",
+             "   that keeps Y below 10% of VDD (falling data before CLK rises, smallest",
+             "   load) or lets it reach 90% (rising data before CLK falls, at each load of",
+             "   Y). A hold is the least time from CLK falling to rising data that keeps Y",
+             "   below 10% of VDD at the smallest load. CLK's pulse widths hold the same",
+             f"   levels at the largest load with CLK slews of {number(CONSTRAINT_INDEX[1])} ns. */",
              f"library ({name}) {{",
              "  technology (cmos);",
              "  delay_model : table_lookup;",
@@ -218,6 +261,14 @@ def text(corner: Corner, cells: list[str], results: dict, command: str, root: Pa
              f'    index_1 ("{row(CONSTRAINT_INDEX)}");',
              f'    index_2 ("{row(CONSTRAINT_INDEX)}");',
              "  }",
+             "  lu_table_template (constraint_load_template) {",
+             "    variable_1 : related_pin_transition;",
+             "    variable_2 : constrained_pin_transition;",
+             "    variable_3 : related_out_total_output_net_capacitance;",
+             f'    index_1 ("{row(CONSTRAINT_INDEX)}");',
+             f'    index_2 ("{row(CONSTRAINT_INDEX)}");',
+             f'    index_3 ("{row(CONSTRAINT_LOAD_INDEX)}");',
+             "  }",
              "  power_lut_template (energy_template) {",
              "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
@@ -240,8 +291,8 @@ def text(corner: Corner, cells: list[str], results: dict, command: str, root: Pa
 
 
 def write(into: Path, corner: Corner, cells: list[str], results: dict, command: str,
-          root: Path) -> Path:
-    content = text(corner, cells, results, command, root)
+          root: Path, run: Provenance) -> Path:
+    content = text(corner, cells, results, command, root, run)
     path = Path(into) / "lib" / f"{LIBRARY}__{corner.name}.lib"
     write_atomic(path, content)
     return path

@@ -59,8 +59,9 @@ class Table:
     template: str
     index_1:  np.ndarray          # input transition, ns
     index_2:  np.ndarray | None   # output load, pF; None for a one-axis table
-    values:   np.ndarray          # shape (len(index_1), len(index_2)) or (len(index_1),)
+    values:   np.ndarray          # shape (len(index_1), len(index_2)[, len(index_3)])
     where:    str
+    index_3:  np.ndarray | None = None   # a third axis, such as the related output's load
 
 
 @dataclass
@@ -391,6 +392,16 @@ def table(group: Group, library: Group | None = None) -> Table:
             raise LibertyError(f"{where}: {group.kind} has {len(flat)} values "
                                f"for {len(index_1)} index_1 entries")
         return Table(group.kind, template, index_1, None, np.array(flat), where)
+    index_3 = index("index_3")
+    if index_3 is not None:
+        # a row of index_3 values for each (index_1, index_2) pair
+        if len(rows) != len(index_1) * len(index_2) or any(len(row) != len(index_3)
+                                                          for row in rows):
+            shape = "/".join(str(len(row)) for row in rows)
+            raise LibertyError(f"{where}: {group.kind} has {len(rows)} rows of {shape} values "
+                               f"for an index of {len(index_1)} x {len(index_2)} x {len(index_3)}")
+        values = np.array(rows).reshape(len(index_1), len(index_2), len(index_3))
+        return Table(group.kind, template, index_1, index_2, values, where, index_3)
     if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
         shape = "/".join(str(len(row)) for row in rows)
         raise LibertyError(f"{where}: {group.kind} has {len(rows)} rows of {shape} values "

@@ -80,6 +80,7 @@ def input_pin(name: str, capacitance: float, scale: float = 1.0, clock: bool = F
     elif name != "CLK":
         text += setup("setup_rising", "fall_constraint", -0.2, scale)
         text += setup("setup_falling", "rise_constraint", 0.2, scale)
+        text += setup("hold_falling", "rise_constraint", -0.05, scale)
     return text + '        }\n'
 
 

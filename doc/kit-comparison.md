@@ -6,7 +6,9 @@
 Each domino cell of usdyn is a footed domino gate with a feedback keeper. This report
 compares each one with the kit's nearest static cell (architecture, section 1) for delay,
 energy per evaluation, input capacitance and area at tt 25 C 1.8 V, with the same driver
-and load on both cells. The table below gives the pairs in this report.
+and load on both cells. Section 6 compares each pair again with kit inverters driving the
+inputs and with the clock driver's energy counted, at two loads. The table below gives the
+pairs in this report.
 
 | Domino cell | Function               | Kit cells               | Function         |
 |-------------|------------------------|-------------------------|------------------|
@@ -21,23 +23,24 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit b4aeb11177c6affc73a211c4204608cc0f0556ad, with no uncommitted change in tracked files but this report.
+This report was written at commit 3197cd21c681eaf23ea687a5a225bb4d387bfbe7, with uncommitted changes in tracked files.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.compare`, the last step of `make compare`
 (ngspice-45, one process, one thread, ngbehavior hsa). The deck loads section tt of the
 model library PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and the netlists that
-`signoff extract signoff/usdyn.toml dnand2_kp_4 sky130_fd_sc_hd__and3_4 dnor2_kp_4 sky130_fd_sc_hd__o21a_4 dao22_kp_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4`
+`signoff extract signoff/usdyn.toml dnand2_kp_4 sky130_fd_sc_hd__and3_4 dnor2_kp_4 sky130_fd_sc_hd__o21a_4 dao22_kp_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_2`
 writes to build/extracted. Each netlist is flat, with Magic's coupling capacitance and no
 wire resistance. The transient runs to 5.2 ns with a maximum step of 2 ps. Every measure
 the run takes must return a number, or the run stops with an error and writes no report.
 
 ## 3 Bench
 
-Each bench's input under test is driven by the output of a kit sky130_fd_sc_hd__buf_2, whose own
-input is a straight ramp of 100 ps from 0 to 1.8 V, so the driver pays for the cell's
-input capacitance. Each bench output carries the A inputs of 4 kit sky130_fd_sc_hd__inv_4. The VPWR and VPB of
-each bench share a supply of its own, apart from the supplies of the drivers and the loads.
+In the benches of sections 3 to 5, the input under test is driven by the output of a kit
+sky130_fd_sc_hd__buf_2, whose own input is a straight ramp of 100 ps from 0 to 1.8 V, so the driver
+pays for the cell's input capacitance. Each bench output carries the A inputs of 4 kit
+sky130_fd_sc_hd__inv_4. The VPWR and VPB of each bench share a supply of its own, apart
+from the supplies of the drivers and the loads.
 Inputs held high connect to an ideal source and inputs held low to ground.
 
 The input under test is the last input to arrive, from which delay is measured (architecture,
@@ -160,7 +163,96 @@ Rows counts the kit's 2.72 um rows of the height. The table below gives the size
 | sky130_fd_sc_hd__a22o_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 6.440 um | 2.720 um | 1    |
 | sky130_fd_sc_hd__and2_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 3.220 um | 2.720 um | 1    |
 
-## 6 Row cells
+## 6 Inverter drivers and the clock driver
+
+This section compares each pair again with a kit inverter on every driven input, with the
+energy of the clock driver counted, at the least and the greatest load of the characterisation
+tables.
+
+Each bench of this section differs from the bench of section 3 in its drivers and its load.
+A kit sky130_fd_sc_hd__inv_2 drives the input under test of both cells, so that each
+inverter pays for the input capacitance it sees, and another inv_2 drives CLK of the domino
+cell. Each inverter has a supply of its own, apart from the bench's. Its input is the
+complement of the ramp of section 3, so each pin moves at the times of section 3 plus the
+inverter's delay. The output carries a capacitor of 0.0005 pF or 0.12 pF in place of the
+inverter loads. The large load is 0.12 pF rather than 0.06 pF because it is the max_capacitance
+of each domino cell's Y in the usdyn Liberty, the heaviest load a mapped design may put on
+the cell.
+
+Delay runs from the inverter's input falling through 50% to the cell's output rising through
+50%, so it holds the inverter's delay into the cell's input capacitance. The inverter's share
+runs from the same point to the pin rising through 50%. The cell's own energy is the charge of
+the bench's own supply times 1.8 V over the window of section 5. The energy with the clock driver
+adds once the charge of the clock inverter's supply over the same window. The kit cells have
+no clock, so their energy with the clock driver is their own energy. The data inverter's
+energy is outside both. It is given up to 2.9 ns, over the input's rise and the evaluation, and
+over the whole window, which adds the precharge at 3 ns with the input still high and the
+input's fall. The ratio is the domino cell's figure over the kit's.
+
+### 6.1 dnand2_kp_4 against and3_4
+
+The table below gives the figures of dnand2_kp_4 beside those of and3_4 at each load.
+
+| Figure                                      | Load      | dnand2_kp_4 | and3_4   | Ratio |
+|---------------------------------------------|-----------|-------------|----------|-------|
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 107.4 ps    | 205.4 ps | 0.52  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 279.4 ps    | 463.5 ps | 0.60  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.2 ps     | 49.0 ps  | 1.11  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.2 ps     | 49.0 ps  | 1.11  |
+| energy per evaluation, cell alone           | 0.0005 pF | 113.0 fJ    | 59.8 fJ  | 1.89  |
+| energy per evaluation, cell alone           | 0.12 pF   | 505.4 fJ    | 453.2 fJ | 1.12  |
+| energy per evaluation with the clock driver | 0.0005 pF | 146.1 fJ    | 59.8 fJ  | 2.44  |
+| energy per evaluation with the clock driver | 0.12 pF   | 538.5 fJ    | 453.2 fJ | 1.19  |
+| clock inv_2 energy                          | 0.0005 pF | 33.1 fJ     | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 33.1 fJ     | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.2 fJ     | 20.2 fJ  | 1.50  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.2 fJ     | 20.2 fJ  | 1.50  |
+| data inv_2 energy over the window           | 0.0005 pF | 17.2 fJ     | 16.9 fJ  | 1.02  |
+| data inv_2 energy over the window           | 0.12 pF   | 17.2 fJ     | 16.9 fJ  | 1.02  |
+
+### 6.2 dnor2_kp_4 against o21a_4
+
+The table below gives the figures of dnor2_kp_4 beside those of o21a_4 at each load.
+
+| Figure                                      | Load      | dnor2_kp_4 | o21a_4   | Ratio |
+|---------------------------------------------|-----------|------------|----------|-------|
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 105.3 ps   | 159.9 ps | 0.66  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 273.9 ps   | 392.7 ps | 0.70  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.6 ps    | 57.7 ps  | 0.95  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.6 ps    | 57.7 ps  | 0.95  |
+| energy per evaluation, cell alone           | 0.0005 pF | 110.5 fJ   | 77.9 fJ  | 1.42  |
+| energy per evaluation, cell alone           | 0.12 pF   | 503.3 fJ   | 471.9 fJ | 1.07  |
+| energy per evaluation with the clock driver | 0.0005 pF | 146.4 fJ   | 77.9 fJ  | 1.88  |
+| energy per evaluation with the clock driver | 0.12 pF   | 539.1 fJ   | 471.9 fJ | 1.14  |
+| clock inv_2 energy                          | 0.0005 pF | 35.9 fJ    | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 35.9 fJ    | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.4 fJ    | 28.0 fJ  | 1.09  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.4 fJ    | 28.0 fJ  | 1.09  |
+| data inv_2 energy over the window           | 0.0005 pF | 17.3 fJ    | 24.9 fJ  | 0.69  |
+| data inv_2 energy over the window           | 0.12 pF   | 17.3 fJ    | 24.9 fJ  | 0.69  |
+
+### 6.3 dao22_kp_4 against a22o_4 + and2_4
+
+The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4 at each load.
+
+| Figure                                      | Load      | dao22_kp_4 | a22o_4 + and2_4 | Ratio |
+|---------------------------------------------|-----------|------------|-----------------|-------|
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 112.6 ps   | 286.1 ps        | 0.39  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 286.3 ps   | 526.7 ps        | 0.54  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.3 ps    | 56.3 ps         | 0.97  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.3 ps    | 56.3 ps         | 0.97  |
+| energy per evaluation, cell alone           | 0.0005 pF | 130.6 fJ   | 145.0 fJ        | 0.90  |
+| energy per evaluation, cell alone           | 0.12 pF   | 522.8 fJ   | 539.1 fJ        | 0.97  |
+| energy per evaluation with the clock driver | 0.0005 pF | 163.8 fJ   | 145.0 fJ        | 1.13  |
+| energy per evaluation with the clock driver | 0.12 pF   | 555.9 fJ   | 539.1 fJ        | 1.03  |
+| clock inv_2 energy                          | 0.0005 pF | 33.2 fJ    | none            | none  |
+| clock inv_2 energy                          | 0.12 pF   | 33.2 fJ    | none            | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.3 fJ    | 26.5 fJ         | 1.14  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.3 fJ    | 26.5 fJ         | 1.14  |
+| data inv_2 energy over the window           | 0.0005 pF | 17.2 fJ    | 23.4 fJ         | 0.74  |
+| data inv_2 energy over the window           | 0.12 pF   | 17.2 fJ    | 23.4 fJ         | 0.74  |
+
+## 7 Row cells
 
 The row cells are compared by area alone, from the SIZE of each LEF macro, usdyn's in lef/ and the kit's in its sky130_fd_sc_hd.lef. The usdyn row is twice the kit's height.
 

@@ -13,7 +13,8 @@ The table below gives each case that fails today.
 
 | Test                                                            | What fails                                                                                                           |
 |-----------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------|
-| tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 501 mV drop at tt, and the share bench with the keeper on gives 143 mV. The keeper refills X while in_a conducts, the stack node starts below ground and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 4.5% (324 against 310 mV). |
+| tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 501 mV drop at tt, and the share bench with the keeper on gives 198 mV in its worst case, A with a 10 ps edge. The keeper refills X while in_a conducts, the stack node starts near -0.36 V and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 4.4% (327 against 313 mV). |
+| tests/test_capacitance.py::test_pin_acts_as_its_liberty_capacitance[delay] | A kit inv_2 driving dnand2_kp_4's A in its evaluating state has the delay of a plain 3.7 fF load, not the Liberty's 5.79 fF, because X falls and draws its Miller charge mostly after the driver's 50% point. In ngspice the delay moves 2.7 ps between the held and the evaluating state (76.95 against 79.62 ps). The inverter-delay cross-check against OpenSTA passes only because ngspice runs 9.4 ps slower than the kit's Liberty into a plain 5.79 fF, so OpenSTA's hold timing of a driver into a domino pin is about 10 ps optimistic at a 0.12 ns slew. The transition agrees without that offset. |
 
 ## 3 Weaknesses found by runs
 

@@ -69,3 +69,24 @@ merged GDS. It took 48 s against its 8-minute budget both alone on two cores
 (`taskset -c 0,1 make block`, with the platform and layout already built) and within the
 two-core run at 083dc69. The budget also holds the block's timing at three corners, which is
 not built yet.
+
+## 5 Constraint searches
+
+The design review's R13 asks for every constraint to be found from one deck of staggered
+copies of the cell, one copy per trial offset, in place of a serial bisection. A probe on
+dnand2_kp_4 at tt timed both forms with reports/staggered-copies/decks.py, each deck run alone
+on one core of this session's machine, three times, while other work ran on other cores. The
+table below gives the lesser time of the last two runs of each deck.
+
+| Deck                      | Copies | Transients | Time (s) |
+|---------------------------|--------|------------|----------|
+| one transient             | 1      | 1          | 6.54     |
+| four transients           | 1      | 4          | 8.31     |
+| one transient             | 16     | 1          | 9.83     |
+| four transients           | 16     | 4          | 18.27    |
+
+A transient of one copy thus takes 0.59 s and one of 16 copies 2.80 s. Eight bisection steps
+resolve a bracket to 1/256 in 4.7 s, and two passes of 16 staggered copies reach the same
+resolution in 5.6 s, before the copies' own set-up. The characteriser therefore keeps its
+serial bisection and runs each domino cell's searches as an ngspice process of their own,
+beside the process of its tables, so that the two share the cores.

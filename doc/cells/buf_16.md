@@ -8,11 +8,11 @@ Its style is static, two stages, and its area is 30.0288 um2.
 
 ## 2 Pins
 
-buf_16's inputs follow in port order, with the Liberty pin capacitance in fF at each corner.
+buf_16's inputs follow in port order, with the Liberty pin capacitance in fF at each corner, rise / fall, taken as the pin rises and falls.
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 9.46         | 9.30         | 9.61         |
+| A   | input     | 9.46 / 9.46  | 9.30 / 9.30  | 9.61 / 9.60  |
 
 The output is X.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).

@@ -12,7 +12,7 @@ dao22_kp_4 precharges while CLK is low and evaluates while it is high. Data inpu
 
 ## 3 Timing constraints
 
-dao22_kp_4 works when CLK and its data inputs keep the limits below, in ps from 50% to 50%. A falling data input must fall that long before CLK rises, and a negative setup lets it fall after, with Y staying below 10% of VDD at the least load. A rising data input must rise that long before CLK falls for Y to reach 90% of VDD at the greatest load, and each CLK phase must last as long for Y to come within 10% of its rail at the greatest load. Setups span the tables over CLK and data slews.
+dao22_kp_4 works when CLK and its data inputs keep the limits below, in ps from 50% to 50%. A falling data input must fall that long before CLK rises, and a negative setup lets it fall after, with Y staying below 10% of VDD at the least load. A rising data input must rise that long before CLK falls for Y to reach 90% of VDD, and this setup grows with Y's load. Data of the next cycle must rise no sooner than the hold after CLK falls, and a negative hold lets it rise before, with Y staying below 10% of VDD at the least load. Each CLK phase must last as long for Y to come within 10% of its rail at the greatest load. Setups and holds span the tables over CLK and data slews and Y's load.
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
@@ -22,22 +22,26 @@ dao22_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 | setup, falling data | A2  | -162 to -30  | -319 to -49  | -57 to -22   |
 | setup, falling data | B1  | -186 to -38  | -350 to -61  | -65 to -26   |
 | setup, falling data | B2  | -162 to -30  | -319 to -49  | -57 to -22   |
-| setup, rising data  | A1  | 211 to 450   | 314 to 633   | 164 to 338   |
-| setup, rising data  | A2  | 230 to 464   | 333 to 647   | 178 to 347   |
-| setup, rising data  | B1  | 211 to 450   | 314 to 633   | 164 to 338   |
-| setup, rising data  | B2  | 230 to 464   | 333 to 647   | 178 to 347   |
+| setup, rising data  | A1  | 33 to 450    | 52 to 633    | 19 to 338    |
+| setup, rising data  | A2  | 42 to 464    | 66 to 647    | 28 to 347    |
+| setup, rising data  | B1  | 33 to 450    | 52 to 633    | 19 to 338    |
+| setup, rising data  | B2  | 42 to 464    | 66 to 647    | 28 to 347    |
+| hold, rising data   | A1  | -89 to -11   | -198 to -19  | -27 to 36    |
+| hold, rising data   | A2  | -112 to -19  | -238 to -34  | -34 to -11   |
+| hold, rising data   | B1  | -89 to -11   | -198 to -19  | -27 to 36    |
+| hold, rising data   | B2  | -112 to -19  | -238 to -34  | -34 to -11   |
 
 ## 4 Pins
 
-dao22_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner.
+dao22_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner, rise / fall, taken over a cycle that evaluates. A data pin rises with CLK high as Y rises and falls with CLK low, and CLK rises and falls with the data set.
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A1  | input     | 2.84         | 2.85         | 2.84         |
-| A2  | input     | 4.34         | 4.31         | 4.34         |
-| B1  | input     | 2.79         | 2.79         | 2.79         |
-| B2  | input     | 4.19         | 4.17         | 4.19         |
-| CLK | input     | 7.32         | 7.16         | 7.46         |
+| A1  | input     | 5.81 / 3.16  | 5.63 / 3.14  | 5.97 / 3.21  |
+| A2  | input     | 6.20 / 3.79  | 6.04 / 3.73  | 6.34 / 3.81  |
+| B1  | input     | 5.74 / 3.10  | 5.56 / 3.09  | 5.90 / 3.13  |
+| B2  | input     | 5.96 / 3.65  | 5.81 / 3.59  | 6.10 / 3.67  |
+| CLK | input     | 8.23 / 8.08  | 8.06 / 7.87  | 8.38 / 8.26  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).

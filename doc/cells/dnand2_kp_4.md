@@ -12,7 +12,7 @@ dnand2_kp_4 precharges while CLK is low and evaluates while it is high. Data inp
 
 ## 3 Timing constraints
 
-dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 50% to 50%. A falling data input must fall that long before CLK rises, and a negative setup lets it fall after, with Y staying below 10% of VDD at the least load. A rising data input must rise that long before CLK falls for Y to reach 90% of VDD at the greatest load, and each CLK phase must last as long for Y to come within 10% of its rail at the greatest load. Setups span the tables over CLK and data slews.
+dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 50% to 50%. A falling data input must fall that long before CLK rises, and a negative setup lets it fall after, with Y staying below 10% of VDD at the least load. A rising data input must rise that long before CLK falls for Y to reach 90% of VDD, and this setup grows with Y's load. Data of the next cycle must rise no sooner than the hold after CLK falls, and a negative hold lets it rise before, with Y staying below 10% of VDD at the least load. Each CLK phase must last as long for Y to come within 10% of its rail at the greatest load. Setups and holds span the tables over CLK and data slews and Y's load.
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
@@ -20,18 +20,20 @@ dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from
 | least CLK low       | CLK | 822          | 1206         | 625          |
 | setup, falling data | A   | -155 to -34  | -311 to -49  | -57 to -14   |
 | setup, falling data | B   | -127 to -26  | -276 to -41  | -45 to -6    |
-| setup, rising data  | A   | 220 to 441   | 319 to 623   | 178 to 333   |
-| setup, rising data  | B   | 239 to 459   | 338 to 642   | 188 to 342   |
+| setup, rising data  | A   | 33 to 441    | 47 to 623    | 19 to 333    |
+| setup, rising data  | B   | 38 to 459    | 61 to 642    | 28 to 342    |
+| hold, rising data   | A   | -73 to -11   | -183 to -19  | -19 to 28    |
+| hold, rising data   | B   | -105 to -19  | -230 to -34  | -34 to 5     |
 
 ## 4 Pins
 
-dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner.
+dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner, rise / fall, taken over a cycle that evaluates. A data pin rises with CLK high as Y rises and falls with CLK low, and CLK rises and falls with the data set.
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 2.82         | 2.83         | 2.82         |
-| B   | input     | 3.94         | 3.96         | 3.90         |
-| CLK | input     | 7.27         | 7.11         | 7.41         |
+| A   | input     | 5.79 / 3.12  | 5.61 / 3.10  | 5.95 / 3.15  |
+| B   | input     | 6.18 / 3.59  | 6.02 / 3.60  | 6.32 / 3.59  |
+| CLK | input     | 8.18 / 8.04  | 8.00 / 7.83  | 8.33 / 8.22  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).

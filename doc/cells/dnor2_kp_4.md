@@ -12,7 +12,7 @@ dnor2_kp_4 precharges while CLK is low and evaluates while it is high. Data inpu
 
 ## 3 Timing constraints
 
-dnor2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 50% to 50%. A falling data input must fall that long before CLK rises, and a negative setup lets it fall after, with Y staying below 10% of VDD at the least load. A rising data input must rise that long before CLK falls for Y to reach 90% of VDD at the greatest load, and each CLK phase must last as long for Y to come within 10% of its rail at the greatest load. Setups span the tables over CLK and data slews.
+dnor2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 50% to 50%. A falling data input must fall that long before CLK rises, and a negative setup lets it fall after, with Y staying below 10% of VDD at the least load. A rising data input must rise that long before CLK falls for Y to reach 90% of VDD, and this setup grows with Y's load. Data of the next cycle must rise no sooner than the hold after CLK falls, and a negative hold lets it rise before, with Y staying below 10% of VDD at the least load. Each CLK phase must last as long for Y to come within 10% of its rail at the greatest load. Setups and holds span the tables over CLK and data slews and Y's load.
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
@@ -20,18 +20,20 @@ dnor2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 | least CLK low       | CLK | 803          | 1169         | 606          |
 | setup, falling data | A   | -135 to -26  | -280 to -38  | -49 to -10   |
 | setup, falling data | B   | -135 to -26  | -280 to -38  | -49 to -10   |
-| setup, rising data  | A   | 272 to 455   | 375 to 642   | 220 to 342   |
-| setup, rising data  | B   | 272 to 455   | 375 to 642   | 220 to 342   |
+| setup, rising data  | A   | 28 to 455    | 47 to 642    | 23 to 342    |
+| setup, rising data  | B   | 28 to 455    | 47 to 642    | 23 to 342    |
+| hold, rising data   | A   | -89 to -11   | -206 to -19  | -27 to 20    |
+| hold, rising data   | B   | -89 to -11   | -206 to -19  | -27 to 20    |
 
 ## 4 Pins
 
-dnor2_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner.
+dnor2_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner, rise / fall, taken over a cycle that evaluates. A data pin rises with CLK high as Y rises and falls with CLK low, and CLK rises and falls with the data set.
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 2.90         | 2.91         | 2.90         |
-| B   | input     | 3.11         | 3.12         | 3.11         |
-| CLK | input     | 8.09         | 7.93         | 8.21         |
+| A   | input     | 5.84 / 3.11  | 5.66 / 3.10  | 6.00 / 3.14  |
+| B   | input     | 6.06 / 3.33  | 5.88 / 3.31  | 6.22 / 3.35  |
+| CLK | input     | 9.10 / 8.96  | 8.93 / 8.76  | 9.25 / 9.14  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).

@@ -8,11 +8,11 @@ Its style is static, and its area is 10.0096 um2.
 
 ## 2 Pins
 
-inv_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner.
+inv_4's inputs follow in port order, with the Liberty pin capacitance in fF at each corner, rise / fall, taken as the pin rises and falls.
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 9.40         | 9.24         | 9.55         |
+| A   | input     | 9.40 / 9.40  | 9.24 / 9.24  | 9.55 / 9.55  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).

@@ -8,11 +8,11 @@ Its style is static, and its area is 15.0144 um2.
 
 ## 2 Pins
 
-inv_8's inputs follow in port order, with the Liberty pin capacitance in fF at each corner.
+inv_8's inputs follow in port order, with the Liberty pin capacitance in fF at each corner, rise / fall, taken as the pin rises and falls.
 
-| Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
-|-----|-----------|--------------|--------------|--------------|
-| A   | input     | 18.62        | 18.29        | 18.91        |
+| Pin | Direction | tt_025C_1v80  | ss_100C_1v60  | ff_n40C_1v95  |
+|-----|-----------|---------------|---------------|---------------|
+| A   | input     | 18.62 / 18.62 | 18.29 / 18.29 | 18.91 / 18.91 |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
