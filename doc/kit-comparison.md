@@ -23,7 +23,7 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit 3197cd21c681eaf23ea687a5a225bb4d387bfbe7, with uncommitted changes in tracked files.
+This report was written at commit 4b385a60afe00a9d33cd8684ee767dad2df00d79, with no uncommitted change in tracked files but this report.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.compare`, the last step of `make compare`
