@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 01:33:46 UTC. This page was written at commit 43ebb04fa9603bb3206f0a87a051c656b9c27370, with no uncommitted change.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 02:12:41 UTC. This page was written at commit 67c350cb237a8745f58db2baf53bc1ae7fd0873e, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -13,21 +13,21 @@ Each check follows with its status and the count of its items by status. Pending
 
 | Check    | Status | Items | Items pass | Items fail | Pending | Seconds |
 |----------|--------|-------|------------|------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0       | 0.3     |
-| drc      | pass   | 11    | 11         | 0          | 0       | 9.1     |
-| abutment | pass   | 1     | 1          | 0          | 0       | 23.7    |
-| lvs      | pass   | 22    | 22         | 0          | 0       | 2.9     |
-| pex      | pass   | 11    | 11         | 0          | 0       | 2.8     |
-| lef      | pass   | 33    | 33         | 0          | 0       | 3.5     |
-| original | pass   | 7     | 7          | 0          | 0       | 1.9     |
-| routed   | pass   | 14    | 14         | 0          | 0       | 14.8    |
-| logic    | pass   | 49    | 49         | 0          | 0       | 24.2    |
-| liberty  | pass   | 159   | 159        | 0          | 0       | 2.6     |
-| arcs     | pass   | 327   | 327        | 0          | 0       | 27.0    |
-| spec     | open   | 43    | 18         | 25         | 25      | 50.4    |
-| rebuilt  | pass   | 70    | 70         | 0          | 0       | 2.1     |
+| lock     | pass   | 3     | 3          | 0          | 0       | 0.1     |
+| drc      | pass   | 11    | 11         | 0          | 0       | 7.9     |
+| abutment | pass   | 1     | 1          | 0          | 0       | 22.0    |
+| lvs      | pass   | 22    | 22         | 0          | 0       | 3.3     |
+| pex      | pass   | 11    | 11         | 0          | 0       | 3.2     |
+| lef      | pass   | 33    | 33         | 0          | 0       | 3.1     |
+| original | pass   | 7     | 7          | 0          | 0       | 2.6     |
+| routed   | pass   | 14    | 14         | 0          | 0       | 14.0    |
+| logic    | pass   | 49    | 49         | 0          | 0       | 28.6    |
+| liberty  | pass   | 159   | 159        | 0          | 0       | 2.9     |
+| arcs     | pass   | 327   | 327        | 0          | 0       | 38.2    |
+| spec     | open   | 43    | 18         | 25         | 25      | 92.6    |
+| rebuilt  | pass   | 70    | 70         | 0          | 0       | 3.2     |
 | goals    | n/a    | 0     | 0          | 0          | 0       | 0.0     |
-| faults   | pass   | 3     | 3          | 0          | 0       | 22.1    |
+| faults   | pass   | 3     | 3          | 0          | 0       | 20.8    |
 
 ## 3 Items not passed
 
@@ -82,7 +82,7 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | dao22_kp_4  |        | spec.eval_penalty_dao22_kp_4  | 4.37571    |
 | dao22_kp_4  |        | spec.height_dao22_kp_4        | 6.4        |
 | dao22_kp_4  |        | spec.hold_dao22_kp_4          | 0.0385641  |
-| dao22_kp_4  |        | spec.share_dao22_kp_4         | 449.983    |
+| dao22_kp_4  |        | spec.share_dao22_kp_4         | 403.655    |
 | dao22_kp_4  |        | spec.snm_check_dao22_kp_4     | 0.0126861  |
 | dao22_kp_4  |        | spec.snm_dao22_kp_4           | 28.6035    |
 | dnand2_kp_4 |        | dnand2_kp_4.area_um2          | 37.536     |
@@ -92,7 +92,7 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | dnand2_kp_4 |        | spec.eval_penalty_dnand2_kp_4 | 4.6944     |
 | dnand2_kp_4 |        | spec.height_dnand2_kp_4       | 6.4        |
 | dnand2_kp_4 |        | spec.hold_dnand2_kp_4         | 0.0401538  |
-| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 572.89     |
+| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 536.715    |
 | dnand2_kp_4 |        | spec.snm_check_dnand2_kp_4    | 0.0126405  |
 | dnand2_kp_4 |        | spec.snm_dnand2_kp_4          | 28.6035    |
 | dnor2_kp_4  |        | dnor2_kp_4.area_um2           | 37.536     |
@@ -102,7 +102,7 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | dnor2_kp_4  |        | spec.eval_penalty_dnor2_kp_4  | 3.04704    |
 | dnor2_kp_4  |        | spec.height_dnor2_kp_4        | 6.4        |
 | dnor2_kp_4  |        | spec.hold_dnor2_kp_4          | 0.0558974  |
-| dnor2_kp_4  |        | spec.share_dnor2_kp_4         | 737.513    |
+| dnor2_kp_4  |        | spec.share_dnor2_kp_4         | 733.717    |
 | dnor2_kp_4  |        | spec.snm_check_dnor2_kp_4     | 0.00557983 |
 | dnor2_kp_4  |        | spec.snm_dnor2_kp_4           | 27.3523    |
 | fill_1      |        | fill_1.area_um2               | 2.5024     |
