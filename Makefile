@@ -19,7 +19,7 @@ BLOCK     := build/block
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
-.PHONY: all venv netlists layout extract lef lib verilog doc views update platform block \
+.PHONY: all venv netlists layout extract lef liberty verilog datasheets views update platform block \
         signoff test results compare keeper clean
 
 all: views block signoff
@@ -44,46 +44,46 @@ $(HDL21)/installed: requirements-hdl21.txt
 # ------------------------------------------------------------------------------
 netlists: venv
 	@mkdir -p build
-	@$(call timed,netlists,$(HDL21)/bin/python -m usdyn.circuits --into $(VIEWS) $(CELLS))
+	@$(call timed,netlists,$(HDL21)/bin/python -m usdyn.netlists --into $(VIEWS) $(CELLS))
 
 layout: venv
 	@mkdir -p build
-	@$(call timed,layout,$(VENV)/bin/python -m usdyn.magic --into $(VIEWS) $(CELLS))
+	@$(call timed,layout,$(VENV)/bin/python -m usdyn.layout --into $(VIEWS) $(CELLS))
 
 extract: layout
 	@$(call timed,extract,signoff extract $(CONFIG) $(CELLS) $(KIT))
 
 lef: layout
-	@$(call timed,lef,$(VENV)/bin/python -m usdyn.lef --into $(VIEWS) --site $(CELLS))
+	@$(call timed,lef,$(VENV)/bin/python -m usdyn.layout.lef --into $(VIEWS) --site $(CELLS))
 
-lib: extract lef
-	@$(call timed,characterise,$(VENV)/bin/python -m usdyn.characterise --into $(VIEWS) $(CELLS))
+liberty: extract lef
+	@$(call timed,characterise,$(VENV)/bin/python -m usdyn.liberty --into $(VIEWS) $(CELLS))
 
 # Verilog and datasheets read the committed Liberty, which the sign-off holds
 # to its rebuild within 1%, so they compare to the byte.
 verilog: venv
-	@$(call timed,verilog,$(VENV)/bin/python -m usdyn.verilog --into $(VIEWS) $(CELLS))
+	@$(call timed,verilog,$(VENV)/bin/python -m usdyn.views.verilog --into $(VIEWS) $(CELLS))
 
-doc: venv
-	@$(call timed,datasheets,$(VENV)/bin/python -m usdyn.datasheet --into $(VIEWS) $(CELLS))
+datasheets: venv
+	@$(call timed,datasheets,$(VENV)/bin/python -m usdyn.views.datasheets --into $(VIEWS) $(CELLS))
 
-views: netlists layout lef lib verilog doc
+views: netlists layout lef liberty verilog datasheets
 
 # Copy the rebuilt views over the committed ones in the order they read each
 # other: extraction takes the committed schematic, the Liberty the committed
 # LEF, and the Verilog and datasheets the committed Liberty.
 update: netlists layout lef
 	cp -r $(VIEWS)/cells $(VIEWS)/lef .
-	$(MAKE) lib
+	$(MAKE) liberty
 	cp -r $(VIEWS)/lib .
-	$(MAKE) verilog doc
+	$(MAKE) verilog datasheets
 	cp -r $(VIEWS)/. .
 
 # ------------------------------------------------------------------------------
 #  Platform and the carry4 block
 # ------------------------------------------------------------------------------
 platform: venv
-	$(VENV)/bin/python -m usdyn.platform --into $(dir $(PLATFORM))
+	$(VENV)/bin/python -m usdyn.block.platform --into $(dir $(PLATFORM))
 
 # The flow reads the committed LEF and Liberty and the GDS of make layout. Its
 # log goes to $(BLOCK)/flow.log, whose tail is printed when a step fails.
@@ -111,15 +111,15 @@ test: views block
 #  Reports
 # ------------------------------------------------------------------------------
 results:
-	$(VENV)/bin/python -m usdyn.results
+	$(VENV)/bin/python -m usdyn.reports.results
 
 compare: extract
-	$(VENV)/bin/python -m usdyn.compare
+	$(VENV)/bin/python -m usdyn.reports.compare
 
 # The keeper sweep of each domino cell, on schematic netlists.
 keeper: venv
 	for cell in dnand2_kp_4 dnor2_kp_4 dao22_kp_4; do \
-	    $(VENV)/bin/python -m usdyn.keeper $$cell || exit 1; done
+	    $(VENV)/bin/python -m usdyn.benches.keeper $$cell || exit 1; done
 
 clean:
 	rm -rf build/views build/gds build/layout build/extracted build/characterise build/signoff \

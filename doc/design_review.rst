@@ -38,7 +38,7 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - Magic refuses a .mag whose first line is not "magic", and its own timestamp makes every
        rebuild differ.
      - high
-     - usdyn/magic.py names the generator in the property GENERATOR and fixes the timestamp
+     - usdyn/layout/magic.py names the generator in the property GENERATOR and fixes the timestamp
        at 1 after Magic saves.
      - The sign-off's rebuilt check on cells/\*/\*.mag, and tests/test_stick.py (the committed
        .mag's header, and Magic loads it).
@@ -55,7 +55,7 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - high
      - Datasheets use only inputs that exist before the sign-off, and measured figures go to
        doc/results.md.
-     - usdyn/datasheet.py reads cell.toml, the committed Liberty and the limits only, and the
+     - usdyn/views/datasheets.py reads cell.toml, the committed Liberty and the limits only, and the
        sign-off's rebuilt check compares doc/cells/\*.md with its rebuild.
    * - R5
      - A reset loop re-applies the seed and repeats one mismatch sample.
@@ -161,9 +161,10 @@ at 38.8% of VDD at tt, 50.9% at ff 125 C and 25.8% at ss.
      - The characteriser writes the setup of falling data to CLK rising, the setup of rising
        data to CLK falling, and the minimum CLK high and low pulse widths into the Liberty of
        every domino cell.
-     - Fixed. usdyn/characterise.py searches both setups of each data input on a 3 x 3 grid
-       of CLK and data slews, and CLK's least high and low widths, and usdyn/liberty.py writes
-       them as setup_rising, setup_falling and min_pulse_width. The sign-off reads them but
+     - Fixed. usdyn/liberty/characterise.py searches both setups of each data input on a
+       3 x 3 grid of CLK and data slews, and CLK's least high and low widths, and
+       usdyn/liberty/writer.py writes them as setup_rising, setup_falling and
+       min_pulse_width. The sign-off reads them but
        does not simulate them, so tests/test_constraints.py places each edge just inside and
        just outside the tt figure in a second ngspice run and requires the cell to work on
        the inside only.

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from usdyn import spice
 from usdyn.benches import common
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -44,3 +45,28 @@ def test_flatten_needs_every_port():
 def test_missing_subcircuit_fails():
     with pytest.raises(common.BenchError, match="no subcircuit cell"):
         common.subcircuit(".subckt other A\n.ends\n", "cell")
+
+
+# ------------------------------------------------------------------------------
+#  Printed values
+# ------------------------------------------------------------------------------
+def test_printed_values_read_each_name_once():
+    text = "Circuit: probe\nnfet_a = 1.5e-03\npfet_a = 6.2e-04\n"
+    assert spice.printed_values(text, ("nfet_a", "pfet_a"), "probe") == {"nfet_a": 1.5e-3,
+                                                                        "pfet_a": 6.2e-4}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a = 1\na = 2\n",   "a is given twice"),
+    ("a = wide\n",       "a = 'wide' is not a number"),
+    ("a = inf\n",        "a = inf is not finite"),
+    ("b = 1\n",          "unknown measure b"),
+    ("",                 "no value for a"),
+])
+def test_printed_values_that_fail(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.printed_values(text, ("a",), "probe")
+
+
+def test_printed_values_may_pass_over_other_names():
+    assert spice.printed_values("b = 1\na = 2\n", ("a",), "probe", others_allowed=True) == {"a": 2.0}

@@ -5,15 +5,15 @@
 from __future__ import annotations
 
 import re
-from pathlib import Path
 
 import pytest
 
-from usdyn import block, platform
+from usdyn.block import netlist as block
+from usdyn.block import platform
+from usdyn.sources import ROOT, load_config, load_kit, load_template
 
-ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases" / "block"
-CELLS  = block.library_cells(ROOT / "signoff" / "usdyn.toml")
+CELLS  = list(load_config().cells)
 CONFIG = "export TAP_CELL_NAME = tap_1\nexport FILL_CELLS     = fill_1 fill_2 fill_4\n"
 
 
@@ -24,8 +24,8 @@ def netlist() -> str:
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory) -> str:
-    folder = platform.write(tmp_path_factory.mktemp("platform"), ROOT / "tech" / "template.toml",
-                            platform.kit_folder())
+    folder = platform.write(tmp_path_factory.mktemp("platform"), load_template(), load_config(),
+                            load_kit())
     return (folder / "config.mk").read_text()
 
 

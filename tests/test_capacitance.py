@@ -22,7 +22,8 @@ from pathlib import Path
 
 import pytest
 
-from usdyn import liberty_reader, spice
+from usdyn import spice
+from usdyn.liberty import reader as liberty_reader
 
 ROOT        = Path(__file__).resolve().parent.parent
 PDK_ROOT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -70,7 +71,7 @@ def liberty_rise_capacitance() -> float:
 
 def held_rise_capacitance() -> float:
     """pF, from the characteriser run that wrote the Liberty."""
-    assert RESULTS.is_file(), f"{RESULTS} is missing: run python -m usdyn.characterise {CELL}"
+    assert RESULTS.is_file(), f"{RESULTS} is missing: run python -m usdyn.liberty.characterise {CELL}"
     figures = json.loads(RESULTS.read_text()).get("pins", {}).get(PIN, {})
     assert {"rise_capacitance", "held_rise_capacitance"} <= set(figures), \
         f"{RESULTS}: pin {PIN} lacks rise_capacitance or held_rise_capacitance"

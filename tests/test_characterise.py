@@ -9,9 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from usdyn import characterise, liberty, liberty_reader
-from usdyn.characterise import CharacteriseError, Corner
-from usdyn.logic import Expression, LogicError, cell_logic
+from usdyn import indices
+from usdyn.liberty import characterise
+from usdyn.liberty import writer as liberty
+from usdyn.liberty import reader as liberty_reader
+from usdyn.liberty.characterise import CharacteriseError
+from usdyn.sources import Corner
+from usdyn.liberty.logic import Expression, LogicError, cell_logic
 from usdyn.provenance import Provenance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +27,8 @@ RUN = Provenance("0" * 40, False, "2026-12-20 00:00 UTC", "ngspice-45")
 #  Indices
 # ------------------------------------------------------------------------------
 def test_indices_rise_strictly():
-    characterise.check_index(characterise.SLEWS_NS, "slew index")
-    characterise.check_index(characterise.LOADS_PF, "load index")
+    indices.check_index(indices.SLEWS_NS, "slew index")
+    indices.check_index(indices.LOADS_PF, "load index")
 
 
 @pytest.mark.parametrize("values", [(0.01, 0.04, 0.04, 0.3, 0.7),
@@ -32,8 +36,8 @@ def test_indices_rise_strictly():
                                     (0.0, 0.04, 0.12, 0.3, 0.7),
                                     (0.01, 0.04, 0.12, 0.3)])
 def test_bad_indices_fail(values):
-    with pytest.raises(CharacteriseError):
-        characterise.check_index(values, "slew index")
+    with pytest.raises(indices.TableIndexError):
+        indices.check_index(values, "slew index")
 
 
 # ------------------------------------------------------------------------------
@@ -169,18 +173,19 @@ def test_missing_netlist_names_the_extraction(tmp_path):
 
 
 def test_unknown_cell_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="no cells/nosuch/cell.toml"):
+    with pytest.raises(CharacteriseError, match="cells/nosuch/cell.toml: no such cell description"):
         characterise.read_cell("nosuch", tmp_path)
 
 
 def test_deck_takes_every_run():
     cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
     runs = characterise.plan(logic, TT.vdd)
-    text = characterise.deck("dnand2_kp_4", cell["cell"]["ports"], logic, TT, runs,
-                             Path("netlist.spice"), Path("/opt/pdk"))
+    text = characterise.deck("dnand2_kp_4", cell.ports, logic, TT, runs, Path("netlist.spice"),
+                             Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"))
     # tables of CLK, A and B, three pin runs, three capacitance runs, eight leakage states
     assert text.count("\ntran ") == len(runs) == 6 * 6 * (1 + 2) + 3 + 3 + 8
     assert "xcell a b clk 0 0 vpwr vpwr y dnand2_kp_4" in text
+    assert ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n" in text
 
 
 # ------------------------------------------------------------------------------
@@ -376,7 +381,7 @@ def test_hold_puts_rising_data_t_after_clock_falls(t):
         clock_fall = crossing(resolve(search.sources["CLK"], t), 0.9, False)
         data_rise = crossing(resolve(search.sources[pin], t), 0.9, True)
         assert data_rise - clock_fall == pytest.approx(t, abs=1e-5)   # times of 6 digits
-        assert not search.must_reach and search.load_pf == characterise.LOADS_PF[0]
+        assert not search.must_reach and search.load_pf == indices.LOADS_PF[0]
         assert resolve(search.sources[pin], characterise.BRACKETS_NS["hold_rise"][0])[1][0] > 0.35
 
 
@@ -384,8 +389,8 @@ def test_rising_setup_runs_at_three_loads():
     cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
     searches = [s for s in characterise.constraint_searches(logic, "Y", 1.8)
                 if s.kind == "setup_rise" and s.key.startswith("setup_rise_A_0_0_")]
-    assert [s.load_pf for s in searches] == [characterise.LOADS_PF[k]
-                                             for k in characterise.CONSTRAINT_LOADS]
+    assert [s.load_pf for s in searches] == [indices.LOADS_PF[k]
+                                             for k in indices.CONSTRAINT_LOADS]
     assert all(s.must_reach for s in searches)
 
 

@@ -17,8 +17,9 @@ from pathlib import Path
 
 import pytest
 
-from usdyn import liberty_reader, spice
-from usdyn.characterise import BRACKETS_NS, SEARCH_STEPS
+from usdyn import spice
+from usdyn.liberty import reader as liberty_reader
+from usdyn.liberty.characterise import BRACKETS_NS, SEARCH_STEPS
 
 ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"

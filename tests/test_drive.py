@@ -15,12 +15,13 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "drive"
 sys.path.insert(0, str(ROOT))
 
-from usdyn import drive  # noqa: E402
+from usdyn import sources  # noqa: E402
+from usdyn.benches import drive  # noqa: E402
 
 
 def run_drive(*args: str) -> subprocess.CompletedProcess:
     return subprocess.run(
-        [sys.executable, "-m", "usdyn.drive", *args],
+        [sys.executable, "-m", "usdyn.benches.drive", *args],
         cwd=ROOT,
         capture_output=True,
         text=True,
@@ -40,7 +41,7 @@ def test_parse_good_results():
     "case, words",
     [
         ("garbled_results.txt", "nfet_a = '4.76883995e-0#' is not a number"),
-        ("nan_results.txt", "nfet_a = nan is not a positive current"),
+        ("nan_results.txt", "nfet_a = nan is not finite"),
         ("no_pfet_results.txt", "no value for pfet_a"),
     ],
 )
@@ -77,7 +78,7 @@ def test_cli_fails_on_bad_ngspice_output(tmp_path, fake):
     result = run_drive("cells/dnand2_kp_4/cell.toml", "--run-dir", str(tmp_path / "run"),
                        "--ngspice", str(executable))
     assert result.returncode != 0
-    assert "usdyn.drive: error:" in result.stderr
+    assert "usdyn.benches.drive: error:" in result.stderr
     assert "_ua_per_um" not in result.stdout
 
 
@@ -88,14 +89,26 @@ def test_cli_fails_on_an_error_line_though_ngspice_exits_0(tmp_path):
     result = run_drive("cells/dnand2_kp_4/cell.toml", "--run-dir", str(tmp_path / "run"),
                        "--ngspice", str(executable))
     assert result.returncode == 1
-    assert "usdyn.drive: error: drive: ngspice says 'Error: RHS \"-i(vdn)\" invalid'" in result.stderr
+    assert "usdyn.benches.drive: error: drive: ngspice says 'Error: RHS \"-i(vdn)\" invalid'" in result.stderr
     assert "_ua_per_um" not in result.stdout
     assert (tmp_path / "run" / "results.txt").exists()
 
 
 def test_cli_fails_without_w_in(tmp_path):
     result = run_drive("cells/tap_1/cell.toml", "--run-dir", str(tmp_path / "run"))
-    assert result.returncode != 0 and "[cell].w_in_um" in result.stderr
+    assert result.returncode != 0 and "cells/tap_1/cell.toml: missing key [cell].w_in_um" in result.stderr
+
+
+def test_cli_fails_on_a_missing_cell_toml(tmp_path):
+    result = run_drive("cells/nosuch_1/cell.toml", "--run-dir", str(tmp_path / "run"))
+    assert result.returncode == 1 and "cells/nosuch_1/cell.toml: no such cell description" in result.stderr
+
+
+@pytest.mark.parametrize("w_in", [0, -3.5, "3.5", True])
+def test_w_in_must_be_a_positive_number(w_in):
+    table = {"cell": {"name": "probe", "function": "Y = A", "ports": ["A", "Y"], "w_in_um": w_in}}
+    with pytest.raises(drive.DriveError, match=r"probe.toml: \[cell\].w_in_um must be a positive"):
+        drive.w_in(sources.cell_of(table, "probe.toml"))
 
 
 def test_measured_drive(tmp_path):

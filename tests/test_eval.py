@@ -8,22 +8,22 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from usdyn import liberty_reader
+from usdyn import sources
 from usdyn.benches import common
 from usdyn.benches import eval as eval_bench
-from usdyn.logic import cell_logic
+from usdyn.liberty import reader as liberty_reader
+from usdyn.liberty.logic import cell_logic
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "extracted" / "dnand2_kp_4.spice"
 LIBERTY = ROOT / "lib" / "usdyn__ss_100C_1v60.lib"
-MODELS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS  = sources.load_kit().models
 CELL    = "dnand2_kp_4"
 # A straight 0 to 100% ramp of 1 ns is 0.6 ns from 20% to 80%.
 SLEW_NS = 0.6
@@ -124,7 +124,7 @@ def test_output_just_over_the_quiet_bar_fails(copy):
 #  Cases and deck
 # ------------------------------------------------------------------------------
 def test_cases_of_dnand2():
-    logic = cell_logic(tomllib.loads((ROOT / "cells" / CELL / "cell.toml").read_text()))
+    logic = cell_logic(sources.load_cell(CELL).table)
     found = eval_bench.cases(logic, "Y")
     assert [(case.key, case.pin, case.side) for case in found] == [
         ("a", "A", {"B": 1, "CLK": 1}), ("b", "B", {"A": 1, "CLK": 1})]
@@ -192,7 +192,7 @@ def test_bad_ngspice_run_exits_non_zero(tmp_path, output, status, words):
 
 
 # ------------------------------------------------------------------------------
-#  Cross-check: the Liberty table at ss_100C_1v60 (design review R12)
+#  Cross-check: the Liberty table at ss_100C_1v60 (usdyn design review, R12)
 # ------------------------------------------------------------------------------
 def test_bilinear_on_a_plane():
     table = liberty_reader.Table("cell_rise", "t", np.array([0.3, 0.7]), np.array([0.01, 0.03]),

@@ -12,12 +12,13 @@ from pathlib import Path
 
 import pytest
 
+from usdyn import sources
 from usdyn.benches import common, hold
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "extracted" / "dnand2_kp_4.spice"
-MODELS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS  = sources.load_kit().models
 CELL    = "dnand2_kp_4"
 VDD     = 1.95
 TEMP    = 125

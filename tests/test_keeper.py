@@ -9,17 +9,25 @@ from pathlib import Path
 
 import pytest
 
-from usdyn import keeper
-from usdyn.characterise import corners
+from usdyn import sources
+from usdyn.benches import keeper
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
+DEVICES = sources.load_template().devices
 
 
 @pytest.mark.parametrize("s, size", [(0.06, (0.42, 0.3)), (0.08, (0.42, 0.225)),
                                      (0.10, (0.42, 0.18)), (0.12, (0.42, 0.15)),
                                      (0.14, (0.49, 0.15))])
 def test_keeper_size_keeps_w_over_l(s, size):
-    assert keeper.keeper_size(s, 3.5) == size
+    assert keeper.keeper_size(s, 3.5, DEVICES) == size
+
+
+def test_keeper_size_follows_the_template():
+    """Least W and L and the grid come from the template's devices."""
+    devices = sources.Devices(DEVICES.kinds, min_w_um=0.5, min_l_um=0.2, grid_um=0.01)
+    assert keeper.keeper_size(0.2, 3.5, devices) == (0.7, 0.2)
+    assert keeper.keeper_size(0.1, 3.5, devices) == (0.5, 0.29)      # 0.2857 up to the grid
 
 
 # ------------------------------------------------------------------------------
@@ -199,7 +207,7 @@ def test_missing_figure_fails():
 def test_report_shows_both_bounds_of_a_row():
     row = keeper.Row("band", "share", "level_pct", 10.0, 20.0, ("tt_025C_1v80",), (None,))
     result = {"rows": [row], "flavours": ("pfet_01v8",), "strengths": (0.08,), "w_in_um": 3.5,
-              "results": {("pfet_01v8", 0.08, "share", "tt_025C_1v80", None):
+              "devices": DEVICES, "results": {("pfet_01v8", 0.08, "share", "tt_025C_1v80", None):
                           {"level_pct": 15.0}}}
     slacks = keeper.table(result)
     text = keeper.report("probe", result, slacks, ("pfet_01v8", 0.08, {}), "probe")
@@ -210,20 +218,32 @@ def test_report_shows_both_bounds_of_a_row():
 #  Specification and cell.toml
 # ------------------------------------------------------------------------------
 def test_rows_of_the_specification():
-    limits = tomllib.loads((ROOT / "signoff" / "usdyn.limits.toml").read_text())
-    found = keeper.rows(limits, "dnand2_kp_4", corners())
+    limits = sources.read_toml(sources.LIMITS, "specification")
+    found = keeper.rows(limits, "dnand2_kp_4", sources.load_corners())
     assert {row.bench for row in found} == {"snm", "hold", "eval", "share"}
     hold = next(row for row in found if row.bench == "hold")
     assert hold.corners == ("ff_n40C_1v95",) and hold.temps == (125,)
     with pytest.raises(keeper.KeeperError, match="no bench row"):
-        keeper.rows(limits, "nosuch_cell", corners())
+        keeper.rows(limits, "nosuch_cell", sources.load_corners())
 
 
 def test_cell_toml_round_trip():
     text = (ROOT / "cells" / "dnand2_kp_4" / "cell.toml").read_text()
-    cell = tomllib.loads(text)
-    assert tomllib.loads(keeper.toml_text(cell)) == cell
-    changed = keeper.variant(cell, "pfet_01v8_hvt", 0.06)
+    cell = sources.load_cell("dnand2_kp_4")
+    assert tomllib.loads(keeper.toml_text(keeper.plain(cell.table))) == tomllib.loads(text)
+    changed = keeper.variant(cell, "pfet_01v8_hvt", 0.06, DEVICES)
     device = next(device for device in changed["device"] if device["name"] == "keeper")
     assert (device["kind"], device["w_um"], device["l_um"]) == ("pfet_01v8_hvt", 0.42, 0.3)
-    assert changed["cell"]["keeper_s"] == 0.06 and cell["cell"]["keeper_s"] == 0.08
+    assert changed["cell"]["keeper_s"] == 0.06 and cell.get("keeper_s") == 0.08
+
+
+@pytest.mark.parametrize("w_in", ["absent", 0, -3.5, "3.5", True])
+def test_variant_needs_a_positive_input_width(w_in):
+    table = keeper.plain(sources.load_cell("dnand2_kp_4").table)
+    if w_in == "absent":
+        del table["cell"]["w_in_um"]
+    else:
+        table["cell"]["w_in_um"] = w_in
+    cell = sources.cell_of(table, "probe")
+    with pytest.raises(keeper.KeeperError, match=r"probe: \[cell\] w_in_um is not a positive"):
+        keeper.variant(cell, "pfet_01v8", 0.08, DEVICES)

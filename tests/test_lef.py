@@ -18,10 +18,11 @@ sys.path.insert(0, str(PROJECT))
 sys.path.insert(0, str(PROJECT / "tests" / "cases"))
 
 from lef_fixtures import LI1, LI1_TEXT, MET1, TEMPLATE, Case, box, crossing  # noqa: E402
-from usdyn import lef  # noqa: E402
+from usdyn import sources  # noqa: E402
+from usdyn.layout import lef  # noqa: E402
 
-TEMPLATE_NUMBERS = tomllib.loads(TEMPLATE.read_text())
-SIGNALS          = ["A", "B", "CLK", "Y"]
+NUMBERS = sources.load_template()
+SIGNALS = ["A", "B", "CLK", "Y"]
 
 
 # ------------------------------------------------------------------------------
@@ -110,16 +111,16 @@ def expect_failure(tmp_path, case, *words):
 def test_each_signal_pin_is_li1_at_a_track_crossing(tmp_path):
     case = Case.default()
     got = parse(build(tmp_path, case).read_text())
-    tracks = TEMPLATE_NUMBERS["tracks"]
+    tracks = NUMBERS.tracks
     labels = {text: (x, y) for text, layer, x, y in case.labels if layer == LI1_TEXT}
     for name in SIGNALS:
         pin = got["pins"][name]
         assert pin["use"] == "SIGNAL"
         assert {layer for layer, _, _ in pin["shapes"]} == {"li1"}
         x, y = labels[name]
-        i = (x - tracks["x_offset_um"]) / tracks["x_pitch_um"]
-        j = (y - tracks["y_offset_um"]) / tracks["y_pitch_um"]
-        assert abs(i - round(i)) * tracks["x_pitch_um"] < 0.001 and abs(j - round(j)) * tracks["y_pitch_um"] < 0.001
+        i = (x - tracks.x_offset_um) / tracks.x_pitch_um
+        j = (y - tracks.y_offset_um) / tracks.y_pitch_um
+        assert abs(i - round(i)) * tracks.x_pitch_um < 0.001 and abs(j - round(j)) * tracks.y_pitch_um < 0.001
         assert covers(pin["shapes"], x, y), f"{name}'s li1 does not cover its crossing {x, y}"
 
 
@@ -147,7 +148,7 @@ def test_wells_are_nwell_and_pwell_pins(tmp_path):
     got = parse(build(tmp_path).read_text())
     vpb, vnb = got["pins"]["VPB"]["shapes"], got["pins"]["VNB"]["shapes"]
     assert [layer for layer, _, _ in vpb] == ["nwell"]
-    assert vpb == [("nwell", "RECT", (-0.19, TEMPLATE_NUMBERS["wells"]["nwell_y_um"], 2.03, 5.63))]
+    assert vpb == [("nwell", "RECT", (-0.19, NUMBERS.wells.nwell_y_um, 2.03, 5.63))]
     assert vnb == [("pwell", "RECT", (0.145, -0.085, 0.315, 0.085))]
 
 
@@ -163,7 +164,7 @@ def test_pin_off_the_track_in_y_is_refused_from_the_command_line(tmp_path):
     case = Case.default()
     case.move_label("CLK", 0.0, -0.01)
     case.write(tmp_path)
-    run = subprocess.run([sys.executable, "-m", "usdyn.lef", case.name, "--root", str(tmp_path)],
+    run = subprocess.run([sys.executable, "-m", "usdyn.layout.lef", case.name, "--root", str(tmp_path)],
                          cwd=PROJECT, capture_output=True, text=True)
     assert run.returncode == 1
     assert "lef_and3" in run.stderr and "CLK" in run.stderr and "track" in run.stderr
@@ -230,7 +231,7 @@ def test_missing_gds_fails(tmp_path):
 def test_missing_cell_toml_fails(tmp_path):
     case = Case.default()
     case.write(tmp_path, toml=False)
-    with pytest.raises(lef.LefError, match=r"lef_and3: .*cell\.toml does not exist"):
+    with pytest.raises(lef.LefError, match=r"lef_and3: .*cell\.toml: no such cell description"):
         lef.make_cell(case.name, tmp_path)
     assert not (tmp_path / "lef").exists()
 
@@ -262,10 +263,10 @@ def test_a_gds_without_the_cell_fails(tmp_path):
 # ------------------------------------------------------------------------------
 def test_width_that_is_no_whole_number_of_sites_fails(tmp_path):
     case = Case.default()
-    half_site = TEMPLATE_NUMBERS["site"]["width_um"] / 2
+    half_site = NUMBERS.site.width_um / 2
     case.shapes = [(layer, box(0, 0, round(case.width + half_site, 3), case.height)) if layer == (235, 4)
                    else (layer, points) for layer, points in case.shapes]
-    expect_failure(tmp_path, case, "whole number", TEMPLATE_NUMBERS["site"]["name"])
+    expect_failure(tmp_path, case, "whole number", NUMBERS.site.name)
 
 
 def test_height_other_than_the_site_fails(tmp_path):
@@ -277,8 +278,8 @@ def test_height_other_than_the_site_fails(tmp_path):
 
 def test_size_and_site_come_from_the_boundary_and_template(tmp_path):
     got = parse(build(tmp_path).read_text())
-    assert got["size"] == (1.84, TEMPLATE_NUMBERS["site"]["height_um"])
-    assert got["site"] == TEMPLATE_NUMBERS["site"]["name"]
+    assert got["size"] == (1.84, NUMBERS.site.height_um)
+    assert got["site"] == NUMBERS.site.name
     assert got["class"] == ["CORE"] and got["symmetry"] == ["X", "Y"]
     assert got["origin"] == ["0", "0"] and got["foreign"] == ["lef_and3", "0", "0"]
 
@@ -288,8 +289,8 @@ def test_size_and_site_come_from_the_boundary_and_template(tmp_path):
 # ------------------------------------------------------------------------------
 def test_rails_are_vpwr_and_vgnd_met1_pins(tmp_path):
     got = parse(build(tmp_path).read_text())
-    height, half = TEMPLATE_NUMBERS["site"]["height_um"], TEMPLATE_NUMBERS["rails"]["met1_width_um"] / 2
-    for name, y in ((TEMPLATE_NUMBERS["rails"]["power"], height), (TEMPLATE_NUMBERS["rails"]["ground"], 0.0)):
+    height, half = NUMBERS.site.height_um, NUMBERS.rails.met1_width_um / 2
+    for name, y in ((NUMBERS.rails.power, height), (NUMBERS.rails.ground, 0.0)):
         pin = got["pins"][name]
         assert pin["shape"] == "ABUTMENT"
         met1 = [numbers for layer, kind, numbers in pin["shapes"] if layer == "met1"]
@@ -312,9 +313,12 @@ def test_a_rail_labelled_on_li1_gives_the_same_pin(tmp_path):
 def test_an_li1_rail_without_mcon_is_no_part_of_the_pin(tmp_path):
     case = Case.default()
     case.shapes = [(layer, points) for layer, points in case.shapes if layer != (67, 44) or points[0][1] > 1]
-    got = parse(build(tmp_path, case).read_text())
+    text = build(tmp_path, case).read_text()
+    got = parse(text)
     assert [layer for layer, _, _ in got["pins"]["VGND"]["shapes"]] == ["met1"]
     assert ("li1", "RECT", (0.0, -0.085, 1.84, 0.085)) in got["obs"]
+    vgnd = text[text.index("PIN VGND"):text.index("END VGND")]
+    assert "LAYER li1" not in vgnd, "a layer with no shape under it"
 
 
 def test_a_rail_short_of_the_width_fails(tmp_path):
@@ -346,7 +350,7 @@ def test_obs_holds_the_remaining_metal(tmp_path):
 def test_fill_cell_has_only_supply_pins_and_no_signal_obs(tmp_path):
     got = parse(build(tmp_path, Case.fill()).read_text())
     assert got["order"] == ["VGND", "VNB", "VPB", "VPWR"] and got["obs"] == []
-    assert got["size"] == (TEMPLATE_NUMBERS["site"]["width_um"], TEMPLATE_NUMBERS["site"]["height_um"])
+    assert got["size"] == (NUMBERS.site.width_um, NUMBERS.site.height_um)
     assert [layer for layer, _, _ in got["pins"]["VPWR"]["shapes"]] == ["met1", "li1"]
 
 
@@ -363,7 +367,7 @@ def test_tap_cell_without_well_pins(tmp_path):
 # ------------------------------------------------------------------------------
 def test_first_line_names_the_generator_and_source(tmp_path):
     text = build(tmp_path).read_text()
-    assert text.splitlines()[0] == "# Generated by usdyn/lef.py from build/gds/lef_and3.gds; do not edit."
+    assert text.splitlines()[0] == "# Generated by usdyn/layout/lef.py from build/gds/lef_and3.gds; do not edit."
     assert text.endswith("END LIBRARY\n")
 
 
@@ -373,7 +377,7 @@ def test_a_rebuild_gives_the_same_bytes(tmp_path):
     case.shapes.reverse()  # the same layout written in another order
     case.labels.reverse()
     case.write(tmp_path)
-    run = subprocess.run([sys.executable, "-m", "usdyn.lef", case.name, "--root", str(tmp_path)],
+    run = subprocess.run([sys.executable, "-m", "usdyn.layout.lef", case.name, "--root", str(tmp_path)],
                          cwd=PROJECT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "lef" / f"{case.name}.lef").read_bytes() == first
@@ -388,6 +392,39 @@ def test_coordinates_have_three_decimals(tmp_path):
             assert "-0.000" not in line
 
 
+@pytest.mark.parametrize("pitch, fails", [(0.0, True), (0.001, False)])
+def test_template_pitch_must_be_positive(pitch, fails):
+    table = tomllib.loads(TEMPLATE.read_text())
+    table["tracks"]["y_pitch_um"] = pitch
+    template = sources.template_of(table)
+    if fails:
+        with pytest.raises(lef.LefError, match="not positive"):
+            lef.numbers_of(template)
+    else:
+        assert lef.numbers_of(template).y_pitch == 1
+
+
+@pytest.mark.parametrize("ports, function, message", [
+    (["A", "A", "Y"],   "Y = A",       "lists a port twice"),
+    (["A", "VGND"],     "Y = A",       "output Y is not among the ports"),
+    (["A", "Y"],        "Y = A, A",    "a part without '='"),
+])
+def test_cell_description_that_cannot_give_pins(ports, function, message):
+    cell = sources.cell_of({"cell": {"name": "lef_bad", "function": function, "ports": ports}},
+                           "cells/lef_bad/cell.toml")
+    with pytest.raises(lef.LefError, match=message):
+        lef.describe(cell)
+
+
+def test_device_nets_and_probes_are_internal():
+    cell = sources.cell_of({"cell": {"name": "lef_and", "function": "Y = A", "ports": ["A", "Y"],
+                                     "dynamic_node": "X", "split_nets": ["S"]},
+                            "device": [{"name": "n1", "kind": "nfet_01v8", "pins": ["Y", "A", "N1", "VGND"],
+                                        "w_um": 0.42, "l_um": 0.15}]}, "cells/lef_and/cell.toml")
+    found = lef.describe(cell)
+    assert found.internal == {"N1", "VGND", "X", "S"} and found.outputs == {"Y"}
+
+
 def test_function_outputs():
     assert lef.outputs_of("Y = CLK&A&B") == ["Y"]
     assert lef.outputs_of("HI = 1, LO = 0") == ["HI", "LO"]
@@ -396,10 +433,7 @@ def test_function_outputs():
 
 
 def test_layer_names_exist_in_the_kit_technology_lef():
-    import os
-    kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    tech_lef = kit_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
-    assert tech_lef.is_file(), f"no technology LEF at {tech_lef}"
+    tech_lef = sources.load_kit().file("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     layers = set(re.findall(r"^LAYER (\S+)", tech_lef.read_text(), re.M))
     assert {"li1", "met1", "nwell", "pwell"} <= layers
 
@@ -419,12 +453,12 @@ def site_numbers(text: str) -> dict:
 def test_site_lef_numbers_equal_the_template(tmp_path):
     Case.default().write(tmp_path)
     written = lef.make_site(tmp_path)
-    site = TEMPLATE_NUMBERS["site"]
-    want = {"name": site["name"], "class": site["class"], "symmetry": site["symmetry"],
-            "size": (site["width_um"], site["height_um"])}
-    assert written.name == f"{site['name']}.lef"
+    site = NUMBERS.site
+    want = {"name": site.name, "class": site.site_class, "symmetry": site.symmetry,
+            "size": (site.width_um, site.height_um)}
+    assert written.name == f"{site.name}.lef"
     assert site_numbers(written.read_text()) == want
-    assert written.read_text().splitlines()[0] == "# Generated by usdyn/lef.py from tech/template.toml; do not edit."
+    assert written.read_text().splitlines()[0] == "# Generated by usdyn/layout/lef.py from tech/template.toml; do not edit."
 
 
 # ------------------------------------------------------------------------------
@@ -435,7 +469,7 @@ DRAWN = sorted(path.parent.name for path in (PROJECT / "cells").glob("*/*.stick"
 
 @pytest.mark.parametrize("name", DRAWN)
 def test_real_layouts_give_lef(tmp_path, name):
-    from usdyn import magic
+    from usdyn.layout import magic
 
     magic.compile_cell(name, build=tmp_path / "build", into=tmp_path / "views")
     for part in ("tech/template.toml", f"cells/{name}/cell.toml"):
@@ -443,5 +477,4 @@ def test_real_layouts_give_lef(tmp_path, name):
         (tmp_path / part).write_bytes((PROJECT / part).read_bytes())
     written = lef.make_cell(name, tmp_path).read_text()
     got = parse(written)
-    ports = tomllib.loads((PROJECT / "cells" / name / "cell.toml").read_text())["cell"]["ports"]
-    assert got["order"] == ports
+    assert got["order"] == list(sources.load_cell(name).ports)

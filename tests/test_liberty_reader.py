@@ -10,14 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from usdyn import liberty_reader
-from usdyn.liberty_reader import LibertyError
+from usdyn.liberty import reader as liberty_reader
+from usdyn.liberty.reader import LibertyError
+from usdyn.sources import ROOT, load_kit
 
-ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import liberty_texts  # noqa: E402
 
-KIT_TT = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+KIT_TT = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 SMALL = """\
 /* a comment { with braces } */
@@ -185,8 +185,7 @@ def test_missing_cell_and_pin_fail(tmp_path):
 #  The kit's own Liberty, read in place
 # ------------------------------------------------------------------------------
 def test_kit_tt_liberty_parses_whole():
-    assert KIT_TT.exists(), f"{KIT_TT} is missing: the sky130A kit is not installed under /opt/pdk"
-    library = liberty_reader.read(KIT_TT)
+    library = liberty_reader.read(load_kit().file(KIT_TT))
     assert library.name == "sky130_fd_sc_hd__tt_025C_1v80"
     assert liberty_reader.operating_point(library) == (1.8, 25.0)
     cells = liberty_reader.cells(library)

@@ -10,17 +10,18 @@ from pathlib import Path
 
 import pytest
 
-from usdyn import platform, template
-from usdyn.template import TemplateError
+from usdyn.block import platform
+from usdyn.layout.template import TemplateError
+from usdyn.sources import (TEMPLATE, Kit, SourceError, load_config, load_kit, load_template,
+                           template_of)
 
-ROOT     = Path(__file__).resolve().parent.parent
-TEMPLATE = ROOT / "tech" / "template.toml"
 KIT_LEF  = "VERSION 5.7 ;\nSITE unithd\n  SIZE 0.46 BY 2.72 ;\nEND unithd\n\nLAYER li1\nEND li1\n"
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory) -> Path:
-    return platform.write(tmp_path_factory.mktemp("platform"), TEMPLATE, platform.kit_folder())
+    return platform.write(tmp_path_factory.mktemp("platform"), load_template(), load_config(),
+                          load_kit())
 
 
 @pytest.fixture()
@@ -72,15 +73,23 @@ def test_site_and_tracks_of_the_template(written, numbers):
 ])
 def test_missing_number(numbers, tmp_path, section, key):
     path = without(numbers, section, key, tmp_path)
-    with pytest.raises(TemplateError, match=rf"missing \[{section}\] {key}"):
-        platform.write(tmp_path / "out", path, platform.kit_folder())
+    with pytest.raises(SourceError, match=rf"missing \[{section}\] {key}"):
+        platform.write(tmp_path / "out", load_template(path), load_config(), load_kit())
     assert not (tmp_path / "out").exists()
 
 
-def test_layer_that_is_not_a_routing_layer(numbers):
-    numbers["grid"]["stripe_layer"] = "met6"
-    with pytest.raises(TemplateError, match=r"\[grid\] stripe_layer names 'met6'"):
-        platform.read_numbers(numbers)
+@pytest.mark.parametrize("section, key", [("grid", "stripe_layer"), ("routing", "clock_rc_layer")])
+def test_layer_that_is_not_a_routing_layer(numbers, tmp_path, section, key):
+    numbers[section][key] = "met6"
+    with pytest.raises(TemplateError, match=rf"\[{section}\] {key} names 'met6'"):
+        platform.write(tmp_path / "out", template_of(numbers), load_config(), load_kit())
+    assert not (tmp_path / "out").exists()
+
+
+def test_row_numbers_that_disagree(numbers, tmp_path):
+    numbers["tracks"]["count"] = 15
+    with pytest.raises(TemplateError, match="not the row's 5.44 um"):
+        platform.write(tmp_path / "out", template_of(numbers), load_config(), load_kit())
 
 
 def test_command_line_names_the_missing_number(numbers, tmp_path, capsys):
@@ -92,21 +101,21 @@ def test_command_line_names_the_missing_number(numbers, tmp_path, capsys):
 # ------------------------------------------------------------------------------
 #  Kit and cell files
 # ------------------------------------------------------------------------------
-def test_site_goes_before_the_first_layer(numbers):
-    lef = platform.technology_lef(KIT_LEF, platform.read_numbers(numbers))
+def test_site_goes_before_the_first_layer():
+    lef = platform.technology_lef(KIT_LEF, load_template())
     assert lef.index("END unithd") < lef.index("SITE usdyn_site") < lef.index("LAYER li1")
     assert lef.replace(lef[lef.index("SITE usdyn_site"):lef.index("LAYER li1")], "") == KIT_LEF
 
 
-def test_kit_lef_without_layers(numbers):
+def test_kit_lef_without_layers():
     with pytest.raises(platform.PlatformError, match="no LAYER statement"):
-        platform.technology_lef("VERSION 5.7 ;\n", platform.read_numbers(numbers))
+        platform.technology_lef("VERSION 5.7 ;\n", load_template())
 
 
-def test_kit_lef_that_has_the_site(numbers):
+def test_kit_lef_that_has_the_site():
     lef = KIT_LEF.replace("SITE unithd", "SITE usdyn_site").replace("END unithd", "END usdyn_site")
     with pytest.raises(platform.PlatformError, match="already has a SITE usdyn_site"):
-        platform.technology_lef(lef, platform.read_numbers(numbers))
+        platform.technology_lef(lef, load_template())
 
 
 def test_missing_cell_lef(tmp_path):
@@ -125,12 +134,13 @@ def test_garbled_kit_tracks():
         platform.kit_tracks("li1 X 0.23 0.46\nmet1 X 0.17\n")
 
 
-def test_kit_tracks_missing_a_layer(numbers):
+def test_kit_tracks_missing_a_layer():
     tracks = platform.kit_tracks("met1 X 0.17 0.34\nmet1 Y 0.17 0.34\n")
     with pytest.raises(platform.PlatformError, match="no X and Y tracks of met2"):
-        platform.tracks_tcl(platform.read_numbers(numbers), tracks)
+        platform.tracks_tcl(load_template(), tracks)
 
 
 def test_wrong_kit_folder(tmp_path):
-    with pytest.raises(platform.PlatformError, match="not in the kit"):
-        platform.write(tmp_path / "out", TEMPLATE, tmp_path / "nokit")
+    with pytest.raises(SourceError, match="not in the kit"):
+        platform.write(tmp_path / "out", load_template(), load_config(), Kit(tmp_path / "nokit"))
+    assert not (tmp_path / "out").exists()

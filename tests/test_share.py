@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import copy
 import dataclasses
 import math
 import os
@@ -19,14 +18,14 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
+from usdyn import sources  # noqa: E402
 from usdyn.benches import common, share  # noqa: E402
-from usdyn.logic import cell_logic  # noqa: E402
+from usdyn.liberty.logic import cell_logic  # noqa: E402
 
 CELL           = "dnand2_kp_4"
 NETLIST        = ROOT / "build" / "extracted" / f"{CELL}.spice"
 VERILOG        = ROOT / "cells" / CELL / f"{CELL}.v"
-KIT_LIB        = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" \
-    / "sky130.lib.spice"
+KIT_LIB        = sources.load_kit().models
 VDD            = 1.8
 ANALYSIS_HZ    = 100e6
 COUPLING_STEPS = 6
@@ -53,11 +52,11 @@ def environment(folder: Path) -> dict[str, str]:
 def setting_with(folder: Path, vector) -> common.Setting:
     """A tt Setting whose cell.toml description carries the given share vector."""
     run = common.setting(CELL, environment(folder))
-    description = copy.deepcopy(run.description)
-    if vector is None:
-        description["cell"].pop("share_vector", None)
-    else:
-        description["cell"]["share_vector"] = vector
+    table = tomllib.loads((ROOT / run.description.source).read_text())
+    table["cell"].pop("share_vector", None)
+    if vector is not None:
+        table["cell"]["share_vector"] = vector
+    description = sources.cell_of(table, run.description.source)
     return dataclasses.replace(run, description=description)
 
 
@@ -115,8 +114,8 @@ def test_every_candidate_is_checked_against_the_model(tmp_path):
                                    ("A2", "B2")]),
 ])
 def test_candidates_are_the_vector_then_the_largest_quiet_sets(cell, vector, expected):
-    description = tomllib.loads((ROOT / "cells" / cell / "cell.toml").read_text())
-    assert share.candidate_vectors(cell, cell_logic(description), vector) == expected
+    description = sources.load_cell(cell)
+    assert share.candidate_vectors(cell, cell_logic(description.table), vector) == expected
 
 
 def test_function_that_always_evaluates_fails():
@@ -392,7 +391,7 @@ def test_missing_ngspice_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-#  Cross-check: charge conservation (architecture, section 5)
+#  Cross-check: charge conservation (usdyn design, section 6)
 # ------------------------------------------------------------------------------
 def shared_nodes(text: str, dynamic: str, vector: list[str]) -> list[str]:
     """Inner nets that a transistor gated by the vector joins to the dynamic node."""
@@ -451,8 +450,8 @@ def crosscheck(tmp_path_factory):
                 if f"worst margin_mv: {case.describe()}\n" in result.stdout)
     assert case.vector == ("A",), case
     text = NETLIST.read_text()
-    dynamic = run.description["cell"].get("dynamic_node", "X").lower()
-    keeper = run.description["cell"].get("keeper_gate", "KG").lower()
+    dynamic = run.description.get("dynamic_node", "X").lower()
+    keeper = run.description.get("keeper_gate", "KG").lower()
     nodes = shared_nodes(text, dynamic, ["A"])
     assert len(nodes) == 2, nodes
     prefix = f"{case.label}_"
@@ -568,12 +567,12 @@ def test_keeper_narrows_the_drop(crosscheck):
     ("dao22_kp_4", ["B1", "B2"],   True),
 ])
 def test_vectors_of_each_cell_against_its_model(cell, vector, evaluates):
-    description = tomllib.loads((ROOT / "cells" / cell / "cell.toml").read_text())
-    logic = cell_logic(description)
+    description = sources.load_cell(cell)
+    logic = cell_logic(description.table)
     verilog = ROOT / "cells" / cell / f"{cell}.v"
     if evaluates:
         with pytest.raises(common.BenchError, match="it would evaluate"):
             share.check_vector(cell, logic, vector, verilog)
     else:
         share.check_vector(cell, logic, vector, verilog)
-        assert description["cell"]["share_vector"] == vector
+        assert list(description.get("share_vector")) == vector

@@ -4,20 +4,19 @@
 
 from __future__ import annotations
 
-import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from usdyn import snm
-from usdyn.benches import common
+from usdyn import sources
+from usdyn.benches import common, margin
 from usdyn.benches import snm as snm_bench
 
 ROOT    = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "dnand2_kp_4.spice"
-MODELS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS  = sources.load_kit().models
 
 
 def write_sweep(path: Path, swept, node, output) -> Path:
@@ -32,57 +31,57 @@ def write_sweep(path: Path, swept, node, output) -> Path:
 def test_unity_point_of_a_known_curve():
     swept = np.arange(0, 1.8, 0.001)
     node = 1.8 - 0.5 * swept ** 2                   # slope -swept: -1 at 1.0 V
-    assert snm.leftmost_unity(swept, node, -1.0) == pytest.approx(1.0, abs=1e-4)
+    assert margin.leftmost_unity(swept, node, -1.0) == pytest.approx(1.0, abs=1e-4)
     output = 0.5 * (swept - 0.2) ** 2               # slope +1 at 1.2 V
-    assert snm.leftmost_unity(swept, output, 1.0) == pytest.approx(1.2, abs=1e-4)
+    assert margin.leftmost_unity(swept, output, 1.0) == pytest.approx(1.2, abs=1e-4)
 
 
 def test_leftmost_of_two_crossings():
     swept = np.arange(0, 2.0, 0.001)
     node = np.cos(3 * swept)                        # slope -3 sin(3 s): -1 first near 0.11 V
-    assert snm.leftmost_unity(swept, node, -1.0) == pytest.approx(np.arcsin(1 / 3) / 3, abs=1e-3)
+    assert margin.leftmost_unity(swept, node, -1.0) == pytest.approx(np.arcsin(1 / 3) / 3, abs=1e-3)
 
 
 def test_smaller_margin_in_both_orders():
-    assert snm.smaller_margin_pct(0.45, 0.60, 1.8) == pytest.approx(25.0)
-    assert snm.smaller_margin_pct(0.60, 0.45, 1.8) == pytest.approx(25.0)
+    assert margin.smaller_margin_pct(0.45, 0.60, 1.8) == pytest.approx(25.0)
+    assert margin.smaller_margin_pct(0.60, 0.45, 1.8) == pytest.approx(25.0)
 
 
 @pytest.mark.parametrize("vdd", [0.0, -1.8])
 def test_vdd_at_or_below_zero_fails(vdd):
-    with pytest.raises(snm.SweepError, match="is not above 0"):
-        snm.smaller_margin_pct(0.0, 0.0, vdd)
+    with pytest.raises(margin.SweepError, match="is not above 0"):
+        margin.smaller_margin_pct(0.0, 0.0, vdd)
 
 
 def test_unity_points_at_the_sweep_ends_pass():
-    assert snm.smaller_margin_pct(0.0, 0.001, 0.001) == pytest.approx(0.0)
-    assert snm.smaller_margin_pct(1.8, 1.8, 1.8) == pytest.approx(100.0)
+    assert margin.smaller_margin_pct(0.0, 0.001, 0.001) == pytest.approx(0.0)
+    assert margin.smaller_margin_pct(1.8, 1.8, 1.8) == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("x_unity, y_unity", [(-0.001, 0.9), (0.9, -0.001),
                                               (1.801, 0.9), (0.9, 1.801)])
 def test_unity_point_just_outside_the_sweep_fails(x_unity, y_unity):
-    with pytest.raises(snm.SweepError, match="outside the sweep from 0 to 1.8 V"):
-        snm.smaller_margin_pct(x_unity, y_unity, 1.8)
+    with pytest.raises(margin.SweepError, match="outside the sweep from 0 to 1.8 V"):
+        margin.smaller_margin_pct(x_unity, y_unity, 1.8)
 
 
 def test_three_points_are_enough():
-    assert snm.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.5, 2.0]),
+    assert margin.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.5, 2.0]),
                               1.0) == pytest.approx(1.0)
 
 
 def test_two_points_are_too_few(tmp_path):
-    with pytest.raises(snm.SweepError, match="2 points are too few"):
-        snm.leftmost_unity(np.array([0.0, 1.0]), np.array([0.0, 2.0]), 1.0)
+    with pytest.raises(margin.SweepError, match="2 points are too few"):
+        margin.leftmost_unity(np.array([0.0, 1.0]), np.array([0.0, 2.0]), 1.0)
     path = write_sweep(tmp_path / "sweep.txt", [0.0, 0.001], [1.8, 1.8], [0.0, 0.0])
-    with pytest.raises(snm.SweepError, match="sweep.txt: 2 points are too few"):
-        snm.read_sweep(path)
+    with pytest.raises(margin.SweepError, match="sweep.txt: 2 points are too few"):
+        margin.read_sweep(path)
 
 
 def test_empty_sweep_fails(tmp_path):
     (tmp_path / "sweep.txt").write_text("\n")
-    with pytest.raises(snm.SweepError, match="0 points are too few"):
-        snm.read_sweep(tmp_path / "sweep.txt")
+    with pytest.raises(margin.SweepError, match="0 points are too few"):
+        margin.read_sweep(tmp_path / "sweep.txt")
 
 
 @pytest.mark.parametrize("swept", [[0.0, 0.002, 0.001, 0.003],     # one step falls
@@ -90,50 +89,50 @@ def test_empty_sweep_fails(tmp_path):
                                    [0.003, 0.002, 0.001, 0.0]])    # the whole sweep falls
 def test_sweep_that_does_not_rise_fails(tmp_path, swept):
     values = [1.8, 1.7, 1.5, 1.2]
-    with pytest.raises(snm.SweepError, match="does not rise at every step"):
-        snm.leftmost_unity(np.array(swept), np.array(values), -1.0)
+    with pytest.raises(margin.SweepError, match="does not rise at every step"):
+        margin.leftmost_unity(np.array(swept), np.array(values), -1.0)
     path = write_sweep(tmp_path / "sweep.txt", swept, values, values)
-    with pytest.raises(snm.SweepError, match="sweep.txt: the swept input does not rise"):
-        snm.read_sweep(path)
+    with pytest.raises(margin.SweepError, match="sweep.txt: the swept input does not rise"):
+        margin.read_sweep(path)
 
 
 def test_unequal_lengths_and_unfinite_values_fail():
-    with pytest.raises(snm.SweepError, match="3 inputs against 4 values"):
-        snm.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0, 3.0]), 1.0)
-    with pytest.raises(snm.SweepError, match="not a finite number"):
-        snm.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 2.0]), 1.0)
+    with pytest.raises(margin.SweepError, match="3 inputs against 4 values"):
+        margin.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 2.0, 3.0]), 1.0)
+    with pytest.raises(margin.SweepError, match="not a finite number"):
+        margin.leftmost_unity(np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 2.0]), 1.0)
 
 
 def test_sweep_starting_at_unity_gain_passes():
     swept = np.array([0.0, 1.0, 2.0, 3.0])
-    assert snm.leftmost_unity(swept, np.array([0.0, 1.0, 3.0, 6.0]), 1.0) == pytest.approx(0.5)
-    assert snm.leftmost_unity(swept, -np.array([0.0, 1.0, 3.0, 6.0]), -1.0) == pytest.approx(0.5)
+    assert margin.leftmost_unity(swept, np.array([0.0, 1.0, 3.0, 6.0]), 1.0) == pytest.approx(0.5)
+    assert margin.leftmost_unity(swept, -np.array([0.0, 1.0, 3.0, 6.0]), -1.0) == pytest.approx(0.5)
 
 
 def test_sweep_starting_past_unity_gain_fails():
     swept = np.array([0.0, 1.0, 2.0, 3.0])
-    with pytest.raises(snm.SweepError, match="starts past a gain of \\+1"):
-        snm.leftmost_unity(swept, np.array([0.0, 1.001, 3.0, 6.0]), 1.0)
-    with pytest.raises(snm.SweepError, match="starts past a gain of -1"):
-        snm.leftmost_unity(swept, -np.array([0.0, 1.001, 3.0, 6.0]), -1.0)
+    with pytest.raises(margin.SweepError, match="starts past a gain of \\+1"):
+        margin.leftmost_unity(swept, np.array([0.0, 1.001, 3.0, 6.0]), 1.0)
+    with pytest.raises(margin.SweepError, match="starts past a gain of -1"):
+        margin.leftmost_unity(swept, -np.array([0.0, 1.001, 3.0, 6.0]), -1.0)
 
 
 def test_no_unity_point_fails(tmp_path):
     swept = np.arange(0, 1.8, 0.001)
     path = write_sweep(tmp_path / "sweep.txt", swept, 1.8 - 0.1 * swept, 0.1 * swept)
-    with pytest.raises(snm.SweepError, match="never reaches a gain of -1"):
-        snm.check_mv(path, 1.0, 1.0)
+    with pytest.raises(margin.SweepError, match="never reaches a gain of -1"):
+        margin.check_mv(path, 1.0, 1.0)
 
 
 def test_garbled_and_missing_sweeps_fail(tmp_path):
-    with pytest.raises(snm.SweepError, match="no sweep file"):
-        snm.read_sweep(tmp_path / "none.txt")
+    with pytest.raises(margin.SweepError, match="no sweep file"):
+        margin.read_sweep(tmp_path / "none.txt")
     (tmp_path / "bad.txt").write_text("0 1.8 0 0\n0.001 1.8 0.001 zero\n")
-    with pytest.raises(snm.SweepError, match=":2: not a row of numbers"):
-        snm.read_sweep(tmp_path / "bad.txt")
+    with pytest.raises(margin.SweepError, match=":2: not a row of numbers"):
+        margin.read_sweep(tmp_path / "bad.txt")
     (tmp_path / "short.txt").write_text("0 1.8 0 0\n0.001 1.8 0.002 0\n0.002 1.8 0.002 0\n")
-    with pytest.raises(snm.SweepError, match="expected input, v\\(x\\), input, v\\(y\\)"):
-        snm.read_sweep(tmp_path / "short.txt")
+    with pytest.raises(margin.SweepError, match="expected input, v\\(x\\), input, v\\(y\\)"):
+        margin.read_sweep(tmp_path / "short.txt")
 
 
 @pytest.fixture
@@ -144,24 +143,24 @@ def known_sweep(tmp_path) -> Path:
 
 
 def test_check_reads_the_difference(known_sweep):
-    assert snm.check_mv(known_sweep, 1.0, 1.2) < 0.1
-    assert snm.check_mv(known_sweep, 1.004, 1.2) == pytest.approx(4.0, abs=0.1)
+    assert margin.check_mv(known_sweep, 1.0, 1.2) < 0.1
+    assert margin.check_mv(known_sweep, 1.004, 1.2) == pytest.approx(4.0, abs=0.1)
 
 
 def test_check_takes_the_larger_distance_of_x(known_sweep):
-    assert snm.check_mv(known_sweep, 1.004, 1.201) == pytest.approx(4.0, abs=0.1)
-    assert snm.check_mv(known_sweep, 0.996, 1.199) == pytest.approx(4.0, abs=0.1)
+    assert margin.check_mv(known_sweep, 1.004, 1.201) == pytest.approx(4.0, abs=0.1)
+    assert margin.check_mv(known_sweep, 0.996, 1.199) == pytest.approx(4.0, abs=0.1)
 
 
 def test_check_takes_the_larger_distance_of_y(known_sweep):
-    assert snm.check_mv(known_sweep, 1.001, 1.204) == pytest.approx(4.0, abs=0.1)
-    assert snm.check_mv(known_sweep, 0.999, 1.196) == pytest.approx(4.0, abs=0.1)
+    assert margin.check_mv(known_sweep, 1.001, 1.204) == pytest.approx(4.0, abs=0.1)
+    assert margin.check_mv(known_sweep, 0.999, 1.196) == pytest.approx(4.0, abs=0.1)
 
 
 @pytest.mark.parametrize("x_unity, y_unity", [(np.nan, 1.2), (1.0, np.nan), (1.0, np.inf)])
 def test_check_of_an_unfinite_meas_point_fails(known_sweep, x_unity, y_unity):
-    with pytest.raises(snm.SweepError, match="the .meas unity point of [xy] is"):
-        snm.check_mv(known_sweep, x_unity, y_unity)
+    with pytest.raises(margin.SweepError, match="the .meas unity point of [xy] is"):
+        margin.check_mv(known_sweep, x_unity, y_unity)
 
 
 def test_bench_needs_the_sign_off_setting(tmp_path):
@@ -203,11 +202,11 @@ def test_margin_against_slow_ramp(ff_hot):
     data = data[data[:, 0] > 10.5e-6]
     swept = data[:, 1]
     keep = np.concatenate([[True], np.diff(swept) > 1e-4])
-    x_unity = snm.leftmost_unity(swept[keep], data[keep, 3], -1.0)
-    y_unity = snm.leftmost_unity(swept[keep], data[keep, 5], 1.0)
+    x_unity = margin.leftmost_unity(swept[keep], data[keep, 3], -1.0)
+    y_unity = margin.leftmost_unity(swept[keep], data[keep, 5], 1.0)
     assert x_unity == pytest.approx(figures["x_unity_v"], abs=0.01)
     assert y_unity == pytest.approx(figures["y_unity_v"], abs=0.01)
-    assert snm.smaller_margin_pct(x_unity, y_unity, 1.95) == pytest.approx(
+    assert margin.smaller_margin_pct(x_unity, y_unity, 1.95) == pytest.approx(
         figures["margin_pct"], abs=0.6)
 
 
@@ -215,7 +214,7 @@ def test_margin_against_slow_ramp(ff_hot):
 #  Tie-offs by input position
 # ------------------------------------------------------------------------------
 def logic_of(function: str, ports: list[str]):
-    from usdyn.logic import cell_logic
+    from usdyn.liberty.logic import cell_logic
     return cell_logic({"cell": {"name": "probe", "function": function, "ports": ports,
                                 "precharge": "!CLK"}})
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from usdyn import liberty_reader
+from usdyn.liberty import reader as liberty_reader
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"

@@ -4,16 +4,19 @@
 
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from usdyn import magic
-from usdyn.stick import StickError, check, load_toml, parse
+from usdyn.layout import magic
+from usdyn.layout.stick import StickError, check, parse
+from usdyn.sources import ROOT, load_cell, load_template, template_of
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stick"
 CELLS = ["dnand2_kp_4", "tap_1", "fill_1"]
 
@@ -27,9 +30,8 @@ def copy_project(tmp_path: Path, cells=CELLS) -> Path:
 
 
 def geometry(root: Path, cell: str) -> magic.Geometry:
-    folder = root / "cells" / cell
-    shape = magic.Geometry(parse(folder / f"{cell}.stick"), load_toml(folder / "cell.toml"),
-                           load_toml(root / "tech" / "template.toml"))
+    shape = magic.Geometry(parse(root / "cells" / cell / f"{cell}.stick"), load_cell(cell, root),
+                           load_template(root / "tech" / "template.toml"))
     shape.build()
     return shape
 
@@ -73,27 +75,36 @@ def test_crooked_segment_fails():
     ("mixed_widths.stick",     "dnand2_kp_4", "mixes finger widths"),
 ])
 def test_topology_errors(case, cell, message):
-    cell_toml = load_toml(ROOT / "cells" / cell / "cell.toml")
-    template = load_toml(ROOT / "tech" / "template.toml")
     with pytest.raises(StickError, match=message):
-        check(parse(CASES / case), cell_toml, template)
+        check(parse(CASES / case), load_cell(cell), load_template())
+
+
+def output_width(w_um: float):
+    """dnand2_kp_4 with its two-finger output pfet w_um wide."""
+    cell = load_cell("dnand2_kp_4")
+    return replace(cell, devices=tuple(replace(device, w_um=w_um) if device.name == "output_p"
+                                       else device for device in cell.devices))
 
 
 def test_finger_off_the_grid_fails():
-    cell_toml = load_toml(ROOT / "cells" / "dnand2_kp_4" / "cell.toml")
-    template = load_toml(ROOT / "tech" / "template.toml")
-    output = next(device for device in cell_toml["device"] if device["name"] == "output_p")
-    output["w_um"] = 4.01                                          # 2.005 um a finger: on grid
-    check(parse(ROOT / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick"), cell_toml, template)
-    output["w_um"] = 4.002                                         # 2.001 um a finger: off grid
+    stick = parse(ROOT / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick")
+    check(stick, output_width(4.01), load_template())              # 2.005 um a finger: on grid
     with pytest.raises(StickError, match="off the 0.005 um manufacturing grid"):
-        check(parse(ROOT / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick"), cell_toml, template)
+        check(stick, output_width(4.002), load_template())         # 2.001 um a finger: off grid
+
+
+def test_finger_grid_comes_from_the_template():
+    table = tomllib.loads((ROOT / "tech" / "template.toml").read_text())
+    table["devices"]["grid_um"] = 0.001
+    stick = parse(ROOT / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick")
+    check(stick, output_width(4.002), template_of(table))          # 2.001 um a finger: on grid
+    with pytest.raises(StickError, match="off the 0.001 um manufacturing grid"):
+        check(stick, output_width(4.0021), template_of(table))
 
 
 def test_contact_on_no_poly_fails():
     stick = parse(CASES / "floating_contact.stick")
-    shape = magic.Geometry(stick, load_toml(ROOT / "cells" / "fill_1" / "cell.toml"),
-                           load_toml(ROOT / "tech" / "template.toml"))
+    shape = magic.Geometry(stick, load_cell("fill_1"), load_template())
     with pytest.raises(StickError, match="on no poly"):
         shape.build()
 
@@ -123,7 +134,7 @@ def test_committed_mag_header(cell):
     lines = (ROOT / "cells" / cell / f"{cell}.mag").read_text().splitlines()
     assert lines[0] == "magic"
     assert "timestamp 1" in lines
-    assert f"string GENERATOR usdyn/magic.py from cells/{cell}/{cell}.stick" in lines
+    assert f"string GENERATOR usdyn/layout/magic.py from cells/{cell}/{cell}.stick" in lines
     assert any(line.startswith("string MASKHINTS_NSDM ") for line in lines)
 
 
@@ -148,7 +159,7 @@ def test_committed_mag_loads_in_magic(tmp_path, cell):
     hints = (ROOT / "cells" / cell / f"{cell}.mag").read_text().split("string MASKHINTS_NSDM ")[1]
     loaded = next(line for line in result.stdout.splitlines() if line.startswith("HINTS "))
     assert boxes(loaded[len("HINTS "):]) == boxes(hints.splitlines()[0])
-    assert f"PROPERTY usdyn/magic.py from cells/{cell}/{cell}.stick" in result.stdout
+    assert f"PROPERTY usdyn/layout/magic.py from cells/{cell}/{cell}.stick" in result.stdout
 
 
 def test_implant_bands_reach_the_gds(tmp_path):
@@ -168,8 +179,6 @@ def test_implant_bands_reach_the_gds(tmp_path):
 #  Long and hvt gates
 # ------------------------------------------------------------------------------
 def long_keeper(tmp_path: Path) -> Path:
-    import re
-    import tomllib
     root = copy_project(tmp_path, ["dnand2_kp_4"])
     change = tomllib.loads((CASES / "long_gate.toml").read_text())
     path = root / "cells" / "dnand2_kp_4" / "cell.toml"

@@ -10,74 +10,94 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from usdyn import magic, template
+from usdyn.layout import magic
+from usdyn.layout import template
+from usdyn.sources import ROOT, TEMPLATE, SourceError, load_config, load_template, template_of
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = tomllib.loads((ROOT / "signoff" / "usdyn.toml").read_text())["library"]["cells"]
+CELLS = load_config().cells
 
 
 @pytest.fixture()
-def numbers() -> dict:
-    return template.load()
+def numbers():
+    return load_template()
+
+
+@pytest.fixture()
+def table() -> dict:
+    """The template's TOML, for a test to edit before template_of."""
+    return tomllib.loads(TEMPLATE.read_text())
 
 
 # ------------------------------------------------------------------------------
 #  Template numbers
 # ------------------------------------------------------------------------------
 def test_site_rails_and_tracks(numbers):
-    assert numbers["site"]["name"] == "usdyn_site"
-    assert (numbers["site"]["width_um"], numbers["site"]["height_um"]) == (0.46, 5.44)
-    assert numbers["rails"]["met1_width_um"] == 0.96
-    assert (numbers["tracks"]["count"], numbers["tracks"]["y_pitch_um"]) == (16, 0.34)
+    assert numbers.site.name == "usdyn_site"
+    assert (numbers.site.width_um, numbers.site.height_um) == (0.46, 5.44)
+    assert numbers.rails.met1_width_um == 0.96
+    assert (numbers.tracks.count, numbers.tracks.y_pitch_um) == (16, 0.34)
     template.check(numbers)
 
 
 def test_well_edge_lies_in_its_window(numbers):
     # ndiff to nwell 0.34 um, nwell over pdiff 0.18 um, finger heights of dnand2_kp_4
-    n_top = numbers["wells"]["n_diff_bottom_um"] + 3.5 / 2
-    p_bottom = numbers["wells"]["p_diff_top_um"] - 4.0 / 2
-    assert n_top + 0.34 <= numbers["wells"]["nwell_y_um"] <= p_bottom - 0.18
+    n_top = numbers.wells.n_diff_bottom_um + 3.5 / 2
+    p_bottom = numbers.wells.p_diff_top_um - 4.0 / 2
+    assert n_top + 0.34 <= numbers.wells.nwell_y_um <= p_bottom - 0.18
 
 
 def test_tap_pitch_hand_calculation():
     assert template.tap_reach_um(29.9) == pytest.approx(14.95)
 
 
-def test_tap_pitch_just_past_the_rule(numbers):
-    numbers["taps"]["tap_pitch_um"] = round(66 * 0.46, 2)          # 30.36 um, 15.18 um reach
+def test_tap_pitch_just_past_the_rule(table):
+    table["taps"]["tap_pitch_um"] = round(66 * 0.46, 2)            # 30.36 um, 15.18 um reach
     with pytest.raises(template.TemplateError, match="past the 15.0 um"):
-        template.check(numbers)
+        template.check(template_of(table))
 
 
-def test_tap_pitch_of_whole_sites(numbers):
-    numbers["taps"]["tap_pitch_um"] = 29.8
+def test_tap_pitch_of_whole_sites(table):
+    table["taps"]["tap_pitch_um"] = 29.8
     with pytest.raises(template.TemplateError, match="whole number of sites"):
-        template.check(numbers)
+        template.check(template_of(table))
 
 
-def test_tracks_that_miss_the_row(numbers):
-    numbers["tracks"]["count"] = 15
+def test_tracks_that_miss_the_row(table):
+    table["tracks"]["count"] = 15
     with pytest.raises(template.TemplateError, match="not the row's 5.44 um"):
-        template.check(numbers)
+        template.check(template_of(table))
 
 
-def test_missing_number(numbers):
-    del numbers["taps"]["tap_pitch_um"]
-    with pytest.raises(template.TemplateError, match=r"missing \[taps\] tap_pitch_um"):
-        template.check(numbers)
+@pytest.mark.parametrize("section, key, value, message", [
+    ("tracks", "x_pitch_um",  0.47, "is not the site width"),
+    ("tracks", "x_offset_um", 0.24, "half a pitch inside"),
+    ("tracks", "y_offset_um", 0.16, "half a pitch inside"),
+    ("wells",  "nwell_y_um",  0.0,  "lies outside the row"),
+    ("wells",  "nwell_y_um",  5.44, "lies outside the row"),
+])
+def test_numbers_that_disagree(table, section, key, value, message):
+    table[section][key] = value
+    with pytest.raises(template.TemplateError, match=message):
+        template.check(template_of(table))
 
 
-def test_text_in_place_of_number(numbers):
-    numbers["site"]["height_um"] = "5.44"
-    with pytest.raises(template.TemplateError, match="not a number"):
-        template.check(numbers)
+def test_missing_number(table):
+    del table["taps"]["tap_pitch_um"]
+    with pytest.raises(SourceError, match=r"missing \[taps\] tap_pitch_um"):
+        template_of(table)
+
+
+def test_text_in_place_of_number(table):
+    table["site"]["height_um"] = "5.44"
+    with pytest.raises(SourceError, match="not a number"):
+        template_of(table)
 
 
 def test_garbled_template(tmp_path):
     path = tmp_path / "template.toml"
     path.write_text("[site\nwidth_um = 0.46\n")
-    with pytest.raises(template.TemplateError, match="not valid TOML"):
-        template.load(path)
+    with pytest.raises(SourceError, match="not valid TOML"):
+        load_template(path)
 
 
 # ------------------------------------------------------------------------------
@@ -95,7 +115,7 @@ def drawn(tmp_path_factory) -> Path:
 # past the rails' half-width outside the row, and its LEF SIZE the same box.
 @pytest.mark.parametrize("cell", CELLS)
 def test_drawn_cell_is_one_row_tall(drawn, numbers, cell):
-    row, site = numbers["site"]["height_um"], numbers["site"]["width_um"]
+    row, site = numbers.site.height_um, numbers.site.width_um
     width, height = template.cell_box(drawn / f"{cell}.gds", cell, numbers)
     assert height == row
     assert round(width / site, 6) == round(width / site)

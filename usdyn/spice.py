@@ -4,7 +4,9 @@
 
 from __future__ import annotations
 
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -41,3 +43,37 @@ def run(folder: Path, deck_name: str, label: str, ngspice: str = "ngspice") -> s
     if errors:
         raise SpiceError(f"{label}: ngspice says '{errors[0]}'; see {log}")
     return result.stdout
+
+
+# ------------------------------------------------------------------------------
+#  Printed values
+# ------------------------------------------------------------------------------
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def printed_values(text: str, wanted: tuple[str, ...], source: str,
+                   others_allowed: bool = False) -> dict[str, float]:
+    """Each wanted name = number line of ngspice's print output, once and finite."""
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        key, raw = match.groups()
+        if key not in wanted:
+            if others_allowed:
+                continue
+            raise SpiceError(f"{source}: unknown measure {key}")
+        if key in found:
+            raise SpiceError(f"{source}: {key} is given twice")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SpiceError(f"{source}: {key} = {raw!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{source}: {key} = {raw} is not finite")
+        found[key] = value
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise SpiceError(f"{source}: no value for {', '.join(missing)}")
+    return found

@@ -350,7 +350,7 @@ port 6 nsew
 flabel locali 167 493 201 527 0 FreeSans 0 0 0 0 mid
 << properties >>
 string FIXED_BBOX 0 0 1104 1088
-string GENERATOR usdyn/magic.py from cells/buf_16/buf_16.stick
+string GENERATOR usdyn/layout/magic.py from cells/buf_16/buf_16.stick
 string MASKHINTS_NSDM 0 -38 1104 544
 string MASKHINTS_PSDM 0 544 1104 1126
 << end >>

@@ -110,7 +110,7 @@ flabel locali 213 629 247 663 0 FreeSans 0 0 0 0 LO
 port 6 nsew
 << properties >>
 string FIXED_BBOX 0 0 276 1088
-string GENERATOR usdyn/magic.py from cells/conb_1/conb_1.stick
+string GENERATOR usdyn/layout/magic.py from cells/conb_1/conb_1.stick
 string MASKHINTS_NSDM 0 -38 276 544
 string MASKHINTS_PSDM 0 544 276 1126
 << end >>

@@ -538,7 +538,7 @@ flabel locali 1455 289 1489 323 0 FreeSans 0 0 0 0 KG
 flabel locali 351 153 385 187 0 FreeSans 0 0 0 0 X
 << properties >>
 string FIXED_BBOX 0 0 1932 1088
-string GENERATOR usdyn/magic.py from cells/dao22_kp_4/dao22_kp_4.stick
+string GENERATOR usdyn/layout/magic.py from cells/dao22_kp_4/dao22_kp_4.stick
 string MASKHINTS_NSDM 0 -38 1932 544
 string MASKHINTS_PSDM 0 544 1932 1126
 << end >>

@@ -406,7 +406,7 @@ flabel locali 903 289 937 323 0 FreeSans 0 0 0 0 KG
 flabel locali 351 153 385 187 0 FreeSans 0 0 0 0 X
 << properties >>
 string FIXED_BBOX 0 0 1380 1088
-string GENERATOR usdyn/magic.py from cells/dnand2_kp_4/dnand2_kp_4.stick
+string GENERATOR usdyn/layout/magic.py from cells/dnand2_kp_4/dnand2_kp_4.stick
 string MASKHINTS_NSDM 0 -38 1380 544
 string MASKHINTS_PSDM 0 544 1380 1126
 << end >>

@@ -34,7 +34,7 @@ flabel metal1 0 992 92 1184 0 FreeSans 0 0 0 0 VPWR
 port 4 nsew power default
 << properties >>
 string FIXED_BBOX 0 0 92 1088
-string GENERATOR usdyn/magic.py from cells/fill_1/fill_1.stick
+string GENERATOR usdyn/layout/magic.py from cells/fill_1/fill_1.stick
 string MASKHINTS_NSDM 0 -38 92 544
 string MASKHINTS_PSDM 0 544 92 1126
 << end >>

@@ -40,7 +40,7 @@ flabel metal1 0 992 184 1184 0 FreeSans 0 0 0 0 VPWR
 port 4 nsew power default
 << properties >>
 string FIXED_BBOX 0 0 184 1088
-string GENERATOR usdyn/magic.py from cells/fill_2/fill_2.stick
+string GENERATOR usdyn/layout/magic.py from cells/fill_2/fill_2.stick
 string MASKHINTS_NSDM 0 -38 184 544
 string MASKHINTS_PSDM 0 544 184 1126
 << end >>

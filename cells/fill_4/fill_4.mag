@@ -52,7 +52,7 @@ flabel metal1 0 992 368 1184 0 FreeSans 0 0 0 0 VPWR
 port 4 nsew power default
 << properties >>
 string FIXED_BBOX 0 0 368 1088
-string GENERATOR usdyn/magic.py from cells/fill_4/fill_4.stick
+string GENERATOR usdyn/layout/magic.py from cells/fill_4/fill_4.stick
 string MASKHINTS_NSDM 0 -38 368 544
 string MASKHINTS_PSDM 0 544 368 1126
 << end >>

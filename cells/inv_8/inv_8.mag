@@ -181,7 +181,7 @@ flabel locali 213 493 247 527 0 FreeSans 0 0 0 0 Y
 port 6 nsew
 << properties >>
 string FIXED_BBOX 0 0 552 1088
-string GENERATOR usdyn/magic.py from cells/inv_8/inv_8.stick
+string GENERATOR usdyn/layout/magic.py from cells/inv_8/inv_8.stick
 string MASKHINTS_NSDM 0 -38 552 544
 string MASKHINTS_PSDM 0 544 552 1126
 << end >>

@@ -44,7 +44,7 @@ flabel metal1 0 992 92 1184 0 FreeSans 0 0 0 0 VPWR
 port 2 nsew power default
 << properties >>
 string FIXED_BBOX 0 0 92 1088
-string GENERATOR usdyn/magic.py from cells/tap_1/tap_1.stick
+string GENERATOR usdyn/layout/magic.py from cells/tap_1/tap_1.stick
 string MASKHINTS_NSDM 0 -38 92 38 0 620 92 1050
 string MASKHINTS_PSDM 0 38 92 468 0 1050 92 1126
 << end >>

@@ -1,21 +1,17 @@
 # ==============================================================================
 #  lef_fixtures.py  ·  small GDS cells for the LEF tests
 # ==============================================================================
-# Draw with gdstk on the layers Magic writes for usdyn cells; tests edit a Case's
-# shape and label lists before Case.write().
 
 from __future__ import annotations
 
 import datetime
 import shutil
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
-PROJECT  = Path(__file__).resolve().parents[2]
-TEMPLATE = PROJECT / "tech" / "template.toml"
+from usdyn.sources import TEMPLATE, load_template
 
 LI1,   LI1_PIN,   LI1_TEXT   = (67, 20), (67, 16), (67, 5)
 MET1,  MET1_PIN,  MET1_TEXT  = (68, 20), (68, 16), (68, 5)
@@ -26,21 +22,19 @@ BOUNDARY                     = (235, 4)
 _EPOCH = datetime.datetime(2000, 1, 1)  # fixed GDS timestamp
 
 
-def template() -> dict:
-    return tomllib.loads(TEMPLATE.read_text())
-
-
 def crossing(i: int, j: int) -> tuple:
     """The track crossing (x, y) in um, from the template."""
-    tracks = template()["tracks"]
-    return (round(tracks["x_offset_um"] + i * tracks["x_pitch_um"], 6),
-            round(tracks["y_offset_um"] + j * tracks["y_pitch_um"], 6))
+    tracks = load_template().tracks
+    return (round(tracks.x_offset_um + i * tracks.x_pitch_um, 6),
+            round(tracks.y_offset_um + j * tracks.y_pitch_um, 6))
 
 
 def box(x0, y0, x1, y1) -> list:
     return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
 
 
+# A cell drawn with gdstk on the layers Magic writes; a test edits its shape and
+# label lists before write().
 @dataclass
 class Case:
     name: str
@@ -79,14 +73,14 @@ class Case:
     @classmethod
     def rails_and_wells(cls, name, sites, ports, function, extra_toml=""):
         """A cell of whole sites with its boundary, wells, well pins and rails only (a fill cell)."""
-        numbers = template()
-        site_width, height = numbers["site"]["width_um"], numbers["site"]["height_um"]
-        rails = numbers["rails"]
+        numbers = load_template()
+        site_width, height = numbers.site.width_um, numbers.site.height_um
+        rails = numbers.rails
         width = round(sites * site_width, 3)
         case = cls(name, ports, function, width, height, extra_toml=extra_toml)
         case.add(BOUNDARY, box(0, 0, width, height))
         # Wells and well pins
-        nwell_y = numbers["wells"]["nwell_y_um"]
+        nwell_y = numbers.wells.nwell_y_um
         case.add(NWELL, box(-0.19, nwell_y, round(width + 0.19, 3), round(height + 0.19, 3)))
         x, _ = crossing(0, 0)
         case.add(NWELL_PIN, box(round(x - 0.1, 3), 4.0, round(x + 0.1, 3), 4.2))
@@ -94,8 +88,8 @@ class Case:
         case.add(PWELL_PIN, box(round(x - 0.085, 3), -0.085, round(x + 0.085, 3), 0.085))
         case.label("VNB", PWELL_TEXT, x, 0.0)
         # Rails: met1 over li1, one mcon a site
-        half_met1, half_li1 = rails["met1_width_um"] / 2, rails["li1_width_um"] / 2
-        for y, net in ((0.0, rails["ground"]), (height, rails["power"])):
+        half_met1, half_li1 = rails.met1_width_um / 2, rails.li1_width_um / 2
+        for y, net in ((0.0, rails.ground), (height, rails.power)):
             case.add(MET1, box(0, round(y - half_met1, 3), width, round(y + half_met1, 3)))
             case.add(LI1,  box(0, round(y - half_li1, 3),  width, round(y + half_li1, 3)))
             for i in range(sites):
@@ -114,7 +108,7 @@ class Case:
         """A four-site domino-like cell, lef_and3, on the layers of a real one."""
         case = cls.rails_and_wells(name, sites, ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"],
                                    "Y = CLK&A&B", extra_toml='dynamic_node = "X"\n')
-        half_li1 = template()["rails"]["li1_width_um"] / 2
+        half_li1 = load_template().rails.li1_width_um / 2
         # Ground strap: a second li1 rectangle on VGND's net
         x, _ = crossing(3, 0)
         case.add(LI1, box(round(x - 0.085, 3), round(half_li1, 3), round(x + 0.085, 3), 0.6))

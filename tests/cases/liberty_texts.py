@@ -1,11 +1,10 @@
 # ==============================================================================
 #  liberty_texts.py  ·  small usdyn-like Liberty texts for the tests
 # ==============================================================================
-# The numbers are made up to be unequal along both axes; they are no
-# characterisation of any cell.
 
 from __future__ import annotations
 
+# Made-up numbers, unequal along both axes and no characterisation of any cell
 SLEWS = [0.01, 0.05, 0.1, 0.5, 1.5]
 LOADS = [0.0005, 0.002, 0.008, 0.03, 0.1]
 
@@ -143,3 +142,14 @@ def library(corner: str = "tt_025C_1v80", cells: str | None = None) -> str:
             '    }\n'
             + cells +
             '}\n')
+
+
+# ------------------------------------------------------------------------------
+#  Edits
+# ------------------------------------------------------------------------------
+def replace_table(text: str, related: str, kind: str, new: str = "") -> str:
+    """The text with the first KIND table after related_pin RELATED replaced by NEW."""
+    start = text.index(f'related_pin : "{related}"')
+    begin = text.rindex("\n", 0, text.index(kind, start)) + 1
+    end   = text.index("}", begin) + 2
+    return text[:begin] + new + text[end:]

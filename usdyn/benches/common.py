@@ -7,17 +7,13 @@ from __future__ import annotations
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from usdyn import spice
-from usdyn.characterise import LOADS_PF
-from usdyn.logic import CellLogic, LogicError, cell_logic
-from usdyn.spice import SPICEINIT
-
-ROOT = Path(__file__).resolve().parent.parent.parent
-SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+from usdyn.indices import LOADS_PF
+from usdyn.liberty.logic import CellLogic, LogicError, cell_logic
+from usdyn.sources import Cell, SourceError, load_cell
 
 # The standard load is the middle of the Liberty load index; the light load is
 # its first point.
@@ -45,7 +41,7 @@ class Setting:
     header: Path
     netlist: Path
     logic: CellLogic
-    description: dict
+    description: Cell
 
 
 def setting(cell: str, environment: dict | None = None) -> Setting:
@@ -65,13 +61,10 @@ def setting(cell: str, environment: dict | None = None) -> Setting:
         vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
     except ValueError:
         raise BenchError(f"{cell}: SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-    path = ROOT / "cells" / cell / "cell.toml"
-    if not path.is_file():
-        raise BenchError(f"{cell}: no cells/{cell}/cell.toml")
-    description = tomllib.loads(path.read_text())
     try:
-        logic = cell_logic(description)
-    except LogicError as error:
+        description = load_cell(cell)
+        logic = cell_logic(description.table)
+    except (SourceError, LogicError) as error:
         raise BenchError(str(error)) from None
     if logic is None or logic.clock is None:
         raise BenchError(f"{cell}: not a domino cell")

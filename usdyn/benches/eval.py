@@ -1,8 +1,6 @@
 # ==============================================================================
 #  eval.py  ·  evaluation time and the keeper's share of it
 # ==============================================================================
-# Every case runs twice in one transient, on two flattened copies: the cell as
-# drawn, and one whose keeper gate a source holds at VDD, so its keeper stays off.
 
 from __future__ import annotations
 
@@ -97,7 +95,7 @@ def deck(run: common.Setting, threshold: float = THRESHOLD) -> tuple[str, list[s
     output = next(iter(logic.outputs))
     text = run.netlist.read_text()
     ports, body = common.subcircuit(text, cell)
-    keeper = run.description["cell"].get("keeper_gate", "KG").lower()
+    keeper = run.description.get("keeper_gate", "KG").lower()
     if keeper not in inner_nets(body):
         raise common.BenchError(f"{cell}: the netlist has no keeper gate '{keeper}'")
     clock = logic.clock.lower()
@@ -116,6 +114,7 @@ def deck(run: common.Setting, threshold: float = THRESHOLD) -> tuple[str, list[s
                    if pin != case.pin}
         signals[logic.clock] = clock
         signals[case.pin] = f"ramp_{case.pin.lower()}"
+        # Two flattened copies of the cell in one transient: as drawn, and keeper off.
         for copy in ("on", "off"):
             prefix = f"{case.key}_{copy}_"
             nets = dict(signals, **{output: f"{prefix}{output.lower()}"})

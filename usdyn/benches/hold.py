@@ -39,7 +39,7 @@ def inner_nets(body: list[str]) -> set[str]:
 
 
 def dynamic_node(run: common.Setting, body: list[str]) -> str:
-    name = run.description["cell"].get("dynamic_node", "X").lower()
+    name = run.description.get("dynamic_node", "X").lower()
     if name not in inner_nets(body):
         raise common.BenchError(f"{run.cell}: the netlist has no dynamic node '{name}'")
     return name

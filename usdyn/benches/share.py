@@ -1,14 +1,6 @@
 # ==============================================================================
 #  share.py  ·  charge-sharing margin of a domino cell
 # ==============================================================================
-# Every case runs on its own flattened copy of the cell in one transient. A
-# first evaluation with the data inputs outside the case's vector high
-# discharges the inner stack nodes. They fall slowly during the precharge, then
-# CLK rises with the data low and the vector's inputs rise at the case's edge:
-# the dynamic node shares its charge with the inner nodes that they connect.
-# An empty vector's event is CLK's second rise, which then takes the case's
-# edge. A further copy, its dynamic node swept by a source, gives the output
-# inverter's switching point in the same ngspice process.
 
 from __future__ import annotations
 
@@ -19,8 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from usdyn.benches import common
-from usdyn.characterise import SLEWS_NS, ramp_ns
-from usdyn.logic import CellLogic, Expression, LogicError
+from usdyn.indices import SLEWS_NS, ramp_ns
+from usdyn.liberty.logic import CellLogic, Expression, LogicError
+from usdyn.sources import ROOT, Cell
 
 # Edges are 20-80% slews of the characterisation's index. The fast and slow
 # data edges are its two ends, so every edge the Liberty tables admit lies
@@ -33,7 +26,12 @@ SLOW_RAMP_NS  = ramp_ns(EDGES_NS["slow"])
 STEP_V        = 0.001
 
 # Stimulus times in ns: first evaluation, precharge, second evaluation. The
-# other inputs fall at the slow edge and settle before CLK rises again.
+# first evaluation, with the data inputs outside the case's vector high,
+# discharges the inner stack nodes, which fall slowly during the precharge.
+# The other inputs fall at the slow edge and settle before CLK rises again with
+# the data low. The vector's inputs then rise at the case's edge, and the
+# dynamic node shares its charge with the inner nodes that they connect. An
+# empty vector's event is CLK's second rise, which then takes the case's edge.
 OTHERS_RISE_NS = 0.5
 FIRST_CLK_NS   = 1.0
 PRECHARGE_NS   = 3.0
@@ -53,11 +51,11 @@ VERILOG_ALLOWED = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[&|~!()]|\s+")
 # ------------------------------------------------------------------------------
 #  Share vector
 # ------------------------------------------------------------------------------
-def share_vector(cell: str, description: dict, logic: CellLogic) -> list[str]:
-    vector = description.get("cell", {}).get("share_vector")
+def share_vector(cell: str, description: Cell, logic: CellLogic) -> list[str]:
+    vector = description.get("share_vector")
     if vector is None:
         raise common.BenchError(f"{cell}: cell.toml [cell] has no share_vector")
-    if not isinstance(vector, list) or not all(isinstance(pin, str) for pin in vector):
+    if not isinstance(vector, (list, tuple)) or not all(isinstance(pin, str) for pin in vector):
         raise common.BenchError(f"{cell}: cell.toml share_vector is not a list of input names")
     strangers = [pin for pin in vector if pin not in logic.data]
     if strangers:
@@ -65,7 +63,7 @@ def share_vector(cell: str, description: dict, logic: CellLogic) -> list[str]:
                                 f"not data inputs ({', '.join(logic.data)})")
     if len(set(vector)) != len(vector):
         raise common.BenchError(f"{cell}: share_vector names an input twice")
-    return vector
+    return list(vector)
 
 
 def candidate_vectors(cell: str, logic: CellLogic, vector: list[str]) -> list[tuple[str, ...]]:
@@ -160,7 +158,7 @@ class Case:
 def cases(run: common.Setting, verilog: Path | None = None) -> list[Case]:
     """Every candidate vector at each edge, each vector checked against the Verilog model."""
     vector = share_vector(run.cell, run.description, run.logic)
-    verilog = verilog or common.ROOT / "cells" / run.cell / f"{run.cell}.v"
+    verilog = verilog or ROOT / "cells" / run.cell / f"{run.cell}.v"
     vectors = candidate_vectors(run.cell, run.logic, vector)
     for candidate in vectors:
         check_vector(run.cell, run.logic, candidate, verilog)
@@ -265,11 +263,12 @@ def window_ns(case: Case) -> float:
 def deck(run: common.Setting, every: list[Case]) -> str:
     cell, logic, vdd = run.cell, run.logic, run.vdd
     output = next(iter(logic.outputs))
-    dynamic = run.description["cell"].get("dynamic_node", "X").lower()
+    dynamic = run.description.get("dynamic_node", "X").lower()
     text = run.netlist.read_text()
     ports, _ = common.subcircuit(text, cell)
     lines = [f"* share of {cell} at {run.corner}", f".include {run.header}",
              f"vdd vdd 0 {vdd:g}"]
+    # Each case on its own flattened copy of the cell, all in one transient
     measures, saved = [], []
     for case in every:
         prefix, edge = f"{case.label}_", ramp_ns(case.slew_ns)
@@ -299,6 +298,7 @@ def deck(run: common.Setting, every: list[Case]) -> str:
     copy = {pin: "0" for pin in logic.data}
     copy[logic.clock] = "vdd"
     copy[output] = "copy_y"
+    # The output inverter's switching point, from a copy whose dynamic node a source sweeps
     lines += ["* switching point: a copy with its dynamic node forced"]
     lines += common.flatten(text, cell, common.supply_nets(ports, copy), "copy_")
     lines += [f"vforce copy_{dynamic} 0 0",

@@ -1,16 +1,12 @@
 # ==============================================================================
 #  snm.py  ·  static noise margin of a domino cell
 # ==============================================================================
-# Sweep the data input on the transistor nearest the rail, with CLK high and
-# the other inputs tied so that the swept one controls Y. The dynamic node
-# starts high from a nodeset, as the precharge leaves it.
 
 from __future__ import annotations
 
 import sys
 
-from usdyn import snm
-from usdyn.benches import common
+from usdyn.benches import common, margin
 
 STEP_V = 0.001
 
@@ -30,7 +26,9 @@ def tie_offs(logic, output: str, swept: str, vdd: float) -> dict[str, float]:
 def bench(run: common.Setting) -> dict[str, float]:
     cell, logic, vdd = run.cell, run.logic, run.vdd
     output = next(iter(logic.outputs))
-    swept = run.description["cell"].get("nearest_rail")
+    # Sweep the data input on the transistor nearest the rail, with CLK high and
+    # the other inputs tied so that the swept one controls Y.
+    swept = run.description.get("nearest_rail")
     if swept not in logic.data:
         raise common.BenchError(f"{cell}: cell.toml nearest_rail '{swept}' is no data input")
     levels = tie_offs(logic, output, swept, vdd)
@@ -43,8 +41,9 @@ def bench(run: common.Setting) -> dict[str, float]:
     lines += common.flatten(text, cell, common.supply_nets(ports, signals), "")
     for pin in logic.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {levels[pin]:g}")
-    dynamic = run.description["cell"].get("dynamic_node", "X").lower()
-    keeper = run.description["cell"].get("keeper_gate", "KG").lower()
+    dynamic = run.description.get("dynamic_node", "X").lower()
+    keeper = run.description.get("keeper_gate", "KG").lower()
+    # The dynamic node starts high, as the precharge leaves it.
     lines += [f".nodeset v({dynamic})={vdd:g} v({keeper})=0 v(y)=0",
               ".control",
               f"dc v{swept.lower()} 0 {vdd:g} {STEP_V:g}",
@@ -57,11 +56,11 @@ def bench(run: common.Setting) -> dict[str, float]:
     found = common.measures(common.run(run.folder, "snm", "\n".join(lines) + "\n"),
                             ["x_unity", "y_unity"])
     try:
-        margin = snm.smaller_margin_pct(found["x_unity"], found["y_unity"], vdd)
-        check = snm.check_mv(run.folder / "sweep.txt", found["x_unity"], found["y_unity"])
-    except snm.SweepError as error:
+        least = margin.smaller_margin_pct(found["x_unity"], found["y_unity"], vdd)
+        check = margin.check_mv(run.folder / "sweep.txt", found["x_unity"], found["y_unity"])
+    except margin.SweepError as error:
         raise common.BenchError(str(error)) from None
-    return {"margin_pct": margin, "check_mv": check, "x_unity_v": found["x_unity"],
+    return {"margin_pct": least, "check_mv": check, "x_unity_v": found["x_unity"],
             "y_unity_v": found["y_unity"]}
 
 

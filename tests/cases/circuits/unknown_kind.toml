@@ -1,6 +1,7 @@
 [cell]
-name  = "case_inv"
-ports = ["A", "VGND", "VNB", "Y"]
+name     = "case_inv"
+function = "Y = !A"
+ports    = ["A", "VGND", "VNB", "Y"]
 
 [[device]]
 name    = "pull_down"

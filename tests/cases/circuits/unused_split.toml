@@ -1,5 +1,6 @@
 [cell]
 name       = "case_inv"
+function   = "Y = !A"
 ports      = ["A", "VGND", "VNB", "Y"]
 split_nets = ["n9"]
 

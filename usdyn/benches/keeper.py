@@ -1,15 +1,10 @@
 # ==============================================================================
 #  keeper.py  ·  keeper flavour and strength chosen by the benches
 # ==============================================================================
-# Run every keeper bench of a cell over keeper strengths s and both pfet
-# flavours on schematic netlists that usdyn/circuits.py writes for each one.
-# The layout holds one s only, so the sweep runs without wiring parasitics and
-# the chosen s is then drawn and signed off on its extraction.
 
 from __future__ import annotations
 
 import argparse
-import copy
 import importlib
 import math
 import os
@@ -17,25 +12,22 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Any, Mapping
 
+from usdyn import sources
 from usdyn.benches import common
-from usdyn.characterise import Corner, corners
 from usdyn.files import write_atomic
-from usdyn.logic import cell_logic
+from usdyn.liberty.logic import cell_logic
+from usdyn.sources import ROOT, Cell, Corner, Devices, SourceError
 
-ROOT      = Path(__file__).resolve().parent.parent
 HDL21     = ROOT / "build" / "venv-hdl21" / "bin" / "python"
 FLAVOURS  = ("pfet_01v8", "pfet_01v8_hvt")
 S_VALUES  = tuple(round(0.06 + 0.02 * step, 2) for step in range(8))      # 0.06 to 0.20
 S_STEP    = 0.02
-MIN_W_UM  = 0.42
-MIN_L_UM  = 0.15
 BENCHES   = ("snm", "hold", "eval", "share")
-MODELS    = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 class KeeperError(Exception):
@@ -45,23 +37,40 @@ class KeeperError(Exception):
 # ------------------------------------------------------------------------------
 #  Keeper size
 # ------------------------------------------------------------------------------
-def keeper_size(s: float, w_in_um: float) -> tuple[float, float]:
+def keeper_size(s: float, w_in_um: float, devices: Devices) -> tuple[float, float]:
     """W and L of a keeper of strength s: below the least width, W stays and L grows."""
     width = s * w_in_um
-    if width >= MIN_W_UM - 1e-9:
-        return round(width, 3), MIN_L_UM
-    length = MIN_L_UM * MIN_W_UM / width
-    return MIN_W_UM, round(math.ceil(length / 0.005 - 1e-6) * 0.005, 3)
+    if width >= devices.min_w_um - 1e-9:
+        return round(width, 3), devices.min_l_um
+    length = devices.min_l_um * devices.min_w_um / width
+    grid = devices.grid_um
+    return devices.min_w_um, round(math.ceil(length / grid - 1e-6) * grid, 3)
 
 
-def variant(cell: dict, flavour: str, s: float) -> dict:
-    changed = copy.deepcopy(cell)
+def w_in_um(cell: Cell) -> float:
+    found = cell.get("w_in_um")
+    if isinstance(found, bool) or not isinstance(found, (int, float)) or not found > 0:
+        raise KeeperError(f"{cell.source}: [cell] w_in_um is not a positive number")
+    return float(found)
+
+
+def plain(data: Any) -> Any:
+    """A read-only cell table as the dicts and lists of a TOML file."""
+    if isinstance(data, Mapping):
+        return {key: plain(item) for key, item in data.items()}
+    if isinstance(data, tuple):
+        return [plain(item) for item in data]
+    return data
+
+
+def variant(cell: Cell, flavour: str, s: float, devices: Devices) -> dict:
+    changed = plain(cell.table)
     header = changed["cell"]
     header["keeper_flavour"], header["keeper_s"] = flavour, s
-    keeper = [device for device in changed["device"] if device["name"] == "keeper"]
+    keeper = [device for device in changed.get("device", []) if device["name"] == "keeper"]
     if len(keeper) != 1:
-        raise KeeperError(f"{header.get('name')}: cell.toml has {len(keeper)} keeper devices")
-    width, length = keeper_size(s, float(header["w_in_um"]))
+        raise KeeperError(f"{cell.name}: cell.toml has {len(keeper)} keeper devices")
+    width, length = keeper_size(s, w_in_um(cell), devices)
     keeper[0].update({"kind": flavour, "w_um": width, "l_um": length, "fingers": 1})
     return changed
 
@@ -105,7 +114,7 @@ class Row:
     temps: tuple[float | None, ...]
 
 
-def rows(limits: dict, cell: str, all_corners: list[Corner]) -> list[Row]:
+def rows(limits: Mapping, cell: str, all_corners: list[Corner]) -> list[Row]:
     found = []
     for entry in limits.get("spec", []):
         match = re.fullmatch(rf"({'|'.join(BENCHES)})_{re.escape(cell)}\.(\w+)", entry["figure"])
@@ -147,24 +156,23 @@ def schematic(folder: Path, name: str, cell: dict) -> Path:
     write_atomic(target / "cell.toml", toml_text(cell))
     if not HDL21.is_file():
         raise KeeperError(f"{HDL21} is missing; run make venv")
-    result = subprocess.run([str(HDL21), "-m", "usdyn.circuits", "--root", str(folder), name],
+    result = subprocess.run([str(HDL21), "-m", "usdyn.netlists", "--root", str(folder), name],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise KeeperError(f"{name}: schematic of {folder.name} failed: {result.stderr.strip()}")
     return target / f"{name}.spice"
 
 
-def run_bench(bench: str, name: str, cell: dict, netlist: Path, corner: Corner,
-              temp: float | None, folder: Path) -> dict[str, float]:
+def run_bench(bench: str, name: str, cell: Cell, netlist: Path, corner: Corner,
+              temp: float | None, folder: Path, models: Path) -> dict[str, float]:
     temperature = corner.temp if temp is None else temp
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     header.write_text(f"* {corner.name} at {temperature:g} C\n"
-                      f".lib {pdk_root / MODELS} {corner.process}\n"
+                      f".lib {models} {corner.process}\n"
                       f".temp {temperature:g}\n.param vdd={corner.vdd:g}\n")
     setting = common.Setting(name, corner.name, corner.vdd, temperature, folder, header,
-                             netlist, cell_logic(cell), cell)
+                             netlist, cell_logic(cell.table), cell)
     module = importlib.import_module(f"usdyn.benches.{bench}")
     try:
         return module.bench(setting)
@@ -172,10 +180,14 @@ def run_bench(bench: str, name: str, cell: dict, netlist: Path, corner: Corner,
         raise KeeperError(f"{name} {folder.name}: {error}") from None
 
 
+# Sweep on schematic netlists without wiring parasitics, as the layout holds
+# one s only. The chosen s is then drawn and signed off on its extraction.
 def sweep(name: str, jobs: int, flavours=FLAVOURS, strengths=S_VALUES) -> dict:
-    cell = tomllib.loads((ROOT / "cells" / name / "cell.toml").read_text())
-    limits = tomllib.loads((ROOT / "signoff" / "usdyn.limits.toml").read_text())
-    every = corners()
+    cell = sources.load_cell(name)
+    devices = sources.load_template().devices
+    models = sources.load_kit().models
+    limits = sources.read_toml(sources.LIMITS, "specification")
+    every = sources.load_corners()
     by_name = {corner.name: corner for corner in every}
     chosen_rows = rows(limits, name, every)
     base = ROOT / "build" / "keeper" / name
@@ -185,14 +197,15 @@ def sweep(name: str, jobs: int, flavours=FLAVOURS, strengths=S_VALUES) -> dict:
     for flavour in flavours:
         for s in strengths:
             label = f"{flavour}_s{s:.2f}"
-            changed = variant(cell, flavour, s)
-            netlist = schematic(base / label, name, changed)
+            netlist = schematic(base / label, name, variant(cell, flavour, s, devices))
+            changed = sources.load_cell(name, base / label)
             runs = {(row.bench, corner, temp) for row in chosen_rows
                     for corner in row.corners for temp in row.temps}
             for bench, corner, temp in sorted(runs, key=str):
                 folder = base / label / f"{bench}_{corner}_{temp}"
                 work.append(((flavour, s, bench, corner, temp),
-                             (bench, name, changed, netlist, by_name[corner], temp, folder)))
+                             (bench, name, changed, netlist, by_name[corner], temp, folder,
+                              models)))
     results: dict = {}
     errors = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -205,7 +218,7 @@ def sweep(name: str, jobs: int, flavours=FLAVOURS, strengths=S_VALUES) -> dict:
     if errors:
         raise KeeperError("\n".join(errors))
     return {"rows": chosen_rows, "results": results, "flavours": flavours,
-            "strengths": strengths, "w_in_um": float(cell["cell"]["w_in_um"])}
+            "strengths": strengths, "w_in_um": w_in_um(cell), "devices": devices}
 
 
 # ------------------------------------------------------------------------------
@@ -277,11 +290,11 @@ def report(name: str, sweep_result: dict, slacks: dict, choice: tuple, command: 
     rows_ = sweep_result["rows"]
     figures = worst_figures(sweep_result)
     w_in = sweep_result["w_in_um"]
-    lines = [f"<!-- Generated by usdyn/keeper.py with `{command}`; do not edit. -->",
+    lines = [f"<!-- Generated by usdyn/benches/keeper.py with `{command}`; do not edit. -->",
              f"# Keeper choice of {name}", "",
              "## 1 Runs", "",
-             f"usdyn/keeper.py ran every keeper bench of {name} for each pfet flavour and "
-             "keeper strength s below, on schematic netlists that usdyn/circuits.py wrote for "
+             f"usdyn/benches/keeper.py ran every keeper bench of {name} for each pfet flavour and "
+             "keeper strength s below, on schematic netlists that usdyn/netlists.py wrote for "
              "each one, with no wiring parasitics. Each bench ran at the corners and "
              "temperatures of its specification rows, and each figure below is the worst over "
              "them. A figure marked with an asterisk misses its limit.", ""]
@@ -298,7 +311,7 @@ def report(name: str, sweep_result: dict, slacks: dict, choice: tuple, command: 
         lines.append("| " + " | ".join(header) + " |")
         lines.append("|" + "|".join("---" for _ in header) + "|")
         for s in sweep_result["strengths"]:
-            width, length = keeper_size(s, w_in)
+            width, length = keeper_size(s, w_in, sweep_result["devices"])
             cells = [f"{s:.2f}", f"{width:g}/{length:g}"]
             for row in rows_:
                 value = figures[(flavour, s)][row.name]
@@ -321,11 +334,11 @@ def report(name: str, sweep_result: dict, slacks: dict, choice: tuple, command: 
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m usdyn.keeper")
+    parser = argparse.ArgumentParser(prog="python -m usdyn.benches.keeper")
     parser.add_argument("cell")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
-    command = f"python -m usdyn.keeper {arguments.cell}"
+    command = f"python -m usdyn.benches.keeper {arguments.cell}"
     try:
         result = sweep(arguments.cell, arguments.jobs)
         slacks = table(result)
@@ -333,8 +346,8 @@ def main(argv: list[str] | None = None) -> int:
         choice = choose(slacks, binding, result["strengths"])
         path = ROOT / "reports" / f"keeper-{arguments.cell}.md"
         write_atomic(path, report(arguments.cell, result, slacks, choice, command))
-    except KeeperError as error:
-        print(f"usdyn.keeper: {error}", file=sys.stderr)
+    except (KeeperError, SourceError) as error:
+        print(f"usdyn.benches.keeper: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path.relative_to(ROOT)}: {choice[0]} at s = {choice[1]:.2f}")
     return 0

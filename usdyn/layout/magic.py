@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -14,10 +13,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from usdyn.stick import Stick, StickError, check, load_toml, parse
+from usdyn.layout.stick import Stick, StickError, check, parse
+from usdyn.sources import ROOT, Cell, SourceError, Template, load_cell, load_kit, load_template
 
-ROOT = Path(__file__).resolve().parent.parent
-MAGIC_UNIT_UM = 0.005
+MAGICRC      = "sky130A/libs.tech/magic/sky130A.magicrc"
+MAGIC_LAMBDA = 0.01        # um, the scalefactor of the kit's Magic technology file
 
 # ------------------------------------------------------------------------------
 #  Kit rules the compiler draws to (um)
@@ -68,28 +68,26 @@ class Text:
 #  Geometry
 # ------------------------------------------------------------------------------
 class Geometry:
-    def __init__(self, stick: Stick, cell: dict, template: dict):
+    def __init__(self, stick: Stick, cell: Cell, template: Template):
         self.stick = stick
         self.cell = cell
         self.template = template
         self.devices = check(stick, cell, template)
-        site = template["site"]
-        tracks = template["tracks"]
-        wells = template["wells"]
-        rails = template["rails"]
-        self.pitch_x = tracks["x_pitch_um"] / 2
-        self.pitch_y = tracks["y_pitch_um"] / 2
-        self.width = stick.sites * site["width_um"]
-        self.height = site["height_um"]
-        self.nwell_y = wells["nwell_y_um"]
-        self.n_bottom = wells["n_diff_bottom_um"]
-        self.p_top = wells["p_diff_top_um"]
-        self.ground = rails["ground"]
-        self.power = rails["power"]
-        self.rail_met1 = rails["met1_width_um"]
-        self.rail_li1 = rails["li1_width_um"]
-        self.track_x0 = tracks["x_offset_um"]
-        self.track_pitch = tracks["x_pitch_um"]
+        tracks, wells, rails = template.tracks, template.wells, template.rails
+        self.grid        = template.devices.grid_um
+        self.pitch_x     = tracks.x_pitch_um / 2
+        self.pitch_y     = tracks.y_pitch_um / 2
+        self.width       = stick.sites * template.site.width_um
+        self.height      = template.site.height_um
+        self.nwell_y     = wells.nwell_y_um
+        self.n_bottom    = wells.n_diff_bottom_um
+        self.p_top       = wells.p_diff_top_um
+        self.ground      = rails.ground
+        self.power       = rails.power
+        self.rail_met1   = rails.met1_width_um
+        self.rail_li1    = rails.li1_width_um
+        self.track_x0    = tracks.x_offset_um
+        self.track_pitch = tracks.x_pitch_um
         self.shapes: list[Shape] = []
         self.texts: list[Text] = []
         self.is_tap = bool(stick.taps)
@@ -125,7 +123,7 @@ class Geometry:
                                self.rail_met1 / 2, True, "ground"))
         self.texts.append(Text(self.power, "metal1", 0, height - self.rail_met1 / 2, width,
                                height + self.rail_met1 / 2, True, "power"))
-        ports = self.cell["cell"].get("ports", [])
+        ports = self.cell.ports
         if "VPB" in ports:
             self.texts.append(Text("VPB", "nwell", 0, self.nwell_y, width, height, True, "power"))
         if "VNB" in ports:
@@ -133,8 +131,8 @@ class Geometry:
 
     def implants(self) -> dict[str, list[tuple[float, float, float, float]]]:
         width, height, edge = self.width, self.height, self.nwell_y
-        strip = self.template["tap_implants"]["rail_strip_um"]
-        gap = self.template["tap_implants"]["well_gap_um"]
+        strip = self.template.tap_implants.rail_strip_um
+        gap = self.template.tap_implants.well_gap_um
         if not self.is_tap:
             found = {"NSDM": [(0.0, -strip, width, edge)],
                      "PSDM": [(0.0, edge, width, height + strip)]}
@@ -188,7 +186,7 @@ class Geometry:
             raise StickError(f"{self.stick.source}:{strip.line}: contact {index} sits between "
                              "two long gates; give one a column of its own")
         for side, distance in push:
-            x -= side * round(distance / 0.005 + 0.4999) * 0.005
+            x -= side * round(distance / self.grid + 0.4999) * self.grid
         return x
 
     def strips(self) -> None:
@@ -246,7 +244,7 @@ class Geometry:
         for column, y1, y2, length, flavour in self._gates:
             # Snap the left edge down and keep L whole: an odd L in grid steps would
             # otherwise round both edges inward and draw the gate one step short.
-            left = math.floor((self.x(column) - length / 2) / MAGIC_UNIT_UM + 1e-6) * MAGIC_UNIT_UM
+            left = math.floor((self.x(column) - length / 2) / self.grid + 1e-6) * self.grid
             self.add("poly", left, y1 - POLY_ENDCAP, left + length, y2 + POLY_ENDCAP)
             if flavour:
                 self.add(flavour, left, y1, left + length, y2)
@@ -259,7 +257,7 @@ class Geometry:
         return False
 
     def wires(self) -> None:
-        widths = {"poly": float(self.template["devices"]["min_l_um"]),
+        widths = {"poly": self.template.devices.min_l_um,
                   "li1": LI_WIDTH, "met1": MET1_WIDTH}
         layers = {"poly": "poly", "li1": "locali", "met1": "metal1"}
         for path in self.stick.paths:
@@ -308,35 +306,38 @@ PAINT_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "nsd", "psd", "poly", "pfethv
                "metal1", "ndc", "pdc", "nsc", "psc", "pc", "viali"]
 
 
-def units(value: float) -> int:
-    return int(round(value / MAGIC_UNIT_UM))
+def units(value: float, grid: float) -> int:
+    """Magic's internal units, the manufacturing grid under the kit's scalegrid 1 2."""
+    return int(round(value / grid))
 
 
-def box(x1: float, y1: float, x2: float, y2: float) -> str:
-    return f"box values {units(x1)} {units(y1)} {units(x2)} {units(y2)}"
+def box(x1: float, y1: float, x2: float, y2: float, grid: float) -> str:
+    return f"box values {units(x1, grid)} {units(y1, grid)} {units(x2, grid)} {units(y2, grid)}"
 
 
 def draw_script(geometry: Geometry, cell: str) -> str:
+    grid = geometry.grid
     lines = ["drc off", "snap internal", f"cellname create {cell}", f"load {cell}"]
     for layer in PAINT_ORDER:
         for shape in geometry.shapes:
             if shape.layer == layer:
-                lines.append(box(shape.x1, shape.y1, shape.x2, shape.y2))
+                lines.append(box(shape.x1, shape.y1, shape.x2, shape.y2, grid))
                 lines.append(f"paint {layer}")
-    ports = geometry.cell["cell"].get("ports", [])
+    ports = geometry.cell.ports
     ordered = sorted(geometry.texts, key=lambda t: (not t.port, ports.index(t.name)
                                                    if t.name in ports else 0, t.name))
     index = 0
     for text in ordered:
-        lines.append(box(text.x1, text.y1, text.x2, text.y2))
+        lines.append(box(text.x1, text.y1, text.x2, text.y2, grid))
         lines.append(f"label {text.name} FreeSans 0 0 0 0 c {text.layer}")
         if text.port:
             index += 1
             lines.append(f"port make {index}")
             if text.use in ("power", "ground"):
                 lines.append(f"port use {text.use}")
-    lines.append(box(0, 0, geometry.width, geometry.height))
-    lines.append(f"property FIXED_BBOX \"0 0 {units(geometry.width)} {units(geometry.height)}\"")
+    lines.append(box(0, 0, geometry.width, geometry.height, grid))
+    lines.append(f"property FIXED_BBOX \"0 0 {units(geometry.width, grid)} "
+                 f"{units(geometry.height, grid)}\"")
     lines += [f"save {cell}", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
@@ -354,7 +355,7 @@ def fix_mag(text: str, geometry: Geometry, source: str) -> str:
     match = re.search(r"^magscale (\d+) (\d+)$", text, re.M)
     if match:
         scale = int(match.group(2)) // int(match.group(1))
-    step = 0.01 / scale
+    step = MAGIC_LAMBDA / scale
 
     def lam(value: float) -> int:
         return int(round(value / step))
@@ -363,7 +364,7 @@ def fix_mag(text: str, geometry: Geometry, source: str) -> str:
     # a zero stamp to be written out again, so the stamp is 1.
     text = re.sub(r"^timestamp \d+$", "timestamp 1", text, count=1, flags=re.M)
     text = re.sub(r"^string (GENERATOR|MASKHINTS_\w+).*\n", "", text, flags=re.M)
-    extra = [f"string GENERATOR usdyn/magic.py from {source}"]
+    extra = [f"string GENERATOR usdyn/layout/magic.py from {source}"]
     for name, boxes in sorted(geometry.implants().items()):
         values = " ".join(f"{lam(x1)} {lam(y1)} {lam(x2)} {lam(y2)}" for x1, y1, x2, y2 in boxes)
         extra.append(f"string MASKHINTS_{name} {values}")
@@ -376,11 +377,7 @@ def fix_mag(text: str, geometry: Geometry, source: str) -> str:
 #  Driver
 # ------------------------------------------------------------------------------
 def magicrc() -> Path:
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise StickError(f"{path}: no Magic start-up file for sky130A")
-    return path
+    return load_kit().file(MAGICRC)
 
 
 def run_magic(script: Path, folder: Path) -> None:
@@ -402,9 +399,8 @@ def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None,
     into = into or root
     folder = root / "cells" / cell_name
     stick = parse(folder / f"{cell_name}.stick")
-    cell = load_toml(folder / "cell.toml")
-    template = load_toml(root / "tech" / "template.toml")
-    geometry = Geometry(stick, cell, template)
+    geometry = Geometry(stick, load_cell(cell_name, root),
+                        load_template(root / "tech" / "template.toml"))
     geometry.build()
     work = build / "layout" / cell_name
     if work.exists():
@@ -436,7 +432,7 @@ def compile_cell(cell_name: str, root: Path = ROOT, build: Path | None = None,
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m usdyn.magic")
+    parser = argparse.ArgumentParser(prog="python -m usdyn.layout")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--into", type=Path, default=None,
                         help="folder under which cells/CELL/CELL.mag is written (default: the root)")
@@ -444,8 +440,8 @@ def main(argv: list[str] | None = None) -> int:
     for name in arguments.cells:
         try:
             path = compile_cell(name, into=arguments.into.resolve() if arguments.into else None)
-        except StickError as error:
-            print(f"usdyn.magic: {error}", file=sys.stderr)
+        except (StickError, SourceError) as error:
+            print(f"usdyn.layout: {error}", file=sys.stderr)
             return 1
         print(f"{name}: {path.relative_to(ROOT)}")
     return 0

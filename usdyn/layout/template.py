@@ -6,10 +6,10 @@ from __future__ import annotations
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from usdyn.sources import ROOT, SourceError, Template, load_template
+
 DIGITS = 4
 
 # GDS layers that may cross the cell's box: rails, their mcons, the implant
@@ -26,53 +26,29 @@ class TemplateError(Exception):
 # ------------------------------------------------------------------------------
 #  Template
 # ------------------------------------------------------------------------------
-def load(path: Path = ROOT / "tech" / "template.toml") -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError(f"{path}: no such template")
-    try:
-        return tomllib.loads(path.read_text(encoding="utf-8"))
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise TemplateError(f"{path}: not valid TOML ({error})") from None
-
-
-def number(template: dict, section: str, key: str) -> float:
-    try:
-        value = template[section][key]
-    except KeyError:
-        raise TemplateError(f"template: missing [{section}] {key}") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TemplateError(f"template: [{section}] {key} is not a number")
-    return float(value)
-
-
 def tap_reach_um(pitch_um: float) -> float:
     """Farthest distance from a point of the row to the nearer tap's diffusion centre."""
     return pitch_um / 2
 
 
-def check(template: dict) -> None:
+def check(template: Template) -> None:
     """Raise TemplateError where the template's numbers disagree with each other."""
-    width = number(template, "site", "width_um")
-    height = number(template, "site", "height_um")
-    count = number(template, "tracks", "count")
-    y_pitch = number(template, "tracks", "y_pitch_um")
-    x_pitch = number(template, "tracks", "x_pitch_um")
-    x_offset = number(template, "tracks", "x_offset_um")
-    y_offset = number(template, "tracks", "y_offset_um")
+    width, height = template.site.width_um, template.site.height_um
+    tracks = template.tracks
+    count, y_pitch = tracks.count, tracks.y_pitch_um
     if round(count * y_pitch, DIGITS) != round(height, DIGITS):
         raise TemplateError(f"template: {count:g} tracks of {y_pitch} um make "
                             f"{count * y_pitch:.3f} um, not the row's {height} um")
-    if round(x_pitch, DIGITS) != round(width, DIGITS):
-        raise TemplateError(f"template: vertical track pitch {x_pitch} um is not the site width")
-    if round(2 * x_offset, DIGITS) != round(x_pitch, DIGITS) or \
-            round(2 * y_offset, DIGITS) != round(y_pitch, DIGITS):
+    if round(tracks.x_pitch_um, DIGITS) != round(width, DIGITS):
+        raise TemplateError(f"template: vertical track pitch {tracks.x_pitch_um} um is not "
+                            "the site width")
+    if round(2 * tracks.x_offset_um, DIGITS) != round(tracks.x_pitch_um, DIGITS) or \
+            round(2 * tracks.y_offset_um, DIGITS) != round(y_pitch, DIGITS):
         raise TemplateError("template: tracks must sit half a pitch inside the cell")
-    nwell = number(template, "wells", "nwell_y_um")
+    nwell = template.wells.nwell_y_um
     if not 0 < nwell < height:
         raise TemplateError(f"template: nwell_y_um {nwell} lies outside the row")
-    pitch = number(template, "taps", "tap_pitch_um")
-    limit = number(template, "taps", "latchup_distance_um")
+    pitch, limit = template.taps.tap_pitch_um, template.taps.latchup_distance_um
     sites = pitch / width
     if not math.isclose(sites, round(sites), abs_tol=1e-6):
         raise TemplateError(f"template: tap pitch {pitch} um is not a whole number of sites")
@@ -84,7 +60,7 @@ def check(template: dict) -> None:
 # ------------------------------------------------------------------------------
 #  Drawn cell box
 # ------------------------------------------------------------------------------
-def cell_box(gds: Path, cell: str, template: dict) -> tuple[float, float]:
+def cell_box(gds: Path, cell: str, template: Template) -> tuple[float, float]:
     """Width and height of a drawn cell from its boundary; raise where shapes stray."""
     import gdstk
 
@@ -103,8 +79,8 @@ def cell_box(gds: Path, cell: str, template: dict) -> tuple[float, float]:
     if len(boundaries) != 1:
         raise TemplateError(f"{cell}: {len(boundaries)} boundary shapes on 235/4, not one")
     (x1, y1), (x2, y2) = boundaries[0].bounding_box()
-    height = number(template, "site", "height_um")
-    rail = number(template, "rails", "met1_width_um") / 2
+    height = template.site.height_um
+    rail = template.rails.met1_width_um / 2
     for polygon in polygons:
         layer = (polygon.layer, polygon.datatype)
         if layer == BOUNDARY:
@@ -128,13 +104,13 @@ def cell_box(gds: Path, cell: str, template: dict) -> tuple[float, float]:
 def main(argv: list[str] | None = None) -> int:
     arguments = sys.argv[1:] if argv is None else argv
     try:
-        template = load()
+        template = load_template()
         check(template)
         for cell in arguments:
             width, height = cell_box(ROOT / "build" / "gds" / f"{cell}.gds", cell, template)
             print(f"{cell}: {width:.2f} x {height:.2f} um")
-    except TemplateError as error:
-        print(f"usdyn.template: {error}", file=sys.stderr)
+    except (TemplateError, SourceError) as error:
+        print(f"usdyn.layout.template: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  block.py  ·  cells that the carry4 block places
+#  netlist.py  ·  cells that the carry4 block places
 # ==============================================================================
 
 from __future__ import annotations
@@ -7,13 +7,12 @@ from __future__ import annotations
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT     = Path(__file__).resolve().parent.parent
+from usdyn.sources import ROOT, SourceError, load_config
+
 NETLIST  = ROOT / "block" / "carry4" / "carry4.v"
 PLATFORM = ROOT / "build" / "platform" / "usdyn" / "config.mk"
-CONFIG   = ROOT / "signoff" / "usdyn.toml"
 
 DECLARATIONS = {"input", "output", "inout", "wire"}
 INSTANCE     = re.compile(r"^(\w+)\s+(\w+)\s*\((.*)\)$", re.DOTALL)
@@ -79,28 +78,21 @@ def unplaced(cells: list[str], verilog: str, config_mk: str) -> list[str]:
     return [cell for cell in cells if cell not in placed]
 
 
-def library_cells(config: Path) -> list[str]:
-    try:
-        return list(tomllib.loads(config.read_text())["library"]["cells"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise BlockError(f"{config}: no [library] cells ({error})") from None
-
-
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="usdyn.block")
+    parser = argparse.ArgumentParser(prog="python -m usdyn.block.netlist")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--platform", type=Path, default=PLATFORM)
     arguments = parser.parse_args(argv)
     try:
-        missing = unplaced(library_cells(CONFIG), arguments.netlist.read_text(),
+        missing = unplaced(list(load_config().cells), arguments.netlist.read_text(),
                            arguments.platform.read_text())
-    except (BlockError, OSError) as error:
-        print(f"usdyn.block: {error}", file=sys.stderr)
+    except (BlockError, SourceError, OSError) as error:
+        print(f"usdyn.block.netlist: {error}", file=sys.stderr)
         return 1
     if missing:
-        print(f"usdyn.block: the block places no {', '.join(missing)}", file=sys.stderr)
+        print(f"usdyn.block.netlist: the block places no {', '.join(missing)}", file=sys.stderr)
         return 1
-    print("usdyn.block: the block places every cell of the library")
+    print("usdyn.block.netlist: the block places every cell of the library")
     return 0
 
 

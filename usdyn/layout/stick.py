@@ -1,20 +1,18 @@
 # ==============================================================================
 #  stick.py  ·  text stick diagrams and their checks
 # ==============================================================================
-# The grammar is that of the Stick diagram format, sections 1 to 4. A stick
-# file gives topology and placement on the half-track grid only. Widths come
-# from cell.toml and row numbers from tech/template.toml.
 
 from __future__ import annotations
 
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from usdyn.sources import Cell, Template
+
 
 class StickError(Exception):
-    """A stick diagram, cell.toml or template that cannot be compiled."""
+    """A stick diagram that cannot be compiled with its cell and template."""
 
 
 # ------------------------------------------------------------------------------
@@ -72,7 +70,6 @@ class Stick:
 # ------------------------------------------------------------------------------
 #  Parser
 # ------------------------------------------------------------------------------
-MANUFACTURING_GRID_UM = 0.005
 POINT = re.compile(r"^(-?\d+),(-?\d+)$")
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 PATH_LAYERS = {"poly": "poly", "li1": "li1", "met1": "met1"}
@@ -98,6 +95,7 @@ def _name(text: str, where: str) -> str:
 
 
 def parse(path: Path) -> Stick:
+    """Statements of the Stick diagram format, sections 1 to 4; widths come from cell.toml."""
     path = Path(path)
     if not path.is_file():
         raise StickError(f"{path}: no such stick diagram")
@@ -173,113 +171,50 @@ def parse(path: Path) -> Stick:
 
 
 # ------------------------------------------------------------------------------
-#  Cell description and template
+#  Devices of cell.toml
 # ------------------------------------------------------------------------------
-def load_toml(path: Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise StickError(f"{path}: no such file")
-    try:
-        return tomllib.loads(path.read_text(encoding="utf-8"))
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StickError(f"{path}: not valid TOML ({error})") from None
-
-
-def require(table: dict, key: str, where: str):
-    if key not in table:
-        raise StickError(f"{where}: missing key '{key}'")
-    return table[key]
-
-
 @dataclass
 class Device:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    width_um: float           # per finger
+    name:      str
+    kind:      str
+    drain:     str
+    gate:      str
+    source:    str
+    width_um:  float          # per finger
     length_um: float
-    fingers: int
+    fingers:   int
 
 
-def devices(cell: dict, where: str) -> dict[str, Device]:
+def devices(cell: Cell, where: str) -> dict[str, Device]:
     found: dict[str, Device] = {}
-    for entry in cell.get("device", []):
-        name = require(entry, "name", where)
-        pins = require(entry, "pins", where)
-        if len(pins) != 4:
-            raise StickError(f"{where}: device {name} needs drain, gate, source and body")
-        fingers = require(entry, "fingers", where)
-        if not isinstance(fingers, int) or fingers < 1:
-            raise StickError(f"{where}: device {name} fingers must be a positive whole number")
-        found[name] = Device(name, require(entry, "kind", where), pins[0], pins[1], pins[2],
-                             float(require(entry, "w_um", where)) / fingers,
-                             float(require(entry, "l_um", where)), fingers)
+    for device in cell.devices:
+        if len(device.pins) != 4:
+            raise StickError(f"{where}: device {device.name} needs drain, gate, source and body")
+        if device.fingers < 1:
+            raise StickError(f"{where}: device {device.name} fingers must be a positive whole number")
+        drain, gate, source, _ = device.pins
+        found[device.name] = Device(device.name, device.kind, drain, gate, source,
+                                    device.w_um / device.fingers, device.l_um, device.fingers)
     return found
 
 
 # ------------------------------------------------------------------------------
 #  Topology checks
 # ------------------------------------------------------------------------------
-def check(stick: Stick, cell: dict, template: dict) -> dict[str, Device]:
+def check(stick: Stick, cell: Cell, template: Template) -> dict[str, Device]:
     """Check the diagram against cell.toml; return the devices by name."""
     where = str(stick.source)
-    header = require(cell, "cell", "cell.toml")
-    if header.get("name") != stick.cell:
-        raise StickError(f"{where}: cell '{stick.cell}' but cell.toml names '{header.get('name')}'")
-    split = set(header.get("split_nets", []))
+    if cell.name != stick.cell:
+        raise StickError(f"{where}: cell '{stick.cell}' but cell.toml names '{cell.name}'")
     table = devices(cell, "cell.toml")
-    columns = 2 * stick.sites
     used: dict[str, int] = {name: 0 for name in table}
-    minimum_l = float(template["devices"]["min_l_um"])
     for strip in stick.strips:
-        at = f"{where}:{strip.line}"
-        if len(strip.tokens) % 2 == 0:
-            raise StickError(f"{at}: a strip starts and ends on a node, so its token count is odd")
-        if strip.column % 2 != 0:
-            raise StickError(f"{at}: a strip starts on a contact column, which is even")
-        if strip.column < 2 or strip.column + len(strip.tokens) - 1 > columns - 2:
-            raise StickError(f"{at}: strip runs outside columns 2 to {columns - 2}")
-        if strip.tokens[0] == "-" or strip.tokens[-1] == "-":
-            raise StickError(f"{at}: a strip must end on contacted nodes")
-        widths = set()
-        for index in range(1, len(strip.tokens), 2):
-            gate = strip.tokens[index]
-            if gate not in table:
-                raise StickError(f"{at}: '{gate}' is not a device of cell.toml")
-            device = table[gate]
-            expected = "n" if device.kind.startswith("nfet") else "p"
-            if expected != strip.kind:
-                raise StickError(f"{at}: {device.kind} '{gate}' drawn in a {strip.kind} strip")
-            if device.length_um < minimum_l - 1e-9:
-                raise StickError(f"{at}: '{gate}' has L {device.length_um} um, under the "
-                                 f"least {minimum_l} um")
-            used[gate] += 1
-            steps = device.width_um / MANUFACTURING_GRID_UM
-            if abs(steps - round(steps)) > 1e-6:
-                raise StickError(f"{at}: '{gate}' finger width {device.width_um:.6g} um is off "
-                                 f"the {MANUFACTURING_GRID_UM} um manufacturing grid")
-            widths.add(round(device.width_um, 4))
-            left, right = strip.tokens[index - 1], strip.tokens[index + 1]
-            ends = {device.drain, device.source}
-            for node in (left, right):
-                if node == "-":
-                    continue
-                if node not in ends:
-                    raise StickError(f"{at}: node '{node}' beside '{gate}' is neither its "
-                                     f"drain nor its source")
-                if node in split:
-                    raise StickError(f"{at}: split net '{node}' must stay uncontacted ('-')")
-            if left == right != "-" and device.drain != device.source:
-                raise StickError(f"{at}: '{gate}' has the same node on both sides")
-        if len(widths) > 1:
-            raise StickError(f"{at}: strip mixes finger widths {sorted(widths)}; "
-                             "draw each width in a strip of its own")
+        check_strip(stick, strip, cell, template, table, used)
     for name, count in used.items():
         if count != table[name].fingers:
             raise StickError(f"{where}: device {name} has {table[name].fingers} fingers in "
                              f"cell.toml but {count} in the diagram")
+    columns = 2 * stick.sites
     for marker in stick.markers:
         at = f"{where}:{marker.line}"
         point = marker.point
@@ -289,6 +224,55 @@ def check(stick: Stick, cell: dict, template: dict) -> dict[str, Device]:
             if point.column % 2 != 1 or point.row % 2 != 1:
                 raise StickError(f"{at}: pin {marker.name} at {point.column},{point.row} "
                                  "is not on a track crossing (odd column, odd row)")
-            if marker.name not in header.get("ports", []):
+            if marker.name not in cell.ports:
                 raise StickError(f"{at}: pin {marker.name} is not a port of cell.toml")
     return table
+
+
+def check_strip(stick: Stick, strip: Strip, cell: Cell, template: Template,
+                table: dict[str, Device], used: dict[str, int]) -> None:
+    """Check one strip's placement and gates; count each gate's fingers in used."""
+    at = f"{stick.source}:{strip.line}"
+    columns = 2 * stick.sites
+    if len(strip.tokens) % 2 == 0:
+        raise StickError(f"{at}: a strip starts and ends on a node, so its token count is odd")
+    if strip.column % 2 != 0:
+        raise StickError(f"{at}: a strip starts on a contact column, which is even")
+    if strip.column < 2 or strip.column + len(strip.tokens) - 1 > columns - 2:
+        raise StickError(f"{at}: strip runs outside columns 2 to {columns - 2}")
+    if strip.tokens[0] == "-" or strip.tokens[-1] == "-":
+        raise StickError(f"{at}: a strip must end on contacted nodes")
+    split = set(cell.get("split_nets", ()))
+    minimum_l, grid = template.devices.min_l_um, template.devices.grid_um
+    widths = set()
+    for index in range(1, len(strip.tokens), 2):
+        gate = strip.tokens[index]
+        if gate not in table:
+            raise StickError(f"{at}: '{gate}' is not a device of cell.toml")
+        device = table[gate]
+        expected = "n" if device.kind.startswith("nfet") else "p"
+        if expected != strip.kind:
+            raise StickError(f"{at}: {device.kind} '{gate}' drawn in a {strip.kind} strip")
+        if device.length_um < minimum_l - 1e-9:
+            raise StickError(f"{at}: '{gate}' has L {device.length_um} um, under the "
+                             f"least {minimum_l} um")
+        used[gate] += 1
+        steps = device.width_um / grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise StickError(f"{at}: '{gate}' finger width {device.width_um:.6g} um is off "
+                             f"the {grid} um manufacturing grid")
+        widths.add(round(device.width_um, 4))
+        left, right = strip.tokens[index - 1], strip.tokens[index + 1]
+        for node in (left, right):
+            if node == "-":
+                continue
+            if node not in (device.drain, device.source):
+                raise StickError(f"{at}: node '{node}' beside '{gate}' is neither its "
+                                 f"drain nor its source")
+            if node in split:
+                raise StickError(f"{at}: split net '{node}' must stay uncontacted ('-')")
+        if left == right != "-" and device.drain != device.source:
+            raise StickError(f"{at}: '{gate}' has the same node on both sides")
+    if len(widths) > 1:
+        raise StickError(f"{at}: strip mixes finger widths {sorted(widths)}; "
+                         "draw each width in a strip of its own")

@@ -4,34 +4,22 @@
 
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import os
 import re
 import shutil
-import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from usdyn import spice
-from usdyn.logic import CellLogic, LogicError, cell_logic
+from usdyn.indices import (CONSTRAINT_LOADS, CONSTRAINT_SLEWS, HIGH, LOADS_PF, LOW, SLEWS_NS,
+                           TableIndexError, check_index, ramp_ns)
+from usdyn.liberty.logic import CellLogic, LogicError, cell_logic
+from usdyn.sources import ROOT, Cell, Corner, SourceError, load_cell, load_config, load_kit
 
-ROOT = Path(__file__).resolve().parent.parent
-
-# ------------------------------------------------------------------------------
-#  Table indices for a _4 cell
-# ------------------------------------------------------------------------------
-# Slews are 20% to 80% of the swing; the straight ramp that gives one takes
-# slew / 0.6 from rail to rail. Loads reach 0.12 pF, where the HI-skew output's
-# 1 um pull-down still falls within about 2 ns at ss.
-SLEWS_NS = (0.01, 0.04, 0.12, 0.3, 0.7, 1.5)
-LOADS_PF = (0.0005, 0.004, 0.012, 0.03, 0.06, 0.12)
-RAMP_SHARE = 0.6
-LOW, HIGH = 0.2, 0.8
 SETTLE_NS = 1.0              # hold after an edge before the next one
 SETTLE_NS_PER_PF = 15.0      # more hold for the output to settle at larger loads
 EDGE_NS = 0.05               # set-up edges that are not measured
@@ -45,29 +33,14 @@ LEAKAGE_STEP_PS   = 20000.0
 STEP_PS = 2.0                # largest time step of every transient
 
 # Constraint searches: bisection steps, brackets in ns and the output levels
-# that decide them. Setups and holds run on a 3 x 3 grid of CLK and data
-# slews, and the setup of rising data to CLK falling also on three loads,
-# since Y's rise to 90% slows with the load.
+# that decide them.
 SEARCH_STEPS     = 8
 SEARCH_STEP_PS   = 5.0
-CONSTRAINT_SLEWS = (0, 2, 4)          # positions in SLEWS_NS
-CONSTRAINT_LOADS = (0, 2, 5)          # positions in LOADS_PF
 GLITCH_SHARE     = 0.1                # Y must stay below this share of VDD
 COMPLETE_SHARE   = 0.9                # Y must reach this share of VDD
 BRACKETS_NS      = {"setup_fall": (-0.6, 0.4), "setup_rise": (0.0, 1.2),
                     "hold_rise": (-0.8, 1.2),
                     "pulse_high": (0.05, 1.5), "pulse_low": (0.1, 2.5)}
-
-MODELS = "libs.tech/combined/sky130.lib.spice"
-
-
-def check_index(values: tuple[float, ...], name: str) -> None:
-    if len(values) < 5:
-        raise CharacteriseError(f"{name}: {len(values)} points, at least 5 needed")
-    for first, second in zip(values, values[1:]):
-        if not second > first > 0:
-            raise CharacteriseError(f"{name}: {first} then {second} is not strictly increasing "
-                             "and positive")
 
 
 class CharacteriseError(Exception):
@@ -77,49 +50,20 @@ class CharacteriseError(Exception):
 # ------------------------------------------------------------------------------
 #  Inputs
 # ------------------------------------------------------------------------------
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def corners(path: Path = ROOT / "signoff" / "usdyn.limits.toml") -> list[Corner]:
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no specification with corners")
+def read_cell(name: str, root: Path) -> tuple[Cell, CellLogic | None]:
     try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
-    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-             for entry in table.get("corner", [])]
-    if not found:
-        raise CharacteriseError(f"{path}: no [[corner]]")
-    return found
-
-
-def read_cell(name: str, root: Path) -> tuple[dict, CellLogic | None]:
-    path = root / "cells" / name / "cell.toml"
-    if not path.is_file():
-        raise CharacteriseError(f"{name}: no cells/{name}/cell.toml")
-    cell = tomllib.loads(path.read_text())
-    try:
-        return cell, cell_logic(cell)
-    except LogicError as error:
+        cell = load_cell(name, root)
+        return cell, cell_logic(cell.table)
+    except (SourceError, LogicError) as error:
         raise CharacteriseError(str(error)) from None
 
 
 def spice_options(root: Path) -> str:
     """The [spice] options of the sign-off configuration, which every run here shares."""
-    path = root / "signoff" / "usdyn.toml"
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no sign-off configuration")
     try:
-        options = tomllib.loads(path.read_text()).get("spice", {}).get("options", "")
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
-    return options
+        return load_config(root / "signoff" / "usdyn.toml").spice_options
+    except SourceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def netlist(name: str, root: Path) -> Path:
@@ -143,10 +87,6 @@ class Run:
     stop_ns: float
     measures: list[str] = field(default_factory=list)
     step_ps: float = STEP_PS
-
-
-def ramp_ns(slew_ns: float) -> float:
-    return slew_ns / RAMP_SHARE
 
 
 def settle_ns(load_pf: float) -> float:
@@ -375,8 +315,11 @@ def choose_sides(logic: CellLogic, values: "Measures") -> dict:
 
 
 def plan(logic: CellLogic, vdd: float, chosen: dict | None = None) -> list[Run]:
-    check_index(SLEWS_NS, "slew index")
-    check_index(LOADS_PF, "load index")
+    try:
+        check_index(SLEWS_NS, "slew index")
+        check_index(LOADS_PF, "load index")
+    except TableIndexError as error:
+        raise CharacteriseError(str(error)) from None
     if not logic.inputs:
         return leakage_runs(logic, "", vdd)
     if len(logic.outputs) != 1:
@@ -490,7 +433,8 @@ def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Searc
     fall = 0.5 + middle + settle_ns(LOADS_PF[-1]) + middle
     sources = dict(data)
     sources[clock] = ["0 0", f"0.5 0", f"{0.5 + middle:.6g} {high}", f"{fall:.6g} {high}",
-                      f"{fall + middle:.6g} 0", f"({fall:.6g}+t) 0", f"({fall + middle:.6g}+t) {high}"]
+                      f"{fall + middle:.6g} 0", f"({fall:.6g}+t) 0",
+                      f"({fall + middle:.6g}+t) {high}"]
     for name in logic.data:
         if side[name]:
             sources[name] = [f"0 {high}", f"{fall:.6g} {high}", f"{fall + middle:.6g} 0"]
@@ -542,12 +486,12 @@ def pwl(values: list[float]) -> str:
 
 
 def deck(cell: str, ports: list[str], logic: CellLogic, corner: Corner, runs: list[Run],
-         netlist_path: Path, pdk_root: Path, searches: list[Search] = (),
+         netlist_path: Path, model_library: Path, searches: list[Search] = (),
          options: str = "") -> str:
     supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     nodes = " ".join(supplies.get(port, port.lower()) for port in ports)
     lines = [f"* {cell} at {corner.name}",
-             f".lib {pdk_root / 'sky130A' / MODELS} {corner.process}",
+             f".lib {model_library} {corner.process}",
              f".include {netlist_path}",
              f".temp {corner.temp:g}"] + ([f".options {options}"] if options else []) + [
              f"vpwr vpwr 0 {corner.vdd:g}",
@@ -724,71 +668,36 @@ def static_tables(logic: CellLogic, corner: Corner, values: dict[str, float]) ->
     return result
 
 
-def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
-           chosen: dict | None = None) -> dict:
-    if logic.clock is None:
-        return static_tables(logic, corner, values)
-    vdd = corner.vdd
-    output = next(iter(logic.outputs))
-    result = {"output": output, "arcs": [], "pins": {}, "leakage": [], "clock": logic.clock}
+def side_tables(values: dict[str, float], names: list, start_ns, rising: bool,
+                vdd: float) -> tuple[list, list, list]:
+    """Worst delay, slew and energy tables over the side states tabulated.
 
-    def tabulated(pin: str) -> list[int]:
-        every = range(len(logic.sensitising(output, pin)))
-        return sorted(every if chosen is None else chosen[pin])
+    names holds one function per side state that names the run at slew i and
+    load j; start_ns gives the energy window's start from the ramp and hold.
+    """
+    delays, slews, energies = [], [], []
+    for name in names:
+        delays.append([[values[name(i, j) + "_delay"] * 1e9 for j in range(len(LOADS_PF))]
+                       for i in range(len(SLEWS_NS))])
+        slews.append([[values[name(i, j) + "_slew"] * 1e9 for j in range(len(LOADS_PF))]
+                      for i in range(len(SLEWS_NS))])
+        energy = []
+        for i, slew in enumerate(SLEWS_NS):
+            row = []
+            for j, load in enumerate(LOADS_PF):
+                ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
+                start = start_ns(ramp, hold)
+                settled(values, name(i, j), vdd, rising)
+                row.append(energy_pj(values, name(i, j), start, start + ramp + hold, vdd, load,
+                                     rising))
+            energy.append(row)
+        energies.append(energy)
+    return worst(delays), worst(slews), worst(energies)
 
-    def grid(template: str, scale: float) -> list[list[float]]:
-        return [[values[template.format(i=i, j=j)] * scale for j in range(len(LOADS_PF))]
-                for i in range(len(SLEWS_NS))]
 
-    # Clock arc
-    arc = {"pin": logic.clock, "sense": logic.sense(output, logic.clock), "type": "combinational"}
-    for edge in ("rise", "fall"):
-        delays, slews, energies = [], [], []
-        for side in tabulated(logic.clock):
-            key = f"clock_{output}_{side}_{{i}}_{{j}}_{edge}"
-            delays.append(grid(key + "_delay", 1e9))
-            slews.append(grid(key + "_slew", 1e9))
-            energy = []
-            for i, slew in enumerate(SLEWS_NS):
-                row = []
-                for j, load in enumerate(LOADS_PF):
-                    name = f"clock_{output}_{side}_{i}_{j}_{edge}"
-                    ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
-                    start = 0.5 if edge == "rise" else 0.5 + ramp + hold
-                    settled(values, name, vdd, edge == "rise")
-                    row.append(energy_pj(values, name, start, start + ramp + hold, vdd, load,
-                                         edge == "rise"))
-                energy.append(row)
-            energies.append(energy)
-        arc[f"cell_{edge}"] = worst(delays)
-        arc[f"{edge}_transition"] = worst(slews)
-        arc[f"{edge}_power"] = worst(energies)
-    result["arcs"].append(arc)
-
-    # Data arcs
-    for pin in logic.data:
-        arc = {"pin": pin, "sense": logic.sense(output, pin), "type": "combinational_rise"}
-        delays, slews, energies = [], [], []
-        for side in tabulated(pin):
-            key = f"data_{pin}_{output}_{side}_{{i}}_{{j}}"
-            delays.append(grid(key + "_delay", 1e9))
-            slews.append(grid(key + "_slew", 1e9))
-            energy = []
-            for i, slew in enumerate(SLEWS_NS):
-                row = []
-                for j, load in enumerate(LOADS_PF):
-                    name = f"data_{pin}_{output}_{side}_{i}_{j}"
-                    ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
-                    settled(values, name, vdd, True)
-                    row.append(energy_pj(values, name, 1.0, 1.0 + ramp + hold, vdd, load, True))
-                energy.append(row)
-            energies.append(energy)
-        arc["cell_rise"] = worst(delays)
-        arc["rise_transition"] = worst(slews)
-        arc["rise_power"] = worst(energies)
-        result["arcs"].append(arc)
-
-    # Pins: capacitance in the evaluating cycle, hidden energy with the output low
+def pin_figures(logic: CellLogic, output: str, values: dict[str, float], vdd: float) -> dict:
+    """Capacitance in the evaluating cycle and hidden energy with the output low."""
+    found = {}
     slew = SLEWS_NS[len(SLEWS_NS) // 2]
     ramp, hold = ramp_ns(slew), SETTLE_NS + ramp_ns(slew)
     for pin in logic.inputs:
@@ -803,9 +712,43 @@ def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
             "rise_power": energy_pj(values, f"{key}_rise", start, fall, vdd, 0, False),
             "fall_power": energy_pj(values, f"{key}_fall", fall, fall + ramp + hold, vdd, 0,
                                     False)})
-        result["pins"][pin] = figures
+        found[pin] = figures
+    return found
 
-    # Leakage
+
+def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
+           chosen: dict | None = None) -> dict:
+    if logic.clock is None:
+        return static_tables(logic, corner, values)
+    vdd = corner.vdd
+    output = next(iter(logic.outputs))
+    result = {"output": output, "arcs": [], "pins": {}, "leakage": [], "clock": logic.clock}
+
+    def tabulated(pin: str) -> list[int]:
+        every = range(len(logic.sensitising(output, pin)))
+        return sorted(every if chosen is None else chosen[pin])
+
+    # clock arc, both edges
+    arc = {"pin": logic.clock, "sense": logic.sense(output, logic.clock), "type": "combinational"}
+    for edge in ("rise", "fall"):
+        names = [lambda i, j, side=side, edge=edge: f"clock_{output}_{side}_{i}_{j}_{edge}"
+                 for side in tabulated(logic.clock)]
+        start = ((lambda ramp, hold: 0.5) if edge == "rise"
+                 else (lambda ramp, hold: 0.5 + ramp + hold))
+        arc[f"cell_{edge}"], arc[f"{edge}_transition"], arc[f"{edge}_power"] = \
+            side_tables(values, names, start, edge == "rise", vdd)
+    result["arcs"].append(arc)
+
+    # data arcs, rising only
+    for pin in logic.data:
+        arc = {"pin": pin, "sense": logic.sense(output, pin), "type": "combinational_rise"}
+        names = [lambda i, j, side=side, pin=pin: f"data_{pin}_{output}_{side}_{i}_{j}"
+                 for side in tabulated(pin)]
+        arc["cell_rise"], arc["rise_transition"], arc["rise_power"] = \
+            side_tables(values, names, lambda ramp, hold: 1.0, True, vdd)
+        result["arcs"].append(arc)
+
+    result["pins"] = pin_figures(logic, output, values, vdd)
     result["leakage"] = leakage_table(logic, vdd, values)
     result["cell_leakage_nw"] = worst_leakage(result["leakage"])
     return result
@@ -848,11 +791,11 @@ def constraint_tables(logic: CellLogic, found: dict[str, float]) -> dict:
 # ------------------------------------------------------------------------------
 #  Running
 # ------------------------------------------------------------------------------
-def pdk_root() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    if not (root / "sky130A" / MODELS).is_file():
-        raise CharacteriseError(f"no sky130A models under {root}")
-    return root
+def models() -> Path:
+    try:
+        return load_kit().models
+    except SourceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def ngspice(folder: Path, deck_name: str, label: str) -> str:
@@ -873,7 +816,7 @@ def run_folder(build: Path, cell: str, corner: Corner, part: str) -> Path:
 
 def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     """Tables, pins and leakage of one cell at one corner, in one ngspice process."""
-    header, logic = read_cell(cell, root)
+    found, logic = read_cell(cell, root)
     if logic is None:
         return {"cell": cell, "corner": corner.name, "logic": False}
     path = netlist(cell, root)
@@ -882,8 +825,8 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     chosen = None
     if needs_probe(logic):
         probe = probe_plan(logic, corner.vdd)
-        (folder / "probe.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner,
-                                              probe, path.resolve(), pdk_root(),
+        (folder / "probe.sp").write_text(deck(cell, found.ports, logic, corner,
+                                              probe, path.resolve(), models(),
                                               options=spice_options(root)))
         text = ngspice(folder, "probe.sp", f"{cell} at {corner.name}")
         try:
@@ -892,8 +835,8 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
         except CharacteriseError as error:
             raise CharacteriseError(f"{cell} at {corner.name}, probe: {error}") from None
     runs = plan(logic, corner.vdd, chosen)
-    (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, runs,
-                                         path.resolve(), pdk_root(), (), spice_options(root)))
+    (folder / "deck.sp").write_text(deck(cell, found.ports, logic, corner, runs,
+                                         path.resolve(), models(), (), spice_options(root)))
     stdout = ngspice(folder, "deck.sp", f"{cell} at {corner.name}")
     try:
         data = tables(logic, corner, read_measures(stdout, measure_names(runs)), chosen)
@@ -908,21 +851,23 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
 
 def search(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     """Constraints of one domino cell at one corner, in an ngspice process of their own."""
-    header, logic = read_cell(cell, root)
+    found, logic = read_cell(cell, root)
     path = netlist(cell, root)
     folder = run_folder(build, cell, corner, "constraints")
     began = time.monotonic()
     searches = constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
-    (folder / "deck.sp").write_text(deck(cell, header["cell"]["ports"], logic, corner, [],
-                                         path.resolve(), pdk_root(), searches,
+    (folder / "deck.sp").write_text(deck(cell, found.ports, logic, corner, [],
+                                         path.resolve(), models(), searches,
                                          spice_options(root)))
     stdout = ngspice(folder, "deck.sp", f"{cell} constraints at {corner.name}")
     try:
         found = constraint_tables(logic, read_searches(stdout, searches))
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
-    return {"constraints": found, "searches": len(searches),
-            "search_seconds": time.monotonic() - began}
+    result = {"constraints": found, "searches": len(searches),
+              "search_seconds": time.monotonic() - began}
+    (folder / "results.json").write_text(json.dumps(result, indent=1, sort_keys=True))
+    return result
 
 
 def characterise(cells: list[str], chosen: list[Corner], root: Path = ROOT,
@@ -955,52 +900,3 @@ def characterise(cells: list[str], chosen: list[Corner], root: Path = ROOT,
     for (cell, corner_name), found in constraints.items():
         results[corner_name][cell].update(found)
     return results
-
-
-def main(argv: list[str] | None = None) -> int:
-    from usdyn import liberty, provenance
-
-    parser = argparse.ArgumentParser(prog="python -m usdyn.characterise")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--corner", action="append", default=None,
-                        help="a corner of the specification (default: all)")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once")
-    parser.add_argument("--into", type=Path, default=ROOT,
-                        help="folder under which lib/ is written (default: the root)")
-    arguments = parser.parse_args(argv)
-    try:
-        every = corners()
-        chosen = every
-        if arguments.corner:
-            known = {corner.name: corner for corner in every}
-            unknown = [name for name in arguments.corner if name not in known]
-            if unknown:
-                raise CharacteriseError(f"unknown corner {', '.join(unknown)}")
-            chosen = [known[name] for name in arguments.corner]
-        for cell in arguments.cells:
-            read_cell(cell, ROOT)
-        run = provenance.of_run(ROOT)
-        results = characterise(arguments.cells, chosen, jobs=arguments.jobs)
-        command = "python -m usdyn.characterise " + " ".join(arguments.cells)
-        for corner in chosen:
-            path = liberty.write(arguments.into, corner, arguments.cells,
-                                 results[corner.name], command, ROOT, run)
-            print(f"wrote {path}")
-        times = ROOT / "build" / "characterise" / "times.txt"
-        times.parent.mkdir(parents=True, exist_ok=True)
-        with times.open("w") as handle:
-            for corner in chosen:
-                for cell in arguments.cells:
-                    data = results[corner.name][cell]
-                    if data.get("logic"):
-                        handle.write(f"{cell} {corner.name} {data['runs']} runs "
-                                     f"{data['seconds']:.1f} s, {data.get('searches', 0)} "
-                                     f"searches {data.get('search_seconds', 0.0):.1f} s\n")
-    except (CharacteriseError, liberty.LibertyWriteError, provenance.ProvenanceError) as error:
-        print(f"usdyn.characterise: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  liberty_reader.py  ·  Liberty text into groups, attributes and tables
+#  reader.py  ·  Liberty text into groups, attributes and tables
 # ==============================================================================
 
 from __future__ import annotations
@@ -58,7 +58,7 @@ class Table:
     kind:     str                 # cell_rise, rise_transition, rise_power ...
     template: str
     index_1:  np.ndarray          # input transition, ns
-    index_2:  np.ndarray | None   # output load, pF; None for a one-axis table
+    index_2:  np.ndarray | None   # output load, pF, or None for a one-axis table
     values:   np.ndarray          # shape (len(index_1), len(index_2)[, len(index_3)])
     where:    str
     index_3:  np.ndarray | None = None   # a third axis, such as the related output's load
@@ -90,7 +90,7 @@ POWER_TABLES  = ("rise_power", "fall_power", "power")
 # ------------------------------------------------------------------------------
 #  Tokens
 # ------------------------------------------------------------------------------
-# Skip blanks, comments and backslash line continuations; an opening quote or
+# Skip blanks, comments and backslash line continuations. An opening quote or
 # comment that never closes falls through to the error alternatives.
 TOKEN = re.compile(r"""
       (?P<skip>    \s+ | /\*.*?\*/ | //[^\n]* | \\[ \t]*\r?\n )
@@ -104,7 +104,7 @@ CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
 
 
 def tokens(text: str):
-    """(kind, text, position) for every token; kind is s, w or the punctuation itself."""
+    """(kind, text, position) for every token, kind being s, w or the punctuation itself."""
     for match in TOKEN.finditer(text):
         kind = match.lastgroup
         if kind == "skip":
@@ -141,117 +141,129 @@ class _Lines:
         return self.line
 
 
-def parse_text(text: str, source: str = "<text>") -> Group:
-    """The top group (normally library) of a Liberty text."""
-    lines  = _Lines(text)
-    stream = tokens(text)
-    stack: list[Group] = []
-    top: Group | None  = None
+class _Parser:
+    """One pass over the tokens, with the stack of open groups."""
 
-    def fail(position: int, message: str) -> LibertyError:
-        return LibertyError(f"{source}:{lines.at(position)}: {message}")
+    def __init__(self, text: str, source: str):
+        self.source = source
+        self.lines  = _Lines(text)
+        self.stream = tokens(text)
+        self.stack: list[Group] = []
+        self.top: Group | None  = None
 
-    def take():
-        for token in stream:
+    def fail(self, position: int, message: str) -> LibertyError:
+        return LibertyError(f"{self.source}:{self.lines.at(position)}: {message}")
+
+    def take(self):
+        for token in self.stream:
             if token[0] == "bad":
                 what = {"/*": "a comment that never closes", '"': "a quote that never closes"}
-                raise fail(token[2], what.get(token[1], f"a stray {token[1]!r}"))
+                raise self.fail(token[2], what.get(token[1], f"a stray {token[1]!r}"))
             return token
         return None
 
-    while True:
-        token = take()
-        if token is None:
-            break
-        kind, value, position = token
+    def parse(self) -> Group:
+        while (token := self.take()) is not None:
+            self.statement(*token)
+        if self.stack:
+            group = self.stack[-1]
+            raise LibertyError(f"{self.source}:{group.line}: {group.kind} {group.name!r} "
+                               f"is never closed (unbalanced braces)")
+        if self.top is None:
+            raise LibertyError(f"{self.source}:1: no Liberty group")
+        return self.top
+
+    def statement(self, kind: str, text: str, position: int) -> None:
         if kind == "}":
-            if not stack:
-                raise fail(position, "'}' closes no group")
-            stack.pop()
-            continue
+            if not self.stack:
+                raise self.fail(position, "'}' closes no group")
+            self.stack.pop()
+            return
         if kind == ";":
-            continue
+            return
         if kind != "w":
-            raise fail(position, f"expected an attribute or group name, found {value!r}")
-        if top is not None and not stack:
-            raise fail(position, f"text after the closed {top.kind} group")
-        name = value
-        following = take()
+            raise self.fail(position, f"expected an attribute or group name, found {text!r}")
+        name = text
+        if self.top is not None and not self.stack:
+            raise self.fail(position, f"text after the closed {self.top.kind} group")
+        following = self.take()
         if following is None:
-            raise fail(position, f"{name!r} ends the file")
-
-        # simple attribute: name : value ;
+            raise self.fail(position, f"{name!r} ends the file")
         if following[0] == ":":
-            parts = []
-            while True:
-                part = take()
-                if part is None:
-                    raise fail(position, f"attribute {name!r} ends the file")
-                if part[0] == ";":
-                    break
-                if part[0] in ("s", "w"):
-                    parts.append(part[1])
-                    continue
-                raise fail(part[2], f"attribute {name!r}: expected ';', found {part[1]!r}")
-            if not parts:
-                raise fail(position, f"attribute {name!r} has no value")
-            if not stack:
-                raise fail(position, f"attribute {name!r} outside any group")
-            stack[-1].attributes[name] = " ".join(parts)
-            continue
+            self.simple(name, position)
+        elif following[0] == "(":
+            self.bracketed(name, position)
+        else:
+            raise self.fail(following[2], f"expected ':' or '(' after {name!r}, found {following[1]!r}")
 
-        # complex attribute or group: name ( values ) ; or { ... }
-        if following[0] != "(":
-            raise fail(following[2], f"expected ':' or '(' after {name!r}, found {following[1]!r}")
+    def simple(self, name: str, position: int) -> None:
+        """The rest of a simple attribute, name : value ;"""
+        parts = []
+        while True:
+            part = self.take()
+            if part is None:
+                raise self.fail(position, f"attribute {name!r} ends the file")
+            if part[0] == ";":
+                break
+            if part[0] not in ("s", "w"):
+                raise self.fail(part[2], f"attribute {name!r}: expected ';', found {part[1]!r}")
+            parts.append(part[1])
+        if not parts:
+            raise self.fail(position, f"attribute {name!r} has no value")
+        if not self.stack:
+            raise self.fail(position, f"attribute {name!r} outside any group")
+        self.stack[-1].attributes[name] = " ".join(parts)
+
+    def bracketed(self, name: str, position: int) -> None:
+        """The rest of a complex attribute, name ( values ) ;, or the opening of a group."""
+        values = self.arguments(name, position)
+        after  = self.take()
+        if after is not None and after[0] == "{":
+            group = Group(name, values, self.source, self.lines.at(position))
+            if self.stack:
+                self.stack[-1].groups.append(group)
+            elif self.top is None:
+                self.top = group
+            self.stack.append(group)
+            return
+        if not self.stack:
+            raise self.fail(position, f"{name!r} outside any group")
+        self.stack[-1].complex.append((name, values, self.lines.at(position)))
+        # at the end of the text the next take() finds nothing and parse() ends
+        if after is None or after[0] == ";":
+            return
+        if after[0] == "}":
+            self.stack.pop()
+            return
+        raise self.fail(after[2], f"{name!r}: expected ';' or '{{' after ')', found {after[1]!r}")
+
+    def arguments(self, name: str, position: int) -> list[str]:
+        """Comma-separated values up to ')', words between two commas joined by a blank."""
         values: list[str] = []
         expect_value = True
         while True:
-            part = take()
+            part = self.take()
             if part is None:
-                raise fail(position, f"{name!r}: '(' never closes")
+                raise self.fail(position, f"{name!r}: '(' never closes")
             if part[0] == ")":
-                break
+                return values
             if part[0] == ",":
                 if expect_value:
                     values.append("")
                 expect_value = True
                 continue
-            if part[0] in ("s", "w"):
-                if expect_value:
-                    values.append(part[1])
-                    expect_value = False
-                else:
-                    values[-1] += " " + part[1]
-                continue
-            raise fail(part[2], f"{name!r}: unexpected {part[1]!r} inside ( )")
-        after = take()
-        if after is not None and after[0] == "{":
-            group = Group(name, values, source, lines.at(position))
-            if stack:
-                stack[-1].groups.append(group)
-            elif top is None:
-                top = group
-            stack.append(group)
-            continue
-        if not stack:
-            raise fail(position, f"{name!r} outside any group")
-        stack[-1].complex.append((name, values, lines.at(position)))
-        if after is None:
-            break
-        if after[0] == ";":
-            continue
-        if after[0] == "}":
-            stack.pop()
-            continue
-        raise fail(after[2], f"{name!r}: expected ';' or '{{' after ')', found {after[1]!r}")
+            if part[0] not in ("s", "w"):
+                raise self.fail(part[2], f"{name!r}: unexpected {part[1]!r} inside ( )")
+            if expect_value:
+                values.append(part[1])
+                expect_value = False
+            else:
+                values[-1] += " " + part[1]
 
-    if stack:
-        group = stack[-1]
-        raise LibertyError(f"{source}:{group.line}: {group.kind} {group.name!r} "
-                           f"is never closed (unbalanced braces)")
-    if top is None:
-        raise LibertyError(f"{source}:1: no Liberty group")
-    return top
+
+def parse_text(text: str, source: str = "<text>") -> Group:
+    """The top group (normally library) of a Liberty text."""
+    return _Parser(text, source).parse()
 
 
 def read(path: str | Path) -> Group:
@@ -284,7 +296,7 @@ def cell(library: Group, name: str) -> Group:
 
 
 def pins(cell_group: Group) -> dict[str, Group]:
-    """Signal pins by name, in file order; a pin group may name several pins."""
+    """Signal pins by name, in file order, where a pin group may name several pins."""
     found = {}
     for group in cell_group.children("pin"):
         for name in group.names:
@@ -360,7 +372,7 @@ def templates(library: Group) -> dict[str, Group]:
 
 
 def table(group: Group, library: Group | None = None) -> Table:
-    """A lookup table group as numpy arrays; indices missing here come from its template."""
+    """A lookup table group as numpy arrays, with indices missing here from its template."""
     where    = group.where()
     template = group.name
     known    = templates(library) if library is not None else {}
@@ -409,37 +421,33 @@ def table(group: Group, library: Group | None = None) -> Table:
     return Table(group.kind, template, index_1, index_2, np.array(rows), where)
 
 
+def _tables(group: Group, kinds: tuple[str, ...], library: Group | None) -> dict[str, Table]:
+    return {child.kind: table(child, library) for child in group.groups if child.kind in kinds}
+
+
 def arcs(pin_group: Group, library: Group | None = None) -> list[Arc]:
     """Every timing group of a pin, in file order."""
-    found = []
-    for group in pin_group.children("timing"):
-        tables = {child.kind: table(child, library)
-                  for child in group.groups if child.kind in TIMING_TABLES}
-        found.append(Arc(related_pin=group.attributes.get("related_pin", ""),
-                         sense=group.attributes.get("timing_sense", ""),
-                         type=group.attributes.get("timing_type", "combinational"),
-                         when=group.attributes.get("when", ""),
-                         tables=tables,
-                         where=group.where()))
-    return found
+    return [Arc(related_pin=group.attributes.get("related_pin", ""),
+                sense=group.attributes.get("timing_sense", ""),
+                type=group.attributes.get("timing_type", "combinational"),
+                when=group.attributes.get("when", ""),
+                tables=_tables(group, TIMING_TABLES, library),
+                where=group.where())
+            for group in pin_group.children("timing")]
 
 
 def power_arcs(pin_group: Group, library: Group | None = None) -> list[PowerArc]:
     """Every internal_power group of a pin, in file order."""
-    found = []
-    for group in pin_group.children("internal_power"):
-        tables = {child.kind: table(child, library)
-                  for child in group.groups if child.kind in POWER_TABLES}
-        found.append(PowerArc(related_pin=group.attributes.get("related_pin", ""),
-                              when=group.attributes.get("when", ""),
-                              tables=tables,
-                              where=group.where()))
-    return found
+    return [PowerArc(related_pin=group.attributes.get("related_pin", ""),
+                     when=group.attributes.get("when", ""),
+                     tables=_tables(group, POWER_TABLES, library),
+                     where=group.where())
+            for group in pin_group.children("internal_power")]
 
 
 def operating_point(library: Group) -> tuple[float, float]:
-    """(voltage, temperature) of the library: nom_voltage and nom_temperature, else
-    the default operating conditions."""
+    """(voltage, temperature) of the library, from nom_voltage and nom_temperature or
+    else the default operating conditions."""
     voltage     = library.number("nom_voltage")
     temperature = library.number("nom_temperature")
     if voltage is None or temperature is None:

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  snm.py  ·  unity-gain points of a written DC sweep by numpy
+#  margin.py  ·  unity-gain points of a written DC sweep by numpy
 # ==============================================================================
 
 from __future__ import annotations

@@ -6,25 +6,21 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from usdyn import spice
-from usdyn.characterise import LOADS_PF
-from usdyn.drive import model_library
-from usdyn.lef import write_atomic
-
-ROOT = Path(__file__).resolve().parent.parent
+from usdyn import markdown, provenance, spice
+from usdyn.files import write_atomic
+from usdyn.indices import LOADS_PF
+from usdyn.sources import ROOT, SUPPLIES, Kit, SourceError, load_kit
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
+KIT_LEF    = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 DRIVER     = "sky130_fd_sc_hd__buf_2"
 LOAD       = "sky130_fd_sc_hd__inv_4"
 INVERTER   = "sky130_fd_sc_hd__inv_2"    # drives the inputs of the inverter benches
-SUPPLIES   = ("VGND", "VNB", "VPB", "VPWR")
 CLOCK      = "CLK"
 
 # Loads of the inverter benches, the least and the greatest of the characterisation
@@ -98,7 +94,7 @@ class Pair:
     """A domino cell and the kit cells that make its function.
 
     Each kit gate after the first takes the previous gate's output on its
-    input; the pair's kit delay runs from the first gate's input to the last
+    input. The pair's kit delay runs from the first gate's input to the last
     gate's output.
     """
     key:    str                         # prefix of the pair's nets and measures
@@ -111,7 +107,7 @@ class Pair:
 
 
 # Side inputs in series with the driven input are held high, those in parallel
-# low, so the driven input alone makes the output rise (architecture, section 5).
+# low, so the driven input alone makes the output rise (usdyn design, section 6).
 PAIRS = (
     Pair("nand2",
          Gate("dnand2_kp_4", "Y = CLK&A&B", "A B CLK VGND VNB VPB VPWR Y",
@@ -164,12 +160,12 @@ def cells(pairs: tuple[Pair, ...]) -> tuple[str, ...]:
 
 
 def ports(pairs: tuple[Pair, ...]) -> dict[str, str]:
-    table = {DRIVER: "A VGND VNB VPB VPWR X", LOAD: "A VGND VNB VPB VPWR Y",
-             INVERTER: "A VGND VNB VPB VPWR Y"}
+    supplies = " ".join(SUPPLIES)
+    wired = {DRIVER: f"A {supplies} X", LOAD: f"A {supplies} Y", INVERTER: f"A {supplies} Y"}
     for pair in pairs:
         for gate in (pair.domino, *pair.kit):
-            table[gate.cell] = gate.ports
-    return table
+            wired[gate.cell] = gate.ports
+    return wired
 
 
 def extract_command(names: tuple[str, ...]) -> str:
@@ -190,7 +186,7 @@ def states(name: str) -> dict[str, str]:
             f"{name}_output_restored":  f"find v({output}) at={CYCLE_END_NS}n"}
 
 
-# Name and ngspice measure of each bench; every name must come back as a number.
+# ngspice measures by bench. Every one must come back as a number.
 def bench_measures(pairs: tuple[Pair, ...]) -> dict[str, dict[str, str]]:
     half, low, high = SUPPLY_V / 2, 0.2 * SUPPLY_V, 0.8 * SUPPLY_V
     benches: dict[str, dict[str, str]] = {}
@@ -262,7 +258,7 @@ def netlist(extracted: Path, cell: str, wired: str) -> Path:
 
 
 def netlists(extracted: Path, pairs: tuple[Pair, ...]) -> dict[str, Path]:
-    """Every netlist of the pairs; all missing ones named in one error."""
+    """Every netlist of the pairs, with all missing ones named in one error."""
     needed = cells(pairs)
     missing = [cell for cell in needed if not (extracted / f"{cell}.spice").exists()]
     if missing:
@@ -287,7 +283,7 @@ def ramp(rise_ns: float, fall_ns: float, inverted: bool = False) -> str:
 
 
 def connect(gate: Gate, driven: dict[str, str], supply: str) -> str:
-    """The instance's nets in port order; every port gets exactly one."""
+    """The instance's nets in port order, exactly one on each port."""
     nets: dict[str, str] = {}
     named = [*driven.items(), *((pin, "tie") for pin in gate.high), *((pin, "0") for pin in gate.low),
              ("VGND", "0"), ("VNB", "0"), ("VPB", supply), ("VPWR", supply)]
@@ -405,7 +401,7 @@ def deck(library: Path, included: dict[str, Path], pairs: tuple[Pair, ...],
                 raise CompareError(f"measure {name} reads to {float(end):g} ns, past the run's "
                                    f"stop at {stop_ns:g} ns")
     lines = [
-        f"* usdyn/compare.py: {', '.join(f'{pair.domino.cell} against {pair.kit_name}' for pair in pairs)}, "
+        f"* usdyn/reports/compare.py: {', '.join(f'{pair.domino.cell} against {pair.kit_name}' for pair in pairs)}, "
         f"{CORNER} {TEMP_C} C {SUPPLY_V} V",
         f".lib {library} {CORNER}",
         f".temp {TEMP_C}",
@@ -435,7 +431,7 @@ def deck(library: Path, included: dict[str, Path], pairs: tuple[Pair, ...],
                    if bench(pair, side) in included_benches for net in ("in", "out")]
         lines.append(f"wrdata {waveforms} {' '.join(vectors)}")
     lines += [f"meas tran {name} {text}" for name, text in table.items()]
-    # Count a measure only where length() = 1: ngspice takes any test of a
+    # Count a measure only where length() = 1. ngspice takes any test of a
     # missing vector as false, so length() = 0 would never fire.
     lines += ["", "* Stop with status 1 on any measure ngspice could not take", "let taken = 0"]
     for name in table:
@@ -462,32 +458,12 @@ def deck(library: Path, included: dict[str, Path], pairs: tuple[Pair, ...],
 # ------------------------------------------------------------------------------
 #  Results
 # ------------------------------------------------------------------------------
-RESULT_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
 def parse_results(text: str, wanted: tuple[str, ...], source: str = RESULTS) -> dict[str, float]:
     """Every measure of wanted from ngspice's print output, as a finite number."""
-    found: dict[str, float] = {}
-    for line in text.splitlines():
-        match = RESULT_LINE.match(line)
-        if not match:
-            continue
-        key, raw = match.groups()
-        if key not in wanted:
-            raise CompareError(f"{source}: unknown measure {key}")
-        if key in found:
-            raise CompareError(f"{source}: {key} is given twice")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise CompareError(f"{source}: {key} = {raw!r} is not a number") from None
-        if not math.isfinite(value):
-            raise CompareError(f"{source}: {key} = {raw} is not finite")
-        found[key] = value
-    missing = [key for key in wanted if key not in found]
-    if missing:
-        raise CompareError(f"{source}: no value for {', '.join(missing)}")
-    return found
+    try:
+        return spice.printed_values(text, wanted, source)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from None
 
 
 def read_results(path: Path, wanted: tuple[str, ...]) -> dict[str, float]:
@@ -643,13 +619,8 @@ def read_lef_size(path: Path, macro: str) -> tuple[float, float]:
     return lef_size(text, macro, str(path))
 
 
-def kit_lef() -> Path:
-    kit_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
-    return Path(kit_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-
-
-def lef_path(cell: str) -> Path:
-    return kit_lef() if cell.startswith(KIT_PREFIX) else ROOT / "lef" / f"{cell}.lef"
+def lef_path(cell: str, kit: Kit) -> Path:
+    return kit.root / KIT_LEF if cell.startswith(KIT_PREFIX) else ROOT / "lef" / f"{cell}.lef"
 
 
 def total_area(sizes: dict[str, tuple[float, float]], gates: tuple[Gate, ...]) -> float:
@@ -664,8 +635,19 @@ def total_area(sizes: dict[str, tuple[float, float]], gates: tuple[Gate, ...]) -
 class Run:
     folder:  Path
     version: str
-    library: Path
+    kit:     Kit
     results: dict[str, float]
+
+    @property
+    def library(self) -> Path:
+        return self.kit.models
+
+
+def loaded_kit() -> Kit:
+    try:
+        return load_kit()
+    except SourceError as error:
+        raise CompareError(str(error)) from None
 
 
 def log_excerpt(path: Path) -> str:
@@ -680,17 +662,15 @@ def log_excerpt(path: Path) -> str:
 def simulate(run_folder: Path, extracted: Path, pairs: tuple[Pair, ...] = PAIRS,
              ngspice: str = "ngspice", max_step_ps: float = MAX_STEP_PS,
              waveforms: str | None = None, stop_ns: float = STOP_NS,
-             names: tuple[str, ...] | None = None) -> Run:
-    library = model_library()
-    if not library.exists():
-        raise CompareError(f"{library}: model library not found (set PDK_ROOT)")
+             names: tuple[str, ...] | None = None, kit: Kit | None = None) -> Run:
+    kit = kit or loaded_kit()
     included = netlists(extracted, pairs)
     wanted = names if names is not None else keys(pairs)
     run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (RESULTS, LOG, waveforms):
         if stale:
             (run_folder / stale).unlink(missing_ok=True)
-    (run_folder / DECK).write_text(deck(library, included, pairs, max_step_ps, waveforms,
+    (run_folder / DECK).write_text(deck(kit.models, included, pairs, max_step_ps, waveforms,
                                         stop_ns, wanted))
     try:
         spice.run(run_folder, DECK, "compare", ngspice)
@@ -704,8 +684,7 @@ def simulate(run_folder: Path, extracted: Path, pairs: tuple[Pair, ...] = PAIRS,
     version = re.search(r"\b(ngspice-\d+)\b", text)
     if version is None:
         raise CompareError(f"{run_folder / LOG}: no ngspice version line")
-    return Run(run_folder, version.group(1), library,
-               read_results(run_folder / RESULTS, wanted))
+    return Run(run_folder, version.group(1), kit, read_results(run_folder / RESULTS, wanted))
 
 
 # ------------------------------------------------------------------------------
@@ -717,45 +696,16 @@ class Tree:
     changed: bool                       # tracked files other than the report
 
 
-def git(root: Path, *arguments: str) -> str:
-    try:
-        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise CompareError("git is not installed, so the report's commit cannot be named") from None
-    if result.returncode != 0:
-        raise CompareError(f"git {' '.join(arguments)} failed in {root}: {result.stderr.strip()}")
-    return result.stdout
-
-
-def changed_paths(status: str) -> list[str]:
-    """Paths of `git status --porcelain -z`, without the origins of renames and copies."""
-    records = status.split("\0")
-    paths, index = [], 0
-    while index < len(records):
-        record = records[index]
-        index += 1
-        if not record:
-            continue
-        if len(record) < 4 or record[2] != " ":
-            raise CompareError(f"git status gave the line {record!r}, which is not a path")
-        paths.append(record[3:])
-        if "R" in record[:2] or "C" in record[:2]:
-            index += 1
-    return paths
-
-
 def tree_state(root: Path, report_path: Path) -> Tree:
     """The commit of root and whether tracked files other than the report differ from it."""
-    commit = git(root, "rev-parse", "HEAD").strip()
-    if not re.fullmatch(r"[0-9a-f]{40}|[0-9a-f]{64}", commit):
-        raise CompareError(f"git rev-parse HEAD gave {commit!r}, not a commit")
     try:
-        own = str(Path(report_path).resolve().relative_to(Path(root).resolve()))
+        own = (str(Path(report_path).resolve().relative_to(Path(root).resolve())),)
     except ValueError:
-        own = None
-    status = git(root, "status", "--porcelain", "-z", "--untracked-files=no")
-    return Tree(commit, any(path != own for path in changed_paths(status)))
+        own = ()
+    try:
+        return Tree(*provenance.commit(root, leaving_out=own))
+    except provenance.ProvenanceError as error:
+        raise CompareError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -801,23 +751,8 @@ def relative(path: Path) -> str:
         return str(path)
 
 
-def kit_relative(path: Path) -> str:
-    kit_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    try:
-        return "PDK_ROOT/" + str(Path(path).relative_to(kit_root))
-    except ValueError:
-        return str(path)
-
-
-def markdown_table(header: tuple[str, ...], rows: list[tuple[str, ...]]) -> list[str]:
-    widths = [max(len(row[column]) for row in [header, *rows]) for column in range(len(header))]
-    line = lambda row: "| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |"
-    return [line(header), "|" + "|".join("-" * (width + 2) for width in widths) + "|",
-            *[line(row) for row in rows]]
-
-
-def escaped(function: str) -> str:
-    return function.replace("|", "\\|")
+def ratio(ours: float, kit: float) -> str:
+    return f"{ours / kit:.2f}"
 
 
 def joined(words: list[str]) -> str:
@@ -826,39 +761,42 @@ def joined(words: list[str]) -> str:
 
 def command_line(pairs: tuple[Pair, ...]) -> str:
     options = "" if pairs == PAIRS else "".join(f" --pair {pair.domino.cell}" for pair in pairs)
-    return f"python -m usdyn.compare{options}"
+    return f"python -m usdyn.reports.compare{options}"
 
 
 def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float]],
            tree: Tree) -> str:
     pairs = tuple(outcome.pair for outcome in results)
-    folder = relative(run.folder)
-    window_ns = CYCLE_END_NS - CYCLE_START_NS
-    row_height = sizes[pairs[0].kit[0].cell][1]
-    ratio = lambda ours, kit: f"{ours / kit:.2f}"
-
-    # Scope
-    scope_rows = []
-    for pair in pairs:
-        scope_rows.append((pair.domino.cell, escaped(pair.domino.function),
-                           pair.kit[0].cell, escaped(pair.kit[0].function)))
-        scope_rows += [("", "", gate.cell, escaped(gate.function)) for gate in pair.kit[1:]]
-    absent = [pair for pair in PAIRS if pair not in pairs]
-    text = [
-        f"<!-- Generated by usdyn/compare.py with `{COMMAND}`; do not edit. -->",
+    return "\n".join([
+        f"<!-- Generated by usdyn/reports/compare.py with `{COMMAND}`; do not edit. -->",
         "# Domino cells against the kit's static cells",
         "",
+        *scope_section(pairs),
+        *run_section(run, pairs, tree),
+        *bench_section(pairs),
+        *results_section(run, results),
+        *method_section(run, results, sizes),
+        *inverter_section(results, 6),
+    ])
+
+
+def scope_section(pairs: tuple[Pair, ...]) -> list[str]:
+    rows = []
+    for pair in pairs:
+        rows.append((pair.domino.cell, pair.domino.function, pair.kit[0].cell, pair.kit[0].function))
+        rows += [("", "", gate.cell, gate.function) for gate in pair.kit[1:]]
+    text = [
         "## 1 Scope",
         "",
         "Each domino cell of usdyn is a footed domino gate with a feedback keeper. This report",
-        "compares each one with the kit's nearest static cell (architecture, section 1) for delay,",
+        "compares each one with the kit's nearest static cell (usdyn design, section 1) for delay,",
         f"energy per evaluation, input capacitance and area at {CORNER} {TEMP_C} C {SUPPLY_V:.1f} V, "
         "with the same driver",
         "and load on both cells. Section 6 compares each pair again with kit inverters driving the",
         "inputs and with the clock driver's energy counted, at two loads. The table below gives the",
         "pairs in this report.",
         "",
-        *markdown_table(("Domino cell", "Function", "Kit cells", "Function"), scope_rows),
+        *markdown.table(("Domino cell", "Function", "Kit cells", "Function"), rows),
         "",
     ]
     for pair in pairs:
@@ -872,6 +810,7 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
                 "are those of the two cells together.",
                 "",
             ]
+    absent = [pair for pair in PAIRS if pair not in pairs]
     if absent:
         left_out = [f"{pair.domino.cell} against {pair.kit_name}" for pair in absent]
         text += [
@@ -879,11 +818,14 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
             f"out {joined(left_out)}.",
             "",
         ]
+    return text
 
-    # Run
+
+def run_section(run: Run, pairs: tuple[Pair, ...], tree: Tree) -> list[str]:
+    folder = relative(run.folder)
     changes = ("with uncommitted changes in tracked files" if tree.changed
                else "with no uncommitted change in tracked files but this report")
-    text += [
+    return [
         "## 2 Run",
         "",
         f"This report was written at commit {tree.commit}, {changes}.",
@@ -891,7 +833,7 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         f"Every simulated figure comes from one ngspice run, the deck {folder}/{DECK} written and run",
         f"in {folder} by `{command_line(pairs)}`, the last step of `{COMMAND}`",
         f"({run.version}, one process, one thread, ngbehavior hsa). The deck loads section {CORNER} of the",
-        f"model library {kit_relative(run.library)} and the netlists that",
+        f"model library {run.kit.relative(run.library)} and the netlists that",
         f"`{extract_command(cells(pairs))}`",
         "writes to build/extracted. Each netlist is flat, with Magic's coupling capacitance and no",
         f"wire resistance. The transient runs to {STOP_NS:g} ns with a maximum step of "
@@ -900,18 +842,19 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         "",
     ]
 
-    # Bench
-    bench_rows = []
+
+def bench_section(pairs: tuple[Pair, ...]) -> list[str]:
+    rows = []
     for pair in pairs:
         domino = pair.domino
-        bench_rows.append((domino.cell, domino.input, ", ".join(domino.high) or "none",
-                           ", ".join(domino.low) or "none", f"{CLOCK}, {domino.input} from buf_2"))
+        rows.append((domino.cell, domino.input, ", ".join(domino.high) or "none",
+                     ", ".join(domino.low) or "none", f"{CLOCK}, {domino.input} from buf_2"))
         previous = "buf_2"
         for gate in pair.kit:
-            bench_rows.append((gate.cell, gate.input, ", ".join(gate.high) or "none",
-                               ", ".join(gate.low) or "none", f"{gate.input} from {previous}"))
+            rows.append((gate.cell, gate.input, ", ".join(gate.high) or "none",
+                         ", ".join(gate.low) or "none", f"{gate.input} from {previous}"))
             previous = f"{gate.short} {gate.output}"
-    text += [
+    return [
         "## 3 Bench",
         "",
         "In the benches of sections 3 to 5, the input under test is driven by the output of a kit",
@@ -922,12 +865,12 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         "from the supplies of the drivers and the loads.",
         "Inputs held high connect to an ideal source and inputs held low to ground.",
         "",
-        "The input under test is the last input to arrive, from which delay is measured (architecture,",
-        "section 5). Side inputs in series with it are held high and those in parallel with it are held",
+        "The input under test is the last input to arrive, from which delay is measured (usdyn design,",
+        "section 6). Side inputs in series with it are held high and those in parallel with it are held",
         "low, so it alone makes the output rise.",
         "The table below gives the inputs of each cell over the run.",
         "",
-        *markdown_table(("Cell", "Switching input", "Held high", "Held low", "Driven"), bench_rows),
+        *markdown.table(("Cell", "Switching input", "Held high", "Held low", "Driven"), rows),
         "",
         f"In each domino cell CLK rises at {CLK_RISE_NS:g} ns while the input under test is low, "
         "so Y stays low. The",
@@ -944,53 +887,67 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         "",
     ]
 
-    # Results
-    text += [
+
+def results_section(run: Run, results: list[Outcome]) -> list[str]:
+    text = [
         "## 4 Results",
         "",
-        f"Each table below gives the figures of one pair from the run in {folder}, except the area,",
+        f"Each table below gives the figures of one pair from the run in {relative(run.folder)}, "
+        "except the area,",
         "which is read from the LEF. The ratio is the domino cell's figure over the kit's.",
         "",
     ]
     for number, outcome in enumerate(results, 1):
-        pair, domino, static = outcome.pair, outcome.domino, outcome.static
-        rows = [
-            ("delay, input 50% to output 50%", f"{domino.delay_ps:.1f} ps",
-             f"{static.delay_ps:.1f} ps", ratio(domino.delay_ps, static.delay_ps)),
-            ("energy per evaluation", f"{domino.energy_fj:.1f} fJ", f"{static.energy_fj:.1f} fJ",
-             ratio(domino.energy_fj, static.energy_fj)),
-            ("input capacitance", f"{domino.input_ff:.2f} fF", f"{static.input_ff:.2f} fF",
-             ratio(domino.input_ff, static.input_ff)),
-            ("area", f"{domino.area_um2:.2f} um2", f"{static.area_um2:.2f} um2",
-             ratio(domino.area_um2, static.area_um2)),
-        ]
+        pair = outcome.pair
         text += [
             f"### 4.{number} {pair.domino.cell} against {pair.kit_name}",
             "",
             f"The table below gives the figures of {pair.domino.cell} beside those of {pair.kit_name}.",
             "",
-            *markdown_table(("Figure", pair.domino.cell, pair.kit_name, "Ratio"), rows),
+            *markdown.table(("Figure", pair.domino.cell, pair.kit_name, "Ratio"),
+                            figure_rows(outcome.domino, outcome.static)),
             "",
         ]
-    pin_rows = []
+    return text + pins_table(run, results)
+
+
+def figure_rows(domino: Figures, static: Figures) -> list[tuple[str, ...]]:
+    return [
+        ("delay, input 50% to output 50%", f"{domino.delay_ps:.1f} ps",
+         f"{static.delay_ps:.1f} ps", ratio(domino.delay_ps, static.delay_ps)),
+        ("energy per evaluation", f"{domino.energy_fj:.1f} fJ", f"{static.energy_fj:.1f} fJ",
+         ratio(domino.energy_fj, static.energy_fj)),
+        ("input capacitance", f"{domino.input_ff:.2f} fF", f"{static.input_ff:.2f} fF",
+         ratio(domino.input_ff, static.input_ff)),
+        ("area", f"{domino.area_um2:.2f} um2", f"{static.area_um2:.2f} um2",
+         ratio(domino.area_um2, static.area_um2)),
+    ]
+
+
+def pins_table(run: Run, results: list[Outcome]) -> list[str]:
+    rows = []
     for outcome in results:
         pair = outcome.pair
         clock_fj = run.results[f"{bench(pair, 'domino')}_clk_charge"] * SUPPLY_V * 1e15
-        pin_rows.append((pair.domino.cell, f"{outcome.domino.input_slew_ps:.1f} ps",
-                         f"{outcome.clock_ff:.2f} fF", f"{clock_fj:.1f} fJ"))
-        pin_rows.append((pair.kit_name, f"{outcome.static.input_slew_ps:.1f} ps", "none", "none"))
-    text += [
+        rows.append((pair.domino.cell, f"{outcome.domino.input_slew_ps:.1f} ps",
+                     f"{outcome.clock_ff:.2f} fF", f"{clock_fj:.1f} fJ"))
+        rows.append((pair.kit_name, f"{outcome.static.input_slew_ps:.1f} ps", "none", "none"))
+    return [
         f"### 4.{len(results) + 1} Pins",
         "",
         "The table below gives the 20% to 80% rise the driver gives the input under test at the pin,",
         "the capacitance the CLK pin presents to its driver by the same method in the same run, and",
         "the energy that costs the clock driver's supply a cycle, outside the cell's own energy.",
         "",
-        *markdown_table(("Bench", "Input rise", "CLK capacitance", "Clock driver energy"), pin_rows),
+        *markdown.table(("Bench", "Input rise", "CLK capacitance", "Clock driver energy"), rows),
         "",
     ]
 
-    # Method
+
+def method_section(run: Run, results: list[Outcome],
+                   sizes: dict[str, tuple[float, float]]) -> list[str]:
+    pairs = tuple(outcome.pair for outcome in results)
+    row_height = sizes[pairs[0].kit[0].cell][1]
     leak_rows = []
     for outcome in results:
         pair = outcome.pair
@@ -998,11 +955,11 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
                                     ("static", outcome.static, pair.kit_name)):
             quiet_na = -run.results[f"{bench(pair, side)}_quiet_current"] * 1e9
             leak_rows.append((label, f"{quiet_na:.3g} nA", f"{figure.leakage_fj:.2g} fJ"))
-    text += [
+    return [
         "## 5 Method",
         "",
         "Delay runs from the last input rising through 50% at the cell's pin to the output rising",
-        "through 50% (architecture, section 5). Where the kit side is two cells, it runs from the first",
+        "through 50% (usdyn design, section 6). Where the kit side is two cells, it runs from the first",
         "cell's input pin to the second cell's output.",
         "",
         "Energy per evaluation is the charge delivered by the bench's own supply, which feeds VPWR and",
@@ -1016,9 +973,9 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         "",
         f"The table below gives the current each bench's supply delivers at {QUIET_NS:g} ns, before any "
         "input moves,",
-        f"and the energy that current comes to over the {window_ns:g} ns window.",
+        f"and the energy that current comes to over the {CYCLE_END_NS - CYCLE_START_NS:g} ns window.",
         "",
-        *markdown_table(("Bench", "Quiet current", "Over the window"), leak_rows),
+        *markdown.table(("Bench", "Quiet current", "Over the window"), leak_rows),
         "",
         "Input capacitance is the charge that flows from the driver's output into the pin, through a 0 V",
         f"source in series, from {DATA_SWING_NS[0]:g} ns to {DATA_SWING_NS[1]:g} ns, divided by the "
@@ -1032,18 +989,22 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         f"Rows counts the kit's {row_height:.2f} um rows of the height. The table below gives the "
         "sizes read.",
         "",
+        *markdown.table(("Cell", "LEF", "Width", "Height", "Rows"),
+                        area_rows(pairs, sizes, row_height, run.kit)),
+        "",
     ]
-    area_rows = []
+
+
+def area_rows(pairs: tuple[Pair, ...], sizes: dict[str, tuple[float, float]],
+              row_height: float, kit: Kit) -> list[tuple[str, ...]]:
+    rows = []
     for cell in dict.fromkeys(cell for pair in pairs for cell in
                               (pair.domino.cell, *(gate.cell for gate in pair.kit))):
         width, height = sizes[cell]
-        path = lef_path(cell)
-        shown = kit_relative(path) if cell.startswith(KIT_PREFIX) else relative(path)
-        area_rows.append((cell, shown, f"{width:.3f} um", f"{height:.3f} um",
-                          f"{height / row_height:g}"))
-    text += [*markdown_table(("Cell", "LEF", "Width", "Height", "Rows"), area_rows), ""]
-    text += inverter_section(results, 6)
-    return "\n".join(text)
+        path = lef_path(cell, kit)
+        shown = kit.relative(path) if cell.startswith(KIT_PREFIX) else relative(path)
+        rows.append((cell, shown, f"{width:.3f} um", f"{height:.3f} um", f"{height / row_height:g}"))
+    return rows
 
 
 def inverter_section(results: list[Outcome], number: int) -> list[str]:
@@ -1110,7 +1071,7 @@ def inverter_section(results: list[Outcome], number: int) -> list[str]:
             f"The table below gives the figures of {pair.domino.cell} beside those of "
             f"{pair.kit_name} at each load.",
             "",
-            *markdown_table(("Figure", "Load", pair.domino.cell, pair.kit_name, "Ratio"), rows),
+            *markdown.table(("Figure", "Load", pair.domino.cell, pair.kit_name, "Ratio"), rows),
             "",
         ]
     return text
@@ -1123,59 +1084,28 @@ ROW_CELLS = (("inv_4",  "sky130_fd_sc_hd__inv_4"),  ("inv_8",  "sky130_fd_sc_hd_
              ("buf_16", "sky130_fd_sc_hd__buf_16"), ("conb_1", "sky130_fd_sc_hd__conb_1"))
 
 
-def row_cell_section(text: str) -> str:
+def row_cell_section(text: str, kit: Kit) -> str:
     """A closing section comparing the row cells' LEF areas with the kit's."""
     numbers = [int(found) for found in re.findall(r"^## (\d+) ", text, re.M)]
     if not numbers:
         raise CompareError("the report has no numbered section")
     rows = []
-    for ours, kit in ROW_CELLS:
-        width, height = read_lef_size(lef_path(ours), ours)
-        kit_width, kit_height = read_lef_size(lef_path(kit), kit)
-        rows.append((ours, f"{width * height:.2f}", kit, f"{kit_width * kit_height:.2f}",
-                     f"{width * height / (kit_width * kit_height):.2f}"))
-    header = ("Cell", "Area (um2)", "Kit cell", "Kit area (um2)", "Ratio")
-    widths = [max(len(row[k]) for row in rows + [header]) for k in range(len(header))]
+    for ours, theirs in ROW_CELLS:
+        area = math.prod(read_lef_size(lef_path(ours, kit), ours))
+        kit_area = math.prod(read_lef_size(lef_path(theirs, kit), theirs))
+        rows.append((ours, f"{area:.2f}", theirs, f"{kit_area:.2f}", f"{area / kit_area:.2f}"))
     lines = [f"## {max(numbers) + 1} Row cells", "",
              "The row cells are compared by area alone, from the SIZE of each LEF macro, "
              "usdyn's in lef/ and the kit's in its sky130_fd_sc_hd.lef. The usdyn row is "
-             "twice the kit's height.", ""]
-    for index, row in enumerate([header] + rows):
-        lines.append("| " + " | ".join(cell.ljust(widths[k]) for k, cell in enumerate(row)) + " |")
-        if index == 0:
-            lines.append("|" + "|".join("-" * (width + 2) for width in widths) + "|")
+             "twice the kit's height.", "",
+             *markdown.table(("Cell", "Area (um2)", "Kit cell", "Kit area (um2)", "Ratio"), rows)]
     return text.rstrip("\n") + "\n\n" + "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m usdyn.compare", description=DESCRIPTION)
-    parser.add_argument("--pair", action="append", choices=PAIR_NAMES, metavar="CELL",
-                        help=f"domino cell of a pair to run, repeatable (default all: "
-                             f"{', '.join(PAIR_NAMES)})")
-    parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "compare",
-                        help="run folder (default build/compare)")
-    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
-                        help="folder of the extracted netlists (default build/extracted)")
-    parser.add_argument("--out", type=Path, default=REPORT, help="report (default doc/kit-comparison.md)")
-    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: %(default)s)")
-    args = parser.parse_args(argv)
-    try:
-        pairs = select(args.pair)
-        tree = tree_state(ROOT, args.out)
-        netlists(args.extracted, pairs)
-        sizes = {cell: read_lef_size(lef_path(cell), cell)
-                 for cell in cells(pairs) if cell not in (DRIVER, LOAD)}
-        run = simulate(args.run_dir, args.extracted, pairs, args.ngspice)
-        results = outcomes(run, pairs, sizes)
-        text = row_cell_section(report(run, results, sizes, tree))
-    except CompareError as error:
-        print(f"usdyn.compare: error: {error}; {args.out} not written", file=sys.stderr)
-        return 1
-    write_atomic(args.out, text)
-    print(f"wrote {relative(args.out)}")
+def print_figures(results: list[Outcome]) -> None:
     for outcome in results:
         for side, figure in (("domino", outcome.domino), ("static", outcome.static)):
             name = bench(outcome.pair, side)
@@ -1190,6 +1120,36 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"{name}_delay_ps = {figure.delay_ps:.2f}")
                 print(f"{name}_energy_fj = {figure.energy_fj:.2f}")
                 print(f"{name}_with_clock_fj = {figure.with_clock_fj:.2f}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m usdyn.reports.compare", description=DESCRIPTION)
+    parser.add_argument("--pair", action="append", choices=PAIR_NAMES, metavar="CELL",
+                        help=f"domino cell of a pair to run, repeatable (default all: "
+                             f"{', '.join(PAIR_NAMES)})")
+    parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "compare",
+                        help="run folder (default build/compare)")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
+                        help="folder of the extracted netlists (default build/extracted)")
+    parser.add_argument("--out", type=Path, default=REPORT, help="report (default doc/kit-comparison.md)")
+    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        pairs = select(args.pair)
+        tree = tree_state(ROOT, args.out)
+        kit = loaded_kit()
+        netlists(args.extracted, pairs)
+        sizes = {cell: read_lef_size(lef_path(cell, kit), cell)
+                 for cell in cells(pairs) if cell not in (DRIVER, LOAD)}
+        run = simulate(args.run_dir, args.extracted, pairs, args.ngspice, kit=kit)
+        results = outcomes(run, pairs, sizes)
+        text = row_cell_section(report(run, results, sizes, tree), kit)
+    except CompareError as error:
+        print(f"usdyn.reports.compare: error: {error}; {args.out} not written", file=sys.stderr)
+        return 1
+    write_atomic(args.out, text)
+    print(f"wrote {relative(args.out)}")
+    print_figures(results)
     return 0
 
 

@@ -1,29 +1,23 @@
 # ==============================================================================
 #  drive.py  ·  nfet and pfet drive per um, precharge width
 # ==============================================================================
-# Size the precharge pfet to half the pull-down strength of the three-high
-# evaluate stack (architecture, section 3).
 
 from __future__ import annotations
 
 import argparse
-import math
-import os
-import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from usdyn import spice
-
-ROOT = Path(__file__).resolve().parent.parent
+from usdyn import sources, spice
+from usdyn.sources import ROOT, Cell, SourceError
 
 VDD    = 1.8     # V, |Vgs| = |Vds|
-W_UM   = 1.0
-L_UM   = 0.15
+W_UM   = 1.0     # um, at the template's least length
 TEMP_C = 25
 CORNER = "tt"
+# Size the precharge pfet to half the pull-down strength of the three-high
+# evaluate stack (usdyn design, section 3).
 STACK  = 3       # footer and two data nfets
 SHARE  = 0.5     # precharge strength as a share of the stack's
 
@@ -48,24 +42,19 @@ class Drive:
 # ------------------------------------------------------------------------------
 #  ngspice deck
 # ------------------------------------------------------------------------------
-def model_library() -> Path:
-    kit_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
-    return Path(kit_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
-def deck(library: Path) -> str:
-    return f"""* usdyn/drive.py: saturation drive per um, {CORNER} {TEMP_C} C, |Vgs| = |Vds| = {VDD} V
+def deck(library: Path, l_um: float) -> str:
+    return f"""* usdyn/benches/drive.py: saturation drive per um, {CORNER} {TEMP_C} C, |Vgs| = |Vds| = {VDD} V
 .lib {library} {CORNER}
 .temp {TEMP_C}
 * nfet: drain and gate at VDD, source and body at 0
 vdn dn 0 {VDD}
 vgn gn 0 {VDD}
-xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w={W_UM} l={L_UM}
+xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w={W_UM} l={l_um}
 * pfet: source and body at VDD, drain and gate at 0
 vsp sp 0 {VDD}
 vdp dp 0 0
 vgp gp 0 0
-xp dp gp sp sp sky130_fd_pr__pfet_01v8 w={W_UM} l={L_UM}
+xp dp gp sp sp sky130_fd_pr__pfet_01v8 w={W_UM} l={l_um}
 .control
 op
 set numdgt=9
@@ -81,29 +70,15 @@ quit
 # ------------------------------------------------------------------------------
 #  Results and sizing
 # ------------------------------------------------------------------------------
-RESULT_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
 def parse_results(text: str, source: str = RESULTS) -> Drive:
     """Drive in uA per um from ngspice's `print nfet_a pfet_a` output."""
-    found: dict[str, float] = {}
-    for line in text.splitlines():
-        match = RESULT_LINE.match(line)
-        if not match or match.group(1) not in KEYS:
-            continue
-        key, raw = match.groups()
-        if key in found:
-            raise DriveError(f"{source}: {key} is given twice")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise DriveError(f"{source}: {key} = {raw!r} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise DriveError(f"{source}: {key} = {raw} is not a positive current")
-        found[key] = value
-    missing = [key for key in KEYS if key not in found]
-    if missing:
-        raise DriveError(f"{source}: no value for {', '.join(missing)}")
+    try:
+        found = spice.printed_values(text, KEYS, source, others_allowed=True)
+    except spice.SpiceError as error:
+        raise DriveError(str(error)) from None
+    for key, value in found.items():
+        if value <= 0:
+            raise DriveError(f"{source}: {key} = {value:g} is not a positive current")
     return Drive(
         nfet_ua_per_um=found["nfet_a"] * 1e6 / W_UM,
         pfet_ua_per_um=found["pfet_a"] * 1e6 / W_UM,
@@ -123,38 +98,31 @@ def precharge_width(w_in_um: float, nfet_ua_per_um: float, pfet_ua_per_um: float
     return SHARE * (w_in_um * nfet_ua_per_um / STACK) / pfet_ua_per_um
 
 
-def read_w_in(path: Path) -> tuple[str, float]:
-    """The cell's name and [cell] w_in_um."""
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DriveError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DriveError(f"{path}: not valid TOML: {error}") from None
-    cell = data.get("cell")
-    if not isinstance(cell, dict):
-        raise DriveError(f"{path}: missing table [cell]")
-    w_in = cell.get("w_in_um")
-    if w_in is None:
-        raise DriveError(f"{path}: missing key [cell].w_in_um")
-    if isinstance(w_in, bool) or not isinstance(w_in, (int, float)) or w_in <= 0:
-        raise DriveError(f"{path}: [cell].w_in_um must be a positive number, not {w_in!r}")
-    name = cell.get("name") if isinstance(cell.get("name"), str) else path.parent.name
-    return name, float(w_in)
+def w_in(cell: Cell) -> float:
+    """The cell's [cell] w_in_um."""
+    found = cell.get("w_in_um")
+    if found is None:
+        raise DriveError(f"{cell.source}: missing key [cell].w_in_um")
+    if isinstance(found, bool) or not isinstance(found, (int, float)) or found <= 0:
+        raise DriveError(f"{cell.source}: [cell].w_in_um must be a positive number, not {found!r}")
+    return float(found)
 
 
 # ------------------------------------------------------------------------------
 #  ngspice run
 # ------------------------------------------------------------------------------
 def measure(run_folder: Path, ngspice: str = "ngspice", library: Path | None = None) -> Drive:
-    library = library or model_library()
+    try:
+        library = library or sources.load_kit().models
+        l_um = sources.load_template().devices.min_l_um
+    except SourceError as error:
+        raise DriveError(str(error)) from None
     if not library.exists():
         raise DriveError(f"{library}: model library not found (set PDK_ROOT)")
     run_folder.mkdir(parents=True, exist_ok=True)
     for stale in (RESULTS, LOG):
         (run_folder / stale).unlink(missing_ok=True)
-    (run_folder / DECK).write_text(deck(library))
+    (run_folder / DECK).write_text(deck(library, l_um))
     try:
         spice.run(run_folder, DECK, "drive", ngspice)
     except spice.SpiceError as error:
@@ -166,20 +134,22 @@ def measure(run_folder: Path, ngspice: str = "ngspice", library: Path | None = N
 #  Command line
 # ------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m usdyn.drive", description=DESCRIPTION)
+    parser = argparse.ArgumentParser(prog="python3 -m usdyn.benches.drive", description=DESCRIPTION)
     parser.add_argument("cell_toml", type=Path, help="cells/CELL/cell.toml, for [cell] w_in_um")
     parser.add_argument("--run-dir", type=Path, help="run folder (default build/drive/CELL)")
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
-        name, w_in = read_w_in(args.cell_toml)
-        run_folder = args.run_dir or ROOT / "build" / "drive" / name
+        cell = sources.cell_of(sources.read_toml(args.cell_toml, "cell description"),
+                               str(args.cell_toml))
+        width = w_in(cell)
+        run_folder = args.run_dir or ROOT / "build" / "drive" / cell.name
         measured = measure(run_folder, args.ngspice)
-    except DriveError as error:
-        print(f"usdyn.drive: error: {error}", file=sys.stderr)
+    except (DriveError, SourceError) as error:
+        print(f"usdyn.benches.drive: error: {error}", file=sys.stderr)
         return 1
-    precharge_w = precharge_width(w_in, measured.nfet_ua_per_um, measured.pfet_ua_per_um)
-    print(f"w_in_um = {w_in:g}")
+    precharge_w = precharge_width(width, measured.nfet_ua_per_um, measured.pfet_ua_per_um)
+    print(f"w_in_um = {width:g}")
     print(f"nfet_ua_per_um = {measured.nfet_ua_per_um:.1f}")
     print(f"pfet_ua_per_um = {measured.pfet_ua_per_um:.1f}")
     print(f"precharge_w_um = {precharge_w:.3f}")

@@ -8,7 +8,8 @@ import itertools
 import re
 from dataclasses import dataclass
 
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+from usdyn.sources import SUPPLIES
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
@@ -163,7 +164,7 @@ def cell_logic(cell: dict) -> CellLogic | None:
     name = header.get("name", "?")
     function = header.get("function")
     ports = header.get("ports")
-    if not isinstance(function, str) or not isinstance(ports, list):
+    if not isinstance(function, str) or not isinstance(ports, (list, tuple)):
         raise LogicError(f"{name}: cell.toml needs [cell] function and ports")
     if function.strip() == "none":
         return None

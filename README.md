@@ -15,7 +15,8 @@ Two commands build and judge the library from a clean clone.
 | `make test` | rebuilds every view and the block, runs pytest and then the sign-off          |
 
 `make update` copies the views rebuilt under build/views over the committed ones, after a change
-to a cell.toml, a stick diagram or a generator. The sign-off compares each committed view with
+to a cell.toml, a stick diagram or a generator. Each view has a target of its own, and *usdyn
+design*, section 4, lists them with the module each runs. The sign-off compares each committed view with
 its rebuild, so a stale view fails it. Two reports are written on request.
 
 | Command        | What it writes                                                                 |
@@ -72,9 +73,11 @@ under PDK_ROOT. `make venv` builds two Python environments from the registry.
 | build/venv-hdl21 | hdl21, sky130-hdl21          | schematic and CDL writer                 |
 
 Every package that the plan names is served. Hdl21's netlister writes no CDL, so
-usdyn/circuits.py writes the CDL itself from the netlist that Hdl21 produces.
+usdyn/netlists.py writes the CDL itself from the netlist that Hdl21 produces.
 
 ## 5 Layout
+
+The repository holds the sources, the committed views and the code, as the table below gives.
 
 | Path                   | Contents                                               |
 |------------------------|--------------------------------------------------------|
@@ -83,8 +86,15 @@ usdyn/circuits.py writes the CDL itself from the netlist that Hdl21 produces.
 | lef/                   | LEF abstracts and the site                             |
 | lib/                   | Liberty at the three corners                           |
 | block/carry4/          | the block's netlist, SDC and flow settings             |
-| usdyn/                 | generators and checks                                  |
+| usdyn/                 | shared readers of the sources, indices and runners     |
+| usdyn/netlists.py      | schematics and CDL                                     |
+| usdyn/layout/          | stick compiler, Magic drawing, row checks, LEF writer  |
+| usdyn/liberty/         | characterisation, Liberty writer and reader            |
+| usdyn/views/           | Verilog models and datasheets                          |
+| usdyn/benches/         | keeper benches, keeper sweep, drive measurement        |
+| usdyn/reports/         | results page and kit comparison                        |
+| usdyn/block/           | OpenROAD platform writer and block netlist reader      |
 | signoff/               | sign-off configuration, locked limits, pending list    |
-| doc/                   | datasheets, stick format, review table, reports        |
+| doc/                   | design, datasheets, stick format, review, reports      |
 | reports/               | measured CI stage times                                |
 | tests/                 | pytest, with project inputs in tests/cases             |

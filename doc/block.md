@@ -87,4 +87,4 @@ DRC in Magic and KLayout and matched 354 devices in LVS.
 | flow time, 2 cores             | 48 s                       |
 
 The 40 logic instances of the routed netlist 6_final.v are the 40 of carry4.v, by name and
-cell, as read with usdyn/block.py after the run.
+cell, as read with usdyn/block/netlist.py after the run.

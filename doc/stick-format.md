@@ -1,7 +1,7 @@
 # Stick diagram format
 
 A stick diagram, cells/CELL/CELL.stick, gives the topology and placement of a cell on a grid.
-usdyn/magic.py compiles it with the cell's cell.toml and tech/template.toml into Magic Tcl,
+usdyn/layout/magic.py compiles it with the cell's cell.toml and tech/template.toml into Magic Tcl,
 and Magic writes the .mag and the GDS. The diagram holds no width or row height, so one
 diagram serves every sizing of its cell.
 

@@ -4,8 +4,8 @@
 
 Each figure below comes from `bash .ci/run` on a fresh clone of main, with an empty HOME, on
 this session's 8-core machine. .ci/run writes each stage's wall time to
-build/stage-times.txt and prints it. The runs at commits baeebfe and 083dc69 were held to two
-cores with `taskset -c 0,1`, with other work on the remaining cores. The six-core column comes
+build/stage-times.txt and prints it. The runs at commits baeebfe, 083dc69 and 6437584 were held
+to two cores with `taskset -c 0,1`, with other work on the remaining cores. The six-core column comes
 from the run at commit 55b4d7d on cores 2 to 7, before the static cells were drawn and before
 the characteriser kept only the slowest side state of each arc. Every run ended with the
 sign-off verdict SIGNOFF OPEN. The run at baeebfe passed 393 tests with one listed miss, and
@@ -14,31 +14,35 @@ the run at 083dc69, the first with the carry4 block, passed 420 tests with one l
 ## 2 Stage times
 
 The table below gives each stage's wall time in seconds against the plan's two-core budget
-(*usdyn architecture*, section 8). Set-up builds both venvs from the registry. The budget of
+(*usdyn design*, section 8). Set-up builds both venvs from the registry. The budget of
 netlists, layout, extraction and LEF is shared by those four stages, and the Verilog and
 datasheet writers take about a second. The block budget also holds the block's timing, which
 is not built yet. pytest runs on as many workers as there are cores.
 
-| Stage                     | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | 2 cores, 083dc69 (s) | Budget, 2 cores (s) |
-|---------------------------|----------------------|----------------------|----------------------|---------------------|
-| set-up                    | 52                   | 53                   | 47                   | 300                 |
-| netlists                  | 1                    | 1                    | 2                    | 300, shared         |
-| layout                    | 10                   | 22                   | 22                   |                     |
-| extraction                | 3                    | 7                    | 7                    |                     |
-| LEF                       | 0                    | 0                    | 0                    |                     |
-| characterisation          | 351                  | 601                  | 582                  | 900                 |
-| block flow                | none                 | none                 | 48                   | 480                 |
-| pytest                    | 93                   | 140                  | 144                  | 180                 |
-| sign-off                  | 56                   | 138                  | 117                  | 1320                |
-| whole run                 | 566                  | 964                  | 971                  | 3480                |
+| Stage                     | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | 2 cores, 083dc69 (s) | 2 cores, 6437584 (s) | Budget, 2 cores (s) |
+|---------------------------|----------------------|----------------------|----------------------|----------------------|---------------------|
+| set-up                    | 52                   | 53                   | 47                   | 50                   | 300                 |
+| netlists                  | 1                    | 1                    | 2                    | 2                    | 300, shared         |
+| layout                    | 10                   | 22                   | 22                   | 12                   |                     |
+| extraction                | 3                    | 7                    | 7                    | 7                    |                     |
+| LEF                       | 0                    | 0                    | 0                    | 0                    |                     |
+| characterisation          | 351                  | 601                  | 582                  | 754                  | 900                 |
+| block flow                | none                 | none                 | 48                   | 45                   | 480                 |
+| pytest                    | 93                   | 140                  | 144                  | 142                  | 180                 |
+| sign-off                  | 56                   | 138                  | 117                  | 202                  | 1320                |
+| whole run                 | 566                  | 964                  | 971                  | 1215                 | 3480                |
 
 The whole run at 083dc69 took 16.2 minutes on two cores, inside the 60 minutes that CI may
 take. Its sign-off holds the routed check of carry4, which took 19 s of the 117 s, the keeper
-benches of the three domino cells and the three faults of the brief.
+benches of the three domino cells and the three faults of the brief. The run at 6437584 took
+20.3 minutes and passed 641 tests with two listed misses. Its Liberty adds the hold of rising
+data and the load axis of the rising setup, which raised characterisation from 582 to 754 s,
+and its share bench runs each vector at a fast and a slow edge, which raised the sign-off from
+117 to 202 s.
 
 ## 3 Characterisation
 
-usdyn/characterise.py runs one ngspice process per cell and corner and writes each run's time
+usdyn/liberty/characterise.py runs one ngspice process per cell and corner and writes each run's time
 to build/characterise/times.txt. An arc with more than one side state is first probed at the
 two far corners of its table, and only its slowest side state is tabulated. The table below
 gives the times of the two-core run, where 21 processes shared two cores, so each time is
