@@ -1,5 +1,5 @@
 # ==============================================================================
-#  test_capacitance.py  ·  dnand2_kp_4 A capacitance against a driver and by hand
+#  test_capacitance.py  ·  dnand2_kp_4 A capacitance against a driver and a Miller estimate
 # ==============================================================================
 # The characteriser takes dnand2_kp_4's A rise_capacitance as the charge the pin
 # draws in the evaluating state. These tests check it without taking that

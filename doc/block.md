@@ -14,7 +14,7 @@ from bit 0 to bit 3 while CLK is high.
 
 ## 2 Netlist
 
-block/carry4/carry4.v is a structural netlist, written by hand and kept as written by the
+block/carry4/carry4.v is a structural netlist of usdyn cells, kept as written by the
 flow. The table below gives its cells. tap_1 and the fill cells are placed by the flow.
 
 | Cell        | Count | Use                                                   |

@@ -42,16 +42,16 @@ so that a bench can probe them by name even in a layout that fails LVS.
 Each cell has the views below, all committed. The GDS of build/gds and the extracted netlists of
 build/extracted stay under build/ with every other generated file.
 
-| View          | Path                             | Made by                                             |
-|---------------|----------------------------------|-----------------------------------------------------|
-| sizing        | cells/CELL/cell.toml             | source                                              |
-| stick diagram | cells/CELL/CELL.stick            | source                                              |
-| schematic     | cells/CELL/CELL.spice            | usdyn.netlists through Hdl21, from cell.toml        |
-| CDL           | cells/CELL/CELL.cdl              | usdyn.netlists, from cell.toml                      |
-| Magic layout  | cells/CELL/CELL.mag              | usdyn.layout through Magic, with the GDS            |
-| LEF           | lef/CELL.lef, lef/usdyn_site.lef | usdyn.layout.lef, from the GDS and the template     |
-| Liberty       | lib/usdyn__CORNER.lib            | usdyn.liberty, on the extracted netlist             |
-| Verilog       | cells/CELL/CELL.v                | usdyn.views.verilog, from cell.toml and tt Liberty  |
+| View          | Path                             | Made by                                                 |
+|---------------|----------------------------------|---------------------------------------------------------|
+| sizing        | cells/CELL/cell.toml             | source                                                  |
+| stick diagram | cells/CELL/CELL.stick            | source                                                  |
+| schematic     | cells/CELL/CELL.spice            | usdyn.netlists through Hdl21, from cell.toml            |
+| CDL           | cells/CELL/CELL.cdl              | usdyn.netlists, from cell.toml                          |
+| Magic layout  | cells/CELL/CELL.mag              | usdyn.layout through Magic, with the GDS                |
+| LEF           | lef/CELL.lef, lef/usdyn_site.lef | usdyn.layout.lef, from the GDS and the template         |
+| Liberty       | lib/usdyn__CORNER.lib            | usdyn.liberty, on the extracted netlist                 |
+| Verilog       | cells/CELL/CELL.v                | usdyn.views.verilog, from cell.toml and tt Liberty      |
 | datasheet     | doc/cells/CELL.md                | usdyn.views.datasheets, from cell.toml, Liberty, limits |
 
 The schematic holds one transistor a finger, each net of split_nets in cell.toml copied for each
@@ -66,17 +66,17 @@ Every number of the row template lives in tech/template.toml. usdyn.sources read
 frozen Template, from which every module takes its numbers, so no module repeats one. The table
 below gives what each section of the file fixes and which parts of the flow read it.
 
-| Section        | What it fixes                                                        | Read by                               |
-|----------------|----------------------------------------------------------------------|---------------------------------------|
-| [site]         | usdyn_site's name, width, height, class and symmetry                 | stick compiler, LEF writer, platform  |
-| [tracks]       | the routing tracks, their count, offsets and pitches                 | stick compiler, LEF writer, platform  |
-| [rails]        | the met1 and li1 rails on the row's edges, and their net names       | stick compiler, LEF writer, platform  |
-| [wells]        | the nwell edge, the base of n strips and the top of p strips         | stick compiler                        |
-| [tap_implants] | the clearances of tap_1's own implants                               | stick compiler                        |
-| [taps]         | the latch-up distance and the tap pitch it allows                    | platform                              |
-| [devices]      | the device kinds, the least W and L, and the manufacturing grid      | schematic writer, stick compiler, keeper sweep |
-| [grid]         | the block's power stripes                                            | platform                              |
-| [routing]      | the block's routing, clock, pin and RC layers                        | platform                              |
+| Section        | What it fixes                                                   | Read by                                        |
+|----------------|-----------------------------------------------------------------|------------------------------------------------|
+| [site]         | usdyn_site's name, width, height, class and symmetry            | stick compiler, LEF writer, platform           |
+| [tracks]       | the routing tracks, their count, offsets and pitches            | stick compiler, LEF writer, platform           |
+| [rails]        | the met1 and li1 rails on the row's edges, and their net names  | stick compiler, LEF writer, platform           |
+| [wells]        | the nwell edge, the base of n strips and the top of p strips    | stick compiler                                 |
+| [tap_implants] | the clearances of tap_1's own implants                          | stick compiler                                 |
+| [taps]         | the latch-up distance and the tap pitch it allows               | platform                                       |
+| [devices]      | the device kinds, the least W and L, and the manufacturing grid | schematic writer, stick compiler, keeper sweep |
+| [grid]         | the block's power stripes                                       | platform                                       |
+| [routing]      | the block's routing, clock, pin and RC layers                   | platform                                       |
 
 The comment of [wells] records why the nwell edge sits where it does. dnand2_kp_4's tallest
 fingers leave a window between the ndiff to nwell spacing and the nwell's enclosure of pdiff, and
@@ -107,15 +107,15 @@ there with A2 and B2 nearest the footer.
 The table below gives the sizes of the three domino cells as their cell.toml files hold them. W is
 the whole width over all fingers, and every device has the template's least L except the keeper.
 
-| Device            | Kind                  | W (um)                    | Fingers | Rule                                          |
-|-------------------|-----------------------|---------------------------|---------|-----------------------------------------------|
-| data nfets        | nfet_01v8             | 3.5                       | 2       | W_in, one width for every domino data input   |
-| footer            | nfet_01v8             | W_in                      | 2       | W_in                                          |
-| precharge         | pfet_01v8             | 1.5, and 2.3 in dnor2_kp_4 | 2      | half the pull-down strength of one stack path |
-| keeper            | pfet_01v8             | least W, with L 0.225 um  | 1       | s times W_in, at least the least W            |
-| feedback inverter | nfet_01v8, pfet_01v8  | least W                   | 1       | minimum inverter                              |
-| output nfet       | nfet_01v8             | 1.0                       | 2       | HI-skew, P to N of 4 to 1                     |
-| output pfet       | pfet_01v8             | 4.0                       | 2       | the pull-up of the kit's inv_4                |
+| Device            | Kind                 | W (um)                     | Fingers | Rule                                          |
+|-------------------|----------------------|----------------------------|---------|-----------------------------------------------|
+| data nfets        | nfet_01v8            | 3.5                        | 2       | W_in, one width for every domino data input   |
+| footer            | nfet_01v8            | W_in                       | 2       | W_in                                          |
+| precharge         | pfet_01v8            | 1.5, and 2.3 in dnor2_kp_4 | 2       | half the pull-down strength of one stack path |
+| keeper            | pfet_01v8            | least W, with L 0.225 um   | 1       | s times W_in, at least the least W            |
+| feedback inverter | nfet_01v8, pfet_01v8 | least W                    | 1       | minimum inverter                              |
+| output nfet       | nfet_01v8            | 1.0                        | 2       | HI-skew, P to N of 4 to 1                     |
+| output pfet       | pfet_01v8            | 4.0                        | 2       | the pull-up of the kit's inv_4                |
 
 Each cell.toml records the reason for every size in its [reasons] table, which the datasheet
 repeats. `python3 -m usdyn.benches.drive cells/dnand2_kp_4/cell.toml` measured saturation currents
@@ -144,25 +144,25 @@ Each step of the flow is a make target. The view targets write under build/views
 folders of build/, never over a committed view. The table below gives each target with what it
 runs, reads and writes.
 
-| Target     | Runs                                 | Reads                                       | Writes                                   |
-|------------|--------------------------------------|---------------------------------------------|------------------------------------------|
-| venv       | python3 -m venv, pip                 | requirements.txt, requirements-hdl21.txt    | build/venv, build/venv-hdl21             |
-| netlists   | usdyn.netlists, in build/venv-hdl21  | cell.toml, template                         | CELL.spice, CELL.cdl under build/views   |
-| layout     | usdyn.layout                         | CELL.stick, cell.toml, template             | build/gds, CELL.mag under build/views    |
-| extract    | signoff extract                      | build/gds, committed schematics, kit cells  | build/extracted                          |
-| lef        | usdyn.layout.lef                     | build/gds, template                         | lef/ under build/views                   |
-| liberty    | usdyn.liberty                        | build/extracted, cell.toml, committed LEF   | lib/ under build/views                   |
-| verilog    | usdyn.views.verilog                  | committed tt Liberty, cell.toml             | CELL.v under build/views                 |
-| datasheets | usdyn.views.datasheets               | committed Liberty, cell.toml, limits        | doc/cells/ under build/views             |
-| views      | the six view targets above           | as they do                                  | build/views                              |
-| update     | the view targets, then cp            | build/views                                 | the committed views                      |
-| platform   | usdyn.block.platform                 | template, committed LEF and tt Liberty, kit | build/platform/usdyn                     |
-| block      | OpenROAD-flow-scripts                | block/carry4, build/platform, build/gds     | build/block                              |
-| signoff    | signoff run signoff/usdyn.toml       | every view, build/block                     | build/signoff/usdyn/report.json          |
-| test       | views, block, pytest, signoff        | as those do                                 | as those do                              |
-| results    | usdyn.reports.results                | build/signoff/usdyn/report.json             | doc/results.md                           |
-| compare    | usdyn.reports.compare                | build/extracted, domino and kit cells       | doc/kit-comparison.md                    |
-| keeper     | usdyn.benches.keeper                 | cell.toml, limits                           | reports/keeper-CELL.md                   |
+| Target     | Runs                                | Reads                                       | Writes                                 |
+|------------|-------------------------------------|---------------------------------------------|----------------------------------------|
+| venv       | python3 -m venv, pip                | requirements.txt, requirements-hdl21.txt    | build/venv, build/venv-hdl21           |
+| netlists   | usdyn.netlists, in build/venv-hdl21 | cell.toml, template                         | CELL.spice, CELL.cdl under build/views |
+| layout     | usdyn.layout                        | CELL.stick, cell.toml, template             | build/gds, CELL.mag under build/views  |
+| extract    | signoff extract                     | build/gds, committed schematics, kit cells  | build/extracted                        |
+| lef        | usdyn.layout.lef                    | build/gds, template                         | lef/ under build/views                 |
+| liberty    | usdyn.liberty                       | build/extracted, cell.toml, committed LEF   | lib/ under build/views                 |
+| verilog    | usdyn.views.verilog                 | committed tt Liberty, cell.toml             | CELL.v under build/views               |
+| datasheets | usdyn.views.datasheets              | committed Liberty, cell.toml, limits        | doc/cells/ under build/views           |
+| views      | the six view targets above          | as they do                                  | build/views                            |
+| update     | the view targets, then cp           | build/views                                 | the committed views                    |
+| platform   | usdyn.block.platform                | template, committed LEF and tt Liberty, kit | build/platform/usdyn                   |
+| block      | OpenROAD-flow-scripts               | block/carry4, build/platform, build/gds     | build/block                            |
+| signoff    | signoff run signoff/usdyn.toml      | every view, build/block                     | build/signoff/usdyn/report.json        |
+| test       | views, block, pytest, signoff       | as those do                                 | as those do                            |
+| results    | usdyn.reports.results               | build/signoff/usdyn/report.json             | doc/results.md                         |
+| compare    | usdyn.reports.compare               | build/extracted, domino and kit cells       | doc/kit-comparison.md                  |
+| keeper     | usdyn.benches.keeper                | cell.toml, limits                           | reports/keeper-CELL.md                 |
 
 The liberty target was formerly make lib, and datasheets make doc. `make update` copies in the
 order in which views read each other. Extraction takes the committed schematic, the Liberty its
@@ -175,18 +175,18 @@ DRC, and `signoff run signoff/usdyn.toml --only drc` checks the rules while draw
 
 The modules are arranged by the stage they serve, as the table below gives.
 
-| Stage    | Modules                                            | Role                                                        |
-|----------|----------------------------------------------------|-------------------------------------------------------------|
-| shared   | usdyn.sources                                      | the one reader of the template, cell.toml, corners, sign-off configuration and PDK_ROOT |
-| shared   | usdyn.indices, .markdown, .files, .spice, .provenance | Liberty indices, Markdown tables, file writes, ngspice runs, a run's commit |
-| netlists | usdyn.netlists                                     | schematics and CDL                                          |
-| layout   | usdyn.layout.stick, .magic, .template, .lef        | stick parser, compiler, row checks of a drawn cell, LEF     |
-| liberty  | usdyn.liberty.logic, .characterise, .writer, .reader | functions and sensitising states, ngspice runs, Liberty out and in |
-| views    | usdyn.views.verilog, .datasheets                   | Verilog models, datasheets                                  |
-| benches  | usdyn.benches.common, .snm, .margin, .hold, .eval, .share | the sign-off's benches, and the numpy check of the snm sweep |
-| benches  | usdyn.benches.keeper, .drive                       | keeper choice, drive per um                                 |
-| reports  | usdyn.reports.results, .compare                    | sign-off results, kit comparison                            |
-| block    | usdyn.block.platform, .netlist                     | the OpenROAD-flow-scripts platform, carry4's cells             |
+| Stage    | Modules                                                   | Role                                                                                    |
+|----------|-----------------------------------------------------------|-----------------------------------------------------------------------------------------|
+| shared   | usdyn.sources                                             | the one reader of the template, cell.toml, corners, sign-off configuration and PDK_ROOT |
+| shared   | usdyn.indices, .markdown, .files, .spice, .provenance     | Liberty indices, Markdown tables, file writes, ngspice runs, a run's commit             |
+| netlists | usdyn.netlists                                            | schematics and CDL                                                                      |
+| layout   | usdyn.layout.stick, .magic, .template, .lef               | stick parser, compiler, row checks of a drawn cell, LEF                                 |
+| liberty  | usdyn.liberty.logic, .characterise, .writer, .reader      | functions and sensitising states, ngspice runs, Liberty out and in                      |
+| views    | usdyn.views.verilog, .datasheets                          | Verilog models, datasheets                                                              |
+| benches  | usdyn.benches.common, .snm, .margin, .hold, .eval, .share | the sign-off's benches, and the numpy check of the snm sweep                            |
+| benches  | usdyn.benches.keeper, .drive                              | keeper choice, drive per um                                                             |
+| reports  | usdyn.reports.results, .compare                           | sign-off results, kit comparison                                                        |
+| block    | usdyn.block.platform, .netlist                            | the OpenROAD-flow-scripts platform, carry4's cells                                      |
 
 No module of usdyn imports another that imports it back, and the shared modules import no stage.
 
@@ -200,14 +200,14 @@ are cores, each with one thread, its own folder and the sign-off's [spice] optio
 several side states is probed at the far corners of its table, and only the slowest is tabulated.
 The table below gives the indices and thresholds of usdyn.indices.
 
-| Item                 | Value                                                            |
-|----------------------|------------------------------------------------------------------|
-| input slew, 20%-80%  | 0.01, 0.04, 0.12, 0.3, 0.7, 1.5 ns                               |
-| output load          | 0.0005, 0.004, 0.012, 0.03, 0.06, 0.12 pF                        |
-| constraint slews     | the first, third and fifth slews, for CLK and data alike         |
-| constraint loads     | the first, third and last loads                                  |
-| delay threshold      | 50% of VDD on input and output                                   |
-| driver               | a straight ramp, from rail to rail in the slew over 0.6          |
+| Item                | Value                                                    |
+|---------------------|----------------------------------------------------------|
+| input slew, 20%-80% | 0.01, 0.04, 0.12, 0.3, 0.7, 1.5 ns                       |
+| output load         | 0.0005, 0.004, 0.012, 0.03, 0.06, 0.12 pF                |
+| constraint slews    | the first, third and fifth slews, for CLK and data alike |
+| constraint loads    | the first, third and last loads                          |
+| delay threshold     | 50% of VDD on input and output                           |
+| driver              | a straight ramp, from rail to rail in the slew over 0.6  |
 
 An energy is the supply's energy over an arc's window in pJ, less leakage and, on a rising output,
 the load's C V squared. A domino input pin's scalar internal power is its hidden energy with the
@@ -304,15 +304,15 @@ check leaves every domino constraint unsimulated, since no allowed input sequenc
 a combinational function, so the constraint deck is the only check of those figures. The table
 below gives the pairs.
 
-| Figure          | Second computation                                                        | Test file                 |
-|-----------------|---------------------------------------------------------------------------|---------------------------|
-| margin_pct      | the numpy check, and a slow transient ramp on dnand2_kp_4 at ff 125 C     | tests/test_snm.py         |
-| droop_pct       | the DC balance of X by an operating point, plain and with a planted leak  | tests/test_hold.py        |
-| finish_ps       | the bench at ss_100C_1v60 timed at 50%, against the Liberty's cell_rise   | tests/test_eval.py        |
-| margin_mv       | charge conservation with the extracted netlist's node capacitances        | tests/test_share.py       |
-| constraints     | each edge and CLK phase placed just inside and just outside the tt figure | tests/test_constraints.py |
-| capacitance     | a kit inv_2 into the pin against OpenSTA, and the evaluating to held ratio against a hand estimate | tests/test_capacitance.py |
-| Liberty         | OpenSTA reads every corner and checks a domino pin fed by a domino cell   | tests/test_sta.py         |
+| Figure      | Second computation                                                                                 | Test file                 |
+|-------------|----------------------------------------------------------------------------------------------------|---------------------------|
+| margin_pct  | the numpy check, and a slow transient ramp on dnand2_kp_4 at ff 125 C                              | tests/test_snm.py         |
+| droop_pct   | the DC balance of X by an operating point, plain and with a planted leak                           | tests/test_hold.py        |
+| finish_ps   | the bench at ss_100C_1v60 timed at 50%, against the Liberty's cell_rise                            | tests/test_eval.py        |
+| margin_mv   | charge conservation with the extracted netlist's node capacitances                                 | tests/test_share.py       |
+| constraints | each edge and CLK phase placed just inside and just outside the tt figure                          | tests/test_constraints.py |
+| capacitance | a kit inv_2 into the pin against OpenSTA, and the evaluating to held ratio against a hand estimate | tests/test_capacitance.py |
+| Liberty     | OpenSTA reads every corner and checks a domino pin fed by a domino cell                            | tests/test_sta.py         |
 
 Two cases stand as listed misses (*Listed misses*, section 2). With the keeper on, the share drop
 lies well below ideal charge sharing, since the keeper refills X. A kit inv_2 driving dnand2_kp_4's
