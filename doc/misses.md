@@ -24,7 +24,7 @@ The table below gives findings that no failing test holds, with the run behind e
 |---------|-----|
 | dnand2_kp_4's keeper penalty is larger at ss 100 C (8.2%) than at the specification's ss -40 C (4.7%), so the locked row's reason, contention worst at low temperature, does not hold for this cell. Both are within the 10% limit at s = 0.08. | usdyn/benches/eval.py on build/extracted/dnand2_kp_4.spice at ss 1.60 V, 100 C and -40 C |
 | The fault keeper_twice_s is caught by a narrow margin: eval_penalty_dnand2_kp_4 reads 10.31% against the 10% limit. | signoff run signoff/usdyn.toml --only faults |
-| The keeper sweep runs on schematic netlists without wiring, where the penalty at s = 0.12 reads 10.4% against 7.7% after extraction, so the sweep is pessimistic in penalty. | python -m usdyn.keeper dnand2_kp_4 against the sign-off's spec run |
+| The keeper sweep runs on schematic netlists without wiring, where the penalty at s = 0.12 reads 10.4% against 7.7% after extraction, so the sweep is pessimistic in penalty. | make keeper (usdyn.benches.keeper) on dnand2_kp_4 against the sign-off's spec run |
 | Every row of dnand2_kp_4 holds at s = 0.06, the smallest s of the plan's sweep, so the least passing s may lie below the swept range. | reports/keeper-dnand2_kp_4.md |
 | carry4's SDC times CLK as a data input of a virtual clock. With CLK as a clock on its port, OpenROAD's clock-tree step follows it through the domino cells' combinational CLK to Y arcs and stops on a segmentation fault in TritonCTS::separateMacroRegSinks, so the block is routed with no clock timing yet. | make block with create_clock on the CLK port, 4_1_cts |
 | The hold bench's droop on a cell whose stack barely leaks is an artefact of the time step. CLK's feedthrough lifts X to 2.076 V, and the droop reported is how far the solver undershoots as X settles back. The same deck gave 0.040% with the bench's 10 ns step ceiling, 0.0012% with 0.1 ns and 0.38% with gear integration, against a DC settled droop of 0.00005%. All are far inside the 10% limit. | usdyn/benches/hold.py on dnand2_kp_4 at ff 1.95 V 125 C, rerun with each step ceiling and integration method |
