@@ -118,8 +118,6 @@ def outputs_of(function: str) -> list:
 
 def describe(cell: sources.Cell) -> CellDescription:
     name, ports, where = cell.name, list(cell.ports), cell.source
-    if not ports:
-        raise LefError(f"{name}: {where} has no [cell] ports list")
     if len(set(ports)) != len(ports):
         raise LefError(f"{name}: {where} lists a port twice: {ports}")
     try:
