@@ -20,7 +20,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
 .PHONY: all venv netlists layout extract lef liberty verilog datasheets views update platform block \
-        signoff test results compare keeper clean
+        signoff test results compare keeper ntp clean
 
 all: views block signoff
 
@@ -121,6 +121,11 @@ keeper: venv
 	for cell in dnand2_kp_4 dnor2_kp_4 dao22_kp_4; do \
 	    $(VENV)/bin/python -m usdyn.benches.keeper $$cell || exit 1; done
 
+# The NTP strength and nfet trim of each NTP cell, on schematic netlists.
+ntp: venv
+	for cell in dnand2_ntp_4 dnor2_ntp_4; do \
+	    $(VENV)/bin/python -m usdyn.benches.ntp $$cell || exit 1; done
+
 clean:
 	rm -rf build/views build/gds build/layout build/extracted build/characterise build/signoff \
-	       build/compare build/platform $(BLOCK) $(TIMES)
+	       build/compare build/platform build/keeper build/ntp $(BLOCK) $(TIMES)

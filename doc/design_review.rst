@@ -4,9 +4,9 @@ usdyn design review table
 1 Scope
 -------
 
-This table follows each finding of the plan's design review (*usdyn design review*, R1 to R14
-and R17) and each case of the second review of the plan into the project. R15 and R16 join it
-with the block's timing and the NTP cells. A finding is covered when the
+This table follows each finding of the plan's design review (*usdyn design review*, R1 to R14,
+R16 and R17) and each case of the second review of the plan into the project. R15 joins it with
+the block's timing. A finding is covered when the
 test or run named beside it exists and passes. Until then the step of the order of work
 (*usdyn architecture*, section 9) that will cover it is named.
 
@@ -97,7 +97,9 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - At low s the NTP input capacitance runs up to 18% above its keeper twin.
      - high
      - The NTP nfets are trimmed to hold the input within 5%.
-     - Step 6 (cin rows) and step 7 (sweep report).
+     - The cin rows of dnand2_ntp_4 and dnor2_ntp_4 at every corner in the sign-off run, and
+       *NTP strength of CELL*, section 2, which gives every s of the schematic sweep its
+       untrimmed and trimmed mismatch. The study's sweep report is step 9.
    * - R12
      - The finish_ps cross-check compared ss -40 C at 90% with ss 100 C Liberty at 50%.
      - medium
@@ -120,6 +122,15 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - Each constraint is placed a bisection step inside and two steps outside its Liberty
        figure in a second ngspice deck, at two loads for the load-dependent setup.
      - tests/test_constraints.py, for dnand2_kp_4, dnor2_kp_4 and dao22_kp_4 at tt.
+   * - R16
+     - Untrimmed, the evaluating-state mismatch is about -5% at s = 0.2 and -7% at 0.3, so a
+       trim that only narrows the nfets fails the cin row above about s = 0.2.
+     - medium
+     - The trim narrows or widens the nfets as the sign of the mismatch asks, and is checked
+       at all three corners before s is fixed.
+     - usdyn/benches/ntp.py, whose reports *NTP strength of CELL*, sections 2 and 5, narrow the
+       nfets below s = 0.12 and widen them from 0.12 up, each point measured at three
+       corners. tests/test_ntp.py takes the secant step both ways.
    * - R17
      - A capacitance cross-check that reuses the measurement would agree with a figure taken
        in the held state.
@@ -127,8 +138,9 @@ The table below gives each finding's failing case, its severity, the fix and wha
      - The delay and transition of a kit inv_2 into the pin in ngspice are compared with
        OpenSTA's on the Liberty figure, a copy with the held figure must fail, and the ratio of
        evaluating to held capacitance is compared with a hand estimate of the Miller charge.
-     - tests/test_capacitance.py. Its delay comparison agrees only by a cancellation, which
-       *Listed misses*, section 2, records.
+     - tests/test_capacitance.py for dnand2_kp_4, and tests/test_cin.py for the NTP cells, where
+       a copy of the cin bench patched to read the held state must fail. The delay comparison
+       of dnand2_kp_4 agrees only by a cancellation, which *Listed misses*, section 2, records.
 
 3 Cases of the second review
 ----------------------------

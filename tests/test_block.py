@@ -49,7 +49,8 @@ def test_netlist_instances(netlist):
     found = block.instances(netlist)
     counts = {cell: list(found.values()).count(cell) for cell in set(found.values())}
     assert counts == {"buf_16": 1, "conb_1": 1, "inv_4": 18, "inv_8": 8,
-                      "dnand2_kp_4": 4, "dnor2_kp_4": 4, "dao22_kp_4": 4}
+                      "dnand2_kp_4": 2, "dnor2_kp_4": 2, "dnand2_ntp_4": 2, "dnor2_ntp_4": 2,
+                      "dao22_kp_4": 4}
 
 
 # ------------------------------------------------------------------------------

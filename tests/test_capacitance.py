@@ -60,12 +60,12 @@ MEASURES = ("delay", "transition")
 # ------------------------------------------------------------------------------
 #  Figures
 # ------------------------------------------------------------------------------
-def liberty_rise_capacitance() -> float:
+def liberty_rise_capacitance(cell: str = CELL, pin_name: str = PIN) -> float:
     """pF, as the tt Liberty gives it."""
     library = liberty_reader.read(LIBERTY)
-    pin = liberty_reader.pin(liberty_reader.cell(library, CELL), PIN)
+    pin = liberty_reader.pin(liberty_reader.cell(library, cell), pin_name)
     found = liberty_reader.capacitance(pin)
-    assert "rise_capacitance" in found, f"{pin.where()}: {CELL} {PIN} has no rise_capacitance"
+    assert "rise_capacitance" in found, f"{pin.where()}: {cell} {pin_name} has no rise_capacitance"
     return found["rise_capacitance"]
 
 
@@ -97,17 +97,18 @@ def instance(name: str, cell: str, nets: dict[str, str]) -> str:
     return f"{name} {' '.join(nodes)} {cell}"
 
 
-def deck(capacitance_pf: float, options: str) -> str:
-    """The driver into the evaluating pin, and a copy into a plain capacitor."""
-    lines = ["* kit inv_2 into dnand2_kp_4 A, evaluating", f".lib {MODELS} tt", ".temp 25"]
+def deck(capacitance_pf: float, options: str, cell: str = CELL, side_v: float = VDD) -> str:
+    """The driver into the evaluating pin, and a copy into a plain capacitor. B
+    stands at side_v, high for an AND and low for an OR."""
+    lines = [f"* kit inv_2 into {cell} A, evaluating", f".lib {MODELS} tt", ".temp 25"]
     lines += [f".options {options}"] if options else []
-    lines += [f".include {EXTRACTED / DRIVER}.spice", f".include {EXTRACTED / CELL}.spice",
+    lines += [f".include {EXTRACTED / DRIVER}.spice", f".include {EXTRACTED / cell}.spice",
               f"vpwr vpwr 0 {VDD}",
               f"vin in 0 pwl(0 {VDD} {EDGE}n {VDD} {EDGE + RAMP:.6f}n 0)",
               f"vclk clk 0 pwl(0 0 {CLOCK}n 0 {CLOCK + 0.05}n {VDD})",
-              f"vb b 0 {VDD}",
+              f"vb b 0 {side_v}",
               instance("xpin", DRIVER, {"A": "in", "Y": "a"}),
-              instance("xcell", CELL, {"A": "a", "B": "b", "CLK": "clk", "Y": "y"}),
+              instance("xcell", cell, {"A": "a", "B": "b", "CLK": "clk", "Y": "y"}),
               "cy y 0 0.5f",
               instance("xplain", DRIVER, {"A": "in", "Y": "plain"}),
               f"cplain plain 0 {capacitance_pf}p",
@@ -123,13 +124,11 @@ def deck(capacitance_pf: float, options: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory) -> dict[str, float]:
+def simulate(folder: Path, cell: str = CELL, side_v: float = VDD) -> dict[str, float]:
     """ps for delays and transitions, V for Y."""
     assert MODELS.is_file(), f"{MODELS} is missing: set PDK_ROOT"
     options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
-    folder = tmp_path_factory.mktemp("capacitance")
-    (folder / "deck.sp").write_text(deck(liberty_rise_capacitance(), options))
+    (folder / "deck.sp").write_text(deck(liberty_rise_capacitance(cell), options, cell, side_v))
     text = spice.run(folder, "deck.sp", "capacitance deck")
     found = {}
     for line in text.splitlines():
@@ -140,31 +139,38 @@ def simulated(tmp_path_factory) -> dict[str, float]:
     missing = [name for name in [*wanted, "y_before", "y_after"] if name not in found]
     assert not missing, f"measures {missing} missing or garbled; see {folder / 'deck.log'}"
     assert found["y_before"] < 0.1 * VDD and found["y_after"] > 0.9 * VDD, \
-        f"{CELL} did not evaluate on A: Y {found['y_before']:.3f} V then {found['y_after']:.3f} V"
+        f"{cell} did not evaluate on A: Y {found['y_before']:.3f} V then {found['y_after']:.3f} V"
     return {name: value * 1e12 if name in wanted else value for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory) -> dict[str, float]:
+    return simulate(tmp_path_factory.mktemp("capacitance"))
 
 
 # ------------------------------------------------------------------------------
 #  OpenSTA
 # ------------------------------------------------------------------------------
-def swapped(text: str, held_pf: float) -> str:
+def swapped(text: str, held_pf: float, cell_name: str = CELL) -> str:
     """The Liberty with A's rise_capacitance replaced by the held-state figure."""
-    cell = text.index(f"cell ({CELL})")
+    cell = text.index(f"cell ({cell_name})")
     start = text.index(f"pin ({PIN})", cell)
     end = text.index("pin (", start + 1)
     block, count = re.subn(r"rise_capacitance : [-+0-9.eE]+;",
                            f"rise_capacitance : {held_pf:.6f};", text[start:end])
-    assert count == 1, f"{CELL} {PIN}: {count} rise_capacitance lines"
+    assert count == 1, f"{cell_name} {PIN}: {count} rise_capacitance lines"
     return text[:start] + block + text[end:]
 
 
-def timed(folder: Path, liberty: Path) -> dict[str, float]:
+def timed(folder: Path, liberty: Path, cell: str = CELL) -> dict[str, float]:
     """OpenSTA's rising-output load (fF), delay and transition (ps) of the driver."""
     assert shutil.which("sta"), "sta (OpenSTA) is not on PATH"
     assert KIT_LIBERTY.is_file(), f"{KIT_LIBERTY} is missing: set PDK_ROOT"
+    bench = folder / f"bench_{cell}.v"
+    bench.write_text(BENCH.read_text().replace(CELL, cell))
     script = folder / "driver.tcl"
     script.write_text("\n".join([
-        f"read_liberty {KIT_LIBERTY}", f"read_liberty {liberty}", f"read_verilog {BENCH}",
+        f"read_liberty {KIT_LIBERTY}", f"read_liberty {liberty}", f"read_verilog {bench}",
         "link_design capacitance_bench",
         f"set_input_transition {SLEW} [get_ports in]",
         "report_dcalc -from driver/A -to driver/Y -digits 6", ""]))

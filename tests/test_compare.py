@@ -14,15 +14,17 @@ import pytest
 
 from usdyn import provenance
 from usdyn.reports import compare
-from usdyn.sources import ROOT, Kit, load_kit
+from usdyn.sources import ROOT, Kit, load_cell, load_kit
 
 CASES     = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 GOOD      = CASES / "compare_results_inverter_good.txt"
 
-NAND2, NOR2, AO22 = compare.PAIRS
+NAND2, NAND2_NTP, NOR2, NOR2_NTP, AO22 = compare.PAIRS
 TWO_PAIRS         = (NAND2, NOR2)
 TWO_PAIR_OPTIONS  = ("--pair", "dnand2_kp_4", "--pair", "dnor2_kp_4")
+TWINS             = (NAND2, NAND2_NTP)
+TWIN_OPTIONS      = ("--pair", "dnand2_kp_4", "--pair", "dnand2_ntp_4")
 
 
 def run_compare(*args: str) -> subprocess.CompletedProcess:
@@ -32,6 +34,16 @@ def run_compare(*args: str) -> subprocess.CompletedProcess:
 
 def good_results() -> dict[str, float]:
     return compare.read_results(GOOD, compare.keys(TWO_PAIRS))
+
+
+def twin_text(delay: str = "1.2000000000e-10") -> str:
+    """Results of dnand2_kp_4 and dnand2_ntp_4: the good case's nand2 lines and a copy
+    of them for nand2_ntp, with the NTP cell's delay replaced."""
+    lines = [line for line in GOOD.read_text().splitlines() if line.startswith("nand2_")]
+    copies = [line.replace("nand2_", "nand2_ntp_", 1) for line in lines]
+    copies = [f"nand2_ntp_domino_delay = {delay}" if line.startswith("nand2_ntp_domino_delay =")
+              else line for line in copies]
+    return "\n".join(lines + copies) + "\n"
 
 
 def fake_netlists(folder: Path, pairs: tuple[compare.Pair, ...] = compare.PAIRS,
@@ -44,11 +56,12 @@ def fake_netlists(folder: Path, pairs: tuple[compare.Pair, ...] = compare.PAIRS,
     return folder
 
 
-def fake_ngspice(folder: Path, fake: str) -> Path:
+def fake_ngspice(folder: Path, fake: str, results: str | None = None) -> Path:
     executable = folder / fake
     shutil.copy(CASES / fake, executable)
     # The stand-ins copy compare_results_good.txt from beside themselves.
-    shutil.copy(GOOD, folder / "compare_results_good.txt")
+    (folder / "compare_results_good.txt").write_text(GOOD.read_text() if results is None
+                                                     else results)
     executable.chmod(0o755)
     return executable
 
@@ -86,6 +99,7 @@ def test_garbled_or_missing_measure_fails(case, words):
         ("nor2_domino_delay = 1e-10\n", "nor2_domino_delay is given twice"),
         ("nand2_domino_unknown = 1e-10\n", "unknown measure nand2_domino_unknown"),
         ("ao22_domino_delay = 1e-10\n", "unknown measure ao22_domino_delay"),
+        ("nand2_ntp_domino_delay = 1e-10\n", "unknown measure nand2_ntp_domino_delay"),
     ],
 )
 def test_doubled_or_unknown_measure_fails(extra, words):
@@ -105,8 +119,35 @@ def test_missing_inverter_bench_measure_fails(name):
 
 
 def test_results_of_one_pair_miss_the_other():
-    with pytest.raises(compare.CompareError, match="no value for ao22_domino_delay"):
+    with pytest.raises(compare.CompareError, match="no value for nand2_ntp_domino_delay, "):
         compare.read_results(GOOD, compare.keys(compare.PAIRS))
+    with pytest.raises(compare.CompareError, match="no value for ao22_domino_delay"):
+        compare.read_results(GOOD, compare.keys((NAND2, NOR2, AO22)))
+
+
+def test_twin_results_parse():
+    results = compare.parse_results(twin_text(), compare.keys(TWINS))
+    assert results["nand2_ntp_domino_delay"] == pytest.approx(1.2e-10, rel=1e-9)
+    assert results["nand2_domino_delay"] == pytest.approx(1.097559e-10, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "change, words",
+    [
+        (lambda text: text.replace("nand2_ntp_domino_clk_charge = 1.3198800000e-14",
+                                   "nand2_ntp_domino_clk_charge = 1.31988#00e-14"),
+         "nand2_ntp_domino_clk_charge = '1.31988#00e-14' is not a number"),
+        (lambda text: "\n".join(line for line in text.splitlines()
+                                if not line.startswith("nand2_ntp_static_greatest_delay =")),
+         "no value for nand2_ntp_static_greatest_delay$"),
+        (lambda text: text + "nand2_ntp_domino_delay = 1e-10\n",
+         "nand2_ntp_domino_delay is given twice"),
+    ],
+    ids=["garbled", "missing", "doubled"],
+)
+def test_garbled_or_missing_twin_measure_fails(change, words):
+    with pytest.raises(compare.CompareError, match=words):
+        compare.parse_results(change(twin_text()), compare.keys(TWINS))
 
 
 @pytest.mark.parametrize("text", ["", "ngspice-45 done\n", "nand2_domino_delay = nan\n"])
@@ -129,11 +170,41 @@ def test_failed_measure_lines_found():
 # ------------------------------------------------------------------------------
 #  Pairs and deck
 # ------------------------------------------------------------------------------
+def test_five_pairs_each_keeper_cell_before_its_ntp_twin():
+    assert [pair.key for pair in compare.PAIRS] == ["nand2", "nand2_ntp", "nor2", "nor2_ntp", "ao22"]
+    assert compare.PAIR_NAMES == ("dnand2_kp_4", "dnand2_ntp_4", "dnor2_kp_4", "dnor2_ntp_4",
+                                  "dao22_kp_4")
+    assert [pair.style for pair in compare.PAIRS] == [compare.KEEPER, compare.NTP, compare.KEEPER,
+                                                      compare.NTP, compare.KEEPER]
+
+
 def test_pairs_default_to_all_in_table_order():
     assert compare.select(None) == compare.PAIRS
     assert compare.select([]) == compare.PAIRS
     assert compare.select(["dnor2_kp_4", "dnand2_kp_4"]) == TWO_PAIRS
     assert compare.select(["dao22_kp_4", "dnand2_kp_4"]) == (NAND2, AO22)
+    assert compare.select(["dnor2_ntp_4", "dnand2_kp_4"]) == (NAND2, NOR2_NTP)
+    assert compare.select(["dao22_kp_4", "dnand2_ntp_4", "dnor2_ntp_4"]) == (NAND2_NTP, NOR2_NTP,
+                                                                            AO22)
+
+
+@pytest.mark.parametrize("pair", compare.PAIRS, ids=lambda pair: pair.key)
+def test_pair_follows_its_cell_description(pair):
+    cell = load_cell(pair.domino.cell)
+    assert cell.function == pair.domino.function
+    assert " ".join(cell.ports) == pair.domino.ports
+    assert cell.get("style") == f"footed domino, {pair.style}"
+    assert cell.get("twin") == pair.twin
+
+
+@pytest.mark.parametrize("ntp", [NAND2_NTP, NOR2_NTP], ids=lambda pair: pair.key)
+def test_ntp_pair_has_the_bench_of_its_keeper_twin(ntp):
+    keeper = compare.select([ntp.twin])[0]
+    assert keeper.style == compare.KEEPER and keeper.twin is None
+    assert ntp.key == f"{keeper.key}_ntp"
+    assert ntp.kit == keeper.kit
+    for field in ("function", "ports", "input", "high", "low"):
+        assert getattr(ntp.domino, field) == getattr(keeper.domino, field), field
 
 
 def test_unknown_pair_fails():
@@ -177,6 +248,13 @@ def test_deck_chains_the_kit_cells_of_ao22():
             "ao22_domino_vdd ao22_domino_out dao22_kp_4") in deck
     assert ("xnor2_static1 nor2_static_in 0 tie 0 0 nor2_static_vdd nor2_static_vdd "
             "nor2_static_out sky130_fd_sc_hd__o21a_4") in deck
+    # Each NTP cell has its twin's side inputs and a kit bench of its own.
+    assert ("xnand2_ntp_domino nand2_ntp_domino_in tie nand2_ntp_domino_clk 0 0 "
+            "nand2_ntp_domino_vdd nand2_ntp_domino_vdd nand2_ntp_domino_out dnand2_ntp_4") in deck
+    assert ("xnor2_ntp_domino nor2_ntp_domino_in 0 nor2_ntp_domino_clk 0 0 "
+            "nor2_ntp_domino_vdd nor2_ntp_domino_vdd nor2_ntp_domino_out dnor2_ntp_4") in deck
+    assert ("xnor2_ntp_static1 nor2_ntp_static_in 0 tie 0 0 nor2_ntp_static_vdd "
+            "nor2_ntp_static_vdd nor2_ntp_static_out sky130_fd_sc_hd__o21a_4") in deck
     # Loads hang on the and2_4 output only, one include per cell.
     assert sum("ao22_static_out" in line and "inv_4" in line for line in deck) == compare.LOADS
     assert not any("ao22_static_stage1" in line and "inv_4" in line for line in deck)
@@ -477,6 +555,10 @@ def test_missing_netlists_named_together(tmp_path):
                              r"sky130_fd_sc_hd__and2_4` from the project root first"):
         compare.netlists(folder, compare.PAIRS)
     assert set(compare.netlists(folder, TWO_PAIRS)) == set(compare.cells(TWO_PAIRS))
+    folder = fake_netlists(tmp_path / "ntp", leave_out=("dnor2_ntp_4",))
+    with pytest.raises(compare.CompareError,
+                       match=r"run `signoff extract signoff/usdyn.toml dnor2_ntp_4` from"):
+        compare.netlists(folder, compare.PAIRS)
 
 
 def test_netlist_with_other_port_order_fails(tmp_path):
@@ -510,7 +592,9 @@ def test_cli_writes_the_report_of_two_pairs(tmp_path):
     text = report.read_text()
     assert text.splitlines()[0] == "<!-- Generated by usdyn/reports/compare.py with `make compare`; do not edit. -->"
     assert "`python -m usdyn.reports.compare --pair dnand2_kp_4 --pair dnor2_kp_4`, the last step" in text
-    assert "leaves out dao22_kp_4 against a22o_4 + and2_4" in text
+    assert ("leaves out dnand2_ntp_4 against and3_4, dnor2_ntp_4 against o21a_4 and dao22_kp_4 "
+            "against a22o_4 + and2_4.") in text
+    assert "Section 7 compares" not in text and "NTP cell has the side inputs" not in text
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     assert f"This report was written at commit {commit}, with " in text
@@ -699,6 +783,97 @@ def test_delay_against_a_tenth_of_the_step(tmp_path, pair):
         end = rising_crossing(time, columns[:, 4 * index + 3], half, after=start)
         assert end - start == pytest.approx(main.results[name], rel=0.03), name
         assert fine.results[name] == pytest.approx(main.results[name], rel=0.03), name
+
+
+# ------------------------------------------------------------------------------
+#  NTP cells against their keeper twins
+# ------------------------------------------------------------------------------
+def outcome(pair: compare.Pair, delay_ps: float, energy_fj: float, input_ff: float,
+            clock_ff: float, area_um2: float) -> compare.Outcome:
+    """An outcome whose domino figures are the given ones; the kit side is a copy."""
+    figure = compare.Figures(delay_ps, 40.0, energy_fj, 0.01, input_ff, area_um2)
+    return compare.Outcome(pair, figure, figure, clock_ff, ())
+
+
+FASTER = (100.0, 220.0, 6.0, 6.5, 35.0)      # delay, energy, input, CLK, area
+SLOWER = (125.0, 240.0, 5.0, 8.0, 37.5)
+
+
+@pytest.mark.parametrize(
+    "ntp_values, keeper_values, ratios",
+    [
+        # 100/125, 220/240, 6/5, 6.5/8 and 35/37.5
+        (FASTER, SLOWER, ["0.80", "0.92", "1.20", "0.81", "0.93"]),
+        # 125/100, 240/220, 5/6, 8/6.5 and 37.5/35
+        (SLOWER, FASTER, ["1.25", "1.09", "0.83", "1.23", "1.07"]),
+    ],
+    ids=["ntp-less", "ntp-greater"],
+)
+def test_twin_rows_give_the_ntp_cell_over_its_twin(ntp_values, keeper_values, ratios):
+    rows = compare.twin_rows(outcome(NAND2_NTP, *ntp_values), outcome(NAND2, *keeper_values))
+    assert [row[0] for row in rows] == ["delay, input 50% to output 50%", "energy per evaluation",
+                                       "input capacitance", "CLK capacitance", "area"]
+    assert [row[3] for row in rows] == ratios
+    assert rows[0][1:3] == (f"{ntp_values[0]:.1f} ps", f"{keeper_values[0]:.1f} ps")
+    assert rows[3][1:3] == (f"{ntp_values[3]:.2f} fF", f"{keeper_values[3]:.2f} fF")
+
+
+@pytest.mark.parametrize(
+    "ntp, keeper, words",
+    [
+        (NAND2_NTP, NOR2, "dnor2_kp_4 is not the keeper twin of dnand2_ntp_4"),
+        (NOR2, NAND2, "dnand2_kp_4 is not the keeper twin of dnor2_kp_4"),
+        (NAND2, NAND2_NTP, "dnand2_ntp_4 is not the keeper twin of dnand2_kp_4"),
+    ],
+)
+def test_twin_rows_of_other_cells_fail(ntp, keeper, words):
+    with pytest.raises(compare.CompareError, match=words):
+        compare.twin_rows(outcome(ntp, *FASTER), outcome(keeper, *SLOWER))
+
+
+def test_twins_found_in_either_order():
+    nand2, nand2_ntp = outcome(NAND2, *SLOWER), outcome(NAND2_NTP, *FASTER)
+    nor2, nor2_ntp = outcome(NOR2, *FASTER), outcome(NOR2_NTP, *SLOWER)
+    assert compare.twins([nand2, nand2_ntp, nor2, nor2_ntp]) == [(nand2_ntp, nand2), (nor2_ntp, nor2)]
+    assert compare.twins([nor2_ntp, nand2_ntp, nor2, nand2]) == [(nor2_ntp, nor2), (nand2_ntp, nand2)]
+    assert compare.twins([nand2, nor2_ntp]) == [(nor2_ntp, None)]
+    assert compare.twins([nand2, nor2, outcome(AO22, *FASTER)]) == []
+
+
+def test_twin_section_names_a_missing_twin():
+    results = [outcome(NAND2, *SLOWER), outcome(NAND2_NTP, *FASTER), outcome(NOR2_NTP, *SLOWER)]
+    lines = compare.twin_section(results, 7)
+    assert lines[0] == "## 7 NTP cells against their keeper twins"
+    assert "### 7.1 dnand2_ntp_4 against dnand2_kp_4" in lines
+    assert not any(line.startswith("### 7.2") for line in lines)
+    assert ("This run leaves out dnor2_kp_4, the keeper twin of dnor2_ntp_4, so dnor2_ntp_4 "
+            "has no table here.") in lines
+    assert compare.twin_section([outcome(NAND2, *SLOWER)], 7) == []
+
+
+def test_cli_writes_the_twin_section(tmp_path):
+    folder = fake_netlists(tmp_path / "extracted", TWINS)
+    report = tmp_path / "kit-comparison.md"
+    ngspice = fake_ngspice(tmp_path, "compare_ngspice_good", twin_text())
+    result = run_compare(*TWIN_OPTIONS, "--extracted", str(folder), "--run-dir", str(tmp_path / "run"),
+                         "--out", str(report), "--ngspice", str(ngspice))
+    assert result.returncode == 0, result.stderr
+    lines = report.read_text().splitlines()
+    titles = [line for line in lines if line.startswith("## ")]
+    assert titles == ["## 1 Scope", "## 2 Run", "## 3 Bench", "## 4 Results", "## 5 Method",
+                      "## 6 Inverter drivers and the clock driver",
+                      "## 7 NTP cells against their keeper twins", "## 8 Row cells"]
+    assert "Section 7 compares each NTP cell with its keeper twin." in lines
+    assert any(line.startswith("| dnand2_ntp_4 ") and "| NTP " in line for line in lines)
+    assert any(line.startswith("| dnand2_kp_4 ") and "| feedback keeper " in line for line in lines)
+    assert "### 4.2 dnand2_ntp_4 against and3_4" in lines
+    assert "### 6.2 dnand2_ntp_4 against and3_4" in lines
+    start = lines.index("### 7.1 dnand2_ntp_4 against dnand2_kp_4")
+    delay = next(line for line in lines[start:] if line.startswith("| delay"))
+    # 120.0 ps over the twin's 109.7559 ps
+    assert [cell.strip() for cell in delay.strip("|").split("|")] == [
+        "delay, input 50% to output 50%", "120.0 ps", "109.8 ps", "1.09"]
+    assert "nand2_ntp_domino_delay_ps = 120.00" in result.stdout
 
 
 # ------------------------------------------------------------------------------

@@ -69,6 +69,20 @@ def test_domino_page_states_the_rules(tmp_path):
     assert "| eval_dnand2_kp_4 " in text and "height_dnor2_kp_4" not in text
 
 
+def test_ntp_page_names_the_ntp_pfets_as_holder(tmp_path):
+    renamed = lambda corner, text: text.replace('cell ("dnand2_kp_4")', 'cell ("dnand2_ntp_4")')
+    result = run(tmp_path, write_liberties(tmp_path, renamed), "dnand2_ntp_4")
+    assert result.returncode == 0, result.stderr
+    rules = page(tmp_path, "dnand2_ntp_4").split("## 2 Usage rules", 1)[1].split("## 3", 1)[0]
+    assert "The NTP pfets, which conduct whenever the stack does not, hold the dynamic node" in rules
+    assert "keeper" not in rules and "50 kHz or faster at 50% duty" in rules
+
+
+def test_keeper_page_names_the_keeper_as_holder(tmp_path):
+    assert run(tmp_path, write_liberties(tmp_path), "dnand2_kp_4").returncode == 0
+    assert "The keeper holds the dynamic node" in page(tmp_path, "dnand2_kp_4")
+
+
 def test_rules_are_absent_for_tap_1(tmp_path):
     assert run(tmp_path, write_liberties(tmp_path), "tap_1").returncode == 0
     text = page(tmp_path, "tap_1")

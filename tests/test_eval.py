@@ -98,6 +98,19 @@ def test_figures_take_each_worst_in_both_orders(keys):
     assert result["penalty_b_pct"] == pytest.approx(10.0)
 
 
+@pytest.mark.parametrize("keys", [["a", "b"], ["b", "a"]])
+def test_figures_without_a_keeper_take_the_finish_alone(keys):
+    found = {"a_on": 300e-12, "b_on": 330e-12, "a_on_quiet_v": 0.004, "b_on_quiet_v": 0.004}
+    result = eval_bench.figures(found, keys, 1.6, keeper=False)
+    assert result == {"finish_ps": pytest.approx(330.0), "finish_a_ps": pytest.approx(300.0),
+                      "finish_b_ps": pytest.approx(330.0)}
+
+
+def test_names_without_a_keeper_leave_out_the_reference():
+    assert eval_bench.names(["a"], keeper=False) == ["a_on", "a_on_quiet_v"]
+    assert eval_bench.names(["a"]) == ["a_on", "a_on_quiet_v", "a_off", "a_off_quiet_v"]
+
+
 def test_output_high_before_the_input_fails():
     found = {"a_on": 300e-12, "a_off": 250e-12, "a_on_quiet_v": 0.004, "a_off_quiet_v": 0.9}
     with pytest.raises(common.BenchError, match="case a, keeper off: Y at 0.9 V"):
@@ -138,7 +151,7 @@ def test_input_that_never_moves_the_output_fails():
 
 
 def test_deck_holds_only_the_reference_keeper_off(tmp_path):
-    text, keys = eval_bench.deck(common.setting(CELL, environment(tmp_path)))
+    text, keys, _ = eval_bench.deck(common.setting(CELL, environment(tmp_path)))
     lines = text.splitlines()
     assert keys == ["a", "b"]
     assert "vhold_a a_off_kg 0 1.6" in lines and "vhold_b b_off_kg 0 1.6" in lines
@@ -150,6 +163,16 @@ def test_deck_holds_only_the_reference_keeper_off(tmp_path):
             gates = {line.split()[2] for line in lines if line.startswith(f"X{key}_{copy}_")}
             assert {f"ramp_{key}", "clk", "vdd"} <= gates and f"ramp_{other}" not in gates
     assert "meas tran a_on trig v(ramp_a) val=0.8 rise=1 targ v(a_on_y) val=1.44 rise=1" in lines
+
+
+def test_ntp_deck_runs_the_cell_as_drawn_alone(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "dnand2_ntp_4.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make extract"
+    run = common.setting("dnand2_ntp_4", environment(tmp_path, netlist=netlist))
+    text, keys, keeper = eval_bench.deck(run)
+    assert keys == ["a", "b"] and keeper is False
+    assert "vhold_" not in text and "_off_" not in text
+    assert "meas tran b_on trig v(ramp_b) val=0.8 rise=1 targ v(b_on_y) val=1.44 rise=1" in text
 
 
 def test_netlist_without_keeper_gate_fails(tmp_path):

@@ -2,7 +2,8 @@
 //  carry4.v  ·  4-bit domino carry chain of usdyn cells
 // ==============================================================================
 // Each carry is c(i+1) = CLK & (g(i) | p(i) & c(i)), with g = a&b from dnand2,
-// p = a|b from dnor2, and conb_1's HI on the dao22 A2 input.
+// p = a|b from dnor2, and conb_1's HI on the dao22 A2 input. Bits 1 and 3 take
+// the NTP twins of dnand2 and dnor2.
 
 module carry4 (CLK, a, b, c0, c);
     input        CLK;
@@ -46,18 +47,18 @@ module carry4 (CLK, a, b, c0, c);
     // --------------------------------------------------------------------------
     //  Generate, propagate and carry
     // --------------------------------------------------------------------------
-    dnand2_kp_4 generate0  (.CLK(clock), .A(a_b[0]), .B(b_b[0]), .Y(g[0]));
-    dnor2_kp_4  propagate0 (.CLK(clock), .A(a_b[0]), .B(b_b[0]), .Y(p[0]));
-    dao22_kp_4  carry0     (.CLK(clock), .A1(g[0]), .A2(high), .B1(p[0]), .B2(c0_b), .Y(y[0]));
-    dnand2_kp_4 generate1  (.CLK(clock), .A(a_b[1]), .B(b_b[1]), .Y(g[1]));
-    dnor2_kp_4  propagate1 (.CLK(clock), .A(a_b[1]), .B(b_b[1]), .Y(p[1]));
-    dao22_kp_4  carry1     (.CLK(clock), .A1(g[1]), .A2(high), .B1(p[1]), .B2(y[0]), .Y(y[1]));
-    dnand2_kp_4 generate2  (.CLK(clock), .A(a_b[2]), .B(b_b[2]), .Y(g[2]));
-    dnor2_kp_4  propagate2 (.CLK(clock), .A(a_b[2]), .B(b_b[2]), .Y(p[2]));
-    dao22_kp_4  carry2     (.CLK(clock), .A1(g[2]), .A2(high), .B1(p[2]), .B2(y[1]), .Y(y[2]));
-    dnand2_kp_4 generate3  (.CLK(clock), .A(a_b[3]), .B(b_b[3]), .Y(g[3]));
-    dnor2_kp_4  propagate3 (.CLK(clock), .A(a_b[3]), .B(b_b[3]), .Y(p[3]));
-    dao22_kp_4  carry3     (.CLK(clock), .A1(g[3]), .A2(high), .B1(p[3]), .B2(y[2]), .Y(y[3]));
+    dnand2_kp_4  generate0  (.CLK(clock), .A(a_b[0]), .B(b_b[0]), .Y(g[0]));
+    dnor2_kp_4   propagate0 (.CLK(clock), .A(a_b[0]), .B(b_b[0]), .Y(p[0]));
+    dao22_kp_4   carry0     (.CLK(clock), .A1(g[0]), .A2(high), .B1(p[0]), .B2(c0_b), .Y(y[0]));
+    dnand2_ntp_4 generate1  (.CLK(clock), .A(a_b[1]), .B(b_b[1]), .Y(g[1]));
+    dnor2_ntp_4  propagate1 (.CLK(clock), .A(a_b[1]), .B(b_b[1]), .Y(p[1]));
+    dao22_kp_4   carry1     (.CLK(clock), .A1(g[1]), .A2(high), .B1(p[1]), .B2(y[0]), .Y(y[1]));
+    dnand2_kp_4  generate2  (.CLK(clock), .A(a_b[2]), .B(b_b[2]), .Y(g[2]));
+    dnor2_kp_4   propagate2 (.CLK(clock), .A(a_b[2]), .B(b_b[2]), .Y(p[2]));
+    dao22_kp_4   carry2     (.CLK(clock), .A1(g[2]), .A2(high), .B1(p[2]), .B2(y[1]), .Y(y[2]));
+    dnand2_ntp_4 generate3  (.CLK(clock), .A(a_b[3]), .B(b_b[3]), .Y(g[3]));
+    dnor2_ntp_4  propagate3 (.CLK(clock), .A(a_b[3]), .B(b_b[3]), .Y(p[3]));
+    dao22_kp_4   carry3     (.CLK(clock), .A1(g[3]), .A2(high), .B1(p[3]), .B2(y[2]), .Y(y[3]));
 
     // --------------------------------------------------------------------------
     //  Output drivers

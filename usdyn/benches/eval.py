@@ -63,41 +63,64 @@ def worst(values: dict[str, float]) -> tuple[str, float]:
     return key, values[key]
 
 
-def names(keys: list[str]) -> list[str]:
-    return [f"{key}_{copy}{what}" for key in keys for copy in ("on", "off")
+def copies(keeper: bool) -> tuple[str, ...]:
+    """The cell as drawn, and with a keeper gate its keeper-off reference."""
+    return ("on", "off") if keeper else ("on",)
+
+
+def names(keys: list[str], keeper: bool = True) -> list[str]:
+    return [f"{key}_{copy}{what}" for key in keys for copy in copies(keeper)
             for what in ("", "_quiet_v")]
 
 
-def figures(found: dict[str, float], keys: list[str], vdd: float) -> dict[str, float]:
+def figures(found: dict[str, float], keys: list[str], vdd: float,
+            keeper: bool = True) -> dict[str, float]:
+    """finish_ps and each case's finish; with a keeper also penalty_pct and the
+    keeper-off figures."""
     finish, off, penalty = {}, {}, {}
     for key in keys:
-        for copy in ("on", "off"):
+        for copy in copies(keeper):
             quiet = found[f"{key}_{copy}_quiet_v"]
             if quiet > QUIET * vdd:
                 raise common.BenchError(f"case {key}, keeper {copy}: Y at {quiet:.4g} V before "
                                         "the last input rises")
         finish[key] = finish_ps(found[f"{key}_on"])
-        off[key] = finish_ps(found[f"{key}_off"])
-        penalty[key] = penalty_pct(finish[key], off[key])
-    result = {"finish_ps": worst(finish)[1], "penalty_pct": worst(penalty)[1]}
+        if keeper:
+            off[key] = finish_ps(found[f"{key}_off"])
+            penalty[key] = penalty_pct(finish[key], off[key])
+    result = {"finish_ps": worst(finish)[1]}
+    if keeper:
+        result["penalty_pct"] = worst(penalty)[1]
     for key in keys:
-        result[f"finish_{key}_ps"]     = finish[key]
-        result[f"finish_{key}_off_ps"] = off[key]
-        result[f"penalty_{key}_pct"]   = penalty[key]
+        result[f"finish_{key}_ps"] = finish[key]
+        if keeper:
+            result[f"finish_{key}_off_ps"] = off[key]
+            result[f"penalty_{key}_pct"]   = penalty[key]
     return result
 
 
 # ------------------------------------------------------------------------------
 #  Deck
 # ------------------------------------------------------------------------------
-def deck(run: common.Setting, threshold: float = THRESHOLD) -> tuple[str, list[str]]:
+def keeper_gate(run: common.Setting, body: list[str]) -> str | None:
+    """The keeper gate that cell.toml names, which the netlist must hold; None for
+    a cell that names none, such as an NTP cell."""
+    named = run.description.get("keeper_gate")
+    if named is None:
+        return None
+    if not isinstance(named, str) or named.lower() not in inner_nets(body):
+        shown = named.lower() if isinstance(named, str) else named
+        raise common.BenchError(f"{run.cell}: the netlist has no keeper gate '{shown}'")
+    return named.lower()
+
+
+def deck(run: common.Setting, threshold: float = THRESHOLD) -> tuple[str, list[str], bool]:
+    """The deck, its case keys, and whether it holds keeper-off copies."""
     cell, logic, vdd = run.cell, run.logic, run.vdd
     output = next(iter(logic.outputs))
     text = run.netlist.read_text()
     ports, body = common.subcircuit(text, cell)
-    keeper = run.description.get("keeper_gate", "KG").lower()
-    if keeper not in inner_nets(body):
-        raise common.BenchError(f"{cell}: the netlist has no keeper gate '{keeper}'")
+    keeper = keeper_gate(run, body)
     clock = logic.clock.lower()
     start, stop = START_NS, START_NS + RAMP_NS + SETTLE_NS
     lines = [f"* eval of {cell} at {run.corner}", f".include {run.header}",
@@ -114,8 +137,8 @@ def deck(run: common.Setting, threshold: float = THRESHOLD) -> tuple[str, list[s
                    if pin != case.pin}
         signals[logic.clock] = clock
         signals[case.pin] = f"ramp_{case.pin.lower()}"
-        # Two flattened copies of the cell in one transient: as drawn, and keeper off.
-        for copy in ("on", "off"):
+        # Flattened copies of the cell in one transient: as drawn, and keeper off.
+        for copy in copies(keeper is not None):
             prefix = f"{case.key}_{copy}_"
             nets = dict(signals, **{output: f"{prefix}{output.lower()}"})
             lines += common.flatten(text, cell, common.supply_nets(ports, nets), prefix)
@@ -127,18 +150,22 @@ def deck(run: common.Setting, threshold: float = THRESHOLD) -> tuple[str, list[s
             measures.append(f"meas tran {case.key}_{copy}_quiet_v max "
                             f"v({prefix}{output.lower()}) from={CLOCK_NS:g}n to={start:g}n")
         # Hold the keeper off: a source on its gate overrides the feedback inverter.
-        lines.append(f"vhold_{case.key} {case.key}_off_{keeper} 0 {vdd:g}")
+        if keeper is not None:
+            lines.append(f"vhold_{case.key} {case.key}_off_{keeper} 0 {vdd:g}")
     lines += [".control", f"tran 1p {stop:g}n 0 {MAX_STEP_PS:g}p"] + measures
     lines += ["quit 0", ".endc", ".end"]
-    return "\n".join(lines) + "\n", keys
+    return "\n".join(lines) + "\n", keys, keeper is not None
 
 
 def bench(run: common.Setting, threshold: float = THRESHOLD) -> dict[str, float]:
     if not 0 < threshold < 1:
         raise common.BenchError(f"threshold {threshold} is not a share of VDD")
-    text, keys = deck(run, threshold)
+    text, keys, keeper = deck(run, threshold)
+    if not keeper:
+        print(f"eval: {run.cell} has no keeper gate, so no keeper-off reference runs and "
+              "penalty_pct is not printed", file=sys.stderr)
     output = common.run(run.folder, "eval", text)
-    return figures(common.measures(output, names(keys)), keys, run.vdd)
+    return figures(common.measures(output, names(keys, keeper)), keys, run.vdd, keeper)
 
 
 if __name__ == "__main__":

@@ -114,10 +114,11 @@ class Row:
     temps: tuple[float | None, ...]
 
 
-def rows(limits: Mapping, cell: str, all_corners: list[Corner]) -> list[Row]:
+def rows(limits: Mapping, cell: str, all_corners: list[Corner],
+         benches: tuple[str, ...] = BENCHES) -> list[Row]:
     found = []
     for entry in limits.get("spec", []):
-        match = re.fullmatch(rf"({'|'.join(BENCHES)})_{re.escape(cell)}\.(\w+)", entry["figure"])
+        match = re.fullmatch(rf"({'|'.join(benches)})_{re.escape(cell)}\.(\w+)", entry["figure"])
         if not match or entry.get("stretch"):
             continue
         temps = tuple(entry.get("at", {}).get("temp", [None]))

@@ -42,9 +42,12 @@ def bench(run: common.Setting) -> dict[str, float]:
     for pin in logic.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {levels[pin]:g}")
     dynamic = run.description.get("dynamic_node", "X").lower()
-    keeper = run.description.get("keeper_gate", "KG").lower()
-    # The dynamic node starts high, as the precharge leaves it.
-    lines += [f".nodeset v({dynamic})={vdd:g} v({keeper})=0 v(y)=0",
+    # The dynamic node starts high, as the precharge leaves it, and a keeper on.
+    nodeset = f".nodeset v({dynamic})={vdd:g} v(y)=0"
+    keeper = run.description.get("keeper_gate")
+    if keeper is not None:
+        nodeset += f" v({str(keeper).lower()})=0"
+    lines += [nodeset,
               ".control",
               f"dc v{swept.lower()} 0 {vdd:g} {STEP_V:g}",
               f"let gain_x = deriv(v({dynamic}))",

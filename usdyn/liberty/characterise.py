@@ -38,7 +38,9 @@ SEARCH_STEPS     = 8
 SEARCH_STEP_PS   = 5.0
 GLITCH_SHARE     = 0.1                # Y must stay below this share of VDD
 COMPLETE_SHARE   = 0.9                # Y must reach this share of VDD
-BRACKETS_NS      = {"setup_fall": (-0.6, 0.4), "setup_rise": (0.0, 1.2),
+# setup_rise reaches below 0: an NTP cell with a slow data edge at ff evaluates
+# before CLK falls though the data's 50% point comes after it.
+BRACKETS_NS      = {"setup_fall": (-0.6, 0.4), "setup_rise": (-0.4, 1.2),
                     "hold_rise": (-0.8, 1.2),
                     "pulse_high": (0.05, 1.5), "pulse_low": (0.1, 2.5)}
 
@@ -402,10 +404,11 @@ def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Searc
                 searches.append(Search(f"setup_fall_{pin}_{i}_{j}", "setup_fall", sources,
                                        LOADS_PF[0], stop, output, (0.5, stop), vdd))
                 # data rises t before CLK falls: Y must reach 90% at each load
-                edge = 0.6 + data_ramp + BRACKETS_NS["setup_rise"][1]
+                lowest, highest = BRACKETS_NS["setup_rise"]
+                edge = 0.6 + data_ramp + highest
                 sources = rising_near_clock_fall(others, clock, pin, edge, "-t", clock_ramp,
                                                  data_ramp, high)
-                stop = edge + clock_ramp + 0.3
+                stop = edge + clock_ramp + 0.3 - lowest
                 for k in CONSTRAINT_LOADS:
                     searches.append(Search(f"setup_rise_{pin}_{i}_{j}_{k}", "setup_rise",
                                            sources, LOADS_PF[k], stop, output, (0.5, stop),
@@ -486,14 +489,18 @@ def pwl(values: list[float]) -> str:
 
 
 def deck(cell: str, ports: list[str], logic: CellLogic, corner: Corner, runs: list[Run],
-         netlist_path: Path, model_library: Path, searches: list[Search] = (),
-         options: str = "") -> str:
+         netlist_path: Path, model_library: Path | None, searches: list[Search] = (),
+         options: str = "", header: Path | None = None) -> str:
+    """The deck of a run list; a bench's header, where given, stands for the model
+    library and temperature."""
     supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     nodes = " ".join(supplies.get(port, port.lower()) for port in ports)
-    lines = [f"* {cell} at {corner.name}",
-             f".lib {model_library} {corner.process}",
-             f".include {netlist_path}",
-             f".temp {corner.temp:g}"] + ([f".options {options}"] if options else []) + [
+    if header is not None:
+        setting = [f".include {header}"]
+    else:
+        setting = [f".lib {model_library} {corner.process}", f".temp {corner.temp:g}"]
+    lines = [f"* {cell} at {corner.name}", *setting,
+             f".include {netlist_path}"] + ([f".options {options}"] if options else []) + [
              f"vpwr vpwr 0 {corner.vdd:g}",
              f"xcell {nodes} {cell}"]
     output = next(iter(logic.outputs)).lower()

@@ -24,7 +24,7 @@ INVERTER   = "sky130_fd_sc_hd__inv_2"    # drives the inputs of the inverter ben
 CLOCK      = "CLK"
 
 # Loads of the inverter benches, the least and the greatest of the characterisation
-# tables, the greatest being each domino cell's max_capacitance.
+# tables. The Liberty writer gives the greatest as every output's max_capacitance.
 INVERTER_LOADS = (("least", LOADS_PF[0]), ("greatest", LOADS_PF[-1]))
 
 SUPPLY_V    = 1.8
@@ -60,7 +60,8 @@ EXTRACT  = "signoff extract signoff/usdyn.toml"
 COMMAND  = "make compare"
 
 DESCRIPTION = ("Delay, energy, input capacitance and area of each domino cell "
-               "against the kit's nearest static cell.")
+               "against the kit's nearest static cell and of each NTP cell against its "
+               "keeper twin.")
 
 
 class CompareError(Exception):
@@ -100,32 +101,50 @@ class Pair:
     key:    str                         # prefix of the pair's nets and measures
     domino: Gate
     kit:    tuple[Gate, ...]
+    style:  str                         # what holds X high, the end of cell.toml's style
+    twin:   str | None = None           # keeper cell of an NTP cell
 
     @property
     def kit_name(self) -> str:
         return " + ".join(gate.short for gate in self.kit)
 
 
+KEEPER = "feedback keeper"
+NTP    = "NTP"
+
+AND3_4 = Gate("sky130_fd_sc_hd__and3_4", "X = A&B&C", "A B C VGND VNB VPB VPWR X",
+              "A", high=("B", "C"))
+O21A_4 = Gate("sky130_fd_sc_hd__o21a_4", "X = (A1|A2)&B1", "A1 A2 B1 VGND VNB VPB VPWR X",
+              "A1", high=("B1",), low=("A2",))
+
 # Side inputs in series with the driven input are held high, those in parallel
 # low, so the driven input alone makes the output rise (usdyn design, section 6).
+# Each NTP cell follows its keeper twin, with the same side inputs and kit cell.
 PAIRS = (
     Pair("nand2",
          Gate("dnand2_kp_4", "Y = CLK&A&B", "A B CLK VGND VNB VPB VPWR Y",
               "A", high=("B",)),
-         (Gate("sky130_fd_sc_hd__and3_4", "X = A&B&C", "A B C VGND VNB VPB VPWR X",
-               "A", high=("B", "C")),)),
+         (AND3_4,), KEEPER),
+    Pair("nand2_ntp",
+         Gate("dnand2_ntp_4", "Y = CLK&A&B", "A B CLK VGND VNB VPB VPWR Y",
+              "A", high=("B",)),
+         (AND3_4,), NTP, twin="dnand2_kp_4"),
     Pair("nor2",
          Gate("dnor2_kp_4", "Y = CLK&(A|B)", "A B CLK VGND VNB VPB VPWR Y",
               "A", low=("B",)),
-         (Gate("sky130_fd_sc_hd__o21a_4", "X = (A1|A2)&B1", "A1 A2 B1 VGND VNB VPB VPWR X",
-               "A1", high=("B1",), low=("A2",)),)),
+         (O21A_4,), KEEPER),
+    Pair("nor2_ntp",
+         Gate("dnor2_ntp_4", "Y = CLK&(A|B)", "A B CLK VGND VNB VPB VPWR Y",
+              "A", low=("B",)),
+         (O21A_4,), NTP, twin="dnor2_kp_4"),
     Pair("ao22",
          Gate("dao22_kp_4", "Y = CLK&(A1&A2|B1&B2)", "A1 A2 B1 B2 CLK VGND VNB VPB VPWR Y",
               "A1", high=("A2",), low=("B1", "B2")),
          (Gate("sky130_fd_sc_hd__a22o_4", "X = A1&A2|B1&B2", "A1 A2 B1 B2 VGND VNB VPB VPWR X",
                "A1", high=("A2",), low=("B1", "B2")),
           Gate("sky130_fd_sc_hd__and2_4", "X = A&B", "A B VGND VNB VPB VPWR X",
-               "A", high=("B",)))),
+               "A", high=("B",))),
+         KEEPER),
 )
 
 PAIR_NAMES = tuple(pair.domino.cell for pair in PAIRS)
@@ -777,26 +796,36 @@ def report(run: Run, results: list[Outcome], sizes: dict[str, tuple[float, float
         *results_section(run, results),
         *method_section(run, results, sizes),
         *inverter_section(results, 6),
+        *twin_section(results, 7),
     ])
 
 
 def scope_section(pairs: tuple[Pair, ...]) -> list[str]:
     rows = []
     for pair in pairs:
-        rows.append((pair.domino.cell, pair.domino.function, pair.kit[0].cell, pair.kit[0].function))
-        rows += [("", "", gate.cell, gate.function) for gate in pair.kit[1:]]
+        rows.append((pair.domino.cell, pair.style, pair.domino.function, pair.kit[0].cell,
+                     pair.kit[0].function))
+        rows += [("", "", "", gate.cell, gate.function) for gate in pair.kit[1:]]
+    closing = ["inverters driving the inputs and with the clock driver's energy counted, at two loads."]
+    if any(pair.style == NTP for pair in pairs):
+        closing.append("Section 7 compares each NTP cell with its keeper twin.")
+    closing.append("The table below gives the pairs in this report and the style of each domino cell.")
     text = [
         "## 1 Scope",
         "",
-        "Each domino cell of usdyn is a footed domino gate with a feedback keeper. This report",
-        "compares each one with the kit's nearest static cell (usdyn design, section 1) for delay,",
-        f"energy per evaluation, input capacitance and area at {CORNER} {TEMP_C} C {SUPPLY_V:.1f} V, "
-        "with the same driver",
-        "and load on both cells. Section 6 compares each pair again with kit inverters driving the",
-        "inputs and with the clock driver's energy counted, at two loads. The table below gives the",
-        "pairs in this report.",
+        "Each domino cell of usdyn is a footed domino gate. A keeper cell holds its dynamic node X",
+        "high with a feedback keeper while the pull-down is off. An NTP cell holds it with",
+        "noise-tolerant precharge (NTP) in place of the keeper, a weak pfet network that is the dual",
+        "of the pull-down and conducts whenever the data inputs leave the pull-down off (usdyn",
+        "architecture, section 3).",
         "",
-        *markdown.table(("Domino cell", "Function", "Kit cells", "Function"), rows),
+        "This report compares each domino cell with the kit's nearest static cell (usdyn design,",
+        f"section 1) for delay, energy per evaluation, input capacitance and area at {CORNER} "
+        f"{TEMP_C} C {SUPPLY_V:.1f} V,",
+        "with the same driver and load on both cells. Section 6 compares each pair again with kit",
+        *closing,
+        "",
+        *markdown.table(("Domino cell", "Style", "Function", "Kit cells", "Function"), rows),
         "",
     ]
     for pair in pairs:
@@ -854,6 +883,10 @@ def bench_section(pairs: tuple[Pair, ...]) -> list[str]:
             rows.append((gate.cell, gate.input, ", ".join(gate.high) or "none",
                          ", ".join(gate.low) or "none", f"{gate.input} from {previous}"))
             previous = f"{gate.short} {gate.output}"
+    copies = []
+    if any(pair.style == NTP for pair in pairs):
+        copies = ["Each pair has benches of its own. An NTP cell has the side inputs of its keeper",
+                  "twin, and the two pairs run separate copies of the same kit bench."]
     return [
         "## 3 Bench",
         "",
@@ -868,6 +901,7 @@ def bench_section(pairs: tuple[Pair, ...]) -> list[str]:
         "The input under test is the last input to arrive, from which delay is measured (usdyn design,",
         "section 6). Side inputs in series with it are held high and those in parallel with it are held",
         "low, so it alone makes the output rise.",
+        *copies,
         "The table below gives the inputs of each cell over the run.",
         "",
         *markdown.table(("Cell", "Switching input", "Held high", "Held low", "Driven"), rows),
@@ -930,16 +964,18 @@ def pins_table(run: Run, results: list[Outcome]) -> list[str]:
         pair = outcome.pair
         clock_fj = run.results[f"{bench(pair, 'domino')}_clk_charge"] * SUPPLY_V * 1e15
         rows.append((pair.domino.cell, f"{outcome.domino.input_slew_ps:.1f} ps",
-                     f"{outcome.clock_ff:.2f} fF", f"{clock_fj:.1f} fJ"))
-        rows.append((pair.kit_name, f"{outcome.static.input_slew_ps:.1f} ps", "none", "none"))
+                     f"{outcome.clock_ff:.2f} fF", f"{clock_fj:.1f} fJ",
+                     pair.kit_name, f"{outcome.static.input_slew_ps:.1f} ps"))
     return [
         f"### 4.{len(results) + 1} Pins",
         "",
-        "The table below gives the 20% to 80% rise the driver gives the input under test at the pin,",
-        "the capacitance the CLK pin presents to its driver by the same method in the same run, and",
-        "the energy that costs the clock driver's supply a cycle, outside the cell's own energy.",
+        "The table below gives, for each pair, the 20% to 80% rise the driver gives the input under",
+        "test at the pin of each cell. It gives the capacitance the CLK pin of the domino cell",
+        "presents to its driver, by the same method in the same run, and the energy that costs the",
+        "clock driver's supply a cycle, outside the cell's own energy. The kit cells have no CLK pin.",
         "",
-        *markdown.table(("Bench", "Input rise", "CLK capacitance", "Clock driver energy"), rows),
+        *markdown.table(("Domino cell", "Input rise", "CLK capacitance", "Clock driver energy",
+                         "Kit cells", "Kit input rise"), rows),
         "",
     ]
 
@@ -950,11 +986,12 @@ def method_section(run: Run, results: list[Outcome],
     row_height = sizes[pairs[0].kit[0].cell][1]
     leak_rows = []
     for outcome in results:
-        pair = outcome.pair
+        pair, row = outcome.pair, []
         for side, figure, label in (("domino", outcome.domino, pair.domino.cell),
                                     ("static", outcome.static, pair.kit_name)):
             quiet_na = -run.results[f"{bench(pair, side)}_quiet_current"] * 1e9
-            leak_rows.append((label, f"{quiet_na:.3g} nA", f"{figure.leakage_fj:.2g} fJ"))
+            row += [label, f"{quiet_na:.3g} nA", f"{figure.leakage_fj:.2g} fJ"]
+        leak_rows.append(tuple(row))
     return [
         "## 5 Method",
         "",
@@ -971,11 +1008,13 @@ def method_section(run: Run, results: list[Outcome],
         "pins, the ideal source on the inputs held high and the load inverters' own supply. It",
         "includes the bench's leakage over the window.",
         "",
-        f"The table below gives the current each bench's supply delivers at {QUIET_NS:g} ns, before any "
-        "input moves,",
-        f"and the energy that current comes to over the {CYCLE_END_NS - CYCLE_START_NS:g} ns window.",
+        f"The table below gives, for each pair, the current each bench's supply delivers at "
+        f"{QUIET_NS:g} ns, before",
+        f"any input moves, and the energy that current comes to over the "
+        f"{CYCLE_END_NS - CYCLE_START_NS:g} ns window.",
         "",
-        *markdown.table(("Bench", "Quiet current", "Over the window"), leak_rows),
+        *markdown.table(("Domino cell", "Quiet current", "Over the window",
+                         "Kit cells", "Kit quiet current", "Kit over the window"), leak_rows),
         "",
         "Input capacitance is the charge that flows from the driver's output into the pin, through a 0 V",
         f"source in series, from {DATA_SWING_NS[0]:g} ns to {DATA_SWING_NS[1]:g} ns, divided by the "
@@ -1029,9 +1068,9 @@ def inverter_section(results: list[Outcome], number: int) -> list[str]:
         f"inverter's delay. The output carries a capacitor of {least_pf:g} pF or {greatest_pf:g} pF "
         "in place of the",
         f"inverter loads. The large load is {greatest_pf:g} pF rather than {next_pf:g} pF because "
-        "it is the max_capacitance",
-        "of each domino cell's Y in the usdyn Liberty, the heaviest load a mapped design may put on",
-        "the cell.",
+        "the usdyn Liberty",
+        "writer gives it as the max_capacitance of every output, the heaviest load a mapped design",
+        "may put on a cell.",
         "",
         "Delay runs from the inverter's input falling through 50% to the cell's output rising through",
         "50%, so it holds the inverter's delay into the cell's input capacitance. The inverter's share",
@@ -1072,6 +1111,61 @@ def inverter_section(results: list[Outcome], number: int) -> list[str]:
             f"{pair.kit_name} at each load.",
             "",
             *markdown.table(("Figure", "Load", pair.domino.cell, pair.kit_name, "Ratio"), rows),
+            "",
+        ]
+    return text
+
+
+# ------------------------------------------------------------------------------
+#  NTP cells against their keeper twins
+# ------------------------------------------------------------------------------
+def twins(results: list[Outcome]) -> list[tuple[Outcome, Outcome | None]]:
+    """Each NTP cell's outcome with its keeper twin's, None where the run leaves the twin out."""
+    by_cell = {outcome.pair.domino.cell: outcome for outcome in results}
+    return [(outcome, by_cell.get(outcome.pair.twin)) for outcome in results
+            if outcome.pair.style == NTP]
+
+
+def twin_rows(ntp: Outcome, keeper: Outcome) -> list[tuple[str, ...]]:
+    """The NTP cell's figures beside its twin's, the ratio the NTP cell's over the twin's."""
+    if ntp.pair.twin is None or ntp.pair.twin != keeper.pair.domino.cell:
+        raise CompareError(f"{keeper.pair.domino.cell} is not the keeper twin of "
+                           f"{ntp.pair.domino.cell}")
+    rows = figure_rows(ntp.domino, keeper.domino)
+    clock = ("CLK capacitance", f"{ntp.clock_ff:.2f} fF", f"{keeper.clock_ff:.2f} fF",
+             ratio(ntp.clock_ff, keeper.clock_ff))
+    return [*rows[:3], clock, *rows[3:]]
+
+
+def twin_section(results: list[Outcome], number: int) -> list[str]:
+    """Each NTP cell against its keeper twin, none where the run holds no NTP cell."""
+    matched = twins(results)
+    if not matched:
+        return []
+    text = [
+        f"## {number} NTP cells against their keeper twins",
+        "",
+        "An NTP cell has the function, ports and benches of its keeper twin, with NTP in place of the",
+        "keeper and sizes of its own. The tables below give the figures of each NTP cell from",
+        "section 4 beside those of its keeper twin from the same run. The ratio is the NTP cell's",
+        "figure over its twin's.",
+        "",
+    ]
+    index = 0
+    for ntp, keeper in matched:
+        cell = ntp.pair.domino.cell
+        if keeper is None:
+            text += [f"This run leaves out {ntp.pair.twin}, the keeper twin of {cell}, so {cell} "
+                     "has no table here.", ""]
+            continue
+        index += 1
+        twin = keeper.pair.domino.cell
+        text += [
+            f"### {number}.{index} {cell} against {twin}",
+            "",
+            f"The table below gives the figures of {cell} beside those of {twin}.",
+            "",
+            *markdown.table(("Figure", cell, twin, "Ratio"), twin_rows(ntp, keeper)),
             "",
         ]
     return text

@@ -280,9 +280,16 @@ def rules_section(sheet: Sheet, page: Page) -> None:
               f"{evaluate_level}.",
               f"Data inputs only rise while {clock} is {evaluate_level} and fall only while it is "
               f"{precharge_level}.",
-              f"The keeper holds the dynamic node for an evaluate phase of at most {plain(evaluate_us)} us, "
-              f"the time of the hold check, so {clock} runs at {plain(frequency_khz)} kHz or faster "
-              f"at 50% duty.")
+              f"{holder(page)} the dynamic node for an evaluate phase of at most "
+              f"{plain(evaluate_us)} us, the time of the hold check, so {clock} runs at "
+              f"{plain(frequency_khz)} kHz or faster at 50% duty.")
+
+
+def holder(page: Page) -> str:
+    """What holds X high while the stack is off: the keeper, or the NTP pfets."""
+    if page.cell.get("keeper_gate") is not None:
+        return "The keeper holds"
+    return "The NTP pfets, which conduct whenever the stack does not, hold"
 
 
 def constraints_section(sheet: Sheet, page: Page) -> None:

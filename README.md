@@ -17,12 +17,14 @@ Two commands build and judge the library from a clean clone.
 `make update` copies the views rebuilt under build/views over the committed ones, after a change
 to a cell.toml, a stick diagram or a generator. Each view has a target of its own, and *usdyn
 design*, section 4, lists them with the module each runs. The sign-off compares each committed view with
-its rebuild, so a stale view fails it. Two reports are written on request.
+its rebuild, so a stale view fails it. Four reports are written on request.
 
 | Command        | What it writes                                                                 |
 |----------------|--------------------------------------------------------------------------------|
 | `make results` | doc/results.md, from the report of the last sign-off run, naming that run      |
 | `make compare` | doc/kit-comparison.md, each domino cell against the kit's nearest static cells |
+| `make keeper`  | reports/keeper-CELL.md, the keeper choice of each keeper cell on schematics    |
+| `make ntp`     | reports/ntp-CELL.md, the NTP strength and nfet trim of each NTP cell           |
 
 The carry4 block of block/carry4 places and routes every cell of the library through
 OpenROAD-flow-scripts. Its two steps can also be run alone.
@@ -42,21 +44,23 @@ no release is cut while that list holds a row. CI prints the list at the end of 
 ## 3 Cells
 
 The cells drawn so far are listed below with their function and size. Each has a datasheet in
-doc/cells, and signoff/pending lists the cells of the first release that are not built yet.
+doc/cells. NTP marks a cell with noise-tolerant precharge in place of the keeper.
 
-| Cell        | Function                   | Width (um) | Area (um2) |
-|-------------|----------------------------|------------|------------|
-| dnand2_kp_4 | Y = CLK&A&B                | 6.90       | 37.54      |
-| dnor2_kp_4  | Y = CLK&(A\|B)             | 6.90       | 37.54      |
-| dao22_kp_4  | Y = CLK&(A1&A2\|B1&B2)     | 9.66       | 52.55      |
-| inv_4       | Y = !A                     | 1.84       | 10.01      |
-| inv_8       | Y = !A                     | 2.76       | 15.01      |
-| buf_16      | X = A, two stages          | 5.52       | 30.03      |
-| conb_1      | HI = 1, LO = 0             | 1.38       | 7.51       |
-| tap_1       | ntap to VPWR, ptap to VGND | 0.46       | 2.50       |
-| fill_1      | rails and wells            | 0.46       | 2.50       |
-| fill_2      | rails and wells            | 0.92       | 5.00       |
-| fill_4      | rails and wells            | 1.84       | 10.01      |
+| Cell         | Function                   | Width (um) | Area (um2) |
+|--------------|----------------------------|------------|------------|
+| dnand2_kp_4  | Y = CLK&A&B                | 6.90       | 37.54      |
+| dnor2_kp_4   | Y = CLK&(A\|B)             | 6.90       | 37.54      |
+| dao22_kp_4   | Y = CLK&(A1&A2\|B1&B2)     | 9.66       | 52.55      |
+| dnand2_ntp_4 | Y = CLK&A&B, NTP           | 6.44       | 35.03      |
+| dnor2_ntp_4  | Y = CLK&(A\|B), NTP        | 6.44       | 35.03      |
+| inv_4        | Y = !A                     | 1.84       | 10.01      |
+| inv_8        | Y = !A                     | 2.76       | 15.01      |
+| buf_16       | X = A, two stages          | 5.52       | 30.03      |
+| conb_1       | HI = 1, LO = 0             | 1.38       | 7.51       |
+| tap_1        | ntap to VPWR, ptap to VGND | 0.46       | 2.50       |
+| fill_1       | rails and wells            | 0.46       | 2.50       |
+| fill_2       | rails and wells            | 0.92       | 5.00       |
+| fill_4       | rails and wells            | 1.84       | 10.01      |
 
 All cells stand in the 5.44 um row of usdyn_site. Domino data inputs only rise while CLK is
 high and fall only while it is low.

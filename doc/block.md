@@ -3,8 +3,9 @@
 ## 1 Function
 
 carry4 is a 4-bit domino carry chain built from usdyn cells alone, so that a placed and routed
-block holds every cell of the library. Each bit has a generate term g = CLK&a&b from
-dnand2_kp_4 and a propagate term p = CLK&(a|b) from dnor2_kp_4. Each carry is a dao22_kp_4
+block holds every cell of the library. Each bit has a generate term g = CLK&a&b from a dnand2
+and a propagate term p = CLK&(a|b) from a dnor2, the keeper cells on bits 0 and 2 and their
+NTP twins on bits 1 and 3. Each carry is a dao22_kp_4
 with conb_1's HI on A2, so c(i+1) = CLK&(g(i) | p(i)&c(i)). The carry-in c0 enters at the
 first bit, and the block's output c[i] is the carry out of bit i.
 
@@ -17,18 +18,17 @@ from bit 0 to bit 3 while CLK is high.
 block/carry4/carry4.v is a structural netlist of usdyn cells, kept as written by the
 flow. The table below gives its cells. tap_1 and the fill cells are placed by the flow.
 
-| Cell        | Count | Use                                                   |
-|-------------|-------|-------------------------------------------------------|
-| buf_16      | 1     | drives CLK to the twelve domino gates                 |
-| conb_1      | 1     | HI on A2 of each carry gate, LO unused                |
-| inv_4       | 18    | a pair on each of the nine data inputs                |
-| dnand2_kp_4 | 4     | generate                                              |
-| dnor2_kp_4  | 4     | propagate                                             |
-| dao22_kp_4  | 4     | carry                                                 |
-| inv_8       | 8     | a pair on each of the four carry outputs              |
-
-The NTP twins dnand2_ntp_4 and dnor2_ntp_4 join the block on alternate bits once they are
-drawn.
+| Cell         | Count | Use                                                   |
+|--------------|-------|-------------------------------------------------------|
+| buf_16       | 1     | drives CLK to the twelve domino gates                 |
+| conb_1       | 1     | HI on A2 of each carry gate, LO unused                |
+| inv_4        | 18    | a pair on each of the nine data inputs                |
+| dnand2_kp_4  | 2     | generate of bits 0 and 2                              |
+| dnor2_kp_4   | 2     | propagate of bits 0 and 2                             |
+| dnand2_ntp_4 | 2     | generate of bits 1 and 3                              |
+| dnor2_ntp_4  | 2     | propagate of bits 1 and 3                             |
+| dao22_kp_4   | 4     | carry                                                 |
+| inv_8        | 8     | a pair on each of the four carry outputs              |
 
 ## 3 Platform
 
@@ -70,21 +70,22 @@ belongs to a later step and is not run here.
 
 ## 5 Results
 
-The figures below come from `make block` at the commit that added this page, on this
-session's machine, and from `signoff run signoff/usdyn.toml`, whose routed check passed
-DRC in Magic and KLayout and matched 354 devices in LVS.
+The figures below come from `make block` with the NTP twins on bits 1 and 3, on this session's
+machine, and from `signoff run signoff/usdyn.toml`, whose routed check passed DRC in Magic and
+KLayout and matched 350 devices in LVS.
 
 | Figure                         | Value                      |
 |--------------------------------|----------------------------|
-| die                            | 50.05 x 50.05 um, 2505 um2 |
-| core                           | 1734 um2 in 7 rows         |
-| logic and tap cells            | 881 um2, 51% of the core   |
-| instances                      | 161                        |
+| die                            | 49.78 x 49.78 um, 2478 um2 |
+| core                           | 1717 um2 in 7 rows         |
+| logic and tap cells            | 871 um2, 51% of the core   |
+| instances                      | 159                        |
 | logic instances                | 40, the netlist's own      |
 | tap_1                          | 13                         |
-| fill_1, fill_2, fill_4         | 19, 17, 72                 |
-| signal wire                    | 552 um                     |
-| flow time, 2 cores             | 48 s                       |
+| fill_1, fill_2, fill_4         | 20, 13, 73                 |
+| signal wire                    | 513 um                     |
+| flow time, 8 cores             | 39 s                       |
 
-The 40 logic instances of the routed netlist 6_final.v are the 40 of carry4.v, by name and
-cell, as read with usdyn/block/netlist.py after the run.
+The die, core and instance figures are those of the flow's 2_1_floorplan and 6_report logs, the
+signal wire the detailed router's, and the cell counts were read from 6_final.odb in OpenROAD
+after the run.

@@ -10,34 +10,38 @@ plan that came before it is *usdyn architecture*, and the plan's review is *usdy
 
 ## 1 Library
 
-usdyn holds eleven cells. The table below gives each with the function and style of its
+usdyn holds thirteen cells. The table below gives each with the function and style of its
 cell.toml, its width in sites from its stick diagram and its area in the tt Liberty of
 `make liberty`.
 
-| Cell        | Function               | Style                          | Sites | Area (um2) |
-|-------------|------------------------|--------------------------------|-------|------------|
-| dnand2_kp_4 | Y = CLK&A&B            | footed domino, feedback keeper | 15    | 37.54      |
-| dnor2_kp_4  | Y = CLK&(A\|B)         | footed domino, feedback keeper | 15    | 37.54      |
-| dao22_kp_4  | Y = CLK&(A1&A2\|B1&B2) | footed domino, feedback keeper | 21    | 52.55      |
-| inv_4       | Y = !A                 | static                         | 4     | 10.01      |
-| inv_8       | Y = !A                 | static                         | 6     | 15.01      |
-| buf_16      | X = A                  | static, two stages             | 12    | 30.03      |
-| conb_1      | HI = 1, LO = 0         | tie, no gate on a rail         | 3     | 7.51       |
-| tap_1       | none                   | ntap to VPWR, ptap to VGND     | 1     | 2.50       |
-| fill_1      | none                   | rails and wells                | 1     | 2.50       |
-| fill_2      | none                   | rails and wells                | 2     | 5.00       |
-| fill_4      | none                   | rails and wells                | 4     | 10.01      |
+| Cell         | Function               | Style                          | Sites | Area (um2) |
+|--------------|------------------------|--------------------------------|-------|------------|
+| dnand2_kp_4  | Y = CLK&A&B            | footed domino, feedback keeper | 15    | 37.54      |
+| dnor2_kp_4   | Y = CLK&(A\|B)         | footed domino, feedback keeper | 15    | 37.54      |
+| dao22_kp_4   | Y = CLK&(A1&A2\|B1&B2) | footed domino, feedback keeper | 21    | 52.55      |
+| dnand2_ntp_4 | Y = CLK&A&B            | footed domino, NTP             | 14    | 35.03      |
+| dnor2_ntp_4  | Y = CLK&(A\|B)         | footed domino, NTP             | 14    | 35.03      |
+| inv_4        | Y = !A                 | static                         | 4     | 10.01      |
+| inv_8        | Y = !A                 | static                         | 6     | 15.01      |
+| buf_16       | X = A                  | static, two stages             | 12    | 30.03      |
+| conb_1       | HI = 1, LO = 0         | tie, no gate on a rail         | 3     | 7.51       |
+| tap_1        | none                   | ntap to VPWR, ptap to VGND     | 1     | 2.50       |
+| fill_1       | none                   | rails and wells                | 1     | 2.50       |
+| fill_2       | none                   | rails and wells                | 2     | 5.00       |
+| fill_4       | none                   | rails and wells                | 4     | 10.01      |
 
-The NTP twins dnand2_ntp_4 and dnor2_ntp_4, with noise-tolerant precharge in place of the keeper,
-are not built. dnand2_kp_4 takes 3.33 times the 11.26 um2 of the kit's and3_4, by *Domino cells
-against the kit's static cells*, section 4.1, which also compares delay, energy and capacitance.
+dnand2_ntp_4 and dnor2_ntp_4 are the NTP twins of dnand2_kp_4 and dnor2_kp_4, with
+noise-tolerant precharge in place of the keeper and their data pins' capacitance matched to the
+twin's (section 3.1). dnand2_kp_4 takes 3.33 times the 11.26 um2 of the kit's and3_4, by *Domino
+cells against the kit's static cells*, section 4.1, which also compares delay, energy and
+capacitance.
 
 Ports follow the kit's names and order. Inputs come first, then VGND, VNB, VPB and VPWR, then the
 outputs, so dnand2_kp_4 has the ports A B CLK VGND VNB VPB VPWR Y. Row cells hold no taps, so VPB
 and VNB are pins that tap_1 ties to VPWR and VGND through its ntap and ptap, and tap_1 has VGND and
 VPWR only. Cell names carry no prefix, and the Liberty files are named usdyn__CORNER.lib, as the
-kit names its own. Each domino cell labels its dynamic node X and its keeper gate KG in li1 text,
-so that a bench can probe them by name even in a layout that fails LVS.
+kit names its own. Each domino cell labels its dynamic node X in li1 text, and each keeper cell
+its keeper gate KG, so that a bench can probe them by name even in a layout that fails LVS.
 
 Each cell has the views below, all committed. The GDS of build/gds and the extracted netlists of
 build/extracted stay under build/ with every other generated file.
@@ -104,7 +108,7 @@ high and fall only while it is low. dnand2_kp_4 stacks B and A in series over th
 dnor2_kp_4 sets A and B side by side on the footer node, and dao22_kp_4 puts two series branches
 there with A2 and B2 nearest the footer.
 
-The table below gives the sizes of the three domino cells as their cell.toml files hold them. W is
+The table below gives the sizes of the three keeper cells as their cell.toml files hold them. W is
 the whole width over all fingers, and every device has the template's least L except the keeper.
 
 | Device            | Kind                 | W (um)                     | Fingers | Rule                                          |
@@ -138,6 +142,58 @@ without wiring, since a layout holds one s. It reads dnand2_kp_4's penalty at s 
 against 7.7% after extraction, and the least passing s may lie below the range (*Listed misses*,
 section 3).
 
+### 3.1 NTP cells
+
+dnand2_ntp_4 and dnor2_ntp_4 keep their twins' footer, stack, precharge and output inverter, and
+replace the keeper and its feedback inverter with noise-tolerant precharge, as Harris and others
+compare it. A pMOS network that is the dual of the pull-down joins X to VPWR with its gates on the
+data inputs, so it conducts whenever the stack does not and holds X without feedback. Two pfets in
+parallel do so in dnand2_ntp_4, and a series pair with A on VPWR in dnor2_ntp_4. An input glitch
+that flips X is undone once the input falls, where a feedback keeper turns off and leaves X low.
+
+The table below gives the sizes that differ from the twins. s is the NTP strength, and each NTP
+pfet is s times W_in wide under the keeper's W/L rule.
+
+| Device     | dnand2_ntp_4    | dnor2_ntp_4    | Rule                                                                   |
+|------------|-----------------|----------------|------------------------------------------------------------------------|
+| s          | 0.08            | 0.12           | the least s of 0.06 to 0.30 that meets every row, plus 0.02            |
+| NTP pfets  | 0.42 / 0.225, 1 | 0.42 / 0.15, 1 | W / L and fingers, pfet_01v8 as in the twin's keeper                   |
+| data nfets | 2.8, 2          | 3.0, 2         | (1 - s) times W_in, trimmed to the twin's evaluating-state capacitance |
+| footer     | 3.5, 2          | 3.5, 2         | W_in, as in the twin                                                   |
+| precharge  | 1.3, 2          | 2.1, 2         | half the strength of the weakest stack path                            |
+
+The precharge keeps the twins' rule. The weakest path from X to VGND, the largest series sum of
+1/W over the footer and the data nfets, is taken at the trimmed widths, and usdyn.benches.ntp
+sizes the pfet from the drive per um above and rounds it to 0.1 um. The same rule gives the
+twins' drawn 1.5 and 2.3 um. Both cells draw the footer in a strip of its own, since its fingers
+are wider than the data nfets', and give each 0.225 um gate of dnand2_ntp_4 a strip of its own,
+since no contact fits between two such gates on the stick grid.
+
+`make ntp` chose s and the trim with usdyn.benches.ntp, one report a cell (*NTP strength of
+CELL*). For each s from 0.06 to 0.30 in steps of 0.02 it writes a variant schematic, runs the cin
+bench against the twin's schematic at every corner, and trims the data nfets to centre the
+mismatch over the pins and corners, first by a proportional guess and then by one secant step. It
+then runs the snm, hold, eval and share rows at the trimmed width. dnand2_ntp_4 met every row at
+s = 0.06, with a margin of 26.7%, and so takes 0.08. dnor2_ntp_4's series pair held 24.0% at 0.06,
+24.6% at 0.08 and 25.2% at 0.10, so it takes 0.12. dnor2_ntp_4 is the harder cell, as *usdyn
+architecture*, section 3, expected, but dnand2_ntp_4 lies below the 0.12 to 0.2 that its
+schematic probe expected.
+
+Untrimmed, the mismatch changes sign between s = 0.10 and 0.12. Below, a 0.42 um pfet with L
+raised carries more gate than s times W_in, and the nfets narrow. From s = 0.12 up, where the
+pfet's L is the least, the nfets widen. The layout then adds wiring on each data pin, and A's poly
+climbs beside X to the NTP pfets, so its Miller coupling adds several per cent. The tool therefore
+trims again at the chosen s on the drawn, extracted cell against the twin's extraction. The table
+below gives the widths in um and the signed mismatch range over pins and corners in per cent.
+
+| Cell         | (1 - s) W_in | Schematic trim | Layout at it | Layout trim | Layout at it |
+|--------------|--------------|----------------|--------------|-------------|--------------|
+| dnand2_ntp_4 | 3.22         | 3.08           | +3.6 to +9.4 | 2.8         | -2.5 to +2.5 |
+| dnor2_ntp_4  | 3.08         | 3.19           | +3.2 to +6.0 | 3.0         | -1.4 to +1.2 |
+
+The held state is not matched, since a trim moves both states alike, and the cin bench prints the
+held figures beside the evaluating ones.
+
 ## 4 Flow
 
 Each step of the flow is a make target. The view targets write under build/views and other
@@ -163,6 +219,7 @@ runs, reads and writes.
 | results    | usdyn.reports.results               | build/signoff/usdyn/report.json             | doc/results.md                         |
 | compare    | usdyn.reports.compare               | build/extracted, domino and kit cells       | doc/kit-comparison.md                  |
 | keeper     | usdyn.benches.keeper                | cell.toml, limits                           | reports/keeper-CELL.md                 |
+| ntp        | usdyn.benches.ntp                   | cell.toml, limits, twin's build/extracted   | reports/ntp-CELL.md                    |
 
 The liberty target was formerly make lib, and datasheets make doc. `make update` copies in the
 order in which views read each other. Extraction takes the committed schematic, the Liberty its
@@ -184,7 +241,8 @@ The modules are arranged by the stage they serve, as the table below gives.
 | liberty  | usdyn.liberty.logic, .characterise, .writer, .reader      | functions and sensitising states, ngspice runs, Liberty out and in                      |
 | views    | usdyn.views.verilog, .datasheets                          | Verilog models, datasheets                                                              |
 | benches  | usdyn.benches.common, .snm, .margin, .hold, .eval, .share | the sign-off's benches, and the numpy check of the snm sweep                            |
-| benches  | usdyn.benches.keeper, .drive                              | keeper choice, drive per um                                                             |
+| benches  | usdyn.benches.cin                                         | the NTP cells' capacitance against the keeper twin                                      |
+| benches  | usdyn.benches.keeper, .ntp, .drive                        | keeper choice, NTP strength and trim, drive per um                                      |
 | reports  | usdyn.reports.results, .compare                           | sign-off results, kit comparison                                                        |
 | block    | usdyn.block.platform, .netlist                            | the OpenROAD-flow-scripts platform, carry4's cells                                      |
 
@@ -242,7 +300,8 @@ min_pulse_width_low, the least phases in which Y comes within 10% of its rail at
 with CLK at the middle constraint slew.
 
 Each constraint is found by a serial bisection of eight steps within a bracket for its kind, each
-step one transient. *usdyn design review*, R13, asked instead for one deck of staggered copies of
+step one transient. The rising setup's bracket runs from -0.4 to 1.2 ns, since an NTP cell with a
+slow data edge at ff evaluates before CLK falls though the data's 50% point comes after it. *usdyn design review*, R13, asked instead for one deck of staggered copies of
 the cell, a copy for each trial offset. A probe on dnand2_kp_4 at tt ran each deck alone on one
 core (*CI stage times*, section 5), where a transient of one copy took 0.59 s and one of 16 copies
 2.80 s. The bisection thus resolves a bracket to 1/256 in 4.7 s, and two passes of 16 copies take
@@ -262,7 +321,7 @@ folder, model header, extracted netlist, VDD, temperature and corner in SIGNOFF_
 bench runs one ngspice process on a deck around the netlist and prints name = value lines, and a
 measure that ngspice cannot take or an unread line makes it exit non-zero. The standard load is
 the third point of the load index and the light load its first. The table below gives the rows of
-the locked specification, signoff/usdyn.limits.toml. The cin bench of the NTP cells is not built.
+the locked specification, signoff/usdyn.limits.toml. The NTP cells have no penalty row.
 
 | Bench | Figure       | Condition                                                           | Limit               |
 |-------|--------------|---------------------------------------------------------------------|---------------------|
@@ -289,7 +348,9 @@ lowest clock frequency of 50 kHz at 50% duty.
 The eval bench runs every data pin in each of its sensitising side states. The pin ramps from 0 to
 VDD after CLK has risen, and Y must have stayed below 10% of VDD until then. Each case runs twice in
 one transient, on the cell as drawn and on a copy whose KG a source holds at VDD, so that its keeper
-stays off. finish_ps and penalty_pct are the worst over the cases.
+stays off. finish_ps and penalty_pct are the worst over the cases. A cell whose cell.toml names no
+keeper_gate, as the NTP cells do, runs the cell as drawn alone and prints finish_ps and each
+case's finish, with no penalty, and says so on its error stream.
 
 The share bench takes the share_vector of cell.toml and every other largest set of data inputs
 that leaves Y low, and refuses a set under which the Verilog model's Y rises. A first evaluation
@@ -298,6 +359,14 @@ then at the last slew of the index. dnor2_kp_4 has no such set, so its event is 
 rise. The figure is the lowest X less the output inverter's switching point, where Vin = Vout. A
 Y peak above 25% of VDD fails the bench whatever the margin, since the next domino gate tolerates
 no more (*Second review: precharge timing and charge-sharing levels of dnand2_kp_4*, section 4).
+
+The cin bench reads each data pin of an NTP cell and of its keeper twin, named by twin in
+cell.toml, with the characteriser's own capacitance runs at the run's corner, one ngspice process
+for each cell. The sign-off extracts only the cell under test, so the twin's netlist is
+build/extracted's from `make extract`, and a missing or foreign one fails the bench. mismatch_pct
+is the largest magnitude over the data pins of the evaluating figure against the twin's, and the
+bench prints each pin's signed mismatch, both cells' figures in both states, and the held-state
+mismatch beside them.
 
 Each kind of figure is compared once with a second computation in the tests. The sign-off's arcs
 check leaves every domino constraint unsimulated, since no allowed input sequence shows one under
@@ -312,6 +381,7 @@ below gives the pairs.
 | margin_mv   | charge conservation with the extracted netlist's node capacitances                                 | tests/test_share.py       |
 | constraints | each edge and CLK phase placed just inside and just outside the tt figure                          | tests/test_constraints.py |
 | capacitance | a kit inv_2 into the pin against OpenSTA, and the evaluating to held ratio against a hand estimate | tests/test_capacitance.py |
+| mismatch    | a kit inv_2 into each NTP cell's A against OpenSTA, with a held-state copy of the bench failing    | tests/test_cin.py         |
 | Liberty     | OpenSTA reads every corner and checks a domino pin fed by a domino cell                            | tests/test_sta.py         |
 
 Two cases stand as listed misses (*Listed misses*, section 2). With the keeper on, the share drop
@@ -321,9 +391,10 @@ A sees a plain 3.7 fF load, since X draws most of its Miller charge after the dr
 ## 7 Block
 
 carry4 is a 4-bit domino carry chain whose placed and routed block holds every cell of the
-library (*carry4, the domino carry block*, sections 1 and 2). Each bit has a generate term from
-dnand2_kp_4 and a propagate term from dnor2_kp_4, and each carry is a dao22_kp_4 with conb_1's HI
-on A2, so c(i+1) = CLK&(g(i) | p(i)&c(i)). buf_16 drives CLK, pairs of inv_4 buffer the data
+library (*carry4, the domino carry block*, sections 1 and 2). Each bit has a generate term from a
+dnand2 and a propagate term from a dnor2, the keeper cells on bits 0 and 2 and the NTP twins on
+bits 1 and 3, and each carry is a dao22_kp_4 with conb_1's HI on A2, so
+c(i+1) = CLK&(g(i) | p(i)&c(i)). buf_16 drives CLK, pairs of inv_4 buffer the data
 inputs and pairs of inv_8 drive the carries out, and the flow places tap_1 and the fill cells.
 
 `make platform` writes build/platform/usdyn for OpenROAD-flow-scripts and copies nothing into
@@ -339,9 +410,9 @@ fixes the router's seed. The SDC times CLK as a data input
 of a virtual clock, because a clock on the CLK port leads OpenROAD's clock-tree step through the
 combinational CLK to Y arcs into a segmentation fault (*carry4, the domino carry block*, section 4).
 
-The run of `make block` in *carry4, the domino carry block*, section 5, placed 161 instances, the
-netlist's 40 among them, on a die of 50.05 by 50.05 um. The sign-off's routed check of it passed
-DRC in Magic and KLayout and matched 354 devices in LVS. The block's own timing with usdyn's
+The run of `make block` in *carry4, the domino carry block*, section 5, placed 159 instances, the
+netlist's 40 among them, on a die of 49.78 by 49.78 um. The sign-off's routed check of it passed
+DRC in Magic and KLayout and matched 350 devices in LVS. The block's own timing with usdyn's
 Liberty is not built, nor a pulse-width check at each domino CLK pin, which OpenSTA does not make
 on a pin that ends no register.
 
@@ -355,7 +426,7 @@ lock check compares with its locked copy. *Sign-off results of usdyn*, section 2
 of the last run that `make results` reported.
 
 signoff/pending lists every unmet figure and unbuilt part with its reason, and no release is cut
-while a row stands. A row names its cell, such as usdyn:spec:snm_dnand2_ntp_4, so it never covers
+while a row stands. A row names its cell, such as usdyn:spec:height_dnand2_ntp_4, so it never covers
 another cell's failure. Project rows list what the sign-off does not judge, among them make mc's
 mismatch Monte Carlo and the study of delay against noise margin, which are not built. The height
 rows stand because the sign-off measures height over every drawn shape, so the rails read 6.4 um

@@ -20,8 +20,8 @@ dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from
 | least CLK low       | CLK | 822          | 1206         | 625          |
 | setup, falling data | A   | -155 to -34  | -311 to -49  | -57 to -14   |
 | setup, falling data | B   | -127 to -26  | -276 to -41  | -45 to -6    |
-| setup, rising data  | A   | 33 to 441    | 47 to 623    | 19 to 333    |
-| setup, rising data  | B   | 38 to 459    | 61 to 642    | 28 to 342    |
+| setup, rising data  | A   | 31 to 444    | 50 to 625    | 19 to 338    |
+| setup, rising data  | B   | 38 to 456    | 62 to 644    | 31 to 344    |
 | hold, rising data   | A   | -73 to -11   | -183 to -19  | -19 to 28    |
 | hold, rising data   | B   | -105 to -19  | -230 to -34  | -34 to 5     |
 

@@ -20,8 +20,8 @@ dnor2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 | least CLK low       | CLK | 803          | 1169         | 606          |
 | setup, falling data | A   | -135 to -26  | -280 to -38  | -49 to -10   |
 | setup, falling data | B   | -135 to -26  | -280 to -38  | -49 to -10   |
-| setup, rising data  | A   | 28 to 455    | 47 to 642    | 23 to 342    |
-| setup, rising data  | B   | 28 to 455    | 47 to 642    | 23 to 342    |
+| setup, rising data  | A   | 31 to 456    | 44 to 644    | 25 to 344    |
+| setup, rising data  | B   | 31 to 456    | 44 to 644    | 25 to 344    |
 | hold, rising data   | A   | -89 to -11   | -206 to -19  | -27 to 20    |
 | hold, rising data   | B   | -89 to -11   | -206 to -19  | -27 to 20    |
 
