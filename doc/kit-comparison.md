@@ -3,19 +3,27 @@
 
 ## 1 Scope
 
-Each domino cell of usdyn is a footed domino gate with a feedback keeper. This report
-compares each one with the kit's nearest static cell (usdyn design, section 1) for delay,
-energy per evaluation, input capacitance and area at tt 25 C 1.8 V, with the same driver
-and load on both cells. Section 6 compares each pair again with kit inverters driving the
-inputs and with the clock driver's energy counted, at two loads. The table below gives the
-pairs in this report.
+Each domino cell of usdyn is a footed domino gate. A keeper cell holds its dynamic node X
+high with a feedback keeper while the pull-down is off. An NTP cell holds it with
+noise-tolerant precharge (NTP) in place of the keeper, a weak pfet network that is the dual
+of the pull-down and conducts whenever the data inputs leave the pull-down off (usdyn
+architecture, section 3).
 
-| Domino cell | Function               | Kit cells               | Function         |
-|-------------|------------------------|-------------------------|------------------|
-| dnand2_kp_4 | Y = CLK&A&B            | sky130_fd_sc_hd__and3_4 | X = A&B&C        |
-| dnor2_kp_4  | Y = CLK&(A\|B)         | sky130_fd_sc_hd__o21a_4 | X = (A1\|A2)&B1  |
-| dao22_kp_4  | Y = CLK&(A1&A2\|B1&B2) | sky130_fd_sc_hd__a22o_4 | X = A1&A2\|B1&B2 |
-|             |                        | sky130_fd_sc_hd__and2_4 | X = A&B          |
+This report compares each domino cell with the kit's nearest static cell (usdyn design,
+section 1) for delay, energy per evaluation, input capacitance and area at tt 25 C 1.8 V,
+with the same driver and load on both cells. Section 6 compares each pair again with kit
+inverters driving the inputs and with the clock driver's energy counted, at two loads.
+Section 7 compares each NTP cell with its keeper twin.
+The table below gives the pairs in this report and the style of each domino cell.
+
+| Domino cell  | Style           | Function               | Kit cells               | Function         |
+|--------------|-----------------|------------------------|-------------------------|------------------|
+| dnand2_kp_4  | feedback keeper | Y = CLK&A&B            | sky130_fd_sc_hd__and3_4 | X = A&B&C        |
+| dnand2_ntp_4 | NTP             | Y = CLK&A&B            | sky130_fd_sc_hd__and3_4 | X = A&B&C        |
+| dnor2_kp_4   | feedback keeper | Y = CLK&(A\|B)         | sky130_fd_sc_hd__o21a_4 | X = (A1\|A2)&B1  |
+| dnor2_ntp_4  | NTP             | Y = CLK&(A\|B)         | sky130_fd_sc_hd__o21a_4 | X = (A1\|A2)&B1  |
+| dao22_kp_4   | feedback keeper | Y = CLK&(A1&A2\|B1&B2) | sky130_fd_sc_hd__a22o_4 | X = A1&A2\|B1&B2 |
+|              |                 |                        | sky130_fd_sc_hd__and2_4 | X = A&B          |
 
 The kit has no single cell for CLK&(A1&A2|B1&B2), so a22o_4 drives input A of
 and2_4, whose B is held high in place of the clock. The kit figures of that pair
@@ -23,13 +31,13 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit b06bd6166901100fdd89e88e6422cf2552b4ea71, with no uncommitted change in tracked files but this report.
+This report was written at commit fb446b2b014fb703c81da2d57f82de1b382a63c4, with no uncommitted change in tracked files but this report.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.reports.compare`, the last step of `make compare`
 (ngspice-45, one process, one thread, ngbehavior hsa). The deck loads section tt of the
 model library PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and the netlists that
-`signoff extract signoff/usdyn.toml dnand2_kp_4 sky130_fd_sc_hd__and3_4 dnor2_kp_4 sky130_fd_sc_hd__o21a_4 dao22_kp_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_2`
+`signoff extract signoff/usdyn.toml dnand2_kp_4 sky130_fd_sc_hd__and3_4 dnand2_ntp_4 dnor2_kp_4 sky130_fd_sc_hd__o21a_4 dnor2_ntp_4 dao22_kp_4 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__and2_4 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_2`
 writes to build/extracted. Each netlist is flat, with Magic's coupling capacitance and no
 wire resistance. The transient runs to 5.2 ns with a maximum step of 2 ps. Every measure
 the run takes must return a number, or the run stops with an error and writes no report.
@@ -46,13 +54,19 @@ Inputs held high connect to an ideal source and inputs held low to ground.
 The input under test is the last input to arrive, from which delay is measured (usdyn design,
 section 6). Side inputs in series with it are held high and those in parallel with it are held
 low, so it alone makes the output rise.
+Each pair has benches of its own. An NTP cell has the side inputs of its keeper
+twin, and the two pairs run separate copies of the same kit bench.
 The table below gives the inputs of each cell over the run.
 
 | Cell                    | Switching input | Held high | Held low | Driven             |
 |-------------------------|-----------------|-----------|----------|--------------------|
 | dnand2_kp_4             | A               | B         | none     | CLK, A from buf_2  |
 | sky130_fd_sc_hd__and3_4 | A               | B, C      | none     | A from buf_2       |
+| dnand2_ntp_4            | A               | B         | none     | CLK, A from buf_2  |
+| sky130_fd_sc_hd__and3_4 | A               | B, C      | none     | A from buf_2       |
 | dnor2_kp_4              | A               | none      | B        | CLK, A from buf_2  |
+| sky130_fd_sc_hd__o21a_4 | A1              | B1        | A2       | A1 from buf_2      |
+| dnor2_ntp_4             | A               | none      | B        | CLK, A from buf_2  |
 | sky130_fd_sc_hd__o21a_4 | A1              | B1        | A2       | A1 from buf_2      |
 | dao22_kp_4              | A1              | A2        | B1, B2   | CLK, A1 from buf_2 |
 | sky130_fd_sc_hd__a22o_4 | A1              | A2        | B1, B2   | A1 from buf_2      |
@@ -81,7 +95,18 @@ The table below gives the figures of dnand2_kp_4 beside those of and3_4.
 | input capacitance              | 5.79 fF     | 2.71 fF   | 2.13  |
 | area                           | 37.54 um2   | 11.26 um2 | 3.33  |
 
-### 4.2 dnor2_kp_4 against o21a_4
+### 4.2 dnand2_ntp_4 against and3_4
+
+The table below gives the figures of dnand2_ntp_4 beside those of and3_4.
+
+| Figure                         | dnand2_ntp_4 | and3_4    | Ratio |
+|--------------------------------|--------------|-----------|-------|
+| delay, input 50% to output 50% | 107.7 ps     | 255.0 ps  | 0.42  |
+| energy per evaluation          | 215.7 fJ     | 185.9 fJ  | 1.16  |
+| input capacitance              | 5.90 fF      | 2.71 fF   | 2.18  |
+| area                           | 35.03 um2    | 11.26 um2 | 3.11  |
+
+### 4.3 dnor2_kp_4 against o21a_4
 
 The table below gives the figures of dnor2_kp_4 beside those of o21a_4.
 
@@ -92,7 +117,18 @@ The table below gives the figures of dnor2_kp_4 beside those of o21a_4.
 | input capacitance              | 5.84 fF    | 5.07 fF   | 1.15  |
 | area                           | 37.54 um2  | 15.01 um2 | 2.50  |
 
-### 4.3 dao22_kp_4 against a22o_4 + and2_4
+### 4.4 dnor2_ntp_4 against o21a_4
+
+The table below gives the figures of dnor2_ntp_4 beside those of o21a_4.
+
+| Figure                         | dnor2_ntp_4 | o21a_4    | Ratio |
+|--------------------------------|-------------|-----------|-------|
+| delay, input 50% to output 50% | 101.4 ps    | 179.2 ps  | 0.57  |
+| energy per evaluation          | 216.3 fJ    | 204.3 fJ  | 1.06  |
+| input capacitance              | 5.89 fF     | 5.07 fF   | 1.16  |
+| area                           | 35.03 um2   | 15.01 um2 | 2.33  |
+
+### 4.5 dao22_kp_4 against a22o_4 + and2_4
 
 The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4.
 
@@ -103,20 +139,20 @@ The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4.
 | input capacitance              | 5.81 fF    | 4.62 fF         | 1.26  |
 | area                           | 52.55 um2  | 26.28 um2       | 2.00  |
 
-### 4.4 Pins
+### 4.6 Pins
 
-The table below gives the 20% to 80% rise the driver gives the input under test at the pin,
-the capacitance the CLK pin presents to its driver by the same method in the same run, and
-the energy that costs the clock driver's supply a cycle, outside the cell's own energy.
+The table below gives, for each pair, the 20% to 80% rise the driver gives the input under
+test at the pin of each cell. It gives the capacitance the CLK pin of the domino cell
+presents to its driver, by the same method in the same run, and the energy that costs the
+clock driver's supply a cycle, outside the cell's own energy. The kit cells have no CLK pin.
 
-| Bench           | Input rise | CLK capacitance | Clock driver energy |
-|-----------------|------------|-----------------|---------------------|
-| dnand2_kp_4     | 39.2 ps    | 7.33 fF         | 23.8 fJ             |
-| and3_4          | 26.9 ps    | none            | none                |
-| dnor2_kp_4      | 41.3 ps    | 8.14 fF         | 26.4 fJ             |
-| o21a_4          | 40.7 ps    | none            | none                |
-| dao22_kp_4      | 38.7 ps    | 7.37 fF         | 23.9 fJ             |
-| a22o_4 + and2_4 | 35.5 ps    | none            | none                |
+| Domino cell  | Input rise | CLK capacitance | Clock driver energy | Kit cells       | Kit input rise |
+|--------------|------------|-----------------|---------------------|-----------------|----------------|
+| dnand2_kp_4  | 39.2 ps    | 7.33 fF         | 23.8 fJ             | and3_4          | 26.9 ps        |
+| dnand2_ntp_4 | 41.1 ps    | 6.67 fF         | 21.6 fJ             | and3_4          | 26.9 ps        |
+| dnor2_kp_4   | 41.3 ps    | 8.14 fF         | 26.4 fJ             | o21a_4          | 40.7 ps        |
+| dnor2_ntp_4  | 42.7 ps    | 7.49 fF         | 24.3 fJ             | o21a_4          | 40.7 ps        |
+| dao22_kp_4   | 38.7 ps    | 7.37 fF         | 23.9 fJ             | a22o_4 + and2_4 | 35.5 ps        |
 
 ## 5 Method
 
@@ -132,17 +168,16 @@ supply, so their energies add. The energy excludes the charge the drivers put in
 pins, the ideal source on the inputs held high and the load inverters' own supply. It
 includes the bench's leakage over the window.
 
-The table below gives the current each bench's supply delivers at 0.2 ns, before any input moves,
-and the energy that current comes to over the 4.6 ns window.
+The table below gives, for each pair, the current each bench's supply delivers at 0.2 ns, before
+any input moves, and the energy that current comes to over the 4.6 ns window.
 
-| Bench           | Quiet current | Over the window |
-|-----------------|---------------|-----------------|
-| dnand2_kp_4     | 0.763 nA      | 0.0063 fJ       |
-| and3_4          | 0.0151 nA     | 0.00013 fJ      |
-| dnor2_kp_4      | 0.766 nA      | 0.0063 fJ       |
-| o21a_4          | 0.0255 nA     | 0.00021 fJ      |
-| dao22_kp_4      | 0.767 nA      | 0.0063 fJ       |
-| a22o_4 + and2_4 | 0.0359 nA     | 0.0003 fJ       |
+| Domino cell  | Quiet current | Over the window | Kit cells       | Kit quiet current | Kit over the window |
+|--------------|---------------|-----------------|-----------------|-------------------|---------------------|
+| dnand2_kp_4  | 0.763 nA      | 0.0063 fJ       | and3_4          | 0.0151 nA         | 0.00013 fJ          |
+| dnand2_ntp_4 | 0.748 nA      | 0.0062 fJ       | and3_4          | 0.0151 nA         | 0.00013 fJ          |
+| dnor2_kp_4   | 0.766 nA      | 0.0063 fJ       | o21a_4          | 0.0255 nA         | 0.00021 fJ          |
+| dnor2_ntp_4  | 0.752 nA      | 0.0062 fJ       | o21a_4          | 0.0255 nA         | 0.00021 fJ          |
+| dao22_kp_4   | 0.767 nA      | 0.0063 fJ       | a22o_4 + and2_4 | 0.0359 nA         | 0.0003 fJ           |
 
 Input capacitance is the charge that flows from the driver's output into the pin, through a 0 V
 source in series, from 1.4 ns to 2.9 ns, divided by the pin's voltage change over that
@@ -157,8 +192,10 @@ Rows counts the kit's 2.72 um rows of the height. The table below gives the size
 |-------------------------|-------------------------------------------------------------------|----------|----------|------|
 | dnand2_kp_4             | lef/dnand2_kp_4.lef                                               | 6.900 um | 5.440 um | 2    |
 | sky130_fd_sc_hd__and3_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 4.140 um | 2.720 um | 1    |
+| dnand2_ntp_4            | lef/dnand2_ntp_4.lef                                              | 6.440 um | 5.440 um | 2    |
 | dnor2_kp_4              | lef/dnor2_kp_4.lef                                                | 6.900 um | 5.440 um | 2    |
 | sky130_fd_sc_hd__o21a_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 5.520 um | 2.720 um | 1    |
+| dnor2_ntp_4             | lef/dnor2_ntp_4.lef                                               | 6.440 um | 5.440 um | 2    |
 | dao22_kp_4              | lef/dao22_kp_4.lef                                                | 9.660 um | 5.440 um | 2    |
 | sky130_fd_sc_hd__a22o_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 6.440 um | 2.720 um | 1    |
 | sky130_fd_sc_hd__and2_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 3.220 um | 2.720 um | 1    |
@@ -175,9 +212,9 @@ inverter pays for the input capacitance it sees, and another inv_2 drives CLK of
 cell. Each inverter has a supply of its own, apart from the bench's. Its input is the
 complement of the ramp of section 3, so each pin moves at the times of section 3 plus the
 inverter's delay. The output carries a capacitor of 0.0005 pF or 0.12 pF in place of the
-inverter loads. The large load is 0.12 pF rather than 0.06 pF because it is the max_capacitance
-of each domino cell's Y in the usdyn Liberty, the heaviest load a mapped design may put on
-the cell.
+inverter loads. The large load is 0.12 pF rather than 0.06 pF because the usdyn Liberty
+writer gives it as the max_capacitance of every output, the heaviest load a mapped design
+may put on a cell.
 
 Delay runs from the inverter's input falling through 50% to the cell's output rising through
 50%, so it holds the inverter's delay into the cell's input capacitance. The inverter's share
@@ -210,7 +247,28 @@ The table below gives the figures of dnand2_kp_4 beside those of and3_4 at each 
 | data inv_2 energy over the window           | 0.0005 pF | 17.2 fJ     | 16.9 fJ  | 1.02  |
 | data inv_2 energy over the window           | 0.12 pF   | 17.2 fJ     | 16.9 fJ  | 1.02  |
 
-### 6.2 dnor2_kp_4 against o21a_4
+### 6.2 dnand2_ntp_4 against and3_4
+
+The table below gives the figures of dnand2_ntp_4 beside those of and3_4 at each load.
+
+| Figure                                      | Load      | dnand2_ntp_4 | and3_4   | Ratio |
+|---------------------------------------------|-----------|--------------|----------|-------|
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 109.5 ps     | 205.4 ps | 0.53  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 279.2 ps     | 463.5 ps | 0.60  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 56.4 ps      | 49.0 ps  | 1.15  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 56.4 ps      | 49.0 ps  | 1.15  |
+| energy per evaluation, cell alone           | 0.0005 pF | 90.1 fJ      | 59.8 fJ  | 1.51  |
+| energy per evaluation, cell alone           | 0.12 pF   | 482.2 fJ     | 453.2 fJ | 1.06  |
+| energy per evaluation with the clock driver | 0.0005 pF | 120.9 fJ     | 59.8 fJ  | 2.02  |
+| energy per evaluation with the clock driver | 0.12 pF   | 513.0 fJ     | 453.2 fJ | 1.13  |
+| clock inv_2 energy                          | 0.0005 pF | 30.8 fJ      | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 30.8 fJ      | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.6 fJ      | 20.2 fJ  | 1.52  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.6 fJ      | 20.2 fJ  | 1.52  |
+| data inv_2 energy over the window           | 0.0005 pF | 19.3 fJ      | 16.9 fJ  | 1.14  |
+| data inv_2 energy over the window           | 0.12 pF   | 19.3 fJ      | 16.9 fJ  | 1.14  |
+
+### 6.3 dnor2_kp_4 against o21a_4
 
 The table below gives the figures of dnor2_kp_4 beside those of o21a_4 at each load.
 
@@ -231,7 +289,28 @@ The table below gives the figures of dnor2_kp_4 beside those of o21a_4 at each l
 | data inv_2 energy over the window           | 0.0005 pF | 17.3 fJ    | 24.9 fJ  | 0.69  |
 | data inv_2 energy over the window           | 0.12 pF   | 17.3 fJ    | 24.9 fJ  | 0.69  |
 
-### 6.3 dao22_kp_4 against a22o_4 + and2_4
+### 6.4 dnor2_ntp_4 against o21a_4
+
+The table below gives the figures of dnor2_ntp_4 beside those of o21a_4 at each load.
+
+| Figure                                      | Load      | dnor2_ntp_4 | o21a_4   | Ratio |
+|---------------------------------------------|-----------|-------------|----------|-------|
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 105.3 ps    | 159.9 ps | 0.66  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 272.5 ps    | 392.7 ps | 0.69  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 56.1 ps     | 57.7 ps  | 0.97  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 56.1 ps     | 57.7 ps  | 0.97  |
+| energy per evaluation, cell alone           | 0.0005 pF | 90.2 fJ     | 77.9 fJ  | 1.16  |
+| energy per evaluation, cell alone           | 0.12 pF   | 482.6 fJ    | 471.9 fJ | 1.02  |
+| energy per evaluation with the clock driver | 0.0005 pF | 123.9 fJ    | 77.9 fJ  | 1.59  |
+| energy per evaluation with the clock driver | 0.12 pF   | 516.3 fJ    | 471.9 fJ | 1.09  |
+| clock inv_2 energy                          | 0.0005 pF | 33.7 fJ     | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 33.7 fJ     | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.6 fJ     | 28.0 fJ  | 1.09  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.6 fJ     | 28.0 fJ  | 1.09  |
+| data inv_2 energy over the window           | 0.0005 pF | 18.7 fJ     | 24.9 fJ  | 0.75  |
+| data inv_2 energy over the window           | 0.12 pF   | 18.7 fJ     | 24.9 fJ  | 0.75  |
+
+### 6.5 dao22_kp_4 against a22o_4 + and2_4
 
 The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4 at each load.
 
@@ -252,7 +331,38 @@ The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4 
 | data inv_2 energy over the window           | 0.0005 pF | 17.2 fJ    | 23.4 fJ         | 0.74  |
 | data inv_2 energy over the window           | 0.12 pF   | 17.2 fJ    | 23.4 fJ         | 0.74  |
 
-## 7 Row cells
+## 7 NTP cells against their keeper twins
+
+An NTP cell has the function, ports and benches of its keeper twin, with NTP in place of the
+keeper and sizes of its own. The tables below give the figures of each NTP cell from
+section 4 beside those of its keeper twin from the same run. The ratio is the NTP cell's
+figure over its twin's.
+
+### 7.1 dnand2_ntp_4 against dnand2_kp_4
+
+The table below gives the figures of dnand2_ntp_4 beside those of dnand2_kp_4.
+
+| Figure                         | dnand2_ntp_4 | dnand2_kp_4 | Ratio |
+|--------------------------------|--------------|-------------|-------|
+| delay, input 50% to output 50% | 107.7 ps     | 109.8 ps    | 0.98  |
+| energy per evaluation          | 215.7 fJ     | 238.8 fJ    | 0.90  |
+| input capacitance              | 5.90 fF      | 5.79 fF     | 1.02  |
+| CLK capacitance                | 6.67 fF      | 7.33 fF     | 0.91  |
+| area                           | 35.03 um2    | 37.54 um2   | 0.93  |
+
+### 7.2 dnor2_ntp_4 against dnor2_kp_4
+
+The table below gives the figures of dnor2_ntp_4 beside those of dnor2_kp_4.
+
+| Figure                         | dnor2_ntp_4 | dnor2_kp_4 | Ratio |
+|--------------------------------|-------------|------------|-------|
+| delay, input 50% to output 50% | 101.4 ps    | 104.3 ps   | 0.97  |
+| energy per evaluation          | 216.3 fJ    | 236.8 fJ   | 0.91  |
+| input capacitance              | 5.89 fF     | 5.84 fF    | 1.01  |
+| CLK capacitance                | 7.49 fF     | 8.14 fF    | 0.92  |
+| area                           | 35.03 um2   | 37.54 um2  | 0.93  |
+
+## 8 Row cells
 
 The row cells are compared by area alone, from the SIZE of each LEF macro, usdyn's in lef/ and the kit's in its sky130_fd_sc_hd.lef. The usdyn row is twice the kit's height.
 
