@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 02:56:43 UTC. This page was written at commit a11a76b6485760e8072a6affc67d374fd499cc06, with no uncommitted change.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 08:39:26 UTC. This page was written at commit 7ffa7289544b4f6a9b4f41275c69a6d4262e3be8, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -13,116 +13,124 @@ Each check follows with its status and the count of its items by status. Pending
 
 | Check    | Status | Items | Items pass | Items fail | Pending | Seconds |
 |----------|--------|-------|------------|------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0       | 0.1     |
-| drc      | pass   | 11    | 11         | 0          | 0       | 8.5     |
-| abutment | pass   | 1     | 1          | 0          | 0       | 20.1    |
-| lvs      | pass   | 22    | 22         | 0          | 0       | 3.6     |
-| pex      | pass   | 11    | 11         | 0          | 0       | 3.0     |
-| lef      | pass   | 33    | 33         | 0          | 0       | 4.1     |
-| original | pass   | 7     | 7          | 0          | 0       | 2.1     |
-| routed   | pass   | 14    | 14         | 0          | 0       | 17.9    |
-| logic    | pass   | 49    | 49         | 0          | 0       | 25.4    |
-| liberty  | pass   | 159   | 159        | 0          | 0       | 4.1     |
-| arcs     | pass   | 327   | 327        | 0          | 0       | 29.6    |
-| spec     | open   | 43    | 18         | 25         | 25      | 84.9    |
-| rebuilt  | pass   | 70    | 70         | 0          | 0       | 3.9     |
+| lock     | pass   | 3     | 3          | 0          | 0       | 0.4     |
+| drc      | pass   | 13    | 13         | 0          | 0       | 18.7    |
+| abutment | pass   | 1     | 1          | 0          | 0       | 18.5    |
+| lvs      | pass   | 26    | 26         | 0          | 0       | 3.6     |
+| pex      | pass   | 13    | 13         | 0          | 0       | 3.6     |
+| lef      | pass   | 39    | 39         | 0          | 0       | 2.7     |
+| original | pass   | 9     | 9          | 0          | 0       | 2.5     |
+| routed   | pass   | 16    | 16         | 0          | 0       | 23.8    |
+| logic    | pass   | 61    | 61         | 0          | 0       | 24.8    |
+| liberty  | pass   | 191   | 191        | 0          | 0       | 3.5     |
+| arcs     | pass   | 440   | 440        | 0          | 0       | 37.3    |
+| spec     | open   | 43    | 30         | 13         | 13      | 72.8    |
+| rebuilt  | pass   | 82    | 82         | 0          | 0       | 3.9     |
 | goals    | n/a    | 0     | 0          | 0          | 0       | 0.0     |
-| faults   | pass   | 3     | 3          | 0          | 0       | 20.2    |
+| faults   | pass   | 3     | 3          | 0          | 0       | 20.6    |
 
 ## 3 Items not passed
 
 The items that did not pass follow, with the pending reason where one stands.
 
-| Check | Item                   | Status | Text                                                                    | Pending reason                                                                                                                                                                                                                                                                                                                                                                                                                               |
-|-------|------------------------|--------|-------------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| spec  | height_dnand2_kp_4     | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4 | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_dnor2_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_kp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_dao22_kp_4      | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dao22_kp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_dnand2_ntp_4    | fail   | dnand2_ntp_4 has no layout yet                                          | cell dnand2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
-| spec  | height_dnor2_ntp_4     | fail   | dnor2_ntp_4 has no layout yet                                           | cell dnor2_ntp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
-| spec  | height_inv_4           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_4       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_inv_8           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_8       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_buf_16          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of buf_16      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_conb_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of conb_1      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_tap_1           | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_fill_1          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_fill_2          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_2      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_fill_4          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_4      | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | snm_dnand2_ntp_4       | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                        | bench snm for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                  |
-| spec  | snm_check_dnand2_ntp_4 | fail   | there is no [[bench]] named snm_dnand2_ntp_4 yet                        | bench snm_check for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                            |
-| spec  | hold_dnand2_ntp_4      | fail   | there is no [[bench]] named hold_dnand2_ntp_4 yet                       | bench hold for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                 |
-| spec  | eval_dnand2_ntp_4      | fail   | there is no [[bench]] named eval_dnand2_ntp_4 yet                       | bench eval for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                 |
-| spec  | share_dnand2_ntp_4     | fail   | there is no [[bench]] named share_dnand2_ntp_4 yet                      | bench share for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                |
-| spec  | snm_dnor2_ntp_4        | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                         | bench snm for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                   |
-| spec  | snm_check_dnor2_ntp_4  | fail   | there is no [[bench]] named snm_dnor2_ntp_4 yet                         | bench snm_check for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                             |
-| spec  | hold_dnor2_ntp_4       | fail   | there is no [[bench]] named hold_dnor2_ntp_4 yet                        | bench hold for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                  |
-| spec  | eval_dnor2_ntp_4       | fail   | there is no [[bench]] named eval_dnor2_ntp_4 yet                        | bench eval for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                  |
-| spec  | share_dnor2_ntp_4      | fail   | there is no [[bench]] named share_dnor2_ntp_4 yet                       | bench share for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                                 |
-| spec  | cin_dnand2_ntp_4       | fail   | there is no [[bench]] named cin_dnand2_ntp_4 yet                        | input capacitance bench for dnand2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                    |
-| spec  | cin_dnor2_ntp_4        | fail   | there is no [[bench]] named cin_dnor2_ntp_4 yet                         | input capacitance bench for dnor2_ntp_4 is not built yet                                                                                                                                                                                                                                                                                                                                                                                     |
+| Check | Item                | Status | Text                                                                     | Pending reason                                                                                                                                                                                                                                                                                                                                                                                                                               |
+|-------|---------------------|--------|--------------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| spec  | height_dnand2_kp_4  | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnor2_kp_4   | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_kp_4   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dao22_kp_4   | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dao22_kp_4   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnand2_ntp_4 | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_ntp_4 | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnor2_ntp_4  | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_ntp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_inv_4        | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_4        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_inv_8        | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_8        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_buf_16       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of buf_16       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_conb_1       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of conb_1       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_tap_1        | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_1       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_2       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_2       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_4       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_4       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
 
 ## 4 Figures
 
 Every figure of the report follows by cell and corner, with no corner where its name gives none.
 
-| Cell        | Corner | Figure                        | Value      |
-|-------------|--------|-------------------------------|------------|
-| buf_16      |        | buf_16.area_um2               | 30.0288    |
-| buf_16      |        | buf_16.wiring_fF              | 10.0525    |
-| buf_16      |        | spec.area_buf_16              | 35.328     |
-| buf_16      |        | spec.height_buf_16            | 6.4        |
-| conb_1      |        | conb_1.area_um2               | 7.5072     |
-| conb_1      |        | conb_1.wiring_fF              | 2.4208     |
-| conb_1      |        | spec.area_conb_1              | 8.832      |
-| conb_1      |        | spec.height_conb_1            | 6.4        |
-| dao22_kp_4  |        | dao22_kp_4.area_um2           | 52.5504    |
-| dao22_kp_4  |        | dao22_kp_4.wiring_fF          | 16.7615    |
-| dao22_kp_4  |        | spec.area_dao22_kp_4          | 61.824     |
-| dao22_kp_4  |        | spec.eval_dao22_kp_4          | 357.801    |
-| dao22_kp_4  |        | spec.eval_penalty_dao22_kp_4  | 4.37571    |
-| dao22_kp_4  |        | spec.height_dao22_kp_4        | 6.4        |
-| dao22_kp_4  |        | spec.hold_dao22_kp_4          | 0.0385641  |
-| dao22_kp_4  |        | spec.share_dao22_kp_4         | 403.655    |
-| dao22_kp_4  |        | spec.snm_check_dao22_kp_4     | 0.0126861  |
-| dao22_kp_4  |        | spec.snm_dao22_kp_4           | 28.6035    |
-| dnand2_kp_4 |        | dnand2_kp_4.area_um2          | 37.536     |
-| dnand2_kp_4 |        | dnand2_kp_4.wiring_fF         | 11.7688    |
-| dnand2_kp_4 |        | spec.area_dnand2_kp_4         | 44.16      |
-| dnand2_kp_4 |        | spec.eval_dnand2_kp_4         | 318.939    |
-| dnand2_kp_4 |        | spec.eval_penalty_dnand2_kp_4 | 4.6944     |
-| dnand2_kp_4 |        | spec.height_dnand2_kp_4       | 6.4        |
-| dnand2_kp_4 |        | spec.hold_dnand2_kp_4         | 0.0401538  |
-| dnand2_kp_4 |        | spec.share_dnand2_kp_4        | 536.715    |
-| dnand2_kp_4 |        | spec.snm_check_dnand2_kp_4    | 0.0126405  |
-| dnand2_kp_4 |        | spec.snm_dnand2_kp_4          | 28.6035    |
-| dnor2_kp_4  |        | dnor2_kp_4.area_um2           | 37.536     |
-| dnor2_kp_4  |        | dnor2_kp_4.wiring_fF          | 12.6142    |
-| dnor2_kp_4  |        | spec.area_dnor2_kp_4          | 44.16      |
-| dnor2_kp_4  |        | spec.eval_dnor2_kp_4          | 293.135    |
-| dnor2_kp_4  |        | spec.eval_penalty_dnor2_kp_4  | 3.04704    |
-| dnor2_kp_4  |        | spec.height_dnor2_kp_4        | 6.4        |
-| dnor2_kp_4  |        | spec.hold_dnor2_kp_4          | 0.0558974  |
-| dnor2_kp_4  |        | spec.share_dnor2_kp_4         | 733.717    |
-| dnor2_kp_4  |        | spec.snm_check_dnor2_kp_4     | 0.00557983 |
-| dnor2_kp_4  |        | spec.snm_dnor2_kp_4           | 27.3523    |
-| fill_1      |        | fill_1.area_um2               | 2.5024     |
-| fill_1      |        | fill_1.wiring_fF              | 0.49767    |
-| fill_1      |        | spec.height_fill_1            | 6.4        |
-| fill_2      |        | fill_2.area_um2               | 5.0048     |
-| fill_2      |        | fill_2.wiring_fF              | 0.81188    |
-| fill_2      |        | spec.height_fill_2            | 6.4        |
-| fill_4      |        | fill_4.area_um2               | 10.0096    |
-| fill_4      |        | fill_4.wiring_fF              | 1.44029    |
-| fill_4      |        | spec.height_fill_4            | 6.4        |
-| inv_4       |        | inv_4.area_um2                | 10.0096    |
-| inv_4       |        | inv_4.wiring_fF               | 3.04345    |
-| inv_4       |        | spec.area_inv_4               | 11.776     |
-| inv_4       |        | spec.height_inv_4             | 6.4        |
-| inv_8       |        | inv_8.area_um2                | 15.0144    |
-| inv_8       |        | inv_8.wiring_fF               | 4.75611    |
-| inv_8       |        | spec.area_inv_8               | 17.664     |
-| inv_8       |        | spec.height_inv_8             | 6.4        |
-| tap_1       |        | spec.height_tap_1             | 6.4        |
-| tap_1       |        | tap_1.area_um2                | 2.5024     |
-| tap_1       |        | tap_1.wiring_fF               | 0.56484    |
-| library     |        | routed_instances              | 161        |
+| Cell         | Corner | Figure                        | Value      |
+|--------------|--------|-------------------------------|------------|
+| buf_16       |        | buf_16.area_um2               | 30.0288    |
+| buf_16       |        | buf_16.wiring_fF              | 10.0525    |
+| buf_16       |        | spec.area_buf_16              | 35.328     |
+| buf_16       |        | spec.height_buf_16            | 6.4        |
+| conb_1       |        | conb_1.area_um2               | 7.5072     |
+| conb_1       |        | conb_1.wiring_fF              | 2.4208     |
+| conb_1       |        | spec.area_conb_1              | 8.832      |
+| conb_1       |        | spec.height_conb_1            | 6.4        |
+| dao22_kp_4   |        | dao22_kp_4.area_um2           | 52.5504    |
+| dao22_kp_4   |        | dao22_kp_4.wiring_fF          | 16.7615    |
+| dao22_kp_4   |        | spec.area_dao22_kp_4          | 61.824     |
+| dao22_kp_4   |        | spec.eval_dao22_kp_4          | 357.801    |
+| dao22_kp_4   |        | spec.eval_penalty_dao22_kp_4  | 4.37571    |
+| dao22_kp_4   |        | spec.height_dao22_kp_4        | 6.4        |
+| dao22_kp_4   |        | spec.hold_dao22_kp_4          | 0.0385641  |
+| dao22_kp_4   |        | spec.share_dao22_kp_4         | 403.655    |
+| dao22_kp_4   |        | spec.snm_check_dao22_kp_4     | 0.0126861  |
+| dao22_kp_4   |        | spec.snm_dao22_kp_4           | 28.6035    |
+| dnand2_kp_4  |        | dnand2_kp_4.area_um2          | 37.536     |
+| dnand2_kp_4  |        | dnand2_kp_4.wiring_fF         | 11.7688    |
+| dnand2_kp_4  |        | spec.area_dnand2_kp_4         | 44.16      |
+| dnand2_kp_4  |        | spec.eval_dnand2_kp_4         | 318.939    |
+| dnand2_kp_4  |        | spec.eval_penalty_dnand2_kp_4 | 4.6944     |
+| dnand2_kp_4  |        | spec.height_dnand2_kp_4       | 6.4        |
+| dnand2_kp_4  |        | spec.hold_dnand2_kp_4         | 0.0401538  |
+| dnand2_kp_4  |        | spec.share_dnand2_kp_4        | 536.715    |
+| dnand2_kp_4  |        | spec.snm_check_dnand2_kp_4    | 0.0126405  |
+| dnand2_kp_4  |        | spec.snm_dnand2_kp_4          | 28.6035    |
+| dnand2_ntp_4 |        | dnand2_ntp_4.area_um2         | 35.0336    |
+| dnand2_ntp_4 |        | dnand2_ntp_4.wiring_fF        | 11.168     |
+| dnand2_ntp_4 |        | spec.area_dnand2_ntp_4        | 41.216     |
+| dnand2_ntp_4 |        | spec.cin_dnand2_ntp_4         | 2.49973    |
+| dnand2_ntp_4 |        | spec.eval_dnand2_ntp_4        | 311.979    |
+| dnand2_ntp_4 |        | spec.height_dnand2_ntp_4      | 6.4        |
+| dnand2_ntp_4 |        | spec.hold_dnand2_ntp_4        | 0.0153846  |
+| dnand2_ntp_4 |        | spec.share_dnand2_ntp_4       | 586.723    |
+| dnand2_ntp_4 |        | spec.snm_check_dnand2_ntp_4   | 0.0169238  |
+| dnand2_ntp_4 |        | spec.snm_dnand2_ntp_4         | 27.8377    |
+| dnor2_kp_4   |        | dnor2_kp_4.area_um2           | 37.536     |
+| dnor2_kp_4   |        | dnor2_kp_4.wiring_fF          | 12.6142    |
+| dnor2_kp_4   |        | spec.area_dnor2_kp_4          | 44.16      |
+| dnor2_kp_4   |        | spec.eval_dnor2_kp_4          | 293.135    |
+| dnor2_kp_4   |        | spec.eval_penalty_dnor2_kp_4  | 3.04704    |
+| dnor2_kp_4   |        | spec.height_dnor2_kp_4        | 6.4        |
+| dnor2_kp_4   |        | spec.hold_dnor2_kp_4          | 0.0558974  |
+| dnor2_kp_4   |        | spec.share_dnor2_kp_4         | 733.717    |
+| dnor2_kp_4   |        | spec.snm_check_dnor2_kp_4     | 0.00557983 |
+| dnor2_kp_4   |        | spec.snm_dnor2_kp_4           | 27.3523    |
+| dnor2_ntp_4  |        | dnor2_ntp_4.area_um2          | 35.0336    |
+| dnor2_ntp_4  |        | dnor2_ntp_4.wiring_fF         | 11.1586    |
+| dnor2_ntp_4  |        | spec.area_dnor2_ntp_4         | 41.216     |
+| dnor2_ntp_4  |        | spec.cin_dnor2_ntp_4          | 1.37347    |
+| dnor2_ntp_4  |        | spec.eval_dnor2_ntp_4         | 280.496    |
+| dnor2_ntp_4  |        | spec.height_dnor2_ntp_4       | 6.4        |
+| dnor2_ntp_4  |        | spec.hold_dnor2_ntp_4         | 0.0312308  |
+| dnor2_ntp_4  |        | spec.share_dnor2_ntp_4        | 732.18     |
+| dnor2_ntp_4  |        | spec.snm_check_dnor2_ntp_4    | 0.020735   |
+| dnor2_ntp_4  |        | spec.snm_dnor2_ntp_4          | 26.0011    |
+| fill_1       |        | fill_1.area_um2               | 2.5024     |
+| fill_1       |        | fill_1.wiring_fF              | 0.49767    |
+| fill_1       |        | spec.height_fill_1            | 6.4        |
+| fill_2       |        | fill_2.area_um2               | 5.0048     |
+| fill_2       |        | fill_2.wiring_fF              | 0.81188    |
+| fill_2       |        | spec.height_fill_2            | 6.4        |
+| fill_4       |        | fill_4.area_um2               | 10.0096    |
+| fill_4       |        | fill_4.wiring_fF              | 1.44029    |
+| fill_4       |        | spec.height_fill_4            | 6.4        |
+| inv_4        |        | inv_4.area_um2                | 10.0096    |
+| inv_4        |        | inv_4.wiring_fF               | 3.04345    |
+| inv_4        |        | spec.area_inv_4               | 11.776     |
+| inv_4        |        | spec.height_inv_4             | 6.4        |
+| inv_8        |        | inv_8.area_um2                | 15.0144    |
+| inv_8        |        | inv_8.wiring_fF               | 4.75611    |
+| inv_8        |        | spec.area_inv_8               | 17.664     |
+| inv_8        |        | spec.height_inv_8             | 6.4        |
+| tap_1        |        | spec.height_tap_1             | 6.4        |
+| tap_1        |        | tap_1.area_um2                | 2.5024     |
+| tap_1        |        | tap_1.wiring_fF               | 0.56484    |
+| library      |        | routed_instances              | 159        |
