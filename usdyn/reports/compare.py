@@ -817,7 +817,7 @@ def scope_section(pairs: tuple[Pair, ...]) -> list[str]:
         "high with a feedback keeper while the pull-down is off. An NTP cell holds it with",
         "noise-tolerant precharge (NTP) in place of the keeper, a weak pfet network that is the dual",
         "of the pull-down and conducts whenever the data inputs leave the pull-down off (usdyn",
-        "architecture, section 3).",
+        "design, section 3.1).",
         "",
         "This report compares each domino cell with the kit's nearest static cell (usdyn design,",
         f"section 1) for delay, energy per evaluation, input capacitance and area at {CORNER} "
