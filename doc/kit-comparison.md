@@ -7,7 +7,7 @@ Each domino cell of usdyn is a footed domino gate. A keeper cell holds its dynam
 high with a feedback keeper while the pull-down is off. An NTP cell holds it with
 noise-tolerant precharge (NTP) in place of the keeper, a weak pfet network that is the dual
 of the pull-down and conducts whenever the data inputs leave the pull-down off (usdyn
-architecture, section 3).
+design, section 3.1).
 
 This report compares each domino cell with the kit's nearest static cell (usdyn design,
 section 1) for delay, energy per evaluation, input capacitance and area at tt 25 C 1.8 V,
@@ -31,7 +31,7 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit fb446b2b014fb703c81da2d57f82de1b382a63c4, with no uncommitted change in tracked files but this report.
+This report was written at commit b8a4193c4174472f3cf2b44a771b8b12d5ef25a6, with no uncommitted change in tracked files but this report.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.reports.compare`, the last step of `make compare`
