@@ -120,3 +120,22 @@ def test_held_state_bench_fails_the_comparison(measured, measure):
     assert abs(simulated_ps - sta_ps) > limit, (
         f"{measure} of {capacitance.DRIVER}: OpenSTA on the patched bench's held figure "
         f"gives {sta_ps:.2f} ps, within {limit:.2f} ps of ngspice's {simulated_ps:.2f} ps")
+
+
+# A listed miss for the delay, as for dnand2_kp_4 in tests/test_capacitance.py. In
+# the tt run of this file the driver took 82.7 ps into dnand2_ntp_4's A and 90.4 ps
+# into a plain capacitor of the Liberty's 5.90 fF, 4.0 ps allowed, since X draws
+# its Miller charge mostly after the driver's 50% point.
+@pytest.mark.parametrize("measure", [
+    pytest.param("delay", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the delay into an evaluating NTP pin is that of a smaller load than "
+        "the Liberty's, see Listed misses, section 2 (Failing test cases)"))),
+    "transition"])
+def test_pin_acts_as_its_liberty_capacitance(measured, measure):
+    """ngspice alone: the driver into the pin against the driver into a plain capacitor."""
+    pin_ps = measured["simulated"][f"a_{measure}"]
+    plain_ps = measured["simulated"][f"plain_{measure}"]
+    limit = tolerance(measured["sta"], measure)
+    assert abs(pin_ps - plain_ps) <= limit, (
+        f"{measure} of {capacitance.DRIVER}: {pin_ps:.2f} ps into {measured['cell']} A, "
+        f"{plain_ps:.2f} ps into its Liberty capacitance, {limit:.2f} ps allowed")

@@ -84,8 +84,9 @@ KLayout and matched 350 devices in LVS.
 | tap_1                          | 13                         |
 | fill_1, fill_2, fill_4         | 20, 13, 73                 |
 | signal wire                    | 513 um                     |
-| flow time, 8 cores             | 39 s                       |
+| flow time, 2 cores             | 45 s                       |
 
 The die, core and instance figures are those of the flow's 2_1_floorplan and 6_report logs, the
 signal wire the detailed router's, and the cell counts were read from 6_final.odb in OpenROAD
-after the run.
+after the run. The flow time is that of the two-core CI run at 8aed690 (*CI stage times*,
+section 2).

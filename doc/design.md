@@ -301,11 +301,12 @@ with CLK at the middle constraint slew.
 
 Each constraint is found by a serial bisection of eight steps within a bracket for its kind, each
 step one transient. The rising setup's bracket runs from -0.4 to 1.2 ns, since an NTP cell with a
-slow data edge at ff evaluates before CLK falls though the data's 50% point comes after it. *usdyn design review*, R13, asked instead for one deck of staggered copies of
-the cell, a copy for each trial offset. A probe on dnand2_kp_4 at tt ran each deck alone on one
-core (*CI stage times*, section 5), where a transient of one copy took 0.59 s and one of 16 copies
-2.80 s. The bisection thus resolves a bracket to 1/256 in 4.7 s, and two passes of 16 copies take
-5.6 s before their own set-up, so the serial bisection was kept in its own process.
+slow data edge at ff evaluates before CLK falls though the data's 50% point comes after it.
+*usdyn design review*, R13, asked instead for one deck of staggered copies of the cell, a copy for
+each trial offset. A probe on dnand2_kp_4 at tt ran each deck alone on one core (*CI stage
+times*, section 5), where a transient of one copy took 0.59 s and one of 16 copies 2.80 s. The
+bisection thus resolves a bracket to 1/256 in 4.7 s, and two passes of 16 copies take 5.6 s
+before their own set-up, so the serial bisection was kept in its own process.
 
 Each Liberty file's header names its generator and command, then the commit, whether tracked files
 had changed, the date, the ngspice version and the model library under PDK_ROOT with its section.
@@ -384,9 +385,10 @@ below gives the pairs.
 | mismatch    | a kit inv_2 into each NTP cell's A against OpenSTA, with a held-state copy of the bench failing    | tests/test_cin.py         |
 | Liberty     | OpenSTA reads every corner and checks a domino pin fed by a domino cell                            | tests/test_sta.py         |
 
-Two cases stand as listed misses (*Listed misses*, section 2). With the keeper on, the share drop
-lies well below ideal charge sharing, since the keeper refills X. A kit inv_2 driving dnand2_kp_4's
-A sees a plain 3.7 fF load, since X draws most of its Miller charge after the driver's 50% point.
+Two kinds of case stand as listed misses (*Listed misses*, section 2). With the keeper on, the
+share drop lies well below ideal charge sharing, since the keeper refills X. A kit inv_2 driving
+dnand2_kp_4's A sees a plain 3.7 fF load, since X draws most of its Miller charge after the
+driver's 50% point, and the NTP cells' A pins act alike in delay.
 
 ## 7 Block
 
@@ -454,18 +456,19 @@ kit or OpenROAD-flow-scripts is missing, runs `make venv` and `make test`, and p
 times and the pending list. Every ngspice run has one thread and its own folder.
 
 CI must end within 60 minutes on two cores. The table below sets the stage budgets of *usdyn
-architecture*, section 8, against the clean-clone run at commit 083dc69 on two cores (*CI stage
-times*, section 2).
+architecture*, section 8, against the clean-clone run at commit 8aed690 on two cores, the first
+with the NTP twins (*CI stage times*, section 2).
 
-| Stage                             | Budget (min) | Run at 083dc69 (s) |
+| Stage                             | Budget (min) | Run at 8aed690 (s) |
 |-----------------------------------|--------------|--------------------|
-| set-up, two venvs                 | 5            | 47                 |
-| netlists, layout, extraction, LEF | 5            | 31                 |
-| characterisation, three corners   | 15           | 582                |
-| block flow and block timing       | 8            | 48                 |
-| sign-off                          | 22           | 117                |
-| pytest                            | 3            | 144                |
-| whole run                         | 58           | 971                |
+| set-up, two venvs                 | 5            | 43                 |
+| netlists, layout, extraction, LEF | 5            | 20                 |
+| characterisation, three corners   | 15           | 975                |
+| block flow and block timing       | 8            | 45                 |
+| sign-off                          | 22           | 229                |
+| pytest                            | 3            | 214                |
+| whole run                         | 58           | 1527               |
 
-Characterisation is the stage to watch. *CI stage times*, section 3, projects about 1570
-core-seconds for the thirteen cells of the first release at three corners, within its budget.
+The whole run took 25.5 minutes. Characterisation ran 75 s over its budget and pytest 34 s over
+its own, and both are the stages to watch as cells join. Characterisation runs as many ngspice
+processes as the machine has cores, so a CI machine with more cores shortens it.

@@ -15,6 +15,7 @@ The table below gives each case that fails today.
 |-----------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------|
 | tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 501 mV drop at tt, and the share bench with the keeper on gives 198 mV in its worst case, A with a 10 ps edge. The keeper refills X while in_a conducts, the stack node starts near -0.36 V and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 4.4% (327 against 313 mV). |
 | tests/test_capacitance.py::test_pin_acts_as_its_liberty_capacitance[delay] | A kit inv_2 driving dnand2_kp_4's A in its evaluating state has the delay of a plain 3.7 fF load, not the Liberty's 5.79 fF, because X falls and draws its Miller charge mostly after the driver's 50% point. In ngspice the delay moves 2.7 ps between the held and the evaluating state (76.95 against 79.62 ps). The inverter-delay cross-check against OpenSTA passes only because ngspice runs 9.4 ps slower than the kit's Liberty into a plain 5.79 fF, so OpenSTA's hold timing of a driver into a domino pin is about 10 ps optimistic at a 0.12 ns slew. The transition agrees without that offset. |
+| tests/test_cin.py::test_pin_acts_as_its_liberty_capacitance[delay], for dnand2_ntp_4 and dnor2_ntp_4 | The same holds for the NTP cells. In the tt run of tests/test_cin.py a kit inv_2 took 82.7 ps into dnand2_ntp_4's A and 82.3 ps into dnor2_ntp_4's, against 90.4 ps into a plain capacitor of each pin's Liberty figure, with 4.0 and 4.3 ps allowed. The comparison with OpenSTA on the Liberty figure passes (80.9 ps in both) by the same offset. The transition agrees within 1.7 ps. |
 
 ## 3 Weaknesses found by runs
 
@@ -30,5 +31,6 @@ The table below gives findings that no failing test holds, with the run behind e
 | make ntp judges each s on schematics at the nfets trimmed there, and the cell then takes the nfets of the layout trim, 0.28 um narrower in dnand2_ntp_4 and 0.19 um in dnor2_ntp_4. The rows at the layout's widths are judged by the sign-off at the chosen s only, where dnor2_ntp_4's noise margin reads 26.0% at ff 125 C against the 25% limit. | make ntp, and signoff run signoff/usdyn.toml at fb446b2 |
 | The cin bench compares with the twin's netlist in build/extracted, which make extract writes, since the sign-off extracts only the cell under test. A twin redrawn without make extract would be compared in its old form. make test runs make extract before the sign-off, so CI always compares fresh netlists. | reading usdyn/benches/cin.py against the sign-off's bench folders, whose netlist holds one cell |
 | In the held state, CLK low, each NTP data pin reads 10 to 26% above its keeper twin, since the trim matches the evaluating state and moves both states alike. A driver into an NTP pin with CLK low sees that much more load than into the twin's. | the cin rows of signoff run signoff/usdyn.toml at fb446b2, held_mismatch_a_pct and held_mismatch_b_pct at each corner |
+| Two CI stages ran over the plan's two-core budgets in the clean-clone run at 8aed690, characterisation at 975 s against 900 s and pytest at 214 s against 180 s. The whole run took 1527 s against 3480 s. | taskset -c 0,1 bash .ci/run on a clean clone at 8aed690 (*CI stage times*, section 2) |
 | carry4's SDC times CLK as a data input of a virtual clock. With CLK as a clock on its port, OpenROAD's clock-tree step follows it through the domino cells' combinational CLK to Y arcs and stops on a segmentation fault in TritonCTS::separateMacroRegSinks, so the block is routed with no clock timing yet. | make block with create_clock on the CLK port, 4_1_cts |
 | The hold bench's droop on a cell whose stack barely leaks is an artefact of the time step. CLK's feedthrough lifts X to 2.076 V, and the droop reported is how far the solver undershoots as X settles back. The same deck gave 0.040% with the bench's 10 ns step ceiling, 0.0012% with 0.1 ns and 0.38% with gear integration, against a DC settled droop of 0.00005%. All are far inside the 10% limit. | usdyn/benches/hold.py on dnand2_kp_4 at ff 1.95 V 125 C, rerun with each step ceiling and integration method |

@@ -4,8 +4,8 @@
 
 Each figure below comes from `bash .ci/run` on a fresh clone of main, with an empty HOME, on
 this session's 8-core machine. .ci/run writes each stage's wall time to
-build/stage-times.txt and prints it. The runs at commits baeebfe, 083dc69 and 6437584 were held
-to two cores with `taskset -c 0,1`, with other work on the remaining cores. The six-core column comes
+build/stage-times.txt and prints it. The runs at commits baeebfe, 083dc69, 6437584 and 8aed690
+were held to two cores with `taskset -c 0,1`, with other work on the remaining cores. The six-core column comes
 from the run at commit 55b4d7d on cores 2 to 7, before the static cells were drawn and before
 the characteriser kept only the slowest side state of each arc. Every run ended with the
 sign-off verdict SIGNOFF OPEN. The run at baeebfe passed 393 tests with one listed miss, and
@@ -19,18 +19,18 @@ netlists, layout, extraction and LEF is shared by those four stages, and the Ver
 datasheet writers take about a second. The block budget also holds the block's timing, which
 is not built yet. pytest runs on as many workers as there are cores.
 
-| Stage                     | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | 2 cores, 083dc69 (s) | 2 cores, 6437584 (s) | Budget, 2 cores (s) |
-|---------------------------|----------------------|----------------------|----------------------|----------------------|---------------------|
-| set-up                    | 52                   | 53                   | 47                   | 50                   | 300                 |
-| netlists                  | 1                    | 1                    | 2                    | 2                    | 300, shared         |
-| layout                    | 10                   | 22                   | 22                   | 12                   |                     |
-| extraction                | 3                    | 7                    | 7                    | 7                    |                     |
-| LEF                       | 0                    | 0                    | 0                    | 0                    |                     |
-| characterisation          | 351                  | 601                  | 582                  | 754                  | 900                 |
-| block flow                | none                 | none                 | 48                   | 45                   | 480                 |
-| pytest                    | 93                   | 140                  | 144                  | 142                  | 180                 |
-| sign-off                  | 56                   | 138                  | 117                  | 202                  | 1320                |
-| whole run                 | 566                  | 964                  | 971                  | 1215                 | 3480                |
+| Stage            | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | 2 cores, 083dc69 (s) | 2 cores, 6437584 (s) | 2 cores, 8aed690 (s) | Budget, 2 cores (s) |
+|------------------|----------------------|----------------------|----------------------|----------------------|----------------------|---------------------|
+| set-up           | 52                   | 53                   | 47                   | 50                   | 43                   | 300                 |
+| netlists         | 1                    | 1                    | 2                    | 2                    | 1                    | 300, shared         |
+| layout           | 10                   | 22                   | 22                   | 12                   | 12                   |                     |
+| extraction       | 3                    | 7                    | 7                    | 7                    | 6                    |                     |
+| LEF              | 0                    | 0                    | 0                    | 0                    | 1                    |                     |
+| characterisation | 351                  | 601                  | 582                  | 754                  | 975                  | 900                 |
+| block flow       | none                 | none                 | 48                   | 45                   | 45                   | 480                 |
+| pytest           | 93                   | 140                  | 144                  | 142                  | 214                  | 180                 |
+| sign-off         | 56                   | 138                  | 117                  | 202                  | 229                  | 1320                |
+| whole run        | 566                  | 964                  | 971                  | 1215                 | 1527                 | 3480                |
 
 The whole run at 083dc69 took 16.2 minutes on two cores, inside the 60 minutes that CI may
 take. Its sign-off holds the routed check of carry4, which took 19 s of the 117 s, the keeper
@@ -39,6 +39,12 @@ benches of the three domino cells and the three faults of the brief. The run at 
 data and the load axis of the rising setup, which raised characterisation from 582 to 754 s,
 and its share bench runs each vector at a fast and a slow edge, which raised the sign-off from
 117 to 202 s.
+
+The run at 8aed690, the first with the NTP twins, took 25.5 minutes and passed 794 tests with two
+listed misses. The twins raised characterisation from 754 to 975 s, 75 s over its budget, and
+pytest from 142 to 214 s, 34 s over its budget, where the kit comparison's tests and the NTP
+capacitance cross-check each hold a worker for about two minutes and one minute. The whole run
+stays inside the 58 minutes of the budget and the 60 minutes that CI may take.
 
 ## 3 Characterisation
 
@@ -65,6 +71,23 @@ share their keeper twins' functions and take about 170 and 200 core-seconds alon
 projection for all 13 cells at three corners is about 1570 core-seconds, 13 minutes on two
 cores, inside the 15 minutes budgeted. dao22_kp_4 takes the largest share, for its four data inputs with 18 constraint
 searches each.
+
+At 8aed690 the 13 cells took 975 s of wall time on two cores, 16.3 minutes, against the
+projection of 13 minutes above, since the hold searches and the load axis of 6437584 came after
+it. The table below gives that run's times from build/characterise/times.txt, each domino cell
+with its table process and its constraint process, the 24 processes sharing two cores.
+
+| Cell         | Table transients | Searches | tt (s)        | ss (s)        | ff (s)        |
+|--------------|------------------|----------|---------------|---------------|---------------|
+| dnand2_kp_4  | 122              | 92       | 134 and 212   | 129 and 214   | 110 and 222   |
+| dnor2_kp_4   | 124 to 160       | 92       | 171 and 202   | 212 and 222   | 126 and 202   |
+| dao22_kp_4   | 272              | 182      | 388 and 514   | 317 and 544   | 212 and 505   |
+| dnand2_ntp_4 | 122              | 92       | 133 and 199   | 121 and 200   | 106 and 209   |
+| dnor2_ntp_4  | 160              | 92       | 200 and 196   | 193 and 203   | 124 and 203   |
+| inv_4        | 39               | none     | 46            | 38            | 35            |
+| inv_8        | 39               | none     | 52            | 56            | 46            |
+| buf_16       | 39               | none     | 74            | 78            | 79            |
+| conb_1       | 1                | none     | 27            | 29            | 37            |
 
 ## 4 Block flow
 
