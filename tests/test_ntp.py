@@ -181,6 +181,20 @@ def test_secant_without_slope_keeps_the_second_point():
     assert ntp.next_width(3.0, 2.0, 2.9, 2.0) == 2.9
 
 
+def test_secant_trim_takes_start_guess_and_step():
+    # +4% at 3.0 um guesses 2.88 um, which reads +1%: zero at 2.88 - 1 / 25 = 2.84 um.
+    readings = {"start": 4.0, "guess": 1.0, "trimmed": 0.0}
+    asked = []
+
+    def measure(width, step):
+        asked.append((width, step))
+        return readings[step], [{"mismatch_a_pct": readings[step]}]
+
+    found = ntp.secant_trim(measure, 3.0)
+    assert asked == [(3.0, "start"), (2.88, "guess"), (2.84, "trimmed")]
+    assert found["trimmed_um"] == 2.84 and found["start_um"] == 3.0
+
+
 def test_first_guess_narrows_and_widens():
     assert ntp.first_guess(3.0, 5.0) == pytest.approx(2.85)
     assert ntp.first_guess(3.0, -5.0) == pytest.approx(3.15)
@@ -285,12 +299,14 @@ def test_garbled_netlist_fails(tmp_path):
 
 
 def test_missing_twin_netlist_fails(tmp_path):
-    with pytest.raises(common.BenchError, match="run make extract"):
+    with pytest.raises(common.BenchError, match="signoff extract signoff/usdyn.toml dnand2_kp_4"):
         cin.netlist_of("dnand2_kp_4", tmp_path)
 
 
 def test_twin_netlist_without_its_subcircuit_fails(tmp_path):
-    (tmp_path / "dnand2_kp_4.spice").write_text((CASES / "garbled.spice").read_text())
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    (extracted / "dnand2_kp_4.spice").write_text((CASES / "garbled.spice").read_text())
     with pytest.raises(common.BenchError, match="no subcircuit dnand2_kp_4"):
         cin.netlist_of("dnand2_kp_4", tmp_path)
 

@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,9 +13,6 @@ from usdyn.liberty import characterise
 from usdyn.liberty.logic import CellLogic
 from usdyn.sources import ROOT, Corner, SourceError, load_cell
 
-# The twin's extraction, written by make extract with signoff extract: the
-# sign-off extracts only the cell under test into the bench's folder.
-EXTRACTED = ROOT / "build" / "extracted"
 
 
 @dataclass(frozen=True)
@@ -44,13 +40,13 @@ def twin_of(run: common.Setting) -> str:
     return twin
 
 
-def netlist_of(cell: str, folder: Path = EXTRACTED) -> Path:
-    path = folder / f"{cell}.spice"
-    if not path.is_file():
-        raise common.BenchError(f"{cell}: no {path}; run make extract")
-    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", path.read_text(), re.M | re.I):
-        raise common.BenchError(f"{cell}: {path} holds no subcircuit {cell}")
-    return path
+# Take the twin's extraction from make extract, as the characteriser does: the
+# sign-off extracts only the cell under test into the bench's folder.
+def netlist_of(cell: str, root: Path = ROOT) -> Path:
+    try:
+        return characterise.netlist(cell, root)
+    except characterise.CharacteriseError as error:
+        raise common.BenchError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -130,6 +130,13 @@ def rows(limits: Mapping, cell: str, all_corners: list[Corner],
     return found
 
 
+def label(row: Row) -> str:
+    """A row's name with its bounds, as a report's column heading."""
+    bounds = [f"{sign} {bound:g}" for sign, bound in ((">=", row.minimum), ("<=", row.maximum))
+              if bound is not None]
+    return f"{row.name} ({' and '.join(bounds)})"
+
+
 def slack(row: Row, value: float) -> float:
     """Distance inside the limit, as a share of it; negative where the row fails."""
     if row.minimum is None and row.maximum is None:
@@ -164,16 +171,23 @@ def schematic(folder: Path, name: str, cell: dict) -> Path:
     return target / f"{name}.spice"
 
 
+def header(folder: Path, corner: Corner, temp: float | None, models: Path) -> Path:
+    """The model header a bench includes, as the sign-off writes its own."""
+    temperature = corner.temp if temp is None else temp
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.spice"
+    path.write_text(f"* {corner.name} at {temperature:g} C\n"
+                    f".lib {models} {corner.process}\n"
+                    f".temp {temperature:g}\n.param vdd={corner.vdd:g}\n")
+    return path
+
+
 def run_bench(bench: str, name: str, cell: Cell, netlist: Path, corner: Corner,
               temp: float | None, folder: Path, models: Path) -> dict[str, float]:
     temperature = corner.temp if temp is None else temp
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"* {corner.name} at {temperature:g} C\n"
-                      f".lib {models} {corner.process}\n"
-                      f".temp {temperature:g}\n.param vdd={corner.vdd:g}\n")
-    setting = common.Setting(name, corner.name, corner.vdd, temperature, folder, header,
-                             netlist, cell_logic(cell.table), cell)
+    setting = common.Setting(name, corner.name, corner.vdd, temperature, folder,
+                             header(folder, corner, temp, models), netlist,
+                             cell_logic(cell.table), cell)
     module = importlib.import_module(f"usdyn.benches.{bench}")
     try:
         return module.bench(setting)
@@ -299,12 +313,7 @@ def report(name: str, sweep_result: dict, slacks: dict, choice: tuple, command: 
              "each one, with no wiring parasitics. Each bench ran at the corners and "
              "temperatures of its specification rows, and each figure below is the worst over "
              "them. A figure marked with an asterisk misses its limit.", ""]
-    limits = []
-    for row in rows_:
-        bounds = [f"{sign} {bound:g}" for sign, bound in ((">=", row.minimum),
-                                                           ("<=", row.maximum))
-                  if bound is not None]
-        limits.append(f"{row.name} ({' and '.join(bounds)})")
+    limits = [label(row) for row in rows_]
     for index, flavour in enumerate(sweep_result["flavours"]):
         lines += [f"## {2 + index} {flavour}", "",
                   f"The table below gives each row's worst figure with a {flavour} keeper.", ""]

@@ -161,18 +161,9 @@ class Sweep:
     base:       Path
 
 
-def header(folder: Path, corner: Corner, temp: float | None, models: Path) -> Path:
-    temperature = corner.temp if temp is None else temp
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(f"* {corner.name} at {temperature:g} C\n.lib {models} {corner.process}\n"
-                    f".temp {temperature:g}\n.param vdd={corner.vdd:g}\n")
-    return path
-
-
 def cin_run(sweep: Sweep, changed: Cell, netlist: Path, corner: Corner, folder: Path,
             twin: Path) -> dict[str, float]:
-    path = header(folder, corner, None, sweep.models)
+    path = keeper.header(folder, corner, None, sweep.models)
     setting = common.Setting(sweep.name, corner.name, corner.vdd, corner.temp, folder, path,
                              netlist, cell_logic(changed.table), changed)
     try:
@@ -199,18 +190,24 @@ def cin_at(sweep: Sweep, s: float, nfet_um: float, label: str) -> tuple[float, l
     return centre(figures), figures
 
 
+def secant_trim(measure, start_um: float) -> dict:
+    """Centre the cin mismatch by the nfet width: the start, a proportional guess,
+    then one secant step. measure(width, step) gives the centre and every corner's
+    figures."""
+    start_pct, start_figures = measure(start_um, "start")
+    guess = rounded(first_guess(start_um, start_pct), NFET_STEP_UM)
+    guess_pct, _ = measure(guess, "guess")
+    final = rounded(next_width(start_um, start_pct, guess, guess_pct), NFET_STEP_UM)
+    final_pct, final_figures = measure(final, "trimmed")
+    return {"start_um": start_um, "start_figures": start_figures, "trimmed_um": final,
+            "trimmed_figures": final_figures, "centre_pct": final_pct}
+
+
 def trim(sweep: Sweep, s: float) -> dict:
-    """Centre the cin mismatch by the nfet width: the untrimmed point, a proportional
-    guess, then one secant step, each at every corner."""
-    tag = f"s{s:.2f}"
-    start = untrimmed_um(sweep.cell, s)
-    start_pct, start_figures = cin_at(sweep, s, start, f"{tag}_untrimmed")
-    guess = rounded(first_guess(start, start_pct), NFET_STEP_UM)
-    guess_pct, _ = cin_at(sweep, s, guess, f"{tag}_guess")
-    final = rounded(next_width(start, start_pct, guess, guess_pct), NFET_STEP_UM)
-    final_pct, final_figures = cin_at(sweep, s, final, f"{tag}_trimmed")
-    return {"s": s, "untrimmed_um": start, "untrimmed_figures": start_figures,
-            "trimmed_um": final, "trimmed_figures": final_figures, "centre_pct": final_pct}
+    """The schematic's trim at one s, from (1 - s) x W_in."""
+    found = secant_trim(lambda width, step: cin_at(sweep, s, width, f"s{s:.2f}_{step}"),
+                        untrimmed_um(sweep.cell, s))
+    return {"s": s, **found}
 
 
 def benches_at(sweep: Sweep, s: float, nfet_um: float) -> dict:
@@ -274,15 +271,11 @@ def layout_trim(sweep: Sweep, s: float, start_um: float) -> dict:
     """The schematic's trimmed width, a proportional guess and one secant step,
     each drawn, extracted and measured at every corner against the twin's
     extraction."""
-    tag = f"layout_s{s:.2f}"
     twin = cin.netlist_of(str(sweep.cell.get("twin")))
-    start_pct, start_figures = extracted_cin(sweep, s, start_um, f"{tag}_start", twin)
-    guess = rounded(first_guess(start_um, start_pct), NFET_STEP_UM)
-    guess_pct, _ = extracted_cin(sweep, s, guess, f"{tag}_guess", twin)
-    final = rounded(next_width(start_um, start_pct, guess, guess_pct), NFET_STEP_UM)
-    final_pct, final_figures = extracted_cin(sweep, s, final, f"{tag}_trimmed", twin)
-    return {"s": s, "start_um": start_um, "start_figures": start_figures,
-            "trimmed_um": final, "trimmed_figures": final_figures, "centre_pct": final_pct}
+    found = secant_trim(lambda width, step: extracted_cin(sweep, s, width,
+                                                          f"layout_s{s:.2f}_{step}", twin),
+                        start_um)
+    return {"s": s, **found}
 
 
 def sweep_point(sweep: Sweep, s: float) -> dict:
@@ -398,14 +391,9 @@ def report(name: str, result: dict, chosen: float, command: str) -> str:
         roles_ = roles(sweep.cell)
         width, length = chosen_sizes[roles_.ntp_pfets[0]]
         lines.append(f"| {s:.2f} | {width:g}/{length:g} | {chosen_sizes[roles_.precharge][0]:g} "
-                     f"| {data['untrimmed_um']:g} | {mismatch_range(data['untrimmed_figures'])} "
+                     f"| {data['start_um']:g} | {mismatch_range(data['start_figures'])} "
                      f"| {data['trimmed_um']:g} | {mismatch_range(data['trimmed_figures'])} |")
-    limits = []
-    for row in sweep.rows:
-        bounds = [f"{sign} {bound:g}" for sign, bound in ((">=", row.minimum),
-                                                           ("<=", row.maximum))
-                  if bound is not None]
-        limits.append(f"{row.name} ({' and '.join(bounds)})")
+    limits = [keeper.label(row) for row in sweep.rows]
     lines += ["", "## 3 Rows", "",
               "The table below gives each row's worst figure at the trimmed width. A figure "
               "marked with an asterisk misses its limit.", "",
@@ -420,7 +408,7 @@ def report(name: str, result: dict, chosen: float, command: str) -> str:
     data = result["points"][chosen]
     lines += ["", "## 4 Choice", "",
               f"The least s that meets every row, plus one step of {S_STEP}, is {chosen:.2f}. "
-              f"Its data nfets are {data['trimmed_um']:g} um against {data['untrimmed_um']:g} "
+              f"Its data nfets are {data['trimmed_um']:g} um against {data['start_um']:g} "
               "um untrimmed.", ""]
     layout = result.get("layout")
     if layout:
