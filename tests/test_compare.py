@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from usdyn import provenance
+from usdyn.layout.stick import parse
 from usdyn.reports import compare
 from usdyn.sources import ROOT, Kit, load_cell, load_kit
 
@@ -533,8 +534,10 @@ def test_project_and_kit_areas():
     kit = load_kit()
     size = lambda cell: compare.read_lef_size(compare.lef_path(cell, kit), cell)
     sizes = {cell: size(cell) for pair in compare.PAIRS for cell in (gate.cell for gate in pair.kit)}
-    assert np.prod(size("dnand2_kp_4")) == pytest.approx(37.536, abs=1e-3)
-    assert np.prod(size("dnor2_kp_4")) == pytest.approx(37.536, abs=1e-3)
+    # A domino cell's LEF is its stick diagram's sites of 0.46 by 5.44 um.
+    for cell in ("dnand2_kp_4", "dnor2_kp_4"):
+        sites = parse(ROOT / "cells" / cell / f"{cell}.stick").sites
+        assert np.prod(size(cell)) == pytest.approx(sites * 0.46 * 5.44, abs=1e-3)
     # usdyn design, section 1: 11.26, 15.01 and 26.28 um2.
     assert compare.total_area(sizes, NAND2.kit) == pytest.approx(11.2608, abs=1e-4)
     assert compare.total_area(sizes, NOR2.kit) == pytest.approx(15.0144, abs=1e-4)

@@ -15,7 +15,7 @@ import pytest
 
 from usdyn.layout import magic
 from usdyn.layout.stick import StickError, check, parse
-from usdyn.sources import ROOT, load_cell, load_template, template_of
+from usdyn.sources import ROOT, cell_of, load_cell, load_template, read_toml, template_of
 
 CASES = ROOT / "tests" / "cases" / "stick"
 CELLS = ["dnand2_kp_4", "tap_1", "fill_1"]
@@ -72,7 +72,6 @@ def test_crooked_segment_fails():
 @pytest.mark.parametrize("case, cell, message", [
     ("off_track.stick",        "fill_1",      "not on a track crossing"),
     ("short_finger.stick",     "dnand2_kp_4", "output_p has 2 fingers in cell.toml but 1"),
-    ("mixed_widths.stick",     "dnand2_kp_4", "mixes finger widths"),
 ])
 def test_topology_errors(case, cell, message):
     with pytest.raises(StickError, match=message):
@@ -110,6 +109,110 @@ def test_contact_on_no_poly_fails():
 
 
 # ------------------------------------------------------------------------------
+#  Steps, shared contacts and dense columns
+# ------------------------------------------------------------------------------
+STEPS = cell_of(read_toml(CASES / "steps" / "cell.toml", "cell description"), "steps")
+
+
+def steps(case: str) -> magic.Geometry:
+    """The test cell of tests/cases/stick/steps drawn from one stick case."""
+    shape = magic.Geometry(parse(CASES / case), STEPS, load_template())
+    shape.build()
+    return shape
+
+
+def boxes(shape: magic.Geometry, layer: str) -> list:
+    return sorted((round(s.x1, 4), round(s.y1, 4), round(s.x2, 4), round(s.y2, 4))
+                  for s in shape.shapes if s.layer == layer)
+
+
+def test_step_on_an_inner_node_moves_the_narrow_gate():
+    shape = steps("steps/steps.stick")
+    # upper (0.84 um) on column 11, lower (0.42 um) on column 13 across the
+    # uncontacted node: L/2 + 0.25 (poly.7) + 0.075 (poly.4) + L/2 = 0.475 um.
+    assert shape.x(11) == pytest.approx(11 * 0.23)
+    assert shape.x(13) - shape.x(11) == pytest.approx(0.475)
+    wide = [b for b in boxes(shape, "ndiff") if b[3] == pytest.approx(0.29 + 0.84)]
+    upper = next(b for b in wide if b[0] < 11 * 0.23 < b[2])
+    assert upper[2] == pytest.approx(11 * 0.23 + 0.075 + 0.25)
+    lower_poly = next(b for b in boxes(shape, "poly") if b[0] < shape.x(13) < b[2])
+    assert lower_poly[0] - upper[2] == pytest.approx(0.075)
+
+
+def test_step_on_a_contact_spans_the_shorter_finger():
+    shape = steps("steps/steps.stick")
+    # wide (0.84 um) on column 3 and narrow (0.42 um) on column 5 share Y on column 4.
+    assert shape.x(5) - shape.x(3) == pytest.approx(0.475)
+    contact = next(b for b in boxes(shape, "ndc") if b[0] < 4 * 0.23 < b[2])
+    assert (contact[1], contact[3]) == pytest.approx((0.29 + 0.06, 0.29 + 0.42 - 0.06))
+    assert shape.x(5) - 0.075 - contact[2] >= 0.055 - 1e-9          # licon.11 kept
+
+
+def test_step_between_pinned_gates_fails_naming_the_line():
+    with pytest.raises(StickError, match=r"step_pinned.stick:7: the gates on columns 3 to 5 "
+                                         r"cannot keep their spacing .* pins on columns \[3, 5\]"):
+        steps("step_pinned.stick")
+
+
+def test_narrow_finger_between_held_steps_fails_naming_the_line():
+    with pytest.raises(StickError, match=r"notch_squeezed.stick:7: the gates on columns 5 to 9 "
+                                         r"cannot keep their spacing"):
+        steps("notch_squeezed.stick")
+
+
+def test_long_gates_on_one_contact_move_apart():
+    cell = cell_of(read_toml(CASES / "long_pair" / "cell.toml", "cell description"), "long_pair")
+    shape = magic.Geometry(parse(CASES / "long_pair" / "long_pair.stick"), cell, load_template())
+    shape.build()
+    # Each side of the X contact needs L/2 + 0.085 + 0.055 um, 0.2525 um, which the
+    # contact's 0.005 um grid makes 0.255 um: the pinned left gate stays, the right moves.
+    assert shape.x(3) == pytest.approx(3 * 0.23)
+    assert shape.x(5) - shape.x(3) == pytest.approx(0.51)
+    contact = next(b for b in boxes(shape, "pdc") if b[0] < 4 * 0.23 + 0.05 < b[2])
+    gates = [b for b in boxes(shape, "poly") if b[3] > 5.0]
+    assert contact[0] - max(g[2] for g in gates if g[2] < contact[0]) >= 0.055 - 1e-9
+    assert min(g[0] for g in gates if g[0] > contact[2]) - contact[2] >= 0.055 - 1e-9
+
+
+def test_dense_span_takes_the_contacted_pitch():
+    shape = steps("dense.stick")
+    assert [round(shape.x(column), 4) for column in range(4, 15)] == \
+        [0.92, 1.15, 1.365, 1.58, 1.795, 2.055, 2.225, 2.44, 2.655, 2.99, 3.22]
+    # lower, narrower than upper across column 8, moves 0.045 um off its column.
+    assert shape.x(9) - shape.x(7) == pytest.approx(0.475)
+    gates = [b for b in boxes(shape, "poly") if b[1] < 0.29 < b[3]]
+    contacts = boxes(shape, "ndc")
+    for gate in gates:
+        nearest = min(min(abs(c[0] - gate[2]), abs(gate[0] - c[2])) for c in contacts)
+        assert nearest >= 0.055 - 1e-9                                # licon.11 kept
+    assert min(abs(c[0] - g[2]) for c in contacts for g in gates) == pytest.approx(0.055)
+
+
+def test_dense_span_of_one_column_fails_naming_the_line():
+    with pytest.raises(StickError, match=r"dense_garbled.stick:7: expected 'dense FIRST LAST'"):
+        parse(CASES / "dense_garbled.stick")
+
+
+def test_pin_inside_a_dense_span_fails_naming_the_line():
+    with pytest.raises(StickError, match=r"dense_pin_off_track.stick:10: pin C on column 7 "
+                                         r"lies -0.030 um off its track"):
+        steps("dense_pin_off_track.stick")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("dense 12 5", "dense columns must rise, 12 to 5"),
+    ("dense 5 19", "dense span 5 to 19 runs outside columns 0 to 18"),
+    ("dense 5 x",  "column 'x' is not a whole number"),
+])
+def test_garbled_dense_spans_fail(tmp_path, line, message):
+    text = (CASES / "dense.stick").read_text().replace("dense 5 12", line)
+    path = tmp_path / "dense.stick"
+    path.write_text(text)
+    with pytest.raises(StickError, match=re.escape(f"{path}:7") + ".*" + re.escape(message)):
+        magic.Geometry(parse(path), STEPS, load_template())
+
+
+# ------------------------------------------------------------------------------
 #  Widths come from cell.toml
 # ------------------------------------------------------------------------------
 def test_width_changes_geometry(tmp_path):
@@ -122,8 +225,8 @@ def test_width_changes_geometry(tmp_path):
     cell_toml.write_text(text.replace(marker, marker.replace("4.0", "3.6")))
     after = geometry(root, "dnand2_kp_4").shapes
     assert before != after
-    tall = [s for s in after if s.layer == "pdiff" and round(s.y2 - s.y1, 3) == 1.8]
-    assert len(tall) == 1
+    heights = {round(s.y2 - s.y1, 3) for s in after if s.layer == "pdiff"}
+    assert 1.8 in heights and 2.0 not in heights
 
 
 # ------------------------------------------------------------------------------
@@ -165,13 +268,14 @@ def test_committed_mag_loads_in_magic(tmp_path, cell):
 def test_implant_bands_reach_the_gds(tmp_path):
     import gdstk
     gds = magic.compile_cell("dnand2_kp_4", build=tmp_path / "build", into=tmp_path / "views")
+    width = parse(ROOT / "cells" / "dnand2_kp_4" / "dnand2_kp_4.stick").sites * 0.46
     library = gdstk.read_gds(str(gds))
     top = library.top_level()[0]
     bands = {(p.layer, p.datatype): p.bounding_box() for p in top.polygons
              if (p.layer, p.datatype) in ((93, 44), (94, 20))}
     (nx1, ny1), (nx2, ny2) = bands[(93, 44)]
     (px1, py1), (px2, py2) = bands[(94, 20)]
-    assert (round(nx1, 3), round(nx2, 3)) == (0.0, 6.9)
+    assert (round(nx1, 3), round(nx2, 3)) == (0.0, round(width, 3))
     assert round(ny2, 3) == round(py1, 3) == 2.72
 
 
@@ -192,16 +296,21 @@ def long_keeper(tmp_path: Path) -> Path:
     return root
 
 
+def keeper_column(shape: magic.Geometry) -> int:
+    strip = next(strip for strip in shape.stick.strips if "keeper" in strip.tokens)
+    return strip.column + strip.tokens.index("keeper")
+
+
 def test_long_gate_pushes_its_contacts_out(tmp_path):
     shape = geometry(long_keeper(tmp_path), "dnand2_kp_4")
-    keeper_x = 13 * 0.23
+    keeper_x = shape.x(keeper_column(shape))
     contacts = sorted(s.x1 + 0.085 for s in shape.shapes
                       if s.layer == "pdc" and abs(s.y2 - 5.09) < 1e-6 and abs(s.y1 - 4.79) < 1e-6)
     beside = [x for x in contacts if abs(x - keeper_x) < 0.5]
     assert len(beside) == 2
     for x in beside:
         assert abs(x - keeper_x) - 0.15 - 0.085 >= 0.055 - 1e-9     # licon.11 kept
-    poly = [s for s in shape.shapes if s.layer == "poly" and abs((s.x1 + s.x2) / 2 - keeper_x) < 1e-6
+    poly = [s for s in shape.shapes if s.layer == "poly" and abs((s.x1 + s.x2) / 2 - keeper_x) < 0.005
             and s.y2 > 5.0]
     assert round(poly[0].x2 - poly[0].x1, 3) == 0.3
 
@@ -217,6 +326,7 @@ def test_hvt_gate_gets_hvtp_to_the_top_edge(tmp_path):
 
 def test_hvtp_over_a_plain_gate_fails(tmp_path):
     shape = geometry(long_keeper(tmp_path), "dnand2_kp_4")
-    shape._gates.append((14, 4.73, 5.15, 0.15, None))       # a plain pfet beside the keeper
-    with pytest.raises(StickError, match="would cover the gate on column 14"):
+    beside = keeper_column(shape) + 1
+    shape._gates.append((beside, 4.73, 5.15, 0.15, None))   # a plain pfet beside the keeper
+    with pytest.raises(StickError, match=f"would cover the gate on column {beside}"):
         shape.implants()

@@ -3,255 +3,231 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 0 544 1932 1088
+rect 0 544 1472 1088
 << pwell >>
-rect 0 0 1932 544
+rect 0 0 1472 544
 << nmos >>
-rect 123 58 153 408
 rect 215 58 245 408
 rect 307 58 337 408
 rect 399 58 429 408
 rect 491 58 521 408
 rect 583 58 613 408
+rect 675 58 705 408
+rect 767 58 797 408
 rect 859 58 889 408
 rect 951 58 981 408
 rect 1043 58 1073 408
-rect 1135 58 1165 408
-rect 1411 58 1441 142
-rect 1687 58 1717 158
-rect 1779 58 1809 158
+rect 1138 58 1168 158
+rect 1227 58 1257 158
+rect 1322 58 1352 142
 << pmos >>
-rect 123 880 153 1030
+rect 104 946 149 1030
 rect 215 880 245 1030
-rect 575 946 620 1030
-rect 1411 946 1441 1030
-rect 1687 630 1717 1030
-rect 1779 630 1809 1030
+rect 1043 880 1073 1030
+rect 1138 630 1168 1030
+rect 1227 630 1257 1030
+rect 1322 946 1352 1030
 << ndiff >>
-rect 63 396 123 408
-rect 63 70 75 396
-rect 109 70 123 396
-rect 63 58 123 70
-rect 153 396 215 408
-rect 153 70 167 396
+rect 155 396 215 408
+rect 155 70 167 396
 rect 201 70 215 396
-rect 153 58 215 70
-rect 245 58 307 408
-rect 337 396 399 408
-rect 337 70 351 396
-rect 385 70 399 396
-rect 337 58 399 70
-rect 429 58 491 408
-rect 521 396 583 408
-rect 521 70 535 396
-rect 569 70 583 396
-rect 521 58 583 70
-rect 613 396 673 408
+rect 155 58 215 70
+rect 245 396 307 408
+rect 245 70 259 396
+rect 293 70 307 396
+rect 245 58 307 70
+rect 337 58 399 408
+rect 429 396 491 408
+rect 429 70 443 396
+rect 477 70 491 396
+rect 429 58 491 70
+rect 521 58 583 408
+rect 613 396 675 408
 rect 613 70 627 396
-rect 661 70 673 396
-rect 613 58 673 70
-rect 799 396 859 408
-rect 799 70 811 396
+rect 661 70 675 396
+rect 613 58 675 70
+rect 705 58 767 408
+rect 797 396 859 408
+rect 797 70 811 396
 rect 845 70 859 396
-rect 799 58 859 70
+rect 797 58 859 70
 rect 889 58 951 408
 rect 981 396 1043 408
 rect 981 70 995 396
 rect 1029 70 1043 396
 rect 981 58 1043 70
-rect 1073 58 1135 408
-rect 1165 396 1225 408
-rect 1165 70 1179 396
-rect 1213 70 1225 396
-rect 1627 146 1687 158
-rect 1165 58 1225 70
-rect 1351 130 1411 142
-rect 1351 70 1363 130
-rect 1397 70 1411 130
-rect 1351 58 1411 70
-rect 1441 130 1501 142
-rect 1441 70 1455 130
-rect 1489 70 1501 130
-rect 1441 58 1501 70
-rect 1627 70 1639 146
-rect 1673 70 1687 146
-rect 1627 58 1687 70
-rect 1717 146 1779 158
-rect 1717 70 1731 146
-rect 1765 70 1779 146
-rect 1717 58 1779 70
-rect 1809 146 1869 158
-rect 1809 70 1823 146
-rect 1857 70 1869 146
-rect 1809 58 1869 70
+rect 1073 158 1123 408
+rect 1073 146 1138 158
+rect 1073 70 1087 146
+rect 1121 70 1138 146
+rect 1073 58 1138 70
+rect 1168 146 1227 158
+rect 1168 70 1179 146
+rect 1213 70 1227 146
+rect 1168 58 1227 70
+rect 1257 142 1307 158
+rect 1257 130 1322 142
+rect 1257 70 1271 130
+rect 1305 70 1322 130
+rect 1257 58 1322 70
+rect 1352 130 1409 142
+rect 1352 70 1363 130
+rect 1397 70 1409 130
+rect 1352 58 1409 70
 << pdiff >>
-rect 63 1018 123 1030
-rect 63 892 75 1018
-rect 109 892 123 1018
-rect 63 880 123 892
-rect 153 1018 215 1030
-rect 153 892 167 1018
-rect 201 892 215 1018
-rect 153 880 215 892
+rect 47 1018 104 1030
+rect 47 958 59 1018
+rect 93 958 104 1018
+rect 47 946 104 958
+rect 149 1018 215 1030
+rect 149 958 167 1018
+rect 201 958 215 1018
+rect 149 946 215 958
+rect 165 880 215 946
 rect 245 1018 305 1030
 rect 245 892 259 1018
 rect 293 892 305 1018
-rect 518 1018 575 1030
-rect 518 958 530 1018
-rect 564 958 575 1018
-rect 518 946 575 958
-rect 620 1018 678 1030
-rect 620 958 632 1018
-rect 666 958 678 1018
-rect 620 946 678 958
-rect 1351 1018 1411 1030
-rect 1351 958 1363 1018
-rect 1397 958 1411 1018
-rect 1351 946 1411 958
-rect 1441 1018 1501 1030
-rect 1441 958 1455 1018
-rect 1489 958 1501 1018
-rect 1441 946 1501 958
-rect 1627 1018 1687 1030
 rect 245 880 305 892
-rect 1627 642 1639 1018
-rect 1673 642 1687 1018
-rect 1627 630 1687 642
-rect 1717 1018 1779 1030
-rect 1717 642 1731 1018
-rect 1765 642 1779 1018
-rect 1717 630 1779 642
-rect 1809 1018 1869 1030
-rect 1809 642 1823 1018
-rect 1857 642 1869 1018
-rect 1809 630 1869 642
+rect 983 1018 1043 1030
+rect 983 892 995 1018
+rect 1029 892 1043 1018
+rect 983 880 1043 892
+rect 1073 1018 1138 1030
+rect 1073 892 1087 1018
+rect 1121 892 1138 1018
+rect 1073 880 1138 892
+rect 1088 630 1138 880
+rect 1168 1018 1227 1030
+rect 1168 642 1179 1018
+rect 1213 642 1227 1018
+rect 1168 630 1227 642
+rect 1257 1018 1322 1030
+rect 1257 958 1271 1018
+rect 1305 958 1322 1018
+rect 1257 946 1322 958
+rect 1352 1018 1409 1030
+rect 1352 958 1363 1018
+rect 1397 958 1409 1018
+rect 1352 946 1409 958
+rect 1257 630 1307 946
 << ndiffc >>
-rect 75 70 109 396
 rect 167 70 201 396
-rect 351 70 385 396
-rect 535 70 569 396
+rect 259 70 293 396
+rect 443 70 477 396
 rect 627 70 661 396
 rect 811 70 845 396
 rect 995 70 1029 396
-rect 1179 70 1213 396
+rect 1087 70 1121 146
+rect 1179 70 1213 146
+rect 1271 70 1305 130
 rect 1363 70 1397 130
-rect 1455 70 1489 130
-rect 1639 70 1673 146
-rect 1731 70 1765 146
-rect 1823 70 1857 146
 << pdiffc >>
-rect 75 892 109 1018
-rect 167 892 201 1018
+rect 59 958 93 1018
+rect 167 958 201 1018
 rect 259 892 293 1018
-rect 530 958 564 1018
-rect 632 958 666 1018
+rect 995 892 1029 1018
+rect 1087 892 1121 1018
+rect 1179 642 1213 1018
+rect 1271 958 1305 1018
 rect 1363 958 1397 1018
-rect 1455 958 1489 1018
-rect 1639 642 1673 1018
-rect 1731 642 1765 1018
-rect 1823 642 1857 1018
 << poly >>
-rect 123 1030 153 1056
+rect 104 1030 149 1056
 rect 215 1030 245 1056
-rect 575 1030 620 1056
-rect 1411 1030 1441 1056
-rect 1687 1030 1717 1056
-rect 1779 1030 1809 1056
-rect 575 920 620 946
-rect 123 831 153 880
-rect 215 831 245 880
-rect 583 849 613 920
-rect 123 801 245 831
-rect 565 833 631 849
-rect 123 543 153 801
-rect 565 799 581 833
-rect 615 799 631 833
-rect 565 783 631 799
-rect 197 731 263 747
-rect 197 697 213 731
-rect 247 697 263 731
-rect 197 681 263 697
-rect 473 731 539 747
-rect 473 697 489 731
-rect 523 697 539 731
-rect 473 681 539 697
-rect 841 731 907 747
-rect 841 697 857 731
-rect 891 697 907 731
-rect 841 681 907 697
-rect 1117 731 1183 747
-rect 1117 697 1133 731
-rect 1167 697 1183 731
-rect 1117 681 1183 697
-rect 105 527 171 543
-rect 105 493 121 527
-rect 155 493 171 527
-rect 105 477 171 493
-rect 123 408 153 477
-rect 215 408 245 681
-rect 289 527 355 543
-rect 289 493 305 527
-rect 339 525 355 527
-rect 339 495 429 525
-rect 339 493 355 495
-rect 289 477 355 493
-rect 307 408 337 477
-rect 399 408 429 495
-rect 491 408 521 681
-rect 565 527 631 543
-rect 565 493 581 527
-rect 615 493 631 527
-rect 565 477 631 493
-rect 583 408 613 477
-rect 859 408 889 681
-rect 933 527 999 543
-rect 933 493 949 527
-rect 983 525 999 527
-rect 983 495 1073 525
-rect 983 493 999 495
-rect 933 477 999 493
-rect 951 408 981 477
-rect 1043 408 1073 495
-rect 1135 408 1165 681
-rect 1411 475 1441 946
-rect 1347 459 1441 475
-rect 1347 425 1363 459
-rect 1397 425 1441 459
-rect 1347 409 1441 425
-rect 1411 142 1441 409
-rect 1687 407 1717 630
-rect 1779 407 1809 630
-rect 1687 391 1809 407
-rect 1687 357 1731 391
-rect 1765 357 1809 391
-rect 1687 341 1809 357
-rect 1687 158 1717 341
-rect 1779 158 1809 341
-rect 123 32 153 58
+rect 1043 1030 1073 1056
+rect 1138 1030 1168 1056
+rect 1227 1030 1257 1056
+rect 1322 1030 1352 1056
+rect 104 920 149 946
+rect 112 475 142 920
+rect 215 543 245 880
+rect 657 867 723 883
+rect 657 833 673 867
+rect 707 833 723 867
+rect 657 817 723 833
+rect 289 731 355 747
+rect 289 697 305 731
+rect 339 697 355 731
+rect 289 681 355 697
+rect 565 731 631 747
+rect 565 697 581 731
+rect 615 697 631 731
+rect 565 681 631 697
+rect 197 527 263 543
+rect 197 493 213 527
+rect 247 493 263 527
+rect 197 477 263 493
+rect 59 459 142 475
+rect 59 425 75 459
+rect 109 427 142 459
+rect 109 425 125 427
+rect 59 409 125 425
+rect 215 408 245 477
+rect 307 408 337 681
+rect 381 527 447 543
+rect 381 493 397 527
+rect 431 525 447 527
+rect 431 495 521 525
+rect 431 493 447 495
+rect 381 477 447 493
+rect 399 408 429 477
+rect 491 408 521 495
+rect 583 408 613 681
+rect 675 408 705 817
+rect 933 731 999 747
+rect 933 697 949 731
+rect 983 697 999 731
+rect 933 681 999 697
+rect 749 527 815 543
+rect 749 493 765 527
+rect 799 525 815 527
+rect 799 495 889 525
+rect 799 493 815 495
+rect 749 477 815 493
+rect 767 408 797 477
+rect 859 408 889 495
+rect 951 408 981 681
+rect 1043 543 1073 880
+rect 1025 527 1091 543
+rect 1025 493 1041 527
+rect 1075 493 1091 527
+rect 1025 477 1091 493
+rect 1043 408 1073 477
+rect 1138 389 1168 630
+rect 1227 389 1257 630
+rect 1322 407 1352 946
+rect 1304 391 1370 407
+rect 1304 389 1320 391
+rect 1138 359 1320 389
+rect 1138 158 1168 359
+rect 1227 158 1257 359
+rect 1304 357 1320 359
+rect 1354 357 1370 391
+rect 1304 341 1370 357
+rect 1322 142 1352 341
 rect 215 32 245 58
 rect 307 32 337 58
 rect 399 32 429 58
 rect 491 32 521 58
 rect 583 32 613 58
+rect 675 32 705 58
+rect 767 32 797 58
 rect 859 32 889 58
 rect 951 32 981 58
 rect 1043 32 1073 58
-rect 1135 32 1165 58
-rect 1411 32 1441 58
-rect 1687 32 1717 58
-rect 1779 32 1809 58
+rect 1138 32 1168 58
+rect 1227 32 1257 58
+rect 1322 32 1352 58
 << polycont >>
-rect 581 799 615 833
-rect 213 697 247 731
-rect 489 697 523 731
-rect 857 697 891 731
-rect 1133 697 1167 731
-rect 121 493 155 527
-rect 305 493 339 527
-rect 581 493 615 527
-rect 949 493 983 527
-rect 1363 425 1397 459
-rect 1731 357 1765 391
+rect 673 833 707 867
+rect 305 697 339 731
+rect 581 697 615 731
+rect 213 493 247 527
+rect 75 425 109 459
+rect 397 493 431 527
+rect 949 697 983 731
+rect 765 493 799 527
+rect 1041 493 1075 527
+rect 1320 357 1354 391
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -269,88 +245,68 @@ rect 1075 1071 1133 1105
 rect 1167 1071 1225 1105
 rect 1259 1071 1317 1105
 rect 1351 1071 1409 1105
-rect 1443 1071 1501 1105
-rect 1535 1071 1593 1105
-rect 1627 1071 1685 1105
-rect 1719 1071 1777 1105
-rect 1811 1071 1869 1105
-rect 1903 1071 1932 1105
-rect 75 1018 109 1071
-rect 75 876 109 892
+rect 1443 1071 1472 1105
+rect 59 1018 93 1071
+rect 59 942 93 958
 rect 167 1018 201 1034
-rect 167 876 201 892
+rect 167 935 201 958
 rect 259 1018 293 1071
-rect 530 1018 564 1034
-rect 632 1018 666 1071
-rect 564 958 569 1003
-rect 530 942 569 958
-rect 632 942 666 958
-rect 1363 1018 1397 1071
-rect 1363 942 1397 958
-rect 1455 1018 1489 1034
-rect 535 935 569 942
 rect 259 876 293 892
-rect 581 833 615 849
-rect 1455 833 1489 958
-rect 615 799 1489 833
-rect 581 783 615 799
-rect 213 731 247 747
-rect 489 731 523 747
-rect 247 697 489 731
-rect 213 681 247 697
-rect 489 681 523 697
-rect 857 731 891 747
-rect 1133 731 1167 747
-rect 891 697 1133 731
-rect 857 681 891 697
-rect 1133 681 1167 697
-rect 121 595 615 629
-rect 121 527 155 595
-rect 305 527 339 543
-rect 259 493 305 527
-rect 121 477 155 493
-rect 305 477 339 493
-rect 581 527 615 595
-rect 581 477 615 493
-rect 949 527 983 543
-rect 949 477 983 493
-rect 1363 459 1397 493
-rect 75 396 109 412
-rect 75 17 109 70
+rect 995 1018 1029 1034
+rect 673 867 707 883
+rect 995 876 1029 892
+rect 1087 1018 1121 1071
+rect 1087 876 1121 892
+rect 1179 1018 1213 1034
+rect 673 799 707 833
+rect 673 765 983 799
+rect 305 731 339 747
+rect 581 731 615 747
+rect 339 697 581 731
+rect 305 681 339 697
+rect 581 681 615 697
+rect 949 731 983 765
+rect 949 681 983 697
+rect 1271 1018 1305 1071
+rect 1271 942 1305 958
+rect 1363 1018 1397 1034
+rect 1363 901 1397 958
+rect 213 595 1075 629
+rect 213 527 247 595
+rect 213 477 247 493
+rect 397 527 431 543
+rect 397 477 431 493
+rect 765 527 799 543
+rect 765 477 799 493
+rect 1041 527 1075 595
+rect 1041 477 1075 493
+rect 1179 527 1213 642
+rect 1179 493 1259 527
+rect 75 459 109 475
+rect 75 289 109 425
 rect 167 396 201 412
-rect 167 54 201 70
-rect 351 396 385 412
-rect 351 54 385 70
-rect 535 396 569 412
-rect 535 54 569 70
+rect 167 17 201 70
+rect 259 396 293 412
+rect 259 54 293 70
+rect 443 396 477 412
+rect 443 54 477 70
 rect 627 396 661 412
-rect 627 17 661 70
+rect 627 54 661 70
 rect 811 396 845 412
 rect 811 54 845 70
 rect 995 396 1029 412
 rect 995 54 1029 70
-rect 1179 396 1213 412
-rect 1363 409 1397 425
+rect 1087 146 1121 162
+rect 1087 17 1121 70
+rect 1179 146 1213 493
+rect 1320 391 1354 407
+rect 1305 357 1320 391
+rect 1320 341 1354 357
 rect 1179 54 1213 70
-rect 1363 130 1397 146
-rect 1363 17 1397 70
-rect 1455 130 1489 799
-rect 1455 54 1489 70
-rect 1639 1018 1673 1034
-rect 1639 527 1673 642
-rect 1731 1018 1765 1071
-rect 1731 626 1765 642
-rect 1823 1018 1857 1034
-rect 1823 527 1857 642
-rect 1639 493 1857 527
-rect 1639 146 1673 493
-rect 1731 391 1765 425
-rect 1731 341 1765 357
-rect 1639 54 1673 70
-rect 1731 146 1765 162
-rect 1731 17 1765 70
-rect 1823 146 1857 493
-rect 1823 54 1857 70
+rect 1271 130 1305 146
+rect 1271 17 1305 70
+rect 1363 130 1397 255
+rect 1363 54 1397 70
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -367,12 +323,7 @@ rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
 rect 1351 -17 1409 17
-rect 1443 -17 1501 17
-rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
+rect 1443 -17 1472 17
 << viali >>
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -390,21 +341,17 @@ rect 1133 1071 1167 1105
 rect 1225 1071 1259 1105
 rect 1317 1071 1351 1105
 rect 1409 1071 1443 1105
-rect 1501 1071 1535 1105
-rect 1593 1071 1627 1105
-rect 1685 1071 1719 1105
-rect 1777 1071 1811 1105
-rect 1869 1071 1903 1105
 rect 167 901 201 935
-rect 535 901 569 935
-rect 1363 493 1397 527
-rect 167 153 201 187
-rect 351 289 385 323
-rect 535 153 569 187
-rect 811 153 845 187
-rect 995 289 1029 323
-rect 1179 153 1213 187
-rect 1731 425 1765 459
+rect 995 901 1029 935
+rect 1363 867 1397 901
+rect 75 255 109 289
+rect 259 153 293 187
+rect 443 357 477 391
+rect 627 153 661 187
+rect 811 357 845 391
+rect 995 153 1029 187
+rect 1271 357 1305 391
+rect 1363 255 1397 289
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -421,13 +368,8 @@ rect 1133 -17 1167 17
 rect 1225 -17 1259 17
 rect 1317 -17 1351 17
 rect 1409 -17 1443 17
-rect 1501 -17 1535 17
-rect 1593 -17 1627 17
-rect 1685 -17 1719 17
-rect 1777 -17 1811 17
-rect 1869 -17 1903 17
 << metal1 >>
-rect 0 1105 1932 1184
+rect 0 1105 1472 1184
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -444,52 +386,51 @@ rect 1075 1071 1133 1105
 rect 1167 1071 1225 1105
 rect 1259 1071 1317 1105
 rect 1351 1071 1409 1105
-rect 1443 1071 1501 1105
-rect 1535 1071 1593 1105
-rect 1627 1071 1685 1105
-rect 1719 1071 1777 1105
-rect 1811 1071 1869 1105
-rect 1903 1071 1932 1105
-rect 0 992 1932 1071
+rect 1443 1071 1472 1105
+rect 0 992 1472 1071
 rect 161 935 207 947
-rect 529 935 575 947
+rect 989 935 1035 947
 rect 161 901 167 935
-rect 201 901 535 935
-rect 569 901 1765 935
+rect 201 901 995 935
+rect 1029 901 1305 935
 rect 161 889 207 901
-rect 351 335 385 901
-rect 529 889 575 901
-rect 1363 539 1397 901
-rect 1357 527 1403 539
-rect 1357 493 1363 527
-rect 1397 493 1403 527
-rect 1357 481 1403 493
-rect 1731 471 1765 901
-rect 1725 459 1771 471
-rect 1725 425 1731 459
-rect 1765 425 1771 459
-rect 1725 413 1771 425
-rect 345 323 391 335
-rect 989 323 1035 335
-rect 345 289 351 323
-rect 385 289 995 323
-rect 1029 289 1035 323
-rect 345 277 391 289
-rect 989 277 1035 289
-rect 161 187 207 199
-rect 529 187 575 199
-rect 805 187 851 199
-rect 1173 187 1219 199
-rect 161 153 167 187
-rect 201 153 535 187
-rect 569 153 811 187
-rect 845 153 1179 187
-rect 1213 153 1219 187
-rect 161 141 207 153
-rect 529 141 575 153
-rect 805 141 851 153
-rect 1173 141 1219 153
-rect 0 17 1932 96
+rect 437 391 483 403
+rect 535 391 569 901
+rect 989 889 1035 901
+rect 1271 403 1305 901
+rect 1357 901 1403 913
+rect 1357 867 1363 901
+rect 1397 867 1403 901
+rect 1357 855 1403 867
+rect 805 391 851 403
+rect 437 357 443 391
+rect 477 357 811 391
+rect 845 357 851 391
+rect 437 345 483 357
+rect 805 345 851 357
+rect 1265 391 1311 403
+rect 1265 357 1271 391
+rect 1305 357 1311 391
+rect 1265 345 1311 357
+rect 1363 301 1397 855
+rect 69 289 115 301
+rect 1357 289 1403 301
+rect 69 255 75 289
+rect 109 255 1363 289
+rect 1397 255 1403 289
+rect 69 243 115 255
+rect 1357 243 1403 255
+rect 253 187 299 199
+rect 621 187 667 199
+rect 989 187 1035 199
+rect 253 153 259 187
+rect 293 153 627 187
+rect 661 153 995 187
+rect 1029 153 1035 187
+rect 253 141 299 153
+rect 621 141 667 153
+rect 989 141 1035 153
+rect 0 17 1472 96
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -506,39 +447,34 @@ rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1317 17
 rect 1351 -17 1409 17
-rect 1443 -17 1501 17
-rect 1535 -17 1593 17
-rect 1627 -17 1685 17
-rect 1719 -17 1777 17
-rect 1811 -17 1869 17
-rect 1903 -17 1932 17
-rect 0 -96 1932 -17
+rect 1443 -17 1472 17
+rect 0 -96 1472 -17
 << labels >>
-flabel locali 305 493 339 527 0 FreeSans 0 0 0 0 A1
+flabel locali 397 493 431 527 0 FreeSans 0 0 0 0 A1
 port 1 nsew
-flabel locali 213 697 247 731 0 FreeSans 0 0 0 0 A2
+flabel locali 305 697 339 731 0 FreeSans 0 0 0 0 A2
 port 2 nsew
-flabel locali 949 493 983 527 0 FreeSans 0 0 0 0 B1
+flabel locali 765 493 799 527 0 FreeSans 0 0 0 0 B1
 port 3 nsew
-flabel locali 857 697 891 731 0 FreeSans 0 0 0 0 B2
+flabel locali 673 765 707 799 0 FreeSans 0 0 0 0 B2
 port 4 nsew
-flabel locali 121 493 155 527 0 FreeSans 0 0 0 0 CLK
+flabel locali 213 493 247 527 0 FreeSans 0 0 0 0 CLK
 port 5 nsew
-flabel metal1 0 -96 1932 96 0 FreeSans 0 0 0 0 VGND
+flabel metal1 0 -96 1472 96 0 FreeSans 0 0 0 0 VGND
 port 6 nsew ground default
-flabel pwell 0 0 1932 544 0 FreeSans 0 0 0 0 VNB
+flabel pwell 0 0 1472 544 0 FreeSans 0 0 0 0 VNB
 port 7 nsew
-flabel nwell 0 544 1932 1088 0 FreeSans 0 0 0 0 VPB
+flabel nwell 0 544 1472 1088 0 FreeSans 0 0 0 0 VPB
 port 8 nsew
-flabel metal1 0 992 1932 1184 0 FreeSans 0 0 0 0 VPWR
+flabel metal1 0 992 1472 1184 0 FreeSans 0 0 0 0 VPWR
 port 9 nsew power default
-flabel locali 1685 493 1719 527 0 FreeSans 0 0 0 0 Y
+flabel locali 1225 493 1259 527 0 FreeSans 0 0 0 0 Y
 port 10 nsew
-flabel locali 1455 289 1489 323 0 FreeSans 0 0 0 0 KG
-flabel locali 351 153 385 187 0 FreeSans 0 0 0 0 X
+flabel locali 1363 85 1397 119 0 FreeSans 0 0 0 0 KG
+flabel locali 443 153 477 187 0 FreeSans 0 0 0 0 X
 << properties >>
-string FIXED_BBOX 0 0 1932 1088
+string FIXED_BBOX 0 0 1472 1088
 string GENERATOR usdyn/layout/magic.py from cells/dao22_kp_4/dao22_kp_4.stick
-string MASKHINTS_NSDM 0 -38 1932 544
-string MASKHINTS_PSDM 0 544 1932 1126
+string MASKHINTS_NSDM 0 -38 1472 544
+string MASKHINTS_PSDM 0 544 1472 1126
 << end >>

@@ -14,8 +14,8 @@ module dnand2_kp_4 (A, B, CLK, VGND, VNB, VPB, VPWR, Y);
 
     // Delays in ns, the middle entry of each tt table in slew and load
     specify
-        (CLK => Y) = (0.10179, 0.24089);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
-        (A => Y) = 0.093034;    // cell_rise at 0.12 ns, 0.012 pF
-        (B => Y) = 0.100229;    // cell_rise at 0.12 ns, 0.012 pF
+        (CLK => Y) = (0.098774, 0.23546);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
+        (A => Y) = 0.089648;    // cell_rise at 0.12 ns, 0.012 pF
+        (B => Y) = 0.097005;    // cell_rise at 0.12 ns, 0.012 pF
     endspecify
 endmodule

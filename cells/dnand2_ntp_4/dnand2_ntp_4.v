@@ -14,8 +14,8 @@ module dnand2_ntp_4 (A, B, CLK, VGND, VNB, VPB, VPWR, Y);
 
     // Delays in ns, the middle entry of each tt table in slew and load
     specify
-        (CLK => Y) = (0.096762, 0.240397);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
-        (A => Y) = 0.090296;    // cell_rise at 0.12 ns, 0.012 pF
-        (B => Y) = 0.097439;    // cell_rise at 0.12 ns, 0.012 pF
+        (CLK => Y) = (0.092473, 0.230981);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
+        (A => Y) = 0.087669;    // cell_rise at 0.12 ns, 0.012 pF
+        (B => Y) = 0.094843;    // cell_rise at 0.12 ns, 0.012 pF
     endspecify
 endmodule

@@ -3,35 +3,31 @@ tech sky130A
 magscale 1 2
 timestamp 1
 << nwell >>
-rect 0 544 1380 1088
+rect 0 544 1104 1088
 << pwell >>
-rect 0 0 1380 544
+rect 0 0 1104 544
 << nmos >>
-rect 123 58 153 408
 rect 215 58 245 408
 rect 307 58 337 408
 rect 399 58 429 408
 rect 491 58 521 408
 rect 583 58 613 408
-rect 859 58 889 142
-rect 1135 58 1165 158
-rect 1227 58 1257 158
+rect 675 58 705 408
+rect 770 58 800 158
+rect 859 58 889 158
+rect 954 58 984 142
 << pmos >>
-rect 123 800 153 1030
+rect 104 946 149 1030
 rect 215 800 245 1030
-rect 575 946 620 1030
-rect 859 946 889 1030
-rect 1135 630 1165 1030
-rect 1227 630 1257 1030
+rect 675 800 705 1030
+rect 770 630 800 1030
+rect 859 630 889 1030
+rect 954 946 984 1030
 << ndiff >>
-rect 63 396 123 408
-rect 63 70 75 396
-rect 109 70 123 396
-rect 63 58 123 70
-rect 153 396 215 408
-rect 153 70 167 396
+rect 155 396 215 408
+rect 155 70 167 396
 rect 201 70 215 396
-rect 153 58 215 70
+rect 155 58 215 70
 rect 245 396 307 408
 rect 245 70 259 396
 rect 293 70 307 396
@@ -48,169 +44,154 @@ rect 521 396 583 408
 rect 521 70 535 396
 rect 569 70 583 396
 rect 521 58 583 70
-rect 613 396 673 408
+rect 613 396 675 408
 rect 613 70 627 396
-rect 661 70 673 396
-rect 1075 146 1135 158
-rect 613 58 673 70
-rect 799 130 859 142
-rect 799 70 811 130
-rect 845 70 859 130
-rect 799 58 859 70
-rect 889 130 949 142
+rect 661 70 675 396
+rect 613 58 675 70
+rect 705 158 755 408
+rect 705 146 770 158
+rect 705 70 719 146
+rect 753 70 770 146
+rect 705 58 770 70
+rect 800 146 859 158
+rect 800 70 811 146
+rect 845 70 859 146
+rect 800 58 859 70
+rect 889 142 939 158
+rect 889 130 954 142
 rect 889 70 903 130
-rect 937 70 949 130
-rect 889 58 949 70
-rect 1075 70 1087 146
-rect 1121 70 1135 146
-rect 1075 58 1135 70
-rect 1165 146 1227 158
-rect 1165 70 1179 146
-rect 1213 70 1227 146
-rect 1165 58 1227 70
-rect 1257 146 1317 158
-rect 1257 70 1271 146
-rect 1305 70 1317 146
-rect 1257 58 1317 70
+rect 937 70 954 130
+rect 889 58 954 70
+rect 984 130 1041 142
+rect 984 70 995 130
+rect 1029 70 1041 130
+rect 984 58 1041 70
 << pdiff >>
-rect 63 1018 123 1030
-rect 63 812 75 1018
-rect 109 812 123 1018
-rect 63 800 123 812
-rect 153 1018 215 1030
-rect 153 812 167 1018
-rect 201 812 215 1018
-rect 153 800 215 812
+rect 47 1018 104 1030
+rect 47 958 59 1018
+rect 93 958 104 1018
+rect 47 946 104 958
+rect 149 1018 215 1030
+rect 149 958 167 1018
+rect 201 958 215 1018
+rect 149 946 215 958
+rect 165 800 215 946
 rect 245 1018 305 1030
 rect 245 812 259 1018
 rect 293 812 305 1018
-rect 518 1018 575 1030
-rect 518 958 530 1018
-rect 564 958 575 1018
-rect 518 946 575 958
-rect 620 1018 678 1030
-rect 620 958 632 1018
-rect 666 958 678 1018
-rect 620 946 678 958
-rect 799 1018 859 1030
-rect 799 958 811 1018
-rect 845 958 859 1018
-rect 799 946 859 958
-rect 889 1018 949 1030
-rect 889 958 903 1018
-rect 937 958 949 1018
-rect 889 946 949 958
-rect 1075 1018 1135 1030
 rect 245 800 305 812
-rect 1075 642 1087 1018
-rect 1121 642 1135 1018
-rect 1075 630 1135 642
-rect 1165 1018 1227 1030
-rect 1165 642 1179 1018
-rect 1213 642 1227 1018
-rect 1165 630 1227 642
-rect 1257 1018 1317 1030
-rect 1257 642 1271 1018
-rect 1305 642 1317 1018
-rect 1257 630 1317 642
+rect 615 1018 675 1030
+rect 615 812 627 1018
+rect 661 812 675 1018
+rect 615 800 675 812
+rect 705 1018 770 1030
+rect 705 812 719 1018
+rect 753 812 770 1018
+rect 705 800 770 812
+rect 720 630 770 800
+rect 800 1018 859 1030
+rect 800 642 811 1018
+rect 845 642 859 1018
+rect 800 630 859 642
+rect 889 1018 954 1030
+rect 889 958 903 1018
+rect 937 958 954 1018
+rect 889 946 954 958
+rect 984 1018 1041 1030
+rect 984 958 995 1018
+rect 1029 958 1041 1018
+rect 984 946 1041 958
+rect 889 630 939 946
 << ndiffc >>
-rect 75 70 109 396
 rect 167 70 201 396
 rect 259 70 293 396
 rect 351 70 385 396
 rect 443 70 477 396
 rect 535 70 569 396
 rect 627 70 661 396
-rect 811 70 845 130
+rect 719 70 753 146
+rect 811 70 845 146
 rect 903 70 937 130
-rect 1087 70 1121 146
-rect 1179 70 1213 146
-rect 1271 70 1305 146
+rect 995 70 1029 130
 << pdiffc >>
-rect 75 812 109 1018
-rect 167 812 201 1018
+rect 59 958 93 1018
+rect 167 958 201 1018
 rect 259 812 293 1018
-rect 530 958 564 1018
-rect 632 958 666 1018
-rect 811 958 845 1018
+rect 627 812 661 1018
+rect 719 812 753 1018
+rect 811 642 845 1018
 rect 903 958 937 1018
-rect 1087 642 1121 1018
-rect 1179 642 1213 1018
-rect 1271 642 1305 1018
+rect 995 958 1029 1018
 << poly >>
-rect 123 1030 153 1056
+rect 104 1030 149 1056
 rect 215 1030 245 1056
-rect 575 1030 620 1056
+rect 675 1030 705 1056
+rect 770 1030 800 1056
 rect 859 1030 889 1056
-rect 1135 1030 1165 1056
-rect 1227 1030 1257 1056
-rect 575 920 620 946
-rect 583 849 613 920
-rect 565 833 631 849
-rect 123 763 153 800
-rect 215 763 245 800
-rect 565 799 581 833
-rect 615 799 631 833
-rect 565 783 631 799
-rect 123 733 245 763
-rect 123 543 153 733
-rect 473 731 539 747
-rect 473 729 489 731
-rect 399 699 489 729
-rect 105 527 171 543
-rect 105 493 121 527
-rect 155 493 171 527
-rect 289 527 355 543
-rect 289 525 305 527
-rect 105 477 171 493
-rect 215 495 305 525
-rect 123 408 153 477
-rect 215 408 245 495
-rect 289 493 305 495
-rect 339 493 355 527
-rect 289 477 355 493
+rect 954 1030 984 1056
+rect 104 920 149 946
+rect 112 475 142 920
+rect 215 543 245 800
+rect 675 543 705 800
+rect 197 527 263 543
+rect 197 493 213 527
+rect 247 493 263 527
+rect 335 527 401 543
+rect 335 525 351 527
+rect 197 477 263 493
+rect 307 493 351 525
+rect 385 525 401 527
+rect 519 527 585 543
+rect 519 525 535 527
+rect 385 493 429 525
+rect 307 477 429 493
+rect 59 459 142 475
+rect 59 425 75 459
+rect 109 427 142 459
+rect 109 425 125 427
+rect 59 409 125 425
+rect 215 408 245 477
 rect 307 408 337 477
-rect 399 408 429 699
-rect 473 697 489 699
-rect 523 697 539 731
-rect 473 681 539 697
-rect 491 408 521 681
-rect 565 527 631 543
-rect 565 493 581 527
-rect 615 493 631 527
-rect 565 477 631 493
+rect 399 408 429 477
+rect 491 493 535 525
+rect 569 525 585 527
+rect 657 527 723 543
+rect 569 493 613 525
+rect 491 477 613 493
+rect 657 493 673 527
+rect 707 493 723 527
+rect 657 477 723 493
+rect 491 408 521 477
 rect 583 408 613 477
-rect 859 475 889 946
-rect 795 459 889 475
-rect 795 425 811 459
-rect 845 425 889 459
-rect 795 409 889 425
-rect 859 142 889 409
-rect 1135 407 1165 630
-rect 1227 407 1257 630
-rect 1135 391 1257 407
-rect 1135 357 1179 391
-rect 1213 357 1257 391
-rect 1135 341 1257 357
-rect 1135 158 1165 341
-rect 1227 158 1257 341
-rect 123 32 153 58
+rect 675 408 705 477
+rect 770 389 800 630
+rect 859 389 889 630
+rect 954 407 984 946
+rect 936 391 1002 407
+rect 936 389 952 391
+rect 770 359 952 389
+rect 770 158 800 359
+rect 859 158 889 359
+rect 936 357 952 359
+rect 986 357 1002 391
+rect 936 341 1002 357
+rect 954 142 984 341
 rect 215 32 245 58
 rect 307 32 337 58
 rect 399 32 429 58
 rect 491 32 521 58
 rect 583 32 613 58
+rect 675 32 705 58
+rect 770 32 800 58
 rect 859 32 889 58
-rect 1135 32 1165 58
-rect 1227 32 1257 58
+rect 954 32 984 58
 << polycont >>
-rect 581 799 615 833
-rect 121 493 155 527
-rect 305 493 339 527
-rect 489 697 523 731
-rect 581 493 615 527
-rect 811 425 845 459
-rect 1179 357 1213 391
+rect 213 493 247 527
+rect 351 493 385 527
+rect 75 425 109 459
+rect 535 493 569 527
+rect 673 493 707 527
+rect 952 357 986 391
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -224,44 +205,39 @@ rect 707 1071 765 1105
 rect 799 1071 857 1105
 rect 891 1071 949 1105
 rect 983 1071 1041 1105
-rect 1075 1071 1133 1105
-rect 1167 1071 1225 1105
-rect 1259 1071 1317 1105
-rect 1351 1071 1380 1105
-rect 75 1018 109 1071
-rect 75 796 109 812
+rect 1075 1071 1104 1105
+rect 59 1018 93 1071
+rect 59 942 93 958
 rect 167 1018 201 1034
-rect 167 796 201 812
+rect 167 935 201 958
 rect 259 1018 293 1071
-rect 530 1018 564 1034
-rect 632 1018 666 1071
-rect 564 958 569 1003
-rect 530 942 569 958
-rect 632 942 666 958
-rect 811 1018 845 1071
-rect 811 942 845 958
-rect 903 1018 937 1034
-rect 535 935 569 942
 rect 259 796 293 812
-rect 581 833 615 849
-rect 903 833 937 958
-rect 615 799 937 833
-rect 581 783 615 799
-rect 489 731 523 747
-rect 489 681 523 697
-rect 121 595 615 629
-rect 121 527 155 595
-rect 305 527 339 543
-rect 259 493 305 527
-rect 121 477 155 493
-rect 305 477 339 493
-rect 581 527 615 595
-rect 581 477 615 493
-rect 811 459 845 493
-rect 75 396 109 412
-rect 75 17 109 70
+rect 627 1018 661 1034
+rect 627 796 661 812
+rect 719 1018 753 1071
+rect 719 796 753 812
+rect 811 1018 845 1034
+rect 903 1018 937 1071
+rect 903 942 937 958
+rect 995 1018 1029 1034
+rect 995 901 1029 958
+rect 213 595 707 629
+rect 213 527 247 595
+rect 213 477 247 493
+rect 351 527 385 543
+rect 535 527 569 543
+rect 385 493 431 527
+rect 489 493 535 527
+rect 351 477 385 493
+rect 535 477 569 493
+rect 673 527 707 595
+rect 673 477 707 493
+rect 811 527 845 642
+rect 811 493 891 527
+rect 75 459 109 475
+rect 75 289 109 425
 rect 167 396 201 412
-rect 167 54 201 70
+rect 167 17 201 70
 rect 259 396 293 412
 rect 259 54 293 70
 rect 351 396 385 412
@@ -271,27 +247,18 @@ rect 443 54 477 70
 rect 535 396 569 412
 rect 535 54 569 70
 rect 627 396 661 412
-rect 811 409 845 425
-rect 627 17 661 70
-rect 811 130 845 146
-rect 811 17 845 70
-rect 903 130 937 799
-rect 903 54 937 70
-rect 1087 1018 1121 1034
-rect 1087 527 1121 642
-rect 1179 1018 1213 1071
-rect 1179 626 1213 642
-rect 1271 1018 1305 1034
-rect 1271 527 1305 642
-rect 1087 493 1305 527
-rect 1087 146 1121 493
-rect 1179 391 1213 425
-rect 1179 341 1213 357
-rect 1087 54 1121 70
-rect 1179 146 1213 162
-rect 1179 17 1213 70
-rect 1271 146 1305 493
-rect 1271 54 1305 70
+rect 627 54 661 70
+rect 719 146 753 162
+rect 719 17 753 70
+rect 811 146 845 493
+rect 952 391 986 407
+rect 937 357 952 391
+rect 952 341 986 357
+rect 811 54 845 70
+rect 903 130 937 146
+rect 903 17 937 70
+rect 995 130 1029 255
+rect 995 54 1029 70
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -304,10 +271,7 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1225 17
-rect 1259 -17 1317 17
-rect 1351 -17 1380 17
+rect 1075 -17 1104 17
 << viali >>
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -321,18 +285,17 @@ rect 765 1071 799 1105
 rect 857 1071 891 1105
 rect 949 1071 983 1105
 rect 1041 1071 1075 1105
-rect 1133 1071 1167 1105
-rect 1225 1071 1259 1105
-rect 1317 1071 1351 1105
 rect 167 901 201 935
-rect 535 901 569 935
-rect 811 493 845 527
-rect 167 153 201 187
-rect 259 289 293 323
-rect 351 153 385 187
-rect 443 289 477 323
-rect 535 153 569 187
-rect 1179 425 1213 459
+rect 627 901 661 935
+rect 995 867 1029 901
+rect 75 255 109 289
+rect 259 153 293 187
+rect 351 357 385 391
+rect 443 153 477 187
+rect 535 357 569 391
+rect 627 153 661 187
+rect 903 357 937 391
+rect 995 255 1029 289
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -345,11 +308,8 @@ rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
-rect 1133 -17 1167 17
-rect 1225 -17 1259 17
-rect 1317 -17 1351 17
 << metal1 >>
-rect 0 1105 1380 1184
+rect 0 1105 1104 1184
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -362,47 +322,51 @@ rect 707 1071 765 1105
 rect 799 1071 857 1105
 rect 891 1071 949 1105
 rect 983 1071 1041 1105
-rect 1075 1071 1133 1105
-rect 1167 1071 1225 1105
-rect 1259 1071 1317 1105
-rect 1351 1071 1380 1105
-rect 0 992 1380 1071
+rect 1075 1071 1104 1105
+rect 0 992 1104 1071
 rect 161 935 207 947
-rect 529 935 575 947
+rect 621 935 667 947
 rect 161 901 167 935
-rect 201 901 535 935
-rect 569 901 1213 935
+rect 201 901 627 935
+rect 661 901 937 935
 rect 161 889 207 901
-rect 253 323 299 335
-rect 351 323 385 901
-rect 529 889 575 901
-rect 811 539 845 901
-rect 805 527 851 539
-rect 805 493 811 527
-rect 845 493 851 527
-rect 805 481 851 493
-rect 1179 471 1213 901
-rect 1173 459 1219 471
-rect 1173 425 1179 459
-rect 1213 425 1219 459
-rect 1173 413 1219 425
-rect 437 323 483 335
-rect 253 289 259 323
-rect 293 289 443 323
-rect 477 289 483 323
-rect 253 277 299 289
-rect 437 277 483 289
-rect 161 187 207 199
-rect 345 187 391 199
-rect 529 187 575 199
-rect 161 153 167 187
-rect 201 153 351 187
-rect 385 153 535 187
-rect 569 153 575 187
-rect 161 141 207 153
-rect 345 141 391 153
-rect 529 141 575 153
-rect 0 17 1380 96
+rect 621 889 667 901
+rect 345 391 391 403
+rect 529 391 575 403
+rect 627 391 661 889
+rect 903 403 937 901
+rect 989 901 1035 913
+rect 989 867 995 901
+rect 1029 867 1035 901
+rect 989 855 1035 867
+rect 345 357 351 391
+rect 385 357 535 391
+rect 569 357 661 391
+rect 897 391 943 403
+rect 897 357 903 391
+rect 937 357 943 391
+rect 345 345 391 357
+rect 529 345 575 357
+rect 897 345 943 357
+rect 995 301 1029 855
+rect 69 289 115 301
+rect 989 289 1035 301
+rect 69 255 75 289
+rect 109 255 995 289
+rect 1029 255 1035 289
+rect 69 243 115 255
+rect 989 243 1035 255
+rect 253 187 299 199
+rect 437 187 483 199
+rect 621 187 667 199
+rect 253 153 259 187
+rect 293 153 443 187
+rect 477 153 627 187
+rect 661 153 667 187
+rect 253 141 299 153
+rect 437 141 483 153
+rect 621 141 667 153
+rect 0 17 1104 96
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -415,33 +379,30 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1133 17
-rect 1167 -17 1225 17
-rect 1259 -17 1317 17
-rect 1351 -17 1380 17
-rect 0 -96 1380 -17
+rect 1075 -17 1104 17
+rect 0 -96 1104 -17
 << labels >>
-flabel locali 305 493 339 527 0 FreeSans 0 0 0 0 A
+flabel locali 397 493 431 527 0 FreeSans 0 0 0 0 A
 port 1 nsew
-flabel locali 489 697 523 731 0 FreeSans 0 0 0 0 B
+flabel locali 489 493 523 527 0 FreeSans 0 0 0 0 B
 port 2 nsew
-flabel locali 121 493 155 527 0 FreeSans 0 0 0 0 CLK
+flabel locali 213 493 247 527 0 FreeSans 0 0 0 0 CLK
 port 3 nsew
-flabel metal1 0 -96 1380 96 0 FreeSans 0 0 0 0 VGND
+flabel metal1 0 -96 1104 96 0 FreeSans 0 0 0 0 VGND
 port 4 nsew ground default
-flabel pwell 0 0 1380 544 0 FreeSans 0 0 0 0 VNB
+flabel pwell 0 0 1104 544 0 FreeSans 0 0 0 0 VNB
 port 5 nsew
-flabel nwell 0 544 1380 1088 0 FreeSans 0 0 0 0 VPB
-port 6 nsew
-flabel metal1 0 992 1380 1184 0 FreeSans 0 0 0 0 VPWR
+flabel nwell 0 544 1104 1088 0 FreeSans 0 0 0 0 VPB
+port 6 nsew power default
+flabel metal1 0 992 1104 1184 0 FreeSans 0 0 0 0 VPWR
 port 7 nsew power default
-flabel locali 1133 493 1167 527 0 FreeSans 0 0 0 0 Y
+flabel locali 857 493 891 527 0 FreeSans 0 0 0 0 Y
 port 8 nsew
-flabel locali 903 289 937 323 0 FreeSans 0 0 0 0 KG
-flabel locali 259 85 293 119 0 FreeSans 0 0 0 0 X
+flabel locali 995 85 1029 119 0 FreeSans 0 0 0 0 KG
+flabel locali 351 85 385 119 0 FreeSans 0 0 0 0 X
 << properties >>
-string FIXED_BBOX 0 0 1380 1088
+string FIXED_BBOX 0 0 1104 1088
 string GENERATOR usdyn/layout/magic.py from cells/dnor2_kp_4/dnor2_kp_4.stick
-string MASKHINTS_NSDM 0 -38 1380 544
-string MASKHINTS_PSDM 0 544 1380 1126
+string MASKHINTS_NSDM 0 -38 1104 544
+string MASKHINTS_PSDM 0 544 1104 1126
 << end >>

@@ -34,6 +34,11 @@ MCON             = 0.17    # ct.1
 MET1_OVER_MCON_X = 0.03    # ct.4
 MET1_OVER_MCON_Y = 0.06    # ct.4, two opposite sides
 LICON_TO_GATE    = 0.055   # licon.11
+POLY_SPACING     = 0.21    # poly.2
+POLY_TO_DIFF     = 0.075   # poly.4
+DIFF_PAST_GATE   = 0.25    # poly.7
+CONTACTED_PITCH  = 0.43    # gate, licon and licon.11 either side, as the kit's cells draw
+MAXIMUM_MOVE     = 0.2     # farthest a gate column moves off the grid
 HVTP_OVER_GATE   = 0.18    # hvtp.3
 HVTP_WIDTH       = 0.38    # hvtp.1
 HVTP_SPACING     = 0.38    # hvtp.2
@@ -93,9 +98,19 @@ class Geometry:
         self.is_tap = bool(stick.taps)
         # column, y1, y2, L, Magic device type of a flavoured gate
         self._gates: list[tuple[int, float, float, float, str | None]] = []
+        self.offsets: dict[int, float] = self.place_columns()
+        self.check_placement()
+
+    # ---- columns ------------------------------------------------------------
+    def grid_x(self, column: int) -> float:
+        """A column on the stick grid, or at the contacted pitch inside a dense span."""
+        for span in self.stick.dense:
+            if span.first <= column <= span.last:
+                return span.first * self.pitch_x + (column - span.first) * CONTACTED_PITCH / 2
+        return column * self.pitch_x
 
     def x(self, column: int) -> float:
-        return column * self.pitch_x
+        return self.grid_x(column) + self.offsets.get(column, 0.0)
 
     def y(self, row: int) -> float:
         return row * self.pitch_y
@@ -170,6 +185,135 @@ class Geometry:
                                  f"would cover the gate on column {other}")
         return (x1, bottom - HVTP_OVER_GATE, x2, self.height)
 
+    # ---- steps and placement ------------------------------------------------
+    def snap_up(self, value: float) -> float:
+        return math.ceil(value / self.grid - 1e-6) * self.grid
+
+    def step_gap(self, left: str, right: str) -> float:
+        """Least centre distance of two gates across a step in the diffusion's height."""
+        first, second = self.devices[left], self.devices[right]
+        return (first.length_um + second.length_um) / 2 + DIFF_PAST_GATE + POLY_TO_DIFF
+
+    def gate_gap(self, strip, node: int) -> float:
+        """Least centre distance of the two gates beside an inner node of a strip."""
+        left, right = strip.tokens[node - 1], strip.tokens[node + 1]
+        first, second = self.devices[left], self.devices[right]
+        if strip.tokens[node] == "-":
+            need = (first.length_um + second.length_um) / 2 + POLY_SPACING
+        else:
+            need = sum(self.snap_up(device.length_um / 2 + LICON / 2 + LICON_TO_GATE)
+                       for device in (first, second))
+        if abs(first.width_um - second.width_um) > 1e-9:
+            need = max(need, self.step_gap(left, right))
+        return self.snap_up(need)
+
+    def place_columns(self) -> dict[int, float]:
+        """Move gate columns off the grid by the least total that every gap needs."""
+        # Consecutive gates of a strip always stand two columns apart, so the gaps
+        # form one chain over the odd columns and a dynamic programme finds the
+        # least total move exactly. A pinned column stays on its track.
+        needs: dict[int, tuple[int, int]] = {}
+        for strip in self.stick.strips:
+            for node in range(2, len(strip.tokens) - 1, 2):
+                column = strip.column + node - 1
+                base = self.grid_x(column + 2) - self.grid_x(column)
+                steps = round((self.gate_gap(strip, node) - base) / self.grid)
+                if steps > needs.get(column, (-10 ** 6, 0))[0]:
+                    needs[column] = (steps, strip.line)
+        pinned = {marker.point.column for marker in self.stick.markers if marker.kind == "pin"}
+        reach = round(MAXIMUM_MOVE / self.grid)
+        moves = range(-reach, reach + 1)
+        # Weigh a move by the column's narrowest finger, so that among equal totals
+        # the gate of the shorter finger beside a step is the one that moves.
+        narrowest: dict[int, float] = {}
+        for strip in self.stick.strips:
+            for index in range(1, len(strip.tokens), 2):
+                column = strip.column + index
+                width = self.devices[strip.tokens[index]].width_um
+                narrowest[column] = min(width, narrowest.get(column, width))
+        weight = lambda column, move: abs(move) * (1000 + round(100 * narrowest[column]))
+        offsets: dict[int, float] = {}
+        for chain in self.chains(needs):
+            costs = [{move: weight(chain[0], move) for move in moves
+                      if chain[0] not in pinned or move == 0}]
+            for column in chain[1:]:
+                least, line = needs[column - 2]
+                before = costs[-1]
+                here = {}
+                for move in moves:
+                    if column in pinned and move != 0:
+                        continue
+                    allowed = [cost for previous, cost in before.items() if move - previous >= least]
+                    if allowed:
+                        here[move] = weight(column, move) + min(allowed)
+                if not here:
+                    raise StickError(f"{self.stick.source}:{line}: the gates on columns "
+                                     f"{chain[0]} to {column} cannot keep their spacing within "
+                                     f"{MAXIMUM_MOVE} um of the grid with the pins on columns "
+                                     f"{sorted(pinned & set(chain))}")
+                costs.append(here)
+            # Walk back from the cheapest end, preferring the smaller move, then rightwards.
+            order = lambda move: (abs(move), -move)
+            move = min(costs[-1], key=lambda m: (costs[-1][m], order(m)))
+            chosen = [move]
+            for index in range(len(chain) - 1, 0, -1):
+                least = needs[chain[index] - 2][0]
+                before = costs[index - 1]
+                move = min((m for m in before if chosen[-1] - m >= least),
+                           key=lambda m: (before[m], order(m)))
+                chosen.append(move)
+            for column, move in zip(chain, reversed(chosen)):
+                if move:
+                    offsets[column] = move * self.grid
+        return offsets
+
+    @staticmethod
+    def chains(needs: dict[int, tuple[int, int]]) -> list[list[int]]:
+        """Runs of gate columns, two apart, that a gap joins."""
+        found: list[list[int]] = []
+        for column in sorted(needs):
+            if found and found[-1][-1] == column:
+                found[-1].append(column + 2)
+            else:
+                found.append([column, column + 2])
+        return found
+
+    def check_placement(self) -> None:
+        """Refuse columns that moved a pin off its track or a gate onto its neighbour."""
+        for marker in self.stick.markers:
+            column = marker.point.column
+            if marker.kind == "pin" and abs(self.x(column) - column * self.pitch_x) > 1e-9:
+                raise StickError(f"{self.stick.source}:{marker.line}: pin {marker.name} on "
+                                 f"column {column} lies {self.x(column) - column * self.pitch_x:+.3f}"
+                                 " um off its track")
+        for strip in self.stick.strips:
+            at = f"{self.stick.source}:{strip.line}"
+            tokens = strip.tokens
+            for index in range(1, len(tokens), 2):
+                gate = self.devices[tokens[index]]
+                column = strip.column + index
+                for side in (-1, 1):
+                    node = index + side
+                    if tokens[node] != "-":
+                        distance = abs(self.contact_x(strip, node) - self.x(column))
+                        need = gate.length_um / 2 + LICON / 2 + LICON_TO_GATE
+                        if distance < need - 1e-9:
+                            raise StickError(f"{at}: the contact on column {strip.column + node} "
+                                             f"lies {distance:.3f} um from the gate on column "
+                                             f"{column}, under the {need:.3f} um of licon.11")
+                    other = index + 2 * side
+                    if side < 0 or other >= len(tokens):
+                        continue
+                    neighbour = self.devices[tokens[other]]
+                    distance = self.x(strip.column + other) - self.x(column)
+                    need = (gate.length_um + neighbour.length_um) / 2 + POLY_SPACING
+                    if abs(gate.width_um - neighbour.width_um) > 1e-9:
+                        need = max(need, self.step_gap(tokens[index], tokens[other]))
+                    if distance < need - 1e-9:
+                        raise StickError(f"{at}: the gates on columns {column} and "
+                                         f"{strip.column + other} are {distance:.3f} um apart, "
+                                         f"under the {need:.3f} um they need")
+
     # ---- diffusion strips ---------------------------------------------------
     def contact_x(self, strip, index: int) -> float:
         """A node's contact, moved off its column by any longer gate beside it."""
@@ -179,7 +323,8 @@ class Geometry:
             gate = index + side
             if 0 < gate < len(strip.tokens):
                 length = self.devices[strip.tokens[gate]].length_um
-                room = self.pitch_x - length / 2 - LICON / 2 - LICON_TO_GATE
+                room = (abs(self.x(strip.column + gate) - x) - length / 2 - LICON / 2
+                        - LICON_TO_GATE)
                 if room < -1e-9:
                     push.append((side, -room))
         if len(push) > 1:
@@ -189,32 +334,44 @@ class Geometry:
             x -= side * round(distance / self.grid + 0.4999) * self.grid
         return x
 
+    def finger(self, strip, width: float) -> tuple[float, float]:
+        if strip.kind == "n":
+            return self.n_bottom, self.n_bottom + width
+        return self.p_top - width, self.p_top
+
+    def diffusion_edge(self, strip, index: int, side: int) -> float:
+        """Where a finger's diffusion ends on one side: a contact, its neighbour or a step."""
+        tokens = strip.tokens
+        node = index + side
+        if node in (0, len(tokens) - 1):
+            return self.contact_x(strip, node) + side * (LICON / 2 + DIFF_OVER_LICON)
+        gate, other = self.devices[tokens[index]], self.devices[tokens[node + side]]
+        if gate.width_um <= other.width_um + 1e-9:
+            return self.x(strip.column + node + side)
+        return self.x(strip.column + index) + side * (gate.length_um / 2 + DIFF_PAST_GATE)
+
     def strips(self) -> None:
         for strip in self.stick.strips:
-            gate = self.devices[strip.tokens[1]]
-            if strip.kind == "n":
-                y1, y2 = self.n_bottom, self.n_bottom + gate.width_um
-                diffusion, contact = "ndiff", "ndc"
-            else:
-                y1, y2 = self.p_top - gate.width_um, self.p_top
-                diffusion, contact = "pdiff", "pdc"
-            first = self.contact_x(strip, 0)
-            last = self.contact_x(strip, len(strip.tokens) - 1)
-            reach = LICON / 2 + DIFF_OVER_LICON
-            self.add(diffusion, first - reach, y1, last + reach, y2)
-            for index, token in enumerate(strip.tokens):
-                column = strip.column + index
-                if index % 2 == 1:
-                    device = self.devices[token]
-                    self._gates.append((column, y1, y2, device.length_um,
-                                        FLAVOURS.get(device.kind)))
+            diffusion, contact = ("ndiff", "ndc") if strip.kind == "n" else ("pdiff", "pdc")
+            tokens = strip.tokens
+            for index in range(1, len(tokens), 2):
+                device = self.devices[tokens[index]]
+                y1, y2 = self.finger(strip, device.width_um)
+                self.add(diffusion, self.diffusion_edge(strip, index, -1), y1,
+                         self.diffusion_edge(strip, index, 1), y2)
+                self._gates.append((strip.column + index, y1, y2, device.length_um,
+                                    FLAVOURS.get(device.kind)))
+            for index in range(0, len(tokens), 2):
+                if tokens[index] == "-":
                     continue
-                if token == "-":
-                    continue
+                # A contact on a step spans the shorter finger only.
+                width = min(self.devices[tokens[gate]].width_um for gate in (index - 1, index + 1)
+                            if 0 < gate < len(tokens))
+                y1, y2 = self.finger(strip, width)
                 x = self.contact_x(strip, index)
                 cy1, cy2 = y1 + DIFF_OVER_LICON, y2 - DIFF_OVER_LICON
                 self.add(contact, x - LICON / 2, cy1, x + LICON / 2, cy2)
-                self._stripe(x, cy1 - LI_OVER_LICON, cy2 + LI_OVER_LICON, token)
+                self._stripe(x, cy1 - LI_OVER_LICON, cy2 + LI_OVER_LICON, tokens[index])
 
     def _stripe(self, x: float, y1: float, y2: float, net: str) -> None:
         if net == self.ground:

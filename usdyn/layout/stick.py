@@ -57,10 +57,18 @@ class Marker:
 
 
 @dataclass
+class Dense:
+    first: int                # first column of the span
+    last: int                 # last column of the span
+    line: int
+
+
+@dataclass
 class Stick:
     source: Path
     cell: str = ""
     sites: int = 0
+    dense: list[Dense] = field(default_factory=list)
     strips: list[Strip] = field(default_factory=list)
     taps: list[Tap] = field(default_factory=list)
     paths: list[Path_] = field(default_factory=list)
@@ -119,6 +127,14 @@ def parse(path: Path) -> Stick:
             if len(arguments) != 1:
                 raise StickError(f"{where}: 'sites' takes one number")
             stick.sites = _integer(arguments[0], where, "site count")
+        elif keyword == "dense":
+            if len(arguments) != 2:
+                raise StickError(f"{where}: expected 'dense FIRST LAST'")
+            first = _integer(arguments[0], where, "column")
+            last = _integer(arguments[1], where, "column")
+            if last <= first:
+                raise StickError(f"{where}: dense columns must rise, {first} to {last}")
+            stick.dense.append(Dense(first, last, number))
         elif keyword == "strip":
             if len(arguments) < 4 or arguments[2] != ":":
                 raise StickError(f"{where}: expected 'strip n|p COLUMN : TOKENS'")
@@ -215,6 +231,15 @@ def check(stick: Stick, cell: Cell, template: Template) -> dict[str, Device]:
             raise StickError(f"{where}: device {name} has {table[name].fingers} fingers in "
                              f"cell.toml but {count} in the diagram")
     columns = 2 * stick.sites
+    spans = sorted(stick.dense, key=lambda span: span.first)
+    for span in spans:
+        if span.first < 0 or span.last > columns:
+            raise StickError(f"{where}:{span.line}: dense span {span.first} to {span.last} "
+                             f"runs outside columns 0 to {columns}")
+    for before, after in zip(spans, spans[1:]):
+        if after.first < before.last:
+            raise StickError(f"{where}:{after.line}: dense span {after.first} to {after.last} "
+                             f"overlaps the span of line {before.line}")
     for marker in stick.markers:
         at = f"{where}:{marker.line}"
         point = marker.point
@@ -244,7 +269,6 @@ def check_strip(stick: Stick, strip: Strip, cell: Cell, template: Template,
         raise StickError(f"{at}: a strip must end on contacted nodes")
     split = set(cell.get("split_nets", ()))
     minimum_l, grid = template.devices.min_l_um, template.devices.grid_um
-    widths = set()
     for index in range(1, len(strip.tokens), 2):
         gate = strip.tokens[index]
         if gate not in table:
@@ -261,7 +285,6 @@ def check_strip(stick: Stick, strip: Strip, cell: Cell, template: Template,
         if abs(steps - round(steps)) > 1e-6:
             raise StickError(f"{at}: '{gate}' finger width {device.width_um:.6g} um is off "
                              f"the {grid} um manufacturing grid")
-        widths.add(round(device.width_um, 4))
         left, right = strip.tokens[index - 1], strip.tokens[index + 1]
         for node in (left, right):
             if node == "-":
@@ -273,6 +296,3 @@ def check_strip(stick: Stick, strip: Strip, cell: Cell, template: Template,
                 raise StickError(f"{at}: split net '{node}' must stay uncontacted ('-')")
         if left == right != "-" and device.drain != device.source:
             raise StickError(f"{at}: '{gate}' has the same node on both sides")
-    if len(widths) > 1:
-        raise StickError(f"{at}: strip mixes finger widths {sorted(widths)}; "
-                         "draw each width in a strip of its own")

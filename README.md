@@ -48,11 +48,11 @@ doc/cells. NTP marks a cell with noise-tolerant precharge in place of the keeper
 
 | Cell         | Function                   | Width (um) | Area (um2) |
 |--------------|----------------------------|------------|------------|
-| dnand2_kp_4  | Y = CLK&A&B                | 6.90       | 37.54      |
-| dnor2_kp_4   | Y = CLK&(A\|B)             | 6.90       | 37.54      |
-| dao22_kp_4   | Y = CLK&(A1&A2\|B1&B2)     | 9.66       | 52.55      |
-| dnand2_ntp_4 | Y = CLK&A&B, NTP           | 6.44       | 35.03      |
-| dnor2_ntp_4  | Y = CLK&(A\|B), NTP        | 6.44       | 35.03      |
+| dnand2_kp_4  | Y = CLK&A&B                | 5.52       | 30.03      |
+| dnor2_kp_4   | Y = CLK&(A\|B)             | 5.52       | 30.03      |
+| dao22_kp_4   | Y = CLK&(A1&A2\|B1&B2)     | 7.36       | 40.04      |
+| dnand2_ntp_4 | Y = CLK&A&B, NTP           | 4.60       | 25.02      |
+| dnor2_ntp_4  | Y = CLK&(A\|B), NTP        | 4.60       | 25.02      |
 | inv_4        | Y = !A                     | 1.84       | 10.01      |
 | inv_8        | Y = !A                     | 2.76       | 15.01      |
 | buf_16       | X = A, two stages          | 5.52       | 30.03      |

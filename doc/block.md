@@ -48,9 +48,10 @@ FLOW_HOME. The table below gives the files it writes.
 | config.mk         | cells, Liberty at tt, GDS of make layout, tie and fill cells, kit KLayout   |
 
 tapcell staggers alternate rows by its -distance, so the platform gives it half the
-template's tap pitch. In the run of section 5 the taps of the inner rows stand 29.9 um apart,
-which is the template's pitch, and the rows at the core's top and bottom edges hold taps at
-half that pitch. DONT_USE_CELLS names every cell but the static inverters and buffer, since a
+template's tap pitch. In the run of section 5 the core is 41.86 um wide, so each inner row holds
+one tap, at 17.02 or 32.2 um from the die's edge in turn, and each shares its wells with the
+neighbouring rows, whose taps stand 14.72 um along. The rows at the core's top and bottom edges
+hold two taps 14.72 um apart. DONT_USE_CELLS names every cell but the static inverters and buffer, since a
 domino gate must not be inserted where its input would fall during evaluation.
 
 ## 4 Flow settings
@@ -70,20 +71,21 @@ belongs to a later step and is not run here.
 
 ## 5 Results
 
-The figures below come from `make block` with the NTP twins on bits 1 and 3, on this session's
-machine, and from `signoff run signoff/usdyn.toml`, whose routed check passed DRC in Magic and
-KLayout and matched 350 devices in LVS.
+The figures below come from `make block` with the cells of the denser layouts (*usdyn design*,
+section 2) and the NTP twins on bits 1 and 3, on this session's machine, and from
+`signoff run signoff/usdyn.toml`, whose routed check passed DRC in Magic and KLayout and matched
+350 devices in LVS.
 
 | Figure                         | Value                      |
 |--------------------------------|----------------------------|
-| die                            | 49.78 x 49.78 um, 2478 um2 |
-| core                           | 1717 um2 in 7 rows         |
-| logic and tap cells            | 871 um2, 51% of the core   |
-| instances                      | 159                        |
+| die                            | 46.38 x 46.38 um, 2151 um2 |
+| core                           | 1594 um2 in 7 rows         |
+| logic and tap cells            | 741 um2, 46% of the core   |
+| instances                      | 154                        |
 | logic instances                | 40, the netlist's own      |
-| tap_1                          | 13                         |
-| fill_1, fill_2, fill_4         | 20, 13, 73                 |
-| signal wire                    | 513 um                     |
+| tap_1                          | 9                          |
+| fill_1, fill_2, fill_4         | 17, 14, 74                 |
+| signal wire                    | 533 um                     |
 | flow time, 2 cores             | 45 s                       |
 
 The die, core and instance figures are those of the flow's 2_1_floorplan and 6_report logs, the

@@ -16,11 +16,11 @@ cell.toml, its width in sites from its stick diagram and its area in the tt Libe
 
 | Cell         | Function               | Style                          | Sites | Area (um2) |
 |--------------|------------------------|--------------------------------|-------|------------|
-| dnand2_kp_4  | Y = CLK&A&B            | footed domino, feedback keeper | 15    | 37.54      |
-| dnor2_kp_4   | Y = CLK&(A\|B)         | footed domino, feedback keeper | 15    | 37.54      |
-| dao22_kp_4   | Y = CLK&(A1&A2\|B1&B2) | footed domino, feedback keeper | 21    | 52.55      |
-| dnand2_ntp_4 | Y = CLK&A&B            | footed domino, NTP             | 14    | 35.03      |
-| dnor2_ntp_4  | Y = CLK&(A\|B)         | footed domino, NTP             | 14    | 35.03      |
+| dnand2_kp_4  | Y = CLK&A&B            | footed domino, feedback keeper | 12    | 30.03      |
+| dnor2_kp_4   | Y = CLK&(A\|B)         | footed domino, feedback keeper | 12    | 30.03      |
+| dao22_kp_4   | Y = CLK&(A1&A2\|B1&B2) | footed domino, feedback keeper | 16    | 40.04      |
+| dnand2_ntp_4 | Y = CLK&A&B            | footed domino, NTP             | 10    | 25.02      |
+| dnor2_ntp_4  | Y = CLK&(A\|B)         | footed domino, NTP             | 10    | 25.02      |
 | inv_4        | Y = !A                 | static                         | 4     | 10.01      |
 | inv_8        | Y = !A                 | static                         | 6     | 15.01      |
 | buf_16       | X = A                  | static, two stages             | 12    | 30.03      |
@@ -32,7 +32,7 @@ cell.toml, its width in sites from its stick diagram and its area in the tt Libe
 
 dnand2_ntp_4 and dnor2_ntp_4 are the NTP twins of dnand2_kp_4 and dnor2_kp_4, with
 noise-tolerant precharge in place of the keeper and their data pins' capacitance matched to the
-twin's (section 3.1). dnand2_kp_4 takes 3.33 times the 11.26 um2 of the kit's and3_4, by *Domino
+twin's (section 3.1). dnand2_kp_4 takes 2.67 times the 11.26 um2 of the kit's and3_4, by *Domino
 cells against the kit's static cells*, section 4.1, which also compares delay, energy and
 capacitance.
 
@@ -92,9 +92,33 @@ distance of the kit's rules LU.2 and LU.3, counting half a pitch to the nearer t
 
 Every cell is a whole number of sites, with pins on li1 over track crossings. The stick grid is
 half a track pitch each way (*Stick diagram format*, section 1), and a diagram holds no width, so
-it serves every sizing of its cell. One height per diffusion strip and every column on the grid
-cost most of the area gap to the kit, and the denser stick compiler of *usdyn architecture*,
-section 2, is not built.
+it serves every sizing of its cell. A strip's fingers may differ in height, and the diffusion
+steps between them on a shared contact or an inner node. The compiler then moves gate columns
+off the grid by the least total that the steps (poly.7 and poly.4), the contacts (licon.11) and
+long gates need, and keeps every pinned column on its track. A `dense` span sets columns at the
+kit's contacted pitch where no pin lies in it. Each domino cell draws every nfet in one n strip
+that steps down from the stack to the output fingers, which saves the 0.92 um break that each
+height change used to cost.
+
+The NTP cells meet their targets and the keeper cells miss theirs by one site. The n strip of
+dnand2_kp_4 and dnor2_kp_4 needs every column from 2 to 20 at 11 sites, so the keeper, whose gate
+is on no n gate, needs a p column over an n gate that is cut in the band between the strips.
+That band also holds the contacts of CLK and both data inputs, and each contact pad needs 0.21 um
+from a neighbour's poly (poly.2) and 0.17 um from a neighbour's li1 (li.3). The one 11-site
+diagram drawn, with the keeper over the first B finger, failed DRC on poly.2 between a B and a
+CLK contact (*Listed misses*, section 4). Each keeper cell draws its keeper on the free column at
+the left end instead.
+
+The table below gives the domino cells' widths before the steps and now, with the targets of the
+denser layouts, and the drawn gate width of cell.toml over the cell's area.
+
+| Cell         | Before (sites) | Now (sites) | Target (sites)  | Gate um per um2, before | Now   |
+|--------------|----------------|-------------|-----------------|-------------------------|-------|
+| dnand2_kp_4  | 15             | 12          | 11              | 0.486                   | 0.608 |
+| dnor2_kp_4   | 15             | 12          | 11              | 0.508                   | 0.635 |
+| dao22_kp_4   | 21             | 16          | 15              | 0.481                   | 0.631 |
+| dnand2_ntp_4 | 14             | 10          | 12, as its twin | 0.464                   | 0.647 |
+| dnor2_ntp_4  | 14             | 10          | 12, as its twin | 0.498                   | 0.666 |
 
 ## 3 Circuits and sizing
 
@@ -158,16 +182,19 @@ pfet is s times W_in wide under the keeper's W/L rule.
 |------------|-----------------|----------------|------------------------------------------------------------------------|
 | s          | 0.08            | 0.12           | the least s of 0.06 to 0.30 that meets every row, plus 0.02            |
 | NTP pfets  | 0.42 / 0.225, 1 | 0.42 / 0.15, 1 | W / L and fingers, pfet_01v8 as in the twin's keeper                   |
-| data nfets | 2.8, 2          | 3.0, 2         | (1 - s) times W_in, trimmed to the twin's evaluating-state capacitance |
+| data nfets | 2.77, 2         | 2.66, 2        | (1 - s) times W_in, trimmed to the twin's evaluating-state capacitance |
 | footer     | 3.5, 2          | 3.5, 2         | W_in, as in the twin                                                   |
-| precharge  | 1.3, 2          | 2.1, 2         | half the strength of the weakest stack path                            |
+| precharge  | 1.3, 2          | 2.0, 2         | half the strength of the weakest stack path                            |
 
 The precharge keeps the twins' rule. The weakest path from X to VGND, the largest series sum of
 1/W over the footer and the data nfets, is taken at the trimmed widths, and usdyn.benches.ntp
 sizes the pfet from the drive per um above and rounds it to 0.1 um. The same rule gives the
-twins' drawn 1.5 and 2.3 um. Both cells draw the footer in a strip of its own, since its fingers
-are wider than the data nfets', and give each 0.225 um gate of dnand2_ntp_4 a strip of its own,
-since no contact fits between two such gates on the stick grid.
+twins' drawn 1.5 and 2.3 um. Both cells draw the footer and the data nfets in one strip, which
+steps between the footer's 1.75 um fingers and the narrower data fingers. Each cell stands its
+NTP pfets over the first B and A fingers, on the same gates, so no wire carries A or B to them.
+In dnand2_ntp_4 the two 0.225 um NTP gates share an X contact, and the compiler moves their
+columns apart to make room for it. dnor2_ntp_4 alternates A and B along its n strip, so that
+its NTP pair in series stands on neighbouring columns.
 
 `make ntp` chose s and the trim with usdyn.benches.ntp, one report a cell (*NTP strength of
 CELL*). For each s from 0.06 to 0.30 in steps of 0.02 it writes a variant schematic, runs the cin
@@ -181,15 +208,17 @@ schematic probe expected.
 
 Untrimmed, the mismatch changes sign between s = 0.10 and 0.12. Below, a 0.42 um pfet with L
 raised carries more gate than s times W_in, and the nfets narrow. From s = 0.12 up, where the
-pfet's L is the least, the nfets widen. The layout then adds wiring on each data pin, and A's poly
-climbs beside X to the NTP pfets, so its Miller coupling adds several per cent. The tool therefore
-trims again at the chosen s on the drawn, extracted cell against the twin's extraction. The table
-below gives the widths in um and the signed mismatch range over pins and corners in per cent.
+pfet's L is the least, the nfets widen. The layout then adds wiring and coupling on each data
+pin. In dnor2_ntp_4 the A and B gates run side by side from the n strip to the NTP pair, and the
+schematic's trim reads over 11% high on the layout. The tool therefore trims again at the chosen s
+on the drawn, extracted cell against the twin's extraction, and the precharge follows the trimmed
+width. The table below gives the widths in um and the signed mismatch range over pins and corners
+in per cent, from the `make ntp` runs on the layouts of section 2.
 
-| Cell         | (1 - s) W_in | Schematic trim | Layout at it | Layout trim | Layout at it |
-|--------------|--------------|----------------|--------------|-------------|--------------|
-| dnand2_ntp_4 | 3.22         | 3.08           | +3.6 to +9.4 | 2.8         | -2.5 to +2.5 |
-| dnor2_ntp_4  | 3.08         | 3.19           | +3.2 to +6.0 | 3.0         | -1.4 to +1.2 |
+| Cell         | (1 - s) W_in | Schematic trim | Layout at it   | Layout trim | Layout at it |
+|--------------|--------------|----------------|----------------|-------------|--------------|
+| dnand2_ntp_4 | 3.22         | 3.08           | +5.9 to +8.5   | 2.77        | -0.8 to +0.7 |
+| dnor2_ntp_4  | 3.08         | 3.19           | +11.6 to +14.2 | 2.66        | -1.3 to +1.5 |
 
 The held state is not matched, since a trim moves both states alike, and the cin bench prints the
 held figures beside the evaluating ones.
@@ -412,8 +441,8 @@ fixes the router's seed. The SDC times CLK as a data input
 of a virtual clock, because a clock on the CLK port leads OpenROAD's clock-tree step through the
 combinational CLK to Y arcs into a segmentation fault (*carry4, the domino carry block*, section 4).
 
-The run of `make block` in *carry4, the domino carry block*, section 5, placed 159 instances, the
-netlist's 40 among them, on a die of 49.78 by 49.78 um. The sign-off's routed check of it passed
+The run of `make block` in *carry4, the domino carry block*, section 5, placed 154 instances, the
+netlist's 40 among them, on a die of 46.38 by 46.38 um. The sign-off's routed check of it passed
 DRC in Magic and KLayout and matched 350 devices in LVS. The block's own timing with usdyn's
 Liberty is not built, nor a pulse-width check at each domino CLK pin, which OpenSTA does not make
 on a pin that ends no register.
@@ -446,8 +475,8 @@ rebuilds through usdyn.netlists and usdyn.layout. The table below gives the chec
 
 A cut gate has no DC path, which would make the snm sweep singular and crash it instead of failing
 it. The [spice] options therefore hold rshunt = 1e12, so the open gate settles low, the keeper
-turns off and the margin falls. keeper_twice_s is caught narrowly, at 10.31% in
-`signoff run signoff/usdyn.toml --only faults` (*Listed misses*, section 3).
+turns off and the margin falls. keeper_twice_s is caught narrowly, at 11.36% against the 10%
+limit in the full sign-off run of section 2's layouts (*Listed misses*, section 3).
 
 The README gives two commands. `make` builds every view, routes carry4 and runs the sign-off, and
 `make test` also runs pytest on as many workers as there are cores, then the sign-off even when

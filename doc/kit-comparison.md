@@ -31,7 +31,7 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit b8a4193c4174472f3cf2b44a771b8b12d5ef25a6, with no uncommitted change in tracked files but this report.
+This report was written at commit 78614e1d199da043762bd2453a713f8a38160822, with uncommitted changes in tracked files.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.reports.compare`, the last step of `make compare`
@@ -90,10 +90,10 @@ The table below gives the figures of dnand2_kp_4 beside those of and3_4.
 
 | Figure                         | dnand2_kp_4 | and3_4    | Ratio |
 |--------------------------------|-------------|-----------|-------|
-| delay, input 50% to output 50% | 109.8 ps    | 255.0 ps  | 0.43  |
-| energy per evaluation          | 238.8 fJ    | 185.9 fJ  | 1.28  |
-| input capacitance              | 5.79 fF     | 2.71 fF   | 2.13  |
-| area                           | 37.54 um2   | 11.26 um2 | 3.33  |
+| delay, input 50% to output 50% | 107.2 ps    | 255.0 ps  | 0.42  |
+| energy per evaluation          | 239.2 fJ    | 185.9 fJ  | 1.29  |
+| input capacitance              | 5.74 fF     | 2.71 fF   | 2.12  |
+| area                           | 30.03 um2   | 11.26 um2 | 2.67  |
 
 ### 4.2 dnand2_ntp_4 against and3_4
 
@@ -101,10 +101,10 @@ The table below gives the figures of dnand2_ntp_4 beside those of and3_4.
 
 | Figure                         | dnand2_ntp_4 | and3_4    | Ratio |
 |--------------------------------|--------------|-----------|-------|
-| delay, input 50% to output 50% | 107.7 ps     | 255.0 ps  | 0.42  |
-| energy per evaluation          | 215.7 fJ     | 185.9 fJ  | 1.16  |
-| input capacitance              | 5.90 fF      | 2.71 fF   | 2.18  |
-| area                           | 35.03 um2    | 11.26 um2 | 3.11  |
+| delay, input 50% to output 50% | 104.9 ps     | 255.0 ps  | 0.41  |
+| energy per evaluation          | 207.6 fJ     | 185.9 fJ  | 1.12  |
+| input capacitance              | 5.75 fF      | 2.71 fF   | 2.12  |
+| area                           | 25.02 um2    | 11.26 um2 | 2.22  |
 
 ### 4.3 dnor2_kp_4 against o21a_4
 
@@ -112,10 +112,10 @@ The table below gives the figures of dnor2_kp_4 beside those of o21a_4.
 
 | Figure                         | dnor2_kp_4 | o21a_4    | Ratio |
 |--------------------------------|------------|-----------|-------|
-| delay, input 50% to output 50% | 104.3 ps   | 179.2 ps  | 0.58  |
-| energy per evaluation          | 236.8 fJ   | 204.3 fJ  | 1.16  |
-| input capacitance              | 5.84 fF    | 5.07 fF   | 1.15  |
-| area                           | 37.54 um2  | 15.01 um2 | 2.50  |
+| delay, input 50% to output 50% | 102.2 ps   | 179.2 ps  | 0.57  |
+| energy per evaluation          | 239.2 fJ   | 204.3 fJ  | 1.17  |
+| input capacitance              | 5.79 fF    | 5.07 fF   | 1.14  |
+| area                           | 30.03 um2  | 15.01 um2 | 2.00  |
 
 ### 4.4 dnor2_ntp_4 against o21a_4
 
@@ -123,10 +123,10 @@ The table below gives the figures of dnor2_ntp_4 beside those of o21a_4.
 
 | Figure                         | dnor2_ntp_4 | o21a_4    | Ratio |
 |--------------------------------|-------------|-----------|-------|
-| delay, input 50% to output 50% | 101.4 ps    | 179.2 ps  | 0.57  |
-| energy per evaluation          | 216.3 fJ    | 204.3 fJ  | 1.06  |
-| input capacitance              | 5.89 fF     | 5.07 fF   | 1.16  |
-| area                           | 35.03 um2   | 15.01 um2 | 2.33  |
+| delay, input 50% to output 50% | 100.9 ps    | 179.2 ps  | 0.56  |
+| energy per evaluation          | 206.8 fJ    | 204.3 fJ  | 1.01  |
+| input capacitance              | 5.74 fF     | 5.07 fF   | 1.13  |
+| area                           | 25.02 um2   | 15.01 um2 | 1.67  |
 
 ### 4.5 dao22_kp_4 against a22o_4 + and2_4
 
@@ -134,10 +134,10 @@ The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4.
 
 | Figure                         | dao22_kp_4 | a22o_4 + and2_4 | Ratio |
 |--------------------------------|------------|-----------------|-------|
-| delay, input 50% to output 50% | 116.4 ps   | 314.2 ps        | 0.37  |
-| energy per evaluation          | 256.0 fJ   | 271.7 fJ        | 0.94  |
-| input capacitance              | 5.81 fF    | 4.62 fF         | 1.26  |
-| area                           | 52.55 um2  | 26.28 um2       | 2.00  |
+| delay, input 50% to output 50% | 113.3 ps   | 314.2 ps        | 0.36  |
+| energy per evaluation          | 256.3 fJ   | 271.7 fJ        | 0.94  |
+| input capacitance              | 5.75 fF    | 4.62 fF         | 1.24  |
+| area                           | 40.04 um2  | 26.28 um2       | 1.52  |
 
 ### 4.6 Pins
 
@@ -148,11 +148,11 @@ clock driver's supply a cycle, outside the cell's own energy. The kit cells have
 
 | Domino cell  | Input rise | CLK capacitance | Clock driver energy | Kit cells       | Kit input rise |
 |--------------|------------|-----------------|---------------------|-----------------|----------------|
-| dnand2_kp_4  | 39.2 ps    | 7.33 fF         | 23.8 fJ             | and3_4          | 26.9 ps        |
-| dnand2_ntp_4 | 41.1 ps    | 6.67 fF         | 21.6 fJ             | and3_4          | 26.9 ps        |
-| dnor2_kp_4   | 41.3 ps    | 8.14 fF         | 26.4 fJ             | o21a_4          | 40.7 ps        |
-| dnor2_ntp_4  | 42.7 ps    | 7.49 fF         | 24.3 fJ             | o21a_4          | 40.7 ps        |
-| dao22_kp_4   | 38.7 ps    | 7.37 fF         | 23.9 fJ             | a22o_4 + and2_4 | 35.5 ps        |
+| dnand2_kp_4  | 39.2 ps    | 7.57 fF         | 24.5 fJ             | and3_4          | 26.9 ps        |
+| dnand2_ntp_4 | 40.3 ps    | 7.37 fF         | 23.9 fJ             | and3_4          | 26.9 ps        |
+| dnor2_kp_4   | 41.3 ps    | 8.29 fF         | 26.9 fJ             | o21a_4          | 40.7 ps        |
+| dnor2_ntp_4  | 42.0 ps    | 8.10 fF         | 26.2 fJ             | o21a_4          | 40.7 ps        |
+| dao22_kp_4   | 38.6 ps    | 7.82 fF         | 25.3 fJ             | a22o_4 + and2_4 | 35.5 ps        |
 
 ## 5 Method
 
@@ -190,13 +190,13 @@ Rows counts the kit's 2.72 um rows of the height. The table below gives the size
 
 | Cell                    | LEF                                                               | Width    | Height   | Rows |
 |-------------------------|-------------------------------------------------------------------|----------|----------|------|
-| dnand2_kp_4             | lef/dnand2_kp_4.lef                                               | 6.900 um | 5.440 um | 2    |
+| dnand2_kp_4             | lef/dnand2_kp_4.lef                                               | 5.520 um | 5.440 um | 2    |
 | sky130_fd_sc_hd__and3_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 4.140 um | 2.720 um | 1    |
-| dnand2_ntp_4            | lef/dnand2_ntp_4.lef                                              | 6.440 um | 5.440 um | 2    |
-| dnor2_kp_4              | lef/dnor2_kp_4.lef                                                | 6.900 um | 5.440 um | 2    |
+| dnand2_ntp_4            | lef/dnand2_ntp_4.lef                                              | 4.600 um | 5.440 um | 2    |
+| dnor2_kp_4              | lef/dnor2_kp_4.lef                                                | 5.520 um | 5.440 um | 2    |
 | sky130_fd_sc_hd__o21a_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 5.520 um | 2.720 um | 1    |
-| dnor2_ntp_4             | lef/dnor2_ntp_4.lef                                               | 6.440 um | 5.440 um | 2    |
-| dao22_kp_4              | lef/dao22_kp_4.lef                                                | 9.660 um | 5.440 um | 2    |
+| dnor2_ntp_4             | lef/dnor2_ntp_4.lef                                               | 4.600 um | 5.440 um | 2    |
+| dao22_kp_4              | lef/dao22_kp_4.lef                                                | 7.360 um | 5.440 um | 2    |
 | sky130_fd_sc_hd__a22o_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 6.440 um | 2.720 um | 1    |
 | sky130_fd_sc_hd__and2_4 | PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef | 3.220 um | 2.720 um | 1    |
 
@@ -232,20 +232,20 @@ The table below gives the figures of dnand2_kp_4 beside those of and3_4 at each 
 
 | Figure                                      | Load      | dnand2_kp_4 | and3_4   | Ratio |
 |---------------------------------------------|-----------|-------------|----------|-------|
-| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 107.4 ps    | 205.4 ps | 0.52  |
-| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 279.4 ps    | 463.5 ps | 0.60  |
-| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.2 ps     | 49.0 ps  | 1.11  |
-| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.2 ps     | 49.0 ps  | 1.11  |
-| energy per evaluation, cell alone           | 0.0005 pF | 113.0 fJ    | 59.8 fJ  | 1.89  |
-| energy per evaluation, cell alone           | 0.12 pF   | 505.4 fJ    | 453.2 fJ | 1.12  |
-| energy per evaluation with the clock driver | 0.0005 pF | 146.1 fJ    | 59.8 fJ  | 2.44  |
-| energy per evaluation with the clock driver | 0.12 pF   | 538.5 fJ    | 453.2 fJ | 1.19  |
-| clock inv_2 energy                          | 0.0005 pF | 33.1 fJ     | none     | none  |
-| clock inv_2 energy                          | 0.12 pF   | 33.1 fJ     | none     | none  |
-| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.2 fJ     | 20.2 fJ  | 1.50  |
-| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.2 fJ     | 20.2 fJ  | 1.50  |
-| data inv_2 energy over the window           | 0.0005 pF | 17.2 fJ     | 16.9 fJ  | 1.02  |
-| data inv_2 energy over the window           | 0.12 pF   | 17.2 fJ     | 16.9 fJ  | 1.02  |
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 102.9 ps    | 205.4 ps | 0.50  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 277.3 ps    | 463.5 ps | 0.60  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.1 ps     | 49.0 ps  | 1.10  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.1 ps     | 49.0 ps  | 1.10  |
+| energy per evaluation, cell alone           | 0.0005 pF | 113.5 fJ    | 59.8 fJ  | 1.90  |
+| energy per evaluation, cell alone           | 0.12 pF   | 505.7 fJ    | 453.2 fJ | 1.12  |
+| energy per evaluation with the clock driver | 0.0005 pF | 147.2 fJ    | 59.8 fJ  | 2.46  |
+| energy per evaluation with the clock driver | 0.12 pF   | 539.4 fJ    | 453.2 fJ | 1.19  |
+| clock inv_2 energy                          | 0.0005 pF | 33.7 fJ     | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 33.7 fJ     | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.1 fJ     | 20.2 fJ  | 1.49  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.1 fJ     | 20.2 fJ  | 1.49  |
+| data inv_2 energy over the window           | 0.0005 pF | 17.0 fJ     | 16.9 fJ  | 1.01  |
+| data inv_2 energy over the window           | 0.12 pF   | 17.0 fJ     | 16.9 fJ  | 1.01  |
 
 ### 6.2 dnand2_ntp_4 against and3_4
 
@@ -253,20 +253,20 @@ The table below gives the figures of dnand2_ntp_4 beside those of and3_4 at each
 
 | Figure                                      | Load      | dnand2_ntp_4 | and3_4   | Ratio |
 |---------------------------------------------|-----------|--------------|----------|-------|
-| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 109.5 ps     | 205.4 ps | 0.53  |
-| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 279.2 ps     | 463.5 ps | 0.60  |
-| inv_2 delay, to the pin's 50%               | 0.0005 pF | 56.4 ps      | 49.0 ps  | 1.15  |
-| inv_2 delay, to the pin's 50%               | 0.12 pF   | 56.4 ps      | 49.0 ps  | 1.15  |
-| energy per evaluation, cell alone           | 0.0005 pF | 90.1 fJ      | 59.8 fJ  | 1.51  |
-| energy per evaluation, cell alone           | 0.12 pF   | 482.2 fJ     | 453.2 fJ | 1.06  |
-| energy per evaluation with the clock driver | 0.0005 pF | 120.9 fJ     | 59.8 fJ  | 2.02  |
-| energy per evaluation with the clock driver | 0.12 pF   | 513.0 fJ     | 453.2 fJ | 1.13  |
-| clock inv_2 energy                          | 0.0005 pF | 30.8 fJ      | none     | none  |
-| clock inv_2 energy                          | 0.12 pF   | 30.8 fJ      | none     | none  |
-| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.6 fJ      | 20.2 fJ  | 1.52  |
-| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.6 fJ      | 20.2 fJ  | 1.52  |
-| data inv_2 energy over the window           | 0.0005 pF | 19.3 fJ      | 16.9 fJ  | 1.14  |
-| data inv_2 energy over the window           | 0.12 pF   | 19.3 fJ      | 16.9 fJ  | 1.14  |
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 105.1 ps     | 205.4 ps | 0.51  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 276.1 ps     | 463.5 ps | 0.60  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 56.0 ps      | 49.0 ps  | 1.14  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 56.0 ps      | 49.0 ps  | 1.14  |
+| energy per evaluation, cell alone           | 0.0005 pF | 82.0 fJ      | 59.8 fJ  | 1.37  |
+| energy per evaluation, cell alone           | 0.12 pF   | 474.1 fJ     | 453.2 fJ | 1.05  |
+| energy per evaluation with the clock driver | 0.0005 pF | 115.3 fJ     | 59.8 fJ  | 1.93  |
+| energy per evaluation with the clock driver | 0.12 pF   | 507.4 fJ     | 453.2 fJ | 1.12  |
+| clock inv_2 energy                          | 0.0005 pF | 33.3 fJ      | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 33.3 fJ      | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.2 fJ      | 20.2 fJ  | 1.49  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.2 fJ      | 20.2 fJ  | 1.49  |
+| data inv_2 energy over the window           | 0.0005 pF | 19.1 fJ      | 16.9 fJ  | 1.13  |
+| data inv_2 energy over the window           | 0.12 pF   | 19.1 fJ      | 16.9 fJ  | 1.13  |
 
 ### 6.3 dnor2_kp_4 against o21a_4
 
@@ -274,18 +274,18 @@ The table below gives the figures of dnor2_kp_4 beside those of o21a_4 at each l
 
 | Figure                                      | Load      | dnor2_kp_4 | o21a_4   | Ratio |
 |---------------------------------------------|-----------|------------|----------|-------|
-| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 105.3 ps   | 159.9 ps | 0.66  |
-| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 273.9 ps   | 392.7 ps | 0.70  |
-| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.6 ps    | 57.7 ps  | 0.95  |
-| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.6 ps    | 57.7 ps  | 0.95  |
-| energy per evaluation, cell alone           | 0.0005 pF | 110.5 fJ   | 77.9 fJ  | 1.42  |
-| energy per evaluation, cell alone           | 0.12 pF   | 503.3 fJ   | 471.9 fJ | 1.07  |
-| energy per evaluation with the clock driver | 0.0005 pF | 146.4 fJ   | 77.9 fJ  | 1.88  |
-| energy per evaluation with the clock driver | 0.12 pF   | 539.1 fJ   | 471.9 fJ | 1.14  |
-| clock inv_2 energy                          | 0.0005 pF | 35.9 fJ    | none     | none  |
-| clock inv_2 energy                          | 0.12 pF   | 35.9 fJ    | none     | none  |
-| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.4 fJ    | 28.0 fJ  | 1.09  |
-| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.4 fJ    | 28.0 fJ  | 1.09  |
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 101.4 ps   | 159.9 ps | 0.63  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 272.2 ps   | 392.7 ps | 0.69  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.5 ps    | 57.7 ps  | 0.95  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.5 ps    | 57.7 ps  | 0.95  |
+| energy per evaluation, cell alone           | 0.0005 pF | 113.0 fJ   | 77.9 fJ  | 1.45  |
+| energy per evaluation, cell alone           | 0.12 pF   | 505.6 fJ   | 471.9 fJ | 1.07  |
+| energy per evaluation with the clock driver | 0.0005 pF | 149.1 fJ   | 77.9 fJ  | 1.91  |
+| energy per evaluation with the clock driver | 0.12 pF   | 541.7 fJ   | 471.9 fJ | 1.15  |
+| clock inv_2 energy                          | 0.0005 pF | 36.2 fJ    | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 36.2 fJ    | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.3 fJ    | 28.0 fJ  | 1.08  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.3 fJ    | 28.0 fJ  | 1.08  |
 | data inv_2 energy over the window           | 0.0005 pF | 17.3 fJ    | 24.9 fJ  | 0.69  |
 | data inv_2 energy over the window           | 0.12 pF   | 17.3 fJ    | 24.9 fJ  | 0.69  |
 
@@ -295,20 +295,20 @@ The table below gives the figures of dnor2_ntp_4 beside those of o21a_4 at each 
 
 | Figure                                      | Load      | dnor2_ntp_4 | o21a_4   | Ratio |
 |---------------------------------------------|-----------|-------------|----------|-------|
-| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 105.3 ps    | 159.9 ps | 0.66  |
-| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 272.5 ps    | 392.7 ps | 0.69  |
-| inv_2 delay, to the pin's 50%               | 0.0005 pF | 56.1 ps     | 57.7 ps  | 0.97  |
-| inv_2 delay, to the pin's 50%               | 0.12 pF   | 56.1 ps     | 57.7 ps  | 0.97  |
-| energy per evaluation, cell alone           | 0.0005 pF | 90.2 fJ     | 77.9 fJ  | 1.16  |
-| energy per evaluation, cell alone           | 0.12 pF   | 482.6 fJ    | 471.9 fJ | 1.02  |
-| energy per evaluation with the clock driver | 0.0005 pF | 123.9 fJ    | 77.9 fJ  | 1.59  |
-| energy per evaluation with the clock driver | 0.12 pF   | 516.3 fJ    | 471.9 fJ | 1.09  |
-| clock inv_2 energy                          | 0.0005 pF | 33.7 fJ     | none     | none  |
-| clock inv_2 energy                          | 0.12 pF   | 33.7 fJ     | none     | none  |
-| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.6 fJ     | 28.0 fJ  | 1.09  |
-| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.6 fJ     | 28.0 fJ  | 1.09  |
-| data inv_2 energy over the window           | 0.0005 pF | 18.7 fJ     | 24.9 fJ  | 0.75  |
-| data inv_2 energy over the window           | 0.12 pF   | 18.7 fJ     | 24.9 fJ  | 0.75  |
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 103.9 ps    | 159.9 ps | 0.65  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 272.2 ps    | 392.7 ps | 0.69  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 56.2 ps     | 57.7 ps  | 0.97  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 56.2 ps     | 57.7 ps  | 0.97  |
+| energy per evaluation, cell alone           | 0.0005 pF | 80.7 fJ     | 77.9 fJ  | 1.04  |
+| energy per evaluation, cell alone           | 0.12 pF   | 473.1 fJ    | 471.9 fJ | 1.00  |
+| energy per evaluation with the clock driver | 0.0005 pF | 116.2 fJ    | 77.9 fJ  | 1.49  |
+| energy per evaluation with the clock driver | 0.12 pF   | 508.6 fJ    | 471.9 fJ | 1.08  |
+| clock inv_2 energy                          | 0.0005 pF | 35.5 fJ     | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 35.5 fJ     | none     | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.1 fJ     | 28.0 fJ  | 1.08  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.1 fJ     | 28.0 fJ  | 1.08  |
+| data inv_2 energy over the window           | 0.0005 pF | 19.6 fJ     | 24.9 fJ  | 0.79  |
+| data inv_2 energy over the window           | 0.12 pF   | 19.6 fJ     | 24.9 fJ  | 0.79  |
 
 ### 6.5 dao22_kp_4 against a22o_4 + and2_4
 
@@ -316,20 +316,20 @@ The table below gives the figures of dao22_kp_4 beside those of a22o_4 + and2_4 
 
 | Figure                                      | Load      | dao22_kp_4 | a22o_4 + and2_4 | Ratio |
 |---------------------------------------------|-----------|------------|-----------------|-------|
-| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 112.6 ps   | 286.1 ps        | 0.39  |
-| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 286.3 ps   | 526.7 ps        | 0.54  |
-| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.3 ps    | 56.3 ps         | 0.97  |
-| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.3 ps    | 56.3 ps         | 0.97  |
-| energy per evaluation, cell alone           | 0.0005 pF | 130.6 fJ   | 145.0 fJ        | 0.90  |
-| energy per evaluation, cell alone           | 0.12 pF   | 522.8 fJ   | 539.1 fJ        | 0.97  |
-| energy per evaluation with the clock driver | 0.0005 pF | 163.8 fJ   | 145.0 fJ        | 1.13  |
-| energy per evaluation with the clock driver | 0.12 pF   | 555.9 fJ   | 539.1 fJ        | 1.03  |
-| clock inv_2 energy                          | 0.0005 pF | 33.2 fJ    | none            | none  |
-| clock inv_2 energy                          | 0.12 pF   | 33.2 fJ    | none            | none  |
-| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.3 fJ    | 26.5 fJ         | 1.14  |
-| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.3 fJ    | 26.5 fJ         | 1.14  |
-| data inv_2 energy over the window           | 0.0005 pF | 17.2 fJ    | 23.4 fJ         | 0.74  |
-| data inv_2 energy over the window           | 0.12 pF   | 17.2 fJ    | 23.4 fJ         | 0.74  |
+| delay, inv_2 input 50% to output 50%        | 0.0005 pF | 107.3 ps   | 286.1 ps        | 0.37  |
+| delay, inv_2 input 50% to output 50%        | 0.12 pF   | 284.0 ps   | 526.7 ps        | 0.54  |
+| inv_2 delay, to the pin's 50%               | 0.0005 pF | 54.2 ps    | 56.3 ps         | 0.96  |
+| inv_2 delay, to the pin's 50%               | 0.12 pF   | 54.2 ps    | 56.3 ps         | 0.96  |
+| energy per evaluation, cell alone           | 0.0005 pF | 131.0 fJ   | 145.0 fJ        | 0.90  |
+| energy per evaluation, cell alone           | 0.12 pF   | 522.9 fJ   | 539.1 fJ        | 0.97  |
+| energy per evaluation with the clock driver | 0.0005 pF | 165.5 fJ   | 145.0 fJ        | 1.14  |
+| energy per evaluation with the clock driver | 0.12 pF   | 557.4 fJ   | 539.1 fJ        | 1.03  |
+| clock inv_2 energy                          | 0.0005 pF | 34.5 fJ    | none            | none  |
+| clock inv_2 energy                          | 0.12 pF   | 34.5 fJ    | none            | none  |
+| data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.1 fJ    | 26.5 fJ         | 1.14  |
+| data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.1 fJ    | 26.5 fJ         | 1.14  |
+| data inv_2 energy over the window           | 0.0005 pF | 17.1 fJ    | 23.4 fJ         | 0.73  |
+| data inv_2 energy over the window           | 0.12 pF   | 17.1 fJ    | 23.4 fJ         | 0.73  |
 
 ## 7 NTP cells against their keeper twins
 
@@ -344,11 +344,11 @@ The table below gives the figures of dnand2_ntp_4 beside those of dnand2_kp_4.
 
 | Figure                         | dnand2_ntp_4 | dnand2_kp_4 | Ratio |
 |--------------------------------|--------------|-------------|-------|
-| delay, input 50% to output 50% | 107.7 ps     | 109.8 ps    | 0.98  |
-| energy per evaluation          | 215.7 fJ     | 238.8 fJ    | 0.90  |
-| input capacitance              | 5.90 fF      | 5.79 fF     | 1.02  |
-| CLK capacitance                | 6.67 fF      | 7.33 fF     | 0.91  |
-| area                           | 35.03 um2    | 37.54 um2   | 0.93  |
+| delay, input 50% to output 50% | 104.9 ps     | 107.2 ps    | 0.98  |
+| energy per evaluation          | 207.6 fJ     | 239.2 fJ    | 0.87  |
+| input capacitance              | 5.75 fF      | 5.74 fF     | 1.00  |
+| CLK capacitance                | 7.37 fF      | 7.57 fF     | 0.97  |
+| area                           | 25.02 um2    | 30.03 um2   | 0.83  |
 
 ### 7.2 dnor2_ntp_4 against dnor2_kp_4
 
@@ -356,11 +356,11 @@ The table below gives the figures of dnor2_ntp_4 beside those of dnor2_kp_4.
 
 | Figure                         | dnor2_ntp_4 | dnor2_kp_4 | Ratio |
 |--------------------------------|-------------|------------|-------|
-| delay, input 50% to output 50% | 101.4 ps    | 104.3 ps   | 0.97  |
-| energy per evaluation          | 216.3 fJ    | 236.8 fJ   | 0.91  |
-| input capacitance              | 5.89 fF     | 5.84 fF    | 1.01  |
-| CLK capacitance                | 7.49 fF     | 8.14 fF    | 0.92  |
-| area                           | 35.03 um2   | 37.54 um2  | 0.93  |
+| delay, input 50% to output 50% | 100.9 ps    | 102.2 ps   | 0.99  |
+| energy per evaluation          | 206.8 fJ    | 239.2 fJ   | 0.86  |
+| input capacitance              | 5.74 fF     | 5.79 fF    | 0.99  |
+| CLK capacitance                | 8.10 fF     | 8.29 fF    | 0.98  |
+| area                           | 25.02 um2   | 30.03 um2  | 0.83  |
 
 ## 8 Row cells
 

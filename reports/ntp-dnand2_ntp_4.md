@@ -51,9 +51,9 @@ The least s that meets every row, plus one step of 0.02, is 0.08. Its data nfets
 
 ## 5 Trim on the layout
 
-The stick diagram was drawn at s = 0.08 with each width below, extracted with signoff extract, and measured by the cin bench at every corner against the twin's extraction in build/extracted. The nfets of 2.8 um are the cell's.
+The stick diagram was drawn at s = 0.08 with each width below, extracted with signoff extract, and measured by the cin bench at every corner against the twin's extraction in build/extracted. The nfets of 2.77 um are the cell's.
 
 | Data nfets (um) | Mismatch (%) |
 |---|---|
-| 3.08 | +3.6 to +9.4 |
-| 2.8 | -2.5 to +2.5 |
+| 3.08 | +5.9 to +8.5 |
+| 2.77 | -0.8 to +0.7 |

@@ -51,9 +51,9 @@ The least s that meets every row, plus one step of 0.02, is 0.12. Its data nfets
 
 ## 5 Trim on the layout
 
-The stick diagram was drawn at s = 0.12 with each width below, extracted with signoff extract, and measured by the cin bench at every corner against the twin's extraction in build/extracted. The nfets of 3 um are the cell's.
+The stick diagram was drawn at s = 0.12 with each width below, extracted with signoff extract, and measured by the cin bench at every corner against the twin's extraction in build/extracted. The nfets of 2.66 um are the cell's.
 
 | Data nfets (um) | Mismatch (%) |
 |---|---|
-| 3.19 | +3.2 to +6.0 |
-| 3 | -1.4 to +1.2 |
+| 3.19 | +11.6 to +14.2 |
+| 2.66 | -1.3 to +1.5 |

@@ -4,7 +4,7 @@
 ## 1 Function
 
 dao22_kp_4 computes Y = CLK&(A1&A2|B1&B2).
-Its style is footed domino, feedback keeper, and its area is 52.5504 um2.
+Its style is footed domino, feedback keeper, and its area is 40.0384 um2.
 
 ## 2 Usage rules
 
@@ -16,20 +16,20 @@ dao22_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 367          | 497          | 305          |
-| least CLK low       | CLK | 841          | 1244         | 634          |
-| setup, falling data | A1  | -186 to -38  | -350 to -57  | -65 to -26   |
-| setup, falling data | A2  | -162 to -30  | -319 to -49  | -57 to -22   |
-| setup, falling data | B1  | -186 to -38  | -350 to -61  | -65 to -26   |
-| setup, falling data | B2  | -162 to -30  | -319 to -49  | -57 to -22   |
-| setup, rising data  | A1  | 31 to 450    | 50 to 638    | 19 to 338    |
-| setup, rising data  | A2  | 44 to 462    | 62 to 650    | 31 to 350    |
-| setup, rising data  | B1  | 31 to 450    | 50 to 638    | 19 to 338    |
-| setup, rising data  | B2  | 44 to 462    | 62 to 650    | 31 to 350    |
-| hold, rising data   | A1  | -89 to -11   | -198 to -19  | -27 to 36    |
-| hold, rising data   | A2  | -112 to -19  | -238 to -34  | -34 to -11   |
-| hold, rising data   | B1  | -89 to -11   | -198 to -19  | -27 to 36    |
-| hold, rising data   | B2  | -112 to -19  | -238 to -34  | -34 to -11   |
+| least CLK high      | CLK | 367          | 492          | 299          |
+| least CLK low       | CLK | 831          | 1225         | 634          |
+| setup, falling data | A1  | -182 to -38  | -342 to -57  | -65 to -26   |
+| setup, falling data | A2  | -155 to -30  | -311 to -49  | -57 to -18   |
+| setup, falling data | B1  | -182 to -38  | -342 to -57  | -65 to -26   |
+| setup, falling data | B2  | -155 to -30  | -311 to -49  | -57 to -18   |
+| setup, rising data  | A1  | 31 to 444    | 44 to 631    | 19 to 331    |
+| setup, rising data  | A2  | 38 to 462    | 56 to 644    | 25 to 344    |
+| setup, rising data  | B1  | 31 to 444    | 44 to 631    | 19 to 331    |
+| setup, rising data  | B2  | 38 to 462    | 56 to 644    | 25 to 344    |
+| hold, rising data   | A1  | -81 to -11   | -191 to -19  | -19 to 36    |
+| hold, rising data   | A2  | -112 to -19  | -238 to -34  | -34 to -3    |
+| hold, rising data   | B1  | -81 to -11   | -191 to -19  | -19 to 36    |
+| hold, rising data   | B2  | -112 to -19  | -238 to -34  | -34 to -3    |
 
 ## 4 Pins
 
@@ -37,11 +37,11 @@ dao22_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A1  | input     | 5.81 / 3.16  | 5.63 / 3.14  | 5.97 / 3.21  |
-| A2  | input     | 6.20 / 3.79  | 6.04 / 3.73  | 6.34 / 3.81  |
-| B1  | input     | 5.74 / 3.10  | 5.56 / 3.09  | 5.90 / 3.13  |
-| B2  | input     | 5.96 / 3.65  | 5.81 / 3.59  | 6.10 / 3.67  |
-| CLK | input     | 8.23 / 8.08  | 8.06 / 7.87  | 8.38 / 8.26  |
+| A1  | input     | 5.75 / 3.12  | 5.57 / 3.11  | 5.92 / 3.15  |
+| A2  | input     | 6.20 / 3.80  | 6.04 / 3.73  | 6.34 / 3.82  |
+| B1  | input     | 5.75 / 3.12  | 5.57 / 3.11  | 5.91 / 3.17  |
+| B2  | input     | 6.30 / 3.92  | 6.14 / 3.85  | 6.44 / 3.94  |
+| CLK | input     | 8.62 / 8.47  | 8.46 / 8.26  | 8.78 / 8.66  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -66,14 +66,14 @@ dao22_kp_4's transistors follow as cell.toml sizes them, each width split evenly
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                                         |
-|-----------|------------------------------------------------------------------------------------------------|
-| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um                |
-| layout    | precharge in two 0.75 um fingers, so its strip leaves room for the A2 contacts                 |
-| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um |
-| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 14.4% against 13.6% at s = 0.08         |
-| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                           |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                           |
+| Part      | Reason                                                                                                                                                                      |
+|-----------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um                                                                                             |
+| layout    | both branches and the output and feedback nfets in one n strip that steps down on the second footer's VGND contact, and the keeper alone on the free column at the left end |
+| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um                                                                              |
+| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 14.4% against 13.6% at s = 0.08                                                                                      |
+| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                                                                                                        |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                                        |
 
 ## 6 Delay
 
@@ -81,24 +81,24 @@ dao22_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 94.2   | 120.3 | 273.9  |
-| CLK to Y | rise | ss_100C_1v60 | 141.1  | 178.5 | 380.6  |
-| CLK to Y | rise | ff_n40C_1v95 | 66.0   | 86.7  | 218.4  |
-| CLK to Y | fall | tt_025C_1v80 | 271.9  | 314.7 | 562.0  |
-| CLK to Y | fall | ss_100C_1v60 | 366.5  | 428.3 | 815.5  |
-| CLK to Y | fall | ff_n40C_1v95 | 213.1  | 246.5 | 420.0  |
-| A1 to Y  | rise | tt_025C_1v80 | 83.7   | 110.3 | 264.3  |
-| A1 to Y  | rise | ss_100C_1v60 | 118.4  | 155.9 | 358.1  |
-| A1 to Y  | rise | ff_n40C_1v95 | 59.8   | 80.8  | 212.9  |
-| A2 to Y  | rise | tt_025C_1v80 | 88.5   | 115.1 | 269.0  |
-| A2 to Y  | rise | ss_100C_1v60 | 128.6  | 166.3 | 368.4  |
-| A2 to Y  | rise | ff_n40C_1v95 | 63.3   | 84.4  | 216.3  |
-| B1 to Y  | rise | tt_025C_1v80 | 83.7   | 110.3 | 264.3  |
-| B1 to Y  | rise | ss_100C_1v60 | 118.3  | 155.8 | 358.1  |
-| B1 to Y  | rise | ff_n40C_1v95 | 59.7   | 80.8  | 212.9  |
-| B2 to Y  | rise | tt_025C_1v80 | 88.5   | 115.1 | 268.9  |
-| B2 to Y  | rise | ss_100C_1v60 | 128.6  | 166.2 | 368.4  |
-| B2 to Y  | rise | ff_n40C_1v95 | 63.3   | 84.4  | 216.3  |
+| CLK to Y | rise | tt_025C_1v80 | 87.3   | 116.1 | 271.5  |
+| CLK to Y | rise | ss_100C_1v60 | 130.5  | 172.2 | 377.5  |
+| CLK to Y | rise | ff_n40C_1v95 | 61.2   | 83.7  | 216.4  |
+| CLK to Y | fall | tt_025C_1v80 | 259.9  | 306.7 | 557.8  |
+| CLK to Y | fall | ss_100C_1v60 | 348.2  | 415.4 | 808.3  |
+| CLK to Y | fall | ff_n40C_1v95 | 204.6  | 241.4 | 417.7  |
+| A1 to Y  | rise | tt_025C_1v80 | 76.9   | 106.3 | 262.1  |
+| A1 to Y  | rise | ss_100C_1v60 | 108.5  | 150.1 | 355.6  |
+| A1 to Y  | rise | ff_n40C_1v95 | 54.7   | 77.7  | 210.9  |
+| A2 to Y  | rise | tt_025C_1v80 | 82.0   | 111.3 | 266.9  |
+| A2 to Y  | rise | ss_100C_1v60 | 118.8  | 160.7 | 366.1  |
+| A2 to Y  | rise | ff_n40C_1v95 | 58.4   | 81.5  | 214.4  |
+| B1 to Y  | rise | tt_025C_1v80 | 76.9   | 106.3 | 262.1  |
+| B1 to Y  | rise | ss_100C_1v60 | 108.5  | 150.1 | 355.6  |
+| B1 to Y  | rise | ff_n40C_1v95 | 54.7   | 77.7  | 210.9  |
+| B2 to Y  | rise | tt_025C_1v80 | 81.9   | 111.3 | 266.9  |
+| B2 to Y  | rise | ss_100C_1v60 | 118.8  | 160.7 | 366.1  |
+| B2 to Y  | rise | ff_n40C_1v95 | 58.4   | 81.4  | 214.4  |
 
 ## 7 Energy
 
@@ -106,24 +106,24 @@ dao22_kp_4's internal energy per output transition in fJ follows, at the same po
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF  | 120 fF |
 |----------|------|--------------|--------|--------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 34.96  | 36.07  | 37.17  |
-| CLK to Y | rise | ss_100C_1v60 | 29.15  | 30.04  | 30.76  |
-| CLK to Y | rise | ff_n40C_1v95 | 39.50  | 40.58  | 42.06  |
-| CLK to Y | fall | tt_025C_1v80 | 113.26 | 113.91 | 117.64 |
-| CLK to Y | fall | ss_100C_1v60 | 89.30  | 90.20  | 94.03  |
-| CLK to Y | fall | ff_n40C_1v95 | 132.52 | 132.47 | 135.84 |
-| A1 to Y  | rise | tt_025C_1v80 | 40.69  | 41.53  | 42.78  |
-| A1 to Y  | rise | ss_100C_1v60 | 33.18  | 33.97  | 34.80  |
-| A1 to Y  | rise | ff_n40C_1v95 | 46.88  | 47.45  | 48.94  |
-| A2 to Y  | rise | tt_025C_1v80 | 39.50  | 40.48  | 41.66  |
-| A2 to Y  | rise | ss_100C_1v60 | 32.45  | 33.30  | 34.06  |
-| A2 to Y  | rise | ff_n40C_1v95 | 45.29  | 46.09  | 47.59  |
-| B1 to Y  | rise | tt_025C_1v80 | 40.69  | 41.53  | 42.78  |
-| B1 to Y  | rise | ss_100C_1v60 | 33.18  | 33.97  | 34.81  |
-| B1 to Y  | rise | ff_n40C_1v95 | 46.89  | 47.45  | 48.94  |
-| B2 to Y  | rise | tt_025C_1v80 | 39.36  | 40.34  | 41.52  |
-| B2 to Y  | rise | ss_100C_1v60 | 32.37  | 33.22  | 33.98  |
-| B2 to Y  | rise | ff_n40C_1v95 | 45.13  | 45.93  | 47.43  |
+| CLK to Y | rise | tt_025C_1v80 | 38.56  | 39.57  | 40.58  |
+| CLK to Y | rise | ss_100C_1v60 | 32.29  | 33.12  | 33.74  |
+| CLK to Y | rise | ff_n40C_1v95 | 43.58  | 44.48  | 45.87  |
+| CLK to Y | fall | tt_025C_1v80 | 110.59 | 111.17 | 114.87 |
+| CLK to Y | fall | ss_100C_1v60 | 86.71  | 87.64  | 91.50  |
+| CLK to Y | fall | ff_n40C_1v95 | 130.41 | 129.81 | 133.10 |
+| A1 to Y  | rise | tt_025C_1v80 | 44.62  | 45.29  | 46.45  |
+| A1 to Y  | rise | ss_100C_1v60 | 36.51  | 37.20  | 37.95  |
+| A1 to Y  | rise | ff_n40C_1v95 | 51.31  | 51.62  | 52.98  |
+| A2 to Y  | rise | tt_025C_1v80 | 43.57  | 44.42  | 45.50  |
+| A2 to Y  | rise | ss_100C_1v60 | 35.94  | 36.70  | 37.38  |
+| A2 to Y  | rise | ff_n40C_1v95 | 49.84  | 50.42  | 51.81  |
+| B1 to Y  | rise | tt_025C_1v80 | 44.62  | 45.30  | 46.45  |
+| B1 to Y  | rise | ss_100C_1v60 | 36.51  | 37.20  | 37.95  |
+| B1 to Y  | rise | ff_n40C_1v95 | 51.32  | 51.62  | 52.99  |
+| B2 to Y  | rise | tt_025C_1v80 | 43.18  | 44.02  | 45.08  |
+| B2 to Y  | rise | ss_100C_1v60 | 35.63  | 36.39  | 37.05  |
+| B2 to Y  | rise | ff_n40C_1v95 | 49.38  | 49.95  | 51.32  |
 
 ## 8 Leakage
 
@@ -131,9 +131,9 @@ dao22_kp_4's leakage power in nW follows at each corner, as cell_leakage_power s
 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
-| tt_025C_1v80 | 1.666        |
-| ss_100C_1v60 | 6.833        |
-| ff_n40C_1v95 | 0.6727       |
+| tt_025C_1v80 | 1.656        |
+| ss_100C_1v60 | 6.748        |
+| ff_n40C_1v95 | 0.6691       |
 
 ## 9 Specification
 

@@ -4,7 +4,7 @@
 ## 1 Function
 
 dnand2_kp_4 computes Y = CLK&A&B.
-Its style is footed domino, feedback keeper, and its area is 37.536 um2.
+Its style is footed domino, feedback keeper, and its area is 30.0288 um2.
 
 ## 2 Usage rules
 
@@ -16,14 +16,14 @@ dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 367          | 497          | 305          |
-| least CLK low       | CLK | 822          | 1206         | 625          |
-| setup, falling data | A   | -155 to -34  | -311 to -49  | -57 to -14   |
-| setup, falling data | B   | -127 to -26  | -276 to -41  | -45 to -6    |
-| setup, rising data  | A   | 31 to 444    | 50 to 625    | 19 to 338    |
-| setup, rising data  | B   | 38 to 456    | 62 to 644    | 31 to 344    |
+| least CLK high      | CLK | 367          | 492          | 305          |
+| least CLK low       | CLK | 812          | 1197         | 616          |
+| setup, falling data | A   | -155 to -34  | -307 to -49  | -57 to -14   |
+| setup, falling data | B   | -127 to -26  | -272 to -41  | -45 to -6    |
+| setup, rising data  | A   | 25 to 438    | 44 to 619    | 19 to 331    |
+| setup, rising data  | B   | 38 to 456    | 56 to 638    | 25 to 338    |
 | hold, rising data   | A   | -73 to -11   | -183 to -19  | -19 to 28    |
-| hold, rising data   | B   | -105 to -19  | -230 to -34  | -34 to 5     |
+| hold, rising data   | B   | -105 to -19  | -230 to -27  | -34 to 5     |
 
 ## 4 Pins
 
@@ -31,9 +31,9 @@ dnand2_kp_4's inputs follow in port order, with the Liberty pin capacitance in f
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 5.79 / 3.12  | 5.61 / 3.10  | 5.95 / 3.15  |
-| B   | input     | 6.18 / 3.59  | 6.02 / 3.60  | 6.32 / 3.59  |
-| CLK | input     | 8.18 / 8.04  | 8.00 / 7.83  | 8.33 / 8.22  |
+| A   | input     | 5.74 / 3.10  | 5.56 / 3.08  | 5.90 / 3.12  |
+| B   | input     | 6.17 / 3.62  | 6.01 / 3.63  | 6.31 / 3.62  |
+| CLK | input     | 8.34 / 8.20  | 8.16 / 7.99  | 8.49 / 8.38  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -56,14 +56,14 @@ dnand2_kp_4's transistors follow as cell.toml sizes them, each width split evenl
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                                         |
-|-----------|------------------------------------------------------------------------------------------------|
-| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um                |
-| layout    | precharge in two 0.75 um fingers, so its strip leaves room for the B contacts                  |
-| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um |
-| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 14.4% against 13.6% at s = 0.08         |
-| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                           |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                           |
+| Part      | Reason                                                                                                                                               |
+|-----------|------------------------------------------------------------------------------------------------------------------------------------------------------|
+| precharge | half the stack's strength from the measured drive per um, 1.52 um, drawn 1.5 um                                                                      |
+| layout    | every nfet in one n strip that steps down from the stack to the output and feedback fingers, and the keeper alone on the free column at the left end |
+| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um                                                       |
+| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 14.4% against 13.6% at s = 0.08                                                               |
+| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                                                                                 |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                 |
 
 ## 6 Delay
 
@@ -71,18 +71,18 @@ dnand2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 79.7   | 101.8 | 252.0  |
-| CLK to Y | rise | ss_100C_1v60 | 120.0  | 149.5 | 343.6  |
-| CLK to Y | rise | ff_n40C_1v95 | 55.6   | 73.9  | 204.0  |
-| CLK to Y | fall | tt_025C_1v80 | 202.1  | 240.9 | 483.5  |
-| CLK to Y | fall | ss_100C_1v60 | 269.7  | 326.8 | 707.6  |
-| CLK to Y | fall | ff_n40C_1v95 | 160.8  | 190.1 | 359.5  |
-| A to Y   | rise | tt_025C_1v80 | 71.1   | 93.0  | 243.8  |
-| A to Y   | rise | ss_100C_1v60 | 103.1  | 132.8 | 327.1  |
-| A to Y   | rise | ff_n40C_1v95 | 49.3   | 67.1  | 197.8  |
-| B to Y   | rise | tt_025C_1v80 | 77.8   | 100.2 | 250.7  |
-| B to Y   | rise | ss_100C_1v60 | 114.3  | 143.9 | 338.2  |
-| B to Y   | rise | ff_n40C_1v95 | 54.7   | 73.1  | 203.5  |
+| CLK to Y | rise | tt_025C_1v80 | 75.1   | 98.8  | 250.1  |
+| CLK to Y | rise | ss_100C_1v60 | 113.4  | 145.1 | 341.3  |
+| CLK to Y | rise | ff_n40C_1v95 | 52.0   | 71.6  | 202.3  |
+| CLK to Y | fall | tt_025C_1v80 | 193.6  | 235.5 | 480.0  |
+| CLK to Y | fall | ss_100C_1v60 | 256.7  | 318.0 | 701.8  |
+| CLK to Y | fall | ff_n40C_1v95 | 154.6  | 186.4 | 357.3  |
+| A to Y   | rise | tt_025C_1v80 | 66.3   | 89.6  | 241.6  |
+| A to Y   | rise | ss_100C_1v60 | 96.2   | 128.1 | 324.5  |
+| A to Y   | rise | ff_n40C_1v95 | 45.5   | 64.5  | 195.8  |
+| B to Y   | rise | tt_025C_1v80 | 73.0   | 97.0  | 248.6  |
+| B to Y   | rise | ss_100C_1v60 | 107.4  | 139.3 | 335.7  |
+| B to Y   | rise | ff_n40C_1v95 | 50.8   | 70.6  | 201.7  |
 
 ## 7 Energy
 
@@ -90,18 +90,18 @@ dnand2_kp_4's internal energy per output transition in fJ follows, at the same p
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 32.14  | 33.31 | 34.33  |
-| CLK to Y | rise | ss_100C_1v60 | 26.73  | 27.63 | 28.25  |
-| CLK to Y | rise | ff_n40C_1v95 | 36.35  | 37.58 | 39.02  |
-| CLK to Y | fall | tt_025C_1v80 | 75.89  | 76.75 | 79.82  |
-| CLK to Y | fall | ss_100C_1v60 | 60.17  | 61.05 | 63.91  |
-| CLK to Y | fall | ff_n40C_1v95 | 88.79  | 89.38 | 92.44  |
-| A to Y   | rise | tt_025C_1v80 | 37.83  | 38.75 | 39.96  |
-| A to Y   | rise | ss_100C_1v60 | 30.89  | 31.68 | 32.46  |
-| A to Y   | rise | ff_n40C_1v95 | 43.36  | 44.17 | 45.71  |
-| B to Y   | rise | tt_025C_1v80 | 36.80  | 37.85 | 38.96  |
-| B to Y   | rise | ss_100C_1v60 | 30.20  | 31.05 | 31.73  |
-| B to Y   | rise | ff_n40C_1v95 | 42.07  | 43.09 | 44.58  |
+| CLK to Y | rise | tt_025C_1v80 | 34.95  | 36.05 | 36.95  |
+| CLK to Y | rise | ss_100C_1v60 | 29.08  | 29.94 | 30.45  |
+| CLK to Y | rise | ff_n40C_1v95 | 39.56  | 40.65 | 41.98  |
+| CLK to Y | fall | tt_025C_1v80 | 73.57  | 74.40 | 77.43  |
+| CLK to Y | fall | ss_100C_1v60 | 58.11  | 59.01 | 61.84  |
+| CLK to Y | fall | ff_n40C_1v95 | 86.48  | 86.89 | 89.89  |
+| A to Y   | rise | tt_025C_1v80 | 41.07  | 41.86 | 42.99  |
+| A to Y   | rise | ss_100C_1v60 | 33.53  | 34.26 | 34.96  |
+| A to Y   | rise | ff_n40C_1v95 | 47.09  | 47.70 | 49.16  |
+| B to Y   | rise | tt_025C_1v80 | 40.16  | 41.12 | 42.14  |
+| B to Y   | rise | ss_100C_1v60 | 32.94  | 33.75 | 34.35  |
+| B to Y   | rise | ff_n40C_1v95 | 45.94  | 46.79 | 48.19  |
 
 ## 8 Leakage
 
@@ -109,9 +109,9 @@ dnand2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
-| tt_025C_1v80 | 1.549        |
-| ss_100C_1v60 | 6.756        |
-| ff_n40C_1v95 | 0.6199       |
+| tt_025C_1v80 | 1.543        |
+| ss_100C_1v60 | 6.737        |
+| ff_n40C_1v95 | 0.6203       |
 
 ## 9 Specification
 

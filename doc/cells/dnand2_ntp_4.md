@@ -4,7 +4,7 @@
 ## 1 Function
 
 dnand2_ntp_4 computes Y = CLK&A&B.
-Its style is footed domino, NTP, and its area is 35.0336 um2.
+Its style is footed domino, NTP, and its area is 25.024 um2.
 
 ## 2 Usage rules
 
@@ -16,13 +16,13 @@ dnand2_ntp_4 works when CLK and its data inputs keep the limits below, in ps fro
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 362          | 486          | 299          |
-| least CLK low       | CLK | 794          | 1169         | 597          |
-| setup, falling data | A   | -104 to -30  | -252 to -49  | -49 to 5     |
-| setup, falling data | B   | -80 to -26   | -225 to -41  | -41 to 21    |
-| setup, rising data  | A   | 19 to 419    | 44 to 600    | -19 to 331   |
-| setup, rising data  | B   | 38 to 444    | 56 to 625    | 6 to 338     |
-| hold, rising data   | A   | -34 to 36    | -105 to -11  | -19 to 67    |
+| least CLK high      | CLK | 356          | 480          | 299          |
+| least CLK low       | CLK | 784          | 1159         | 597          |
+| setup, falling data | A   | -96 to -30   | -245 to -45  | -49 to 9     |
+| setup, falling data | B   | -77 to -26   | -217 to -38  | -38 to 29    |
+| setup, rising data  | A   | 19 to 419    | 38 to 594    | -25 to 331   |
+| setup, rising data  | B   | 31 to 438    | 50 to 619    | 6 to 338     |
+| hold, rising data   | A   | -27 to 20    | -105 to -19  | -19 to 67    |
 | hold, rising data   | B   | -50 to -19   | -167 to -27  | -27 to 36    |
 
 ## 4 Pins
@@ -31,9 +31,9 @@ dnand2_ntp_4's inputs follow in port order, with the Liberty pin capacitance in 
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 5.90 / 3.72  | 5.75 / 3.70  | 6.03 / 3.74  |
-| B   | input     | 6.04 / 3.97  | 5.91 / 3.97  | 6.16 / 3.98  |
-| CLK | input     | 7.46 / 7.31  | 7.28 / 7.10  | 7.61 / 7.50  |
+| A   | input     | 5.75 / 3.60  | 5.60 / 3.58  | 5.88 / 3.62  |
+| B   | input     | 6.14 / 4.08  | 6.01 / 4.08  | 6.26 / 4.08  |
+| CLK | input     | 8.24 / 8.11  | 8.07 / 7.90  | 8.40 / 8.29  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -45,8 +45,8 @@ dnand2_ntp_4's transistors follow as cell.toml sizes them, each width split even
 | Device    | Kind      | W (um) | L (um) | Fingers | Drain gate source body |
 |-----------|-----------|--------|--------|---------|------------------------|
 | footer    | nfet_01v8 | 3.5    | 0.15   | 2       | n1 CLK VGND VNB        |
-| in_b      | nfet_01v8 | 2.8    | 0.15   | 2       | n2 B n1 VNB            |
-| in_a      | nfet_01v8 | 2.8    | 0.15   | 2       | X A n2 VNB             |
+| in_b      | nfet_01v8 | 2.77   | 0.15   | 2       | n2 B n1 VNB            |
+| in_a      | nfet_01v8 | 2.77   | 0.15   | 2       | X A n2 VNB             |
 | precharge | pfet_01v8 | 1.3    | 0.15   | 2       | X CLK VPWR VPB         |
 | ntp_a     | pfet_01v8 | 0.42   | 0.225  | 1       | X A VPWR VPB           |
 | ntp_b     | pfet_01v8 | 0.42   | 0.225  | 1       | X B VPWR VPB           |
@@ -55,14 +55,14 @@ dnand2_ntp_4's transistors follow as cell.toml sizes them, each width split even
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                                                                                                                 |
-|-----------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| ntp       | s = 0.08, the least s of 0.06 to 0.30 that meets every row, plus 0.02, with W 0.42 um and L 0.225 um                                                                   |
-| flavour   | pfet_01v8, the keeper twin's flavour                                                                                                                                   |
-| trim      | data nfets of 2.8 um against 3.22 um for (1 - s) x W_in. The schematic's trim of 3.08 um read +3.6 to +9.4% cin mismatch on the layout, and 2.8 um reads -2.5 to +2.5% |
-| precharge | half the strength of the weakest stack path, 1.3 um                                                                                                                    |
-| layout    | the footer in a strip of its own under the precharge, since it is wider than the data nfets, and each NTP pfet in a strip of its own                                   |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                                   |
+| Part      | Reason                                                                                                                                                                                 |
+|-----------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| ntp       | s = 0.08, the least s of 0.06 to 0.30 that meets every row, plus 0.02, with W 0.42 um and L 0.225 um                                                                                   |
+| flavour   | pfet_01v8, the keeper twin's flavour                                                                                                                                                   |
+| trim      | data nfets of 2.77 um against 3.22 um for (1 - s) x W_in. The schematic's trim of 3.08 um read +5.9 to +8.5% cin mismatch on the layout, and 2.77 um reads -0.8 to +0.7%               |
+| precharge | half the strength of the weakest stack path, 1.3 um                                                                                                                                    |
+| layout    | every nfet in one n strip that steps from the footer to the narrower data fingers, and the NTP pfets on the gates of the first B and A fingers, moved apart for their shared X contact |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                                                   |
 
 ## 6 Delay
 
@@ -70,18 +70,18 @@ dnand2_ntp_4's delay in ps follows for an input slew of 0.12 ns, the middle of t
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 75.7   | 96.8  | 245.9  |
-| CLK to Y | rise | ss_100C_1v60 | 116.2  | 143.9 | 335.7  |
-| CLK to Y | rise | ff_n40C_1v95 | 51.4   | 69.0  | 198.6  |
-| CLK to Y | fall | tt_025C_1v80 | 203.0  | 240.4 | 484.3  |
-| CLK to Y | fall | ss_100C_1v60 | 273.2  | 328.6 | 711.2  |
-| CLK to Y | fall | ff_n40C_1v95 | 158.2  | 186.1 | 356.3  |
-| A to Y   | rise | tt_025C_1v80 | 69.3   | 90.3  | 240.0  |
-| A to Y   | rise | ss_100C_1v60 | 101.5  | 129.5 | 321.5  |
-| A to Y   | rise | ff_n40C_1v95 | 47.4   | 64.7  | 194.8  |
-| B to Y   | rise | tt_025C_1v80 | 76.1   | 97.4  | 246.8  |
-| B to Y   | rise | ss_100C_1v60 | 112.0  | 139.9 | 331.7  |
-| B to Y   | rise | ff_n40C_1v95 | 53.0   | 70.9  | 200.7  |
+| CLK to Y | rise | tt_025C_1v80 | 70.1   | 92.5  | 241.7  |
+| CLK to Y | rise | ss_100C_1v60 | 108.5  | 138.2 | 330.1  |
+| CLK to Y | rise | ff_n40C_1v95 | 47.2   | 65.7  | 195.4  |
+| CLK to Y | fall | tt_025C_1v80 | 191.3  | 231.0 | 474.9  |
+| CLK to Y | fall | ss_100C_1v60 | 256.1  | 314.7 | 697.1  |
+| CLK to Y | fall | ff_n40C_1v95 | 149.7  | 179.3 | 349.6  |
+| A to Y   | rise | tt_025C_1v80 | 65.5   | 87.7  | 237.6  |
+| A to Y   | rise | ss_100C_1v60 | 95.9   | 125.8 | 318.1  |
+| A to Y   | rise | ff_n40C_1v95 | 44.4   | 62.7  | 192.9  |
+| B to Y   | rise | tt_025C_1v80 | 72.1   | 94.8  | 244.4  |
+| B to Y   | rise | ss_100C_1v60 | 106.4  | 136.3 | 328.4  |
+| B to Y   | rise | ff_n40C_1v95 | 49.9   | 68.8  | 198.7  |
 
 ## 7 Energy
 
@@ -89,18 +89,18 @@ dnand2_ntp_4's internal energy per output transition in fJ follows, at the same 
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 23.01  | 24.07 | 24.93  |
-| CLK to Y | rise | ss_100C_1v60 | 18.89  | 19.67 | 20.18  |
-| CLK to Y | rise | ff_n40C_1v95 | 26.07  | 27.24 | 28.53  |
-| CLK to Y | fall | tt_025C_1v80 | 61.64  | 62.52 | 65.60  |
-| CLK to Y | fall | ss_100C_1v60 | 48.89  | 49.76 | 52.61  |
-| CLK to Y | fall | ff_n40C_1v95 | 71.93  | 72.64 | 75.75  |
-| A to Y   | rise | tt_025C_1v80 | 25.02  | 25.84 | 26.88  |
-| A to Y   | rise | ss_100C_1v60 | 20.41  | 21.11 | 21.71  |
-| A to Y   | rise | ff_n40C_1v95 | 28.69  | 29.44 | 30.87  |
-| B to Y   | rise | tt_025C_1v80 | 24.69  | 25.64 | 26.56  |
-| B to Y   | rise | ss_100C_1v60 | 20.20  | 20.93 | 21.43  |
-| B to Y   | rise | ff_n40C_1v95 | 28.22  | 29.15 | 30.49  |
+| CLK to Y | rise | tt_025C_1v80 | 19.83  | 20.95 | 21.71  |
+| CLK to Y | rise | ss_100C_1v60 | 16.30  | 17.16 | 17.57  |
+| CLK to Y | rise | ff_n40C_1v95 | 22.60  | 23.73 | 24.91  |
+| CLK to Y | fall | tt_025C_1v80 | 57.13  | 57.97 | 60.86  |
+| CLK to Y | fall | ss_100C_1v60 | 45.18  | 46.05 | 48.73  |
+| CLK to Y | fall | ff_n40C_1v95 | 67.00  | 67.59 | 70.50  |
+| A to Y   | rise | tt_025C_1v80 | 22.71  | 23.54 | 24.57  |
+| A to Y   | rise | ss_100C_1v60 | 18.43  | 19.18 | 19.80  |
+| A to Y   | rise | ff_n40C_1v95 | 26.21  | 26.90 | 28.28  |
+| B to Y   | rise | tt_025C_1v80 | 22.35  | 23.32 | 24.24  |
+| B to Y   | rise | ss_100C_1v60 | 18.18  | 19.01 | 19.52  |
+| B to Y   | rise | ff_n40C_1v95 | 25.71  | 26.60 | 27.90  |
 
 ## 8 Leakage
 
@@ -108,9 +108,9 @@ dnand2_ntp_4's leakage power in nW follows at each corner, as cell_leakage_power
 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
-| tt_025C_1v80 | 1.526        |
-| ss_100C_1v60 | 6.533        |
-| ff_n40C_1v95 | 0.6141       |
+| tt_025C_1v80 | 1.522        |
+| ss_100C_1v60 | 6.528        |
+| ff_n40C_1v95 | 0.6185       |
 
 ## 9 Specification
 

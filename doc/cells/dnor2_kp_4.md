@@ -4,7 +4,7 @@
 ## 1 Function
 
 dnor2_kp_4 computes Y = CLK&(A|B).
-Its style is footed domino, feedback keeper, and its area is 37.536 um2.
+Its style is footed domino, feedback keeper, and its area is 30.0288 um2.
 
 ## 2 Usage rules
 
@@ -16,14 +16,14 @@ dnor2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 384          | 509          | 316          |
-| least CLK low       | CLK | 803          | 1169         | 606          |
+| least CLK high      | CLK | 379          | 503          | 316          |
+| least CLK low       | CLK | 794          | 1159         | 606          |
 | setup, falling data | A   | -135 to -26  | -280 to -38  | -49 to -10   |
 | setup, falling data | B   | -135 to -26  | -280 to -38  | -49 to -10   |
-| setup, rising data  | A   | 31 to 456    | 44 to 644    | 25 to 344    |
-| setup, rising data  | B   | 31 to 456    | 44 to 644    | 25 to 344    |
-| hold, rising data   | A   | -89 to -11   | -206 to -19  | -27 to 20    |
-| hold, rising data   | B   | -89 to -11   | -206 to -19  | -27 to 20    |
+| setup, rising data  | A   | 25 to 450    | 38 to 638    | 19 to 344    |
+| setup, rising data  | B   | 25 to 450    | 38 to 638    | 19 to 344    |
+| hold, rising data   | A   | -89 to -11   | -206 to -19  | -27 to 28    |
+| hold, rising data   | B   | -89 to -11   | -206 to -19  | -27 to 28    |
 
 ## 4 Pins
 
@@ -31,9 +31,9 @@ dnor2_kp_4's inputs follow in port order, with the Liberty pin capacitance in fF
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 5.84 / 3.11  | 5.66 / 3.10  | 6.00 / 3.14  |
-| B   | input     | 6.06 / 3.33  | 5.88 / 3.31  | 6.22 / 3.35  |
-| CLK | input     | 9.10 / 8.96  | 8.93 / 8.76  | 9.25 / 9.14  |
+| A   | input     | 5.79 / 3.10  | 5.61 / 3.08  | 5.95 / 3.12  |
+| B   | input     | 5.82 / 3.11  | 5.64 / 3.10  | 5.98 / 3.13  |
+| CLK | input     | 9.18 / 9.04  | 9.01 / 8.83  | 9.33 / 9.22  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -56,14 +56,14 @@ dnor2_kp_4's transistors follow as cell.toml sizes them, each width split evenly
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                                         |
-|-----------|------------------------------------------------------------------------------------------------|
-| precharge | half the strength of one stack path from the measured drive per um, 2.28 um, drawn 2.3 um      |
-| layout    | precharge in two 1.15 um fingers over the stack's left end                                     |
-| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um |
-| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 9.4% against 8.6% at s = 0.08           |
-| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                           |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                           |
+| Part      | Reason                                                                                                                                               |
+|-----------|------------------------------------------------------------------------------------------------------------------------------------------------------|
+| precharge | half the strength of one stack path from the measured drive per um, 2.28 um, drawn 2.3 um                                                            |
+| layout    | every nfet in one n strip that steps down from the stack to the output and feedback fingers, and the keeper alone on the free column at the left end |
+| keeper    | s = 0.08, the smallest s of 0.06 to 0.20 that meets every row plus 0.02: W 0.42 um, L 0.225 um                                                       |
+| flavour   | pfet_01v8 over pfet_01v8_hvt: worst snm and eval slack 9.4% against 8.6% at s = 0.08                                                                 |
+| feedback  | minimum inverter, read as N and P both 0.42 um at the minimum length                                                                                 |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                 |
 
 ## 6 Delay
 
@@ -71,18 +71,18 @@ dnor2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 73.1   | 93.5  | 242.1  |
-| CLK to Y | rise | ss_100C_1v60 | 106.8  | 133.2 | 324.4  |
-| CLK to Y | rise | ff_n40C_1v95 | 52.3   | 70.0  | 199.3  |
-| CLK to Y | fall | tt_025C_1v80 | 165.2  | 200.0 | 439.0  |
-| CLK to Y | fall | ss_100C_1v60 | 215.3  | 267.1 | 642.6  |
-| CLK to Y | fall | ff_n40C_1v95 | 138.6  | 165.1 | 331.7  |
-| A to Y   | rise | tt_025C_1v80 | 67.8   | 88.1  | 237.3  |
-| A to Y   | rise | ss_100C_1v60 | 97.7   | 124.4 | 315.8  |
-| A to Y   | rise | ff_n40C_1v95 | 47.0   | 64.0  | 193.7  |
-| B to Y   | rise | tt_025C_1v80 | 67.8   | 88.1  | 237.3  |
-| B to Y   | rise | ss_100C_1v60 | 97.7   | 124.5 | 315.8  |
-| B to Y   | rise | ff_n40C_1v95 | 47.0   | 64.1  | 193.7  |
+| CLK to Y | rise | tt_025C_1v80 | 69.3   | 91.3  | 240.7  |
+| CLK to Y | rise | ss_100C_1v60 | 101.7  | 130.1 | 323.1  |
+| CLK to Y | rise | ff_n40C_1v95 | 49.1   | 68.3  | 198.1  |
+| CLK to Y | fall | tt_025C_1v80 | 159.0  | 196.4 | 437.3  |
+| CLK to Y | fall | ss_100C_1v60 | 205.6  | 260.9 | 639.4  |
+| CLK to Y | fall | ff_n40C_1v95 | 134.0  | 162.8 | 331.0  |
+| A to Y   | rise | tt_025C_1v80 | 63.7   | 85.4  | 235.6  |
+| A to Y   | rise | ss_100C_1v60 | 92.0   | 120.8 | 313.9  |
+| A to Y   | rise | ff_n40C_1v95 | 43.7   | 61.9  | 192.1  |
+| B to Y   | rise | tt_025C_1v80 | 63.7   | 85.4  | 235.6  |
+| B to Y   | rise | ss_100C_1v60 | 92.1   | 120.8 | 313.9  |
+| B to Y   | rise | ff_n40C_1v95 | 43.7   | 61.9  | 192.2  |
 
 ## 7 Energy
 
@@ -90,18 +90,18 @@ dnor2_kp_4's internal energy per output transition in fJ follows, at the same po
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 30.60  | 31.76 | 32.79  |
-| CLK to Y | rise | ss_100C_1v60 | 25.47  | 26.35 | 26.96  |
-| CLK to Y | rise | ff_n40C_1v95 | 34.70  | 35.86 | 37.32  |
-| CLK to Y | fall | tt_025C_1v80 | 83.56  | 84.58 | 87.35  |
-| CLK to Y | fall | ss_100C_1v60 | 66.91  | 67.90 | 70.34  |
-| CLK to Y | fall | ff_n40C_1v95 | 97.37  | 98.18 | 101.09 |
-| A to Y   | rise | tt_025C_1v80 | 38.51  | 39.47 | 40.65  |
-| A to Y   | rise | ss_100C_1v60 | 31.43  | 32.24 | 32.99  |
-| A to Y   | rise | ff_n40C_1v95 | 44.12  | 44.98 | 46.52  |
-| B to Y   | rise | tt_025C_1v80 | 37.86  | 38.81 | 40.00  |
-| B to Y   | rise | ss_100C_1v60 | 30.91  | 31.72 | 32.47  |
-| B to Y   | rise | ff_n40C_1v95 | 43.35  | 44.21 | 45.75  |
+| CLK to Y | rise | tt_025C_1v80 | 34.52  | 35.62 | 36.59  |
+| CLK to Y | rise | ss_100C_1v60 | 28.67  | 29.59 | 30.11  |
+| CLK to Y | rise | ff_n40C_1v95 | 39.15  | 40.16 | 41.55  |
+| CLK to Y | fall | tt_025C_1v80 | 82.45  | 83.49 | 86.26  |
+| CLK to Y | fall | ss_100C_1v60 | 65.76  | 66.81 | 69.28  |
+| CLK to Y | fall | ff_n40C_1v95 | 96.48  | 97.21 | 100.09 |
+| A to Y   | rise | tt_025C_1v80 | 42.47  | 43.31 | 44.43  |
+| A to Y   | rise | ss_100C_1v60 | 34.71  | 35.47 | 36.17  |
+| A to Y   | rise | ff_n40C_1v95 | 48.58  | 49.28 | 50.74  |
+| B to Y   | rise | tt_025C_1v80 | 42.47  | 43.31 | 44.43  |
+| B to Y   | rise | ss_100C_1v60 | 34.71  | 35.47 | 36.17  |
+| B to Y   | rise | ff_n40C_1v95 | 48.58  | 49.28 | 50.74  |
 
 ## 8 Leakage
 
@@ -109,9 +109,9 @@ dnor2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power s
 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
-| tt_025C_1v80 | 1.572        |
-| ss_100C_1v60 | 6.686        |
-| ff_n40C_1v95 | 0.6165       |
+| tt_025C_1v80 | 1.596        |
+| ss_100C_1v60 | 6.663        |
+| ff_n40C_1v95 | 0.6041       |
 
 ## 9 Specification
 

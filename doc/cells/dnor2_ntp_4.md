@@ -4,7 +4,7 @@
 ## 1 Function
 
 dnor2_ntp_4 computes Y = CLK&(A|B).
-Its style is footed domino, NTP, and its area is 35.0336 um2.
+Its style is footed domino, NTP, and its area is 25.024 um2.
 
 ## 2 Usage rules
 
@@ -16,14 +16,14 @@ dnor2_ntp_4 works when CLK and its data inputs keep the limits below, in ps from
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 379          | 503          | 316          |
-| least CLK low       | CLK | 784          | 1159         | 597          |
+| least CLK high      | CLK | 373          | 497          | 311          |
+| least CLK low       | CLK | 784          | 1150         | 597          |
 | setup, falling data | A   | -92 to -26   | -233 to -38  | -41 to 9     |
-| setup, falling data | B   | -84 to -22   | -225 to -34  | -41 to 13    |
-| setup, rising data  | A   | 31 to 438    | 44 to 619    | 0 to 344     |
-| setup, rising data  | B   | 25 to 431    | 38 to 619    | 0 to 344     |
-| hold, rising data   | A   | -42 to -11   | -152 to -19  | -19 to 44    |
-| hold, rising data   | B   | -34 to -11   | -144 to -19  | -19 to 44    |
+| setup, falling data | B   | -88 to -22   | -225 to -34  | -41 to 13    |
+| setup, rising data  | A   | 25 to 444    | 38 to 631    | 6 to 344     |
+| setup, rising data  | B   | 25 to 438    | 38 to 625    | 0 to 338     |
+| hold, rising data   | A   | -50 to -11   | -159 to -19  | -19 to 36    |
+| hold, rising data   | B   | -42 to -11   | -152 to -19  | -19 to 44    |
 
 ## 4 Pins
 
@@ -31,9 +31,9 @@ dnor2_ntp_4's inputs follow in port order, with the Liberty pin capacitance in f
 
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
-| A   | input     | 5.89 / 3.55  | 5.73 / 3.53  | 6.04 / 3.58  |
-| B   | input     | 5.98 / 3.61  | 5.82 / 3.59  | 6.13 / 3.64  |
-| CLK | input     | 8.37 / 8.23  | 8.19 / 8.03  | 8.52 / 8.41  |
+| A   | input     | 5.74 / 3.63  | 5.60 / 3.61  | 5.88 / 3.65  |
+| B   | input     | 5.87 / 3.73  | 5.72 / 3.71  | 6.00 / 3.76  |
+| CLK | input     | 9.05 / 8.92  | 8.88 / 8.72  | 9.20 / 9.10  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -45,9 +45,9 @@ dnor2_ntp_4's transistors follow as cell.toml sizes them, each width split evenl
 | Device    | Kind      | W (um) | L (um) | Fingers | Drain gate source body |
 |-----------|-----------|--------|--------|---------|------------------------|
 | footer    | nfet_01v8 | 3.5    | 0.15   | 2       | nf CLK VGND VNB        |
-| in_b      | nfet_01v8 | 3      | 0.15   | 2       | X B nf VNB             |
-| in_a      | nfet_01v8 | 3      | 0.15   | 2       | X A nf VNB             |
-| precharge | pfet_01v8 | 2.1    | 0.15   | 2       | X CLK VPWR VPB         |
+| in_b      | nfet_01v8 | 2.66   | 0.15   | 2       | X B nf VNB             |
+| in_a      | nfet_01v8 | 2.66   | 0.15   | 2       | X A nf VNB             |
+| precharge | pfet_01v8 | 2      | 0.15   | 2       | X CLK VPWR VPB         |
 | ntp_a     | pfet_01v8 | 0.42   | 0.15   | 1       | np A VPWR VPB          |
 | ntp_b     | pfet_01v8 | 0.42   | 0.15   | 1       | X B np VPB             |
 | output_n  | nfet_01v8 | 1      | 0.15   | 2       | Y X VGND VNB           |
@@ -55,14 +55,14 @@ dnor2_ntp_4's transistors follow as cell.toml sizes them, each width split evenl
 
 The sizes follow from the reasons below.
 
-| Part      | Reason                                                                                                                                                                 |
-|-----------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| ntp       | s = 0.12, the least s of 0.06 to 0.30 that meets every row, plus 0.02, with W 0.42 um and L 0.15 um                                                                    |
-| flavour   | pfet_01v8, the keeper twin's flavour                                                                                                                                   |
-| trim      | data nfets of 3.0 um against 3.08 um for (1 - s) x W_in. The schematic's trim of 3.19 um read +3.2 to +6.0% cin mismatch on the layout, and 3.0 um reads -1.4 to +1.2% |
-| precharge | half the strength of the weakest stack path, 2.1 um                                                                                                                    |
-| layout    | the footer in a strip of its own under the precharge, since it is wider than the data nfets, and the NTP pair in series over the A and B gates                         |
-| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                                   |
+| Part      | Reason                                                                                                                                                                     |
+|-----------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| ntp       | s = 0.12, the least s of 0.06 to 0.30 that meets every row, plus 0.02, with W 0.42 um and L 0.15 um                                                                        |
+| flavour   | pfet_01v8, the keeper twin's flavour                                                                                                                                       |
+| trim      | data nfets of 2.66 um against 3.08 um for (1 - s) x W_in. The schematic's trim of 3.19 um read +11.6 to +14.2% cin mismatch on the layout, and 2.66 um reads -1.3 to +1.5% |
+| precharge | half the strength of the weakest stack path, 2.0 um                                                                                                                        |
+| layout    | every nfet in one n strip with A and B alternating, and the NTP pair in series beside the first precharge finger, on the gates of the first A and B fingers                |
+| output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                                       |
 
 ## 6 Delay
 
@@ -70,18 +70,18 @@ dnor2_ntp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 69.6   | 89.1  | 237.4  |
-| CLK to Y | rise | ss_100C_1v60 | 102.4  | 127.6 | 317.5  |
-| CLK to Y | rise | ff_n40C_1v95 | 48.4   | 65.1  | 194.3  |
-| CLK to Y | fall | tt_025C_1v80 | 162.2  | 195.4 | 434.2  |
-| CLK to Y | fall | ss_100C_1v60 | 211.1  | 260.8 | 636.2  |
-| CLK to Y | fall | ff_n40C_1v95 | 136.9  | 161.9 | 328.3  |
-| A to Y   | rise | tt_025C_1v80 | 64.9   | 84.3  | 233.0  |
-| A to Y   | rise | ss_100C_1v60 | 94.3   | 119.8 | 309.8  |
-| A to Y   | rise | ff_n40C_1v95 | 44.5   | 60.9  | 190.3  |
-| B to Y   | rise | tt_025C_1v80 | 63.8   | 83.3  | 231.8  |
-| B to Y   | rise | ss_100C_1v60 | 93.0   | 118.5 | 308.4  |
-| B to Y   | rise | ff_n40C_1v95 | 43.5   | 60.0  | 189.4  |
+| CLK to Y | rise | tt_025C_1v80 | 65.1   | 85.7  | 234.1  |
+| CLK to Y | rise | ss_100C_1v60 | 96.8   | 123.8 | 313.8  |
+| CLK to Y | rise | ff_n40C_1v95 | 44.6   | 62.2  | 191.4  |
+| CLK to Y | fall | tt_025C_1v80 | 154.6  | 190.1 | 429.2  |
+| CLK to Y | fall | ss_100C_1v60 | 199.8  | 252.8 | 628.3  |
+| CLK to Y | fall | ff_n40C_1v95 | 131.2  | 158.3 | 325.2  |
+| A to Y   | rise | tt_025C_1v80 | 64.5   | 85.3  | 233.9  |
+| A to Y   | rise | ss_100C_1v60 | 93.2   | 120.4 | 310.7  |
+| A to Y   | rise | ff_n40C_1v95 | 44.1   | 61.7  | 191.1  |
+| B to Y   | rise | tt_025C_1v80 | 63.3   | 84.1  | 232.7  |
+| B to Y   | rise | ss_100C_1v60 | 91.9   | 119.0 | 309.1  |
+| B to Y   | rise | ff_n40C_1v95 | 43.1   | 60.7  | 190.1  |
 
 ## 7 Energy
 
@@ -89,18 +89,18 @@ dnor2_ntp_4's internal energy per output transition in fJ follows, at the same p
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 21.53  | 22.56 | 23.48  |
-| CLK to Y | rise | ss_100C_1v60 | 17.84  | 18.62 | 19.13  |
-| CLK to Y | rise | ff_n40C_1v95 | 24.34  | 25.44 | 26.79  |
-| CLK to Y | fall | tt_025C_1v80 | 70.00  | 71.06 | 73.84  |
-| CLK to Y | fall | ss_100C_1v60 | 56.17  | 57.19 | 59.62  |
-| CLK to Y | fall | ff_n40C_1v95 | 81.38  | 82.25 | 85.20  |
-| A to Y   | rise | tt_025C_1v80 | 26.18  | 27.02 | 28.07  |
-| A to Y   | rise | ss_100C_1v60 | 21.37  | 22.07 | 22.70  |
-| A to Y   | rise | ff_n40C_1v95 | 30.03  | 30.83 | 32.25  |
-| B to Y   | rise | tt_025C_1v80 | 25.33  | 26.20 | 27.20  |
-| B to Y   | rise | ss_100C_1v60 | 20.67  | 21.37 | 21.95  |
-| B to Y   | rise | ff_n40C_1v95 | 29.10  | 29.93 | 31.32  |
+| CLK to Y | rise | tt_025C_1v80 | 19.43  | 20.49 | 21.31  |
+| CLK to Y | rise | ss_100C_1v60 | 16.10  | 16.95 | 17.38  |
+| CLK to Y | rise | ff_n40C_1v95 | 22.01  | 23.07 | 24.30  |
+| CLK to Y | fall | tt_025C_1v80 | 62.45  | 63.49 | 66.06  |
+| CLK to Y | fall | ss_100C_1v60 | 49.86  | 50.88 | 53.13  |
+| CLK to Y | fall | ff_n40C_1v95 | 73.12  | 73.90 | 76.63  |
+| A to Y   | rise | tt_025C_1v80 | 24.81  | 25.64 | 26.68  |
+| A to Y   | rise | ss_100C_1v60 | 20.20  | 20.95 | 21.59  |
+| A to Y   | rise | ff_n40C_1v95 | 28.57  | 29.26 | 30.63  |
+| B to Y   | rise | tt_025C_1v80 | 23.86  | 24.70 | 25.70  |
+| B to Y   | rise | ss_100C_1v60 | 19.40  | 20.16 | 20.76  |
+| B to Y   | rise | ff_n40C_1v95 | 27.52  | 28.23 | 29.58  |
 
 ## 8 Leakage
 
@@ -108,9 +108,9 @@ dnor2_ntp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 
 | Corner       | Leakage (nW) |
 |--------------|--------------|
-| tt_025C_1v80 | 1.564        |
-| ss_100C_1v60 | 6.527        |
-| ff_n40C_1v95 | 0.61         |
+| tt_025C_1v80 | 1.56         |
+| ss_100C_1v60 | 6.468        |
+| ff_n40C_1v95 | 0.5978       |
 
 ## 9 Specification
 
