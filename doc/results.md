@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 08:39:26 UTC. This page was written at commit 7ffa7289544b4f6a9b4f41275c69a6d4262e3be8, with no uncommitted change.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 11:11:22 UTC. This page was written at commit db5cacc0384db96ffdc1133a47e8d84431757db0, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -13,21 +13,21 @@ Each check follows with its status and the count of its items by status. Pending
 
 | Check    | Status | Items | Items pass | Items fail | Pending | Seconds |
 |----------|--------|-------|------------|------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0       | 0.4     |
-| drc      | pass   | 13    | 13         | 0          | 0       | 18.7    |
-| abutment | pass   | 1     | 1          | 0          | 0       | 18.5    |
-| lvs      | pass   | 26    | 26         | 0          | 0       | 3.6     |
-| pex      | pass   | 13    | 13         | 0          | 0       | 3.6     |
-| lef      | pass   | 39    | 39         | 0          | 0       | 2.7     |
-| original | pass   | 9     | 9          | 0          | 0       | 2.5     |
-| routed   | pass   | 16    | 16         | 0          | 0       | 23.8    |
-| logic    | pass   | 61    | 61         | 0          | 0       | 24.8    |
-| liberty  | pass   | 191   | 191        | 0          | 0       | 3.5     |
-| arcs     | pass   | 440   | 440        | 0          | 0       | 37.3    |
-| spec     | open   | 43    | 30         | 13         | 13      | 72.8    |
-| rebuilt  | pass   | 82    | 82         | 0          | 0       | 3.9     |
+| lock     | pass   | 3     | 3          | 0          | 0       | 0.1     |
+| drc      | pass   | 13    | 13         | 0          | 0       | 6.7     |
+| abutment | pass   | 1     | 1          | 0          | 0       | 15.9    |
+| lvs      | pass   | 26    | 26         | 0          | 0       | 2.3     |
+| pex      | pass   | 13    | 13         | 0          | 0       | 2.4     |
+| lef      | pass   | 39    | 39         | 0          | 0       | 2.6     |
+| original | pass   | 9     | 9          | 0          | 0       | 1.8     |
+| routed   | pass   | 16    | 16         | 0          | 0       | 16.7    |
+| logic    | pass   | 61    | 61         | 0          | 0       | 26.8    |
+| liberty  | pass   | 191   | 191        | 0          | 0       | 2.7     |
+| arcs     | pass   | 440   | 440        | 0          | 0       | 46.8    |
+| spec     | open   | 43    | 30         | 13         | 13      | 90.1    |
+| rebuilt  | pass   | 82    | 82         | 0          | 0       | 2.9     |
 | goals    | n/a    | 0     | 0          | 0          | 0       | 0.0     |
-| faults   | pass   | 3     | 3          | 0          | 0       | 20.6    |
+| faults   | pass   | 3     | 3          | 0          | 0       | 28.3    |
 
 ## 3 Items not passed
 
@@ -63,56 +63,56 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | conb_1       |        | conb_1.wiring_fF              | 2.4208     |
 | conb_1       |        | spec.area_conb_1              | 8.832      |
 | conb_1       |        | spec.height_conb_1            | 6.4        |
-| dao22_kp_4   |        | dao22_kp_4.area_um2           | 52.5504    |
-| dao22_kp_4   |        | dao22_kp_4.wiring_fF          | 16.7615    |
-| dao22_kp_4   |        | spec.area_dao22_kp_4          | 61.824     |
-| dao22_kp_4   |        | spec.eval_dao22_kp_4          | 357.801    |
-| dao22_kp_4   |        | spec.eval_penalty_dao22_kp_4  | 4.37571    |
+| dao22_kp_4   |        | dao22_kp_4.area_um2           | 40.0384    |
+| dao22_kp_4   |        | dao22_kp_4.wiring_fF          | 14.7668    |
+| dao22_kp_4   |        | spec.area_dao22_kp_4          | 47.104     |
+| dao22_kp_4   |        | spec.eval_dao22_kp_4          | 348.368    |
+| dao22_kp_4   |        | spec.eval_penalty_dao22_kp_4  | 4.83593    |
 | dao22_kp_4   |        | spec.height_dao22_kp_4        | 6.4        |
-| dao22_kp_4   |        | spec.hold_dao22_kp_4          | 0.0385641  |
-| dao22_kp_4   |        | spec.share_dao22_kp_4         | 403.655    |
-| dao22_kp_4   |        | spec.snm_check_dao22_kp_4     | 0.0126861  |
+| dao22_kp_4   |        | spec.hold_dao22_kp_4          | 0.0445641  |
+| dao22_kp_4   |        | spec.share_dao22_kp_4         | 388.973    |
+| dao22_kp_4   |        | spec.snm_check_dao22_kp_4     | 0.0126201  |
 | dao22_kp_4   |        | spec.snm_dao22_kp_4           | 28.6035    |
-| dnand2_kp_4  |        | dnand2_kp_4.area_um2          | 37.536     |
-| dnand2_kp_4  |        | dnand2_kp_4.wiring_fF         | 11.7688    |
-| dnand2_kp_4  |        | spec.area_dnand2_kp_4         | 44.16      |
-| dnand2_kp_4  |        | spec.eval_dnand2_kp_4         | 318.939    |
-| dnand2_kp_4  |        | spec.eval_penalty_dnand2_kp_4 | 4.6944     |
+| dnand2_kp_4  |        | dnand2_kp_4.area_um2          | 30.0288    |
+| dnand2_kp_4  |        | dnand2_kp_4.wiring_fF         | 10.7222    |
+| dnand2_kp_4  |        | spec.area_dnand2_kp_4         | 35.328     |
+| dnand2_kp_4  |        | spec.eval_dnand2_kp_4         | 310.096    |
+| dnand2_kp_4  |        | spec.eval_penalty_dnand2_kp_4 | 5.10214    |
 | dnand2_kp_4  |        | spec.height_dnand2_kp_4       | 6.4        |
-| dnand2_kp_4  |        | spec.hold_dnand2_kp_4         | 0.0401538  |
-| dnand2_kp_4  |        | spec.share_dnand2_kp_4        | 536.715    |
-| dnand2_kp_4  |        | spec.snm_check_dnand2_kp_4    | 0.0126405  |
+| dnand2_kp_4  |        | spec.hold_dnand2_kp_4         | 0.0428718  |
+| dnand2_kp_4  |        | spec.share_dnand2_kp_4        | 530.757    |
+| dnand2_kp_4  |        | spec.snm_check_dnand2_kp_4    | 0.012672   |
 | dnand2_kp_4  |        | spec.snm_dnand2_kp_4          | 28.6035    |
-| dnand2_ntp_4 |        | dnand2_ntp_4.area_um2         | 35.0336    |
-| dnand2_ntp_4 |        | dnand2_ntp_4.wiring_fF        | 11.168     |
-| dnand2_ntp_4 |        | spec.area_dnand2_ntp_4        | 41.216     |
-| dnand2_ntp_4 |        | spec.cin_dnand2_ntp_4         | 2.49973    |
-| dnand2_ntp_4 |        | spec.eval_dnand2_ntp_4        | 311.979    |
+| dnand2_ntp_4 |        | dnand2_ntp_4.area_um2         | 25.024     |
+| dnand2_ntp_4 |        | dnand2_ntp_4.wiring_fF        | 8.91368    |
+| dnand2_ntp_4 |        | spec.area_dnand2_ntp_4        | 29.44      |
+| dnand2_ntp_4 |        | spec.cin_dnand2_ntp_4         | 0.764178   |
+| dnand2_ntp_4 |        | spec.eval_dnand2_ntp_4        | 303.808    |
 | dnand2_ntp_4 |        | spec.height_dnand2_ntp_4      | 6.4        |
-| dnand2_ntp_4 |        | spec.hold_dnand2_ntp_4        | 0.0153846  |
-| dnand2_ntp_4 |        | spec.share_dnand2_ntp_4       | 586.723    |
-| dnand2_ntp_4 |        | spec.snm_check_dnand2_ntp_4   | 0.0169238  |
-| dnand2_ntp_4 |        | spec.snm_dnand2_ntp_4         | 27.8377    |
-| dnor2_kp_4   |        | dnor2_kp_4.area_um2           | 37.536     |
-| dnor2_kp_4   |        | dnor2_kp_4.wiring_fF          | 12.6142    |
-| dnor2_kp_4   |        | spec.area_dnor2_kp_4          | 44.16      |
-| dnor2_kp_4   |        | spec.eval_dnor2_kp_4          | 293.135    |
-| dnor2_kp_4   |        | spec.eval_penalty_dnor2_kp_4  | 3.04704    |
+| dnand2_ntp_4 |        | spec.hold_dnand2_ntp_4        | 0.0202564  |
+| dnand2_ntp_4 |        | spec.share_dnand2_ntp_4       | 582.026    |
+| dnand2_ntp_4 |        | spec.snm_check_dnand2_ntp_4   | 0.0873214  |
+| dnand2_ntp_4 |        | spec.snm_dnand2_ntp_4         | 27.8898    |
+| dnor2_kp_4   |        | dnor2_kp_4.area_um2           | 30.0288    |
+| dnor2_kp_4   |        | dnor2_kp_4.wiring_fF          | 11.3156    |
+| dnor2_kp_4   |        | spec.area_dnor2_kp_4          | 35.328     |
+| dnor2_kp_4   |        | spec.eval_dnor2_kp_4          | 285.473    |
+| dnor2_kp_4   |        | spec.eval_penalty_dnor2_kp_4  | 3.46759    |
 | dnor2_kp_4   |        | spec.height_dnor2_kp_4        | 6.4        |
-| dnor2_kp_4   |        | spec.hold_dnor2_kp_4          | 0.0558974  |
-| dnor2_kp_4   |        | spec.share_dnor2_kp_4         | 733.717    |
-| dnor2_kp_4   |        | spec.snm_check_dnor2_kp_4     | 0.00557983 |
+| dnor2_kp_4   |        | spec.hold_dnor2_kp_4          | 0.0604103  |
+| dnor2_kp_4   |        | spec.share_dnor2_kp_4         | 735.077    |
+| dnor2_kp_4   |        | spec.snm_check_dnor2_kp_4     | 0.00561365 |
 | dnor2_kp_4   |        | spec.snm_dnor2_kp_4           | 27.3523    |
-| dnor2_ntp_4  |        | dnor2_ntp_4.area_um2          | 35.0336    |
-| dnor2_ntp_4  |        | dnor2_ntp_4.wiring_fF         | 11.1586    |
-| dnor2_ntp_4  |        | spec.area_dnor2_ntp_4         | 41.216     |
-| dnor2_ntp_4  |        | spec.cin_dnor2_ntp_4          | 1.37347    |
-| dnor2_ntp_4  |        | spec.eval_dnor2_ntp_4         | 280.496    |
+| dnor2_ntp_4  |        | dnor2_ntp_4.area_um2          | 25.024     |
+| dnor2_ntp_4  |        | dnor2_ntp_4.wiring_fF         | 9.75714    |
+| dnor2_ntp_4  |        | spec.area_dnor2_ntp_4         | 29.44      |
+| dnor2_ntp_4  |        | spec.cin_dnor2_ntp_4          | 1.52193    |
+| dnor2_ntp_4  |        | spec.eval_dnor2_ntp_4         | 283.527    |
 | dnor2_ntp_4  |        | spec.height_dnor2_ntp_4       | 6.4        |
-| dnor2_ntp_4  |        | spec.hold_dnor2_ntp_4         | 0.0312308  |
-| dnor2_ntp_4  |        | spec.share_dnor2_ntp_4        | 732.18     |
-| dnor2_ntp_4  |        | spec.snm_check_dnor2_ntp_4    | 0.020735   |
-| dnor2_ntp_4  |        | spec.snm_dnor2_ntp_4          | 26.0011    |
+| dnor2_ntp_4  |        | spec.hold_dnor2_ntp_4         | 0.0172308  |
+| dnor2_ntp_4  |        | spec.share_dnor2_ntp_4        | 733.895    |
+| dnor2_ntp_4  |        | spec.snm_check_dnor2_ntp_4    | 0.0537451  |
+| dnor2_ntp_4  |        | spec.snm_dnor2_ntp_4          | 26.5768    |
 | fill_1       |        | fill_1.area_um2               | 2.5024     |
 | fill_1       |        | fill_1.wiring_fF              | 0.49767    |
 | fill_1       |        | spec.height_fill_1            | 6.4        |
@@ -133,4 +133,4 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | tap_1        |        | spec.height_tap_1             | 6.4        |
 | tap_1        |        | tap_1.area_um2                | 2.5024     |
 | tap_1        |        | tap_1.wiring_fF               | 0.56484    |
-| library      |        | routed_instances              | 159        |
+| library      |        | routed_instances              | 154        |
