@@ -31,7 +31,7 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit 78614e1d199da043762bd2453a713f8a38160822, with uncommitted changes in tracked files.
+This report was written at commit 07f36a766c2d8ee1f9273fa3b182a8baa9c06880, with no uncommitted change in tracked files but this report.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.reports.compare`, the last step of `make compare`
