@@ -51,8 +51,8 @@ tapcell staggers alternate rows by its -distance, so the platform gives it half 
 template's tap pitch. In the run of section 5 the core is 41.86 um wide, so each inner row holds
 one tap, at 17.02 or 32.2 um from the die's edge in turn, and each shares its wells with the
 neighbouring rows, whose taps stand 14.72 um along. The rows at the core's top and bottom edges
-hold two taps 14.72 um apart. DONT_USE_CELLS names every cell but the static inverters and buffer, since a
-domino gate must not be inserted where its input would fall during evaluation.
+hold two taps 14.72 um apart. DONT_USE_CELLS names every cell but the static inverters and
+buffer, since a domino gate must not be inserted where its input would fall during evaluation.
 
 ## 4 Flow settings
 

@@ -42,6 +42,6 @@ the rule that blocks each. The widths are those that the sign-off's DRC and LVS 
 
 | Cell        | Target (sites) | Drawn (sites) | Blocking rule |
 |-------------|----------------|---------------|---------------|
-| dnand2_kp_4 | 11             | 12            | The n strip fills columns 2 to 20, so the keeper needs a p column over a cut n gate, and its gate contact shares the band between the strips with the CLK, A and B contacts. An 11-site diagram with the keeper over the first B finger was drawn. The sign-off's DRC put the second B contact 0.13 um from the second CLK contact on the next gate column (poly.2 asks 0.21 um), and neither can move: the B contact carries the bar that passes under the A contact, and the CLK contact must stay 0.19 um below the output pfets' diffusion (licon.14). |
-| dnor2_kp_4  | 11             | 12            | As for dnand2_kp_4. The order of dnor2_ntp_4, with A and B alternating, was worked out on paper and not drawn: its keeper gate route and its second CLK contact both need the one met1 row between the footer node and the X route. |
+| dnand2_kp_4 | 11             | 12            | The n strip fills columns 2 to 20, so the keeper needs a p column over a cut n gate, and its gate contact shares the band between the strips with the CLK, A and B contacts. An 11-site diagram with the keeper over the first B finger was drawn. The sign-off's DRC put the second B contact 0.13 um from the second CLK contact on the next gate column (poly.2 asks 0.21 um), and neither can move, since the B contact carries the bar that passes under the A contact, and the CLK contact must stay 0.19 um below the output pfets' diffusion (licon.14). |
+| dnor2_kp_4  | 11             | 12            | As for dnand2_kp_4. The order of dnor2_ntp_4, with A and B alternating, was worked out on paper and not drawn, since its keeper gate route and its second CLK contact both need the one met1 row between the footer node and the X route. |
 | dao22_kp_4  | 15             | 16            | The n strip fills columns 4 to 30 and the keeper takes the free column at the left end, as in dnand2_kp_4's 12-site diagram. No 15-site diagram was drawn, since the same band between the strips would hold the keeper's gate contact beside four data contacts and two CLK contacts. |

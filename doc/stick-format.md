@@ -16,9 +16,10 @@ bottom rail.
 
 Two things move a column off this grid. Inside a `dense` span the columns stand at half the
 kit's contacted poly pitch, 0.215 um apart, so that a gate sits 0.055 um (licon.11) from the
-contact beside it. A step in a strip's height, section 3, moves one of its two gates. Every
-shape drawn on a moved column moves with it. A pin must still lie on its track, so the compiler
-refuses a pin on a column that either of these moved.
+contact beside it. The placement of section 3 moves a gate column wherever a step, a contact or
+a long gate needs more room than the grid gives. Every shape drawn on a moved column moves with
+it. A pin must still lie on its track, so the placement keeps each pinned column where it is, and
+the compiler refuses a pin that a dense span takes off its track.
 
 ## 2 Statements
 
@@ -68,11 +69,12 @@ The compiler refuses a node beside a gate that is neither its drain nor its sour
 with a contact, a device whose finger count differs from cell.toml, and a chain of columns that
 no moves within 0.2 um can space, for which it names the strip that sets the last need. After
 the moves it checks each contact against licon.11 and each pair of gates across an uncontacted
-node against poly.2 and the step rule, and names the strip of any that fails. Gates extend past the diffusion by the poly end cap only, so a `poly` path
-on the gate's column carries a gate to its contact.
+node against poly.2 and the step rule, and names the strip of any that fails. Gates extend past
+the diffusion by the poly end cap only, so a `poly` path on the gate's column carries a gate to
+its contact.
 
 The example below is the diffusion of dnand2_ntp_4. The footer fingers are 1.75 um tall and
-the data fingers 1.4 um, so the n strip steps on the inner nodes at columns 4 and 12, and again
+the data fingers 1.385 um, so the n strip steps on the inner nodes at columns 4 and 12, and again
 on the VGND contact at column 14, down to the 0.5 um output fingers. The first p strip steps
 from the 0.65 um precharge finger to the NTP pfets, whose gates of L 0.225 um share the X
 contact on column 6. With the pins of A and B on column 9, the compiler moves columns 3, 5 and 7

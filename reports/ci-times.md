@@ -19,18 +19,18 @@ netlists, layout, extraction and LEF is shared by those four stages, and the Ver
 datasheet writers take about a second. The block budget also holds the block's timing, which
 is not built yet. pytest runs on as many workers as there are cores.
 
-| Stage            | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | 2 cores, 083dc69 (s) | 2 cores, 6437584 (s) | 2 cores, 8aed690 (s) | Budget, 2 cores (s) |
-|------------------|----------------------|----------------------|----------------------|----------------------|----------------------|---------------------|
-| set-up           | 52                   | 53                   | 47                   | 50                   | 43                   | 300                 |
-| netlists         | 1                    | 1                    | 2                    | 2                    | 1                    | 300, shared         |
-| layout           | 10                   | 22                   | 22                   | 12                   | 12                   |                     |
-| extraction       | 3                    | 7                    | 7                    | 7                    | 6                    |                     |
-| LEF              | 0                    | 0                    | 0                    | 0                    | 1                    |                     |
-| characterisation | 351                  | 601                  | 582                  | 754                  | 975                  | 900                 |
-| block flow       | none                 | none                 | 48                   | 45                   | 45                   | 480                 |
-| pytest           | 93                   | 140                  | 144                  | 142                  | 214                  | 180                 |
-| sign-off         | 56                   | 138                  | 117                  | 202                  | 229                  | 1320                |
-| whole run        | 566                  | 964                  | 971                  | 1215                 | 1527                 | 3480                |
+| Stage            | 6 cores, 55b4d7d (s) | 2 cores, baeebfe (s) | 2 cores, 083dc69 (s) | 2 cores, 6437584 (s) | 2 cores, 8aed690 (s) | 8 cores, 767c1ce (s) | Budget, 2 cores (s) |
+|------------------|----------------------|----------------------|----------------------|----------------------|----------------------|----------------------|---------------------|
+| set-up           | 52                   | 53                   | 47                   | 50                   | 43                   | 42                   | 300                 |
+| netlists         | 1                    | 1                    | 2                    | 2                    | 1                    | 1                    | 300, shared         |
+| layout           | 10                   | 22                   | 22                   | 12                   | 12                   | 14                   |                     |
+| extraction       | 3                    | 7                    | 7                    | 7                    | 6                    | 3                    |                     |
+| LEF              | 0                    | 0                    | 0                    | 0                    | 1                    | 0                    |                     |
+| characterisation | 351                  | 601                  | 582                  | 754                  | 975                  | 318                  | 900                 |
+| block flow       | none                 | none                 | 48                   | 45                   | 45                   | 44                   | 480                 |
+| pytest           | 93                   | 140                  | 144                  | 142                  | 214                  | 160                  | 180                 |
+| sign-off         | 56                   | 138                  | 117                  | 202                  | 229                  | 126                  | 1320                |
+| whole run        | 566                  | 964                  | 971                  | 1215                 | 1527                 | 708                  | 3480                |
 
 The whole run at 083dc69 took 16.2 minutes on two cores, inside the 60 minutes that CI may
 take. Its sign-off holds the routed check of carry4, which took 19 s of the 117 s, the keeper
@@ -45,6 +45,11 @@ listed misses. The twins raised characterisation from 754 to 975 s, 75 s over it
 pytest from 142 to 214 s, 34 s over its budget, where the kit comparison's tests and the NTP
 capacitance cross-check each hold a worker for about two minutes and one minute. The whole run
 stays inside the 58 minutes of the budget and the 60 minutes that CI may take.
+
+The run at 767c1ce, the first with the domino cells of the denser layouts, ran on all eight cores
+and took 11.8 minutes. It passed 807 tests with four listed misses, and its sign-off gave SIGNOFF
+OPEN with the lock not applicable, since a clone has no ../shared. The cells' areas do not change
+the characterisation's work, which stays at 318 s on eight cores.
 
 ## 3 Characterisation
 
