@@ -48,8 +48,8 @@ stays inside the 58 minutes of the budget and the 60 minutes that CI may take.
 
 The run at 767c1ce, the first with the domino cells of the denser layouts, ran on all eight cores
 and took 11.8 minutes. It passed 807 tests with four listed misses, and its sign-off gave SIGNOFF
-OPEN with the lock not applicable, since a clone has no ../shared. The cells' areas do not change
-the characterisation's work, which stays at 318 s on eight cores.
+OPEN with the lock not applicable, since a clone has no ../shared. No two-core run was made of
+this commit.
 
 ## 3 Characterisation
 
