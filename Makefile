@@ -20,7 +20,7 @@ timed = start=$$(date +%s); $(2); status=$$?; \
         echo "$(1) $$(( $$(date +%s) - start )) s" >> $(TIMES); exit $$status
 
 .PHONY: all venv netlists layout extract lef liberty verilog datasheets views update platform block \
-        signoff test results compare keeper ntp clean
+        signoff test results compare keeper ntp sweep clean
 
 all: views block signoff
 
@@ -126,6 +126,11 @@ ntp: venv
 	for cell in dnand2_ntp_4 dnor2_ntp_4; do \
 	    $(VENV)/bin/python -m usdyn.benches.ntp $$cell || exit 1; done
 
+# Delay against noise margin for s of 0.06 to 0.30 in both styles, each point
+# drawn and extracted; the NTP trims compare with the twins of make extract.
+sweep: extract
+	$(VENV)/bin/python -m usdyn.benches.sweep
+
 clean:
 	rm -rf build/views build/gds build/layout build/extracted build/characterise build/signoff \
-	       build/compare build/platform build/keeper build/ntp $(BLOCK) $(TIMES)
+	       build/compare build/platform build/keeper build/ntp build/sweep $(BLOCK) $(TIMES)

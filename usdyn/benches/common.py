@@ -11,12 +11,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from usdyn import spice
-from usdyn.indices import LOADS_PF
+from usdyn.indices import LOADS_PF, SLEWS_NS
 from usdyn.liberty.logic import CellLogic, LogicError, cell_logic
 from usdyn.sources import Cell, SourceError, load_cell
 
-# The standard load is the middle of the Liberty load index; the light load is
-# its first point.
+# The standard slew and load are the third points of the Liberty indices, 0.12
+# ns and 0.012 pF; the light load is the first point of the load index.
+STANDARD_SLEW_NS = SLEWS_NS[2]
 STANDARD_LOAD_PF = LOADS_PF[2]
 LIGHT_LOAD_PF    = LOADS_PF[0]
 

@@ -231,31 +231,37 @@ def benches_at(sweep: Sweep, s: float, nfet_um: float) -> dict:
 # ------------------------------------------------------------------------------
 #  Trim on the layout
 # ------------------------------------------------------------------------------
-# The layout adds wiring to each data pin, and the A poly of both cells runs
-# beside X up to the NTP pfets, so its Miller coupling raises the evaluating
-# capacitance by several per cent. The chosen s is therefore trimmed again on
-# the extracted layout, against the twin's extraction of make extract.
+# The layout adds wiring and coupling to each data pin, which raises the
+# evaluating capacitance by several per cent. The chosen s is therefore trimmed
+# again on the extracted layout, against the twin's extraction of make extract.
+def draw_and_extract(root: Path, name: str, table: dict, label: str,
+                     source: Path = ROOT) -> Path:
+    """Netlist, draw and extract one sizing of a cell in a root of its own."""
+    try:
+        keeper.schematic(root, name, table)
+    except keeper.KeeperError as error:
+        raise NtpError(str(error)) from None
+    shutil.copytree(source / "signoff", root / "signoff", dirs_exist_ok=True)
+    stick = f"{name}.stick"
+    shutil.copyfile(source / "cells" / name / stick, root / "cells" / name / stick)
+    try:
+        compile_cell(name, root=root)
+    except (StickError, SourceError) as error:
+        raise NtpError(f"{name} {label}: layout: {error}") from None
+    result = subprocess.run(["signoff", "extract", "signoff/usdyn.toml", name], cwd=root,
+                            capture_output=True, text=True)
+    netlist = root / "build" / "extracted" / f"{name}.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        raise NtpError(f"{name} {label}: signoff extract failed: "
+                       f"{(result.stdout + result.stderr).strip()[-400:]}")
+    return netlist
+
+
 def extracted(sweep: Sweep, s: float, nfet_um: float, label: str) -> tuple[Cell, Path]:
     """Netlist, draw and extract one point in a root of its own under the sweep."""
     root = sweep.base / label
     table = variant(sweep.cell, s, nfet_um, sweep.devices, sweep.drive)
-    try:
-        keeper.schematic(root, sweep.name, table)
-    except keeper.KeeperError as error:
-        raise NtpError(str(error)) from None
-    shutil.copytree(ROOT / "signoff", root / "signoff", dirs_exist_ok=True)
-    stick = f"{sweep.name}.stick"
-    shutil.copyfile(ROOT / "cells" / sweep.name / stick, root / "cells" / sweep.name / stick)
-    try:
-        compile_cell(sweep.name, root=root)
-    except (StickError, SourceError) as error:
-        raise NtpError(f"{sweep.name} {label}: layout: {error}") from None
-    result = subprocess.run(["signoff", "extract", "signoff/usdyn.toml", sweep.name], cwd=root,
-                            capture_output=True, text=True)
-    netlist = root / "build" / "extracted" / f"{sweep.name}.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        raise NtpError(f"{sweep.name} {label}: signoff extract failed: "
-                       f"{(result.stdout + result.stderr).strip()[-400:]}")
+    netlist = draw_and_extract(root, sweep.name, table, label)
     return sources.load_cell(sweep.name, root), netlist
 
 
