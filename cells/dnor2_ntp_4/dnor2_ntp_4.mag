@@ -203,8 +203,9 @@ rect 627 1018 661 1071
 rect 627 826 661 842
 rect 722 1018 756 1034
 rect 118 765 152 781
-rect 397 765 431 799
+rect 29 731 118 765
 rect 152 731 618 765
+rect 29 697 63 731
 rect 118 715 152 731
 rect 305 663 339 679
 rect 489 663 523 679
@@ -354,7 +355,7 @@ flabel locali 213 493 247 527 0 FreeSans 0 0 0 0 A
 port 1 nsew
 flabel locali 489 629 523 663 0 FreeSans 0 0 0 0 B
 port 2 nsew
-flabel locali 397 765 431 799 0 FreeSans 0 0 0 0 CLK
+flabel locali 29 697 63 731 0 FreeSans 0 0 0 0 CLK
 port 3 nsew
 flabel metal1 0 -96 920 96 0 FreeSans 0 0 0 0 VGND
 port 4 nsew ground default

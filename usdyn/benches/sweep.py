@@ -56,13 +56,14 @@ def points(functions=FUNCTIONS, strengths=S_VALUES) -> list[Point]:
             for style, cell in styles.items() for s in strengths]
 
 
-def keeper_netlist(point: Point, cell: Cell, base: Path, devices) -> tuple[Path, dict]:
+def keeper_netlist(point: Point, cell: Cell, base: Path, devices,
+                   source: Path = ROOT) -> tuple[Path, dict]:
     flavour = cell.get("keeper_flavour")
     if not isinstance(flavour, str):
         raise SweepError(f"{point.name()}: cell.toml names no keeper_flavour")
     try:
         table = keeper.variant(cell, flavour, point.s, devices)
-        ntp.draw_and_extract(base, cell.name, table, f"s{point.s:.2f}")
+        ntp.draw_and_extract(base, cell.name, table, f"s{point.s:.2f}", source)
     except (keeper.KeeperError, ntp.NtpError) as error:
         raise SweepError(f"{point.name()}: {error}") from None
     return base, table

@@ -17,7 +17,7 @@ Two commands build and judge the library from a clean clone.
 `make update` copies the views rebuilt under build/views over the committed ones, after a change
 to a cell.toml, a stick diagram or a generator. Each view has a target of its own, and *usdyn
 design*, section 4, lists them with the module each runs. The sign-off compares each committed view with
-its rebuild, so a stale view fails it. Four reports are written on request.
+its rebuild, so a stale view fails it. Five reports are written on request.
 
 | Command        | What it writes                                                                 |
 |----------------|--------------------------------------------------------------------------------|
@@ -25,6 +25,7 @@ its rebuild, so a stale view fails it. Four reports are written on request.
 | `make compare` | doc/kit-comparison.md, each domino cell against the kit's nearest static cells |
 | `make keeper`  | reports/keeper-CELL.md, the keeper choice of each keeper cell on schematics    |
 | `make ntp`     | reports/ntp-CELL.md, the NTP strength and nfet trim of each NTP cell           |
+| `make sweep`   | reports/sweep.csv and reports/sweep.png, delay against noise margin over s     |
 
 The carry4 block of block/carry4 places and routes every cell of the library through
 OpenROAD-flow-scripts. Its two steps can also be run alone.
@@ -95,7 +96,7 @@ The repository holds the sources, the committed views and the code, as the table
 | usdyn/layout/          | stick compiler, Magic drawing, row checks, LEF writer  |
 | usdyn/liberty/         | characterisation, Liberty writer and reader            |
 | usdyn/views/           | Verilog models and datasheets                          |
-| usdyn/benches/         | keeper benches, keeper sweep, drive measurement        |
+| usdyn/benches/         | keeper benches, keeper and s sweeps, drive measurement |
 | usdyn/reports/         | results page and kit comparison                        |
 | usdyn/block/           | OpenROAD platform writer and block netlist reader      |
 | signoff/               | sign-off configuration, locked limits, pending list    |

@@ -249,6 +249,7 @@ runs, reads and writes.
 | compare    | usdyn.reports.compare               | build/extracted, domino and kit cells       | doc/kit-comparison.md                  |
 | keeper     | usdyn.benches.keeper                | cell.toml, limits                           | reports/keeper-CELL.md                 |
 | ntp        | usdyn.benches.ntp                   | cell.toml, limits, twin's build/extracted   | reports/ntp-CELL.md                    |
+| sweep      | usdyn.benches.sweep                 | cell.toml, twins' build/extracted           | reports/sweep.csv, reports/sweep.png   |
 
 The liberty target was formerly make lib, and datasheets make doc. `make update` copies in the
 order in which views read each other. Extraction takes the committed schematic, the Liberty its
@@ -271,7 +272,7 @@ The modules are arranged by the stage they serve, as the table below gives.
 | views    | usdyn.views.verilog, .datasheets                          | Verilog models, datasheets                                                              |
 | benches  | usdyn.benches.common, .snm, .margin, .hold, .eval, .share | the sign-off's benches, and the numpy check of the snm sweep                            |
 | benches  | usdyn.benches.cin                                         | the NTP cells' capacitance against the keeper twin                                      |
-| benches  | usdyn.benches.keeper, .ntp, .drive                        | keeper choice, NTP strength and trim, drive per um                                      |
+| benches  | usdyn.benches.keeper, .ntp, .sweep, .drive                | keeper choice, NTP strength and trim, the s sweep, drive per um                         |
 | reports  | usdyn.reports.results, .compare                           | sign-off results, kit comparison                                                        |
 | block    | usdyn.block.platform, .netlist                            | the OpenROAD-flow-scripts platform, carry4's cells                                      |
 
@@ -459,7 +460,7 @@ of the last run that `make results` reported.
 signoff/pending lists every unmet figure and unbuilt part with its reason, and no release is cut
 while a row stands. A row names its cell, such as usdyn:spec:height_dnand2_ntp_4, so it never covers
 another cell's failure. Project rows list what the sign-off does not judge, among them make mc's
-mismatch Monte Carlo and the study of delay against noise margin, which are not built. The height
+mismatch Monte Carlo, which is not built. The height
 rows stand because the sign-off measures height over every drawn shape, so the rails read 6.4 um
 in the run of *Sign-off results of usdyn*. tests/test_template.py holds each cell to the row
 meanwhile.
