@@ -81,6 +81,19 @@ def test_crossover_of_two_lines_in_either_order():
     assert sweep.crossovers(keeper, rows([(20.0, 90.0), (30.0, 120.0)])) == []
 
 
+def test_common_margins_span_both_curves():
+    keeper = rows([(27.8, 96.0), (35.1, 108.0)])
+    ntp = rows([(27.2, 96.0), (33.8, 100.0)])
+    assert sweep.common_margins(keeper, ntp) == [28.0, 29.0, 30.0, 31.0, 32.0, 33.0]
+    assert sweep.common_margins(ntp, keeper) == [28.0, 29.0, 30.0, 31.0, 32.0, 33.0]
+
+
+def test_summary_reads_the_committed_table(capsys):
+    assert sweep.main(["--summary"]) == 0
+    printed = capsys.readouterr().out
+    assert "dnand2: crossovers at margins" in printed and "dnor2 ntp: least s" in printed
+
+
 def test_least_passing_s():
     found = rows([(24.9, 100.0), (25.0, 105.0), (26.0, 110.0)])
     assert sweep.least_passing(found) == pytest.approx(0.08)

@@ -230,20 +230,27 @@ def least_passing(rows: list[dict], margin_pct: float = MARGIN_PCT) -> float | N
     return min(passing) if passing else None
 
 
+def common_margins(first: list[dict], second: list[dict]) -> list[float]:
+    """Whole per cents of margin that both styles' curves span."""
+    low = max(min(float(row["snm_pct"]) for row in rows) for rows in (first, second))
+    high = min(max(float(row["snm_pct"]) for row in rows) for rows in (first, second))
+    return [float(margin) for margin in range(math.ceil(low), math.floor(high) + 1)]
+
+
 def summary(rows: list[dict]) -> list[str]:
     lines = []
     for function in FUNCTIONS:
         styles = {style: [row for row in rows if row["function"] == function and row["style"] == style]
                   for style in ("keeper", "ntp")}
-        at = {style: delay_at_margin(found, MARGIN_PCT) for style, found in styles.items()}
-        shown = ", ".join(f"{style} {value:.1f} ps" if value is not None else f"{style} outside the sweep"
-                          for style, value in at.items())
-        lines.append(f"{function}: delay at a {MARGIN_PCT:g}% margin: {shown}")
-        if None not in at.values():
-            lines.append(f"{function}: the keeper is {100 * (at['ntp'] / at['keeper'] - 1):+.1f}% "
-                         "faster than NTP there" if at["ntp"] >= at["keeper"] else
-                         f"{function}: NTP is {100 * (at['keeper'] / at['ntp'] - 1):+.1f}% faster "
-                         "than the keeper there")
+        for margin in [MARGIN_PCT] + common_margins(styles["keeper"], styles["ntp"]):
+            keeper_ps = delay_at_margin(styles["keeper"], margin)
+            ntp_ps = delay_at_margin(styles["ntp"], margin)
+            if keeper_ps is None or ntp_ps is None:
+                lines.append(f"{function}: a {margin:g}% margin lies outside a style's sweep")
+                continue
+            lines.append(f"{function}: at a {margin:g}% margin the keeper takes {keeper_ps:.1f} ps "
+                         f"and NTP {ntp_ps:.1f} ps; NTP is {100 * (ntp_ps / keeper_ps - 1):+.1f}% "
+                         "against the keeper")
         lines.append(f"{function}: crossovers at margins {crossovers(styles['keeper'], styles['ntp'])}")
         for style, found in styles.items():
             least = least_passing(found)
@@ -317,7 +324,11 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m usdyn.benches.sweep")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--base", type=Path, default=ROOT / "build" / "sweep")
+    parser.add_argument("--summary", action="store_true",
+                        help="print the study's figures from reports/sweep.csv and run nothing")
     arguments = parser.parse_args(argv)
+    if arguments.summary:
+        return summarise()
     try:
         head, changed = provenance.commit(ROOT, leaving_out=("reports/sweep.",))
         stamp = f"at commit {head}, " + ("with uncommitted changes in tracked files" if changed
@@ -329,6 +340,18 @@ def main(argv: list[str] | None = None) -> int:
         print(f"usdyn.benches.sweep: {error}", file=sys.stderr)
         return 1
     print("wrote reports/sweep.csv and reports/sweep.png")
+    for line in summary(rows):
+        print(line)
+    return 0
+
+
+def summarise() -> int:
+    """The study's figures from the committed table, without running a point."""
+    try:
+        rows = read_csv(ROOT / "reports" / "sweep.csv")
+    except SweepError as error:
+        print(f"usdyn.benches.sweep: {error}", file=sys.stderr)
+        return 1
     for line in summary(rows):
         print(line)
     return 0

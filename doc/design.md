@@ -164,7 +164,8 @@ pfet_01v8_hvt was 14.4% against 13.6% in dnand2_kp_4 and dao22_kp_4 and 9.4% aga
 dnor2_kp_4 (*Keeper choice of CELL*, section 4, one report a cell). The sweep runs on schematics
 without wiring, since a layout holds one s. It reads dnand2_kp_4's penalty at s = 0.12 as 10.4%
 against 7.7% after extraction, and the least passing s may lie below the range (*Listed misses*,
-section 3).
+section 3). `make sweep` draws and extracts every s from 0.06 to 0.30 in both styles, and *usdyn
+keeper study* sets its delay against noise margin beside the paper's and each choice beside it.
 
 ### 3.1 NTP cells
 
@@ -218,7 +219,7 @@ in per cent, from the `make ntp` runs on the layouts of section 2.
 | Cell         | (1 - s) W_in | Schematic trim | Layout at it   | Layout trim | Layout at it |
 |--------------|--------------|----------------|----------------|-------------|--------------|
 | dnand2_ntp_4 | 3.22         | 3.08           | +5.9 to +8.5   | 2.77        | -0.8 to +0.7 |
-| dnor2_ntp_4  | 3.08         | 3.19           | +11.6 to +14.2 | 2.66        | -1.3 to +1.5 |
+| dnor2_ntp_4  | 3.08         | 3.19           | +11.5 to +14.1 | 2.66        | -1.3 to +1.5 |
 
 The held state is not matched, since a trim moves both states alike, and the cin bench prints the
 held figures beside the evaluating ones.

@@ -55,5 +55,5 @@ The stick diagram was drawn at s = 0.12 with each width below, extracted with si
 
 | Data nfets (um) | Mismatch (%) |
 |---|---|
-| 3.19 | +11.6 to +14.2 |
+| 3.19 | +11.5 to +14.1 |
 | 2.66 | -1.3 to +1.5 |
