@@ -14,8 +14,8 @@ module dnor2_ntp_4 (A, B, CLK, VGND, VNB, VPB, VPWR, Y);
 
     // Delays in ns, the middle entry of each tt table in slew and load
     specify
-        (CLK => Y) = (0.085698, 0.190131);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
-        (A => Y) = 0.085261;    // cell_rise at 0.12 ns, 0.012 pF
-        (B => Y) = 0.084101;    // cell_rise at 0.12 ns, 0.012 pF
+        (CLK => Y) = (0.085717, 0.190167);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
+        (A => Y) = 0.08527;    // cell_rise at 0.12 ns, 0.012 pF
+        (B => Y) = 0.08411;    // cell_rise at 0.12 ns, 0.012 pF
     endspecify
 endmodule

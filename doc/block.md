@@ -81,11 +81,11 @@ section 2) and the NTP twins on bits 1 and 3, on this session's machine, and fro
 | die                            | 46.38 x 46.38 um, 2151 um2 |
 | core                           | 1594 um2 in 7 rows         |
 | logic and tap cells            | 741 um2, 46% of the core   |
-| instances                      | 154                        |
+| instances                      | 151                        |
 | logic instances                | 40, the netlist's own      |
 | tap_1                          | 9                          |
-| fill_1, fill_2, fill_4         | 17, 14, 74                 |
-| signal wire                    | 533 um                     |
+| fill_1, fill_2, fill_4         | 13, 14, 75                 |
+| signal wire                    | 468 um                     |
 | flow time, 2 cores             | 45 s                       |
 
 The die, core and instance figures are those of the flow's 2_1_floorplan and 6_report logs, the

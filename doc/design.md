@@ -443,7 +443,7 @@ fixes the router's seed. The SDC times CLK as a data input
 of a virtual clock, because a clock on the CLK port leads OpenROAD's clock-tree step through the
 combinational CLK to Y arcs into a segmentation fault (*carry4, the domino carry block*, section 4).
 
-The run of `make block` in *carry4, the domino carry block*, section 5, placed 154 instances, the
+The run of `make block` in *carry4, the domino carry block*, section 5, placed 151 instances, the
 netlist's 40 among them, on a die of 46.38 by 46.38 um. The sign-off's routed check of it passed
 DRC in Magic and KLayout and matched 350 devices in LVS. The block's own timing with usdyn's
 Liberty is not built, nor a pulse-width check at each domino CLK pin, which OpenSTA does not make

@@ -32,8 +32,8 @@ dnor2_ntp_4's inputs follow in port order, with the Liberty pin capacitance in f
 | Pin | Direction | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |-----|-----------|--------------|--------------|--------------|
 | A   | input     | 5.74 / 3.63  | 5.60 / 3.61  | 5.88 / 3.65  |
-| B   | input     | 5.87 / 3.73  | 5.72 / 3.71  | 6.00 / 3.76  |
-| CLK | input     | 9.05 / 8.92  | 8.88 / 8.72  | 9.20 / 9.10  |
+| B   | input     | 5.87 / 3.73  | 5.72 / 3.71  | 6.00 / 3.75  |
+| CLK | input     | 9.10 / 8.96  | 8.92 / 8.76  | 9.24 / 9.14  |
 
 The output is Y.
 The supply pins are VGND (ground), VNB (p-well bias), VPB (n-well bias) and VPWR (power).
@@ -59,7 +59,7 @@ The sizes follow from the reasons below.
 |-----------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | ntp       | s = 0.12, the least s of 0.06 to 0.30 that meets every row, plus 0.02, with W 0.42 um and L 0.15 um                                                                        |
 | flavour   | pfet_01v8, the keeper twin's flavour                                                                                                                                       |
-| trim      | data nfets of 2.66 um against 3.08 um for (1 - s) x W_in. The schematic's trim of 3.19 um read +11.6 to +14.2% cin mismatch on the layout, and 2.66 um reads -1.3 to +1.5% |
+| trim      | data nfets of 2.66 um against 3.08 um for (1 - s) x W_in. The schematic's trim of 3.19 um read +11.5 to +14.1% cin mismatch on the layout, and 2.66 um reads -1.3 to +1.5% |
 | precharge | half the strength of the weakest stack path, 2.0 um                                                                                                                        |
 | layout    | every nfet in one n strip with A and B alternating, and the NTP pair in series beside the first precharge finger, on the gates of the first A and B fingers                |
 | output    | HI-skew, P equal to the kit's inv_4 pull-up, P/N 4:1                                                                                                                       |
@@ -71,16 +71,16 @@ dnor2_ntp_4's delay in ps follows for an input slew of 0.12 ns, the middle of th
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
 | CLK to Y | rise | tt_025C_1v80 | 65.1   | 85.7  | 234.1  |
-| CLK to Y | rise | ss_100C_1v60 | 96.8   | 123.8 | 313.8  |
-| CLK to Y | rise | ff_n40C_1v95 | 44.6   | 62.2  | 191.4  |
-| CLK to Y | fall | tt_025C_1v80 | 154.6  | 190.1 | 429.2  |
-| CLK to Y | fall | ss_100C_1v60 | 199.8  | 252.8 | 628.3  |
-| CLK to Y | fall | ff_n40C_1v95 | 131.2  | 158.3 | 325.2  |
+| CLK to Y | rise | ss_100C_1v60 | 96.9   | 123.9 | 313.8  |
+| CLK to Y | rise | ff_n40C_1v95 | 44.7   | 62.2  | 191.4  |
+| CLK to Y | fall | tt_025C_1v80 | 154.6  | 190.2 | 429.2  |
+| CLK to Y | fall | ss_100C_1v60 | 199.8  | 252.8 | 628.4  |
+| CLK to Y | fall | ff_n40C_1v95 | 131.2  | 158.4 | 325.2  |
 | A to Y   | rise | tt_025C_1v80 | 64.5   | 85.3  | 233.9  |
-| A to Y   | rise | ss_100C_1v60 | 93.2   | 120.4 | 310.7  |
+| A to Y   | rise | ss_100C_1v60 | 93.3   | 120.4 | 310.7  |
 | A to Y   | rise | ff_n40C_1v95 | 44.1   | 61.7  | 191.1  |
 | B to Y   | rise | tt_025C_1v80 | 63.3   | 84.1  | 232.7  |
-| B to Y   | rise | ss_100C_1v60 | 91.9   | 119.0 | 309.1  |
+| B to Y   | rise | ss_100C_1v60 | 91.9   | 119.0 | 309.2  |
 | B to Y   | rise | ff_n40C_1v95 | 43.1   | 60.7  | 190.1  |
 
 ## 7 Energy
@@ -89,18 +89,18 @@ dnor2_ntp_4's internal energy per output transition in fJ follows, at the same p
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 19.43  | 20.49 | 21.31  |
-| CLK to Y | rise | ss_100C_1v60 | 16.10  | 16.95 | 17.38  |
-| CLK to Y | rise | ff_n40C_1v95 | 22.01  | 23.07 | 24.30  |
-| CLK to Y | fall | tt_025C_1v80 | 62.45  | 63.49 | 66.06  |
-| CLK to Y | fall | ss_100C_1v60 | 49.86  | 50.88 | 53.13  |
-| CLK to Y | fall | ff_n40C_1v95 | 73.12  | 73.90 | 76.63  |
-| A to Y   | rise | tt_025C_1v80 | 24.81  | 25.64 | 26.68  |
-| A to Y   | rise | ss_100C_1v60 | 20.20  | 20.95 | 21.59  |
-| A to Y   | rise | ff_n40C_1v95 | 28.57  | 29.26 | 30.63  |
-| B to Y   | rise | tt_025C_1v80 | 23.86  | 24.70 | 25.70  |
-| B to Y   | rise | ss_100C_1v60 | 19.40  | 20.16 | 20.76  |
-| B to Y   | rise | ff_n40C_1v95 | 27.52  | 28.23 | 29.58  |
+| CLK to Y | rise | tt_025C_1v80 | 19.36  | 20.42 | 21.25  |
+| CLK to Y | rise | ss_100C_1v60 | 16.04  | 16.89 | 17.33  |
+| CLK to Y | rise | ff_n40C_1v95 | 21.94  | 22.99 | 24.22  |
+| CLK to Y | fall | tt_025C_1v80 | 62.53  | 63.57 | 66.14  |
+| CLK to Y | fall | ss_100C_1v60 | 49.92  | 50.95 | 53.20  |
+| CLK to Y | fall | ff_n40C_1v95 | 73.21  | 73.99 | 76.73  |
+| A to Y   | rise | tt_025C_1v80 | 24.80  | 25.63 | 26.67  |
+| A to Y   | rise | ss_100C_1v60 | 20.20  | 20.94 | 21.58  |
+| A to Y   | rise | ff_n40C_1v95 | 28.56  | 29.25 | 30.62  |
+| B to Y   | rise | tt_025C_1v80 | 23.85  | 24.69 | 25.69  |
+| B to Y   | rise | ss_100C_1v60 | 19.39  | 20.15 | 20.75  |
+| B to Y   | rise | ff_n40C_1v95 | 27.50  | 28.22 | 29.57  |
 
 ## 8 Leakage
 
@@ -110,7 +110,7 @@ dnor2_ntp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 |--------------|--------------|
 | tt_025C_1v80 | 1.56         |
 | ss_100C_1v60 | 6.468        |
-| ff_n40C_1v95 | 0.5978       |
+| ff_n40C_1v95 | 0.5977       |
 
 ## 9 Specification
 
