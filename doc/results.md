@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 11:11:22 UTC. This page was written at commit db5cacc0384db96ffdc1133a47e8d84431757db0, with no uncommitted change.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 12:37:34 UTC. This page was written at commit 99cb66b5a0971b6ded4e6cc7762b474130b0d732, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -13,21 +13,21 @@ Each check follows with its status and the count of its items by status. Pending
 
 | Check    | Status | Items | Items pass | Items fail | Pending | Seconds |
 |----------|--------|-------|------------|------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0       | 0.1     |
-| drc      | pass   | 13    | 13         | 0          | 0       | 6.7     |
-| abutment | pass   | 1     | 1          | 0          | 0       | 15.9    |
-| lvs      | pass   | 26    | 26         | 0          | 0       | 2.3     |
-| pex      | pass   | 13    | 13         | 0          | 0       | 2.4     |
-| lef      | pass   | 39    | 39         | 0          | 0       | 2.6     |
-| original | pass   | 9     | 9          | 0          | 0       | 1.8     |
+| lock     | pass   | 3     | 3          | 0          | 0       | 0.3     |
+| drc      | pass   | 13    | 13         | 0          | 0       | 11.1    |
+| abutment | pass   | 1     | 1          | 0          | 0       | 18.6    |
+| lvs      | pass   | 26    | 26         | 0          | 0       | 3.6     |
+| pex      | pass   | 13    | 13         | 0          | 0       | 3.6     |
+| lef      | pass   | 39    | 39         | 0          | 0       | 3.2     |
+| original | pass   | 9     | 9          | 0          | 0       | 3.7     |
 | routed   | pass   | 16    | 16         | 0          | 0       | 16.7    |
-| logic    | pass   | 61    | 61         | 0          | 0       | 26.8    |
-| liberty  | pass   | 191   | 191        | 0          | 0       | 2.7     |
-| arcs     | pass   | 440   | 440        | 0          | 0       | 46.8    |
-| spec     | open   | 43    | 30         | 13         | 13      | 90.1    |
-| rebuilt  | pass   | 82    | 82         | 0          | 0       | 2.9     |
+| logic    | pass   | 61    | 61         | 0          | 0       | 22.7    |
+| liberty  | pass   | 191   | 191        | 0          | 0       | 3.5     |
+| arcs     | pass   | 440   | 440        | 0          | 0       | 37.2    |
+| spec     | open   | 43    | 30         | 13         | 13      | 72.0    |
+| rebuilt  | pass   | 82    | 82         | 0          | 0       | 4.1     |
 | goals    | n/a    | 0     | 0          | 0          | 0       | 0.0     |
-| faults   | pass   | 3     | 3          | 0          | 0       | 28.3    |
+| faults   | pass   | 3     | 3          | 0          | 0       | 29.3    |
 
 ## 3 Items not passed
 
@@ -104,13 +104,13 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | dnor2_kp_4   |        | spec.snm_check_dnor2_kp_4     | 0.00561365 |
 | dnor2_kp_4   |        | spec.snm_dnor2_kp_4           | 27.3523    |
 | dnor2_ntp_4  |        | dnor2_ntp_4.area_um2          | 25.024     |
-| dnor2_ntp_4  |        | dnor2_ntp_4.wiring_fF         | 9.75714    |
+| dnor2_ntp_4  |        | dnor2_ntp_4.wiring_fF         | 9.77973    |
 | dnor2_ntp_4  |        | spec.area_dnor2_ntp_4         | 29.44      |
-| dnor2_ntp_4  |        | spec.cin_dnor2_ntp_4          | 1.52193    |
-| dnor2_ntp_4  |        | spec.eval_dnor2_ntp_4         | 283.527    |
+| dnor2_ntp_4  |        | spec.cin_dnor2_ntp_4          | 1.49633    |
+| dnor2_ntp_4  |        | spec.eval_dnor2_ntp_4         | 283.553    |
 | dnor2_ntp_4  |        | spec.height_dnor2_ntp_4       | 6.4        |
-| dnor2_ntp_4  |        | spec.hold_dnor2_ntp_4         | 0.0172308  |
-| dnor2_ntp_4  |        | spec.share_dnor2_ntp_4        | 733.895    |
+| dnor2_ntp_4  |        | spec.hold_dnor2_ntp_4         | 0.0171795  |
+| dnor2_ntp_4  |        | spec.share_dnor2_ntp_4        | 733.932    |
 | dnor2_ntp_4  |        | spec.snm_check_dnor2_ntp_4    | 0.0537451  |
 | dnor2_ntp_4  |        | spec.snm_dnor2_ntp_4          | 26.5768    |
 | fill_1       |        | fill_1.area_um2               | 2.5024     |
@@ -133,4 +133,4 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | tap_1        |        | spec.height_tap_1             | 6.4        |
 | tap_1        |        | tap_1.area_um2                | 2.5024     |
 | tap_1        |        | tap_1.wiring_fF               | 0.56484    |
-| library      |        | routed_instances              | 154        |
+| library      |        | routed_instances              | 151        |
