@@ -211,7 +211,8 @@ def crossovers(first: list[dict], second: list[dict]) -> list[float]:
     """Margins where two styles' delay curves cross, over the margins both span."""
     low = max(min(float(row["snm_pct"]) for row in rows) for rows in (first, second))
     high = min(max(float(row["snm_pct"]) for row in rows) for rows in (first, second))
-    margins = sorted({float(row["snm_pct"]) for row in first + second if low <= float(row["snm_pct"]) <= high})
+    margins = sorted({float(row["snm_pct"]) for row in first + second
+                      if low <= float(row["snm_pct"]) <= high})
     found, before = [], None
     for margin in margins:
         one, two = delay_at_margin(first, margin), delay_at_margin(second, margin)
@@ -240,7 +241,8 @@ def common_margins(first: list[dict], second: list[dict]) -> list[float]:
 def summary(rows: list[dict]) -> list[str]:
     lines = []
     for function in FUNCTIONS:
-        styles = {style: [row for row in rows if row["function"] == function and row["style"] == style]
+        styles = {style: [row for row in rows
+                          if row["function"] == function and row["style"] == style]
                   for style in ("keeper", "ntp")}
         for margin in [MARGIN_PCT] + common_margins(styles["keeper"], styles["ntp"]):
             keeper_ps = delay_at_margin(styles["keeper"], margin)
@@ -251,7 +253,8 @@ def summary(rows: list[dict]) -> list[str]:
             lines.append(f"{function}: at a {margin:g}% margin the keeper takes {keeper_ps:.1f} ps "
                          f"and NTP {ntp_ps:.1f} ps; NTP is {100 * (ntp_ps / keeper_ps - 1):+.1f}% "
                          "against the keeper")
-        lines.append(f"{function}: crossovers at margins {crossovers(styles['keeper'], styles['ntp'])}")
+        crossings = crossovers(styles["keeper"], styles["ntp"])
+        lines.append(f"{function}: crossovers at margins {crossings}")
         for style, found in styles.items():
             least = least_passing(found)
             lines.append(f"{function} {style}: least s with snm >= {MARGIN_PCT:g}%: "
@@ -288,7 +291,8 @@ def read_csv(path: Path) -> list[dict]:
             try:
                 value = float(row[key])
             except (TypeError, ValueError):
-                raise SweepError(f"{path}: row {number}: {key} {row[key]!r} is not a number") from None
+                raise SweepError(f"{path}: row {number}: {key} {row[key]!r} is not a "
+                                 "number") from None
             if not math.isfinite(value):
                 raise SweepError(f"{path}: row {number}: {key} is {value}")
     if not rows:
@@ -307,7 +311,8 @@ def plot(rows: list[dict], path: Path) -> None:
         for style, marker, label in (("keeper", "o", "feedback keeper"), ("ntp", "s", "NTP")):
             found = sorted((float(row["snm_pct"]), float(row["delay_ps"]), row["s"])
                            for row in rows if row["function"] == function and row["style"] == style)
-            axis.plot([m for m, _, _ in found], [d for _, d, _ in found], marker=marker, label=label)
+            axis.plot([margin for margin, _, _ in found], [delay for _, delay, _ in found],
+                      marker=marker, label=label)
         axis.axvline(MARGIN_PCT, color="grey", linestyle=":", linewidth=1)
         axis.set_title(function)
         axis.set_xlabel("noise margin at ff 125 C (% of VDD)")
