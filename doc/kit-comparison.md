@@ -31,7 +31,7 @@ are those of the two cells together.
 
 ## 2 Run
 
-This report was written at commit 07f36a766c2d8ee1f9273fa3b182a8baa9c06880, with no uncommitted change in tracked files but this report.
+This report was written at commit 764902bcca0ad7a753cc3d59e2043d3c118cb57c, with no uncommitted change in tracked files but this report.
 
 Every simulated figure comes from one ngspice run, the deck build/compare/compare.sp written and run
 in build/compare by `python -m usdyn.reports.compare`, the last step of `make compare`
@@ -151,7 +151,7 @@ clock driver's supply a cycle, outside the cell's own energy. The kit cells have
 | dnand2_kp_4  | 39.2 ps    | 7.57 fF         | 24.5 fJ             | and3_4          | 26.9 ps        |
 | dnand2_ntp_4 | 40.3 ps    | 7.37 fF         | 23.9 fJ             | and3_4          | 26.9 ps        |
 | dnor2_kp_4   | 41.3 ps    | 8.29 fF         | 26.9 fJ             | o21a_4          | 40.7 ps        |
-| dnor2_ntp_4  | 42.0 ps    | 8.10 fF         | 26.2 fJ             | o21a_4          | 40.7 ps        |
+| dnor2_ntp_4  | 42.0 ps    | 8.13 fF         | 26.3 fJ             | o21a_4          | 40.7 ps        |
 | dao22_kp_4   | 38.6 ps    | 7.82 fF         | 25.3 fJ             | a22o_4 + and2_4 | 35.5 ps        |
 
 ## 5 Method
@@ -301,10 +301,10 @@ The table below gives the figures of dnor2_ntp_4 beside those of o21a_4 at each 
 | inv_2 delay, to the pin's 50%               | 0.12 pF   | 56.2 ps     | 57.7 ps  | 0.97  |
 | energy per evaluation, cell alone           | 0.0005 pF | 80.7 fJ     | 77.9 fJ  | 1.04  |
 | energy per evaluation, cell alone           | 0.12 pF   | 473.1 fJ    | 471.9 fJ | 1.00  |
-| energy per evaluation with the clock driver | 0.0005 pF | 116.2 fJ    | 77.9 fJ  | 1.49  |
-| energy per evaluation with the clock driver | 0.12 pF   | 508.6 fJ    | 471.9 fJ | 1.08  |
-| clock inv_2 energy                          | 0.0005 pF | 35.5 fJ     | none     | none  |
-| clock inv_2 energy                          | 0.12 pF   | 35.5 fJ     | none     | none  |
+| energy per evaluation with the clock driver | 0.0005 pF | 116.3 fJ    | 77.9 fJ  | 1.49  |
+| energy per evaluation with the clock driver | 0.12 pF   | 508.7 fJ    | 471.9 fJ | 1.08  |
+| clock inv_2 energy                          | 0.0005 pF | 35.7 fJ     | none     | none  |
+| clock inv_2 energy                          | 0.12 pF   | 35.7 fJ     | none     | none  |
 | data inv_2 energy to 2.9 ns                 | 0.0005 pF | 30.1 fJ     | 28.0 fJ  | 1.08  |
 | data inv_2 energy to 2.9 ns                 | 0.12 pF   | 30.1 fJ     | 28.0 fJ  | 1.08  |
 | data inv_2 energy over the window           | 0.0005 pF | 19.6 fJ     | 24.9 fJ  | 0.79  |
@@ -359,7 +359,7 @@ The table below gives the figures of dnor2_ntp_4 beside those of dnor2_kp_4.
 | delay, input 50% to output 50% | 100.9 ps    | 102.2 ps   | 0.99  |
 | energy per evaluation          | 206.8 fJ    | 239.2 fJ   | 0.86  |
 | input capacitance              | 5.74 fF     | 5.79 fF    | 0.99  |
-| CLK capacitance                | 8.10 fF     | 8.29 fF    | 0.98  |
+| CLK capacitance                | 8.13 fF     | 8.29 fF    | 0.98  |
 | area                           | 25.02 um2   | 30.03 um2  | 0.83  |
 
 ## 8 Row cells
