@@ -37,8 +37,8 @@ The table below sets these conditions against the paper's.
 
 ## 3 Results
 
-The run of `make sweep` at commit 84e219d, on this session's 8-core machine with six workers,
-took 23.2 minutes. It wrote reports/sweep.csv, which holds each point's widths, margin, delay and
+The run of `make sweep` at commit 84e219d took 23.2 minutes on this session's 8-core machine,
+with six workers while a `make ntp` run shared the cores. It wrote reports/sweep.csv, which holds each point's widths, margin, delay and
 capacitance, and reports/sweep.png, which draws delay against margin as the paper's Figure 6
 does. The figures below and in sections 4 and 5 come from that table, and
 `python -m usdyn.benches.sweep --summary` prints the comparisons again from it.
