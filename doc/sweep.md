@@ -19,8 +19,9 @@ diagram in a run folder of its own under build/sweep. It extracts each point wit
   rule at s, in the flavour of cell.toml. Every other device keeps the cell's size.
 - **NTP points.** The NTP pfets of dnand2_ntp_4 and dnor2_ntp_4 take the same rule. The data nfets
   are trimmed on the extracted layout until each data pin's evaluating-state capacitance matches
-  the keeper twin's extraction. The trim is the layout trim of `make ntp`: the untrimmed width,
-  a proportional guess, then one secant step. The precharge follows the trimmed width.
+  the keeper twin's extraction. The trim is the layout trim of `make ntp`, which starts from the
+  untrimmed width and takes a proportional guess and then one secant step. The precharge follows
+  the trimmed width.
 
 Each point runs the snm bench at ff, 1.95 V and 125 C, and the characteriser at tt, 25 C and
 1.8 V. The delay is the slowest data pin's rise to Y at the standard slew of 0.12 ns and the
@@ -38,9 +39,11 @@ The table below sets these conditions against the paper's.
 ## 3 Results
 
 The run of `make sweep` at commit 84e219d took 23.2 minutes on this session's 8-core machine,
-with six workers while a `make ntp` run shared the cores. It wrote reports/sweep.csv, which holds each point's widths, margin, delay and
-capacitance, and reports/sweep.png, which draws delay against margin as the paper's Figure 6
-does. The figures below and in sections 4 and 5 come from that table, and
+with six workers while a `make ntp` run shared the cores. It wrote reports/sweep.csv, which
+holds each point's widths, margin, delay and capacitance, and reports/sweep.png, which draws
+delay against margin as the paper's Figure 6 does. A second run, in a clean clone at 52b9da8
+after its CI run, took 14.4 minutes with eight workers and wrote the same table and the same
+PNG. The figures below and in sections 4 and 5 come from that table, and
 `python -m usdyn.benches.sweep --summary` prints the comparisons again from it.
 
 ![Delay against noise margin](../reports/sweep.png)
