@@ -23,8 +23,13 @@ class Provenance:
     ngspice: str
 
     def tree(self) -> str:
-        return ("with uncommitted changes in tracked files" if self.changed
-                else "with no uncommitted change in tracked files")
+        return tree_text(self.changed)
+
+
+def tree_text(changed: bool) -> str:
+    """The state of the work tree, as a run's provenance states it."""
+    return ("with uncommitted changes in tracked files" if changed
+            else "with no uncommitted change in tracked files")
 
 
 def command(arguments: list[str], folder: Path) -> str:

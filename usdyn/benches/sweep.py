@@ -91,8 +91,7 @@ def ntp_netlist(point: Point, cell: Cell, base: Path, devices, measured) -> tupl
 def widths(point: Point, table: dict) -> dict[str, float]:
     """The sizes that s sets, from the point's cell.toml."""
     devices = {device["name"]: device for device in table.get("device", [])}
-    strength = "keeper" if point.style == "keeper" else (
-        "ntp_a" if "ntp_a" in devices else "")
+    strength = "keeper" if point.style == "keeper" else "ntp_a"
     data = "in_a"
     for name in (strength, data, "precharge"):
         if name not in devices:
@@ -336,8 +335,7 @@ def main(argv: list[str] | None = None) -> int:
         return summarise()
     try:
         head, changed = provenance.commit(ROOT, leaving_out=("reports/sweep.",))
-        stamp = f"at commit {head}, " + ("with uncommitted changes in tracked files" if changed
-                                        else "with no uncommitted change in tracked files")
+        stamp = f"at commit {head}, {provenance.tree_text(changed)}"
         rows = run(points(), arguments.base, arguments.jobs)
         write_atomic(ROOT / "reports" / "sweep.csv", csv_text(rows, stamp))
         plot(rows, ROOT / "reports" / "sweep.png")

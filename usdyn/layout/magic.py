@@ -304,11 +304,8 @@ class Geometry:
                     other = index + 2 * side
                     if side < 0 or other >= len(tokens):
                         continue
-                    neighbour = self.devices[tokens[other]]
                     distance = self.x(strip.column + other) - self.x(column)
-                    need = (gate.length_um + neighbour.length_um) / 2 + POLY_SPACING
-                    if abs(gate.width_um - neighbour.width_um) > 1e-9:
-                        need = max(need, self.step_gap(tokens[index], tokens[other]))
+                    need = self.gate_gap(strip, node)
                     if distance < need - 1e-9:
                         raise StickError(f"{at}: the gates on columns {column} and "
                                          f"{strip.column + other} are {distance:.3f} um apart, "
@@ -348,7 +345,8 @@ class Geometry:
         gate, other = self.devices[tokens[index]], self.devices[tokens[node + side]]
         if gate.width_um <= other.width_um + 1e-9:
             return self.x(strip.column + node + side)
-        return self.x(strip.column + index) + side * (gate.length_um / 2 + DIFF_PAST_GATE)
+        left, right = self.gate_edges(strip.column + index, gate.length_um)
+        return right + DIFF_PAST_GATE if side > 0 else left - DIFF_PAST_GATE
 
     def strips(self) -> None:
         for strip in self.stick.strips:
@@ -397,14 +395,19 @@ class Geometry:
             self._stripe(x, cy1 - LI_OVER_LICON, cy2 + LI_OVER_LICON, net)
 
     # ---- poly, contacts, wires ----------------------------------------------
+    def gate_edges(self, column: int, length: float) -> tuple[float, float]:
+        """A gate's left and right edges on the manufacturing grid."""
+        # Snap the left edge down and keep L whole: an odd L in grid steps would
+        # otherwise round both edges inward and draw the gate one step short.
+        left = math.floor((self.x(column) - length / 2) / self.grid + 1e-6) * self.grid
+        return left, left + length
+
     def gates(self) -> None:
         for column, y1, y2, length, flavour in self._gates:
-            # Snap the left edge down and keep L whole: an odd L in grid steps would
-            # otherwise round both edges inward and draw the gate one step short.
-            left = math.floor((self.x(column) - length / 2) / self.grid + 1e-6) * self.grid
-            self.add("poly", left, y1 - POLY_ENDCAP, left + length, y2 + POLY_ENDCAP)
+            left, right = self.gate_edges(column, length)
+            self.add("poly", left, y1 - POLY_ENDCAP, right, y2 + POLY_ENDCAP)
             if flavour:
-                self.add(flavour, left, y1, left + length, y2)
+                self.add(flavour, left, y1, right, y2)
 
     def on_poly(self, column: int, row: int) -> bool:
         x, y = self.x(column), self.y(row)

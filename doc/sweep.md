@@ -30,7 +30,7 @@ The table below sets these conditions against the paper's.
 
 | Item           | This study                                           | The paper                                       |
 |----------------|------------------------------------------------------|-------------------------------------------------|
-| process        | SKY130, extracted layouts                            | TSMC 180 nm in HSPICE                           |
+| process        | SKY130, extracted layouts                            | a 180 nm process at 1.8 V, in HSPICE            |
 | noise margin   | snm bench at ff 1.95 V 125 C, the row's worst corner | at 1.8 V and 70 C                               |
 | delay          | slowest data pin to Y, tt 25 C                       | input nearest the rail to the gate's output     |
 | NTP data nfets | trimmed on the layout to the twin's capacitance      | 48(1 - s) lambda wide, equal by construction    |
