@@ -222,7 +222,7 @@ def test_rows_of_the_specification():
     found = keeper.rows(limits, "dnand2_kp_4", sources.load_corners())
     assert {row.bench for row in found} == {"snm", "hold", "eval", "share"}
     hold = next(row for row in found if row.bench == "hold")
-    assert hold.corners == ("ff_n40C_1v95",) and hold.temps == (125,)
+    assert hold.corners == ("ff_n40C_1v95", "sf_125C_1v95") and hold.temps == (125,)
     with pytest.raises(keeper.KeeperError, match="no bench row"):
         keeper.rows(limits, "nosuch_cell", sources.load_corners())
 

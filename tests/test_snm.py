@@ -54,14 +54,19 @@ def test_vdd_at_or_below_zero_fails(vdd):
 
 
 def test_unity_points_at_the_sweep_ends_pass():
-    assert margin.smaller_margin_pct(0.0, 0.001, 0.001) == pytest.approx(0.0)
+    assert margin.smaller_margin_pct(-0.36, 0.9, 1.8) == pytest.approx(-20.0)
     assert margin.smaller_margin_pct(1.8, 1.8, 1.8) == pytest.approx(100.0)
 
 
-@pytest.mark.parametrize("x_unity, y_unity", [(-0.001, 0.9), (0.9, -0.001),
+def test_sweep_starts_a_fifth_of_vdd_below_ground():
+    assert margin.sweep_start(1.8) == pytest.approx(-0.36)
+    assert margin.sweep_start(1.6) == pytest.approx(-0.32)
+
+
+@pytest.mark.parametrize("x_unity, y_unity", [(-0.361, 0.9), (0.9, -0.361),
                                               (1.801, 0.9), (0.9, 1.801)])
 def test_unity_point_just_outside_the_sweep_fails(x_unity, y_unity):
-    with pytest.raises(margin.SweepError, match="outside the sweep from 0 to 1.8 V"):
+    with pytest.raises(margin.SweepError, match="outside the sweep from -0.36 to 1.8 V"):
         margin.smaller_margin_pct(x_unity, y_unity, 1.8)
 
 

@@ -126,7 +126,39 @@ def test_missing_cell_fails(tmp_path):
 # ------------------------------------------------------------------------------
 def test_corners_of_the_specification():
     names = [corner.name for corner in sources.load_corners()]
+    assert names == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "sf_125C_1v95",
+                     "fs_125C_1v60"]
+
+
+def test_liberty_corners_are_those_of_the_configuration():
+    names = [corner.name for corner in sources.load_liberty_corners()]
     assert names == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+
+
+def write_corners(folder: Path, limits: list[str], libraries: list[str]) -> tuple[Path, Path]:
+    (folder / "limits.toml").write_text("".join(
+        f'[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n' for name in limits))
+    (folder / "usdyn.toml").write_text('[library]\ncells = ["inv_4"]\n' + "".join(
+        f'[[corner]]\nname = "{name}"\nlib = ["lib/{name}.lib"]\n' for name in libraries))
+    return folder / "limits.toml", folder / "usdyn.toml"
+
+
+def test_liberty_corners_follow_the_configuration_order(tmp_path):
+    limits, config = write_corners(tmp_path, ["first", "second", "third"], ["third", "first"])
+    assert [corner.name for corner in sources.load_liberty_corners(limits, config)] == \
+        ["third", "first"]
+
+
+def test_liberty_corner_missing_from_the_specification_fails(tmp_path):
+    limits, config = write_corners(tmp_path, ["first"], ["first", "nocorner"])
+    with pytest.raises(SourceError, match="corner nocorner is not in limits.toml"):
+        sources.load_liberty_corners(limits, config)
+
+
+def test_configuration_without_a_liberty_corner_fails(tmp_path):
+    limits, config = write_corners(tmp_path, ["first"], [])
+    with pytest.raises(SourceError, match="no \\[\\[corner\\]\\] with a Liberty"):
+        sources.load_liberty_corners(limits, config)
 
 
 def test_corner_without_a_voltage_fails(tmp_path):

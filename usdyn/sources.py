@@ -272,8 +272,9 @@ def load_corners(path: Path = LIMITS) -> list[Corner]:
 
 @dataclass(frozen=True)
 class Config:
-    cells:         tuple
-    spice_options: str
+    cells:           tuple
+    spice_options:   str
+    liberty_corners: tuple = ()
 
 
 def load_config(path: Path = CONFIG) -> Config:
@@ -281,7 +282,27 @@ def load_config(path: Path = CONFIG) -> Config:
     options = table.get("spice", {}).get("options", "")
     if not isinstance(options, str):
         raise SourceError(f"{path}: [spice] options is not a line of options")
-    return Config(value(table, "library", "cells", tuple, str(path)), options)
+    libraries = []
+    for index, entry in enumerate(table.get("corner", [])):
+        holder, label = {"corner": entry}, f"{path.name} [[corner]] {index + 1}"
+        libraries.append(value(holder, "corner", "name", str, label))
+    return Config(value(table, "library", "cells", tuple, str(path)), options, tuple(libraries))
+
+
+def load_liberty_corners(limits: Path = LIMITS, config: Path = CONFIG) -> list[Corner]:
+    """The corners that the sign-off configuration gives a Liberty, in its order.
+
+    The specification's other corners hold bench rows only, so no Liberty is
+    written for them.
+    """
+    every = {corner.name: corner for corner in load_corners(limits)}
+    names = load_config(config).liberty_corners
+    if not names:
+        raise SourceError(f"{config}: no [[corner]] with a Liberty")
+    unknown = [name for name in names if name not in every]
+    if unknown:
+        raise SourceError(f"{config}: corner {', '.join(unknown)} is not in {Path(limits).name}")
+    return [every[name] for name in names]
 
 
 # ------------------------------------------------------------------------------

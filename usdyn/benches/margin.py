@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 LEAST_POINTS = 3             # two slopes, so that a crossing lies between them
+# Start the sweep a fifth of VDD below ground, so that a node already past unity
+# gain at 0 V, as a cut feedback input leaves X at sf 125 C, reads as a negative
+# margin instead of stopping the bench.
+BELOW_GROUND = 0.2
 
 
 class SweepError(Exception):
@@ -84,12 +88,18 @@ def check_mv(path: Path, x_unity: float, y_unity: float) -> float:
                       abs(leftmost_unity(swept, output, 1.0) - y_unity))
 
 
+def sweep_start(vdd: float) -> float:
+    """The swept input's first value in V."""
+    return -BELOW_GROUND * vdd
+
+
 def smaller_margin_pct(x_unity: float, y_unity: float, vdd: float) -> float:
     """The noise margin is the smaller unity-gain input, as a share of VDD."""
     if not vdd > 0:
         raise SweepError(f"VDD of {vdd} V is not above 0")
+    start = sweep_start(vdd)
     for name, value in (("x", x_unity), ("y", y_unity)):
-        if not 0 <= value <= vdd:
+        if not start <= value <= vdd:
             raise SweepError(f"the unity point of {name} at {value} V lies outside "
-                             f"the sweep from 0 to {vdd} V")
+                             f"the sweep from {start:g} to {vdd:g} V")
     return 100 * min(x_unity, y_unity) / vdd

@@ -49,7 +49,7 @@ def bench(run: common.Setting) -> dict[str, float]:
         nodeset += f" v({str(keeper).lower()})=0"
     lines += [nodeset,
               ".control",
-              f"dc v{swept.lower()} 0 {vdd:g} {STEP_V:g}",
+              f"dc v{swept.lower()} {margin.sweep_start(vdd):g} {vdd:g} {STEP_V:g}",
               f"let gain_x = deriv(v({dynamic}))",
               "let gain_y = deriv(v(y))",
               "meas dc x_unity when gain_x=-1 cross=1",

@@ -11,13 +11,13 @@ from pathlib import Path
 from usdyn import provenance
 from usdyn.liberty import writer
 from usdyn.liberty.characterise import CharacteriseError, characterise, read_cell
-from usdyn.sources import ROOT, SourceError, load_corners
+from usdyn.sources import ROOT, SourceError, load_liberty_corners
 
 TIMES = ROOT / "build" / "characterise" / "times.txt"
 
 
 def chosen_corners(names: list[str] | None) -> list:
-    every = load_corners()
+    every = load_liberty_corners()
     if not names:
         return every
     known = {corner.name: corner for corner in every}
@@ -43,7 +43,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m usdyn.liberty")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", default=None,
-                        help="a corner of the specification (default: all)")
+                        help="a Liberty corner of the sign-off configuration (default: all)")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once")
     parser.add_argument("--into", type=Path, default=ROOT,
                         help="folder under which lib/ is written (default: the root)")

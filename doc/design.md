@@ -281,8 +281,9 @@ No module of usdyn imports another that imports it back, and the shared modules 
 
 ## 5 Characterisation and Liberty
 
-`make liberty` characterises every cell at the specification's corners tt_025C_1v80, ss_100C_1v60
-and ff_n40C_1v95. One ngspice process for each cell and corner simulates every arc, capacitance,
+`make liberty` characterises every cell at the three corners to which the sign-off configuration
+gives a Liberty file, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, as usdyn.sources reads them.
+The specification's skewed corners sf_125C_1v95 and fs_125C_1v60 hold bench rows only. One ngspice process for each cell and corner simulates every arc, capacitance,
 energy and leakage state of build/extracted/CELL.spice, so the models load once, and a domino
 cell's constraint searches run beside it in a process of their own. As many processes run as there
 are cores, each with one thread, its own folder and the sign-off's [spice] options. An arc with
@@ -355,20 +356,27 @@ measure that ngspice cannot take or an unread line makes it exit non-zero. The s
 the third point of the load index and the light load its first. The table below gives the rows of
 the locked specification, signoff/usdyn.limits.toml. The NTP cells have no penalty row.
 
-| Bench | Figure       | Condition                                                           | Limit               |
-|-------|--------------|---------------------------------------------------------------------|---------------------|
-| snm   | margin_pct   | DC sweep at 125 C at every corner                                   | at least 25% of VDD |
-| snm   | check_mv     | numpy points against the .meas points of the same sweep             | at most 5 mV        |
-| hold  | droop_pct    | ff_n40C_1v95 at 125 C, CLK high and inputs low for 10 us            | at most 10% of VDD  |
-| eval  | finish_ps    | ss_100C_1v60 at -40 C, last input at 50% to Y at 90%, standard load | at most 1000 ps     |
-| eval  | penalty_pct  | the same, keeper on against keeper held off, 1 ns input ramp        | at most 10%         |
-| share | margin_mv    | worst vector at every corner                                        | at least 0 mV       |
-| cin   | mismatch_pct | NTP input capacitance against the keeper twin, every corner         | at most 5%          |
+| Bench | Figure         | Corners                     | Condition                                                | Limit               |
+|-------|----------------|-----------------------------|----------------------------------------------------------|---------------------|
+| snm   | margin_pct     | tt, ss, ff, sf_125C_1v95    | DC sweep at 125 C                                        | at least 25% of VDD |
+| snm   | check_mv       | tt, ss, ff, sf_125C_1v95    | numpy points against the .meas points of the same sweep  | at most 5 mV        |
+| hold  | droop_pct      | ff_n40C_1v95, sf_125C_1v95  | 125 C, CLK high and inputs low for 10 us                 | at most 10% of VDD  |
+| eval  | finish_ps      | ss_100C_1v60, fs_125C_1v60  | -40 C, last input at 50% to Y at 90%, standard load      | at most 1000 ps     |
+| eval  | penalty_pct    | ss_100C_1v60                | -40 C, keeper on against keeper held off, 1 ns ramp      | at most 10%         |
+| eval  | contention_pct | ss_100C_1v60, fs_125C_1v60  | -40 and 125 C, the same with a 20 ps input edge          | at most 10%         |
+| share | margin_mv      | tt, ss, ff, fs_125C_1v60    | worst vector                                             | at least 0 mV       |
+| cin   | mismatch_pct   | the three Liberty corners   | NTP input capacitance against the keeper twin            | at most 5%          |
 
-The snm bench sweeps the data input that cell.toml names in nearest_rail in 1 mV steps with CLK
+The eval bench does not print contention_pct yet, and the row stands on the pending list. At
+sf_125C_1v95 dnor2_ntp_4's series NTP pair holds 24.4% of VDD, under the snm limit, and that row
+stands there too.
+
+The snm bench sweeps the data input that cell.toml names in nearest_rail in 1 mV steps, with CLK
 high and X starting high, the inputs in series with it high and those in parallel low. The margin
 is the smaller of the leftmost inputs where X's slope reaches -1 and Y's reaches +1, as a share of
-VDD. usdyn.benches.margin finds both points again on the written sweep, and check_mv is the larger
+VDD. The sweep starts a fifth of VDD below ground. A cut feedback input leaves X already falling
+at 0 V at sf_125C_1v95, and the margin then reads below zero, where a sweep from 0 V would find
+no crossing and stop the bench. usdyn.benches.margin finds both points again on the written sweep, and check_mv is the larger
 distance. The sign-off reads check_mv and droop_pct as printed, so that a figure in hundredths is
 not taken for a missing unit prefix.
 

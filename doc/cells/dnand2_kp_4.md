@@ -117,13 +117,14 @@ dnand2_kp_4's leakage power in nW follows at each corner, as cell_leakage_power 
 
 The specification holds dnand2_kp_4 to the limits below. A row with a temperature in its conditions runs at that temperature in place of the corner's. A stretch limit is printed by the sign-off and gates nothing.
 
-| Row                      | Figure                       | Limit                  | Corners      | Conditions       | Measure                                                                                                         |
-|--------------------------|------------------------------|------------------------|--------------|------------------|-----------------------------------------------------------------------------------------------------------------|
-| height_dnand2_kp_4       | dnand2_kp_4.height_um        | = 5.44 um              | all          | the corner's own |                                                                                                                 |
-| snm_dnand2_kp_4          | snm_dnand2_kp_4.margin_pct   | >= 25 % of VDD         | all          | 125 C            | static noise margin: leftmost \|dV/dVin\| = 1 on the dynamic node and on Y, the smaller; input nearest the rail |
-| snm_check_dnand2_kp_4    | snm_dnand2_kp_4.check_mv     | <= 5 mV                | all          | 125 C            | numpy finite differences on the written sweep against the .meas result, largest difference                      |
-| hold_dnand2_kp_4         | hold_dnand2_kp_4.droop_pct   | <= 10 % of VDD         | ff_n40C_1v95 | 125 C            | dynamic node droop over a 10 us evaluate phase, CLK high, inputs low                                            |
-| eval_dnand2_kp_4         | eval_dnand2_kp_4.finish_ps   | <= 1000 ps             | ss_100C_1v60 | -40 C            | last input rising 50% to Y at 90% of VDD, standard load; evaluation must finish                                 |
-| eval_penalty_dnand2_kp_4 | eval_dnand2_kp_4.penalty_pct | <= 10 %                | ss_100C_1v60 | -40 C            | evaluation time with the keeper over the same with its gate held off, less 1; input ramp 1 ns                   |
-| share_dnand2_kp_4        | share_dnand2_kp_4.margin_mv  | >= 0 mV                | all          | the corner's own | worst charge-sharing vector: lowest dynamic node voltage above the output inverter's switching point            |
-| area_dnand2_kp_4         | dnand2_kp_4.area_um2         | <= 11.26 um2 (stretch) | all          | the corner's own | the kit's and3_4                                                                                                |
+| Row                      | Figure                          | Limit                  | Corners                                                   | Conditions       | Measure                                                                                                         |
+|--------------------------|---------------------------------|------------------------|-----------------------------------------------------------|------------------|-----------------------------------------------------------------------------------------------------------------|
+| height_dnand2_kp_4       | dnand2_kp_4.height_um           | = 5.44 um              | all                                                       | the corner's own |                                                                                                                 |
+| snm_dnand2_kp_4          | snm_dnand2_kp_4.margin_pct      | >= 25 % of VDD         | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and sf_125C_1v95 | 125 C            | static noise margin: leftmost \|dV/dVin\| = 1 on the dynamic node and on Y, the smaller; input nearest the rail |
+| snm_check_dnand2_kp_4    | snm_dnand2_kp_4.check_mv        | <= 5 mV                | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and sf_125C_1v95 | 125 C            | numpy finite differences on the written sweep against the .meas result, largest difference                      |
+| hold_dnand2_kp_4         | hold_dnand2_kp_4.droop_pct      | <= 10 % of VDD         | ff_n40C_1v95 and sf_125C_1v95                             | 125 C            | dynamic node droop over a 10 us evaluate phase, CLK high, inputs low                                            |
+| eval_dnand2_kp_4         | eval_dnand2_kp_4.finish_ps      | <= 1000 ps             | ss_100C_1v60 and fs_125C_1v60                             | -40 C            | last input rising 50% to Y at 90% of VDD, standard load; evaluation must finish                                 |
+| eval_penalty_dnand2_kp_4 | eval_dnand2_kp_4.penalty_pct    | <= 10 %                | ss_100C_1v60                                              | -40 C            | evaluation time with the keeper over the same with its gate held off, less 1; input ramp 1 ns                   |
+| contention_dnand2_kp_4   | eval_dnand2_kp_4.contention_pct | <= 10 %                | ss_100C_1v60 and fs_125C_1v60                             | -40 and 125 C    | evaluation time with the keeper over the same with its gate held off, less 1; input edge 20 ps                  |
+| share_dnand2_kp_4        | share_dnand2_kp_4.margin_mv     | >= 0 mV                | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and fs_125C_1v60 | the corner's own | worst charge-sharing vector: lowest dynamic node voltage above the output inverter's switching point            |
+| area_dnand2_kp_4         | dnand2_kp_4.area_um2            | <= 11.26 um2 (stretch) | all                                                       | the corner's own | the kit's and3_4                                                                                                |
