@@ -9,23 +9,21 @@
 
 from __future__ import annotations
 
-import os
-import re
-import tomllib
+import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import pytest
 
-from usdyn import spice
 from usdyn.liberty import reader as liberty_reader
 from usdyn.liberty.characterise import BRACKETS_NS, SEARCH_STEPS
+from usdyn.sources import ROOT, load_corners
 
-ROOT      = Path(__file__).resolve().parent.parent
-EXTRACTED = ROOT / "build" / "extracted"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import copies  # noqa: E402
+
 LIBERTY   = ROOT / "lib" / "usdyn__tt_025C_1v80.lib"
-CONFIG    = ROOT / "signoff" / "usdyn.toml"
-VDD       = 1.8
+TT        = next(corner for corner in load_corners() if corner.name == "tt_025C_1v80")
+VDD       = TT.vdd
 SLEW      = 0.12                   # ns, 20% to 80%, the middle of the constraint index
 RAMP      = SLEW / 0.6             # ns, rail to rail
 GLITCH    = 0.1 * VDD              # Y must stay below this
@@ -209,71 +207,18 @@ def benches() -> list[Bench]:
 
 
 # ------------------------------------------------------------------------------
-#  Deck
+#  Run
 # ------------------------------------------------------------------------------
-SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-
-
-def ports(cell: str) -> list[str]:
-    path = EXTRACTED / f"{cell}.spice"
-    assert path.is_file(), f"{path} is missing: run signoff extract signoff/usdyn.toml {cell}"
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", path.read_text(), re.M | re.I)
-    assert match, f"{path} holds no subcircuit {cell}"
-    return match.group(1).split()
-
-
-def pwl(name: str, points: list[tuple[float, float]]) -> str:
-    text = " ".join(f"{time:.5f}n {value:.4f}" for time, value in points)
-    return f"v{name.lower()} {name.lower()} 0 pwl({text})"
-
-
-def deck(cases: list[Bench], models: Path, options: str) -> str:
-    lines = ["* domino constraints, tt", f".lib {models} tt", ".temp 25"]
-    lines += [f".options {options}"] if options else []
-    lines += [f".include {EXTRACTED / cell.name}.spice" for cell in CELLS]
-    for index, case in enumerate(cases):
-        wired = ports(case.cell.name)
-        inputs = [port for port in wired if port not in SUPPLIES and port != "Y"]
-        assert sorted(case.sources) == sorted(inputs), f"{case.name}: sources for {inputs}"
-        lines.append(f".subckt bench{index} vpwr")
-        lines += [pwl(pin, points) for pin, points in case.sources.items()]
-        nodes = " ".join(SUPPLIES.get(port, port.lower()) for port in wired)
-        lines += [f"xcell {nodes} {case.cell.name}", f"cload y 0 {case.load}p", ".ends",
-                  f"xbench{index} vpwr bench{index}"]
-    lines += [f"vpwr vpwr 0 {VDD}", ".control", f"tran 1p {STOP_NS}n 0 {STEP_PS}p"]
-    lines += [f"meas tran peak{index} max v(xbench{index}.y) from={case.start:.5f}n "
-              f"to={STOP_NS}n" for index, case in enumerate(cases)]
-    lines += ["quit 0", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def models() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"{path} is missing: set PDK_ROOT"
-    return path
-
-
-def options() -> str:
-    """The sign-off's [spice] options, which the Liberty's runs share."""
-    assert CONFIG.is_file(), f"{CONFIG} is missing"
-    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
-
-
 @pytest.fixture(scope="module")
 def peaks(tmp_path_factory) -> dict[str, tuple[Bench, float]]:
     cases = benches()
-    folder = tmp_path_factory.mktemp("constraints")
-    (folder / "deck.sp").write_text(deck(cases, models(), options()))
-    text = spice.run(folder, "deck.sp", "constraint deck")
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^peak(\d+)\s*=\s*([-+\d.eE]+)\s", line.strip() + " ")
-        if match:
-            found[int(match.group(1))] = float(match.group(2))
-    assert sorted(found) == list(range(len(cases))), \
-        f"{len(cases) - len(found)} peaks missing or garbled; see {folder / 'deck.log'}"
-    return {case.name: (case, found[index]) for index, case in enumerate(cases)}
+    text = copies.deck(TT, [copies.Copy(case.cell.name, case.sources, case.load)
+                            for case in cases], STOP_NS, STEP_PS,
+                       [f"meas tran value{index} max v(xcopy{index}.y) from={case.start:.5f}n "
+                        f"to={STOP_NS}n" for index, case in enumerate(cases)])
+    found = copies.values(tmp_path_factory.mktemp("constraints"), text, len(cases),
+                          "constraint deck")
+    return {case.name: (case, peak) for case, peak in zip(cases, found)}
 
 
 # ------------------------------------------------------------------------------

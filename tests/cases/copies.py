@@ -1,0 +1,90 @@
+# ==============================================================================
+#  copies.py  ·  decks of extracted cell copies for re-simulation tests
+# ==============================================================================
+
+from __future__ import annotations
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from usdyn import spice
+from usdyn.sources import Corner
+
+ROOT      = Path(__file__).resolve().parent.parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+CONFIG    = ROOT / "signoff" / "usdyn.toml"
+SUPPLIES  = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+VALUE     = re.compile(r"^value(\d+)\s*=\s*([-+\d.eE]+)\s")
+
+
+@dataclass
+class Copy:
+    """One copy of a cell: its input waveforms, times in ns, and Y's load."""
+    cell:    str
+    sources: dict[str, list[tuple[float, float]]]
+    load_pf: float
+
+
+def ports(cell: str) -> list[str]:
+    path = EXTRACTED / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run signoff extract signoff/usdyn.toml {cell}"
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", path.read_text(), re.M | re.I)
+    assert match, f"{path} holds no subcircuit {cell}"
+    return match.group(1).split()
+
+
+def pwl(name: str, points: list[tuple[float, float]]) -> str:
+    text = " ".join(f"{time:.5f}n {value:.4f}" for time, value in points)
+    return f"v{name.lower()} {name.lower()} 0 pwl({text})"
+
+
+def models() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.is_file(), f"{path} is missing: set PDK_ROOT"
+    return path
+
+
+def options() -> str:
+    """The sign-off's [spice] options, which the Liberty's runs share."""
+    assert CONFIG.is_file(), f"{CONFIG} is missing"
+    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+
+
+def deck(corner: Corner, copies: list[Copy], stop_ns: float, step_ps: float,
+         measures: list[str]) -> str:
+    """Every copy as xcopyN in one transient; measures name nodes as xcopyN.y."""
+    lines = [f"* cell copies at {corner.name}", f".lib {models()} {corner.process}",
+             f".temp {corner.temp:g}"]
+    lines += [f".options {options()}"] if options() else []
+    lines += [f".include {EXTRACTED / cell}.spice" for cell in sorted({c.cell for c in copies})]
+    for index, copy in enumerate(copies):
+        wired = ports(copy.cell)
+        inputs = [port for port in wired if port not in SUPPLIES and port != "Y"]
+        assert sorted(copy.sources) == sorted(inputs), \
+            f"copy {index} of {copy.cell}: sources for {sorted(copy.sources)}, not {inputs}"
+        lines.append(f".subckt copy{index} vpwr")
+        lines += [pwl(pin, points) for pin, points in copy.sources.items()]
+        nodes = " ".join(SUPPLIES.get(port, port.lower()) for port in wired)
+        lines += [f"xcell {nodes} {copy.cell}", f"cload y 0 {copy.load_pf}p", ".ends",
+                  f"xcopy{index} vpwr copy{index}"]
+    lines += [f"vpwr vpwr 0 {corner.vdd:g}", ".control", f"tran 1p {stop_ns}n 0 {step_ps}p"]
+    lines += measures + ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def values(folder: Path, text: str, count: int, label: str) -> list[float]:
+    """Run a deck whose measures are value0 to valueN-1, and read them in order."""
+    (folder / "deck.sp").write_text(text)
+    printed = spice.run(folder, "deck.sp", label)
+    found = {}
+    for line in printed.splitlines():
+        match = VALUE.match(line.strip() + " ")
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    assert sorted(found) == list(range(count)), \
+        f"{count - len(found)} values missing or garbled; see {folder / 'deck.log'}"
+    return [found[index] for index in range(count)]

@@ -16,6 +16,8 @@ The table below gives each case that fails today.
 | tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 501 mV drop at tt, and the share bench with the keeper on gives 198 mV in its worst case, A with a 10 ps edge. The keeper refills X while in_a conducts, the stack node starts near -0.36 V and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 4.4% (327 against 313 mV). |
 | tests/test_capacitance.py::test_pin_acts_as_its_liberty_capacitance[delay] | A kit inv_2 driving dnand2_kp_4's A in its evaluating state has the delay of a plain 3.7 fF load, not the Liberty's 5.79 fF, because X falls and draws its Miller charge mostly after the driver's 50% point. In ngspice the delay moves 2.7 ps between the held and the evaluating state (76.95 against 79.62 ps). The inverter-delay cross-check against OpenSTA passes only because ngspice runs 9.4 ps slower than the kit's Liberty into a plain 5.79 fF, so OpenSTA's hold timing of a driver into a domino pin is about 10 ps optimistic at a 0.12 ns slew. The transition agrees without that offset. |
 | tests/test_cin.py::test_pin_acts_as_its_liberty_capacitance[delay], for dnand2_ntp_4 and dnor2_ntp_4 | The same holds for the NTP cells. In the tt run of tests/test_cin.py a kit inv_2 took 82.7 ps into dnand2_ntp_4's A and 82.3 ps into dnor2_ntp_4's, against 90.4 ps into a plain capacitor of each pin's Liberty figure, with 4.0 and 4.3 ps allowed. The comparison with OpenSTA on the Liberty figure passes (80.9 ps in both) by the same offset. The transition agrees within 1.7 ps. |
+| tests/test_liberty_states.py::test_hold_keeps_y_low_in_every_side_state[1] | dao22_kp_4's A2 rising at the Liberty's hold_falling of -237.5 ps at ss_100C_1v60, with 0.7 ns CLK and data slews, lifts Y to 36.9% of VDD with A1 and B2 high and B1 low. The characteriser searched the hold with the other branch low, its first sensitising side state, where the same edge keeps Y below 10%. |
+| tests/test_liberty_states.py::test_clock_delay_is_not_optimistic_in_any_side_state[0] and [1], test_clock_delay_table_is_the_slowest_state | dnor2_kp_4's CLK to Y rise at tt_025C_1v80, 0.01 ns and 0.5 fF takes 42.1 ps with one of A and B high, against the Liberty's 38.1 ps, which is the state with both high. The characteriser tabulated only the side state slowest at two far probe points of the table. |
 
 ## 3 Weaknesses found by runs
 
