@@ -190,3 +190,23 @@ at 38.8% of VDD at tt, 50.9% at ff 125 C and 25.8% at ss.
        above 25% of VDD, and tests/test_share.py holds that bound just past and just under
        it. In the sign-off run the peak stays at or under 0.15% of VDD in the share runs of
        all three domino cells.
+
+4 Findings after the reviews
+----------------------------
+
+The table below gives each fault of the Liberty that the project found after both reviews.
+*Listed misses*, section 5, gives the runs that showed and mended each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - Constraints were searched in the first side state and delays tabulated in one, so
+       dao22_kp_4's A2 hold let Y reach 36.9% of VDD.
+     - Every side state, the most restrictive.
+     - tests/test_liberty_states.py, tests/test_constraints.py

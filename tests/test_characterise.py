@@ -64,49 +64,56 @@ def test_garbled_measure_fails():
 # ------------------------------------------------------------------------------
 #  Constraint searches
 # ------------------------------------------------------------------------------
-def search(key: str, kind: str) -> characterise.Search:
-    return characterise.Search(key, kind, {}, 0.0, 1.0, "Y", (0.5, 1.0), 1.8)
+def search(key: str, kind: str, states: int = 1) -> characterise.Search:
+    return characterise.Search(key, kind, [{}] * states, 0.0, 1.0, "Y", (0.5, 1.0), 1.8)
 
 
-SETUP     = search("setup_fall_A_0_0", "setup_fall")
+SETUP     = search("setup_fall_A_0_0", "setup_fall", 3)
 PULSE     = search("pulse_high", "pulse_high")
 LOW, HIGH = characterise.BRACKETS_NS["setup_fall"]
 
 
 def test_search_results_read_in_any_case():
-    text = "setup_fall_a_0_0 = 0.0125 0.00859375\npulse_high = 0.3 0.29\n"
-    found = characterise.read_searches(text, [SETUP, PULSE])
+    text = "setup_fall_a_0_0 = 0.0125 0.00859375 2\npulse_high = 0.3 0.29 0\n"
+    found, limiting = characterise.read_searches(text, [SETUP, PULSE])
     assert found == {"setup_fall_A_0_0": 0.0125, "pulse_high": 0.3}
+    assert limiting == {"setup_fall_A_0_0": 2, "pulse_high": 0}
 
 
 def test_search_just_inside_its_bracket_passes():
-    text = f"setup_fall_a_0_0 = {HIGH - 0.001} {LOW + 0.001}\n"
-    assert characterise.read_searches(text, [SETUP]) == {"setup_fall_A_0_0": HIGH - 0.001}
+    text = f"setup_fall_a_0_0 = {HIGH - 0.001} {LOW + 0.001} 0\n"
+    assert characterise.read_searches(text, [SETUP])[0] == {"setup_fall_A_0_0": HIGH - 0.001}
 
 
 def test_search_at_the_top_of_its_bracket_fails():
-    text = f"setup_fall_a_0_0 = {HIGH} {HIGH - 0.004}\n"
+    text = f"setup_fall_a_0_0 = {HIGH} {HIGH - 0.004} 0\n"
     with pytest.raises(CharacteriseError, match=f"fails across the bracket up to {HIGH} ns"):
         characterise.read_searches(text, [SETUP])
 
 
 def test_search_at_the_bottom_of_its_bracket_fails():
-    text = f"setup_fall_a_0_0 = {LOW + 0.004} {LOW}\n"
+    text = f"setup_fall_a_0_0 = {LOW + 0.004} {LOW} 0\n"
     with pytest.raises(CharacteriseError, match=f"works across the bracket down to {LOW} ns"):
         characterise.read_searches(text, [SETUP])
 
 
 def test_missing_search_result_fails():
-    text = "setup_fall_a_0_0 = 0.0125 0.00859375\n"
+    text = "setup_fall_a_0_0 = 0.0125 0.00859375 0\n"
     with pytest.raises(CharacteriseError, match="search pulse_high printed no result"):
         characterise.read_searches(text, [SETUP, PULSE])
 
 
-@pytest.mark.parametrize("printed", ["$high $low", "0.0125 zero", "nan 0.0086",
-                                     "0.0086 0.0125", "0.0125 0.0125"])
+@pytest.mark.parametrize("printed", ["$high $low $limiting", "0.0125 zero 0", "nan 0.0086 0",
+                                     "0.0086 0.0125 0", "0.0125 0.0125 0", "0.0125 0.0086 1.5",
+                                     "0.0125 0.0086 3", "0.0125 0.0086 -1"])
 def test_garbled_search_result_fails(printed):
     with pytest.raises(CharacteriseError, match="search setup_fall_A_0_0 printed"):
         characterise.read_searches(f"setup_fall_a_0_0 = {printed}\n", [SETUP])
+
+
+def test_search_result_without_its_state_fails():
+    with pytest.raises(CharacteriseError, match="search setup_fall_A_0_0 printed no result"):
+        characterise.read_searches("setup_fall_a_0_0 = 0.0125 0.0086\n", [SETUP])
 
 
 # ------------------------------------------------------------------------------
@@ -242,35 +249,61 @@ def test_physical_cell_needs_its_lef(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-#  Side states kept for the tables
+#  Every side state
 # ------------------------------------------------------------------------------
-def test_slowest_side_in_both_orders():
-    assert characterise.slowest({0: [1.0, 5.0], 1: [2.0, 4.5]}) == 1
-    assert characterise.slowest({1: [2.0, 4.5], 0: [1.0, 5.0]}) == 1
-    assert characterise.slowest({0: [2.0, 4.5], 1: [1.0, 5.0]}) == 0
-    with pytest.raises(CharacteriseError):
-        characterise.slowest({})
+OR_CELL = {"cell": {"name": "probe", "function": "Y = CLK&(A|B)",
+                    "ports": ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                    "precharge": "!CLK"}}
 
 
-def test_probe_keeps_the_slowest_state_of_each_edge():
-    cell = {"cell": {"name": "probe", "function": "Y = CLK&(A|B)",
-                     "ports": ["A", "B", "CLK", "VGND", "VNB", "VPB", "VPWR", "Y"],
-                     "precharge": "!CLK"}}
-    logic = cell_logic(cell)
-    assert characterise.needs_probe(logic)
-    delays = {0: (3e-10, 2e-10), 1: (2e-10, 4e-10), 2: (1e-10, 1e-10)}   # rise, fall per side
-    values = characterise.Measures()
-    for side, (rise, fall) in delays.items():
-        for i, j in characterise.PROBE_POINTS:
-            values[f"clock_y_{side}_{i}_{j}_rise_delay"] = rise
-            values[f"clock_y_{side}_{i}_{j}_fall_delay"] = fall
-    for pin in ("A", "B"):
-        for i, j in characterise.PROBE_POINTS:
-            values[f"data_{pin.lower()}_y_0_{i}_{j}_delay"] = 1e-10
-    chosen = characterise.choose_sides(logic, values)
-    assert chosen == {"CLK": {0, 1}, "A": {0}, "B": {0}}
-    runs = characterise.plan(logic, 1.8, chosen)
-    assert sum(run.key.startswith("clock_") for run in runs) == 2 * 36
+def test_tables_take_every_side_state_of_clock():
+    logic = cell_logic(OR_CELL)
+    runs = characterise.plan(logic, 1.8)
+    assert sum(run.key.startswith("clock_") for run in runs) == 3 * 36
+    assert sum(run.key.startswith("data_") for run in runs) == 2 * 36
+
+
+def test_searches_hold_every_side_state():
+    logic = cell_logic(OR_CELL)
+    searches = {found.key: found for found in characterise.constraint_searches(logic, "Y", 1.8)}
+    assert len(searches["setup_fall_A_0_0"].states) == 1          # B low
+    assert len(searches["pulse_high"].states) == 3
+    levels = [state["A"][0] for state in searches["pulse_high"].states]
+    assert levels == ["0 0", "0 1.8", "0 1.8"]
+    # pulse_low: a data input that is high falls with CLK
+    assert [len(state["B"]) for state in searches["pulse_low"].states] == [3, 1, 3]
+
+
+def search_lines(states: int) -> list[str]:
+    found = search("hold_rise_A_0_0", "hold_rise", states)
+    found.states = [{"A": ["0 0"], "CLK": ["0 0"]}] * states
+    return characterise.search_block(found, ["A", "CLK"])
+
+
+def test_first_state_is_bisected_and_each_other_tried_once():
+    lines = [line.strip() for line in search_lines(3)]
+    assert lines.count("let t = $high") == 2
+    assert sum(line.startswith("tran ") for line in lines) == 3 + 2
+    assert lines.count("set limiting = 1") == lines.count("set limiting = 2") == 1
+    assert lines[-1] == 'echo "hold_rise_A_0_0 = $high $low $limiting"'
+
+
+def test_bisection_stops_at_the_bracket_resolution():
+    low, high = characterise.BRACKETS_NS["hold_rise"]
+    width = (high - low) / 2 ** characterise.SEARCH_STEPS
+    lines = [line.strip() for line in search_lines(1)]
+    gate = next(line for line in lines if line.startswith("if width > "))
+    assert float(gate.split(">")[1]) == pytest.approx(width, rel=2e-3)
+    assert "while count < 8" in lines
+
+
+def test_longest_jobs_start_first():
+    cell, logic = characterise.read_cell("dao22_kp_4", ROOT)
+    tables = characterise.transients(characterise.simulate, logic)
+    searches = characterise.transients(characterise.search, logic)
+    assert tables == 7 * 36 + 4 * 3 * 36 + 5 + (4 * 3 + 7) + 32
+    assert searches > 8 * len(characterise.constraint_searches(logic, "Y", 1.8))
+    assert characterise.transients(characterise.simulate, None) == 0
 
 
 def test_error_line_fails_a_characterisation_run(tmp_path, monkeypatch):
@@ -378,11 +411,11 @@ def test_hold_puts_rising_data_t_after_clock_falls(t):
     assert len(searches) == 2 * 9
     for search in searches:
         pin = search.key.split("_")[2]
-        clock_fall = crossing(resolve(search.sources["CLK"], t), 0.9, False)
-        data_rise = crossing(resolve(search.sources[pin], t), 0.9, True)
+        clock_fall = crossing(resolve(search.states[0]["CLK"], t), 0.9, False)
+        data_rise = crossing(resolve(search.states[0][pin], t), 0.9, True)
         assert data_rise - clock_fall == pytest.approx(t, abs=1e-5)   # times of 6 digits
         assert not search.must_reach and search.load_pf == indices.LOADS_PF[0]
-        assert resolve(search.sources[pin], characterise.BRACKETS_NS["hold_rise"][0])[1][0] > 0.35
+        assert resolve(search.states[0][pin], characterise.BRACKETS_NS["hold_rise"][0])[1][0] > 0.35
 
 
 def test_rising_setup_runs_at_three_loads():

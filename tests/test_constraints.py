@@ -4,8 +4,9 @@
 # The sign-off's arcs check leaves every domino constraint unsimulated, so this
 # deck, written apart from the characteriser's bisection, places each data edge
 # and each CLK phase a little inside and a little outside the tt Liberty's
-# figure and checks that the cell works on the inside only. Every case is a
-# copy of the cell in one transient of one ngspice process.
+# figure, in every side state that sensitises the pin. The cell must work in
+# every state on the inside and fail in at least one on the outside. Every case
+# is a copy of the cell in one transient of one ngspice process.
 
 from __future__ import annotations
 
@@ -52,23 +53,15 @@ def resolution(search: str) -> float:
 
 
 # ------------------------------------------------------------------------------
-#  Cells and side states
+#  Cells
 # ------------------------------------------------------------------------------
-# Side states are the first sensitising state of each pin, the one the
-# characteriser's searches hold: series inputs high, parallel ones low.
 @dataclass(frozen=True)
 class Cell:
-    name:       str
-    pin:        str                      # data pin whose edges are stepped
-    side:       dict[str, int]           # the other data pins meanwhile
-    clock_side: dict[str, int]           # every data pin while CLK's phases are stepped
+    name: str
+    pin:  str                            # data pin whose edges are stepped
 
 
-CELLS = (
-    Cell("dnand2_kp_4", "A",  {"B": 1},                     {"A": 1, "B": 1}),
-    Cell("dnor2_kp_4",  "A",  {"B": 0},                     {"A": 0, "B": 1}),
-    Cell("dao22_kp_4",  "A1", {"A2": 1, "B1": 0, "B2": 0},  {"A1": 0, "A2": 0, "B1": 1, "B2": 1}),
-)
+CELLS = (Cell("dnand2_kp_4", "A"), Cell("dnor2_kp_4", "A"), Cell("dao22_kp_4", "A1"))
 
 # Liberty group, table and BRACKETS_NS key of each kind, and whether Y must
 # reach 90% (True) or stay below 10% (False) on the working side
@@ -134,6 +127,7 @@ class Bench:
     cell:     Cell
     kind:     str
     side:     str
+    state:    int                        # index of the side state
     offset:   float                      # stepped time, ns
     figure:   float                      # the Liberty's, ns
     load:     float                      # pF
@@ -142,11 +136,14 @@ class Bench:
 
     @property
     def name(self) -> str:
-        return f"{self.cell.name}_{self.kind}_{self.side}"
+        return f"{self.cell.name}_{self.kind}_{self.side}_{self.state}"
 
     @property
     def must_reach(self) -> bool:
         return KINDS[self.kind][3]
+
+    def works(self, peak: float) -> bool:
+        return peak > COMPLETE if self.must_reach else peak < GLITCH
 
 
 def rising(middle: float) -> list[tuple[float, float]]:
@@ -162,39 +159,46 @@ def held(level: int) -> list[tuple[float, float]]:
     return [(0.0, VDD * level)]
 
 
-def bench(cell: Cell, kind: str, side: str, limits: dict[str, float]) -> Bench:
+def bench(cell: Cell, kind: str, side: str, state: int, levels: dict[str, int],
+          limits: dict[str, float]) -> Bench:
     figure = limits[kind]
     step   = resolution(KINDS[kind][2])
     offset = figure + STEPS[side] * step
     least, greatest = limits["setup_falling_least_load"], limits["setup_falling_greatest_load"]
-    sources = {name: held(level) for name, level in cell.side.items()}
+    sources = {name: held(level) for name, level in levels.items()}
     if kind == "setup_rising":
         # data falls offset before CLK rises
         sources["CLK"]    = held(0) + rising(CLOCK_NS)
         sources[cell.pin] = held(1) + falling(CLOCK_NS - offset)
-        return Bench(cell, kind, side, offset, figure, least, 0.5, sources)
+        return Bench(cell, kind, side, state, offset, figure, least, 0.5, sources)
     if kind.startswith("setup_falling"):
         # data rises offset before CLK falls, Y must complete its rise
         sources["CLK"]    = held(0) + rising(0.4) + falling(CLOCK_NS)
         sources[cell.pin] = held(0) + rising(CLOCK_NS - offset)
-        return Bench(cell, kind, side, offset, figure, limits[f"{kind}_load"], 0.5, sources)
+        return Bench(cell, kind, side, state, offset, figure, limits[f"{kind}_load"], 0.5,
+                     sources)
     if kind == "hold_falling":
         # next cycle's data rises offset after CLK falls
         sources["CLK"]    = held(0) + rising(0.4) + falling(CLOCK_NS)
         sources[cell.pin] = held(0) + rising(CLOCK_NS + offset)
-        return Bench(cell, kind, side, offset, figure, least, 0.5, sources)
-    sources = {name: held(level) for name, level in cell.clock_side.items()}
+        return Bench(cell, kind, side, state, offset, figure, least, 0.5, sources)
     if kind == "pulse_high":
         # CLK high for offset with the data set, Y must complete its rise
         sources["CLK"] = held(0) + rising(0.4) + falling(0.4 + offset)
-        return Bench(cell, kind, side, offset, figure, greatest, 0.3, sources)
+        return Bench(cell, kind, side, state, offset, figure, greatest, 0.3, sources)
     # CLK low for offset after an evaluation, the set data falling with CLK
     fall = 2.4
     sources["CLK"] = held(0) + rising(0.4) + falling(fall) + rising(fall + offset)
-    for name, level in cell.clock_side.items():
+    for name, level in levels.items():
         if level:
             sources[name] = held(1) + falling(fall)
-    return Bench(cell, kind, side, offset, figure, greatest, fall + offset - RAMP / 2, sources)
+    return Bench(cell, kind, side, state, offset, figure, greatest, fall + offset - RAMP / 2,
+                 sources)
+
+
+def states(cell: Cell, kind: str) -> list[dict[str, int]]:
+    """The side states of the stepped pin, or of CLK for a pulse width."""
+    return copies.side_states(cell.name, None if kind.startswith("pulse") else cell.pin)
 
 
 def benches() -> list[Bench]:
@@ -202,7 +206,8 @@ def benches() -> list[Bench]:
     found = []
     for cell in CELLS:
         limits = figures(library, cell)
-        found += [bench(cell, kind, side, limits) for kind in KINDS for side in STEPS]
+        found += [bench(cell, kind, side, state, levels, limits) for kind in KINDS
+                  for side in STEPS for state, levels in enumerate(states(cell, kind))]
     return found
 
 
@@ -238,14 +243,25 @@ def test_setup_falling_has_a_load_axis(cell):
 # ------------------------------------------------------------------------------
 #  Stepped edges
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("side", list(STEPS))
 @pytest.mark.parametrize("kind", list(KINDS))
 @pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
-def test_limit_separates_working_from_failing(peaks, cell, kind, side):
-    case, peak = peaks[f"{cell.name}_{kind}_{side}"]
-    works = peak > COMPLETE if case.must_reach else peak < GLITCH
-    wanted = "reach 90%" if case.must_reach else "stay below 10%"
-    assert works == (side == "inside"), (
-        f"{case.name}: stepped to {case.offset:.4f} ns against the Liberty's "
-        f"{case.figure:.4f} ns at {case.load} pF, Y peaks at {peak:.3f} V and should "
-        f"{'' if side == 'inside' else 'not '}{wanted} of VDD")
+def test_inside_works_in_every_side_state(peaks, cell, kind):
+    for state, levels in enumerate(states(cell, kind)):
+        case, peak = peaks[f"{cell.name}_{kind}_inside_{state}"]
+        wanted = "reach 90%" if case.must_reach else "stay below 10%"
+        assert case.works(peak), (
+            f"{case.name}: stepped to {case.offset:.4f} ns against the Liberty's "
+            f"{case.figure:.4f} ns at {case.load} pF with {levels}, Y peaks at {peak:.3f} V "
+            f"and should {wanted} of VDD")
+
+
+@pytest.mark.parametrize("kind", list(KINDS))
+@pytest.mark.parametrize("cell", CELLS, ids=lambda cell: cell.name)
+def test_outside_fails_in_some_side_state(peaks, cell, kind):
+    found = [peaks[f"{cell.name}_{kind}_outside_{state}"]
+             for state in range(len(states(cell, kind)))]
+    shown = ", ".join(f"{peak:.3f} V" for _, peak in found)
+    assert not all(case.works(peak) for case, peak in found), (
+        f"{cell.name} {kind}: stepped to {found[0][0].offset:.4f} ns against the Liberty's "
+        f"{found[0][0].figure:.4f} ns, every side state works (Y peaks at {shown}), so the "
+        "figure is looser than the cell needs")

@@ -8,7 +8,6 @@
 
 from __future__ import annotations
 
-import itertools
 import sys
 from dataclasses import dataclass, field
 
@@ -30,32 +29,10 @@ CORNERS   = {corner.name: corner for corner in load_corners()}
 # ------------------------------------------------------------------------------
 #  Side states
 # ------------------------------------------------------------------------------
-FUNCTIONS = {
-    "dnor2_kp_4":   (("A", "B"), lambda s: s["A"] | s["B"]),
-    "dao22_kp_4":   (("A1", "A2", "B1", "B2"),
-                     lambda s: (s["A1"] & s["A2"]) | (s["B1"] & s["B2"])),
-}
-
-
-def side_states(cell: str, pin: str | None) -> list[dict[str, int]]:
-    """States of the other data inputs under which pin (None: CLK) moves Y."""
-    data, function = FUNCTIONS[cell]
-    others = [name for name in data if name != pin]
-    found = []
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, bits))
-        if pin is None:
-            if function(side):
-                found.append(side)
-        elif function({**side, pin: 0}) != function({**side, pin: 1}):
-            found.append(side)
-    return found
-
-
 def test_side_states_by_hand():
-    assert side_states("dnor2_kp_4", None) == [{"A": 0, "B": 1}, {"A": 1, "B": 0},
+    assert copies.side_states("dnor2_kp_4", None) == [{"A": 0, "B": 1}, {"A": 1, "B": 0},
                                                 {"A": 1, "B": 1}]
-    assert side_states("dao22_kp_4", "A2") == [{"A1": 1, "B1": 0, "B2": 0},
+    assert copies.side_states("dao22_kp_4", "A2") == [{"A1": 1, "B1": 0, "B2": 0},
                                                {"A1": 1, "B1": 0, "B2": 1},
                                                {"A1": 1, "B1": 1, "B2": 0}]
 
@@ -116,7 +93,7 @@ def hold_cases() -> list[Case]:
     hold = figure(corner, "dao22_kp_4", "A2", "hold_falling", "rise_constraint", slew, slew)
     rise, fall = 3.0, 7.0
     cases = []
-    for index, side in enumerate(side_states("dao22_kp_4", "A2")):
+    for index, side in enumerate(copies.side_states("dao22_kp_4", "A2")):
         sources = {name: held(vdd * level) for name, level in side.items()}
         sources["CLK"] = held(0) + edge(rise, slew, 0, vdd) + edge(fall, slew, vdd, 0)
         sources["A2"] = held(0) + edge(fall + hold, slew, 0, vdd)
@@ -131,7 +108,7 @@ def delay_cases() -> list[Case]:
     vdd = CORNERS[corner].vdd
     delay = figure(corner, "dnor2_kp_4", "Y", "combinational", "cell_rise", slew, LOAD_PF)
     cases = []
-    for index, side in enumerate(side_states("dnor2_kp_4", None)):
+    for index, side in enumerate(copies.side_states("dnor2_kp_4", None)):
         sources = {name: held(vdd * level) for name, level in side.items()}
         sources["CLK"] = held(0) + edge(3.0, slew, 0, vdd)
         cases.append(Case(f"delay_dnor2_kp_4_CLK_{index}", "dnor2_kp_4", corner, sources, 0.1,
@@ -184,12 +161,7 @@ def test_within_by_hand():
     assert not within(0.2849, 0.3000)                  # 15.1 ps below
 
 
-# The characteriser searches each constraint in the first side state alone
-# (*Listed misses*, section 2).
-MISS = pytest.mark.xfail(strict=True, reason="constraints and delays taken in one side state")
-
-
-@pytest.mark.parametrize("index", [0, pytest.param(1, marks=MISS), 2])
+@pytest.mark.parametrize("index", range(3))
 def test_hold_keeps_y_low_in_every_side_state(results, index):
     case, peak = results[f"hold_dao22_kp_4_A2_{index}"]
     vdd = CORNERS[case.corner].vdd
@@ -199,7 +171,7 @@ def test_hold_keeps_y_low_in_every_side_state(results, index):
         f"with {case.extra['side']}")
 
 
-@pytest.mark.parametrize("index", [pytest.param(0, marks=MISS), pytest.param(1, marks=MISS), 2])
+@pytest.mark.parametrize("index", range(3))
 def test_clock_delay_is_not_optimistic_in_any_side_state(results, index):
     case, delay = results[f"delay_dnor2_kp_4_CLK_{index}"]
     assert delay * 1e9 <= case.figure + max(0.05 * case.figure, 0.002), (
@@ -207,7 +179,6 @@ def test_clock_delay_is_not_optimistic_in_any_side_state(results, index):
         f"over the Liberty's {case.figure * 1e3:.1f} ps by more than 5% or 2 ps")
 
 
-@MISS
 def test_clock_delay_table_is_the_slowest_state(results):
     """The slowest side state lies within the tolerance of the table on both sides, so
     the table is neither optimistic nor padded."""

@@ -16,7 +16,7 @@ module dao22_kp_4 (A1, A2, B1, B2, CLK, VGND, VNB, VPB, VPWR, Y);
 
     // Delays in ns, the middle entry of each tt table in slew and load
     specify
-        (CLK => Y) = (0.116051, 0.306745);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
+        (CLK => Y) = (0.116052, 0.306745);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
         (A1 => Y) = 0.106322;    // cell_rise at 0.12 ns, 0.012 pF
         (A2 => Y) = 0.111301;    // cell_rise at 0.12 ns, 0.012 pF
         (B1 => Y) = 0.106319;    // cell_rise at 0.12 ns, 0.012 pF

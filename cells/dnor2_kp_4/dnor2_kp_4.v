@@ -14,7 +14,7 @@ module dnor2_kp_4 (A, B, CLK, VGND, VNB, VPB, VPWR, Y);
 
     // Delays in ns, the middle entry of each tt table in slew and load
     specify
-        (CLK => Y) = (0.091339, 0.196385);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
+        (CLK => Y) = (0.091847, 0.196385);    // cell_rise at 0.12 ns, 0.012 pF; cell_fall at 0.12 ns, 0.012 pF
         (A => Y) = 0.085399;    // cell_rise at 0.12 ns, 0.012 pF
         (B => Y) = 0.085423;    // cell_rise at 0.12 ns, 0.012 pF
     endspecify

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import itertools
 import os
 import re
 import tomllib
@@ -18,6 +19,33 @@ EXTRACTED = ROOT / "build" / "extracted"
 CONFIG    = ROOT / "signoff" / "usdyn.toml"
 SUPPLIES  = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 VALUE     = re.compile(r"^value(\d+)\s*=\s*([-+\d.eE]+)\s")
+
+
+# Each domino cell's data inputs and its function while CLK is high, written
+# here apart from cell.toml and usdyn.liberty.logic
+FUNCTIONS = {
+    "dnand2_kp_4":  (("A", "B"), lambda s: s["A"] & s["B"]),
+    "dnor2_kp_4":   (("A", "B"), lambda s: s["A"] | s["B"]),
+    "dao22_kp_4":   (("A1", "A2", "B1", "B2"),
+                     lambda s: (s["A1"] & s["A2"]) | (s["B1"] & s["B2"])),
+    "dnand2_ntp_4": (("A", "B"), lambda s: s["A"] & s["B"]),
+    "dnor2_ntp_4":  (("A", "B"), lambda s: s["A"] | s["B"]),
+}
+
+
+def side_states(cell: str, pin: str | None) -> list[dict[str, int]]:
+    """States of the other data inputs under which pin (None: CLK) moves Y."""
+    data, function = FUNCTIONS[cell]
+    others = [name for name in data if name != pin]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if pin is None:
+            if function(side):
+                found.append(side)
+        elif function({**side, pin: 0}) != function({**side, pin: 1}):
+            found.append(side)
+    return found
 
 
 @dataclass

@@ -120,13 +120,11 @@ def grid_points() -> list[tuple[int, int]]:
     return [(i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
 
 
-def clock_runs(logic: CellLogic, output: str, vdd: float, chosen: set[int] | None = None,
-               points: list[tuple[int, int]] | None = None) -> list[Run]:
+def clock_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    """CLK up and down over the grid, in every side state of the data inputs."""
     runs = []
     for side_index, side in enumerate(logic.sensitising(output, logic.clock)):
-        if chosen is not None and side_index not in chosen:
-            continue
-        for i, j in points or grid_points():
+        for i, j in grid_points():
             slew, load = SLEWS_NS[i], LOADS_PF[j]
             key = f"clock_{output}_{side_index}_{i}_{j}"
             ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
@@ -145,15 +143,12 @@ def clock_runs(logic: CellLogic, output: str, vdd: float, chosen: set[int] | Non
     return runs
 
 
-def data_runs(logic: CellLogic, output: str, vdd: float,
-              chosen: dict[str, set[int]] | None = None,
-              points: list[tuple[int, int]] | None = None) -> list[Run]:
+def data_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
+    """Each data input rising over the grid with CLK high, in every side state."""
     runs = []
     for pin in logic.data:
         for side_index, side in enumerate(logic.sensitising(output, pin)):
-            if chosen is not None and side_index not in chosen[pin]:
-                continue
-            for i, j in points or grid_points():
+            for i, j in grid_points():
                 slew, load = SLEWS_NS[i], LOADS_PF[j]
                 key = f"data_{pin}_{output}_{side_index}_{i}_{j}"
                 ramp, hold = ramp_ns(slew), settle_ns(load) + ramp_ns(slew)
@@ -276,47 +271,7 @@ def leakage_runs(logic: CellLogic, output: str, vdd: float) -> list[Run]:
     return runs
 
 
-# ------------------------------------------------------------------------------
-#  Side states
-# ------------------------------------------------------------------------------
-# Probe every side state of an arc at the two far corners of its table, then
-# tabulate only the slowest: the sign-off holds each table to the slowest side
-# state, and a full table of every state costs a cell like dao22_kp_4 three
-# times its time.
-PROBE_POINTS = [(0, 0), (len(SLEWS_NS) - 1, len(LOADS_PF) - 1)]
-
-
-def slowest(delays: dict[int, list[float]]) -> int:
-    """The side state with the largest summed delay over the probe points."""
-    if not delays:
-        raise CharacteriseError("no side state to choose from")
-    return max(sorted(delays), key=lambda side: sum(delays[side]))
-
-
-def probe_plan(logic: CellLogic, vdd: float) -> list[Run]:
-    output = next(iter(logic.outputs))
-    return (clock_runs(logic, output, vdd, points=PROBE_POINTS)
-            + data_runs(logic, output, vdd, points=PROBE_POINTS))
-
-
-def choose_sides(logic: CellLogic, values: "Measures") -> dict:
-    """Side states to tabulate: per data input one, for CLK the slowest of each edge."""
-    output = next(iter(logic.outputs))
-    chosen = {}
-    clock_sides = range(len(logic.sensitising(output, logic.clock)))
-    edges = set()
-    for edge in ("rise", "fall"):
-        edges.add(slowest({side: [values[f"clock_{output}_{side}_{i}_{j}_{edge}_delay"]
-                                  for i, j in PROBE_POINTS] for side in clock_sides}))
-    chosen[logic.clock] = edges
-    for pin in logic.data:
-        sides = range(len(logic.sensitising(output, pin)))
-        chosen[pin] = {slowest({side: [values[f"data_{pin}_{output}_{side}_{i}_{j}_delay"]
-                                       for i, j in PROBE_POINTS] for side in sides})}
-    return chosen
-
-
-def plan(logic: CellLogic, vdd: float, chosen: dict | None = None) -> list[Run]:
+def plan(logic: CellLogic, vdd: float) -> list[Run]:
     try:
         check_index(SLEWS_NS, "slew index")
         check_index(LOADS_PF, "load index")
@@ -331,18 +286,9 @@ def plan(logic: CellLogic, vdd: float, chosen: dict | None = None) -> list[Run]:
     if logic.clock is None:
         return (static_runs(logic, output, vdd) + pin_runs(logic, output, vdd)
                 + leakage_runs(logic, output, vdd))
-    clock_chosen = None if chosen is None else chosen[logic.clock]
-    return (clock_runs(logic, output, vdd, clock_chosen)
-            + data_runs(logic, output, vdd, chosen)
+    return (clock_runs(logic, output, vdd) + data_runs(logic, output, vdd)
             + pin_runs(logic, output, vdd) + capacitance_runs(logic, output, vdd)
             + leakage_runs(logic, output, vdd))
-
-
-def needs_probe(logic: CellLogic) -> bool:
-    if logic.clock is None:
-        return False
-    output = next(iter(logic.outputs))
-    return any(len(logic.sensitising(output, pin)) > 1 for pin in logic.inputs)
 
 
 # ------------------------------------------------------------------------------
@@ -350,10 +296,11 @@ def needs_probe(logic: CellLogic) -> bool:
 # ------------------------------------------------------------------------------
 @dataclass
 class Search:
-    """Smallest value of a time variable in ns for which the cell still works."""
+    """Smallest value of a time variable in ns for which the cell still works in
+    every side state."""
     key: str
     kind: str                                 # a key of BRACKETS_NS
-    sources: dict[str, list[str]]             # pin -> PWL pairs, times as expressions of t
+    states: list[dict[str, list[str]]]        # per side state, pin -> PWL pairs of t
     load_pf: float
     stop_ns: float
     output: str
@@ -365,19 +312,18 @@ class Search:
         return self.kind in ("setup_rise", "pulse_high")
 
 
-def rising_near_clock_fall(others: dict, clock: str, pin: str, edge: float, offset: str,
-                           clock_ramp: float, data_ramp: float, high: str) -> dict:
+def rising_near_clock_fall(clock: str, pin: str, edge: float, offset: str, clock_ramp: float,
+                           data_ramp: float, high: str) -> dict:
     """CLK high from 0.3 ns and falling through 50% at EDGE, the pin rising at EDGE OFFSET."""
-    sources = dict(others)
-    sources[clock] = ["0 0", "0.3 0", f"{0.3 + EDGE_NS:.6g} {high}",
-                      f"{edge - clock_ramp / 2:.6g} {high}", f"{edge + clock_ramp / 2:.6g} 0"]
-    sources[pin] = ["0 0", f"({edge:.6g}{offset}-{data_ramp / 2:.6g}) 0",
-                    f"({edge:.6g}{offset}+{data_ramp / 2:.6g}) {high}"]
-    return sources
+    return {clock: ["0 0", "0.3 0", f"{0.3 + EDGE_NS:.6g} {high}",
+                    f"{edge - clock_ramp / 2:.6g} {high}", f"{edge + clock_ramp / 2:.6g} 0"],
+            pin:   ["0 0", f"({edge:.6g}{offset}-{data_ramp / 2:.6g}) 0",
+                    f"({edge:.6g}{offset}+{data_ramp / 2:.6g}) {high}"]}
 
 
 def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Search]:
-    """Setups and holds of each data pin against CLK, and CLK's least widths.
+    """Setups and holds of each data pin against CLK, and CLK's least widths, each
+    over every side state that sensitises the pin.
 
     The time variable t is in ns. A fall setup t puts the data input's falling 50%
     point t before CLK's rising one; a rise setup puts its rising 50% point t
@@ -386,94 +332,125 @@ def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Searc
     """
     searches = []
     clock, high = logic.clock, f"{vdd:.6g}"
+
+    def held(side: dict, moving: list[str]) -> dict:
+        return {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data
+                if name not in moving}
+
     for pin in logic.data:
-        side = logic.sensitising(output, pin)[0]
+        sides = logic.sensitising(output, pin)
         for i in CONSTRAINT_SLEWS:
             for j in CONSTRAINT_SLEWS:
                 clock_ramp, data_ramp = ramp_ns(SLEWS_NS[i]), ramp_ns(SLEWS_NS[j])
-                edge = 0.6 + data_ramp + BRACKETS_NS["setup_fall"][1]
-                others = {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data
-                          if name != pin}
                 # data falls t before CLK rises, with the smallest load: the largest glitch
-                sources = dict(others)
-                sources[clock] = ["0 0", f"{edge - clock_ramp / 2:.6g} 0",
-                                  f"{edge + clock_ramp / 2:.6g} {high}"]
-                sources[pin] = [f"0 {high}", f"({edge:.6g}-t-{data_ramp / 2:.6g}) {high}",
-                                f"({edge:.6g}-t+{data_ramp / 2:.6g}) 0"]
+                edge = 0.6 + data_ramp + BRACKETS_NS["setup_fall"][1]
+                moving = {clock: ["0 0", f"{edge - clock_ramp / 2:.6g} 0",
+                                  f"{edge + clock_ramp / 2:.6g} {high}"],
+                          pin:   [f"0 {high}", f"({edge:.6g}-t-{data_ramp / 2:.6g}) {high}",
+                                  f"({edge:.6g}-t+{data_ramp / 2:.6g}) 0"]}
+                states = [{**held(side, [pin]), **moving} for side in sides]
                 stop = edge + clock_ramp + 0.6
-                searches.append(Search(f"setup_fall_{pin}_{i}_{j}", "setup_fall", sources,
+                searches.append(Search(f"setup_fall_{pin}_{i}_{j}", "setup_fall", states,
                                        LOADS_PF[0], stop, output, (0.5, stop), vdd))
                 # data rises t before CLK falls: Y must reach 90% at each load
                 lowest, highest = BRACKETS_NS["setup_rise"]
                 edge = 0.6 + data_ramp + highest
-                sources = rising_near_clock_fall(others, clock, pin, edge, "-t", clock_ramp,
-                                                 data_ramp, high)
+                moving = rising_near_clock_fall(clock, pin, edge, "-t", clock_ramp, data_ramp,
+                                                high)
+                states = [{**held(side, [pin]), **moving} for side in sides]
                 stop = edge + clock_ramp + 0.3 - lowest
                 for k in CONSTRAINT_LOADS:
                     searches.append(Search(f"setup_rise_{pin}_{i}_{j}_{k}", "setup_rise",
-                                           sources, LOADS_PF[k], stop, output, (0.5, stop),
+                                           states, LOADS_PF[k], stop, output, (0.5, stop),
                                            vdd))
                 # data rises t after CLK falls, with the smallest load: the largest glitch
                 lowest, highest = BRACKETS_NS["hold_rise"]
                 edge = 0.4 + (clock_ramp + data_ramp) / 2 - lowest
-                sources = rising_near_clock_fall(others, clock, pin, edge, "+t", clock_ramp,
-                                                 data_ramp, high)
+                moving = rising_near_clock_fall(clock, pin, edge, "+t", clock_ramp, data_ramp,
+                                                high)
+                states = [{**held(side, [pin]), **moving} for side in sides]
                 stop = edge + highest + data_ramp + 0.6
-                searches.append(Search(f"hold_rise_{pin}_{i}_{j}", "hold_rise", sources,
+                searches.append(Search(f"hold_rise_{pin}_{i}_{j}", "hold_rise", states,
                                        LOADS_PF[0], stop, output, (0.5, stop), vdd))
     middle = ramp_ns(SLEWS_NS[CONSTRAINT_SLEWS[1]])
-    side = logic.sensitising(output, clock)[0]
-    data = {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data}
+    sides = logic.sensitising(output, clock)
     # CLK high for t with the data set: Y must complete its rise at the largest load
     start = 0.5
-    sources = dict(data)
-    sources[clock] = ["0 0", f"{start:.6g} 0", f"{start + middle:.6g} {high}",
-                      f"({start:.6g}+t) {high}", f"({start + middle:.6g}+t) 0"]
+    wave = ["0 0", f"{start:.6g} 0", f"{start + middle:.6g} {high}",
+            f"({start:.6g}+t) {high}", f"({start + middle:.6g}+t) 0"]
+    states = [{**held(side, []), clock: wave} for side in sides]
     stop = start + middle + BRACKETS_NS["pulse_high"][1] + middle + 1.0
-    searches.append(Search("pulse_high", "pulse_high", sources, LOADS_PF[-1], stop, output,
+    searches.append(Search("pulse_high", "pulse_high", states, LOADS_PF[-1], stop, output,
                            (start, stop), vdd))
     # CLK low for t after an evaluation, the data falling with CLK: Y must fall and stay low
     fall = 0.5 + middle + settle_ns(LOADS_PF[-1]) + middle
-    sources = dict(data)
-    sources[clock] = ["0 0", f"0.5 0", f"{0.5 + middle:.6g} {high}", f"{fall:.6g} {high}",
-                      f"{fall + middle:.6g} 0", f"({fall:.6g}+t) 0",
-                      f"({fall + middle:.6g}+t) {high}"]
-    for name in logic.data:
-        if side[name]:
-            sources[name] = [f"0 {high}", f"{fall:.6g} {high}", f"{fall + middle:.6g} 0"]
+    wave = ["0 0", "0.5 0", f"{0.5 + middle:.6g} {high}", f"{fall:.6g} {high}",
+            f"{fall + middle:.6g} 0", f"({fall:.6g}+t) 0", f"({fall + middle:.6g}+t) {high}"]
+    falling = [f"0 {high}", f"{fall:.6g} {high}", f"{fall + middle:.6g} 0"]
+    states = [{**held(side, []), clock: wave,
+               **{name: falling for name in logic.data if side[name]}} for side in sides]
     stop = fall + middle + BRACKETS_NS["pulse_low"][1] + middle + 1.5
-    searches.append(Search("pulse_low", "pulse_low", sources, LOADS_PF[-1], stop, output,
+    searches.append(Search("pulse_low", "pulse_low", states, LOADS_PF[-1], stop, output,
                            (f"{fall:.6g}+t", stop), vdd))
     return searches
 
 
-def search_block(search: Search, inputs: list[str]) -> list[str]:
-    """ngspice lines that bisect the search's bracket and echo its result."""
-    low, high = BRACKETS_NS[search.kind]
-    level = (COMPLETE_SHARE if search.must_reach else GLITCH_SHARE) * search.vdd
-    lines = ["setplot const", f"set low = {low}", f"set high = {high}", "let count = 0",
-             f"while count < {SEARCH_STEPS}",
-             "  let t = ($low + $high) / 2"]
+def trial(search: Search, state: dict[str, list[str]], inputs: list[str]) -> list[str]:
+    """ngspice lines that run one side state at the time t and measure Y's peak."""
+    lines = []
     for pin in inputs:
-        pairs = search.sources[pin]
+        pairs = state[pin]
         if len(pairs) == 1:
             pairs = ["0 " + pairs[0].split(" ", 1)[1], "1 " + pairs[0].split(" ", 1)[1]]
         points = []
         for index, pair in enumerate(pairs):
             time_text, value = pair.split(" ", 1)
             name = f"p{pin.lower()}{index}"
-            lines.append(f"  let {name} = ({time_text}) * 1e-9")
+            lines.append(f"let {name} = ({time_text}) * 1e-9")
             points.append(f"$&{name} {value}")
-        lines.append(f"  alter @v{pin.lower()}[pwl] = [ " + " ".join(points) + " ]")
+        lines.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(points) + " ]")
     first, last = search.window_ns
-    lines += [f"  alter @cload[capacitance] = {search.load_pf:.6g}p",
-              f"  tran 1p {search.stop_ns:.6g}n 0 {SEARCH_STEP_PS:g}p",
-              f"  let opens = ({first}) * 1e-9",
-              f"  meas tran peak max v({search.output.lower()}) from=$&opens to={last:.6g}n"]
+    return lines + [f"alter @cload[capacitance] = {search.load_pf:.6g}p",
+                    f"tran 1p {search.stop_ns:.6g}n 0 {SEARCH_STEP_PS:g}p",
+                    f"let opens = ({first}) * 1e-9",
+                    f"meas tran peak max v({search.output.lower()}) from=$&opens "
+                    f"to={last:.6g}n"]
+
+
+def indent(lines: list[str], depth: int) -> list[str]:
+    return ["  " * depth + line for line in lines]
+
+
+def search_block(search: Search, inputs: list[str]) -> list[str]:
+    """ngspice lines that find the search's least working t and echo it, the failing
+    t below it and the side state that fails there.
+
+    The first side state is bisected over the whole bracket. Each further state is
+    run at the working end found so far and, only where it fails there, bisected
+    from that end up to the top of the bracket. The result is the most restrictive
+    state's to the same resolution, at one extra transient for each state that the
+    earlier ones already cover.
+    """
+    low, high = BRACKETS_NS[search.kind]
+    resolution = (high - low) / 2 ** SEARCH_STEPS
+    level = (COMPLETE_SHARE if search.must_reach else GLITCH_SHARE) * search.vdd
     works = f"peak > {level:.6g}" if search.must_reach else f"peak < {level:.6g}"
-    lines += [f"  if {works}", '    set high = "$&t"', "  else", '    set low = "$&t"', "  end",
-              "  setplot const", "  destroy all", "  let count = count + 1", "end",
-              f'echo "{search.key} = $high $low"']
+    fails = f"peak <= {level:.6g}" if search.must_reach else f"peak >= {level:.6g}"
+    lines = ["setplot const", f"set low = {low}", f"set high = {high}", "set limiting = 0"]
+    for index, state in enumerate(search.states):
+        if index:
+            lines += ["let t = $high"] + trial(search, state, inputs)
+            lines += [f"if {fails}", '  set low = "$high"', f"  set high = {high}",
+                      f"  set limiting = {index}", "end", "setplot const", "destroy all"]
+        lines += ["let count = 0", f"while count < {SEARCH_STEPS}",
+                  "  let width = ($high) - ($low)",
+                  f"  if width > {resolution * 1.001:.9g}",
+                  "    let t = ($low + $high) / 2"]
+        lines += indent(trial(search, state, inputs), 2)
+        lines += [f"    if {works}", '      set high = "$&t"', "    else", '      set low = "$&t"',
+                  "    end", "    setplot const", "    destroy all", "  end",
+                  "  let count = count + 1", "end"]
+    lines.append(f'echo "{search.key} = $high $low $limiting"')
     return lines
 
 
@@ -548,28 +525,33 @@ def read_measures(text: str, expected: list[str]) -> Measures:
     return found
 
 
-SEARCH_RESULT = re.compile(r"^(\w+) = (\S+) (\S+)\s*$")
+SEARCH_RESULT = re.compile(r"^(\w+) = (\S+) (\S+) (\S+)\s*$")
 
 
-def read_searches(text: str, searches: list[Search]) -> dict[str, float]:
-    """The least working value of each search, in ns; an undecided search fails."""
+def read_searches(text: str, searches: list[Search]) -> tuple[dict[str, float], dict[str, int]]:
+    """The least working value of each search in ns, and the side state that fails
+    just below it; an undecided search fails."""
     printed = {}
     for line in text.splitlines():
         match = SEARCH_RESULT.match(line.strip())
         if match:
-            printed[match.group(1).lower()] = (match.group(2), match.group(3))
-    found = {}
+            printed[match.group(1).lower()] = match.groups()[1:]
+    found, limiting = {}, {}
     for search in searches:
         if search.key.lower() not in printed:
             raise CharacteriseError(f"search {search.key} printed no result")
         shown = " ".join(printed[search.key.lower()])
         try:
-            works, fails = (float(value) for value in printed[search.key.lower()])
+            works, fails = (float(value) for value in printed[search.key.lower()][:2])
+            state = int(printed[search.key.lower()][2])
         except ValueError:
             raise CharacteriseError(f"search {search.key} printed '{shown}'") from None
         if not (math.isfinite(works) and math.isfinite(fails) and fails < works):
             raise CharacteriseError(f"search {search.key} printed '{shown}', not a working "
                                     "value above a failing one")
+        if not 0 <= state < len(search.states):
+            raise CharacteriseError(f"search {search.key} printed '{shown}', with no side "
+                                    f"state {state} of {len(search.states)}")
         low, high = BRACKETS_NS[search.kind]
         if works >= high:
             raise CharacteriseError(f"search {search.key}: the cell fails across the bracket "
@@ -577,8 +559,8 @@ def read_searches(text: str, searches: list[Search]) -> dict[str, float]:
         if fails <= low:
             raise CharacteriseError(f"search {search.key}: the cell works across the bracket "
                                     f"down to {low} ns")
-        found[search.key] = works
-    return found
+        found[search.key], limiting[search.key] = works, state
+    return found, limiting
 
 
 def measure_names(runs: list[Run]) -> list[str]:
@@ -677,7 +659,7 @@ def static_tables(logic: CellLogic, corner: Corner, values: dict[str, float]) ->
 
 def side_tables(values: dict[str, float], names: list, start_ns, rising: bool,
                 vdd: float) -> tuple[list, list, list]:
-    """Worst delay, slew and energy tables over the side states tabulated.
+    """Worst delay, slew and energy tables over the side states, point by point.
 
     names holds one function per side state that names the run at slew i and
     load j; start_ns gives the energy window's start from the ramp and hold.
@@ -723,17 +705,15 @@ def pin_figures(logic: CellLogic, output: str, values: dict[str, float], vdd: fl
     return found
 
 
-def tables(logic: CellLogic, corner: Corner, values: dict[str, float],
-           chosen: dict | None = None) -> dict:
+def tables(logic: CellLogic, corner: Corner, values: dict[str, float]) -> dict:
     if logic.clock is None:
         return static_tables(logic, corner, values)
     vdd = corner.vdd
     output = next(iter(logic.outputs))
     result = {"output": output, "arcs": [], "pins": {}, "leakage": [], "clock": logic.clock}
 
-    def tabulated(pin: str) -> list[int]:
-        every = range(len(logic.sensitising(output, pin)))
-        return sorted(every if chosen is None else chosen[pin])
+    def tabulated(pin: str) -> range:
+        return range(len(logic.sensitising(output, pin)))
 
     # clock arc, both edges
     arc = {"pin": logic.clock, "sense": logic.sense(output, logic.clock), "type": "combinational"}
@@ -829,29 +809,16 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     path = netlist(cell, root)
     folder = run_folder(build, cell, corner, "tables")
     began = time.monotonic()
-    chosen = None
-    if needs_probe(logic):
-        probe = probe_plan(logic, corner.vdd)
-        (folder / "probe.sp").write_text(deck(cell, found.ports, logic, corner,
-                                              probe, path.resolve(), models(),
-                                              options=spice_options(root)))
-        text = ngspice(folder, "probe.sp", f"{cell} at {corner.name}")
-        try:
-            chosen = choose_sides(logic, read_measures(text, [name for name in
-                                  measure_names(probe) if name.endswith("_delay")]))
-        except CharacteriseError as error:
-            raise CharacteriseError(f"{cell} at {corner.name}, probe: {error}") from None
-    runs = plan(logic, corner.vdd, chosen)
+    runs = plan(logic, corner.vdd)
     (folder / "deck.sp").write_text(deck(cell, found.ports, logic, corner, runs,
                                          path.resolve(), models(), (), spice_options(root)))
     stdout = ngspice(folder, "deck.sp", f"{cell} at {corner.name}")
     try:
-        data = tables(logic, corner, read_measures(stdout, measure_names(runs)), chosen)
+        data = tables(logic, corner, read_measures(stdout, measure_names(runs)))
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
     data.update({"cell": cell, "corner": corner.name, "logic": True, "runs": len(runs),
-                 "seconds": time.monotonic() - began,
-                 "side_states": {pin: sorted(sides) for pin, sides in (chosen or {}).items()}})
+                 "seconds": time.monotonic() - began})
     (folder / "results.json").write_text(json.dumps(data, indent=1, sort_keys=True))
     return data
 
@@ -868,31 +835,45 @@ def search(cell: str, corner: Corner, root: Path, build: Path) -> dict:
                                          spice_options(root)))
     stdout = ngspice(folder, "deck.sp", f"{cell} constraints at {corner.name}")
     try:
-        found = constraint_tables(logic, read_searches(stdout, searches))
+        values, limiting = read_searches(stdout, searches)
+        found = constraint_tables(logic, values)
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
     result = {"constraints": found, "searches": len(searches),
-              "search_seconds": time.monotonic() - began}
+              "search_seconds": time.monotonic() - began, "limiting_states": limiting}
     (folder / "results.json").write_text(json.dumps(result, indent=1, sort_keys=True))
     return result
 
 
-def characterise(cells: list[str], chosen: list[Corner], root: Path = ROOT,
+def transients(job, logic: CellLogic | None) -> int:
+    """About how many transients a job runs, to start the longest first."""
+    if logic is None:
+        return 0
+    if job is search:
+        return sum(SEARCH_STEPS + len(found.states) - 1 for found in
+                   constraint_searches(logic, next(iter(logic.outputs)), 1.8))
+    return len(plan(logic, 1.8))
+
+
+def characterise(cells: list[str], corners: list[Corner], root: Path = ROOT,
                  build: Path | None = None, jobs: int | None = None) -> dict[str, dict]:
-    """Every cell at every corner; a domino cell's constraints run as a job of their own."""
+    """Every cell at every corner; a domino cell's constraints run as a job of their own,
+    and the longest jobs start first."""
     build = build or root / "build"
-    jobs = jobs or os.cpu_count() or 1
-    work = [(simulate, cell, corner) for corner in chosen for cell in cells]
-    for corner in chosen:
+    jobs = jobs or len(os.sched_getaffinity(0))
+    work = []
+    for corner in corners:
         for cell in cells:
             _, logic = read_cell(cell, root)
+            work.append((transients(simulate, logic), simulate, cell, corner))
             if logic is not None and logic.clock:
-                work.insert(0, (search, cell, corner))
-    results: dict[str, dict] = {corner.name: {} for corner in chosen}
+                work.append((transients(search, logic), search, cell, corner))
+    work.sort(key=lambda item: -item[0])
+    results: dict[str, dict] = {corner.name: {} for corner in corners}
     constraints: dict[tuple[str, str], dict] = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(job, cell, corner, root, build): (job, cell, corner)
-                   for job, cell, corner in work}
+                   for _, job, cell, corner in work}
         errors = []
         for future, (job, cell, corner) in futures.items():
             try:

@@ -283,12 +283,19 @@ No module of usdyn imports another that imports it back, and the shared modules 
 
 `make liberty` characterises every cell at the three corners to which the sign-off configuration
 gives a Liberty file, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, as usdyn.sources reads them.
-The specification's skewed corners sf_125C_1v95 and fs_125C_1v60 hold bench rows only. One ngspice process for each cell and corner simulates every arc, capacitance,
-energy and leakage state of build/extracted/CELL.spice, so the models load once, and a domino
-cell's constraint searches run beside it in a process of their own. As many processes run as there
-are cores, each with one thread, its own folder and the sign-off's [spice] options. An arc with
-several side states is probed at the far corners of its table, and only the slowest is tabulated.
-The table below gives the indices and thresholds of usdyn.indices.
+The specification's skewed corners sf_125C_1v95 and fs_125C_1v60 hold bench rows only. One
+ngspice process for each cell and corner simulates every arc, capacitance, energy and leakage
+state of build/extracted/CELL.spice, so the models load once, and a domino cell's constraint
+searches run beside it in a process of their own. As many processes run as there are cores that
+make may use, the longest first, each with one thread, its own folder and the sign-off's [spice]
+options.
+
+A Liberty timing group carries no `when`, so every figure must hold in each state of the other
+inputs that sensitises its pin. Every arc is therefore simulated at every point of its table in
+each such side state, and each point of a delay, transition or energy table is the largest over
+them. dao22_kp_4's CLK arc has seven side states and each of its data arcs three, so its tables
+take 740 transients at each corner. The table below gives the indices and thresholds of
+usdyn.indices.
 
 | Item                | Value                                                    |
 |---------------------|----------------------------------------------------------|
@@ -332,7 +339,12 @@ min_pulse_width_low, the least phases in which Y comes within 10% of its rail at
 with CLK at the middle constraint slew.
 
 Each constraint is found by a serial bisection of eight steps within a bracket for its kind, each
-step one transient. The rising setup's bracket runs from -0.4 to 1.2 ns, since an NTP cell with a
+step one transient, and holds in every side state of its pin, or of CLK for a pulse width. The
+first state is bisected over the whole bracket. Each further state is run once at the working end
+found so far and, only where it fails there, bisected from that end to the top of the bracket to
+the same resolution. The Liberty figure is thus the most restrictive state's at one extra
+transient for each state that the earlier ones cover, and the characteriser records in its
+results which state set each figure. The rising setup's bracket runs from -0.4 to 1.2 ns, since an NTP cell with a
 slow data edge at ff evaluates before CLK falls though the data's 50% point comes after it.
 *usdyn design review*, R13, asked instead for one deck of staggered copies of the cell, a copy for
 each trial offset. A probe on dnand2_kp_4 at tt ran each deck alone on one core (*CI stage
@@ -413,16 +425,17 @@ check leaves every domino constraint unsimulated, since no allowed input sequenc
 a combinational function, so the constraint deck is the only check of those figures. The table
 below gives the pairs.
 
-| Figure      | Second computation                                                                                 | Test file                 |
-|-------------|----------------------------------------------------------------------------------------------------|---------------------------|
-| margin_pct  | the numpy check, and a slow transient ramp on dnand2_kp_4 at ff 125 C                              | tests/test_snm.py         |
-| droop_pct   | the DC balance of X by an operating point, plain and with a planted leak                           | tests/test_hold.py        |
-| finish_ps   | the bench at ss_100C_1v60 timed at 50%, against the Liberty's cell_rise                            | tests/test_eval.py        |
-| margin_mv   | charge conservation with the extracted netlist's node capacitances                                 | tests/test_share.py       |
-| constraints | each edge and CLK phase placed just inside and just outside the tt figure                          | tests/test_constraints.py |
-| capacitance | a kit inv_2 into the pin against OpenSTA, and the evaluating to held ratio against a hand estimate | tests/test_capacitance.py |
-| mismatch    | a kit inv_2 into each NTP cell's A against OpenSTA, with a held-state copy of the bench failing    | tests/test_cin.py         |
-| Liberty     | OpenSTA reads every corner and checks a domino pin fed by a domino cell                            | tests/test_sta.py         |
+| Figure      | Second computation                                                                                 | Test file                    |
+|-------------|----------------------------------------------------------------------------------------------------|------------------------------|
+| margin_pct  | the numpy check, and a slow transient ramp on dnand2_kp_4 at ff 125 C                              | tests/test_snm.py            |
+| droop_pct   | the DC balance of X by an operating point, plain and with a planted leak                           | tests/test_hold.py           |
+| finish_ps   | the bench at ss_100C_1v60 timed at 50%, against the Liberty's cell_rise                            | tests/test_eval.py           |
+| margin_mv   | charge conservation with the extracted netlist's node capacitances                                 | tests/test_share.py          |
+| constraints | each edge and CLK phase placed just inside and just outside the tt figure, in every side state     | tests/test_constraints.py    |
+| side states | dao22_kp_4's A2 hold at ss and dnor2_kp_4's CLK to Y rise at tt in each side state                 | tests/test_liberty_states.py |
+| capacitance | a kit inv_2 into the pin against OpenSTA, and the evaluating to held ratio against a hand estimate | tests/test_capacitance.py    |
+| mismatch    | a kit inv_2 into each NTP cell's A against OpenSTA, with a held-state copy of the bench failing    | tests/test_cin.py            |
+| Liberty     | OpenSTA reads every corner and checks a domino pin fed by a domino cell                            | tests/test_sta.py            |
 
 Two kinds of case stand as listed misses (*Listed misses*, section 2). With the keeper on, the
 share drop lies well below ideal charge sharing, since the keeper refills X. A kit inv_2 driving

@@ -16,8 +16,6 @@ The table below gives each case that fails today.
 | tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 501 mV drop at tt, and the share bench with the keeper on gives 198 mV in its worst case, A with a 10 ps edge. The keeper refills X while in_a conducts, the stack node starts near -0.36 V and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 4.4% (327 against 313 mV). |
 | tests/test_capacitance.py::test_pin_acts_as_its_liberty_capacitance[delay] | A kit inv_2 driving dnand2_kp_4's A in its evaluating state has the delay of a plain 3.7 fF load, not the Liberty's 5.79 fF, because X falls and draws its Miller charge mostly after the driver's 50% point. In ngspice the delay moves 2.7 ps between the held and the evaluating state (76.95 against 79.62 ps). The inverter-delay cross-check against OpenSTA passes only because ngspice runs 9.4 ps slower than the kit's Liberty into a plain 5.79 fF, so OpenSTA's hold timing of a driver into a domino pin is about 10 ps optimistic at a 0.12 ns slew. The transition agrees without that offset. |
 | tests/test_cin.py::test_pin_acts_as_its_liberty_capacitance[delay], for dnand2_ntp_4 and dnor2_ntp_4 | The same holds for the NTP cells. In the tt run of tests/test_cin.py a kit inv_2 took 82.7 ps into dnand2_ntp_4's A and 82.3 ps into dnor2_ntp_4's, against 90.4 ps into a plain capacitor of each pin's Liberty figure, with 4.0 and 4.3 ps allowed. The comparison with OpenSTA on the Liberty figure passes (80.9 ps in both) by the same offset. The transition agrees within 1.7 ps. |
-| tests/test_liberty_states.py::test_hold_keeps_y_low_in_every_side_state[1] | dao22_kp_4's A2 rising at the Liberty's hold_falling of -237.5 ps at ss_100C_1v60, with 0.7 ns CLK and data slews, lifts Y to 36.9% of VDD with A1 and B2 high and B1 low. The characteriser searched the hold with the other branch low, its first sensitising side state, where the same edge keeps Y below 10%. |
-| tests/test_liberty_states.py::test_clock_delay_is_not_optimistic_in_any_side_state[0] and [1], test_clock_delay_table_is_the_slowest_state | dnor2_kp_4's CLK to Y rise at tt_025C_1v80, 0.01 ns and 0.5 fF takes 42.1 ps with one of A and B high, against the Liberty's 38.1 ps, which is the state with both high. The characteriser tabulated only the side state slowest at two far probe points of the table. |
 
 ## 3 Weaknesses found by runs
 
@@ -47,3 +45,12 @@ the rule that blocks each. The widths are those that the sign-off's DRC and LVS 
 | dnand2_kp_4 | 11             | 12            | The n strip fills columns 2 to 20, so the keeper needs a p column over a cut n gate, and its gate contact shares the band between the strips with the CLK, A and B contacts. An 11-site diagram with the keeper over the first B finger was drawn. The sign-off's DRC put the second B contact 0.13 um from the second CLK contact on the next gate column (poly.2 asks 0.21 um), and neither can move, since the B contact carries the bar that passes under the A contact, and the CLK contact must stay 0.19 um below the output pfets' diffusion (licon.14). |
 | dnor2_kp_4  | 11             | 12            | As for dnand2_kp_4. The order of dnor2_ntp_4, with A and B alternating, was worked out on paper and not drawn, since its keeper gate route and its second CLK contact both need the one met1 row between the footer node and the X route. |
 | dao22_kp_4  | 15             | 16            | The n strip fills columns 4 to 30 and the keeper takes the free column at the left end, as in dnand2_kp_4's 12-site diagram. No 15-site diagram was drawn, since the same band between the strips would hold the keeper's gate contact beside four data contacts and two CLK contacts. |
+
+## 5 Mended faults
+
+The table below gives each fault that a test showed before the code was mended, with the runs
+that showed it and that mended it. Its tests stay in the suite and pass.
+
+| Fault | Runs |
+|-------|------|
+| The characteriser searched every setup, hold and pulse width in the first sensitising side state and tabulated each delay in the state slowest at two far points of the table. tests/test_liberty_states.py showed dao22_kp_4's A2 rising at the hold_falling of -237.5 ps at ss_100C_1v60 with 0.7 ns slews lifting Y to 36.9% of VDD with A1 and B2 high, and dnor2_kp_4's CLK to Y rise at 0.01 ns and 0.5 fF at tt taking 42.1 ps against the table's 38.1 ps. The characteriser now takes every side state. The rebuilt Liberty gives -215.0 ps and 42.1 ps, and tests/test_constraints.py, stepped in every state, passes where against the old Liberty it failed dao22_kp_4's A1 setup_falling with A2 and B1 high and its CLK low width with only B2 low. | pytest tests/test_liberty_states.py on the Liberty of make liberty at 84e219d, and again on that of make liberty at ada8caa with the mended characteriser |

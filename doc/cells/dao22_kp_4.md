@@ -17,19 +17,19 @@ dao22_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
 | least CLK high      | CLK | 367          | 492          | 299          |
-| least CLK low       | CLK | 831          | 1225         | 634          |
+| least CLK low       | CLK | 844          | 1240         | 634          |
 | setup, falling data | A1  | -182 to -38  | -342 to -57  | -65 to -26   |
 | setup, falling data | A2  | -155 to -30  | -311 to -49  | -57 to -18   |
 | setup, falling data | B1  | -182 to -38  | -342 to -57  | -65 to -26   |
 | setup, falling data | B2  | -155 to -30  | -311 to -49  | -57 to -18   |
-| setup, rising data  | A1  | 31 to 444    | 44 to 631    | 19 to 331    |
-| setup, rising data  | A2  | 38 to 462    | 56 to 644    | 25 to 344    |
-| setup, rising data  | B1  | 31 to 444    | 44 to 631    | 19 to 331    |
-| setup, rising data  | B2  | 38 to 462    | 56 to 644    | 25 to 344    |
-| hold, rising data   | A1  | -81 to -11   | -191 to -19  | -19 to 36    |
-| hold, rising data   | A2  | -112 to -19  | -238 to -34  | -34 to -3    |
-| hold, rising data   | B1  | -81 to -11   | -191 to -19  | -19 to 36    |
-| hold, rising data   | B2  | -112 to -19  | -238 to -34  | -34 to -3    |
+| setup, rising data  | A1  | 36 to 461    | 53 to 645    | 25 to 341    |
+| setup, rising data  | A2  | 42 to 468    | 65 to 652    | 30 to 350    |
+| setup, rising data  | B1  | 36 to 461    | 53 to 645    | 25 to 341    |
+| setup, rising data  | B2  | 42 to 468    | 65 to 652    | 30 to 350    |
+| hold, rising data   | A1  | -71 to 98    | -174 to 53   | -19 to 127   |
+| hold, rising data   | A2  | -102 to -19  | -215 to -30  | -30 to 13    |
+| hold, rising data   | B1  | -71 to 98    | -174 to 53   | -19 to 127   |
+| hold, rising data   | B2  | -102 to -19  | -215 to -30  | -30 to 13    |
 
 ## 4 Pins
 
@@ -81,9 +81,9 @@ dao22_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 87.3   | 116.1 | 271.5  |
-| CLK to Y | rise | ss_100C_1v60 | 130.5  | 172.2 | 377.5  |
-| CLK to Y | rise | ff_n40C_1v95 | 61.2   | 83.7  | 216.4  |
+| CLK to Y | rise | tt_025C_1v80 | 91.4   | 116.1 | 271.5  |
+| CLK to Y | rise | ss_100C_1v60 | 136.2  | 172.2 | 377.5  |
+| CLK to Y | rise | ff_n40C_1v95 | 64.1   | 84.3  | 216.4  |
 | CLK to Y | fall | tt_025C_1v80 | 259.9  | 306.7 | 557.8  |
 | CLK to Y | fall | ss_100C_1v60 | 348.2  | 415.4 | 808.3  |
 | CLK to Y | fall | ff_n40C_1v95 | 204.6  | 241.4 | 417.7  |

@@ -17,7 +17,7 @@ dnor2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
 | least CLK high      | CLK | 379          | 503          | 316          |
-| least CLK low       | CLK | 794          | 1159         | 606          |
+| least CLK low       | CLK | 794          | 1165         | 606          |
 | setup, falling data | A   | -135 to -26  | -280 to -38  | -49 to -10   |
 | setup, falling data | B   | -135 to -26  | -280 to -38  | -49 to -10   |
 | setup, rising data  | A   | 25 to 450    | 38 to 638    | 19 to 344    |
@@ -71,9 +71,9 @@ dnor2_kp_4's delay in ps follows for an input slew of 0.12 ns, the middle of the
 
 | Arc      | Edge | Corner       | 0.5 fF | 12 fF | 120 fF |
 |----------|------|--------------|--------|-------|--------|
-| CLK to Y | rise | tt_025C_1v80 | 69.3   | 91.3  | 240.7  |
+| CLK to Y | rise | tt_025C_1v80 | 70.1   | 91.8  | 241.7  |
 | CLK to Y | rise | ss_100C_1v60 | 101.7  | 130.1 | 323.1  |
-| CLK to Y | rise | ff_n40C_1v95 | 49.1   | 68.3  | 198.1  |
+| CLK to Y | rise | ff_n40C_1v95 | 49.3   | 68.3  | 198.1  |
 | CLK to Y | fall | tt_025C_1v80 | 159.0  | 196.4 | 437.3  |
 | CLK to Y | fall | ss_100C_1v60 | 205.6  | 260.9 | 639.4  |
 | CLK to Y | fall | ff_n40C_1v95 | 134.0  | 162.8 | 331.0  |
