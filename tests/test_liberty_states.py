@@ -2,9 +2,10 @@
 #  test_liberty_states.py  ·  Liberty figures in every side state and cycle
 # ==============================================================================
 # A constraint or delay group carries no `when`, so its figure must hold in
-# every state of the other inputs that sensitises the pin. Each case below is a
-# copy of the cell in one transient, driven as the characteriser drives its
-# edges, with Y loaded by 0.5 fF, and is judged against the committed Liberty.
+# every state of the other inputs that sensitises the pin, and a rising setup
+# after the evaluation that a falling input follows. Each case below is a copy
+# of the cell in one transient, driven as the characteriser drives its edges,
+# with Y loaded by 0.5 fF, and is judged against the committed Liberty.
 
 from __future__ import annotations
 
@@ -30,11 +31,11 @@ CORNERS   = {corner.name: corner for corner in load_corners()}
 #  Side states
 # ------------------------------------------------------------------------------
 def test_side_states_by_hand():
-    assert copies.side_states("dnor2_kp_4", None) == [{"A": 0, "B": 1}, {"A": 1, "B": 0},
-                                                {"A": 1, "B": 1}]
-    assert copies.side_states("dao22_kp_4", "A2") == [{"A1": 1, "B1": 0, "B2": 0},
-                                               {"A1": 1, "B1": 0, "B2": 1},
-                                               {"A1": 1, "B1": 1, "B2": 0}]
+    assert copies.side_states("dnand2_ntp_4", "B") == [{"A": 1}]
+    assert copies.side_states("dnor2_kp_4", None) == [
+        {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+    assert copies.side_states("dao22_kp_4", "A2") == [
+        {"A1": 1, "B1": 0, "B2": 0}, {"A1": 1, "B1": 0, "B2": 1}, {"A1": 1, "B1": 1, "B2": 0}]
 
 
 # ------------------------------------------------------------------------------
@@ -116,6 +117,44 @@ def delay_cases() -> list[Case]:
     return cases
 
 
+def clock_low(fall: float, width: float, slew: float, vdd: float) -> list[tuple[float, float]]:
+    """CLK falling through 50% at fall and rising again width later, 50% to 50%.
+
+    A width shorter than the ramp turns the low phase into a V that stops short
+    of 0 V, which is all of the phase that the Liberty then promises.
+    """
+    ramp = ramp_ns(slew)
+    if width >= ramp:
+        return edge(fall, slew, vdd, 0) + edge(fall + width, slew, 0, vdd)
+    bottom = vdd * (0.5 - width / (2 * ramp))
+    return [(fall - ramp / 2, vdd), (fall + width / 2, bottom), (fall + width + ramp / 2, vdd)]
+
+
+def setup_cases() -> list[Case]:
+    """dnand2_ntp_4 B falling at its setup_rising after an evaluation with A and B high
+    and a precharge of min_pulse_width_low, ss, 0.7 ns slews."""
+    corner, slew = "ss_100C_1v60", 0.7
+    vdd = CORNERS[corner].vdd
+    setup = figure(corner, "dnand2_ntp_4", "B", "setup_rising", "fall_constraint", slew, slew)
+    library = liberty_reader.read(ROOT / "lib" / f"usdyn__{corner}.lib")
+    clock = liberty_reader.pin(liberty_reader.cell(library, "dnand2_ntp_4"), "CLK")
+    width = clock.number("min_pulse_width_low")
+    assert width is not None, "dnand2_ntp_4 CLK has no min_pulse_width_low"
+    ramp = ramp_ns(slew)
+    rise = 1.0
+    fall = rise + ramp + 2.5 + ramp / 2
+    again = fall + width
+    cases = []
+    for index, side in enumerate(copies.side_states("dnand2_ntp_4", "B")):
+        sources = {name: held(vdd * level) for name, level in side.items()}
+        sources["CLK"] = held(0) + edge(rise, slew, 0, vdd) + clock_low(fall, width, slew, vdd)
+        sources["B"] = held(vdd) + edge(again - setup, slew, vdd, 0)
+        cases.append(Case(f"setup_dnand2_ntp_4_B_{index}", "dnand2_ntp_4", corner, sources,
+                          again - min(ramp, width) / 2, again + 4.0, setup,
+                          extra={"side": side, "width": width}))
+    return cases
+
+
 # ------------------------------------------------------------------------------
 #  Runs
 # ------------------------------------------------------------------------------
@@ -130,7 +169,7 @@ def measure(index: int, case: Case) -> str:
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory) -> dict[str, tuple[Case, float]]:
-    cases = hold_cases() + delay_cases()
+    cases = hold_cases() + delay_cases() + setup_cases()
     found = {}
     for corner in sorted({case.corner for case in cases}):
         chosen = [case for case in cases if case.corner == corner]
@@ -188,3 +227,12 @@ def test_clock_delay_table_is_the_slowest_state(results):
         f"dnor2_kp_4 CLK to Y rise: slowest side state {slowest * 1e3:.1f} ps against the "
         f"Liberty's {found[0][0].figure * 1e3:.1f} ps")
 
+
+@pytest.mark.xfail(strict=True, reason="setup_rising searched from an operating point")
+def test_setup_after_an_evaluation_keeps_y_low(results):
+    case, peak = results["setup_dnand2_ntp_4_B_0"]
+    vdd = CORNERS[case.corner].vdd
+    assert peak < GLITCH * vdd, (
+        f"{case.name}: B falling {case.figure * 1e3:.1f} ps before CLK rises, the Liberty's "
+        f"setup_rising at {case.corner} with 0.7 ns slews, after an evaluation and a "
+        f"{case.extra['width'] * 1e3:.1f} ps precharge lifts Y to {peak / vdd:.1%} of VDD")

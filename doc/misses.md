@@ -16,6 +16,7 @@ The table below gives each case that fails today.
 | tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 501 mV drop at tt, and the share bench with the keeper on gives 198 mV in its worst case, A with a 10 ps edge. The keeper refills X while in_a conducts, the stack node starts near -0.36 V and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 4.4% (327 against 313 mV). |
 | tests/test_capacitance.py::test_pin_acts_as_its_liberty_capacitance[delay] | A kit inv_2 driving dnand2_kp_4's A in its evaluating state has the delay of a plain 3.7 fF load, not the Liberty's 5.79 fF, because X falls and draws its Miller charge mostly after the driver's 50% point. In ngspice the delay moves 2.7 ps between the held and the evaluating state (76.95 against 79.62 ps). The inverter-delay cross-check against OpenSTA passes only because ngspice runs 9.4 ps slower than the kit's Liberty into a plain 5.79 fF, so OpenSTA's hold timing of a driver into a domino pin is about 10 ps optimistic at a 0.12 ns slew. The transition agrees without that offset. |
 | tests/test_cin.py::test_pin_acts_as_its_liberty_capacitance[delay], for dnand2_ntp_4 and dnor2_ntp_4 | The same holds for the NTP cells. In the tt run of tests/test_cin.py a kit inv_2 took 82.7 ps into dnand2_ntp_4's A and 82.3 ps into dnor2_ntp_4's, against 90.4 ps into a plain capacitor of each pin's Liberty figure, with 4.0 and 4.3 ps allowed. The comparison with OpenSTA on the Liberty figure passes (80.9 ps in both) by the same offset. The transition agrees within 1.7 ps. |
+| tests/test_liberty_states.py::test_setup_after_an_evaluation_keeps_y_low | dnand2_ntp_4's B falling at the Liberty's setup_rising of -217.2 ps at ss_100C_1v60, with 0.7 ns slews, after an evaluation with A and B high and a precharge of the Liberty's 1159.4 ps min_pulse_width_low, lifts Y to 65.7% of VDD. The characteriser searched the setup from an operating point with the inputs high and CLK low, where the stack's inner nodes sit charged. |
 
 ## 3 Weaknesses found by runs
 
