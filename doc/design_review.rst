@@ -210,3 +210,8 @@ The table below gives each fault of the Liberty that the project found after bot
        dao22_kp_4's A2 hold let Y reach 36.9% of VDD.
      - Every side state, the most restrictive.
      - tests/test_liberty_states.py, tests/test_constraints.py
+   * - L2
+     - setup_rising was searched from an operating point, so dnand2_ntp_4's B let Y reach
+       65.7% of VDD after an evaluation.
+     - An evaluation and the least precharge first, with widths over every CLK slew.
+     - tests/test_liberty_states.py, tests/test_constraints.py

@@ -85,6 +85,12 @@ def test_search_just_inside_its_bracket_passes():
     assert characterise.read_searches(text, [SETUP])[0] == {"setup_fall_A_0_0": HIGH - 0.001}
 
 
+def test_later_state_failing_at_the_top_names_its_state():
+    text = f"setup_fall_a_0_0 = {HIGH} {HIGH} 2\n"
+    with pytest.raises(CharacteriseError, match="fails across the bracket .* in side state 2"):
+        characterise.read_searches(text, [SETUP])
+
+
 def test_search_at_the_top_of_its_bracket_fails():
     text = f"setup_fall_a_0_0 = {HIGH} {HIGH - 0.004} 0\n"
     with pytest.raises(CharacteriseError, match=f"fails across the bracket up to {HIGH} ns"):
@@ -263,15 +269,20 @@ def test_tables_take_every_side_state_of_clock():
     assert sum(run.key.startswith("data_") for run in runs) == 2 * 36
 
 
+def every_search(logic, precharge_ns: float = 1.0) -> list[characterise.Search]:
+    return (characterise.pulse_searches(logic, "Y", 1.8)
+            + characterise.edge_searches(logic, "Y", 1.8, precharge_ns))
+
+
 def test_searches_hold_every_side_state():
     logic = cell_logic(OR_CELL)
-    searches = {found.key: found for found in characterise.constraint_searches(logic, "Y", 1.8)}
+    searches = {found.key: found for found in every_search(logic)}
     assert len(searches["setup_fall_A_0_0"].states) == 1          # B low
-    assert len(searches["pulse_high"].states) == 3
-    levels = [state["A"][0] for state in searches["pulse_high"].states]
+    assert len(searches["pulse_high_2"].states) == 3
+    levels = [state["A"][0] for state in searches["pulse_high_2"].states]
     assert levels == ["0 0", "0 1.8", "0 1.8"]
     # pulse_low: a data input that is high falls with CLK
-    assert [len(state["B"]) for state in searches["pulse_low"].states] == [3, 1, 3]
+    assert [len(state["B"]) for state in searches["pulse_low_2"].states] == [3, 1, 3]
 
 
 def search_lines(states: int) -> list[str]:
@@ -302,7 +313,7 @@ def test_longest_jobs_start_first():
     tables = characterise.transients(characterise.simulate, logic)
     searches = characterise.transients(characterise.search, logic)
     assert tables == 7 * 36 + 4 * 3 * 36 + 5 + (4 * 3 + 7) + 32
-    assert searches > 8 * len(characterise.constraint_searches(logic, "Y", 1.8))
+    assert searches > 8 * len(every_search(logic))
     assert characterise.transients(characterise.simulate, None) == 0
 
 
@@ -392,7 +403,7 @@ def resolve(pairs: list[str], t: float) -> list[tuple[float, float]]:
     found = []
     for pair in pairs:
         time_text, value = pair.split(" ", 1)
-        found.append((eval(time_text.replace("t", repr(t))), float(value)))
+        found.append((eval(time_text.replace("t", repr(t))), eval(value.replace("t", repr(t)))))
     return found
 
 
@@ -406,7 +417,7 @@ def crossing(points: list[tuple[float, float]], level: float, rising: bool) -> f
 @pytest.mark.parametrize("t", [-0.3, 0.0, 0.25])
 def test_hold_puts_rising_data_t_after_clock_falls(t):
     cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
-    searches = [s for s in characterise.constraint_searches(logic, "Y", 1.8)
+    searches = [s for s in every_search(logic)
                 if s.kind == "hold_rise"]
     assert len(searches) == 2 * 9
     for search in searches:
@@ -418,9 +429,96 @@ def test_hold_puts_rising_data_t_after_clock_falls(t):
         assert resolve(search.states[0][pin], characterise.BRACKETS_NS["hold_rise"][0])[1][0] > 0.35
 
 
+def crossings(points: list[tuple[float, float]], level: float) -> list[float]:
+    """Every time a PWL wave crosses level, either way."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0 or (v1 == level and v0 != level):
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("slew, width", [(0.01, 0.6), (0.7, 1.2), (0.7, 0.6)])
+def test_falling_setup_follows_an_evaluation_and_the_least_precharge(slew, width):
+    cell, logic = characterise.read_cell("dnand2_ntp_4", ROOT)
+    i = indices.SLEWS_NS.index(slew)
+    search = next(s for s in characterise.edge_searches(logic, "Y", 1.8, width)
+                  if s.key == f"setup_fall_B_{i}_{i}")
+    t = 0.1
+    clock = resolve(search.states[0]["CLK"], t)
+    rise, fall, again = crossings(clock, 0.9)
+    assert again - fall == pytest.approx(width, abs=1e-5)
+    assert fall - rise > characterise.settle_ns(indices.LOADS_PF[0])
+    data = resolve(search.states[0]["B"], t)
+    assert data[0][1] == 1.8 and data[-1][1] == 0                 # high through the evaluation
+    assert again - crossing(data, 0.9, False) == pytest.approx(t, abs=1e-5)
+    assert search.states[0]["A"] == ["0 1.8"]                     # the side state
+    ramp = indices.ramp_ns(slew)
+    assert search.window_ns[0] == pytest.approx(again - min(ramp, width) / 2, abs=1e-5)
+    lowest = resolve(search.states[0]["B"], characterise.BRACKETS_NS["setup_fall"][1])
+    assert lowest[1][0] > 0                                       # the fall starts after 0 ns
+
+
+@pytest.mark.parametrize("width", [0.3, 1.0 / 0.6 * 0.7, 1.2])
+def test_clock_low_phase_keeps_its_width_when_shorter_than_the_ramp(width):
+    ramp = 0.7 / 0.6
+    pairs = characterise.clock_low(2.0, width, ramp, 1.8)
+    points = [(float(pair.split()[0]), float(pair.split()[1])) for pair in pairs]
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+    down, up = crossings(points, 0.9)
+    assert (down, up - down) == (pytest.approx(2.0), pytest.approx(width, abs=1e-5))
+    bottom = min(value for _, value in points)
+    expected = 0.0 if width >= ramp else 1.8 * (0.5 - width / (2 * ramp))
+    assert bottom == pytest.approx(expected, abs=1e-5)
+    assert len(points) == (4 if width > ramp else 3)
+
+
+@pytest.mark.parametrize("kind", ["pulse_high", "pulse_low"])
+@pytest.mark.parametrize("t", [0.3, 1.1, 1.3])
+def test_pulse_keeps_its_width_below_and_above_the_ramp(kind, t):
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    search = next(s for s in every_search(logic) if s.key == f"{kind}_4")
+    ramp, states, opens = search.below
+    assert ramp == pytest.approx(indices.ramp_ns(0.7))
+    pairs = states[0]["CLK"] if t < ramp else search.states[0]["CLK"]
+    clock = resolve(pairs, t)
+    assert all(later[0] > earlier[0] for earlier, later in zip(clock, clock[1:]))
+    edges = crossings(clock, 0.9)
+    assert edges[-1] - edges[-2] == pytest.approx(t, abs=1e-5)
+    if kind == "pulse_low":
+        # Y's window opens where CLK starts to rise again
+        turn = min(clock[3:], key=lambda point: point[1])[0] if t < ramp else clock[-2][0]
+        window = eval((opens if t < ramp else search.window_ns[0]).replace("t", repr(t)))
+        assert window == pytest.approx(turn, abs=1e-5)
+
+
+def test_pulse_at_the_fastest_slew_has_no_v_form():
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    found = {s.key: s for s in every_search(logic)}
+    assert found["pulse_high_0"].below is None and found["pulse_low_0"].below is None
+    assert found["pulse_high_2"].below is not None
+
+
+def test_pulse_width_is_the_widest_over_slews_in_both_orders():
+    assert characterise.widest({"pulse_low_0": 0.3, "pulse_low_2": 0.5, "pulse_low_4": 0.4},
+                               "pulse_low") == 0.5
+    assert characterise.widest({"pulse_low_0": 0.5, "pulse_low_2": 0.3, "pulse_low_4": 0.4},
+                               "pulse_low") == 0.5
+    with pytest.raises(KeyError):
+        characterise.widest({"pulse_low_0": 0.5}, "pulse_low")
+
+
+def test_v_form_is_chosen_in_the_deck_below_the_ramp():
+    cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
+    search = next(s for s in every_search(logic) if s.key == "pulse_low_4")
+    lines = [line.strip() for line in characterise.search_block(search, logic.inputs)]
+    assert lines.count(f"if t < {search.below[0]:.9g}") == len(search.states)
+    assert sum(line.startswith("tran ") for line in lines) == len(search.states)
+
+
 def test_rising_setup_runs_at_three_loads():
     cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
-    searches = [s for s in characterise.constraint_searches(logic, "Y", 1.8)
+    searches = [s for s in every_search(logic)
                 if s.kind == "setup_rise" and s.key.startswith("setup_rise_A_0_0_")]
     assert [s.load_pf for s in searches] == [indices.LOADS_PF[k]
                                              for k in indices.CONSTRAINT_LOADS]
@@ -430,7 +528,7 @@ def test_rising_setup_runs_at_three_loads():
 def test_constraint_tables_put_load_last():
     cell, logic = characterise.read_cell("dnand2_kp_4", ROOT)
     found = {}
-    for index, search in enumerate(characterise.constraint_searches(logic, "Y", 1.8)):
+    for index, search in enumerate(every_search(logic)):
         found[search.key] = float(index)
     tables = characterise.constraint_tables(logic, found)
     rise = tables["setup_rise"]["A"]

@@ -228,7 +228,6 @@ def test_clock_delay_table_is_the_slowest_state(results):
         f"Liberty's {found[0][0].figure * 1e3:.1f} ps")
 
 
-@pytest.mark.xfail(strict=True, reason="setup_rising searched from an operating point")
 def test_setup_after_an_evaluation_keeps_y_low(results):
     case, peak = results["setup_dnand2_ntp_4_B_0"]
     vdd = CORNERS[case.corner].vdd

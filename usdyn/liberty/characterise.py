@@ -306,6 +306,9 @@ class Search:
     output: str
     window_ns: tuple[float | str, float]       # the first may be an expression of t
     vdd: float
+    # CLK's phase t below its ramp: the ramp, each state's sources and the window's
+    # opening of that form, where the phase is a V that stops short of the rail
+    below: tuple[float, list[dict[str, list[str]]], str] | None = None
 
     @property
     def must_reach(self) -> bool:
@@ -321,43 +324,115 @@ def rising_near_clock_fall(clock: str, pin: str, edge: float, offset: str, clock
                     f"({edge:.6g}{offset}+{data_ramp / 2:.6g}) {high}"]}
 
 
-def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Search]:
-    """Setups and holds of each data pin against CLK, and CLK's least widths, each
-    over every side state that sensitises the pin.
+def clock_low(fall: float, width: float, ramp: float, vdd: float) -> list[str]:
+    """PWL pairs of CLK falling through 50% at FALL and rising again WIDTH later.
+
+    A width no longer than the ramp turns the low phase into a V that stops
+    short of 0 V, which is all of the phase that the width then promises.
+    """
+    high = f"{vdd:.6g}"
+    if width > ramp:
+        return [f"{fall - ramp / 2:.6g} {high}", f"{fall + ramp / 2:.6g} 0",
+                f"{fall + width - ramp / 2:.6g} 0", f"{fall + width + ramp / 2:.6g} {high}"]
+    bottom = vdd * (0.5 - width / (2 * ramp))
+    return [f"{fall - ramp / 2:.6g} {high}", f"{fall + width / 2:.6g} {bottom:.6g}",
+            f"{fall + width + ramp / 2:.6g} {high}"]
+
+
+def held_levels(logic: CellLogic, side: dict, vdd: float, moving: list[str]) -> dict:
+    """Constant sources of the data inputs that do not move."""
+    return {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data if name not in moving}
+
+
+def pulse_searches(logic: CellLogic, output: str, vdd: float) -> list[Search]:
+    """CLK's least high and low phases, 50% to 50%, at each CLK slew of the constraint
+    index and over every side state of CLK.
+
+    A phase t shorter than the ramp turns the pulse into a V that stops short of
+    the rail, and the search switches to that form as t crosses the ramp.
+    """
+    clock, high = logic.clock, f"{vdd:.6g}"
+    sides = logic.sensitising(output, clock)
+    searches = []
+    for i in CONSTRAINT_SLEWS:
+        ramp = ramp_ns(SLEWS_NS[i])
+        # CLK high for t with the data set: Y must complete its rise at the largest load
+        start = 0.5
+        longer = ["0 0", f"{start:.6g} 0", f"{start + ramp:.6g} {high}",
+                  f"({start:.6g}+t) {high}", f"({start + ramp:.6g}+t) 0"]
+        shorter = ["0 0", f"{start:.6g} 0",
+                   f"({start:.6g}+({ramp:.6g}+t)/2) ({high}*({ramp:.6g}+t)/{2 * ramp:.6g})",
+                   f"({start + ramp:.6g}+t) 0"]
+        states = [{**held_levels(logic, side, vdd, []), clock: longer} for side in sides]
+        below = [{**held_levels(logic, side, vdd, []), clock: shorter} for side in sides]
+        stop = start + ramp + BRACKETS_NS["pulse_high"][1] + ramp + 1.0
+        searches.append(Search(f"pulse_high_{i}", "pulse_high", states, LOADS_PF[-1], stop,
+                               output, (start, stop), vdd,
+                               below_ramp(ramp, "pulse_high", below, f"{start:.6g}")))
+        # CLK low for t after an evaluation, the data falling with CLK: Y must fall and
+        # stay low from where CLK starts to rise again
+        fall = 0.5 + ramp + settle_ns(LOADS_PF[-1]) + ramp
+        rising = ["0 0", "0.5 0", f"{0.5 + ramp:.6g} {high}", f"{fall:.6g} {high}"]
+        longer = rising + [f"{fall + ramp:.6g} 0", f"({fall:.6g}+t) 0",
+                           f"({fall + ramp:.6g}+t) {high}"]
+        shorter = rising + [f"({fall:.6g}+({ramp:.6g}+t)/2) "
+                            f"({high}*(1-({ramp:.6g}+t)/{2 * ramp:.6g}))",
+                            f"({fall + ramp:.6g}+t) {high}"]
+        falling = [f"0 {high}", f"{fall:.6g} {high}", f"{fall + ramp:.6g} 0"]
+
+        def sources(side: dict, wave: list[str]) -> dict:
+            return {**held_levels(logic, side, vdd, []), clock: wave,
+                    **{name: falling for name in logic.data if side[name]}}
+
+        states = [sources(side, longer) for side in sides]
+        below = [sources(side, shorter) for side in sides]
+        stop = fall + ramp + BRACKETS_NS["pulse_low"][1] + ramp + 1.5
+        searches.append(Search(f"pulse_low_{i}", "pulse_low", states, LOADS_PF[-1], stop,
+                               output, (f"{fall:.6g}+t", stop), vdd,
+                               below_ramp(ramp, "pulse_low", below,
+                                          f"{fall:.6g}+({ramp:.6g}+t)/2")))
+    return searches
+
+
+def below_ramp(ramp: float, kind: str, states: list[dict], opens: str) -> tuple | None:
+    """The V form of a pulse search, where its bracket reaches below the ramp."""
+    return (ramp, states, opens) if BRACKETS_NS[kind][0] < ramp else None
+
+
+def edge_searches(logic: CellLogic, output: str, vdd: float, precharge_ns: float) -> list[Search]:
+    """Setups and holds of each data pin against CLK, over every side state of the pin.
 
     The time variable t is in ns. A fall setup t puts the data input's falling 50%
-    point t before CLK's rising one; a rise setup puts its rising 50% point t
-    before CLK's falling one; a rise hold puts it t after CLK's falling one. A
-    pulse width t separates CLK's two 50% points.
+    point t before CLK's rising one, after an evaluation with the input high and a
+    precharge of PRECHARGE_NS, CLK's least low phase; a rise setup puts its rising
+    50% point t before CLK's falling one; a rise hold puts it t after CLK's falling
+    one.
     """
     searches = []
     clock, high = logic.clock, f"{vdd:.6g}"
-
-    def held(side: dict, moving: list[str]) -> dict:
-        return {name: [f"0 {vdd * side[name]:.6g}"] for name in logic.data
-                if name not in moving}
-
     for pin in logic.data:
         sides = logic.sensitising(output, pin)
         for i in CONSTRAINT_SLEWS:
             for j in CONSTRAINT_SLEWS:
                 clock_ramp, data_ramp = ramp_ns(SLEWS_NS[i]), ramp_ns(SLEWS_NS[j])
                 # data falls t before CLK rises, with the smallest load: the largest glitch
-                edge = 0.6 + data_ramp + BRACKETS_NS["setup_fall"][1]
-                moving = {clock: ["0 0", f"{edge - clock_ramp / 2:.6g} 0",
-                                  f"{edge + clock_ramp / 2:.6g} {high}"],
+                fall = 0.3 + clock_ramp + settle_ns(LOADS_PF[0]) + clock_ramp / 2
+                edge = fall + precharge_ns
+                moving = {clock: ["0 0", "0.3 0", f"{0.3 + clock_ramp:.6g} {high}",
+                                  *clock_low(fall, precharge_ns, clock_ramp, vdd)],
                           pin:   [f"0 {high}", f"({edge:.6g}-t-{data_ramp / 2:.6g}) {high}",
                                   f"({edge:.6g}-t+{data_ramp / 2:.6g}) 0"]}
-                states = [{**held(side, [pin]), **moving} for side in sides]
+                states = [{**held_levels(logic, side, vdd, [pin]), **moving} for side in sides]
+                opens = edge - min(clock_ramp, precharge_ns) / 2
                 stop = edge + clock_ramp + 0.6
                 searches.append(Search(f"setup_fall_{pin}_{i}_{j}", "setup_fall", states,
-                                       LOADS_PF[0], stop, output, (0.5, stop), vdd))
+                                       LOADS_PF[0], stop, output, (opens, stop), vdd))
                 # data rises t before CLK falls: Y must reach 90% at each load
                 lowest, highest = BRACKETS_NS["setup_rise"]
                 edge = 0.6 + data_ramp + highest
                 moving = rising_near_clock_fall(clock, pin, edge, "-t", clock_ramp, data_ramp,
                                                 high)
-                states = [{**held(side, [pin]), **moving} for side in sides]
+                states = [{**held_levels(logic, side, vdd, [pin]), **moving} for side in sides]
                 stop = edge + clock_ramp + 0.3 - lowest
                 for k in CONSTRAINT_LOADS:
                     searches.append(Search(f"setup_rise_{pin}_{i}_{j}_{k}", "setup_rise",
@@ -368,51 +443,41 @@ def constraint_searches(logic: CellLogic, output: str, vdd: float) -> list[Searc
                 edge = 0.4 + (clock_ramp + data_ramp) / 2 - lowest
                 moving = rising_near_clock_fall(clock, pin, edge, "+t", clock_ramp, data_ramp,
                                                 high)
-                states = [{**held(side, [pin]), **moving} for side in sides]
+                states = [{**held_levels(logic, side, vdd, [pin]), **moving} for side in sides]
                 stop = edge + highest + data_ramp + 0.6
                 searches.append(Search(f"hold_rise_{pin}_{i}_{j}", "hold_rise", states,
                                        LOADS_PF[0], stop, output, (0.5, stop), vdd))
-    middle = ramp_ns(SLEWS_NS[CONSTRAINT_SLEWS[1]])
-    sides = logic.sensitising(output, clock)
-    # CLK high for t with the data set: Y must complete its rise at the largest load
-    start = 0.5
-    wave = ["0 0", f"{start:.6g} 0", f"{start + middle:.6g} {high}",
-            f"({start:.6g}+t) {high}", f"({start + middle:.6g}+t) 0"]
-    states = [{**held(side, []), clock: wave} for side in sides]
-    stop = start + middle + BRACKETS_NS["pulse_high"][1] + middle + 1.0
-    searches.append(Search("pulse_high", "pulse_high", states, LOADS_PF[-1], stop, output,
-                           (start, stop), vdd))
-    # CLK low for t after an evaluation, the data falling with CLK: Y must fall and stay low
-    fall = 0.5 + middle + settle_ns(LOADS_PF[-1]) + middle
-    wave = ["0 0", "0.5 0", f"{0.5 + middle:.6g} {high}", f"{fall:.6g} {high}",
-            f"{fall + middle:.6g} 0", f"({fall:.6g}+t) 0", f"({fall + middle:.6g}+t) {high}"]
-    falling = [f"0 {high}", f"{fall:.6g} {high}", f"{fall + middle:.6g} 0"]
-    states = [{**held(side, []), clock: wave,
-               **{name: falling for name in logic.data if side[name]}} for side in sides]
-    stop = fall + middle + BRACKETS_NS["pulse_low"][1] + middle + 1.5
-    searches.append(Search("pulse_low", "pulse_low", states, LOADS_PF[-1], stop, output,
-                           (f"{fall:.6g}+t", stop), vdd))
     return searches
 
 
-def trial(search: Search, state: dict[str, list[str]], inputs: list[str]) -> list[str]:
+def alter_lines(pin: str, pairs: list[str]) -> list[str]:
+    """A PWL source's points put in with t, each time and value an expression."""
+    if len(pairs) == 1:
+        pairs = ["0 " + pairs[0].split(" ", 1)[1], "1 " + pairs[0].split(" ", 1)[1]]
+    lines, points = [], []
+    for index, pair in enumerate(pairs):
+        time_text, value = pair.split(" ", 1)
+        name = f"{pin.lower()}{index}"
+        lines += [f"let p{name} = ({time_text}) * 1e-9", f"let q{name} = {value}"]
+        points.append(f"$&p{name} $&q{name}")
+    return lines + [f"alter @v{pin.lower()}[pwl] = [ " + " ".join(points) + " ]"]
+
+
+def trial(search: Search, index: int, inputs: list[str]) -> list[str]:
     """ngspice lines that run one side state at the time t and measure Y's peak."""
-    lines = []
-    for pin in inputs:
-        pairs = state[pin]
-        if len(pairs) == 1:
-            pairs = ["0 " + pairs[0].split(" ", 1)[1], "1 " + pairs[0].split(" ", 1)[1]]
-        points = []
-        for index, pair in enumerate(pairs):
-            time_text, value = pair.split(" ", 1)
-            name = f"p{pin.lower()}{index}"
-            lines.append(f"let {name} = ({time_text}) * 1e-9")
-            points.append(f"$&{name} {value}")
-        lines.append(f"alter @v{pin.lower()}[pwl] = [ " + " ".join(points) + " ]")
     first, last = search.window_ns
+    longer = [line for pin in inputs for line in alter_lines(pin, search.states[index][pin])]
+    longer.append(f"let opens = ({first}) * 1e-9")
+    if search.below is None:
+        lines = longer
+    else:
+        ramp, states, opens = search.below
+        shorter = [line for pin in inputs for line in alter_lines(pin, states[index][pin])]
+        shorter.append(f"let opens = ({opens}) * 1e-9")
+        lines = ([f"if t < {ramp:.9g}"] + indent(shorter, 1) + ["else"] + indent(longer, 1)
+                 + ["end"])
     return lines + [f"alter @cload[capacitance] = {search.load_pf:.6g}p",
                     f"tran 1p {search.stop_ns:.6g}n 0 {SEARCH_STEP_PS:g}p",
-                    f"let opens = ({first}) * 1e-9",
                     f"meas tran peak max v({search.output.lower()}) from=$&opens "
                     f"to={last:.6g}n"]
 
@@ -437,16 +502,16 @@ def search_block(search: Search, inputs: list[str]) -> list[str]:
     works = f"peak > {level:.6g}" if search.must_reach else f"peak < {level:.6g}"
     fails = f"peak <= {level:.6g}" if search.must_reach else f"peak >= {level:.6g}"
     lines = ["setplot const", f"set low = {low}", f"set high = {high}", "set limiting = 0"]
-    for index, state in enumerate(search.states):
+    for index in range(len(search.states)):
         if index:
-            lines += ["let t = $high"] + trial(search, state, inputs)
+            lines += ["let t = $high"] + trial(search, index, inputs)
             lines += [f"if {fails}", '  set low = "$high"', f"  set high = {high}",
                       f"  set limiting = {index}", "end", "setplot const", "destroy all"]
         lines += ["let count = 0", f"while count < {SEARCH_STEPS}",
                   "  let width = ($high) - ($low)",
                   f"  if width > {resolution * 1.001:.9g}",
                   "    let t = ($low + $high) / 2"]
-        lines += indent(trial(search, state, inputs), 2)
+        lines += indent(trial(search, index, inputs), 2)
         lines += [f"    if {works}", '      set high = "$&t"', "    else", '      set low = "$&t"',
                   "    end", "    setplot const", "    destroy all", "  end",
                   "  let count = count + 1", "end"]
@@ -546,16 +611,17 @@ def read_searches(text: str, searches: list[Search]) -> tuple[dict[str, float], 
             state = int(printed[search.key.lower()][2])
         except ValueError:
             raise CharacteriseError(f"search {search.key} printed '{shown}'") from None
-        if not (math.isfinite(works) and math.isfinite(fails) and fails < works):
-            raise CharacteriseError(f"search {search.key} printed '{shown}', not a working "
-                                    "value above a failing one")
         if not 0 <= state < len(search.states):
             raise CharacteriseError(f"search {search.key} printed '{shown}', with no side "
                                     f"state {state} of {len(search.states)}")
         low, high = BRACKETS_NS[search.kind]
-        if works >= high:
+        # a later state that fails at the top leaves both ends there
+        if math.isfinite(works) and works >= high:
             raise CharacteriseError(f"search {search.key}: the cell fails across the bracket "
-                                    f"up to {high} ns")
+                                    f"up to {high} ns in side state {state}")
+        if not (math.isfinite(works) and math.isfinite(fails) and fails < works):
+            raise CharacteriseError(f"search {search.key} printed '{shown}', not a working "
+                                    "value above a failing one")
         if fails <= low:
             raise CharacteriseError(f"search {search.key}: the cell works across the bracket "
                                     f"down to {low} ns")
@@ -759,11 +825,16 @@ def evaluating_capacitance(pin: str, sides: int, values: dict[str, float], vdd: 
             "capacitance": max(rise_c, fall_c), "capacitance_side": side}
 
 
+def widest(found: dict[str, float], kind: str) -> float:
+    """A pulse width that holds at every CLK slew of the constraint index."""
+    return max(found[f"{kind}_{i}"] for i in CONSTRAINT_SLEWS)
+
+
 def constraint_tables(logic: CellLogic, found: dict[str, float]) -> dict:
     result = {"slews": [SLEWS_NS[k] for k in CONSTRAINT_SLEWS],
               "loads": [LOADS_PF[k] for k in CONSTRAINT_LOADS], "setup_fall": {},
-              "setup_rise": {}, "hold_rise": {}, "pulse_high": found["pulse_high"],
-              "pulse_low": found["pulse_low"]}
+              "setup_rise": {}, "hold_rise": {}, "pulse_high": widest(found, "pulse_high"),
+              "pulse_low": widest(found, "pulse_low")}
     for kind in ("setup_fall", "hold_rise"):
         for pin in logic.data:
             result[kind][pin] = [[found[f"{kind}_{pin}_{i}_{j}"] for j in CONSTRAINT_SLEWS]
@@ -823,23 +894,38 @@ def simulate(cell: str, corner: Corner, root: Path, build: Path) -> dict:
     return data
 
 
+def run_searches(folder: Path, name: str, cell: Cell, logic: CellLogic, corner: Corner,
+                 searches: list[Search], path: Path, root: Path) -> tuple[dict, dict]:
+    (folder / f"{name}.sp").write_text(deck(cell.name, cell.ports, logic, corner, [], path,
+                                            models(), searches, spice_options(root)))
+    stdout = ngspice(folder, f"{name}.sp", f"{cell.name} {name} at {corner.name}")
+    try:
+        return read_searches(stdout, searches)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+
+
 def search(cell: str, corner: Corner, root: Path, build: Path) -> dict:
-    """Constraints of one domino cell at one corner, in an ngspice process of their own."""
+    """Constraints of one domino cell at one corner: CLK's pulse widths, then the setups
+    and holds, whose falling setup follows the least low phase, in processes of their own."""
     found, logic = read_cell(cell, root)
-    path = netlist(cell, root)
+    path = netlist(cell, root).resolve()
     folder = run_folder(build, cell, corner, "constraints")
     began = time.monotonic()
-    searches = constraint_searches(logic, next(iter(logic.outputs)), corner.vdd)
-    (folder / "deck.sp").write_text(deck(cell, found.ports, logic, corner, [],
-                                         path.resolve(), models(), searches,
-                                         spice_options(root)))
-    stdout = ngspice(folder, "deck.sp", f"{cell} constraints at {corner.name}")
+    output = next(iter(logic.outputs))
+    pulses = pulse_searches(logic, output, corner.vdd)
+    values, limiting = run_searches(folder, "pulses", found, logic, corner, pulses, path, root)
+    # the precharge rounded as the Liberty writes min_pulse_width_low
+    precharge = round(widest(values, "pulse_low"), 6)
+    edges = edge_searches(logic, output, corner.vdd, precharge)
+    more, more_limiting = run_searches(folder, "edges", found, logic, corner, edges, path, root)
+    values.update(more)
+    limiting.update(more_limiting)
     try:
-        values, limiting = read_searches(stdout, searches)
-        found = constraint_tables(logic, values)
+        tables_found = constraint_tables(logic, values)
     except CharacteriseError as error:
         raise CharacteriseError(f"{cell} at {corner.name}: {error}") from None
-    result = {"constraints": found, "searches": len(searches),
+    result = {"constraints": tables_found, "searches": len(pulses) + len(edges),
               "search_seconds": time.monotonic() - began, "limiting_states": limiting}
     (folder / "results.json").write_text(json.dumps(result, indent=1, sort_keys=True))
     return result
@@ -850,8 +936,9 @@ def transients(job, logic: CellLogic | None) -> int:
     if logic is None:
         return 0
     if job is search:
+        output = next(iter(logic.outputs))
         return sum(SEARCH_STEPS + len(found.states) - 1 for found in
-                   constraint_searches(logic, next(iter(logic.outputs)), 1.8))
+                   pulse_searches(logic, output, 1.8) + edge_searches(logic, output, 1.8, 1.0))
     return len(plan(logic, 1.8))
 
 

@@ -198,17 +198,21 @@ def header(corner: Corner, command: str, run: Provenance) -> list[str]:
             "/* Tables from ngspice on build/extracted/CELL.spice with the sign-off's",
             "   [spice] options, whose rshunt adds a shunt current to leakage. Indices",
             "   chosen for a _4 cell: input slew 20% to 80% in ns, output load in pF.",
-            "   Delay 50% to 50%, straight-ramp driver. Energies in pJ less leakage and, on",
-            "   a rising output, the load's C V^2. A domino data pin's rise_capacitance is",
-            "   its charge over VDD while it rises with CLK high and X falls, in the state",
-            "   of the most charge, and its fall_capacitance while it falls with CLK low.",
-            "   CLK's are taken over a cycle that evaluates. capacitance is the larger.",
-            "   A setup is the least time from the data edge to the CLK edge, 50% to 50%,",
-            "   that keeps Y below 10% of VDD (falling data before CLK rises, smallest",
-            "   load) or lets it reach 90% (rising data before CLK falls, at each load of",
-            "   Y). A hold is the least time from CLK falling to rising data that keeps Y",
-            "   below 10% of VDD at the smallest load. CLK's pulse widths hold the same",
-            f"   levels at the largest load with CLK slews of {number(CONSTRAINT_INDEX[1])} ns. */"]
+            "   Delay 50% to 50%, straight-ramp driver. Every table point and constraint",
+            "   is the worst over the side states that sensitise its pin. Energies in pJ",
+            "   less leakage and, on a rising output, the load's C V^2. A domino data",
+            "   pin's rise_capacitance is its charge over VDD while it rises with CLK high",
+            "   and X falls, in the state of the most charge, and its fall_capacitance",
+            "   while it falls with CLK low. CLK's are taken over a cycle that evaluates.",
+            "   capacitance is the larger. A setup is the least time from the data edge",
+            "   to the CLK edge, 50% to 50%, that keeps Y below 10% of VDD (falling data",
+            "   before CLK rises, after an evaluation with it high and a precharge of",
+            "   min_pulse_width_low, smallest load) or lets it reach 90% (rising data",
+            "   before CLK falls, at each load of Y). A hold is the least time from CLK",
+            "   falling to rising data that keeps Y below 10% of VDD at the smallest",
+            "   load. CLK's pulse widths hold the same levels at the largest load, the",
+            f"   widest over CLK slews of {number(CONSTRAINT_INDEX[0])} to "
+            f"{number(CONSTRAINT_INDEX[-1])} ns. */"]
 
 
 def attributes(corner: Corner) -> list[str]:

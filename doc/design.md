@@ -335,8 +335,18 @@ time from the data edge to the CLK edge, 50% to 50%, and a hold the least from C
 
 Only the rising setup has a load axis, because Y's rise slows with its load, and its group names
 Y in related_output_pin. CLK carries `clock : true` with min_pulse_width_high and
-min_pulse_width_low, the least phases in which Y comes within 10% of its rail at the largest load
-with CLK at the middle constraint slew.
+min_pulse_width_low, the least phases in which Y comes within 10% of its rail at the largest load.
+Each is searched at every CLK slew of the constraint index, and the Liberty gives the widest. A
+phase shorter than the CLK ramp is a V that stops short of the rail, which is all that the width
+then promises. At 0.7 ns the low phase needs about twice what it needs at 0.12 ns, so a block
+with sharp clocks meets a pessimistic width check, since the scalar attribute holds no slew.
+
+A falling input was high in the evaluation before, which discharged the stack's inner nodes, and
+the precharge recharges them only slowly through the data nfets. The search of setup_rising
+therefore first evaluates with the input high and the side state set, then holds CLK low for
+min_pulse_width_low at the search's CLK slew, and the input falls t before CLK rises again. Y's
+window opens where CLK starts to rise. The pulse widths are searched first, in an ngspice process
+of their own, and the setups and holds follow with the width as the Liberty writes it.
 
 Each constraint is found by a serial bisection of eight steps within a bracket for its kind, each
 step one transient, and holds in every side state of its pin, or of CLK for a pulse width. The
@@ -425,17 +435,17 @@ check leaves every domino constraint unsimulated, since no allowed input sequenc
 a combinational function, so the constraint deck is the only check of those figures. The table
 below gives the pairs.
 
-| Figure      | Second computation                                                                                 | Test file                    |
-|-------------|----------------------------------------------------------------------------------------------------|------------------------------|
-| margin_pct  | the numpy check, and a slow transient ramp on dnand2_kp_4 at ff 125 C                              | tests/test_snm.py            |
-| droop_pct   | the DC balance of X by an operating point, plain and with a planted leak                           | tests/test_hold.py           |
-| finish_ps   | the bench at ss_100C_1v60 timed at 50%, against the Liberty's cell_rise                            | tests/test_eval.py           |
-| margin_mv   | charge conservation with the extracted netlist's node capacitances                                 | tests/test_share.py          |
-| constraints | each edge and CLK phase placed just inside and just outside the tt figure, in every side state     | tests/test_constraints.py    |
-| side states | dao22_kp_4's A2 hold at ss and dnor2_kp_4's CLK to Y rise at tt in each side state                 | tests/test_liberty_states.py |
-| capacitance | a kit inv_2 into the pin against OpenSTA, and the evaluating to held ratio against a hand estimate | tests/test_capacitance.py    |
-| mismatch    | a kit inv_2 into each NTP cell's A against OpenSTA, with a held-state copy of the bench failing    | tests/test_cin.py            |
-| Liberty     | OpenSTA reads every corner and checks a domino pin fed by a domino cell                            | tests/test_sta.py            |
+| Figure      | Second computation                                                                                    | Test file                    |
+|-------------|-------------------------------------------------------------------------------------------------------|------------------------------|
+| margin_pct  | the numpy check, and a slow transient ramp on dnand2_kp_4 at ff 125 C                                 | tests/test_snm.py            |
+| droop_pct   | the DC balance of X by an operating point, plain and with a planted leak                              | tests/test_hold.py           |
+| finish_ps   | the bench at ss_100C_1v60 timed at 50%, against the Liberty's cell_rise                               | tests/test_eval.py           |
+| margin_mv   | charge conservation with the extracted netlist's node capacitances                                    | tests/test_share.py          |
+| constraints | each edge and CLK phase just inside and just outside the tt figure, in every side state and CLK slew  | tests/test_constraints.py    |
+| side states | two Liberty figures in each side state and a rising setup after an evaluation, each found faulty once | tests/test_liberty_states.py |
+| capacitance | a kit inv_2 into the pin against OpenSTA, and the evaluating to held ratio against a hand estimate    | tests/test_capacitance.py    |
+| mismatch    | a kit inv_2 into each NTP cell's A against OpenSTA, with a held-state copy of the bench failing       | tests/test_cin.py            |
+| Liberty     | OpenSTA reads every corner and checks a domino pin fed by a domino cell                               | tests/test_sta.py            |
 
 Two kinds of case stand as listed misses (*Listed misses*, section 2). With the keeper on, the
 share drop lies well below ideal charge sharing, since the keeper refills X. A kit inv_2 driving

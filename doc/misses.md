@@ -16,7 +16,6 @@ The table below gives each case that fails today.
 | tests/test_share.py::test_bench_drop_against_ideal_sharing      | Ideal charge sharing between X and the stack node predicts a 501 mV drop at tt, and the share bench with the keeper on gives 198 mV in its worst case, A with a 10 ps edge. The keeper refills X while in_a conducts, the stack node starts near -0.36 V and ends below X by in_a's threshold. The keeper-off run of the same test file meets a charge balance within 4.4% (327 against 313 mV). |
 | tests/test_capacitance.py::test_pin_acts_as_its_liberty_capacitance[delay] | A kit inv_2 driving dnand2_kp_4's A in its evaluating state has the delay of a plain 3.7 fF load, not the Liberty's 5.79 fF, because X falls and draws its Miller charge mostly after the driver's 50% point. In ngspice the delay moves 2.7 ps between the held and the evaluating state (76.95 against 79.62 ps). The inverter-delay cross-check against OpenSTA passes only because ngspice runs 9.4 ps slower than the kit's Liberty into a plain 5.79 fF, so OpenSTA's hold timing of a driver into a domino pin is about 10 ps optimistic at a 0.12 ns slew. The transition agrees without that offset. |
 | tests/test_cin.py::test_pin_acts_as_its_liberty_capacitance[delay], for dnand2_ntp_4 and dnor2_ntp_4 | The same holds for the NTP cells. In the tt run of tests/test_cin.py a kit inv_2 took 82.7 ps into dnand2_ntp_4's A and 82.3 ps into dnor2_ntp_4's, against 90.4 ps into a plain capacitor of each pin's Liberty figure, with 4.0 and 4.3 ps allowed. The comparison with OpenSTA on the Liberty figure passes (80.9 ps in both) by the same offset. The transition agrees within 1.7 ps. |
-| tests/test_liberty_states.py::test_setup_after_an_evaluation_keeps_y_low | dnand2_ntp_4's B falling at the Liberty's setup_rising of -217.2 ps at ss_100C_1v60, with 0.7 ns slews, after an evaluation with A and B high and a precharge of the Liberty's 1159.4 ps min_pulse_width_low, lifts Y to 65.7% of VDD. The characteriser searched the setup from an operating point with the inputs high and CLK low, where the stack's inner nodes sit charged. |
 
 ## 3 Weaknesses found by runs
 
@@ -55,3 +54,4 @@ that showed it and that mended it. Its tests stay in the suite and pass.
 | Fault | Runs |
 |-------|------|
 | The characteriser searched every setup, hold and pulse width in the first sensitising side state and tabulated each delay in the state slowest at two far points of the table. tests/test_liberty_states.py showed dao22_kp_4's A2 rising at the hold_falling of -237.5 ps at ss_100C_1v60 with 0.7 ns slews lifting Y to 36.9% of VDD with A1 and B2 high, and dnor2_kp_4's CLK to Y rise at 0.01 ns and 0.5 fF at tt taking 42.1 ps against the table's 38.1 ps. The characteriser now takes every side state. The rebuilt Liberty gives -215.0 ps and 42.1 ps, and tests/test_constraints.py, stepped in every state, passes where against the old Liberty it failed dao22_kp_4's A1 setup_falling with A2 and B1 high and its CLK low width with only B2 low. | pytest tests/test_liberty_states.py on the Liberty of make liberty at 84e219d, and again on that of make liberty at ada8caa with the mended characteriser |
+| The characteriser searched setup_rising from an operating point with the data inputs high and CLK low, where the stack's inner nodes sit charged. tests/test_liberty_states.py showed dnand2_ntp_4's B falling at the setup_rising of -217.2 ps at ss_100C_1v60 with 0.7 ns slews, after an evaluation and a precharge of the 1159.4 ps min_pulse_width_low, lifting Y to 65.7% of VDD. Preceding each search by that evaluation and precharge then failed dao22_kp_4 at ff_n40C_1v95 with 0.7 ns CLK slews whatever the data's timing, where the 0.634 ns low phase is a V that stops at 0.45 V and Y rose to 66% of VDD in the state with A1 and B1 high, even with A2 falling 2 ns before CLK rose. The pulse widths are now searched at every CLK slew of the constraint index and the widest is written, which about doubles min_pulse_width_low, to 1.825 ns for dnand2_ntp_4 at ss. The rising setup of that case is now -197.7 ps and the test passes. | pytest tests/test_liberty_states.py on the Liberty of make liberty at ada8caa; usdyn.liberty.characterise.search on dnand2_ntp_4, dao22_kp_4 and the other domino cells at ff_n40C_1v95 before and after the pulse widths took every slew; make liberty at 78f11af with the mended characteriser |

@@ -16,12 +16,12 @@ dao22_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 367          | 492          | 299          |
-| least CLK low       | CLK | 844          | 1240         | 634          |
-| setup, falling data | A1  | -182 to -38  | -342 to -57  | -65 to -26   |
-| setup, falling data | A2  | -155 to -30  | -311 to -49  | -57 to -18   |
-| setup, falling data | B1  | -182 to -38  | -342 to -57  | -65 to -26   |
-| setup, falling data | B2  | -155 to -30  | -311 to -49  | -57 to -18   |
+| least CLK high      | CLK | 373          | 492          | 316          |
+| least CLK low       | CLK | 1520         | 1937         | 1286         |
+| setup, falling data | A1  | -174 to -34  | -327 to -53  | -61 to -18   |
+| setup, falling data | A2  | -147 to -30  | -291 to -41  | -53 to -14   |
+| setup, falling data | B1  | -174 to -34  | -327 to -53  | -61 to -18   |
+| setup, falling data | B2  | -147 to -30  | -291 to -41  | -53 to -14   |
 | setup, rising data  | A1  | 36 to 461    | 53 to 645    | 25 to 341    |
 | setup, rising data  | A2  | 42 to 468    | 65 to 652    | 30 to 350    |
 | setup, rising data  | B1  | 36 to 461    | 53 to 645    | 25 to 341    |

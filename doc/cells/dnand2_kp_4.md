@@ -16,10 +16,10 @@ dnand2_kp_4 works when CLK and its data inputs keep the limits below, in ps from
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 367          | 492          | 305          |
-| least CLK low       | CLK | 812          | 1197         | 616          |
-| setup, falling data | A   | -155 to -34  | -307 to -49  | -57 to -14   |
-| setup, falling data | B   | -127 to -26  | -272 to -41  | -45 to -6    |
+| least CLK high      | CLK | 373          | 492          | 316          |
+| least CLK low       | CLK | 1469         | 1881         | 1244         |
+| setup, falling data | A   | -147 to -30  | -295 to -45  | -53 to -10   |
+| setup, falling data | B   | -120 to -22  | -256 to -38  | -45 to -2    |
 | setup, rising data  | A   | 25 to 438    | 44 to 619    | 19 to 331    |
 | setup, rising data  | B   | 38 to 456    | 56 to 638    | 25 to 338    |
 | hold, rising data   | A   | -73 to -11   | -183 to -19  | -19 to 28    |

@@ -16,10 +16,10 @@ dnand2_ntp_4 works when CLK and its data inputs keep the limits below, in ps fro
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 356          | 480          | 299          |
-| least CLK low       | CLK | 784          | 1159         | 597          |
-| setup, falling data | A   | -96 to -30   | -245 to -45  | -49 to 9     |
-| setup, falling data | B   | -77 to -26   | -217 to -38  | -38 to 29    |
+| least CLK high      | CLK | 373          | 486          | 316          |
+| least CLK low       | CLK | 1431         | 1825         | 1206         |
+| setup, falling data | A   | -88 to -30   | -233 to -41  | -45 to 13    |
+| setup, falling data | B   | -73 to -22   | -198 to -34  | -38 to 29    |
 | setup, rising data  | A   | 19 to 419    | 38 to 594    | -25 to 331   |
 | setup, rising data  | B   | 31 to 438    | 50 to 619    | 6 to 338     |
 | hold, rising data   | A   | -27 to 20    | -105 to -19  | -19 to 67    |

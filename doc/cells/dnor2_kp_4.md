@@ -16,10 +16,10 @@ dnor2_kp_4 works when CLK and its data inputs keep the limits below, in ps from 
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 379          | 503          | 316          |
-| least CLK low       | CLK | 794          | 1165         | 606          |
-| setup, falling data | A   | -135 to -26  | -280 to -38  | -49 to -10   |
-| setup, falling data | B   | -135 to -26  | -280 to -38  | -49 to -10   |
+| least CLK high      | CLK | 384          | 520          | 328          |
+| least CLK low       | CLK | 1440         | 1836         | 1226         |
+| setup, falling data | A   | -131 to -26  | -272 to -34  | -45 to -10   |
+| setup, falling data | B   | -131 to -26  | -272 to -34  | -45 to -10   |
 | setup, rising data  | A   | 25 to 450    | 38 to 638    | 19 to 344    |
 | setup, rising data  | B   | 25 to 450    | 38 to 638    | 19 to 344    |
 | hold, rising data   | A   | -89 to -11   | -206 to -19  | -27 to 28    |

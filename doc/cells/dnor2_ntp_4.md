@@ -16,10 +16,10 @@ dnor2_ntp_4 works when CLK and its data inputs keep the limits below, in ps from
 
 | Constraint          | Pin | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---------------------|-----|--------------|--------------|--------------|
-| least CLK high      | CLK | 373          | 497          | 311          |
-| least CLK low       | CLK | 784          | 1150         | 597          |
-| setup, falling data | A   | -92 to -26   | -233 to -38  | -41 to 9     |
-| setup, falling data | B   | -88 to -22   | -225 to -34  | -41 to 13    |
+| least CLK high      | CLK | 384          | 497          | 322          |
+| least CLK low       | CLK | 1420         | 1808         | 1207         |
+| setup, falling data | A   | -88 to -22   | -225 to -34  | -41 to 9     |
+| setup, falling data | B   | -80 to -22   | -217 to -34  | -41 to 13    |
 | setup, rising data  | A   | 25 to 444    | 38 to 631    | 6 to 344     |
 | setup, rising data  | B   | 25 to 438    | 38 to 625    | 0 to 338     |
 | hold, rising data   | A   | -50 to -11   | -159 to -19  | -19 to 36    |
