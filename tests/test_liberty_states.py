@@ -30,7 +30,7 @@ CORNERS   = {corner.name: corner for corner in load_corners()}
 # ------------------------------------------------------------------------------
 #  Side states
 # ------------------------------------------------------------------------------
-def test_side_states_by_hand():
+def test_side_states_of_the_functions():
     assert copies.side_states("dnand2_ntp_4", "B") == [{"A": 1}]
     assert copies.side_states("dnor2_kp_4", None) == [
         {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
@@ -191,7 +191,7 @@ def within(delay_ns: float, table_ns: float) -> bool:
     return abs(delay_ns - table_ns) <= max(0.05 * table_ns, 0.002)
 
 
-def test_within_by_hand():
+def test_tolerance_just_inside_and_past_each_limit():
     assert within(0.0219, 0.0200)                      # 1.9 ps, under 2 ps
     assert not within(0.0221, 0.0200)                  # 2.1 ps, over 2 ps and 5%
     assert not within(0.0200, 0.0221)                  # the other order

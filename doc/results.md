@@ -3,7 +3,7 @@
 
 ## 1 Run
 
-The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 12:37:34 UTC. This page was written at commit 99cb66b5a0971b6ded4e6cc7762b474130b0d732, with no uncommitted change.
+The sign-off run of this page wrote build/signoff/usdyn/report.json at 2026-12-20 20:39:00 UTC. This page was written at commit c9df75e1f6496a9b756c3c4ed0d072a7e6de87a6, with no uncommitted change.
 signoff 1.6c gave the verdict OPEN, and release is false.
 The run left out no check.
 
@@ -13,41 +13,116 @@ Each check follows with its status and the count of its items by status. Pending
 
 | Check    | Status | Items | Items pass | Items fail | Pending | Seconds |
 |----------|--------|-------|------------|------------|---------|---------|
-| lock     | pass   | 3     | 3          | 0          | 0       | 0.3     |
-| drc      | pass   | 13    | 13         | 0          | 0       | 11.1    |
-| abutment | pass   | 1     | 1          | 0          | 0       | 18.6    |
-| lvs      | pass   | 26    | 26         | 0          | 0       | 3.6     |
-| pex      | pass   | 13    | 13         | 0          | 0       | 3.6     |
-| lef      | pass   | 39    | 39         | 0          | 0       | 3.2     |
-| original | pass   | 9     | 9          | 0          | 0       | 3.7     |
-| routed   | pass   | 16    | 16         | 0          | 0       | 16.7    |
-| logic    | pass   | 61    | 61         | 0          | 0       | 22.7    |
-| liberty  | pass   | 191   | 191        | 0          | 0       | 3.5     |
-| arcs     | pass   | 440   | 440        | 0          | 0       | 37.2    |
-| spec     | open   | 43    | 30         | 13         | 13      | 72.0    |
-| rebuilt  | pass   | 82    | 82         | 0          | 0       | 4.1     |
+| lock     | pass   | 3     | 3          | 0          | 0       | 1.4     |
+| drc      | pass   | 13    | 13         | 0          | 0       | 50.3    |
+| abutment | pass   | 1     | 1          | 0          | 0       | 77.5    |
+| lvs      | pass   | 26    | 26         | 0          | 0       | 6.9     |
+| pex      | pass   | 13    | 13         | 0          | 0       | 6.9     |
+| lef      | pass   | 39    | 39         | 0          | 0       | 6.3     |
+| original | pass   | 9     | 9          | 0          | 0       | 3.3     |
+| routed   | pass   | 16    | 16         | 0          | 0       | 50.4    |
+| logic    | pass   | 81    | 81         | 0          | 0       | 87.6    |
+| liberty  | pass   | 191   | 191        | 0          | 0       | 6.3     |
+| arcs     | pass   | 440   | 440        | 0          | 0       | 94.3    |
+| spec     | open   | 117   | 29         | 88         | 88      | 227.8   |
+| rebuilt  | pass   | 82    | 82         | 0          | 0       | 6.9     |
 | goals    | n/a    | 0     | 0          | 0          | 0       | 0.0     |
-| faults   | pass   | 3     | 3          | 0          | 0       | 29.3    |
+| faults   | pass   | 3     | 3          | 0          | 0       | 49.0    |
 
 ## 3 Items not passed
 
 The items that did not pass follow, with the pending reason where one stands.
 
-| Check | Item                | Status | Text                                                                     | Pending reason                                                                                                                                                                                                                                                                                                                                                                                                                               |
-|-------|---------------------|--------|--------------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| spec  | height_dnand2_kp_4  | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_dnor2_kp_4   | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_kp_4   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_dao22_kp_4   | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dao22_kp_4   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_dnand2_ntp_4 | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_ntp_4 | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_dnor2_ntp_4  | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_ntp_4  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_inv_4        | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_4        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_inv_8        | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_8        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_buf_16       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of buf_16       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_conb_1       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of conb_1       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_tap_1        | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1        | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_fill_1       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_fill_2       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_2       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
-| spec  | height_fill_4       | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_4       | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| Check | Item                       | Status | Text                                                                                                                                                                                                                                                                                                                                | Pending reason                                                                                                                                                                                                                                                                                                                                                                                                                               |
+|-------|----------------------------|--------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| spec  | height_dnand2_kp_4         | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_kp_4                                                                                                                                                                                                                                                             | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnor2_kp_4          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_kp_4                                                                                                                                                                                                                                                              | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dao22_kp_4          | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dao22_kp_4                                                                                                                                                                                                                                                              | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnand2_ntp_4        | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnand2_ntp_4                                                                                                                                                                                                                                                            | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnor2_ntp_4         | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of dnor2_ntp_4                                                                                                                                                                                                                                                             | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_inv_4               | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_4                                                                                                                                                                                                                                                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_inv_8               | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of inv_8                                                                                                                                                                                                                                                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_buf_16              | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of buf_16                                                                                                                                                                                                                                                                  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_conb_1              | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of conb_1                                                                                                                                                                                                                                                                  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_tap_1               | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of tap_1                                                                                                                                                                                                                                                                   | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_1              | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_1                                                                                                                                                                                                                                                                  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_2              | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_2                                                                                                                                                                                                                                                                  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_fill_4              | fail   | 6.4 um (at least 5.44, at most 5.44) at the bounding box of fill_4                                                                                                                                                                                                                                                                  | tool: signoff measures height_um over every drawn shape, so the met1 rails that the template centres on the row edges read 6.4 um for the 5.44 um row (the kit's own inv_1 reads 3.2 um for its 2.72 um row); tests/test_template.py::test_drawn_cell_is_one_row_tall stands in, holding this cell's boundary (235/4) and its LEF SIZE to the template's 5.44 um row and refusing any drawn shape past the rails' half-width outside the row |
+| spec  | height_dnand2nf_kp_4       | fail   | dnand2nf_kp_4 has no layout yet                                                                                                                                                                                                                                                                                                     | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | height_dnor2nf_kp_4        | fail   | dnor2nf_kp_4 has no layout yet                                                                                                                                                                                                                                                                                                      | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | height_dao22nf_kp_4        | fail   | dao22nf_kp_4 has no layout yet                                                                                                                                                                                                                                                                                                      | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | height_dnand4_kp_4         | fail   | dnand4_kp_4 has no layout yet                                                                                                                                                                                                                                                                                                       | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | height_dnor4_kp_4          | fail   | dnor4_kp_4 has no layout yet                                                                                                                                                                                                                                                                                                        | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | height_doa21_kp_4          | fail   | doa21_kp_4 has no layout yet                                                                                                                                                                                                                                                                                                        | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | height_doa22_kp_4          | fail   | doa22_kp_4 has no layout yet                                                                                                                                                                                                                                                                                                        | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | height_nand2_4             | fail   | nand2_4 has no layout yet                                                                                                                                                                                                                                                                                                           | cell nand2_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | height_nor2_4              | fail   | nor2_4 has no layout yet                                                                                                                                                                                                                                                                                                            | cell nor2_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                 |
+| spec  | height_aoi22_4             | fail   | aoi22_4 has no layout yet                                                                                                                                                                                                                                                                                                           | cell aoi22_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | height_oai22_4             | fail   | oai22_4 has no layout yet                                                                                                                                                                                                                                                                                                           | cell oai22_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | contention_dnand2_kp_4     | fail   | 4 of 4 runs gave no value: at ss_100C_1v60 temp=-40, no line 'contention_pct = number' was printed (only: finish_ps, penalty_pct, finish_a_ps, finish_a_off_ps, penalty_a_pct, finish_b_ps, finish_b_off_ps, penalty_b_pct); see build/signoff/usdyn/spec/eval_dnand2_kp_4/ss_100C_1v60_temp_-40/command.log                        | the eval bench prints no contention_pct yet, the keeper-on against keeper-off figure with a 20 ps input edge that this row adds                                                                                                                                                                                                                                                                                                              |
+| spec  | contention_dnor2_kp_4      | fail   | 4 of 4 runs gave no value: at ss_100C_1v60 temp=-40, no line 'contention_pct = number' was printed (only: finish_ps, penalty_pct, finish_a_ps, finish_a_off_ps, penalty_a_pct, finish_b_ps, finish_b_off_ps, penalty_b_pct); see build/signoff/usdyn/spec/eval_dnor2_kp_4/ss_100C_1v60_temp_-40/command.log                         | the eval bench prints no contention_pct yet, the keeper-on against keeper-off figure with a 20 ps input edge that this row adds                                                                                                                                                                                                                                                                                                              |
+| spec  | contention_dao22_kp_4      | fail   | 4 of 4 runs gave no value: at ss_100C_1v60 temp=-40, no line 'contention_pct = number' was printed (only: finish_ps, penalty_pct, finish_a10_ps, finish_a10_off_ps, penalty_a10_pct, finish_a11_ps, finish_a11_off_ps, penalty_a11_pct and 30 more); see build/signoff/usdyn/spec/eval_dao22_kp_4/ss_100C_1v60_temp_-40/command.log | the eval bench prints no contention_pct yet, the keeper-on against keeper-off figure with a 20 ps input edge that this row adds                                                                                                                                                                                                                                                                                                              |
+| spec  | snm_dnor2_ntp_4            | fail   | 24.4029 % of VDD (at least 25) at sf_125C_1v95 temp=125; 4 values from 24.403 to 33.866, 1 outside                                                                                                                                                                                                                                  | 24.4% of VDD at sf_125C_1v95 and 125 C, under the 25% limit, while the other three corners hold                                                                                                                                                                                                                                                                                                                                              |
+| spec  | snm_dnand2nf_kp_4          | fail   | there is no [[bench]] named snm_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | snm_check_dnand2nf_kp_4    | fail   | there is no [[bench]] named snm_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | hold_dnand2nf_kp_4         | fail   | there is no [[bench]] named hold_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                                  | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | eval_dnand2nf_kp_4         | fail   | there is no [[bench]] named eval_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                                  | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | eval_penalty_dnand2nf_kp_4 | fail   | there is no [[bench]] named eval_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                                  | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | contention_dnand2nf_kp_4   | fail   | there is no [[bench]] named eval_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                                  | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | share_dnand2nf_kp_4        | fail   | there is no [[bench]] named share_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                                 | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | precharge_dnand2nf_kp_4    | fail   | there is no [[bench]] named precharge_dnand2nf_kp_4 yet                                                                                                                                                                                                                                                                             | cell dnand2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                          |
+| spec  | snm_dnor2nf_kp_4           | fail   | there is no [[bench]] named snm_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | snm_check_dnor2nf_kp_4     | fail   | there is no [[bench]] named snm_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | hold_dnor2nf_kp_4          | fail   | there is no [[bench]] named hold_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | eval_dnor2nf_kp_4          | fail   | there is no [[bench]] named eval_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | eval_penalty_dnor2nf_kp_4  | fail   | there is no [[bench]] named eval_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | contention_dnor2nf_kp_4    | fail   | there is no [[bench]] named eval_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | share_dnor2nf_kp_4         | fail   | there is no [[bench]] named share_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                                  | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | precharge_dnor2nf_kp_4     | fail   | there is no [[bench]] named precharge_dnor2nf_kp_4 yet                                                                                                                                                                                                                                                                              | cell dnor2nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | snm_dao22nf_kp_4           | fail   | there is no [[bench]] named snm_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | snm_check_dao22nf_kp_4     | fail   | there is no [[bench]] named snm_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | hold_dao22nf_kp_4          | fail   | there is no [[bench]] named hold_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | eval_dao22nf_kp_4          | fail   | there is no [[bench]] named eval_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | eval_penalty_dao22nf_kp_4  | fail   | there is no [[bench]] named eval_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | contention_dao22nf_kp_4    | fail   | there is no [[bench]] named eval_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | share_dao22nf_kp_4         | fail   | there is no [[bench]] named share_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                                  | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | precharge_dao22nf_kp_4     | fail   | there is no [[bench]] named precharge_dao22nf_kp_4 yet                                                                                                                                                                                                                                                                              | cell dao22nf_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                           |
+| spec  | snm_dnand4_kp_4            | fail   | there is no [[bench]] named snm_dnand4_kp_4 yet                                                                                                                                                                                                                                                                                     | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | snm_check_dnand4_kp_4      | fail   | there is no [[bench]] named snm_dnand4_kp_4 yet                                                                                                                                                                                                                                                                                     | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | hold_dnand4_kp_4           | fail   | there is no [[bench]] named hold_dnand4_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | eval_dnand4_kp_4           | fail   | there is no [[bench]] named eval_dnand4_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | eval_penalty_dnand4_kp_4   | fail   | there is no [[bench]] named eval_dnand4_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | contention_dnand4_kp_4     | fail   | there is no [[bench]] named eval_dnand4_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | share_dnand4_kp_4          | fail   | there is no [[bench]] named share_dnand4_kp_4 yet                                                                                                                                                                                                                                                                                   | cell dnand4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                            |
+| spec  | snm_dnor4_kp_4             | fail   | there is no [[bench]] named snm_dnor4_kp_4 yet                                                                                                                                                                                                                                                                                      | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | snm_check_dnor4_kp_4       | fail   | there is no [[bench]] named snm_dnor4_kp_4 yet                                                                                                                                                                                                                                                                                      | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | hold_dnor4_kp_4            | fail   | there is no [[bench]] named hold_dnor4_kp_4 yet                                                                                                                                                                                                                                                                                     | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | eval_dnor4_kp_4            | fail   | there is no [[bench]] named eval_dnor4_kp_4 yet                                                                                                                                                                                                                                                                                     | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | eval_penalty_dnor4_kp_4    | fail   | there is no [[bench]] named eval_dnor4_kp_4 yet                                                                                                                                                                                                                                                                                     | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | contention_dnor4_kp_4      | fail   | there is no [[bench]] named eval_dnor4_kp_4 yet                                                                                                                                                                                                                                                                                     | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | share_dnor4_kp_4           | fail   | there is no [[bench]] named share_dnor4_kp_4 yet                                                                                                                                                                                                                                                                                    | cell dnor4_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | snm_doa21_kp_4             | fail   | there is no [[bench]] named snm_doa21_kp_4 yet                                                                                                                                                                                                                                                                                      | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | snm_check_doa21_kp_4       | fail   | there is no [[bench]] named snm_doa21_kp_4 yet                                                                                                                                                                                                                                                                                      | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | hold_doa21_kp_4            | fail   | there is no [[bench]] named hold_doa21_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | eval_doa21_kp_4            | fail   | there is no [[bench]] named eval_doa21_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | eval_penalty_doa21_kp_4    | fail   | there is no [[bench]] named eval_doa21_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | contention_doa21_kp_4      | fail   | there is no [[bench]] named eval_doa21_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | share_doa21_kp_4           | fail   | there is no [[bench]] named share_doa21_kp_4 yet                                                                                                                                                                                                                                                                                    | cell doa21_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | snm_doa22_kp_4             | fail   | there is no [[bench]] named snm_doa22_kp_4 yet                                                                                                                                                                                                                                                                                      | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | snm_check_doa22_kp_4       | fail   | there is no [[bench]] named snm_doa22_kp_4 yet                                                                                                                                                                                                                                                                                      | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | hold_doa22_kp_4            | fail   | there is no [[bench]] named hold_doa22_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | eval_doa22_kp_4            | fail   | there is no [[bench]] named eval_doa22_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | eval_penalty_doa22_kp_4    | fail   | there is no [[bench]] named eval_doa22_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | contention_doa22_kp_4      | fail   | there is no [[bench]] named eval_doa22_kp_4 yet                                                                                                                                                                                                                                                                                     | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | share_doa22_kp_4           | fail   | there is no [[bench]] named share_doa22_kp_4 yet                                                                                                                                                                                                                                                                                    | cell doa22_kp_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                             |
+| spec  | snm_nand2_4                | fail   | there is no [[bench]] named snm_nand2_4 yet                                                                                                                                                                                                                                                                                         | cell nand2_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | snm_check_nand2_4          | fail   | there is no [[bench]] named snm_nand2_4 yet                                                                                                                                                                                                                                                                                         | cell nand2_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | snm_nor2_4                 | fail   | there is no [[bench]] named snm_nor2_4 yet                                                                                                                                                                                                                                                                                          | cell nor2_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                 |
+| spec  | snm_check_nor2_4           | fail   | there is no [[bench]] named snm_nor2_4 yet                                                                                                                                                                                                                                                                                          | cell nor2_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                 |
+| spec  | snm_aoi22_4                | fail   | there is no [[bench]] named snm_aoi22_4 yet                                                                                                                                                                                                                                                                                         | cell aoi22_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | snm_check_aoi22_4          | fail   | there is no [[bench]] named snm_aoi22_4 yet                                                                                                                                                                                                                                                                                         | cell aoi22_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | snm_oai22_4                | fail   | there is no [[bench]] named snm_oai22_4 yet                                                                                                                                                                                                                                                                                         | cell oai22_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
+| spec  | snm_check_oai22_4          | fail   | there is no [[bench]] named snm_oai22_4 yet                                                                                                                                                                                                                                                                                         | cell oai22_4 is not drawn yet                                                                                                                                                                                                                                                                                                                                                                                                                |
 
 ## 4 Figures
 
@@ -70,29 +145,29 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | dao22_kp_4   |        | spec.eval_penalty_dao22_kp_4  | 4.83593    |
 | dao22_kp_4   |        | spec.height_dao22_kp_4        | 6.4        |
 | dao22_kp_4   |        | spec.hold_dao22_kp_4          | 0.0445641  |
-| dao22_kp_4   |        | spec.share_dao22_kp_4         | 388.973    |
-| dao22_kp_4   |        | spec.snm_check_dao22_kp_4     | 0.0126201  |
-| dao22_kp_4   |        | spec.snm_dao22_kp_4           | 28.6035    |
+| dao22_kp_4   |        | spec.share_dao22_kp_4         | 299.466    |
+| dao22_kp_4   |        | spec.snm_check_dao22_kp_4     | 0.0161585  |
+| dao22_kp_4   |        | spec.snm_dao22_kp_4           | 26.69      |
 | dnand2_kp_4  |        | dnand2_kp_4.area_um2          | 30.0288    |
 | dnand2_kp_4  |        | dnand2_kp_4.wiring_fF         | 10.7222    |
 | dnand2_kp_4  |        | spec.area_dnand2_kp_4         | 35.328     |
 | dnand2_kp_4  |        | spec.eval_dnand2_kp_4         | 310.096    |
 | dnand2_kp_4  |        | spec.eval_penalty_dnand2_kp_4 | 5.10214    |
 | dnand2_kp_4  |        | spec.height_dnand2_kp_4       | 6.4        |
-| dnand2_kp_4  |        | spec.hold_dnand2_kp_4         | 0.0428718  |
-| dnand2_kp_4  |        | spec.share_dnand2_kp_4        | 530.757    |
-| dnand2_kp_4  |        | spec.snm_check_dnand2_kp_4    | 0.012672   |
-| dnand2_kp_4  |        | spec.snm_dnand2_kp_4          | 28.6035    |
+| dnand2_kp_4  |        | spec.hold_dnand2_kp_4         | 0.0488718  |
+| dnand2_kp_4  |        | spec.share_dnand2_kp_4        | 433.697    |
+| dnand2_kp_4  |        | spec.snm_check_dnand2_kp_4    | 0.0161344  |
+| dnand2_kp_4  |        | spec.snm_dnand2_kp_4          | 26.69      |
 | dnand2_ntp_4 |        | dnand2_ntp_4.area_um2         | 25.024     |
 | dnand2_ntp_4 |        | dnand2_ntp_4.wiring_fF        | 8.91368    |
 | dnand2_ntp_4 |        | spec.area_dnand2_ntp_4        | 29.44      |
 | dnand2_ntp_4 |        | spec.cin_dnand2_ntp_4         | 0.764178   |
 | dnand2_ntp_4 |        | spec.eval_dnand2_ntp_4        | 303.808    |
 | dnand2_ntp_4 |        | spec.height_dnand2_ntp_4      | 6.4        |
-| dnand2_ntp_4 |        | spec.hold_dnand2_ntp_4        | 0.0202564  |
-| dnand2_ntp_4 |        | spec.share_dnand2_ntp_4       | 582.026    |
+| dnand2_ntp_4 |        | spec.hold_dnand2_ntp_4        | 0.0430769  |
+| dnand2_ntp_4 |        | spec.share_dnand2_ntp_4       | 486.293    |
 | dnand2_ntp_4 |        | spec.snm_check_dnand2_ntp_4   | 0.0873214  |
-| dnand2_ntp_4 |        | spec.snm_dnand2_ntp_4         | 27.8898    |
+| dnand2_ntp_4 |        | spec.snm_dnand2_ntp_4         | 25.7844    |
 | dnor2_kp_4   |        | dnor2_kp_4.area_um2           | 30.0288    |
 | dnor2_kp_4   |        | dnor2_kp_4.wiring_fF          | 11.3156    |
 | dnor2_kp_4   |        | spec.area_dnor2_kp_4          | 35.328     |
@@ -100,19 +175,19 @@ Every figure of the report follows by cell and corner, with no corner where its 
 | dnor2_kp_4   |        | spec.eval_penalty_dnor2_kp_4  | 3.46759    |
 | dnor2_kp_4   |        | spec.height_dnor2_kp_4        | 6.4        |
 | dnor2_kp_4   |        | spec.hold_dnor2_kp_4          | 0.0604103  |
-| dnor2_kp_4   |        | spec.share_dnor2_kp_4         | 735.077    |
+| dnor2_kp_4   |        | spec.share_dnor2_kp_4         | 629.127    |
 | dnor2_kp_4   |        | spec.snm_check_dnor2_kp_4     | 0.00561365 |
-| dnor2_kp_4   |        | spec.snm_dnor2_kp_4           | 27.3523    |
+| dnor2_kp_4   |        | spec.snm_dnor2_kp_4           | 25.5842    |
 | dnor2_ntp_4  |        | dnor2_ntp_4.area_um2          | 25.024     |
 | dnor2_ntp_4  |        | dnor2_ntp_4.wiring_fF         | 9.77973    |
 | dnor2_ntp_4  |        | spec.area_dnor2_ntp_4         | 29.44      |
 | dnor2_ntp_4  |        | spec.cin_dnor2_ntp_4          | 1.49633    |
 | dnor2_ntp_4  |        | spec.eval_dnor2_ntp_4         | 283.553    |
 | dnor2_ntp_4  |        | spec.height_dnor2_ntp_4       | 6.4        |
-| dnor2_ntp_4  |        | spec.hold_dnor2_ntp_4         | 0.0171795  |
-| dnor2_ntp_4  |        | spec.share_dnor2_ntp_4        | 733.932    |
+| dnor2_ntp_4  |        | spec.hold_dnor2_ntp_4         | 0.0408718  |
+| dnor2_ntp_4  |        | spec.share_dnor2_ntp_4        | 628.371    |
 | dnor2_ntp_4  |        | spec.snm_check_dnor2_ntp_4    | 0.0537451  |
-| dnor2_ntp_4  |        | spec.snm_dnor2_ntp_4          | 26.5768    |
+| dnor2_ntp_4  |        | spec.snm_dnor2_ntp_4          | 24.4029    |
 | fill_1       |        | fill_1.area_um2               | 2.5024     |
 | fill_1       |        | fill_1.wiring_fF              | 0.49767    |
 | fill_1       |        | spec.height_fill_1            | 6.4        |
