@@ -10,10 +10,10 @@ import tomllib
 
 import pytest
 
-from usdyn.benches import common, sweep
+from usdyn.benches import common, keeper, sweep
 from usdyn.indices import LOADS_PF, SLEWS_NS
 from usdyn.liberty import reader as liberty_reader
-from usdyn.sources import ROOT, load_cell, load_template
+from usdyn.sources import ROOT, load_cell, load_corners, load_kit, load_template
 
 CSV     = ROOT / "reports" / "sweep.csv"
 LIBERTY = ROOT / "lib" / "usdyn__tt_025C_1v80.lib"
@@ -153,22 +153,21 @@ def test_delay_at_the_chosen_s_agrees_with_the_liberty(cell):
     assert float(row["delay_ps"]) == pytest.approx(table.values[i][j] * 1000, rel=0.05)
 
 
-def results_figure(name: str) -> float:
-    for line in (ROOT / "doc" / "results.md").read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) >= 4 and cells[2] == name:
-            return float(cells[3])
-    raise AssertionError(f"doc/results.md has no figure {name}")
-
-
 @pytest.mark.parametrize("cell", CELLS)
-def test_snm_at_the_chosen_s_agrees_with_the_signoff(cell):
+def test_snm_at_the_chosen_s_agrees_with_the_drawn_cell(cell, tmp_path):
     # Within one sweep step: the margin moves by as much between s and s + 0.02.
+    # The sign-off's figure is the worst over its corners, so the drawn cell is
+    # run again at the sweep's own corner and temperature.
     s = chosen_s(cell)
     found = {round(float(row["s"]), 2): float(row["snm_pct"]) for row in sweep.read_csv(CSV)
              if row["cell"] == cell}
     step = abs(found[round(s + 0.02, 2)] - found[round(s, 2)])
-    assert found[round(s, 2)] == pytest.approx(results_figure(f"spec.snm_{cell}"), abs=step)
+    corner = next(item for item in load_corners() if item.name == sweep.SNM_CORNER)
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make extract"
+    drawn = keeper.run_bench("snm", cell, load_cell(cell), netlist, corner, sweep.SNM_TEMP,
+                             tmp_path, load_kit().models)["margin_pct"]
+    assert found[round(s, 2)] == pytest.approx(drawn, abs=step)
 
 
 # ------------------------------------------------------------------------------

@@ -518,19 +518,24 @@ kit or OpenROAD-flow-scripts is missing, runs `make venv` and `make test`, and p
 times and the pending list. Every ngspice run has one thread and its own folder.
 
 CI must end within 60 minutes on two cores. The table below sets the stage budgets of *usdyn
-architecture*, section 8, against the clean-clone run at commit 8aed690 on two cores, the first
-with the NTP twins (*CI stage times*, section 2).
+architecture*, section 8, against the clean-clone run at commit bdfedb7 on two cores, the first
+with every side state in the Liberty and the skewed corners in the specification (*CI stage
+times*, section 2). Four tests of that run failed and were mended after it, and no stage's time
+depends on them.
 
-| Stage                             | Budget (min) | Run at 8aed690 (s) |
+| Stage                             | Budget (min) | Run at bdfedb7 (s) |
 |-----------------------------------|--------------|--------------------|
-| set-up, two venvs                 | 5            | 43                 |
-| netlists, layout, extraction, LEF | 5            | 20                 |
-| characterisation, three corners   | 15           | 975                |
-| block flow and block timing       | 8            | 45                 |
-| sign-off                          | 22           | 229                |
-| pytest                            | 3            | 214                |
-| whole run                         | 58           | 1527               |
+| set-up, two venvs                 | 5            | 72                 |
+| netlists, layout, extraction, LEF | 5            | 30                 |
+| characterisation, three corners   | 15           | 2135               |
+| block flow and block timing       | 8            | 71                 |
+| sign-off                          | 22           | 685                |
+| pytest                            | 3            | 441                |
+| whole run                         | 58           | 3436               |
 
-The whole run took 25.5 minutes. Characterisation ran 75 s over its budget and pytest 34 s over
-its own, and both are the stages to watch as cells join. Characterisation runs as many ngspice
-processes as the machine has cores, so a CI machine with more cores shortens it.
+The whole run took 57.3 minutes, 2.7 minutes inside CI's limit. Characterisation ran 20.6
+minutes over its budget and pytest 4.4 minutes over its own. dao22_kp_4's searches take a third
+of the characterisation, most of it in rising setups that its last side state sets, so trying
+the state that set the previous figure first is the next saving to make. Characterisation runs
+as many ngspice processes as the machine has cores, so a CI machine with more cores shortens it,
+and the same commit took 19.2 minutes on eight.

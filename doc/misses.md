@@ -23,7 +23,7 @@ The table below gives findings that no failing test holds, with the run behind e
 
 | Finding | Run |
 |---------|-----|
-| dnand2_kp_4's keeper penalty is larger at ss 100 C (8.2%) than at the specification's ss -40 C (4.7%), so the locked row's reason, contention worst at low temperature, does not hold for this cell. Both are within the 10% limit at s = 0.08. | usdyn/benches/eval.py on build/extracted/dnand2_kp_4.spice at ss 1.60 V, 100 C and -40 C |
+| dnand2_kp_4's keeper penalty is larger at ss 100 C (8.2%) than at the penalty row's ss -40 C (4.7%). Both are within the 10% limit at s = 0.08. The specification now holds contention at -40 and 125 C in a row of its own, which the eval bench does not print yet. | usdyn/benches/eval.py on build/extracted/dnand2_kp_4.spice at ss 1.60 V, 100 C and -40 C |
 | The fault keeper_twice_s is caught by a narrow margin: eval_penalty_dnand2_kp_4 reads 11.36% against the 10% limit. | signoff run signoff/usdyn.toml at 59deeb9, faults |
 | The keeper sweep runs on schematic netlists without wiring, where the penalty at s = 0.12 reads 10.4% against 7.7% after extraction, so the sweep is pessimistic in penalty. | make keeper (usdyn.benches.keeper) on dnand2_kp_4 against the sign-off's spec run |
 | Every row of dnand2_kp_4 holds at s = 0.06, the smallest s of the plan's sweep, so the least passing s may lie below the swept range. | reports/keeper-dnand2_kp_4.md |
@@ -31,7 +31,7 @@ The table below gives findings that no failing test holds, with the run behind e
 | make ntp judges each s on schematics at the nfets trimmed there, and the cell then takes the nfets of the layout trim, 0.31 um narrower in dnand2_ntp_4 and 0.53 um in dnor2_ntp_4. The rows at the layout's widths are judged by the sign-off at the chosen s only, where dnor2_ntp_4's noise margin reads 26.6% at ff 125 C against the 25% limit. | make ntp, and signoff run signoff/usdyn.toml at 59deeb9 |
 | The cin bench compares with the twin's netlist in build/extracted, which make extract writes, since the sign-off extracts only the cell under test. A twin redrawn without make extract would be compared in its old form. make test runs make extract before the sign-off, so CI always compares fresh netlists. | reading usdyn/benches/cin.py against the sign-off's bench folders, whose netlist holds one cell |
 | In the held state, CLK low, each NTP data pin reads 11 to 27% above its keeper twin, since the trim matches the evaluating state and moves both states alike. A driver into an NTP pin with CLK low sees that much more load than into the twin's. | the cin rows of signoff run signoff/usdyn.toml at 59deeb9, held_mismatch_a_pct and held_mismatch_b_pct at each corner |
-| Two CI stages ran over the plan's two-core budgets in the clean-clone run at 8aed690, characterisation at 975 s against 900 s and pytest at 214 s against 180 s. The whole run took 1527 s against 3480 s. | taskset -c 0,1 bash .ci/run on a clean clone at 8aed690 (*CI stage times*, section 2) |
+| Two CI stages run over the plan's two-core budgets, and the whole run comes within 2.7 minutes of CI's limit. In the clean-clone run at bdfedb7 on two cores characterisation took 2135 s against 900 s, pytest 441 s against 180 s, and the whole run 3436 s against 3480 s. | taskset -c 0,1 bash .ci/run on a clean clone at bdfedb7 (*CI stage times*, section 2) |
 | carry4's SDC times CLK as a data input of a virtual clock. With CLK as a clock on its port, OpenROAD's clock-tree step follows it through the domino cells' combinational CLK to Y arcs and stops on a segmentation fault in TritonCTS::separateMacroRegSinks, so the block is routed with no clock timing yet. | make block with create_clock on the CLK port, 4_1_cts |
 | The hold bench's droop on a cell whose stack barely leaks is an artefact of the time step. CLK's feedthrough lifts X to 2.076 V, and the droop reported is how far the solver undershoots as X settles back. The same deck gave 0.040% with the bench's 10 ns step ceiling, 0.0012% with 0.1 ns and 0.38% with gear integration, against a DC settled droop of 0.00005%. All are far inside the 10% limit. | usdyn/benches/hold.py on dnand2_kp_4 at ff 1.95 V 125 C, rerun with each step ceiling and integration method |
 
