@@ -153,30 +153,16 @@ class Bench:
         return peak > COMPLETE if self.must_reach else peak < GLITCH
 
 
-def edge(middle: float, ramp: float, before: float, after: float) -> list[tuple[float, float]]:
-    """A straight ramp from before to after whose 50% point is at middle."""
-    return [(middle - ramp / 2, before), (middle + ramp / 2, after)]
-
-
 def rising(middle: float, ramp: float = RAMP) -> list[tuple[float, float]]:
-    return edge(middle, ramp, 0.0, VDD)
+    return copies.edge(middle, ramp, 0.0, VDD)
 
 
 def falling(middle: float, ramp: float = RAMP) -> list[tuple[float, float]]:
-    return edge(middle, ramp, VDD, 0.0)
+    return copies.edge(middle, ramp, VDD, 0.0)
 
 
 def phase(first: float, width: float, ramp: float, high: bool) -> list[tuple[float, float]]:
-    """CLK leaving its rail through 50% at first and returning width later.
-
-    A width no longer than the ramp gives a V that stops short of the other rail.
-    """
-    start, other = (0.0, VDD) if high else (VDD, 0.0)
-    if width > ramp:
-        return edge(first, ramp, start, other) + edge(first + width, ramp, other, start)
-    turn = VDD * (0.5 + width / (2 * ramp)) if high else VDD * (0.5 - width / (2 * ramp))
-    return [(first - ramp / 2, start), (first + width / 2, turn),
-            (first + width + ramp / 2, start)]
+    return copies.phase(first, width, ramp, VDD, high)
 
 
 def held(level: int) -> list[tuple[float, float]]:

@@ -83,8 +83,7 @@ def held(level: float) -> list[tuple[float, float]]:
 
 
 def edge(middle: float, slew: float, before: float, after: float) -> list[tuple[float, float]]:
-    ramp = ramp_ns(slew)
-    return [(middle - ramp / 2, before), (middle + ramp / 2, after)]
+    return copies.edge(middle, ramp_ns(slew), before, after)
 
 
 def hold_cases() -> list[Case]:
@@ -117,19 +116,6 @@ def delay_cases() -> list[Case]:
     return cases
 
 
-def clock_low(fall: float, width: float, slew: float, vdd: float) -> list[tuple[float, float]]:
-    """CLK falling through 50% at fall and rising again width later, 50% to 50%.
-
-    A width shorter than the ramp turns the low phase into a V that stops short
-    of 0 V, which is all of the phase that the Liberty then promises.
-    """
-    ramp = ramp_ns(slew)
-    if width >= ramp:
-        return edge(fall, slew, vdd, 0) + edge(fall + width, slew, 0, vdd)
-    bottom = vdd * (0.5 - width / (2 * ramp))
-    return [(fall - ramp / 2, vdd), (fall + width / 2, bottom), (fall + width + ramp / 2, vdd)]
-
-
 def setup_cases() -> list[Case]:
     """dnand2_ntp_4 B falling at its setup_rising after an evaluation with A and B high
     and a precharge of min_pulse_width_low, ss, 0.7 ns slews."""
@@ -147,7 +133,8 @@ def setup_cases() -> list[Case]:
     cases = []
     for index, side in enumerate(copies.side_states("dnand2_ntp_4", "B")):
         sources = {name: held(vdd * level) for name, level in side.items()}
-        sources["CLK"] = held(0) + edge(rise, slew, 0, vdd) + clock_low(fall, width, slew, vdd)
+        sources["CLK"] = (held(0) + edge(rise, slew, 0, vdd)
+                          + copies.phase(fall, width, ramp, vdd, high=False))
         sources["B"] = held(vdd) + edge(again - setup, slew, vdd, 0)
         cases.append(Case(f"setup_dnand2_ntp_4_B_{index}", "dnand2_ntp_4", corner, sources,
                           again - min(ramp, width) / 2, again + 4.0, setup,

@@ -48,6 +48,32 @@ def side_states(cell: str, pin: str | None) -> list[dict[str, int]]:
     return found
 
 
+# ------------------------------------------------------------------------------
+#  Waveforms, times in ns
+# ------------------------------------------------------------------------------
+def edge(middle: float, ramp: float, before: float, after: float) -> list[tuple[float, float]]:
+    """A straight ramp from before to after whose 50% point is at middle."""
+    return [(middle - ramp / 2, before), (middle + ramp / 2, after)]
+
+
+def phase(first: float, width: float, ramp: float, vdd: float,
+          high: bool) -> list[tuple[float, float]]:
+    """CLK leaving its rail through 50% at first and returning width later.
+
+    A width no longer than the ramp gives a V that stops short of the other rail,
+    which is all of the phase that the width then promises.
+    """
+    start, other = (0.0, vdd) if high else (vdd, 0.0)
+    if width > ramp:
+        return edge(first, ramp, start, other) + edge(first + width, ramp, other, start)
+    turn = vdd * (0.5 + width / (2 * ramp)) if high else vdd * (0.5 - width / (2 * ramp))
+    return [(first - ramp / 2, start), (first + width / 2, turn),
+            (first + width + ramp / 2, start)]
+
+
+# ------------------------------------------------------------------------------
+#  Decks
+# ------------------------------------------------------------------------------
 @dataclass
 class Copy:
     """One copy of a cell: its input waveforms, times in ns, and Y's load."""
